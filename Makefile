@@ -1,0 +1,55 @@
+# eurus-span: build the cell netlists from the xschem schematics, run the lane, run the tests.
+# Two commands from a fresh clone: `make lane` (the main job) and `make test`.
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CONFIG     := signoff/eurus_span.toml
+CELLS      := rx_term ctle_stage la_gain la_out os_dac sampler pi c2mos tspc_div2 demux14 bias
+NETDIR     := build/cells
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all tools netlists lane test own-tests signoff pending channel clean
+
+all: netlists
+
+tools:
+	@for t in ngspice xschem signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH" >&2; exit 1; }; done
+
+# One netlist a leaf cell, written by xschem from cells/NAME.sch; the port order is the order of the
+# pins in the schematic, which follows the architecture's port list.
+netlists: $(NETLISTS)
+
+$(NETDIR)/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym | tools
+	@mkdir -p $(NETDIR) $(XSCHEM_HOME)/.xschem
+	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x -o $(NETDIR) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > $(NETDIR)/$*.log 2>&1 || \
+	  { cat $(NETDIR)/$*.log; echo "error: xschem failed on $<" >&2; exit 1; }
+	@if grep -qi "not found\|error" $(NETDIR)/$*.log; then cat $(NETDIR)/$*.log; \
+	  echo "error: xschem reported a problem with $<" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+	@echo "netlist $@"
+
+# The main job: the whole lane in transistors at typical (errors, bits, eye, energy).
+lane: netlists
+	signoff sim $(CONFIG) lane --corner tt
+
+channel: tools
+	$(PYTHON) channel/check.py
+
+# The project's own tests, then the sign-off run; the pending list is printed either way.
+own-tests: netlists
+	$(PYTHON) tests/test_compare.py
+
+signoff: netlists
+	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; \
+	  last=$$(tail -n 1 build/signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "sign-off did not pass: $$last" >&2; exit 1;; esac
+
+test: tools own-tests signoff
+
+clean:
+	rm -rf build
