@@ -307,12 +307,25 @@ def read_codes(path=None):
 
 
 def supplies():
-    """The supply, the bench reference current, and .option rshunt=1e9: a 1 Gohm shunt on every node
-    (under 1 nA) gives the dynamic nodes of the dividers a DC path, without which the operating point at
-    full vdd has no solution (gmin and source stepping and the transient op all fail). The supply is not
+    """The supply, the bench reference current, and what the operating point needs. The dividers' and
+    the retiming latches' dynamic nodes have no DC path, and the clock path holds ck at mid-rail at DC,
+    where the TSPC loops have no well-posed state: at full vdd gmin and source stepping and the transient
+    op all fail (at tt with 1 Gohm shunts alone it converged; at ss it did not). So:
+    .option rshunt=1e8, a 100 Mohm shunt on every node (7 nA at 0.7 V: below a thousandth of any bias
+    current, and a time constant of 0.1 ms or more on every dynamic node, against 125 ps of holding);
+    and .ic on the clock nets, which holds ck low, ckb high and the dividers' outputs at a definite state
+    while the operating point is found and releases them at t = 0 (no uic: every other node starts from
+    the operating point). Converged so at tt, ss, ss with doubled wire loads, and ff. The supply is not
     ramped: a ramp leaves the 100 nF coupling caps and the bias filter (tens of ns) far from their state."""
-    return ["* supply, bench reference current; 1 Gohm shunts for the operating point of the dynamic nodes",
-            "Vvdd vdd 0 {vdd}", "Iref vdd iref 100u", ".option rshunt=1e9"]
+    return ["* supply, bench reference current; 100 Mohm shunts for the operating point of the dynamic nodes",
+            "Vvdd vdd 0 {vdd}", "Iref vdd iref 100u", ".option rshunt=1e8"]
+
+
+def held_clocks():
+    """The .ic of the lane's clock nets (see supplies()): held for the operating point only."""
+    return ["* clock nets held for the operating point only, released at t = 0",
+            ".ic v(xlane.ck)=0 v(xlane.ckb)={vdd} v(xlane.ck4)=0 v(xlane.ck2)=0 "
+            "v(xlane.xclk.ck4b)={vdd} v(xlane.xclk.ck2b)={vdd}"]
 
 
 def code_sources(codes, vdd):
@@ -410,7 +423,7 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t_idle, tstop
     lines = ["* eurus-span lane bench: far end, long channel, rx_lane (written by model/run.py)",
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
     lines += far_end(bits, t_idle)
-    lines += ["* long channel", "Xch chp chn padp padn chan_long"] + supplies()
+    lines += ["* long channel", "Xch chp chn padp padn chan_long"] + supplies() + held_clocks()
     lines += clock_sources(vcm, vpp)
     lines += code_sources(codes, vdd)
     lines += ["* the lane",

@@ -48,3 +48,50 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   now carry part of both losses, R still rising with f in the series arm and G in the shunt arm.
 - **Degenerate fitted branches** (a dead branch, corners at their bounds). Fix: bound the corner
   frequencies (50 MHz-300 GHz) and sample the fit every 20 MHz so the long channel's ripple is seen.
+
+## Clock path (benches `pi`, `clkgen`)
+
+- **PI INL 0.5-1.7 steps with I and Q pairs shared by all units.** Cause: a shared pair's output shape
+  changes with its current, which bends the phase law. Fix: one I pair and one Q pair for each unit (every
+  pair at the same current density), a smaller bench clock swing (0.32 Vppd, so the output stays near a
+  sine), and one correction of the sine weights from the tt, ss and ff runs.
+- **PI INL still over 0.5 step at ss (0.67) and ff (0.51); DNL 0.76 step at ss. Not fixed.** Cause: the
+  pairs run near subthreshold, so their transfer follows kT/q and the phase law differs between ss
+  (105 C) and ff (0 C); one set of weights cannot fit both. A ck/ckb skew of 0.3-0.6 ps that changes with
+  the quadrant adds about 0.5 step at the 47 -> 48 wrap at ss. Attempts: a 12 fF output filter capacitor
+  (spread the law further; removed); a doubled tail current per fin with 240 ohm loads (INL 0.29 tt,
+  0.24 ff, but 0.91 step at ss with 285 mV swing and 1.2 ps skew; set aside). Next to try: that version
+  with about 300 ohm loads. Stands on `signoff/pending`.
+- **c2mos duty 1.52 % from 50 at ss** with 1-fin cross-coupling inverters. Fix: 2-fin cross-coupling,
+  0.97 %.
+- **clkgen operating point failed.** At DC the self-biased c2mos holds ck at mid-rail, where the TSPC
+  dividers have no stable state. Fix in the block bench: start the transient with `uic`.
+- **Bench mechanics:** a 0.5 ps step made the 64-code run about 90 minutes (now 1 ps and three periods a
+  code); absolute times echoed at 0.1 ps resolution (now relative to each window); `<` and `>` in ngspice
+  control lines redirect to files (now `lt`, `gt`).
+
+## Lane (bench `lane`)
+
+- **The bit comparison could hide errors.** Choosing the latency with the lowest error rate let a latency
+  127 bits later, with a shorter window, skip a flipped bit; `tests/test_compare.py` caught it. Fix: of the
+  latencies with under 5 % errors, take the one that compares the most bits.
+- **Operating point failed at full vdd once the transistor clock path was in** (gmin, source stepping and
+  the transient op; iref NaN). Cause: the dividers' and latches' dynamic nodes have no DC path, and at DC
+  the clock path holds ck at mid-rail where the TSPC loops have no well-posed state. A supply ramp from 0
+  converged but left the 100 nF coupling caps and the 20 ns vbn filter far from their state (the eye
+  collapsed). First fix: `.option rshunt=1e9`; it converged at tt but not at ss (nor ss with doubled wire
+  loads). Fix: `.option rshunt=1e8` (7 nA a node at 0.7 V) and `.ic` on ck, ckb and the dividers' outputs,
+  which holds them only while the operating point is found (no `uic`); converged at tt, ss, ss with
+  doubled wire loads, and ff in 0.2 ns test runs of the same deck.
+- **Step 3 of the block-by-block swap had 3 errors in 531 bits** (rx_term, bias and ctle_stage in
+  transistors, the rest stand-ins). Cause: the PI code was chosen for the all-transistor lane; the
+  zero-delay stand-ins after the real CTLE put the eye centre 25.4 ps from the sampling edge. Fix: none
+  needed in the design; with the PI code re-chosen for that mix the step had 0 errors
+  (`docs/lane-closure.md`).
+- **Clock levels read from the clkgen comment wrongly** (0.25 V for the common mode). Fix: the parse now
+  reads 0.55 V common mode and 0.16 V peak to peak from `netlist/clkgen.sp`.
+- **ck2g capture edge chosen wrongly twice** (by the smallest delay after an edge, when d changed at an
+  edge; then from a file other than the slice in use). Fix: read the edge stated in the slice netlist in
+  use, and check that no d bit changes within 240 ps of it.
+- **Stand-in divider chatter at start-up shifted the early word count.** Fix: words are read only once
+  data has reached the sampler.
