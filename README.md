@@ -44,10 +44,13 @@ the project's own rows.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s | bits in error / bits compared | 0 / 533 | see `signoff/pending` | see `signoff/pending` | 0; ≥ 508 | `lane` |
-| eye at the sampler input, long | height, width | 310.3 mV, 0.856 UI | see `signoff/pending` | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| energy | pJ/bit, all supplies and bench clock sources | 0.321 | – | – | ≤ 1.2 (tt) | `lane` |
-| far-end coupling (DR9) | pad mean error over the compared bits | 0.11 mV | | | within 5 mV | `lane` |
+| PRBS7, long channel, 16 Gb/s | bits in error / bits compared | 0 / 533 | 0 / 533 | 0 / 533 | 0; ≥ 508 | `lane` (ff: `python3 model/run.py lane` with the ff header) |
+| eye at the sampler input, long | height, width | 310.3 mV, 0.856 UI | 286.5 mV, 0.772 UI | 270 mV, 0.88 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled | height, width | 309.2 mV, 0.804 UI | 289.9 mV, 0.872 UI | – | stretch: as above | `lane` at wire = 2 |
+| energy | pJ/bit, all supplies and bench clock sources | 0.321 | 0.269 | 0.371 | ≤ 1.2 (tt) | `lane` |
+| leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.5 / −0.1 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
+| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.11 | 0.07 | 0.16 | ≤ 5 | `lane` |
 | return loss 0.1-8 GHz | worst dB | −14.31 | −11.62 | −14.99 | ≤ −10 | `rx_ac` |
 | CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.45 / 16.25 | 0.78 / 14.01 | 0.18 / 15.29 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
 | input capacitance beyond the pad (DR11) | fF a side | 6.1 | 5.6 | 6.6 | budget ≤ 20 | `rx_ac` |
@@ -60,9 +63,16 @@ the project's own rows.
 | offset DAC step at the LA input | mV | 0.946 | 0.886 | 1.003 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
-| PI INL over 64 codes (project, DR5) | steps | 0.27 | 0.67 | 0.51 | ≤ 0.5 | `pi` |
+| PI INL over 64 codes (project, DR5) | steps | 0.271 | 0.672 | 0.506 | ≤ 0.5 | `pi` |
 | PI monotonic (project) | | yes | yes | yes | yes | `pi` |
-| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.97, 0.63 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
+| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.98, 0.62 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
+| PI code stepped with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.54; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
+
+The lane's figures at tt and ss are from `signoff sim signoff/eurus_span.toml lane --corner tt` and
+`--corner ss` (which also runs the doubled-wire-load case); ff from the same bench script run by hand
+with the ff header. The closure of the lane, stand-ins first and then one leaf at a time, is recorded in
+`docs/lane-closure.md`; the eye at tt is `docs/eye_tt.png`, the channels' loss `docs/channel_loss.png`.
+The noise-to-jitter check of the second review (case 2) is in `docs/review.md`.
 
 The codes of the lane at tt (boost setting 10, PI code 6, DAC code 32) were chosen by a written sweep
 of short runs at tt (`python3 model/run.py sweep`, recorded in `model/codes_tt.txt`), not by training,

@@ -95,3 +95,20 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   use, and check that no d bit changes within 240 ps of it.
 - **Stand-in divider chatter at start-up shifted the early word count.** Fix: words are read only once
   data has reached the sampler.
+- **PI code steps glitched the sampler clock** (second review, case 3; bench `pi_step`, code lines with
+  0-15 ps of fixed skew): a 45 ps ck pulse and a 21-23 ps edge jump at 31 -> 32 at every corner, smaller
+  hits at 32 -> 31, 0 -> 63 and 63 -> 0; the dividers never miscounted. Cause: the I polarity is
+  s5 xor s4; at those steps both flip, so for their skew the I pair is reversed and the PI sees a phase
+  half a period away. Fix: a glitch filter on the I-polarity line (2 kohm and 1.5 fF behind the 1-fin
+  transmission-gate driver, then two 2-fin inverters that restore the level): shortest pulse 59.5-60.0 ps
+  at every corner, PI INL at tt 0.271 step against 0.268. Filtering every decode output also passed the
+  step bench but delayed the controls 40-135 ps, which `pi` caught (INL up to 0.71, non-monotonic), and
+  capacitors alone on the polarity lines mixed both polarities while they ramped (INL 0.375): both dropped.
+
+## Second review, case 2 (by hand: `bench/noise_jitter.sp` and `bench/noise_jitter.py`)
+
+- **Noise jitter more than twice the plan's allowance.** 2 mV rms at the pad, white to 16 GHz, through
+  boost setting 10's whole response is 25.9 mV rms at the sampler input at tt against a crossing slope of
+  15.0 mV/ps: 12.65 ps a side at 1e-12 with the 0.5 ps RJ, where the plan allows 5.6 ps. Cause: the plan
+  referred the noise as if the CTLE amplified the slope and not the noise. Not fixed in this issue: the
+  model, which owns the timing margin, is not built; the rule for it is in `docs/plan.md`.

@@ -1,0 +1,43 @@
+# Parts not built yet, and the rules they are to follow
+
+The architecture fixes the blocks, ports, training and model of eurus-span. This page holds the rules
+that the second review of the plan added for parts that do not exist yet, so that they are built in
+from the start. Each rule's case stands on `signoff/pending` until a run or test shows it handled
+(see `docs/review.md`).
+
+## Training sequencer (RTL `seq`, and the model's copy of it)
+
+- **Idle is not data (second review, case 1).** After the offset trim the input is nulled to about half
+  an LSB; with 2 mV rms noise and two samplers of different offset, an idle input toggles. The
+  stuck-data detector must therefore accept data only if transitions persist with the offset DAC moved
+  off its null by more than the noise plus the samplers' mismatch, in each direction. The trim's own
+  "data transitions seen" test (which sets `cal_err`) uses the same rule, so noise near the null during
+  the search does not flag a good part. The model trains with 2 mV rms noise and with opposite offsets
+  in the two samplers.
+- **A receiver reset while the far end transmits (second review, case 4).** The trim must not rely on the
+  far end going idle after the receiver's reset: the requirements promise no idle period. The
+  sequencer isolates the CTLE input during the trim (series switches between the pads and the CTLE
+  gates, with shunts from the gates to vcm, is the suggested circuit; its effect on return loss and
+  noise is to be shown by `rx_ac` and the lane before it is adopted). The model gets a run with data
+  present from reset; training must still complete within 100 us.
+- **Code lines from one register edge (second review, case 3).** The six PI code lines leave registers
+  clocked by one edge, so their skew stays within the 15 ps that `bench/pi_step.sp` tests; the PI's
+  I-polarity line carries a glitch filter (cells/pi.sch) that covers the s5/s4 flash at the quadrant
+  wraps within that skew.
+
+## The model
+
+- **Noise referred through each setting's full response (second review, case 2).** The 2 mV rms input
+  noise is defined at the pad, white over a stated bandwidth, and passed through each boost setting's
+  whole frequency response to the sampler input, never scaled by the DC gain. The jitter it causes is
+  that noise over the local slope of the received waveform at the sampling phase. The timing budget is
+  recomputed with it (`bench/noise_jitter.sp` gives the transistor front end's figures).
+
+## The logic's flow and the capture interface
+
+- **The demultiplexer-to-capture interface (second review, case 5).** The capture edge is the rising
+  edge of ck2g (written once, in `netlist/slice.sp`); d[7:0] are launched by its falling edge. The lane
+  bench prints the minimum and maximum d-to-ck2g delay at the port at every corner
+  (`d_to_ck2g_min_ps`, `d_to_ck2g_max_ps`, from the launching edge). The logic's flow takes those
+  figures, widened by their spread over the corners, as its input delays against ck2g with a propagated
+  clock, so that the routed clock tree's delay is timed against them.
