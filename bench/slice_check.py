@@ -21,32 +21,28 @@ import sys
 
 import numpy as np
 
+# The PRBS7 generator (x^7 + x^6 + 1, seed 1111111, the sequence the deck's PWL was written from) and the
+# crossing finder are the lane bench's own.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from run import crossings, prbs7  # noqa: E402
+
 UI = float(os.environ.get("SLICE_UI_PS", "62.5")) * 1e-12   # 50 for a 20 Gb/s run
 T0 = 100e-12          # first sampling instant (50 % crossing of the first ck rise)
 NBITS = 180           # bits in the deck's PWL
 T_START = 2.0e-9      # words before this are start-up (dividers settling, pipeline filling)
 
 
-def prbs7(n):
-    """PRBS7, x^7 + x^6 + 1, seed 1111111, exactly as the deck's PWL was written."""
-    s = [1] * 7
-    out = []
-    for _ in range(n):
-        b = s[6] ^ s[5]
-        out.append(s[6])
-        s = [b] + s[:6]
-    return np.array(out)
-
-
-def crossings(t, x, lvl, rising=None):
-    """Times where x crosses lvl (linear interpolation); rising True/False/None selects the edges."""
-    above = x > lvl
-    idx = np.where(above[1:] != above[:-1])[0]
-    if rising is True:
-        idx = idx[above[idx + 1]]
-    elif rising is False:
-        idx = idx[~above[idx + 1]]
-    return t[idx] + (lvl - x[idx]) / (x[idx + 1] - x[idx]) * (t[idx + 1] - t[idx])
+def margins(changes, edges):
+    """Least setup (edge - last change before it) and hold (first change after it - edge) over the edges."""
+    setup = hold = 1e9
+    for te in edges:
+        before = changes[changes < te]
+        after = changes[changes > te]
+        if len(before):
+            setup = min(setup, te - before[-1])
+        if len(after):
+            hold = min(hold, after[0] - te)
+    return setup, hold
 
 
 def main():
@@ -103,15 +99,8 @@ def main():
     dt = np.array(dt)
     print("d_to_ck2g_min_ps = %.1f" % (dt.min() * 1e12))
     print("d_to_ck2g_max_ps = %.1f" % (dt.max() * 1e12))
-    setup = hold = 1e9
     dchg = np.sort(np.concatenate([crossings(t, d[i], half) for i in range(8)]))
-    for tc in cap:
-        before = dchg[dchg < tc]
-        after = dchg[dchg > tc]
-        if len(before):
-            setup = min(setup, tc - before[-1])
-        if len(after):
-            hold = min(hold, after[0] - tc)
+    setup, hold = margins(dchg, cap)
     print("d_capture_setup_ps = %.1f" % (setup * 1e12))
     print("d_capture_hold_ps = %.1f" % (hold * 1e12))
 
@@ -120,14 +109,7 @@ def main():
     edges = edges[(edges > T_START) & (edges < t[-1] - 150e-12)]
     chg = np.sort(np.concatenate([crossings(t, col[n], half)
                                   for n in ("v(xslice.r0)", "v(xslice.r1)")]))
-    setup = hold = 1e9
-    for te in edges:
-        before = chg[chg < te]
-        after = chg[chg > te]
-        if len(before):
-            setup = min(setup, te - before[-1])
-        if len(after):
-            hold = min(hold, after[0] - te)
+    setup, hold = margins(chg, edges)
     print("demux_setup_ps = %.1f" % (setup * 1e12))
     print("demux_hold_ps = %.1f" % (hold * 1e12))
     return 0
