@@ -37,26 +37,27 @@ compared with the bit sent (the specification's first milestone).
 
 ## Results
 
-Each figure names the run that made it; all are transistor-level ngspice runs of the schematics
-(pre-layout), through `signoff sim signoff/eurus_span.toml BENCH --corner C` unless the run says
-otherwise. Limits are the specification's; rows marked "project" are the architecture's budgets kept as
-the project's own rows.
+Each figure names the bench that made it. All of them come from one run of
+`signoff run signoff/eurus_span.toml` (the run `make test` makes) on commit f4c17ab, on the
+schematics' netlists (pre-layout transistors in ngspice 45), except where the run column says
+otherwise. Limits are the specification's; rows marked "project" are the architecture's budgets kept
+as the project's own rows.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s | bits in error / bits compared | 0 / 533 | 0 / 533 | 0 / 533 | 0; ≥ 508 | `lane` (ff: `python3 model/run.py lane` with the ff header) |
-| eye at the sampler input, long | height, width | 310.3 mV, 0.856 UI | 286.5 mV, 0.772 UI | 270 mV, 0.88 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled | height, width | 309.2 mV, 0.804 UI | 289.9 mV, 0.872 UI | – | stretch: as above | `lane` at wire = 2 |
+| PRBS7, long channel, 16 Gb/s | bits in error / bits compared | 0 / 533 | 0 / 533 | 0 / 533 | 0; ≥ 508 | `lane` |
+| eye at the sampler input, long | height, width | 310.1 mV, 0.856 UI | 286.5 mV, 0.772 UI | 270 mV, 0.88 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled | height, width | – | 289.9 mV, 0.872 UI | – | stretch: as above (ss) | `lane` at wire = 2 |
 | energy | pJ/bit, all supplies and bench clock sources | 0.321 | 0.269 | 0.371 | ≤ 1.2 (tt) | `lane` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.5 / −0.1 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.1 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
 | far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.11 | 0.07 | 0.16 | ≤ 5 | `lane` |
 | return loss 0.1-8 GHz | worst dB | −14.31 | −11.62 | −14.99 | ≤ −10 | `rx_ac` |
 | CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.45 / 16.25 | 0.78 / 14.01 | 0.18 / 15.29 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
 | input capacitance beyond the pad (DR11) | fF a side | 6.1 | 5.6 | 6.6 | budget ≤ 20 | `rx_ac` |
-| channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `python3 channel/check.py` |
-| channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `python3 channel/check.py` |
-| channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `python3 channel/check.py` |
+| channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `channel` |
+| channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `channel` |
+| channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `channel` |
 | LA gain (project, DR6) | dB | 16.19 | 13.50 | 15.30 | ≥ 12 | `la` |
 | LA bandwidth (project) | GHz | 29.2 | 26.9 | 34.5 | ≥ 20 | `la` |
 | LA swing (project) | mVppd | 301 | 308 | 287 | 250-350 | `la` |
@@ -68,9 +69,7 @@ the project's own rows.
 | sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.98, 0.62 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
 | PI code stepped with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.54; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
 
-The lane's figures at tt and ss are from `signoff sim signoff/eurus_span.toml lane --corner tt` and
-`--corner ss` (which also runs the doubled-wire-load case); ff from the same bench script run by hand
-with the ff header. The closure of the lane, stand-ins first and then one leaf at a time, is recorded in
+The closure of the lane, stand-ins first and then one leaf at a time, is recorded in
 `docs/lane-closure.md`; the eye at tt is `docs/eye_tt.png`, the channels' loss `docs/channel_loss.png`.
 The noise-to-jitter check of the second review (case 2) is in `docs/review.md`.
 
