@@ -20,6 +20,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -27,6 +28,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.dont_write_bytecode = True         # no __pycache__ in the repo
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402  (the RLGC of the lines and the channels' segments)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import run as R  # noqa: E402  (the ngspice runner and its log checks, shared with the lane bench)
 
 UI, EDGE, T0 = 62.5e-12, 15e-12, 100e-12
 DF, NAC = 10e6, 10000                   # AC: 10 MHz to 100 GHz
@@ -46,24 +49,11 @@ def info(msg, rep=[]):
 
 
 def run_ngspice(run, name, body):
-    deck = os.path.join(run, f"{name}.sp")
-    with open(deck, "w") as fh:
-        fh.write(body)
-    log = os.path.join(run, f"{name}.log")
+    """Run one deck with the lane bench's runner (the same log checks); exit non-zero on any failure."""
     try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True,
-                           timeout=900)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        fail(f"ngspice did not run on {deck}: {e}")
-    text = p.stdout + p.stderr
-    with open(log, "w") as fh:
-        fh.write(text)
-    if p.returncode != 0:
-        fail(f"ngspice exit {p.returncode} on {deck} (log {log})")
-    bad = re.search(r"^.*(\berror\b|abort|timestep too small|singular matrix|no such vector|"
-                    r"not found|cannot|fatal).*$", text, re.I | re.M)
-    if bad:
-        fail(f"ngspice reported '{bad.group(0).strip()}' on {deck} (log {log})")
+        text, _ = R.run_ngspice(body, Path(run), name, timeout=900)
+    except (R.BenchError, OSError, subprocess.TimeoutExpired) as e:
+        fail(str(e))
     return text
 
 
@@ -91,7 +81,7 @@ def ac(run, chan):
         "Vp sp 0 dc 0.5 ac 0.5\nVn sn 0 dc -0.5 ac -0.5\n.control\nop\n"
         "let dc21 = 2*(v(outp)-v(outn))\nprint dc21\n"
         f"ac lin {NAC} {DF:g} {DF * NAC:g}\nlet s21 = 2*(v(outp)-v(outn))\n"
-        f"wrdata {chan}_ac.txt s21\n.endc\n.end\n")
+        f"wrdata {chan}_ac.txt s21\necho DONE\n.endc\n.end\n")
     text = run_ngspice(run, f"{chan}_ac", body)
     m = re.search(r"^dc21\s*=\s*([-+0-9.eE]+)", text, re.M)
     if not m:
@@ -109,7 +99,7 @@ def tran(run, chan):
         f"Vp sp 0 pulse(0 0.5 {T0:g} {EDGE:g} {EDGE:g} {pw:g} 1)\n"
         f"Vn sn 0 pulse(0 -0.5 {T0:g} {EDGE:g} {EDGE:g} {pw:g} 1)\n"
         f".control\ntran 0.25p {tstop:g} 0 0.5p\nlet vd = v(outp)-v(outn)\n"
-        f"wrdata {chan}_tran.txt vd\n.endc\n.end\n")
+        f"wrdata {chan}_tran.txt vd\necho DONE\n.endc\n.end\n")
     run_ngspice(run, f"{chan}_tran", body)
     a = read(os.path.join(run, f"{chan}_tran.txt"), 2)
     if a[-1, 0] < tstop * (1 - 1e-6):

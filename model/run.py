@@ -45,7 +45,8 @@ PATTERN_BITS = 560          # bits sent after the idle (about 4.4 PRBS7 periods)
 # ngspice log lines that void a run (as signoff reads them), and the abort at exit code 0
 BAD_LOG = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|aborted|"
                      r"interrupted due to error|[Tt]imestep too small|no such command|is not a valid .* line, ignored|"
-                     r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit",
+                     r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                     r"[Ss]ingular matrix|no such vector",
                      re.M)
 
 
