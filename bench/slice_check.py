@@ -22,9 +22,9 @@ import sys
 import numpy as np
 
 # The PRBS7 generator (x^7 + x^6 + 1, seed 1111111, the sequence the deck's PWL was written from) and the
-# crossing finder are the lane bench's own.
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-from run import crossings, prbs7  # noqa: E402
+# crossing finder are the benches' shared ones (bench/benchlib.py).
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchlib import crossings, prbs7  # noqa: E402
 
 UI = float(os.environ.get("SLICE_UI_PS", "62.5")) * 1e-12   # 50 for a 20 Gb/s run
 T0 = 100e-12          # first sampling instant (50 % crossing of the first ck rise)

@@ -28,8 +28,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.dont_write_bytecode = True         # no __pycache__ in the repo
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402  (the RLGC of the lines and the channels' segments)
-sys.path.insert(0, os.path.join(HERE, "..", "model"))
-import run as R  # noqa: E402  (the ngspice runner and its log checks, shared with the lane bench)
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+import benchlib as R  # noqa: E402  (the ngspice runner and its log checks, shared by the benches)
 
 UI, EDGE, T0 = 62.5e-12, 15e-12, 100e-12
 DF, NAC = 10e6, 10000                   # AC: 10 MHz to 100 GHz

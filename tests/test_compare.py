@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the lane bench's bit comparison (model/run.py): no simulation.
+"""Tests of the benches' bit comparison (bench/benchlib.py, used by the lane bench): no simulation.
 
 A flipped bit is counted; a stream reversed within its 8-bit words fails; a latency shift alone passes.
 Exits non-zero on any failure and ends with the line "N passed, M failed"."""
@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import run  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import benchlib as run  # noqa: E402
 
 results = []
 

@@ -1,4 +1,4 @@
-"""eurus-span: the tt code sweep behind model/codes_tt.txt (`python3 model/run.py sweep`).
+"""eurus-span: the tt code sweep behind model/codes_tt.txt (`python3 bench/sweep.py`).
 
 Chosen by simulation at tt, not by training (training replaces this later):
   1. boost: for each setting of netlist/boost_table.txt, a short run of the far end, the long channel and
@@ -14,37 +14,18 @@ import concurrent.futures as cf
 import datetime
 import math
 import os
-import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 
-import run as R
+import sys
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import benchlib as B  # noqa: E402
+import run as R  # noqa: E402  (the lane bench's deck pieces: far end, supplies, clocks, codes)
 
 SWEEP_BITS = 254            # two PRBS7 periods after the idle
-
-
-def boost_table(path=None):
-    """setting -> (rcode, ccode) from netlist/boost_table.txt: lines of integers 'setting rcode ccode'
-    (comments after '#'); codes may be written as integers or as 4-bit binary strings (b3..b0)."""
-    path = Path(path) if path else R.ROOT / "netlist" / "boost_table.txt"
-    if not path.is_file():
-        raise R.BenchError(f"{path} is missing")
-    table = {}
-    for line in path.read_text().splitlines():
-        words = line.split("#")[0].replace(",", " ").split()
-        if len(words) < 3 or not words[0].isdigit():
-            continue
-        def code(w):
-            w = w.lower().removeprefix("0b")
-            if len(w) == 4 and set(w) <= {"0", "1"}:
-                return int(w, 2)
-            return int(w)
-        table[int(words[0])] = (code(words[1]), code(words[2]))
-    if not table:
-        raise R.BenchError(f"{path} holds no 'setting rcode ccode' line")
-    return table, path
 
 
 def _folder(base, name):
@@ -88,9 +69,9 @@ def clk_deck(header, cells, levels, codes, vdd, clk, tstop):
 
 
 def sweep(args):
-    run_dir, header, netlist, vdd, corner = R.env_setup(args)
+    run_dir, header, netlist, vdd, corner = B.env_setup("sweep", args.corner)
     if corner != "tt":
-        raise R.BenchError(f"the sweep is made at tt (SIGNOFF_CORNER is {corner})")
+        raise B.BenchError(f"the sweep is made at tt (SIGNOFF_CORNER is {corner})")
     base = run_dir / "sweep"
     base.mkdir(exist_ok=True)
     shutil.copy(run_dir / ".spiceinit", base / ".spiceinit")
@@ -99,11 +80,11 @@ def sweep(args):
     levels = R.level_files(args)
     chan = R.channel_file(args)
     clk = R.clock_levels(args)
-    table, table_path = boost_table(os.environ.get("LANE_BOOST_TABLE"))
+    table, table_path = B.boost_table(os.environ.get("LANE_BOOST_TABLE"))
     flight, _ = R.flight_time(base, header, chan)
-    t_idle = math.ceil(flight / R.UI) * R.UI
-    bits = R.prbs7(SWEEP_BITS)
-    tstop = t_idle + flight + SWEEP_BITS * R.UI
+    t_idle = math.ceil(flight / B.UI) * B.UI
+    bits = B.prbs7(SWEEP_BITS)
+    tstop = t_idle + flight + SWEEP_BITS * B.UI
     afe_levels = [f for f in levels if f.stem in ("ctle", "la", "afe")]
     clk_levels = [f for f in levels if f.stem in ("clkgen", "slice")]
 
@@ -111,30 +92,30 @@ def sweep(args):
         rc, cc = table[setting]
         folder = _folder(base, f"afe{setting:02d}")
         codes = dict(rcode=rc, ccode=cc, pi=0, dac=32)
-        R.run_ngspice(afe_deck(header, cells, afe_levels, chan, codes, vdd, bits, t_idle, tstop), folder, "afe")
-        d = R.read_wrdata(folder / "afe.dat")
+        B.run_ngspice(afe_deck(header, cells, afe_levels, chan, codes, vdd, bits, t_idle, tstop), folder, "afe")
+        d = B.read_wrdata(folder / "afe.dat")
         t, v = d["time"], d["vsamp"]
         if t[-1] < tstop * (1 - 1e-6):
-            raise R.BenchError(f"afe run {setting} stopped short")
-        t0 = R.align(t, v, bits, t_idle + 0.5 * flight, t_idle + 1.5 * flight + 40 * R.UI, step=1e-12)
-        t0 = R.align(t, v, bits, t0 - R.UI, t0 + R.UI, step=0.25e-12)
-        last = int((t[-1] - t0) / R.UI) - 2
-        eye = R.eye_of(t, v, bits, t0, R.SETTLE_BITS, last)
+            raise B.BenchError(f"afe run {setting} stopped short")
+        t0 = B.align(t, v, bits, t_idle + 0.5 * flight, t_idle + 1.5 * flight + 40 * B.UI, step=1e-12)
+        t0 = B.align(t, v, bits, t0 - B.UI, t0 + B.UI, step=0.25e-12)
+        last = int((t[-1] - t0) / B.UI) - 2
+        eye = B.eye_of(t, v, bits, t0, R.SETTLE_BITS, last)
         return setting, eye
 
     def clk_job(code):
         folder = _folder(base, f"clk{code:02d}")
         codes = dict(rcode=0, ccode=0, pi=code, dac=32)
-        R.run_ngspice(clk_deck(header, cells, clk_levels, codes, vdd, clk, 2e-9), folder, "clk")
-        d = R.read_wrdata(folder / "clk.dat")
+        B.run_ngspice(clk_deck(header, cells, clk_levels, codes, vdd, clk, 2e-9), folder, "clk")
+        d = B.read_wrdata(folder / "clk.dat")
         t, v = d["time"], d["v(ck)"]
-        edges = R.crossings(t, v, vdd / 2, rising=True)
+        edges = B.crossings(t, v, vdd / 2, rising=True)
         edges = edges[edges > 1.0e-9]
         if len(edges) < 5:
-            raise R.BenchError(f"ck does not toggle at PI code {code}")
-        ph = (edges % R.UI) / R.UI                     # phase of each edge within a UI (circular mean)
+            raise B.BenchError(f"ck does not toggle at PI code {code}")
+        ph = (edges % B.UI) / B.UI                     # phase of each edge within a UI (circular mean)
         ang = np.angle(np.mean(np.exp(2j * np.pi * ph)))
-        return code, (ang / (2 * np.pi) % 1.0) * R.UI, float(np.std(np.diff(edges)))
+        return code, (ang / (2 * np.pi) % 1.0) * B.UI, float(np.std(np.diff(edges)))
 
     with cf.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         afe_res = dict(pool.map(afe_job, sorted(table)))
@@ -144,20 +125,20 @@ def sweep(args):
     for s in sorted(afe_res):
         e = afe_res[s]
         print(f"#   {s:2d} {table[s][0]:2d} {table[s][1]:2d} {e['height'] * 1e3:8.1f} {e['width']:.3f} "
-              f"{(e['centre'] % R.UI) * 1e12:6.1f}")
+              f"{(e['centre'] % B.UI) * 1e12:6.1f}")
     win = max(sorted(afe_res), key=lambda s: (max(afe_res[s]["height"], 0) * afe_res[s]["width"], afe_res[s]["height"], -s))
-    centre = afe_res[win]["centre"] % R.UI
+    centre = afe_res[win]["centre"] % B.UI
     print("# PI sweep: code ck_rise_mod_ui_ps")
     for c in sorted(clk_res):
         print(f"#   {c:2d} {clk_res[c][0] * 1e12:6.2f}")
     def miss(c):
-        x = (clk_res[c][0] - centre) / R.UI
-        return abs((x + 0.5) % 1.0 - 0.5) * R.UI
+        x = (clk_res[c][0] - centre) / B.UI
+        return abs((x + 0.5) % 1.0 - 0.5) * B.UI
     pi = min(sorted(clk_res), key=miss)
     rc, cc = table[win]
     e = afe_res[win]
     stamp = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
-    cmd = "python3 model/run.py sweep" + (f" --standin {args.standin}" if standins else "")
+    cmd = "python3 bench/sweep.py" + (f" --standin {args.standin}" if standins else "")
     text = f"""# eurus-span lane codes at tt.
 # CHOSEN BY THIS SWEEP AT TT, NOT BY TRAINING (training replaces this file's use later).
 # Made by: {cmd}   ({stamp}, corner {corner}, header {header}, cells {netlist}, stand-ins: {','.join(standins) or 'none'})
@@ -174,9 +155,26 @@ ccode = {cc}
 pi = {pi}
 dac = 32
 """
-    out = Path(args.codes) if args.codes else R.ROOT / "model" / "codes_tt.txt"
+    out = Path(args.codes) if args.codes else B.ROOT / "model" / "codes_tt.txt"
     out.write_text(text)
     print(text, end="")
     print(f"# written to {out}")
     print(f"standin_blocks = {n_standin}")
     return 0
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    R.add_lane_options(ap)
+    args = ap.parse_args(argv)
+    args.mode = "sweep"
+    try:
+        return sweep(args)
+    except B.BenchError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""eurus-span: the benches' shared Python (no simulation of its own).
+
+What every bench script needs and none owns: the PRBS7 generator and the bit comparison, the waveform
+helpers (crossings, the folded eye, alignment), the run folder and corner header, the ngspice runner with
+its log checks, the wrdata reader, and the bench world's constants written once (the bit rate, the bench
+clock levels and the capture edge of ck2g). The lane and model script (model/run.py), the sweep
+(bench/sweep.py), the slice and channel checks import it; it imports none of them.
+"""
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["rx_term", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "pi", "c2mos",
+          "tspc_div2", "demux14", "bias"]
+UI = 62.5e-12               # 16 Gb/s
+FCLK = 8e9                  # half-rate clock
+PRBS_SEED = 0x7F            # fixed seed of the PRBS7 generator
+
+# ngspice log lines that void a run (as signoff reads them), and the abort at exit code 0
+BAD_LOG = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|aborted|"
+                     r"interrupted due to error|[Tt]imestep too small|no such command|is not a valid .* line, ignored|"
+                     r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                     r"[Ss]ingular matrix|no such vector",
+                     re.M)
+
+class BenchError(Exception):
+    pass
+
+
+
+# ----------------------------------------------------------------------------------------------------
+# PRBS7 and the bit comparison (imported by tests/test_compare.py; no simulation here)
+
+def prbs7(n, seed=PRBS_SEED):
+    """n bits of PRBS7 (x^7 + x^6 + 1), Fibonacci LFSR from a fixed non-zero seed."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("PRBS7 seed must be non-zero")
+    out = []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        out.append((state >> 6) & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return np.array(out, dtype=np.int8)
+
+
+def unpack_words(words):
+    """Words of 8 bits as read at d0..d7 (one row a word, column k = d_k) -> the serial stream.
+    d0 is the earliest bit of a word (the one written order, netlist/slice.sp); nothing is reordered."""
+    words = np.asarray(words, dtype=np.int8)
+    return words.reshape(-1)
+
+
+def compare_bits(rx, tx, first=0, min_bits=127):
+    """Compare the received stream rx with the sent bits tx, searching over latency only.
+
+    rx[j] is taken to be tx[j - L] for one latency L (any integer); only rx bits whose sent index
+    j - L lies in [first, len(tx)) are compared. A latency locks when under 5 % of its bits are in error;
+    of the locked latencies the one that compares the most bits wins (so a shorter window can never hide
+    an error), else the lowest error rate. Returns dict(errors, bits, latency, locked).
+    The order of bits is never searched."""
+    rx = np.asarray(rx, dtype=np.int8)
+    tx = np.asarray(tx, dtype=np.int8)
+    best = None
+    for lat in range(-len(tx), len(rx)):
+        j0 = max(0, first + lat)
+        j1 = min(len(rx), len(tx) + lat)
+        n = j1 - j0
+        if n < min_bits:
+            continue
+        err = int(np.count_nonzero(rx[j0:j1] != tx[j0 - lat:j1 - lat]))
+        locked = err < 0.05 * n
+        key = (0, -n, err) if locked else (1, err / n, -n)
+        if best is None or key < best[0]:
+            best = (key, err, n, lat)
+    if best is None:
+        return dict(errors=None, bits=0, latency=None, locked=False)
+    key, err, n, lat = best
+    return dict(errors=err, bits=n, latency=lat, locked=key[0] == 0)
+
+
+
+# ----------------------------------------------------------------------------------------------------
+# waveform helpers
+
+def crossings(t, v, level, rising=None):
+    """Times where v crosses level (linear interpolation); rising True/False/None for both."""
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else
+                     (s[:-1] >= 0) & (s[1:] < 0) if rising is False else
+                     np.signbit(s[:-1]) != np.signbit(s[1:]))[0]
+    f = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+def eye_of(t, v, bits, t0, first, last, step=0.25e-12):
+    """Folded eye of v (differential) for sent bits[first:last], bit k centred near t0 + (k + 0.5) UI.
+    Returns dict(height, width, centre) where centre is the absolute time of bit 0's eye centre;
+    height is the vertical opening at the centre phase, width the horizontal opening at 0 V (UI)."""
+    k = np.arange(first, last)
+    b = bits[first:last].astype(bool)
+    phases = np.arange(-0.5 * UI, 0.5 * UI, step)
+    up = np.empty(len(phases))
+    lo = np.empty(len(phases))
+    for i, ph in enumerate(phases):
+        val = np.interp(t0 + (k + 0.5) * UI + ph, t, v)
+        up[i] = val[b].min()
+        lo[i] = val[~b].max()
+    height = up - lo
+    ok = (up > 0) & (lo < 0)
+    # longest run of open phases at 0 V
+    best_len, best_start, run, start = 0, None, 0, 0
+    for i, o in enumerate(ok):
+        if o:
+            if run == 0:
+                start = i
+            run += 1
+            if run > best_len:
+                best_len, best_start = run, start
+        else:
+            run = 0
+    if best_len:
+        ic = best_start + (best_len - 1) // 2
+        width = best_len * step / UI
+    else:
+        ic = int(np.argmax(height))
+        width = 0.0
+    return dict(height=float(height[ic]), width=float(width), centre=float(t0 + 0.5 * UI + phases[ic]),
+                phases=phases, up=up, lo=lo, touches=bool(best_len and (best_start == 0 or best_start + best_len == len(ok))))
+
+
+def align(t, v, bits, t_lo, t_hi, step=0.5e-12):
+    """Delay t0 (in [t_lo, t_hi]) that best correlates v at bit centres t0 + (k + 0.5) UI with bits."""
+    s = 2.0 * bits - 1.0
+    k = np.arange(len(bits))
+    cand = np.arange(t_lo, t_hi, step)
+    score = [np.dot(np.interp(c + (k + 0.5) * UI, t, v), s) for c in cand]
+    return float(cand[int(np.argmax(score))])
+
+
+
+CORNERS = {"tt": ("TT", 25, 0.70, 1.0, 1.0), "ss": ("SS", 105, 0.665, 1.2, 1.2), "ff": ("FF", 0, 0.735, 0.8, 0.8)}
+
+def env_setup(mode, corner_default="tt"):
+    """Run folder, header, cells netlist, vdd and corner: signoff's ($SIGNOFF_DIR, $SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_VDD), or, by hand with none of them set, a header of the
+    same form for --corner written into the run folder and the cells of build/cells/ (`make netlists`)."""
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or (ROOT / "build" / f"{mode}_run")).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    corner = os.environ.get("SIGNOFF_CORNER") or corner_default
+    if not header and not netlist and not os.environ.get("SIGNOFF_DIR"):
+        proc, temp, vdd, rs, cs = CORNERS[corner]
+        header = run_dir / "header.spice"
+        header.write_text(f"* {corner}, written by model/run.py as signoff writes its header\n"
+                          f".include {pdk}/asap7/models/ngspice/7nm_{proc}.pm\n.option seed=1\n.temp {temp}\n"
+                          f".param vdd={vdd}\n.param rscale={rs}\n.param cscale={cs}\n.param wire=1\n")
+        cells = [ROOT / "build" / "cells" / f"{c}.spice" for c in LEAVES]
+        have = [c for c in cells if c.is_file()]
+        netlist = run_dir / "cells.spice"
+        netlist.write_text("".join(c.read_text() for c in have))
+        print(f"# own header for {corner} and the {len(have)} cells of build/cells (no signoff environment)")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or is no file")
+    if not netlist or not Path(netlist).is_file():
+        raise BenchError("SIGNOFF_NETLIST is not set or is no file")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(r"(?im)^\.param\s+vdd\s*=\s*([\d.]+)", Path(header).read_text())[1])
+    (run_dir / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return run_dir, Path(header).resolve(), Path(netlist).resolve(), vdd, corner
+
+
+
+def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
+    """Run one deck in run_dir; fail on any error, abort, or a transient short of its stop time."""
+    (run_dir / f"{name}.sp").write_text(deck)
+    log = run_dir / f"{name}.log"
+    t0 = time.time()
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    dt = time.time() - t0
+    text = log.read_text(errors="replace")
+    bad = [m.group(0).strip() for m in BAD_LOG.finditer(text)]
+    bad = [b for b in bad if b]
+    if proc.returncode != 0 or bad:
+        lines = [ln for ln in text.splitlines() if BAD_LOG.search(ln)][:5]
+        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): {' | '.join(lines) or 'see ' + str(log)}")
+    if "DONE" not in text:
+        raise BenchError(f"ngspice on {name} did not reach the end of its control script (see {log})")
+    return text, dt
+
+
+
+def read_wrdata(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header of names, then columns."""
+    with open(path) as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def boost_table(path=None):
+    """setting -> (rcode, ccode) from netlist/boost_table.txt: lines of integers 'setting rcode ccode'
+    (comments after '#'); codes may be written as integers or as 4-bit binary strings (b3..b0)."""
+    path = Path(path) if path else B.ROOT / "netlist" / "boost_table.txt"
+    if not path.is_file():
+        raise B.BenchError(f"{path} is missing")
+    table = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].replace(",", " ").split()
+        if len(words) < 3 or not words[0].isdigit():
+            continue
+        def code(w):
+            w = w.lower().removeprefix("0b")
+            if len(w) == 4 and set(w) <= {"0", "1"}:
+                return int(w, 2)
+            return int(w)
+        table[int(words[0])] = (code(words[1]), code(words[2]))
+    if not table:
+        raise B.BenchError(f"{path} holds no 'setting rcode ccode' line")
+    return table, path
