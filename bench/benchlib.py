@@ -211,9 +211,9 @@ def read_wrdata(path):
 def boost_table(path=None):
     """setting -> (rcode, ccode) from netlist/boost_table.txt: lines of integers 'setting rcode ccode'
     (comments after '#'); codes may be written as integers or as 4-bit binary strings (b3..b0)."""
-    path = Path(path) if path else B.ROOT / "netlist" / "boost_table.txt"
+    path = Path(path) if path else ROOT / "netlist" / "boost_table.txt"
     if not path.is_file():
-        raise B.BenchError(f"{path} is missing")
+        raise BenchError(f"{path} is missing")
     table = {}
     for line in path.read_text().splitlines():
         words = line.split("#")[0].replace(",", " ").split()
@@ -226,5 +226,5 @@ def boost_table(path=None):
             return int(w)
         table[int(words[0])] = (code(words[1]), code(words[2]))
     if not table:
-        raise B.BenchError(f"{path} holds no 'setting rcode ccode' line")
+        raise BenchError(f"{path} holds no 'setting rcode ccode' line")
     return table, path
