@@ -228,3 +228,12 @@ def boost_table(path=None):
     if not table:
         raise BenchError(f"{path} holds no 'setting rcode ccode' line")
     return table, path
+
+
+def cpu_seconds():
+    """CPU time (user + system) of this process and of every child it has waited for (ngspice,
+    Verilator, the model), in seconds: what a command bench prints as `cpu_s` (bench/cpu_report.py)."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""CPU time of each bench run of a sign-off run, and their sum (printed by `make test`).
+
+    python3 bench/cpu_report.py build/signoff/eurus_span
+
+Reads the run folders signoff leaves under SPEC/BENCH/WHERE/ (WHERE is the corner, and the corner with
+its parameters for an `at` run). A command bench prints its own `cpu_s = N` (its process and every
+child it waited for: ngspice, Verilator, the model); a deck bench is one single-threaded ngspice run whose
+log ends with "Total elapsed time (seconds) = N", which is its CPU time within a few per cent. A run folder
+with neither is an error: the script exits 1 and says which, so no bench is left out of the sum.
+"""
+import re
+import sys
+from pathlib import Path
+
+CPU_LINE = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+NGSPICE_LINE = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+def run_time(folder):
+    """CPU seconds of one bench run folder, and how they were read."""
+    cmd = folder / "command.log"
+    if cmd.is_file():
+        hits = CPU_LINE.findall(cmd.read_text(errors="replace"))
+        if hits:
+            return float(hits[-1]), "cpu_s"
+        return None, "command.log has no cpu_s line"
+    total, n = 0.0, 0
+    for log in sorted(folder.glob("*.log")):
+        for hit in NGSPICE_LINE.findall(log.read_text(errors="replace")):
+            total += float(hit)
+            n += 1
+    if n:
+        return total, f"ngspice ({n} run{'s' if n > 1 else ''})"
+    return None, "no command.log and no ngspice log with its time"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    top = Path(argv[1])
+    spec = top / "spec"
+    if not spec.is_dir():
+        print(f"cpu_report: {spec} is missing", file=sys.stderr)
+        return 1
+    rows, bad = [], []
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        for where in sorted(p for p in bench.iterdir() if p.is_dir()):
+            secs, how = run_time(where)
+            if secs is None:
+                bad.append(f"{bench.name}/{where.name}: {how}")
+            else:
+                rows.append((bench.name, where.name, secs, how))
+    if not rows and not bad:
+        print(f"cpu_report: no bench run folder under {spec}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<12} {'where':<16} {'CPU min':>8}  read from")
+    for b, w, s, how in rows:
+        print(f"{b:<12} {w:<16} {s / 60:8.2f}  {how}")
+    total = sum(r[2] for r in rows) / 60
+    print(f"{'all benches':<29} {total:8.2f}  (CPU minutes; budget 200)")
+    for line in bad:
+        print(f"cpu_report: no CPU time for {line}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
