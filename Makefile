@@ -43,10 +43,14 @@ channel: tools
 own-tests: netlists
 	$(PYTHON) tests/test_compare.py
 
+# After the run: the CPU time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
+# of what is not met or not built. A bench run whose CPU time cannot be read fails the target.
 signoff: netlists
 	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
+	  echo "---- CPU time of each bench ----"; cpu=0; $(PYTHON) bench/cpu_report.py build/signoff/eurus_span || cpu=1; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; \
 	  last=$$(tail -n 1 build/signoff.log); \
+	  [ $$cpu -eq 0 ] || { echo "the CPU time of a bench could not be read" >&2; exit 1; }; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "sign-off did not pass: $$last" >&2; exit 1;; esac
 
 test: tools own-tests signoff
