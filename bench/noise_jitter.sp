@@ -7,7 +7,7 @@
 * stated band, and reaches the samplers through each setting's FULL frequency response |H(f)|^2, not
 * through the DC gain nor through the gain at one frequency. This deck gives that |H(f)|.
 *
-* Three copies of the afe (rx_term, bias, ctle, la with os_dac at code 32 = zero), each driven by its own
+* Three copies of the afe (rx_term, rx_iso with iso = 0, bias, ctle, la with os_dac at code 32 = zero), each driven by its own
 * ideal differential Norton source (10 mA ac behind 100 ohm differential, no DC path, so the pads sit at
 * vcm). H = (outp - outn) / (padp - padn) is the transfer from the pad voltage itself, so it does not
 * depend on the source impedance; the pad capacitance and termination sit ahead of the pad node and do
@@ -38,21 +38,21 @@ vhi hi 0 {vdd}
 
 * setting 0: R 13 (r0 r1 r2 r3 = 1 0 1 1), C 6 (c0 c1 c2 c3 = 0 1 1 0); os_dac 32 (os5 only)
 Iref0 vdd iref0 100u
-Xa0 p0 n0 iref0 op0 on0 hi lo hi hi lo hi hi lo lo lo lo lo lo hi vbn0 vdd 0 afe
+Xa0 p0 n0 iref0 op0 on0 hi lo hi hi lo hi hi lo lo lo lo lo lo hi lo vbn0 vdd 0 afe
 Rs0 p0 n0 100
 Is0 n0 p0 dc 0 ac 10m
 Cl0p op0 0 {2f+0.15f*wire}
 Cl0n on0 0 {2f+0.15f*wire}
 * setting 10: R 2 (r0 r1 r2 r3 = 0 1 0 0), C 14 (c0 c1 c2 c3 = 0 1 1 1)
 Iref10 vdd iref10 100u
-Xa10 p10 n10 iref10 op10 on10 lo hi lo lo lo hi hi hi lo lo lo lo lo hi vbn10 vdd 0 afe
+Xa10 p10 n10 iref10 op10 on10 lo hi lo lo lo hi hi hi lo lo lo lo lo hi lo vbn10 vdd 0 afe
 Rs10 p10 n10 100
 Is10 n10 p10 dc 0 ac 10m
 Cl10p op10 0 {2f+0.15f*wire}
 Cl10n on10 0 {2f+0.15f*wire}
 * setting 15: R 0 (r0 r1 r2 r3 = 0 0 0 0), C 9 (c0 c1 c2 c3 = 1 0 0 1)
 Iref15 vdd iref15 100u
-Xa15 p15 n15 iref15 op15 on15 lo lo lo lo hi lo lo hi lo lo lo lo lo hi vbn15 vdd 0 afe
+Xa15 p15 n15 iref15 op15 on15 lo lo lo lo hi lo lo hi lo lo lo lo lo hi lo vbn15 vdd 0 afe
 Rs15 p15 n15 100
 Is15 n15 p15 dc 0 ac 10m
 Cl15p op15 0 {2f+0.15f*wire}

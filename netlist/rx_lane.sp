@@ -1,11 +1,11 @@
 * rx_lane: the whole receive lane, pad to d[7:0] at 2 GHz (hand-written level, eurus-span).
-* afe (rx_term, ctle, la, bias) -> sp/sn -> slice (samplers, retiming, 2 x demux14) -> d[7:0], ck2g;
+* afe (rx_term, rx_iso, ctle, la, bias) -> sp/sn -> slice (samplers, retiming, 2 x demux14) -> d[7:0], ck2g;
 * clkgen (pi, c2mos, 2 x tspc_div2) makes ck/ckb (8 GHz), ck4 (4 GHz) and ck2 (2 GHz) from the bench
 * quadrature clocks; bias's vbn is exported by afe for the PI. d0 is the earliest bit (netlist/slice.sp).
 * Every net between the blocks carries a wire load of 0.15 fF x wire to vss.
 .subckt rx_lane padp padn iref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5
-+ pi0 pi1 pi2 pi3 pi4 pi5 d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss
-Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 vbn vdd vss afe
++ pi0 pi1 pi2 pi3 pi4 pi5 iso d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss
+Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd vss afe
 Xclk ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 vbn ck ckb ck4 ck2 vdd vss clkgen
 Xslc sp sn ck ckb ck4 ck2 d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss slice
 * wire loads on the nets between the blocks
