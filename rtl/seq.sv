@@ -1,0 +1,341 @@
+// seq: the training sequencer of eurus-span (architecture, "Training"; the logic top's interface note).
+// Everything runs on wck, one step a word (2 ns). After reset (or a restart) it runs by itself:
+//
+// 1. TRIM, iso = 1 (front-end input isolated), for each boost setting s = 0..15:
+//    boost = s, wait BOOST_SETTLE words; then a 6-step binary search (SAR) over dac_code, MSB first:
+//    each trial code is held DAC_SETTLE words, then the vote counts the ones among all decisions (both
+//    samplers: every bit of VOTE_WORDS words). TIE RULE OF THE VOTE: "too many ones" only when the ones
+//    outnumber the zeros strictly (ones > 16 x VOTE_WORDS); equal counts are "not too many ones", so the
+//    trial bit is kept. A higher code gives more ones, so the search ends at the highest code whose
+//    vote is not too many ones. A search ending at code 0 or 63 is voted once more at that code; if it
+//    still leans (at 0: more ones than zeros; at 63: more zeros than ones) the null lies beyond the DAC's
+//    range: cal_err (cause bit cal_range). Then the IDLE-VERSUS-DATA TEST (design review DR1, second
+//    review case 1, R3-4): the DAC moves OFFNULL codes off the found code the way with room (down if the
+//    code >= 32, else up; OFFNULL <= 31 keeps it in 1..62), holds DAC_SETTLE words, and counts the words
+//    that hold a transition over VOTE_WORDS words. An idle input so far off its null gives one value in
+//    every word but for rare noise; data toggles in every word. More than half the words toggling means
+//    data reached the samplers during the trim: cal_err (cause bit cal_data). The code goes to trim[s].
+// 2. WAIT FOR DATA, iso = 0: boost = WAIT_SET, dac_code = trim[WAIT_SET] moved OFFNULL codes the way with
+//    room (so idle noise near the null cannot toggle the words); data is accepted after DATA_WORDS
+//    consecutive words that hold a transition (a word with no transition is stuck or idle).
+// 3. EYE SCAN: the PI first walks home to code 0 one step at a time (it is already there after a reset);
+//    for each setting s = 0..15: boost = s, dac_code = trim[s]; at each of 32 PI codes in serpentine
+//    order (even s: 0..31, odd s: 31..0, so the PI only ever moves one step) settle EYE_SETTLE words and
+//    count errored words (prbs_chk) over EYE_COUNT words; a code with none is error-free.
+//    RING RULE: the 32 results are a ring (code 32 is code 0 on the other sampler). The longest run of
+//    error-free codes is found by walking the ring twice (positions 0..63, code = position mod 32),
+//    counting consecutive error-free codes; a run that wraps 31 -> 0 is counted whole on the second
+//    pass. A run that reaches 32 is the whole ring (length 32). Within a setting the first run of the
+//    greatest length in that walk is kept; across settings a run replaces the best only if strictly
+//    longer, so ties go to the weaker boost (lower s). A best run under MIN_RUN = 8 codes (no usable
+//    eye) or equal to 32 (no eye edge at all: the checker cannot be telling phases apart) sets
+//    train_err.
+// 4. CENTRE: boost = winner, dac_code = trim[winner]; target = start + (length - 1) / 2, a code in
+//    0..62 on the 64-code ring (a run 28..31,0..3 centres at 31, never at 0..3); the PI walks one step
+//    every STEP_WORDS words the shorter way round the 64-code ring. Then done = 1.
+//
+// TIME-OUTS: every state belongs to one phase (trim, wait, scan, centre), and each phase has its own
+// time-out register, a count of words since the phase began; passing it ends in train_err (state
+// FAIL), never done. DONE and FAIL are the end states. cal_err is sticky: the training goes on and the
+// flag reaches the final status. Restart (control register) begins again at the trim.
+// The boost, pi_code, dac_code and iso outputs are registers of this module, written on one wck edge:
+// the six PI code lines leave one register bank on one edge (second review case 3).
+module seq (
+  input  logic        clk,           // wck
+  input  logic        rst_n,         // synchronous-release reset of the wck domain
+  input  logic        restart,       // one-cycle pulse from regs
+  input  logic [31:0] word,          // received word, bit 0 the earliest
+  input  logic        chk_err,       // prbs_chk: the previous word was errored
+  // counts and settings from regs
+  input  logic [7:0]  vote_words,
+  input  logic [7:0]  dac_settle,
+  input  logic [7:0]  boost_settle,
+  input  logic [7:0]  eye_settle,
+  input  logic [7:0]  eye_count,
+  input  logic [7:0]  data_words,
+  input  logic [7:0]  step_words,
+  input  logic [4:0]  offnull,
+  input  logic [3:0]  wait_set,
+  input  logic [19:0] to_trim,
+  input  logic [19:0] to_wait,
+  input  logic [19:0] to_scan,
+  input  logic [19:0] to_centre,
+  input  logic [95:0] trims,         // trim[s] = trims[6s+5:6s], held in regs
+  // results written into regs
+  output logic        trim_we,
+  output logic [3:0]  trim_idx,
+  output logic [5:0]  trim_val,
+  output logic        run_we,
+  output logic [3:0]  run_idx,
+  output logic [5:0]  run_len,
+  output logic [4:0]  run_start,
+  // to the analog lane
+  output logic [3:0]  boost,
+  output logic [5:0]  pi_code,
+  output logic [5:0]  dac_code,
+  output logic        iso,
+  // status
+  output logic        done,
+  output logic        cal_err,
+  output logic        train_err,
+  output logic [3:0]  state_o,
+  output logic [7:0]  cause,         // [0] cal_range [1] cal_data [2..5] time-out in trim, wait, scan,
+                                     // centre [6] best run < 8 [7] best run = 32
+  output logic [3:0]  best_set,
+  output logic [5:0]  best_len,
+  output logic [5:0]  target,
+  output logic [31:0] best_map,
+  output logic [31:0] train_words    // words from reset or restart to done or train_err
+);
+  localparam logic [5:0] MIN_RUN = 6'd8;   // architecture: a best run under 8 codes is no eye
+
+  typedef enum logic [3:0] {
+    T_BOOST = 4'd0, T_STEP = 4'd1, T_END = 4'd2, T_IDLE = 4'd3,
+    WAIT    = 4'd4, S_HOME = 4'd5, S_PT  = 4'd6, S_ANA  = 4'd7,
+    C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10
+  } state_t;
+
+  state_t      st;
+  logic [3:0]  s;            // boost setting being trimmed or scanned
+  logic [2:0]  bitpos;       // SAR bit under trial
+  logic [5:0]  code;         // SAR result so far
+  logic [16:0] wcnt;         // words since this measurement began
+  logic [13:0] acc;          // ones, toggling words or errored words of this measurement
+  logic [19:0] pcnt;         // words since this phase began (time-out)
+  logic [7:0]  cons;         // consecutive words with a transition (wait for data)
+  logic [31:0] okmap;        // error-free PI codes of the setting being scanned
+  logic [5:0]  ai;           // ring walk position 0..63
+  logic [6:0]  cur, slen;    // ring walk: current run and longest run
+  logic [5:0]  send;         // position where the longest run ended
+  logic [4:0]  best_start;   // start of the best run so far (also in regs' RUN[best_set])
+
+  // ---- the word's contributions
+  function automatic logic [5:0] pop32(input logic [31:0] x);
+    logic [5:0] n;
+    n = 6'd0;
+    for (int i = 0; i < 32; i++) n = n + {5'd0, x[i]};
+    return n;
+  endfunction
+
+  logic [5:0] ones;
+  logic       tog;
+  assign ones = pop32(word);
+  assign tog  = (word != 32'h0000_0000) && (word != 32'hFFFF_FFFF);
+
+  function automatic logic [5:0] trim_of(input logic [95:0] t, input logic [3:0] i);
+    return t[6 * i +: 6];
+  endfunction
+
+  // the code OFFNULL codes off a null, the way with room (toward mid-scale)
+  function automatic logic [5:0] off_null(input logic [5:0] c, input logic [4:0] off);
+    if (c >= 6'd32) return c - {1'b0, off};
+    else            return c + {1'b0, off};
+  endfunction
+
+  // ---- the measurement in the current state: settle words, then counted words
+  logic [16:0] m_settle, m_len, m_last_at;
+  logic [5:0]  m_inc;
+  logic        m_in, m_last;
+  logic [13:0] acc_n;
+  always_comb begin
+    m_settle = 17'd0;
+    m_len    = 17'd1;
+    m_inc    = 6'd0;
+    case (st)
+      T_BOOST:      begin m_settle = {9'd0, boost_settle}; m_len = 17'd1; end
+      T_STEP, T_END: begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = ones; end
+      T_IDLE:       begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = {5'd0, tog}; end
+      S_PT:         begin m_settle = {9'd0, eye_settle}; m_len = {9'd0, eye_count}; m_inc = {5'd0, chk_err}; end
+      S_HOME, C_WALK: begin m_settle = 17'd0; m_len = {9'd0, step_words}; end
+      default:      ;
+    endcase
+    if (m_len == 17'd0) m_len = 17'd1;      // a count of 0 words is taken as 1
+    m_last_at = m_settle + m_len - 17'd1;
+    m_in      = (wcnt >= m_settle);
+    m_last    = (wcnt == m_last_at);
+    acc_n     = m_in ? acc + {8'd0, m_inc} : acc;
+  end
+
+  logic too_many;            // the vote: ones outnumber zeros strictly (tie = not too many ones)
+  logic too_few;             // zeros outnumber ones strictly
+  assign too_many = acc_n > {2'd0, vote_words, 4'd0};
+  assign too_few  = acc_n < {2'd0, vote_words, 4'd0};
+
+  // ---- the ring walk's next values
+  logic       ok_here;
+  logic [6:0] cur_n;
+  assign ok_here = okmap[ai[4:0]];
+  assign cur_n   = ok_here ? cur + 7'd1 : 7'd0;
+  logic [5:0] len_fin;       // the setting's longest run, capped at the ring's 32
+  logic [4:0] start_fin;
+  logic [6:0] slen_fin;
+  logic [5:0] send_fin;
+  always_comb begin
+    slen_fin  = (cur_n > slen) ? cur_n : slen;
+    send_fin  = (cur_n > slen) ? ai : send;
+    len_fin   = (slen_fin >= 7'd32) ? 6'd32 : slen_fin[5:0];
+    start_fin = (len_fin == 6'd32) ? 5'd0 : send_fin[4:0] - len_fin[4:0] + 5'd1;
+  end
+
+  // ---- the phase time-out
+  logic timed_out;
+  always_comb begin
+    case (st)
+      T_BOOST, T_STEP, T_END, T_IDLE: timed_out = pcnt >= to_trim;
+      WAIT:                           timed_out = pcnt >= to_wait;
+      S_HOME, S_PT, S_ANA:            timed_out = pcnt >= to_scan;
+      C_WALK:                         timed_out = pcnt >= to_centre;
+      default:                        timed_out = 1'b0;
+    endcase
+  end
+
+  // the PI's next step toward a target, the shorter way round the 64-code ring
+  function automatic logic [5:0] step_to(input logic [5:0] p, input logic [5:0] t);
+    logic [5:0] diff;
+    diff = t - p;                             // mod 64
+    if (diff == 6'd0)       return p;
+    else if (diff <= 6'd32) return p + 6'd1;
+    else                    return p - 6'd1;
+  endfunction
+
+  assign state_o = st;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0;
+      wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
+      okmap <= '0; ai <= '0; cur <= '0; slen <= '0; send <= '0;
+      boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
+      done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0; cause <= '0;
+      best_set <= '0; best_len <= '0; best_start <= '0; target <= '0; best_map <= '0;
+      train_words <= '0;
+      trim_we <= 1'b0; trim_idx <= '0; trim_val <= '0;
+      run_we <= 1'b0; run_idx <= '0; run_len <= '0; run_start <= '0;
+    end else if (restart) begin
+      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0;
+      wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
+      boost <= 4'd0; dac_code <= 6'd32; iso <= 1'b1;   // the PI stays; it walks home before the scan
+      done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0; cause <= '0;
+      best_set <= '0; best_len <= '0; best_start <= '0; target <= '0; best_map <= '0;
+      train_words <= '0;
+      trim_we <= 1'b0; run_we <= 1'b0;
+    end else begin
+      trim_we <= 1'b0;
+      run_we  <= 1'b0;
+      if (st != DONE && st != FAIL && train_words != 32'hFFFF_FFFF) train_words <= train_words + 32'd1;
+      if (pcnt != 20'hF_FFFF) pcnt <= pcnt + 20'd1;
+      wcnt <= wcnt + 17'd1;
+      acc  <= acc_n;
+
+      if (timed_out) begin
+        st <= FAIL; train_err <= 1'b1; iso <= 1'b0;
+        case (st)
+          T_BOOST, T_STEP, T_END, T_IDLE: cause[2] <= 1'b1;
+          WAIT:                           cause[3] <= 1'b1;
+          S_HOME, S_PT, S_ANA:            cause[4] <= 1'b1;
+          default:                        cause[5] <= 1'b1;
+        endcase
+      end else begin
+        case (st)
+          // ---------------- trim
+          T_BOOST: if (m_last) begin                 // boost = s has settled: first SAR trial
+            st <= T_STEP; bitpos <= 3'd5; code <= 6'd0; dac_code <= 6'd32;
+            wcnt <= '0; acc <= '0;
+          end
+          T_STEP: if (m_last) begin
+            logic [5:0] c;
+            c = too_many ? code : (code | (6'd1 << bitpos));
+            code <= c; wcnt <= '0; acc <= '0;
+            if (bitpos != 3'd0) begin
+              bitpos   <= bitpos - 3'd1;
+              dac_code <= c | (6'd1 << (bitpos - 3'd1));
+            end else if (c == 6'd0 || c == 6'd63) begin
+              st <= T_END; dac_code <= c;
+            end else begin
+              st <= T_IDLE; dac_code <= off_null(c, offnull);
+            end
+          end
+          T_END: if (m_last) begin                   // the range-end vote
+            if ((code == 6'd0 && too_many) || (code == 6'd63 && too_few)) begin
+              cal_err <= 1'b1; cause[0] <= 1'b1;
+            end
+            st <= T_IDLE; dac_code <= off_null(code, offnull); wcnt <= '0; acc <= '0;
+          end
+          T_IDLE: if (m_last) begin                  // idle versus data
+            if ({acc_n, 1'b0} > {7'd0, vote_words}) begin
+              cal_err <= 1'b1; cause[1] <= 1'b1;
+            end
+            trim_we <= 1'b1; trim_idx <= s; trim_val <= code;
+            wcnt <= '0; acc <= '0;
+            if (s == 4'd15) begin
+              st <= WAIT; s <= 4'd0; iso <= 1'b0; pcnt <= '0; cons <= '0;
+              boost <= wait_set;
+              // trim[15] is written into regs on this edge; take it from here when WAIT_SET = 15
+              dac_code <= off_null((wait_set == 4'd15) ? code : trim_of(trims, wait_set), offnull);
+            end else begin
+              st <= T_BOOST; s <= s + 4'd1; boost <= s + 4'd1; dac_code <= 6'd32;
+            end
+          end
+          // ---------------- wait for data
+          WAIT: begin
+            cons <= tog ? ((cons == 8'hFF) ? cons : cons + 8'd1) : 8'd0;
+            if (tog && (cons + 8'd1 >= data_words)) begin
+              st <= S_HOME; pcnt <= '0; wcnt <= '0; acc <= '0;
+            end
+          end
+          // ---------------- eye scan
+          S_HOME: if (pi_code == 6'd0) begin
+            st <= S_PT; s <= 4'd0; boost <= 4'd0; dac_code <= trim_of(trims, 4'd0);
+            okmap <= '0; wcnt <= '0; acc <= '0;
+          end else if (m_last) begin
+            pi_code <= step_to(pi_code, 6'd0); wcnt <= '0;
+          end
+          S_PT: if (m_last) begin
+            okmap[pi_code[4:0]] <= (acc_n == 14'd0);
+            wcnt <= '0; acc <= '0;
+            if (!s[0] && pi_code != 6'd31)     pi_code <= pi_code + 6'd1;
+            else if (s[0] && pi_code != 6'd0)  pi_code <= pi_code - 6'd1;
+            else begin
+              st <= S_ANA; ai <= '0; cur <= '0; slen <= '0; send <= '0;
+            end
+          end
+          S_ANA: begin
+            cur <= cur_n; slen <= slen_fin; send <= send_fin; ai <= ai + 6'd1;
+            if (ai == 6'd63) begin
+              run_we <= 1'b1; run_idx <= s; run_len <= len_fin; run_start <= start_fin;
+              if (len_fin > best_len) begin        // strictly longer: ties keep the weaker boost
+                best_len <= len_fin; best_start <= start_fin; best_set <= s; best_map <= okmap;
+              end
+              if (s == 4'd15) begin
+                logic [5:0] bl;
+                logic [4:0] bs;
+                logic [3:0] bset;
+                bl   = (len_fin > best_len) ? len_fin   : best_len;
+                bs   = (len_fin > best_len) ? start_fin : best_start;
+                bset = (len_fin > best_len) ? s         : best_set;
+                if (bl < MIN_RUN || bl == 6'd32) begin
+                  st <= FAIL; train_err <= 1'b1;
+                  if (bl < MIN_RUN) cause[6] <= 1'b1; else cause[7] <= 1'b1;
+                end else begin
+                  st <= C_WALK; pcnt <= '0; wcnt <= '0;
+                  boost <= bset; dac_code <= trim_of(trims, bset);
+                  target <= {1'b0, bs} + ((bl - 6'd1) >> 1);
+                end
+              end else begin
+                st <= S_PT; s <= s + 4'd1; boost <= s + 4'd1; dac_code <= trim_of(trims, s + 4'd1);
+                okmap <= '0; wcnt <= '0; acc <= '0;
+              end
+            end
+          end
+          // ---------------- centre
+          C_WALK: if (pi_code == target) begin
+            st <= DONE; done <= 1'b1;
+          end else if (m_last) begin
+            pi_code <= step_to(pi_code, target); wcnt <= '0;
+          end
+          default: ;                                 // DONE, FAIL: hold every code
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,949 @@
+// tb: the self-checking testbench of eurus-span's logic (rtl/rx_logic.sv and its submodules).
+// Built with Verilator --binary --timing by tests/logic/run.sh. Deterministic: all randomness comes
+// from the bench's own xorshift32 generator with a fixed seed for each case.
+//
+// The analog lane is a BEHAVIOURAL STAND-IN here (not the real-number model in model/): every ck2g
+// cycle it turns the sequencer's boost, pi_code, dac_code and iso into d[7:0] (d[0] the earliest bit),
+// launched on the falling edge of ck2g as the slice's demultiplexers launch them:
+//  - data: the far end's PRBS7 or PRBS31 (the bench's own generator), or stuck at 0 or 1, optionally
+//    inverted (swapped pads), optionally with single bits flipped (injected errors), optionally with
+//    each byte's bit order reversed (DR10). Stuck data holds its value at every code. A bit is right only if pi_code mod 32 lies inside the
+//    eye window of the current boost setting (a ring: a window may wrap 31 -> 0) and dac_code is
+//    within 4 codes of that setting's null; else it is flipped with probability 0.3. Soft edges
+//    (optional): the code on each side of a window errs with probability 1/1024 a bit. PI codes
+//    32..63 sample one bit later (the other sampler: latency only).
+//  - idle: each decision is 1 when (dac_code - null[boost]) plus the sampler's own offset (+2 codes
+//    for the 180-degree sampler, d even; -2 codes for the 0-degree one, d odd) plus Gaussian-like
+//    noise of 2 codes rms (sum of four uniforms) is above 0: a higher code gives more ones. Noise and
+//    mismatch together then toggle the idle over about +-8 codes round the null, short of the
+//    20-code off-null step (R3-4 puts noise plus mismatch at about 15-20 codes at setting 10).
+//  - iso = 1 with the isolation working: the samplers see idle whatever the far end sends; with it
+//    broken, they see the far end (data during the trim window, DR1).
+//  - the far end may idle until a given time after reset, then send data.
+//  - the lane may answer code changes late (lag_cyc ck2g cycles).
+// Each case counts its checks; a failed check prints FAIL with the case name. The bench prints
+// "failures = N" and "checks = N" at the end.
+`timescale 1ps/1ps
+
+module tb;
+  // ---------------------------------------------------------------------------------------------
+  // clocks, DUT
+  logic        ck2g = 1'b0;
+  always #250 ck2g = ~ck2g;                      // 2 GHz
+
+  logic        rst_n = 1'b0;
+  logic [7:0]  d = 8'h00;
+  logic [5:0]  reg_addr = 6'd0;
+  logic        reg_we = 1'b0;
+  logic [31:0] reg_wdata = 32'd0;
+  logic [31:0] reg_rdata;
+  logic [3:0]  boost;
+  logic [5:0]  pi_code, dac_code;
+  logic        iso, wck, done, cal_err, train_err;
+  logic [31:0] word;
+
+  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
+                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_code(pi_code),
+                .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
+                .cal_err(cal_err), .train_err(train_err));
+
+  // register addresses (regs' header)
+  localparam logic [5:0] A_ID = 6'h00, A_STATUS = 6'h01, A_CTRL = 6'h02, A_VOTE = 6'h03,
+    A_OFFNULL = 6'h04, A_EYE_SETTLE = 6'h05, A_EYE_COUNT = 6'h06, A_DAC_SETTLE = 6'h07,
+    A_BOOST_SETTLE = 6'h08, A_DATA_WORDS = 6'h09, A_STEP_WORDS = 6'h0A, A_WAIT_SET = 6'h0B,
+    A_TO_TRIM = 6'h0C, A_TO_WAIT = 6'h0D, A_TO_SCAN = 6'h0E, A_TO_CENTRE = 6'h0F,
+    A_RESULT = 6'h10, A_EYE_MAP = 6'h11, A_ERR_WORDS = 6'h12, A_ERR_BITS = 6'h13, A_WORDS = 6'h14,
+    A_TRAIN_WORDS = 6'h15, A_CODES = 6'h16, A_SCRATCH = 6'h17, A_TRIM = 6'h20, A_RUN = 6'h30;
+
+  // ---------------------------------------------------------------------------------------------
+  // checks
+  int    n_checks = 0, n_fail = 0, c_checks = 0, c_fail = 0;
+  string cname = "none";
+
+  function automatic void check(input bit ok, input string what);
+    n_checks++; c_checks++;
+    if (!ok) begin
+      n_fail++; c_fail++;
+      $display("FAIL [%s] %s", cname, what);
+    end
+  endfunction
+
+  function automatic void case_begin(input string name);
+    cname = name; c_checks = 0; c_fail = 0;
+  endfunction
+
+  function automatic void case_end();
+    $display("case %-34s checks %4d  failures %3d", cname, c_checks, c_fail);
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // the bench's random numbers (xorshift32, fixed seed for each case)
+  int unsigned rng = 32'h1234_5678;
+  function automatic int unsigned rnd();
+    rng = rng ^ (rng << 13);
+    rng = rng ^ (rng >> 17);
+    rng = rng ^ (rng << 5);
+    return rng;
+  endfunction
+  // Gaussian-like noise, 1/256 code units, sigma_q rms: sum of four uniforms
+  function automatic int gnoise(input int sigma_q);
+    longint s;
+    s = 0;
+    for (int i = 0; i < 4; i++) s += longint'(rnd() & 32'hFFFF);
+    s -= 131072;
+    return int'((s * sigma_q) / 37837);
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // the bench's own PRBS reference (independent of rtl/prbs_gen.sv): Fibonacci, output the oldest bit
+  // PRBS7: x[n] = x[n-7] ^ x[n-6]; PRBS31: x[n] = x[n-31] ^ x[n-28]
+  function automatic bit ref_next(inout logic [30:0] st, input bit p31);
+    bit o, nb;
+    if (p31) begin
+      o  = st[30];
+      nb = st[30] ^ st[27];
+      st = {st[29:0], nb};
+    end else begin
+      o  = st[6];
+      nb = st[6] ^ st[5];
+      st = {st[30:7], st[5:0], nb};
+    end
+    return o;
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // the stand-in's configuration
+  typedef enum int {SRC_IDLE, SRC_PRBS, SRC_STUCK0, SRC_STUCK1} src_t;
+  src_t        src;
+  bit          p31_tx;           // far end sends PRBS31
+  bit          inv_tx;           // inverted (swapped pads)
+  bit          rev_order;        // each byte's bit order reversed (d[7-j] carries bit j)
+  bit          raw;              // d = the far end's bits exactly (no iso, eye or DAC)
+  bit          iso_works;
+  longint      data_from_ps;     // far end idle before this time after reset release
+  longint      stuck_after_ps;   // > 0: data becomes stuck at 0 this long after iso falls
+  int          null_q [16];      // null of each setting, 1/256 code
+  int          soff_q;           // sampler offsets +- soff_q
+  int          sigma_q;          // idle noise rms
+  int          eye_lo [16];      // eye window of each setting: codes eye_lo .. eye_lo + eye_w - 1 mod 32
+  int          eye_w  [16];
+  bit          soft_edge;
+  int          inj_left;         // injected errors still to send
+  int          inj_gap;          // bits between injected errors
+  int          inj_cnt;
+  bit          inj_on;
+
+  logic [30:0] tx_st;
+  bit          prev_bit;
+  longint      t_rel;            // reset release time
+  longint      t_iso_fall;
+  bit          iso_fell;
+
+  // per-case observations
+  int          toggle_words_near_null, words_near_null;
+
+  function automatic bit in_eye(input int s, input int c, output bit soft_b);
+    int off;
+    soft_b = 1'b0;
+    if (eye_w[s] <= 0) return 1'b0;
+    off = (c - eye_lo[s] + 64) % 32;
+    if (off < eye_w[s]) return 1'b1;
+    if (soft_edge && eye_w[s] < 31 && (off == eye_w[s] || off == 31)) soft_b = 1'b1;
+    return 1'b0;
+  endfunction
+
+  // one decision of the stand-in: j = position 0..7 in the byte (even = 180-degree sampler)
+  function automatic bit lane_bit(input int j);
+    bit sees_data, b, soft_b, ok;
+    int x;
+    bit stuck_now;
+    sees_data = (src != SRC_IDLE) && (($time - t_rel) >= data_from_ps);
+    stuck_now = (stuck_after_ps > 0) && iso_fell && (($time - t_iso_fall) >= stuck_after_ps);
+    if (raw) begin
+      b = ref_next(tx_st, p31_tx);
+      return b ^ inv_tx;
+    end
+    if (iso_l && iso_works) sees_data = 1'b0;
+    if (sees_data) begin
+      b = ref_next(tx_st, p31_tx);
+      // stuck data: the decisions hold one value whatever the PI and DAC codes
+      if (src == SRC_STUCK0 || stuck_now) return inv_tx;
+      if (src == SRC_STUCK1) return ~inv_tx;
+      // PI codes 32..63: the other sampler, one bit later
+      if (pi_l >= 6'd32) begin
+        bit t;
+        t = b; b = prev_bit; prev_bit = t;
+      end else prev_bit = b;
+      b = b ^ inv_tx;
+      ok = in_eye(int'(boost_l), int'(pi_l) % 32, soft_b);
+      x  = int'(dac_l) * 256 - null_q[boost_l];
+      if (x > 4 * 256 || x < -4 * 256) ok = 1'b0;
+      if (!ok && (rnd() % 10) < 3) b = ~b;
+      else if (soft_b && (rnd() & 1023) == 0) b = ~b;
+      if (inj_on && inj_left > 0) begin
+        inj_cnt++;
+        if (inj_cnt >= inj_gap) begin
+          inj_cnt = 0; inj_left--; b = ~b;
+        end
+      end
+      return b;
+    end
+    // idle: the DAC against the null, the sampler's offset, noise
+    x = int'(dac_l) * 256 - null_q[boost_l] + ((j % 2 == 0) ? soff_q : -soff_q) + gnoise(sigma_q);
+    // the far end keeps its pattern running while unseen
+    if (src == SRC_PRBS) void'(ref_next(tx_st, p31_tx));
+    return x > 0;
+  endfunction
+
+  // the codes as the lane sees them: lag_cyc ck2g cycles (0.5 ns each) after the sequencer set them
+  int          lag_cyc;
+  logic [3:0]  boost_l, boost_h [8];
+  logic [5:0]  pi_l, dac_l, pi_h [8], dac_h [8];
+  logic        iso_l, iso_h [8];
+  always @(negedge ck2g) begin
+    logic [7:0] v;
+    for (int i = 7; i > 0; i--) begin
+      boost_h[i] = boost_h[i - 1]; pi_h[i] = pi_h[i - 1]; dac_h[i] = dac_h[i - 1]; iso_h[i] = iso_h[i - 1];
+    end
+    boost_h[0] = boost; pi_h[0] = pi_code; dac_h[0] = dac_code; iso_h[0] = iso;
+    boost_l = boost_h[lag_cyc]; pi_l = pi_h[lag_cyc]; dac_l = dac_h[lag_cyc]; iso_l = iso_h[lag_cyc];
+    if (rst_n) begin
+      for (int j = 0; j < 8; j++) v[j] = lane_bit(j);
+      if (rev_order) for (int j = 0; j < 8; j++) d[7 - j] <= v[j];
+      else d <= v;
+    end else d <= 8'h00;
+  end
+
+  always @(negedge iso) if (rst_n) begin
+    t_iso_fall = $time; iso_fell = 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // monitors: PI steps (one step, on one wck edge, all six lines at once), done rises
+  longint t_wck = 0;
+  always @(posedge wck) t_wck = $time;
+  logic [5:0] pi_prev = 6'd0;
+  int     pi_steps = 0, pi_bad_step = 0, pi_bad_edge = 0;
+  int     done_rises = 0;
+  bit     mon_on = 1'b0;
+  always @(pi_code) begin
+    if (mon_on) begin
+      logic [5:0] dlt;
+      dlt = pi_code - pi_prev;
+      pi_steps++;
+      if (dlt != 6'd1 && dlt != 6'd63) pi_bad_step++;
+      if ($time != t_wck) pi_bad_edge++;
+    end
+    pi_prev = pi_code;
+  end
+  always @(posedge done) if (mon_on) done_rises++;
+
+  // observe the idle at the trimmed null during the trim: words while iso = 1 and the DAC within
+  // one code of the null (a toggle there is what case 1 of the second review is about)
+  always @(posedge wck) begin
+    if (mon_on && rst_n && iso && dut.state == 4'd1) begin
+      int x;
+      x = int'(dac_code) * 256 - null_q[boost];
+      if (x >= -256 && x <= 256) begin
+        words_near_null++;
+        if (word != 32'h0 && word != 32'hFFFF_FFFF) toggle_words_near_null++;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // register port
+  task automatic reg_write(input logic [5:0] a, input logic [31:0] v);
+    @(negedge wck);
+    reg_addr = a; reg_wdata = v; reg_we = 1'b1;
+    @(negedge wck);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [5:0] a, output logic [31:0] v);
+    @(negedge wck);
+    reg_addr = a;
+    #1;
+    v = reg_rdata;
+  endtask
+
+  task automatic words_wait(input int n);
+    repeat (n) @(posedge wck);
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // stand-in set-ups
+  function automatic void cfg_normal(input int unsigned seed, input int offset);
+    rng = seed;
+    src = SRC_PRBS; p31_tx = 1'b0; inv_tx = 1'b0; rev_order = 1'b0; raw = 1'b0;
+    iso_works = 1'b1; data_from_ps = 0; stuck_after_ps = 0;
+    soff_q = 512; sigma_q = 512;                                 // +-2 codes, 2 codes rms (R3-4)
+    for (int s = 0; s < 16; s++) begin
+      null_q[s] = 20 * 256 + 77 + s * 435;                       // 20.3 .. 45.8 codes
+      eye_lo[s] = (offset + s / 4) % 32;
+    end
+    eye_w = '{3, 4, 5, 6, 7, 8, 8, 9, 9, 9, 12, 9, 8, 7, 6, 5};  // setting 10 wins by 3 codes
+    soft_edge = 1'b1;
+    lag_cyc = 0;
+    inj_on = 1'b0; inj_left = 0; inj_gap = 1000; inj_cnt = 0;
+    tx_st = 31'h2A5F_3C11 ^ seed[30:0];
+    if (tx_st[6:0] == 7'd0) tx_st[0] = 1'b1;
+    prev_bit = 1'b0;
+  endfunction
+
+  task automatic do_reset();
+    mon_on = 1'b0;
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    #20000;
+    @(posedge ck2g); #100;
+    rst_n = 1'b1;
+    t_rel = $time;
+    iso_fell = 1'b0;
+    pi_prev = 6'd0; pi_steps = 0; pi_bad_step = 0; pi_bad_edge = 0; done_rises = 0;
+    toggle_words_near_null = 0; words_near_null = 0;
+    mon_on = 1'b1;
+    repeat (4) @(posedge wck);
+  endtask
+
+  // wait for done or train_err, bounded by a count of words; returns the time from reset in ns
+  task automatic train_wait(input int max_words, output longint t_ns);
+    int i;
+    for (i = 0; i < max_words; i++) begin
+      @(posedge wck);
+      if (done || train_err) break;
+    end
+    t_ns = ($time - t_rel) / 1000;
+  endtask
+
+  function automatic int ring_dist(input int a, input int b);  // distance on the 32-code ring
+    int dd;
+    dd = (a - b) % 32;
+    if (dd < 0) dd += 32;
+    if (dd > 16) dd = 32 - dd;
+    return dd;
+  endfunction
+
+  function automatic int ring64_dist(input int a, input int b);  // distance on a 64-step ring
+    int dd;
+    dd = (a - b) % 64;
+    if (dd < 0) dd += 64;
+    if (dd > 32) dd = 64 - dd;
+    return dd;
+  endfunction
+
+  // the expected winner: the longest eye, ties to the lower setting
+  function automatic int exp_winner();
+    int w;
+    w = 0;
+    for (int s = 1; s < 16; s++) if (eye_w[s] > eye_w[w]) w = s;
+    return w;
+  endfunction
+
+  // common checks of a training that must end done
+  task automatic check_trained(input string tag, input longint t_ns, input bit want_cal_err);
+    logic [31:0] v, st, res;
+    int win, cen2, got, tr;
+    reg_read(A_STATUS, st);
+    check(done === 1'b1, $sformatf("%s: done after %0d ns (status 0x%08x)", tag, t_ns, st));
+    check(train_err === 1'b0, $sformatf("%s: train_err clear (status 0x%08x)", tag, st));
+    check(cal_err === want_cal_err, $sformatf("%s: cal_err = %0d (status 0x%08x)", tag, want_cal_err, st));
+    check(st[2:0] == {train_err, cal_err, done}, $sformatf("%s: STATUS agrees with the flag pins", tag));
+    check(t_ns <= 100000, $sformatf("%s: trained in %0d ns, within 100 us", tag, t_ns));
+    reg_read(A_RESULT, res);
+    win = exp_winner();
+    check(int'(res[3:0]) == win, $sformatf("%s: trained setting %0d, expected %0d", tag, res[3:0], win));
+    // the centre: within 1 code (on the 32 ring) of the middle of the winner's window
+    cen2 = 2 * eye_lo[win] + eye_w[win] - 1;                // twice the middle
+    got = int'(res[13:8]);
+    check(got == int'(pi_code), $sformatf("%s: pi_code %0d is the trained code %0d", tag, pi_code, got));
+    check(ring64_dist(2 * (got % 32), cen2 % 64) <= 2,
+          $sformatf("%s: centre %0d within 1 code of %0.1f (window %0d+%0d)", tag, got,
+                    real'(cen2) / 2.0, eye_lo[win], eye_w[win]));
+    check(boost == res[3:0], $sformatf("%s: boost %0d is the trained setting", tag, boost));
+    for (int s = 0; s < 16; s++) begin
+      reg_read(A_TRIM + 6'(s), v);
+      tr = int'(v[5:0]);
+      if (s == win) check(dac_code == v[5:0], $sformatf("%s: dac_code %0d is trim[%0d] %0d", tag, dac_code, s, tr));
+      if (!want_cal_err)
+        // the search ends at the highest code whose vote is not too many ones: the null lies about
+        // half a code above the trim, give or take the vote's noise (about 0.2 code rms here)
+        check((2 * tr + 1) * 128 >= null_q[s] - 384 && (2 * tr + 1) * 128 <= null_q[s] + 384,
+              $sformatf("%s: trim[%0d] + 0.5 = %0.1f within 1.5 codes of the null %0.2f", tag, s,
+                        real'(tr) + 0.5, real'(null_q[s]) / 256.0));
+    end
+    check(iso === 1'b0, $sformatf("%s: iso released", tag));
+    check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step (of %0d)", tag, pi_bad_step, pi_steps));
+    check(pi_bad_edge == 0, $sformatf("%s: %0d PI changes off a wck edge", tag, pi_bad_edge));
+    check(pi_steps >= 496, $sformatf("%s: the PI stepped %0d times (scan: 16 x 31 steps)", tag, pi_steps));
+  endtask
+
+  // checks of a training that must end in train_err with a given cause bit
+  task automatic check_failed(input string tag, input int cause_bit, input bit want_cal_err);
+    logic [31:0] st;
+    reg_read(A_STATUS, st);
+    check(train_err === 1'b1, $sformatf("%s: train_err (status 0x%08x)", tag, st));
+    check(done === 1'b0 && done_rises == 0, $sformatf("%s: never done", tag));
+    check(st[8 + cause_bit] == 1'b1, $sformatf("%s: cause bit %0d set (status 0x%08x)", tag, cause_bit, st));
+    check(st[7:4] == 4'd10, $sformatf("%s: state FAIL (status 0x%08x)", tag, st));
+    check(cal_err === want_cal_err, $sformatf("%s: cal_err = %0d", tag, want_cal_err));
+    check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step", tag, pi_bad_step));
+  endtask
+
+  // after done: the checker error-free at the trained codes, and codes held
+  task automatic check_held(input string tag);
+    logic [31:0] v, c0, c1;
+    reg_read(A_CODES, c0);
+    reg_read(A_CTRL, v);
+    reg_write(A_CTRL, v | 32'h200);                               // clear the counters
+    words_wait(300);
+    reg_read(A_ERR_WORDS, v);
+    check(v == 0, $sformatf("%s: %0d errored words in 300 at the trained codes", tag, v));
+    reg_read(A_WORDS, v);
+    check(v >= 300, $sformatf("%s: %0d words checked", tag, v));
+    words_wait(2000);
+    reg_read(A_CODES, c1);
+    check(c0 == c1 && done === 1'b1, $sformatf("%s: codes held after done (0x%08x, 0x%08x)", tag, c0, c1));
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // unit benches of the PRBS blocks (own instances, own clock)
+  logic        uclk = 1'b0;
+  logic        urst_n = 1'b0;
+  logic        u_sel31 = 1'b0, u_inv = 1'b0, u_clear = 1'b0;
+  logic [31:0] u_gen_word, u_word = 32'd0;
+  logic        u_err;
+  logic [31:0] u_err_words, u_err_bits, u_words;
+  prbs_gen u_gen (.clk(uclk), .rst_n(urst_n), .sel31(u_sel31), .word(u_gen_word));
+  prbs_chk u_chk (.clk(uclk), .rst_n(urst_n), .sel31(u_sel31), .invert(u_inv), .clear(u_clear),
+                  .word(u_word), .err_word(u_err), .err_words(u_err_words), .err_bits(u_err_bits),
+                  .words(u_words));
+  task automatic uclk_tick();
+    #1000 uclk = 1'b1; #1000 uclk = 1'b0;
+  endtask
+  function automatic logic [31:0] ref_word(inout logic [30:0] st, input bit p31);
+    logic [31:0] w;
+    for (int i = 0; i < 32; i++) w[i] = ref_next(st, p31);
+    return w;
+  endfunction
+
+  task automatic case_prbs_units();
+    logic [30:0] st;
+    logic [31:0] w;
+    bit ok;
+    int ones;
+    bit stream [0:6399];
+    case_begin("prbs_units");
+    for (int p = 0; p < 2; p++) begin
+      // generator: the recurrence of the polynomial holds on its own stream, and it is not trivial
+      u_sel31 = p[0]; urst_n = 1'b0; uclk_tick(); urst_n = 1'b1;
+      for (int k = 0; k < 200; k++) begin
+        uclk_tick();
+        for (int i = 0; i < 32; i++) stream[32 * k + i] = u_gen_word[i];
+      end
+      ok = 1'b1; ones = 0;
+      for (int n = 64; n < 6400; n++) begin
+        if (p == 1) begin if (stream[n] != (stream[n - 31] ^ stream[n - 28])) ok = 1'b0; end
+        else        begin if (stream[n] != (stream[n - 7] ^ stream[n - 6])) ok = 1'b0; end
+        ones += int'(stream[n]);
+      end
+      check(ok, $sformatf("prbs_gen PRBS%0d obeys its recurrence over 6336 bits", p ? 31 : 7));
+      check(ones > 2900 && ones < 3450, $sformatf("prbs_gen PRBS%0d balanced: %0d ones in 6336", p ? 31 : 7, ones));
+      // checker: the bench's reference stream checks clean
+      st = 31'h1B2C_3D4E;
+      u_inv = 1'b0; urst_n = 1'b0; uclk_tick(); urst_n = 1'b1;
+      u_word = ref_word(st, p[0]); uclk_tick(); u_word = ref_word(st, p[0]); uclk_tick();
+      u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 100; k++) begin u_word = ref_word(st, p[0]); uclk_tick(); end
+      check(u_err_words == 0 && u_err_bits == 0 && u_words == 100,
+            $sformatf("prbs_chk PRBS%0d: clean stream, %0d errored words, %0d bits, %0d words",
+                      p ? 31 : 7, u_err_words, u_err_bits, u_words));
+      // injected single-bit errors: each counts 3 bits (itself and the two predictions it feeds)
+      u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 100; k++) begin
+        w = ref_word(st, p[0]);
+        if (k % 10 == 5) w[k % 32] = ~w[k % 32];
+        u_word = w; uclk_tick();
+      end
+      u_word = ref_word(st, p[0]); uclk_tick(); u_word = ref_word(st, p[0]); uclk_tick();
+      check(u_err_bits == 30, $sformatf("prbs_chk PRBS%0d: 10 flipped bits give %0d errored bits (30)", p ? 31 : 7, u_err_bits));
+      check(u_err_words >= 10 && u_err_words <= 30, $sformatf("prbs_chk PRBS%0d: %0d errored words for 10 flips", p ? 31 : 7, u_err_words));
+      // inverted line: every word errored; with invert = 1, clean
+      u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 50; k++) begin u_word = ~ref_word(st, p[0]); uclk_tick(); end
+      check(u_err_words >= 49, $sformatf("prbs_chk PRBS%0d: inverted line, %0d of 50 words errored", p ? 31 : 7, u_err_words));
+      u_inv = 1'b1;
+      for (int k = 0; k < 3; k++) begin u_word = ~ref_word(st, p[0]); uclk_tick(); end
+      u_clear = 1'b1; u_word = ~ref_word(st, p[0]); uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 50; k++) begin u_word = ~ref_word(st, p[0]); uclk_tick(); end
+      check(u_err_words == 0, $sformatf("prbs_chk PRBS%0d: inverted line with invert = 1, %0d errored words", p ? 31 : 7, u_err_words));
+      u_inv = 1'b0;
+      // stuck words: all 0 and all 1 obey the recurrence, yet count errored (no transition)
+      u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 20; k++) begin u_word = 32'h0; uclk_tick(); end
+      for (int k = 0; k < 20; k++) begin u_word = 32'hFFFF_FFFF; uclk_tick(); end
+      uclk_tick();
+      check(u_err_words >= 40, $sformatf("prbs_chk PRBS%0d: 40 stuck words, %0d errored", p ? 31 : 7, u_err_words));
+    end
+    // PRBS31 sent to a PRBS7 checker and PRBS7 to a PRBS31 checker: errored
+    for (int p = 0; p < 2; p++) begin
+      st = 31'h0F0F_1234;
+      u_sel31 = p[0]; urst_n = 1'b0; uclk_tick(); urst_n = 1'b1;
+      u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
+      for (int k = 0; k < 100; k++) begin u_word = ref_word(st, ~p[0]); uclk_tick(); end
+      check(u_err_words >= 95, $sformatf("prbs_chk PRBS%0d checker fed PRBS%0d: %0d of 100 words errored",
+                                         p ? 31 : 7, p ? 7 : 31, u_err_words));
+    end
+    case_end();
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // cases on the whole top
+  task automatic case_registers();
+    logic [31:0] v;
+    logic [5:0]  rw_a [15];
+    logic [31:0] rw_def [15];
+    logic [31:0] rw_mask [15];
+    case_begin("registers");
+    cfg_normal(32'h0000_1001, 3);
+    do_reset();
+    rw_a    = '{A_CTRL, A_VOTE, A_OFFNULL, A_EYE_SETTLE, A_EYE_COUNT, A_DAC_SETTLE, A_BOOST_SETTLE,
+                A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE, A_SCRATCH};
+    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 8, 4096, 10000, 40960, 512, 0};
+    rw_mask = '{32'h7, 32'hFF, 32'h1F, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hF,
+                32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hFFFF_FFFF};
+    reg_read(A_ID, v);
+    check(v == 32'h4553_5031, $sformatf("ID 0x%08x", v));
+    for (int i = 0; i < 15; i++) begin
+      reg_read(rw_a[i], v);
+      check(v == rw_def[i], $sformatf("reset value of 0x%02x: %0d, expected %0d", rw_a[i], v, rw_def[i]));
+    end
+    for (int s = 0; s < 16; s++) begin
+      reg_read(A_TRIM + 6'(s), v);
+      check(v == 32, $sformatf("TRIM[%0d] reads %0d at reset (32)", s, v));
+    end
+    // write and read back patterns in every writable register (the trim is running meanwhile:
+    // only the settling and counting registers are rewritten, then restored)
+    for (int i = 0; i < 15; i++) begin
+      logic [31:0] pat;
+      if (rw_a[i] == A_CTRL) continue;                          // CTRL below (restart, clear)
+      pat = 32'hA5C3_5A3C & rw_mask[i];
+      reg_write(rw_a[i], 32'hA5C3_5A3C);
+      reg_read(rw_a[i], v);
+      check(v == pat, $sformatf("0x%02x reads 0x%08x after writing 0xA5C35A3C, expected 0x%08x", rw_a[i], v, pat));
+      reg_write(rw_a[i], ~32'hA5C3_5A3C);
+      reg_read(rw_a[i], v);
+      check(v == (~32'hA5C3_5A3C & rw_mask[i]), $sformatf("0x%02x reads 0x%08x after writing the complement", rw_a[i], v));
+      reg_write(rw_a[i], rw_def[i]);
+    end
+    reg_write(A_CTRL, 32'h0000_0006);
+    reg_read(A_CTRL, v);
+    check(v == 32'h6, $sformatf("CTRL reads 0x%08x after writing 0x6", v));
+    reg_write(A_CTRL, 32'h0000_0000);
+    // read-only registers ignore writes
+    reg_read(A_ID, v);
+    reg_write(A_ID, 32'h0);
+    reg_write(A_TRIM + 6'd3, 32'h3F);
+    reg_write(A_STATUS, 32'hFFFF_FFFF);
+    reg_read(A_ID, v);
+    check(v == 32'h4553_5031, "ID read-only");
+    reg_read(A_STATUS, v);
+    check(v[2:0] == {train_err, cal_err, done}, "STATUS read-only, follows the flags");
+    reg_read(A_CODES, v);
+    check(v[3:0] == boost && v[13:8] == pi_code && v[21:16] == dac_code && v[24] == iso,
+          $sformatf("CODES 0x%08x matches the code pins", v));
+    // restart the training: the default configuration trains
+    reg_write(A_CTRL, 32'h100);
+    t_rel = $time; done_rises = 0;
+    begin
+      longint t;
+      train_wait(60000, t);
+      check_trained("after register writes and restart", t, 1'b0);
+    end
+    reg_read(A_TRAIN_WORDS, v);
+    check(v > 30000 && v < 50000, $sformatf("TRAIN_WORDS %0d", v));
+    case_end();
+  endtask
+
+  task automatic case_order();
+    logic [30:0] st;
+    bit ref7 [0:126];
+    bit rx [0:3199];
+    int best, mm;
+    case_begin("capture_deser_order");
+    st = 31'h55;
+    for (int i = 0; i < 127; i++) ref7[i] = ref_next(st, 1'b0);
+    for (int r = 0; r < 2; r++) begin
+      cfg_normal(32'h0000_2002, 0);
+      raw = 1'b1; rev_order = r[0];
+      tx_st = 31'h55;
+      do_reset();
+      words_wait(20);
+      if (r == 0) begin
+        longint ta, tb_, tc;
+        @(posedge wck); ta = $time;
+        @(negedge wck); tb_ = $time;
+        @(posedge wck); tc = $time;
+        check(tc - ta == 2000 && tb_ - ta == 1000,
+              $sformatf("wck = ck2g / 4: period %0d ps, high %0d ps (2000, 1000)", tc - ta, tb_ - ta));
+      end
+      for (int k = 0; k < 100; k++) begin
+        @(negedge wck);
+        for (int i = 0; i < 32; i++) rx[32 * k + i] = word[i];
+      end
+      // latency only: one offset into the sent PRBS7 for all 3200 bits, bit order never searched
+      best = 1 << 30;
+      for (int o = 0; o < 127; o++) begin
+        mm = 0;
+        for (int n = 0; n < 3200; n++) mm += int'(rx[n] != ref7[(o + n) % 127]);
+        if (mm < best) best = mm;
+      end
+      if (r == 0)
+        check(best == 0, $sformatf("written order (d0 earliest, word bit 0 earliest): %0d of 3200 bits differ at the best latency", best));
+      else
+        check(best > 800, $sformatf("reversed byte order: %0d of 3200 bits differ at the best latency (must fail)", best));
+    end
+    // the reversed order end to end: training must fail (DR10)
+    cfg_normal(32'h0000_2003, 5);
+    rev_order = 1'b1;
+    do_reset();
+    begin
+      longint t;
+      train_wait(60000, t);
+      check_failed("reversed order trains", 6, 1'b0);
+    end
+    case_end();
+  endtask
+
+  task automatic case_normal(input string name, input int unsigned seed, input int offset,
+                             input bit p31, input longint idle_ps, output longint t_ns);
+    logic [31:0] v;
+    case_begin(name);
+    cfg_normal(seed, offset);
+    p31_tx = p31; data_from_ps = idle_ps;
+    do_reset();
+    if (p31) reg_write(A_CTRL, 32'h1);
+    train_wait(60000, t_ns);
+    check_trained(name, t_ns, 1'b0);
+    check(words_near_null > 200 && toggle_words_near_null * 2 > words_near_null,
+          $sformatf("the idle near the null toggles: %0d of %0d words", toggle_words_near_null, words_near_null));
+    check_held(name);
+    // injected errors, counted by the checker through the top
+    reg_write(A_CTRL, {22'd0, 1'b1, 9'd0} | {31'd0, p31});
+    inj_gap = 997; inj_cnt = 0; inj_left = 10; inj_on = 1'b1;
+    words_wait(500);
+    reg_read(A_ERR_BITS, v);
+    check(v == 30, $sformatf("10 injected errors count %0d errored bits (30)", v));
+    reg_read(A_ERR_WORDS, v);
+    check(v >= 10 && v <= 30, $sformatf("10 injected errors count %0d errored words", v));
+    inj_on = 1'b0;
+    // loopback: the checker reads prbs_gen of the same polynomial
+    reg_write(A_CTRL, {22'd0, 1'b1, 9'd0} | {29'd0, 1'b1, 1'b0, p31});
+    words_wait(300);
+    reg_read(A_ERR_WORDS, v);
+    check(v <= 1, $sformatf("loopback PRBS%0d: %0d errored words in 300", p31 ? 31 : 7, v));
+    reg_write(A_CTRL, {31'd0, p31});
+    $display("  %s: trained in %0d ns (setting %0d, PI %0d); trim ended (iso fell) at %0d ns",
+             name, t_ns, boost, pi_code, (t_iso_fall - t_rel) / 1000);
+    case_end();
+  endtask
+
+  task automatic case_fail(input string name, input int unsigned seed, input int cause_bit,
+                           input bit want_cal_err);
+    longint t;
+    train_wait(120000, t);
+    check_failed(name, cause_bit, want_cal_err);
+    $display("  %s: ended after %0d ns", name, t);
+  endtask
+
+  task automatic case_eye_ring();
+    longint t;
+    int worst_t;
+    case_begin("eye_ring_32_offsets");
+    worst_t = 0;
+    for (int off = 0; off < 32; off++) begin
+      logic [31:0] v;
+      cfg_normal(32'h0000_3000 + off, off);
+      do_reset();
+      train_wait(60000, t);
+      check_trained($sformatf("offset %0d", off), t, 1'b0);
+      reg_read(A_RUN + 6'd10, v);
+      check(v[5:0] >= 12 && v[5:0] <= 14 && ring_dist(int'(v[12:8]), eye_lo[10]) <= 1,
+            $sformatf("offset %0d: RUN[10] length %0d start %0d (window %0d+12)", off, v[5:0], v[12:8], eye_lo[10]));
+      if (int'(t) > worst_t) worst_t = int'(t);
+    end
+    $display("  eye ring: slowest training %0d ns", worst_t);
+    case_end();
+  endtask
+
+  task automatic run_all();
+    longint t_a, t_b, t;
+    logic [31:0] v;
+    case_prbs_units();
+    case_registers();
+    case_order();
+    case_normal("normal_prbs7_data_from_reset", 32'h0000_4001, 9, 1'b0, 0, t_a);
+    case_normal("normal_prbs31_data_from_reset", 32'h0000_4002, 20, 1'b1, 0, t);
+    case_normal("normal_idle_10us_then_data", 32'h0000_4003, 27, 1'b0, 64'd10_000_000, t_b);
+    begin
+      logic [31:0] st;
+      case_begin("idle_10us_wait_held");
+      // the same set-up again: the wait for data must hold until the far end starts at 10 us
+      cfg_normal(32'h0000_4004, 14);
+      data_from_ps = 64'd10_000_000;
+      do_reset();
+      words_wait(4500);                                        // 9 us after reset
+      reg_read(A_STATUS, st);
+      check(st[7:4] == 4'd4 && iso === 1'b0 && !cal_err,
+            $sformatf("at 9 us the far end idles: waiting for data (status 0x%08x)", st));
+      train_wait(60000, t);
+      check_trained("idle 10 us", t, 1'b0);
+      case_end();
+    end
+    case_eye_ring();
+
+    case_begin("tie_to_weaker_boost");
+    cfg_normal(32'h0000_5001, 6);
+    soft_edge = 1'b0;
+    eye_w = '{3, 4, 5, 6, 7, 8, 8, 8, 8, 12, 12, 8, 8, 7, 6, 5};
+    do_reset();
+    train_wait(60000, t);
+    check_trained("tie 9/10", t, 1'b0);
+    case_end();
+
+    case_begin("best_run_8_trains");
+    cfg_normal(32'h0000_5002, 30);
+    soft_edge = 1'b0;
+    eye_w = '{3, 4, 5, 6, 7, 7, 7, 7, 7, 7, 8, 7, 7, 7, 6, 5};
+    do_reset();
+    train_wait(60000, t);
+    check_trained("run 8 (wraps 30..31,0..5)", t, 1'b0);
+    case_end();
+
+    case_begin("best_run_7_train_err");
+    cfg_normal(32'h0000_5003, 2);
+    soft_edge = 1'b0;
+    eye_w = '{3, 4, 5, 6, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7, 6, 5};
+    do_reset();
+    case_fail("run 7", 0, 6, 1'b0);
+    case_end();
+
+    case_begin("whole_ring_error_free_train_err");
+    cfg_normal(32'h0000_5004, 2);
+    eye_w[12] = 32;
+    do_reset();
+    case_fail("run 32", 0, 7, 1'b0);
+    case_end();
+
+    case_begin("prbs31_to_prbs7_checker");
+    cfg_normal(32'h0000_6001, 4);
+    p31_tx = 1'b1;
+    do_reset();
+    case_fail("PRBS31 into PRBS7", 0, 6, 1'b0);
+    case_end();
+
+    case_begin("prbs7_to_prbs31_checker");
+    cfg_normal(32'h0000_6002, 4);
+    do_reset();
+    reg_write(A_CTRL, 32'h1);
+    case_fail("PRBS7 into PRBS31", 0, 6, 1'b0);
+    case_end();
+
+    case_begin("inverted_data");
+    cfg_normal(32'h0000_6003, 11);
+    inv_tx = 1'b1;
+    do_reset();
+    case_fail("inverted PRBS7", 0, 6, 1'b0);
+    case_end();
+
+    case_begin("inverted_data_invert_bit");
+    cfg_normal(32'h0000_6004, 11);
+    inv_tx = 1'b1;
+    do_reset();
+    reg_write(A_CTRL, 32'h2);
+    train_wait(60000, t);
+    check_trained("inverted PRBS7, CTRL invert = 1", t, 1'b0);
+    case_end();
+
+    case_begin("stuck_0");
+    cfg_normal(32'h0000_6005, 11);
+    src = SRC_STUCK0;
+    do_reset();
+    case_fail("stuck at 0", 0, 3, 1'b0);
+    case_end();
+
+    case_begin("stuck_1");
+    cfg_normal(32'h0000_6006, 11);
+    src = SRC_STUCK1;
+    do_reset();
+    case_fail("stuck at 1", 0, 3, 1'b0);
+    case_end();
+
+    case_begin("stuck_0_after_data_accepted");
+    cfg_normal(32'h0000_6007, 11);
+    stuck_after_ps = 200_000;                                   // 200 ns after iso falls: in the scan
+    do_reset();
+    case_fail("stuck after the wait", 0, 6, 1'b0);
+    case_end();
+
+    // time-outs: each phase's time-out written small; each ends in train_err, never done (DR8)
+    case_begin("timeout_trim");
+    cfg_normal(32'h0000_7001, 8);
+    do_reset();
+    reg_write(A_TO_TRIM, 100);
+    case_fail("trim time-out", 0, 2, 1'b0);
+    case_end();
+
+    case_begin("timeout_wait");
+    cfg_normal(32'h0000_7002, 8);
+    data_from_ps = 64'd1_000_000_000;                           // the far end never starts
+    do_reset();
+    reg_write(A_TO_WAIT, 300);
+    case_fail("wait time-out", 0, 3, 1'b0);
+    case_end();
+
+    case_begin("timeout_scan");
+    cfg_normal(32'h0000_7003, 8);
+    do_reset();
+    reg_write(A_TO_SCAN, 5000);
+    case_fail("scan time-out", 0, 4, 1'b0);
+    case_end();
+
+    case_begin("timeout_centre");
+    cfg_normal(32'h0000_7004, 8);                              // window 10..21: walk 0 -> 15
+    do_reset();
+    reg_write(A_TO_CENTRE, 20);
+    case_fail("centre time-out", 0, 5, 1'b0);
+    case_end();
+
+    // second review case 1: the far end idles, the trimmed input toggles near its null; the wait
+    // must not take it for data (it ends at the default wait time-out)
+    case_begin("idle_near_null_not_data");
+    cfg_normal(32'h0000_8001, 8);
+    src = SRC_IDLE;
+    do_reset();
+    case_fail("idle forever", 0, 3, 1'b0);
+    check(words_near_null > 200 && toggle_words_near_null * 2 > words_near_null,
+          $sformatf("the idle near the null toggles: %0d of %0d words", toggle_words_near_null, words_near_null));
+    reg_read(A_TRAIN_WORDS, v);
+    check(v > 10000 && v < 12000, $sformatf("ended at the wait time-out: %0d words", v));
+    case_end();
+
+    // the same idle with OFFNULL = 0: the bench's idle is then taken for data (the test has teeth)
+    case_begin("idle_near_null_offnull_0_taken");
+    cfg_normal(32'h0000_8002, 8);
+    src = SRC_IDLE;
+    do_reset();
+    reg_write(A_OFFNULL, 0);
+    train_wait(120000, t);
+    reg_read(A_STATUS, v);
+    check(cal_err === 1'b1 || v[11] == 1'b0,
+          $sformatf("OFFNULL = 0: the noisy idle passes for data somewhere (status 0x%08x)", v));
+    case_end();
+
+    // offsets beyond the trim range: cal_err, and the training still completes
+    case_begin("offset_below_range");
+    cfg_normal(32'h0000_9001, 17);
+    null_q[3] = -4 * 256;
+    do_reset();
+    train_wait(60000, t);
+    check_trained("null at -4", t, 1'b1);
+    reg_read(A_STATUS, v);
+    check(v[8] == 1'b1 && v[9] == 1'b0, $sformatf("cause: trim range (status 0x%08x)", v));
+    reg_read(A_TRIM + 6'd3, v);
+    check(v == 0, $sformatf("trim[3] = %0d, at the range end 0", v));
+    case_end();
+
+    case_begin("offset_above_range");
+    cfg_normal(32'h0000_9002, 17);
+    null_q[12] = 67 * 256;
+    do_reset();
+    train_wait(60000, t);
+    check(cal_err === 1'b1, "null at 67: cal_err");
+    reg_read(A_STATUS, v);
+    check(v[8] == 1'b1 && v[9] == 1'b0, $sformatf("cause: trim range (status 0x%08x)", v));
+    reg_read(A_TRIM + 6'd12, v);
+    check(v == 63, $sformatf("trim[12] = %0d, at the range end 63", v));
+    case_end();
+
+    // DR1: data reaches the samplers during the trim (isolation broken): cal_err
+    case_begin("data_during_trim");
+    cfg_normal(32'h0000_9003, 17);
+    iso_works = 1'b0;
+    do_reset();
+    train_wait(60000, t);
+    reg_read(A_STATUS, v);
+    check(cal_err === 1'b1 && v[9] == 1'b1, $sformatf("data in the trim window: cal_err, cause data (status 0x%08x)", v));
+    check(done === 1'b1 || train_err === 1'b1, "the training ends");
+    case_end();
+
+    // R3-4: nulls near each end of the DAC range
+    case_begin("null_at_range_ends");
+    cfg_normal(32'h0000_A001, 23);
+    null_q = '{1 * 256 + 51, 1 * 256 + 154, 2 * 256, 61 * 256 + 77, 61 * 256 + 205, 62 * 256 + 102,
+               1 * 256 + 128, 62 * 256, 1 * 256 + 51, 61 * 256 + 128, 1 * 256 + 205, 62 * 256 + 51,
+               2 * 256, 61 * 256 + 77, 1 * 256 + 102, 62 * 256 + 102};
+    do_reset();
+    train_wait(60000, t);
+    check_trained("nulls 1.2..2 and 61.3..62.4", t, 1'b0);
+    check(words_near_null > 200 && toggle_words_near_null * 2 > words_near_null,
+          $sformatf("the idle near the null toggles: %0d of %0d words", toggle_words_near_null, words_near_null));
+    case_end();
+
+    case_begin("null_at_range_ends_data_during_trim");
+    cfg_normal(32'h0000_A002, 23);
+    null_q = '{1 * 256 + 51, 1 * 256 + 154, 2 * 256, 61 * 256 + 77, 61 * 256 + 205, 62 * 256 + 102,
+               1 * 256 + 128, 62 * 256, 1 * 256 + 51, 61 * 256 + 128, 1 * 256 + 205, 62 * 256 + 51,
+               2 * 256, 61 * 256 + 77, 1 * 256 + 102, 62 * 256 + 102};
+    iso_works = 1'b0;
+    do_reset();
+    train_wait(60000, t);
+    reg_read(A_STATUS, v);
+    check(cal_err === 1'b1 && v[9] == 1'b1, $sformatf("data in the trim window: cal_err, cause data (status 0x%08x)", v));
+    case_end();
+
+    // case 4 of the second review: data present from reset, the isolation working
+    case_begin("data_from_reset_iso_working");
+    cfg_normal(32'h0000_B001, 29);
+    do_reset();
+    train_wait(60000, t);
+    check_trained("data from reset", t, 1'b0);
+    case_end();
+
+    // the lane answering a code change 1 ns late (plus the 0.25 ns to the launching edge): the
+    // 1.25 ns that DAC_SETTLE and EYE_SETTLE leave (regs' header)
+    case_begin("lane_answers_1ns_late");
+    cfg_normal(32'h0000_B003, 13);
+    lag_cyc = 2;
+    do_reset();
+    train_wait(60000, t);
+    check_trained("lag 1 ns", t, 1'b0);
+    check_held("lag 1 ns");
+    case_end();
+
+    // restart after done: the PI walks home one step at a time and the training repeats
+    case_begin("restart_after_done");
+    cfg_normal(32'h0000_B002, 21);
+    do_reset();
+    train_wait(60000, t);
+    check_trained("first training", t, 1'b0);
+    pi_steps = 0;
+    reg_write(A_CTRL, 32'h100);
+    t_rel = $time;
+    words_wait(4);
+    check(done === 1'b0 && iso === 1'b1, "restart clears done and isolates the input");
+    train_wait(60000, t);
+    check_trained("after restart", t, 1'b0);
+    case_end();
+
+    $display("train_time_data_from_reset_us = %0.2f", real'(t_a) / 1000.0);
+    $display("train_time_idle_10us_us = %0.2f", real'(t_b) / 1000.0);
+  endtask
+
+  initial begin
+    run_all();
+    $display("checks = %0d", n_checks);
+    $display("failures = %0d", n_fail);
+    $finish;
+  end
+endmodule
