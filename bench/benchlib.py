@@ -3,8 +3,9 @@
 
 What every bench script needs and none owns: the PRBS7 generator and the bit comparison, the waveform
 helpers (crossings, the folded eye, alignment), the run folder and corner header, the ngspice runner with
-its log checks, the wrdata reader, and the bench world's constants written once (the bit rate, the bench
-clock levels and the capture edge of ck2g). The lane and model script (model/run.py), the sweep
+its log checks, the wrdata reader, and the bench world's constants written once (the capture edge of ck2g)
+or read from the one place they are written (the bench clocks' levels and frequency, and so the bit time,
+from the .param lines of bench/clocks.sp). The lane and model script (model/run.py), the sweep
 (bench/sweep.py), the slice and channel checks import it; it imports none of them.
 """
 import os
@@ -16,11 +17,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["rx_term", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "pi", "c2mos",
+LEAVES = ["rx_term", "rx_iso", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "pi", "c2mos",
           "tspc_div2", "demux14", "bias"]
-UI = 62.5e-12               # 16 Gb/s
-FCLK = 8e9                  # half-rate clock
+CLOCKS_SP = ROOT / "bench" / "clocks.sp"   # the bench quadrature clocks, written once (decks include it)
 PRBS_SEED = 0x7F            # fixed seed of the PRBS7 generator
+# The capture edge of ck2g, written once: d[7:0] are read on the rising edge of ck2g, mid-way between the
+# falling edges that launch them (netlist/slice.sp describes the circuit). The lane fails if the d changes
+# lie nearer this edge than the other.
+CAPTURE_EDGE = "rise"
 
 # ngspice log lines that void a run (as signoff reads them), and the abort at exit code 0
 BAD_LOG = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|aborted|"
@@ -31,6 +35,45 @@ BAD_LOG = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
 
 class BenchError(Exception):
     pass
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
+
+
+def spice_number(text):
+    """A plain SPICE number with an optional scale suffix (0.55, 8g, 125p, 1.5meg); anything else fails."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not m:
+        raise BenchError(f"not a plain SPICE number: {text!r}")
+    return float(m[1]) * SPICE_SCALE.get(m[2] or "", 1.0)
+
+
+def bench_clocks(path=CLOCKS_SP):
+    """The bench clocks' .param values from bench/clocks.sp: {'clk_vcm': V, 'clk_amp': V, 'clk_freq': Hz}.
+    Each must stand once, as a plain number on a .param line; else BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no bench clock file {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"(?i)^\s*\.param\s+(.*)$", line)
+        if not m:
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", m[1]):
+            key = name.lower()
+            if key in found:
+                raise BenchError(f"{path.name}: .param {key} stands twice")
+            found[key] = spice_number(value)
+    want = ("clk_vcm", "clk_amp", "clk_freq")
+    missing = [k for k in want if k not in found]
+    if missing:
+        raise BenchError(f"{path.name}: no .param line for {', '.join(missing)}")
+    return {k: found[k] for k in want}
+
+
+FCLK = bench_clocks()["clk_freq"]     # half-rate clock, from bench/clocks.sp
+UI = 1.0 / (2.0 * FCLK)              # one bit: 62.5 ps at 8 GHz (16 Gb/s)
 
 
 

@@ -1,6 +1,7 @@
 * bench/clkgen.sp - the whole clkgen at one PI code: ck/ckb, ck4 = ck / 2, ck2 = ck / 4, and its power
 * Signoff prepends the corner header and the leaf cells (pi, c2mos, tspc_div2); this deck holds neither.
-* Bench clocks as stated in netlist/clkgen.sp (8 GHz sines, 0.55 V CM, 0.16 V single-ended p-p).
+* Bench clocks: bench/clocks.sp, included below (8 GHz sines; the checks below take its 125 ps period
+* as written).
 .include netlist/clkgen.sp
 
 .param code=21
@@ -11,10 +12,8 @@ Iref vdd vbn 100u
 Nbias vbn vbn vss vss nmos_lvt l=20n nfin=10
 * clkgen's own supply, measured through its own source
 Vclk vddc vdd 0
-Vip ip 0 sin(0.55 0.08 8g 0 0 0)
-Vin in 0 sin(0.55 -0.08 8g 0 0 0)
-Vqp qp 0 sin(0.55 0.08 8g 0 0 -90)
-Vqn qn 0 sin(0.55 -0.08 8g 0 0 -90)
+* the bench quadrature clocks (ip, in, qp, qn), written once
+.include bench/clocks.sp
 Vp0 pi0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vp1 pi1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vp2 pi2 0 {vdd*(floor(code/4)-2*floor(code/8))}

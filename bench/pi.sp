@@ -3,8 +3,9 @@
 * pi and c2mos; this deck holds neither. Standalone: put a header and build/cells/{pi,c2mos}.spice
 * after this title line.
 *
-* Bench clocks (as stated in netlist/clkgen.sp): sines at 8 GHz, 0.55 V common mode, 0.16 V single-ended
-* peak-to-peak (0.32 Vppd); I = ip/in, Q = qp/qn lagging I by 90 deg. ip rises through 0.55 V at t = n x 125 ps.
+* Bench clocks: bench/clocks.sp, included below (sines at 8 GHz; I = ip/in, Q = qp/qn lagging I by 90 deg;
+* ip rises through its common mode at t = n x 125 ps). The windows below and bench/pi_post.py take the
+* 125 ps period of that 8 GHz as written.
 * Codes step 0, 1, ... 63 and back to 0, one every 0.375 ns (3 clock periods) after 0.75 ns at code 0; all
 * six lines switch together (10 ps edges), as from one register. In each window the first ck rise at least
 * 125 ps after the code change, the fall and the ckb rise after it are written to pi_raw.txt;
@@ -17,10 +18,8 @@ Vss vss 0 0
 Iref vdd vbn 100u
 * a 10-fin diode at 100 uA: the reference for "K fins sink K x 10 uA"
 Nbias vbn vbn vss vss nmos_lvt l=20n nfin=10
-Vip ip 0 sin(0.55 0.08 8g 0 0 0)
-Vin in 0 sin(0.55 -0.08 8g 0 0 0)
-Vqp qp 0 sin(0.55 0.08 8g 0 0 -90)
-Vqn qn 0 sin(0.55 -0.08 8g 0 0 -90)
+* the bench quadrature clocks (ip, in, qp, qn), written once
+.include bench/clocks.sp
 Vs0 s0 0 pulse(0 {vdd} {t0+1*win-tr/2} {tr} {tr} {1*win-tr} {2*win})
 Vs1 s1 0 pulse(0 {vdd} {t0+2*win-tr/2} {tr} {tr} {2*win-tr} {4*win})
 Vs2 s2 0 pulse(0 {vdd} {t0+4*win-tr/2} {tr} {tr} {4*win-tr} {8*win})

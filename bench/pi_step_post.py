@@ -1,22 +1,32 @@
 #!/usr/bin/env python3
-"""Post-processor of bench/pi_step.sp (clkgen while the PI code steps 0..63, 0, 63..0, 63 with skewed code
-lines). Reads pi_step_par.txt and pi_step_wave.txt (written by the deck with wrdata: one time column, vector
-names in the first line) from $SIGNOFF_DIR, or the folder given as the first argument, or the current folder.
+"""Post-processor of bench/pi_step.sp (clkgen while the PI code steps across the four quadrant wraps, both
+ways, with skewed code lines; the deck's comments give the sequence). Reads pi_step_par.txt and
+pi_step_wave.txt (written by the deck with wrdata: one time column, vector names in the first line) from
+$SIGNOFF_DIR, or the folder given as the first argument, or the current folder.
 
 Prints, as "name = number", over t >= tskip:
-  ck_min_pulse_ps      shortest high or low pulse of ck or ckb (50 % crossings)
+  ck_min_pulse_ps      shortest high or low pulse of ck or ckb (50 % crossings), outside the jump windows
   div_count_errors     sum over the toggle intervals of ck4 (and of ck2) of |ck (ck4) rises in it - 1|:
                        each ck rise must toggle ck4 once, each ck4 rise ck2 once
-  pi_step_max_jump_ps  largest change of the ck rise time from one 8 GHz period to the next, less the
-                       ideal one PI step (125 / 64 = 1.953 ps); 0 when none exceeds one step
+  pi_step_max_jump_ps  largest change of the ck rise time from one clock period to the next, less the
+                       ideal one PI step (tper / 64 = 1.953 ps); 0 when none exceeds one step; outside
+                       the jump windows
+A jump window runs from a 16-code jump between regions (not a sequencer step) to half an event before the
+next step; its shortest pulse is printed as a diagnostic. The dividers are counted over the whole run.
 Lines starting with '#' are diagnostics. Exits non-zero, printing no figure, when the run stopped short, a
 file is missing or short, the code sequence seen is not the one intended, or a figure can't be computed.
 """
 import os
 import sys
 
-STEP_PS = 125.0 / 64.0
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchlib import crossings as level_crossings  # noqa: E402
+
 PULSE_BOUND_PS = 57.0      # the acceptance bound stated in bench/pi_step.sp
+REGION = 12                # events a region: a 16-code jump (none in the first), a hold, five steps up
+                           # across a wrap, five down
 
 
 def fail(msg):
@@ -24,21 +34,28 @@ def fail(msg):
     sys.exit(1)
 
 
-def cde(m):
-    """The code after step m (m = 0 before the first step)."""
-    m = max(0, min(129, m))
-    return m % 64 if m <= 64 else (128 - m) % 64
+def cde(m, nstep):
+    """The code after event m (m = 0 before the first event), as the deck's .func cde: region m // 12
+    starts at 13 + 16 x region; j = m mod 12 holds it for j = 0 and 1, counts up five codes (j = 2..6)
+    and down five (j = 7..11)."""
+    m = max(0, min(nstep, m))
+    j = m % REGION
+    return (13 + 16 * (m // REGION) + (0 if j <= 1 else j - 1 if j <= 6 else 11 - j)) % 64
+
+
+def jump_windows(t1, ts, nstep):
+    """(start, end) of each jump window: from a 16-code jump (event 12, 24, 36 at t1 + (m - 1) ts) to half
+    an event before the first step after it (event m + 2)."""
+    return [(t1 + (m - 1) * ts, t1 + (m + 0.5) * ts) for m in range(REGION, nstep + 1, REGION)]
 
 
 def crossings(t, v, level):
-    """50 % crossings as (time, +1 rising / -1 falling), linearly interpolated."""
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if a < 0 <= b or a >= 0 > b:
-            tc = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
-            out.append((tc, 1 if b >= 0 else -1))
-    return out
+    """Level crossings as (time, +1 rising / -1 falling) in time order, linearly interpolated
+    (benchlib's crossing finder, each direction on its own)."""
+    t, v = np.asarray(t), np.asarray(v)
+    out = [(float(x), 1) for x in level_crossings(t, v, level, rising=True)]
+    out += [(float(x), -1) for x in level_crossings(t, v, level, rising=False)]
+    return sorted(out)
 
 
 def pulses(cr, t_from):
@@ -111,9 +128,14 @@ def main():
     t = cols[0]
     if len(t) < 1000 or t[-1] < par["tstop"] - 1e-12:
         fail("waveform short: %d rows, last at %.3f ns" % (len(t), t[-1] * 1e9 if t else 0.0))
+    cols = [np.asarray(c) for c in cols]
+    t = cols[0]
     tper, ts, t1, tskip = par["tper"], par["ts"], par["t1"], par["tskip"]
     nstep = int(round(par["nstep"]))
     vh = 0.5 * par["vdd"]
+    step_ps = tper / 64 * 1e12
+    if par["tstop"] < t1 + (nstep - 1) * ts + 4 * tper:
+        fail("tstop %.3f ns leaves under four clock periods after the last event" % (par["tstop"] * 1e9))
 
     # the bench itself: the code the PI sees, settled (30 ps after the last line moved and before the next
     # step), must follow the intended sequence
@@ -124,9 +146,9 @@ def main():
         tc = (t1 + m * ts - 0.05 * ts) if m < nstep else (t[-1] - 1e-12)
         while k < len(t) - 1 and t[k + 1] <= tc:
             k += 1
-        if abs(code[k] - cde(m)) > 0.01:
+        if abs(code[k] - cde(m, nstep)) > 0.01:
             bad += 1
-            print("# code check: at %.3f ns code %.3f, want %d" % (tc * 1e9, code[k], cde(m)))
+            print("# code check: at %.3f ns code %.3f, want %d" % (tc * 1e9, code[k], cde(m, nstep)))
     if bad:
         fail("the code lines do not follow the intended sequence (%d windows wrong)" % bad)
 
@@ -138,10 +160,16 @@ def main():
             fail("%s has %d rising edges after %.1f ns, expected about %.0f: clock missing" %
                  (w, n_have, tskip * 1e9, n_exp))
 
-    # shortest pulses of ck and ckb
-    allp = []
+    # shortest pulses of ck and ckb, outside the jump windows (a pulse that overlaps one is left out)
+    jw = jump_windows(t1, ts, nstep)
+
+    def in_jump(a, b):
+        return any(b > ws and a < we for ws, we in jw)
+    allp, jumped = [], []
     for w in ("v(ck)", "v(ckb)"):
         p = pulses(cr[w], tskip)
+        jumped += [x for x in p if in_jump(x[2], x[2] + x[0])]
+        p = [x for x in p if not in_jump(x[2], x[2] + x[0])]
         if len(p) < 100:
             fail("too few pulses of %s to measure (%d)" % (w, len(p)))
         hi = min(x for x in p if x[1] == "high")
@@ -149,6 +177,10 @@ def main():
         print("# %s shortest high %.2f ps at %.3f ns, shortest low %.2f ps at %.3f ns, %d pulses" %
               (w, hi[0] * 1e12, hi[2] * 1e9, lo[0] * 1e12, lo[2] * 1e9, len(p)))
         allp += [(x[0], w, x[1], x[2]) for x in p]
+    if not jumped:
+        fail("no pulse in the jump windows: the sequence is not the one intended")
+    print("# jump windows (%s ns): %d pulses left out, shortest %.2f ps (not judged)" %
+          (", ".join("%.3f-%.3f" % (a * 1e9, b * 1e9) for a, b in jw), len(jumped), min(jumped)[0] * 1e12))
     pmin = min(allp)
     runts = [x for x in allp if x[0] * 1e12 < PULSE_BOUND_PS]
     print("# pulses below the %.0f ps bound: %d" % (PULSE_BOUND_PS, len(runts)))
@@ -179,29 +211,34 @@ def main():
 
     # period-to-period change of the ck rise time
     rr = [r for r in ck_r if r >= tskip]
-    dl = [((b - a) - tper, b) for a, b in zip(rr, rr[1:])]
+    dl = [((b - a) - tper, b) for a, b in zip(rr, rr[1:]) if not in_jump(a, b)]
     if len(dl) < 100:
         fail("too few ck periods to measure")
-    worst = max(dl, key=lambda x: abs(x[0]))
 
-    def code_at(tt):
-        m = int((tt - t1) // ts) + 1
-        return cde(m - 1), cde(m), t1 + (m - 1) * ts
-    # total phase moved over the up sweep (64 steps) and the down sweep (64 steps): +-125 ps each
-    t_up0, t_up1, t_dn1 = t1 - 0.5 * ts, t1 + 63.5 * ts, t1 + 127.5 * ts
-    up = sum(d for d, tb in dl if t_up0 < tb <= t_up1)
-    dn = sum(d for d, tb in dl if t_up1 < tb <= t_dn1)
-    print("# ck phase moved %.2f ps over steps 1-64 (ideal +125) and %.2f ps over steps 65-128 (ideal -125)"
-          % (up * 1e12, dn * 1e12))
+    def last_event(tt):
+        """The last event at or before tt: (m, code before it, code after it, its time)."""
+        m = max(0, min(nstep, int((tt - t1) // ts) + 1))
+        return m, cde(m - 1, nstep), cde(m, nstep), t1 + (m - 1) * ts
+    worst = max(dl, key=lambda x: abs(x[0]))
+    # phase moved over each region's five steps up (events 12r + 2 .. 12r + 6) and five down (12r + 7 ..
+    # 12r + 11): +-5 steps (9.77 ps) each
+    for r in range((nstep + REGION - 1) // REGION):
+        m0 = REGION * r
+        w_up = (t1 + (m0 + 0.5) * ts, t1 + (m0 + 5.5) * ts)
+        w_dn = (w_up[1], t1 + (m0 + 10.5) * ts)
+        up = sum(d for d, tb in dl if w_up[0] < tb <= w_up[1])
+        dn = sum(d for d, tb in dl if w_dn[0] < tb <= w_dn[1])
+        print("# region %d (codes %d..%d): ck phase moved %+.2f ps up, %+.2f ps down (ideal +-%.2f)"
+              % (r, cde(m0 + 1, nstep), cde(m0 + 6, nstep), up * 1e12, dn * 1e12, 5 * step_ps))
     big = sorted(dl, key=lambda x: -abs(x[0]))[:8]
     for d, tb in big:
-        c0, c1, ts_m = code_at(tb)
-        print("# period ending %.3f ns: change %+.2f ps; last step %d -> %d at %.3f ns (%.1f ps before)" %
+        m, c0, c1, ts_m = last_event(tb)
+        print("# period ending %.3f ns: change %+.2f ps; last event %d -> %d at %.3f ns (%.1f ps before)" %
               (tb * 1e9, d * 1e12, c0, c1, ts_m * 1e9, (tb - ts_m) * 1e12))
 
     print("ck_min_pulse_ps = %.2f" % (pmin[0] * 1e12))
     print("div_count_errors = %d" % (e4 + e2))
-    print("pi_step_max_jump_ps = %.3f" % max(0.0, abs(worst[0]) * 1e12 - STEP_PS))
+    print("pi_step_max_jump_ps = %.3f" % max(0.0, abs(worst[0]) * 1e12 - step_ps))
     print("# bound: ck_min_pulse_ps >= %.0f ps, div_count_errors = 0; %s" %
           (PULSE_BOUND_PS, "met" if pmin[0] * 1e12 >= PULSE_BOUND_PS and e4 + e2 == 0 else "NOT met"))
     return 0

@@ -24,7 +24,7 @@ import numpy as np
 # The PRBS7 generator (x^7 + x^6 + 1, seed 1111111, the sequence the deck's PWL was written from) and the
 # crossing finder are the benches' shared ones (bench/benchlib.py).
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchlib import crossings, prbs7  # noqa: E402
+from benchlib import CAPTURE_EDGE, crossings, prbs7  # noqa: E402
 
 UI = float(os.environ.get("SLICE_UI_PS", "62.5")) * 1e-12   # 50 for a 20 Gb/s run
 T0 = 100e-12          # first sampling instant (50 % crossing of the first ck rise)
@@ -62,8 +62,8 @@ def main():
     vdd = col["v(ck)"].max()
     half = vdd / 2
 
-    # ---- bits at the safe capture edge (rising ck2g) ----
-    cap = crossings(t, col["v(ck2g)"], half, rising=True)
+    # ---- bits at the capture edge of ck2g (benchlib's CAPTURE_EDGE, the rising edge) ----
+    cap = crossings(t, col["v(ck2g)"], half, rising=(CAPTURE_EDGE == "rise"))
     cap = cap[cap > T_START]
     d = [col["v(d%d)" % i] for i in range(8)]
     sent = prbs7(NBITS)
@@ -85,8 +85,8 @@ def main():
     print("slice_bits = %d" % best[1])
     print("slice_latency_ui = %d" % best[2])
 
-    # ---- d[7:0] timing against ck2g: launch on the falling edge, capture on the rising edge ----
-    fall = crossings(t, col["v(ck2g)"], half, rising=False)
+    # ---- d[7:0] timing against ck2g: launch on the other edge than the capture edge (the falling one) ----
+    fall = crossings(t, col["v(ck2g)"], half, rising=(CAPTURE_EDGE != "rise"))
     fall = fall[fall > T_START]
     dt = []
     for i in range(8):

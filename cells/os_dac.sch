@@ -7,8 +7,8 @@ E {}
 T {os_dac: 6-bit offset DAC into the LA input nodes (the CTLE stage-2 outputs). Offset binary, d0 = LSB. Each bit k has a resistor of 576k/2^k to outp and one to outn, each grounded by an NMOS switch;
 dk = 1 grounds the outn resistor (sinks about 0.57 V / R from outn), dk = 0 grounds the outp one. RF (one unit, always on) sits on outp, so every code sinks 64 units in all (CM shift constant)
 and code 32 sinks 32 units a side: zero. Unit current about 1 uA: LSB = 2 x 1 uA x 500 ohm = 1 mV at the LA input, range +-32 mV. Resistors are ideal and track the CTLE load over corners,
-so the LSB in volts is corner-independent and the bits have no device mismatch (a 1 uA unit at vbn would need a fraction of a fin). vbn is not used (kept for the fixed port list).} -400 -1100 0 0 0.25 0.25 {}
-T {ports in the architecture's order: outp outn d0 d1 d2 d3 d4 d5 vbn vdd vss} -400 -900 0 0 0.2 0.2 {}
+so the LSB in volts is corner-independent and the bits have no device mismatch (a 1 uA unit at vbn would need a fraction of a fin). No bias input: the architecture's port list has vbn, which this cell never used, so the port is left out.} -400 -1100 0 0 0.25 0.25 {}
+T {ports: outp outn d0 d1 d2 d3 d4 d5 vdd vss (the architecture's order without vbn)} -400 -900 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -850 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -810 0 0 {name=p2 lab=outn}
 C {iopin.sym} -400 -770 0 0 {name=p3 lab=d0}
@@ -17,9 +17,8 @@ C {iopin.sym} -400 -690 0 0 {name=p5 lab=d2}
 C {iopin.sym} -400 -650 0 0 {name=p6 lab=d3}
 C {iopin.sym} -400 -610 0 0 {name=p7 lab=d4}
 C {iopin.sym} -400 -570 0 0 {name=p8 lab=d5}
-C {iopin.sym} -400 -530 0 0 {name=p9 lab=vbn}
-C {iopin.sym} -400 -490 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -450 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -530 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -490 0 0 {name=p10 lab=vss}
 
 T {bit 0: RP0/RN0 576k = one unit (about 1 uA); switches 1 fin (Ron about 5k, under 1 % of R); inverter 1+1 fins, static} -40 -620 0 0 0.18 0.18 {}
 C {res.sym} 0 -500 0 0 {name=RP0 value="\{576k*rscale\}" m=1}

@@ -1,14 +1,9 @@
 * clkgen: the clock path (hand-written level, eurus-span): pi -> c2mos -> ck, ckb (8 GHz, 0/180 deg);
 * tspc_div2 on ck -> ck4 (4 GHz, its q); tspc_div2 on ck4 -> ck2 (2 GHz, its q).
 *
-* Bench clocks that ip/in/qp/qn expect (the lane bench drives them this way):
-*   four ideal sine sources at 8 GHz, common mode 0.55 V (not 0.45 V: the PI's NMOS pairs, steering
-*   switches and tails need it for headroom at 0.665 V), 0.16 V single-ended peak-to-peak (0.08 V
-*   amplitude, 0.32 Vppd), I = ip/in at 0 deg, Q = qp/qn lagging I by 90 deg (a quarter period later):
-*     Vip ip 0 sin(0.55 0.08 8g 0 0 0)     Vin in 0 sin(0.55 -0.08 8g 0 0 0)
-*     Vqp qp 0 sin(0.55 0.08 8g 0 0 -90)   Vqn qn 0 sin(0.55 -0.08 8g 0 0 -90)
-*   A smaller swing keeps the pairs short of full switching, so the PI output stays near a sine and the
-*   phase follows the sine weights (0.5 Vppd squares the output and bends the phase law toward the axes).
+* Bench clocks that ip/in/qp/qn expect: the four ideal quadrature sines of bench/clocks.sp, the one place
+* their common mode, amplitude and frequency are written, with the reasons for them (every bench deck and
+* the lane bench include it). I = ip/in at 0 deg, Q = qp/qn lagging I by 90 deg (a quarter period later).
 *
 * PI code to phase: code = pi5..pi0 in binary (pi5 the MSB), 0..63. The ck rising edge sits at
 * (code + 0.5) x 1.953 ps (5.625 deg) after the I phase plus a fixed path delay: code 0 is half a step

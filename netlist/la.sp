@@ -4,7 +4,7 @@
 * LSB, offset binary, 32 = zero), vbn (tail bias), vdd, vss.
 .subckt la inp inn outp outn os0 os1 os2 os3 os4 os5 vbn vdd vss
 * offset DAC: sinks its current from the LA input nodes, which the CTLE loads turn into the offset voltage
-Xdac inp inn os0 os1 os2 os3 os4 os5 vbn vdd vss os_dac
+Xdac inp inn os0 os1 os2 os3 os4 os5 vdd vss os_dac
 * stage 1: I.R 0.25 V
 Xg1 inp inn a1p a1n vbn vdd vss la_gain
 * stage 2: I.R 0.25 V

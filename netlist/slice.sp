@@ -11,7 +11,9 @@
 * ck2g = NOT ck2, buffered (three inverters). d[7:0] are LAUNCHED by the FALLING edge of ck2g (the
 * demux flip-flops fire on the ck2 rise; d[7:0] change together within 2 to 7 ps BEFORE ck2g falls,
 * all corners, since the buffer is a little slower than the flip-flops); the SAFE CAPTURE edge is the
-* RISING edge of ck2g, mid-way (about 250 ps) between launches. Capture d[7:0] on posedge ck2g.
+* RISING edge of ck2g, mid-way (about 250 ps) between launches. The capture edge the benches use is
+* written once, as CAPTURE_EDGE in bench/benchlib.py; the lane bench fails if the d changes lie nearer it
+* than the launching edge.
 * -------------------------------------------------------------------------------------------------
 *
 * Retiming (C2MOS latches, written here as devices; each is a clocked inverter, then an inverter):

@@ -36,8 +36,19 @@ from the start. Each rule's case stands on `signoff/pending` until a run or test
 ## The logic's flow and the capture interface
 
 - **The demultiplexer-to-capture interface (second review, case 5).** The capture edge is the rising
-  edge of ck2g (written once, in `netlist/slice.sp`); d[7:0] are launched by its falling edge. The lane
+  edge of ck2g (written once, as `CAPTURE_EDGE` in `bench/benchlib.py`; the lane bench fails if the d
+  changes lie nearer it than the launching edge); d[7:0] are launched by its falling edge. The lane
   bench prints the minimum and maximum d-to-ck2g delay at the port at every corner
   (`d_to_ck2g_min_ps`, `d_to_ck2g_max_ps`, from the launching edge). The logic's flow takes those
   figures, widened by their spread over the corners, as its input delays against ck2g with a propagated
   clock, so that the routed clock tree's delay is timed against them.
+
+## Port lists that differ from the architecture
+
+- **os_dac: `outp outn d0 d1 d2 d3 d4 d5 vdd vss`**, the architecture's list without `vbn`. The DAC as
+  built is ideal resistors to the LA input nodes, each grounded by an NMOS switch (a unit of about 1 uA;
+  a 1 uA unit mirrored from `vbn` would need a fraction of a fin): it has no current source, so `vbn`
+  reached nothing inside the cell. The `la` level and the bench stand-in take the same list. `la` at tt
+  (`signoff sim signoff/eurus_span.toml la --corner tt`) prints the same figures before and after the
+  port went: la_gain_db 16.186, la_bw_ghz 29.172, la_swing_mvppd 301.03, dac_lsb_mv 0.94563,
+  dac_zero_mv 6.05e-05.
