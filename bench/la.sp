@@ -1,6 +1,15 @@
 * la block bench: limiting amplifier gain, bandwidth, swing, output CM; offset DAC LSB and zero
 * Signoff prepends the corner header (models, temp, vdd, rscale, cscale, wire) and the leaf cells.
 * Prints: la_gain_db la_bw_ghz la_loss_8g_db la_swing_mvppd la_out_cm_v dac_lsb_mv dac_zero_mv
+*
+* The LA is driven by the CTLE itself (netlist/ctle.sp, both stages, boost setting 10 of
+* netlist/boost_table.txt: R code 2, C code 14, the lane's setting), so its input sits at the CTLE's own
+* output common mode at every corner (the bench prints it; it moves with the DAC's common-mode current,
+* which the CTLE's loads carry), and the CTLE's loads turn the DAC current into the offset voltage as in
+* the afe. The bias cell gives the tail bias vbn
+* and the CTLE input common mode vcm, as in the afe. (Before: a Thevenin source at vdd - 0.12 V, 500 ohm
+* a side, and a bench diode for vbn.)
+.include netlist/ctle.sp
 .include netlist/la.sp
 
 * DAC code bits (1 = vdd); code 32 (os5 only) is the DAC's zero and the code for the LA runs
@@ -8,23 +17,25 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vlo lo 0 0
+Vhi hi 0 {vdd}
 
-* vbn as the bias cell makes it: the bench reference 100 uA into a diode of 10 fins, so a tail of
-* K fins sinks about K x 10 uA at every corner
-Iref vdd vbn 100u
-* bench diode: 10 fins carry the 100 uA reference (10 uA a fin, as the bias cell's mirror)
-Nb vbn vbn vss vss nmos_lvt l=20n nfin=10
+* the bias cell: the bench reference 100 uA -> vbn (tails) and vcm (the CTLE input common mode)
+Iref vdd iref 100u
+Xbias iref vbn vcm vdd vss bias
 Cwb vbn vss {0.15f*wire}
+Cwv vcm vss {0.15f*wire}
 
-* the CTLE stage-2 output as a Thevenin source: CM vdd - 0.12 V, 500 ohm a side (the CTLE load
-* resistors, which also turn the DAC current into the offset voltage). vid is the differential
-* open-circuit voltage: ac 1 for the small-signal runs, a 200 mVppd 2 GHz square for the swing.
-Vcm cm 0 {vdd-0.12}
+* vid: the differential voltage at the CTLE input, about vcm: ac 1 for the small-signal runs (the gain
+* is taken from the LA input nodes, so the CTLE's shaping does not enter it), a 200 mVppd 2 GHz square
+* for the swing (times setting 10's CTLE gain at the LA input: deep in limiting).
 Vid id 0 dc 0 ac 1 pulse(-0.1 0.1 0 15p 15p 235p 500p)
-Esp sp cm id 0 0.5
-Esn sn cm id 0 -0.5
-Rsp sp inp {500*rscale}
-Rsn sn inn {500*rscale}
+Esp gp vcm id 0 0.5
+Esn gn vcm id 0 -0.5
+Cwgp gp vss {0.15f*wire}
+Cwgn gn vss {0.15f*wire}
+* CTLE at setting 10: r3..r0 = 0010, c3..c0 = 1110 (ports r0 r1 r2 r3 c0 c1 c2 c3)
+Xctle gp gn inp inn lo hi lo lo lo hi hi hi vbn vdd vss ctle
 Cwip inp vss {0.15f*wire}
 Cwin inn vss {0.15f*wire}
 
@@ -48,13 +59,16 @@ set num_threads=1
 * operating point at code 32: output CM and the DAC zero at the LA input
 op
 let cm_out = (v(outp)+v(outn))/2
+let cm_in = (v(inp)+v(inn))/2
+let cm_in_below_vdd = v(vdd) - cm_in
 let zero_mv = abs(v(inp)-v(inn))*1000
 let idd_ma = -i(vdd)*1000
 echo "la_out_cm_v = $&cm_out"
+echo "* LA input common mode from the CTLE (V), and below vdd (V): $&cm_in $&cm_in_below_vdd"
 echo "dac_zero_mv = $&zero_mv"
-echo "* supply current of the la and the bench bias at code 32 (mA): $&idd_ma"
+echo "* supply current of the CTLE, the la and the bias cell at code 32 (mA): $&idd_ma"
 
-* small signal from the LA input nodes to the output (the source resistance belongs to the CTLE pole)
+* small signal from the LA input nodes to the output (the CTLE's output impedance is the source)
 ac dec 50 1e8 2e11
 let gdb = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 let g0 = gdb[0]

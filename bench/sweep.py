@@ -41,7 +41,7 @@ def afe_deck(header, cells, levels, chan, codes, vdd, bits, t_idle, tstop):
     lines += R.far_end(bits, t_idle)
     lines += ["Xch chp chn padp padn chan_long"] + R.supplies()
     lines += R.code_sources(codes, vdd)
-    lines += ["Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 vbn vdd 0 afe",
+    lines += ["Viso iso 0 0", "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
               "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",
               "* the samplers' input load, clock held low (precharge)",
               "Xs0 sp sn 0 q0p q0n vdd 0 sampler", "Xs1 sp sn 0 q1p q1n vdd 0 sampler",

@@ -12,14 +12,14 @@ build/lane_run/. The header does not load the OSDI model, so each run folder get
 that does (set num_threads=1, set ng_nomodcheck, osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi).
 
 The lane bench: far end (ideal differential source, 400 mVppd open circuit, 50 ohm a side, 15 ps 20-80 %
-edges, 150 fF pad a side, 100 nF coupling caps, PRBS7 from a fixed seed as PWL at 16 Gb/s, idle at zero
-differential through the channel's flight time), channel/long.sp, rx_lane (netlist/*.sp over the cells),
+edges, 150 fF pad a side, 100 nF coupling caps, PRBS7 from a fixed seed as PWL at 16 Gb/s from a zero
+differential start, the pattern at once: bit k's edge centred at PATTERN_T0 + k UI), the channel
+(--channel long or short: channel/long.sp or channel/short.sp), rx_lane (netlist/*.sp over the cells),
 bench quadrature clocks at 8 GHz, Iref 100 uA, codes from model/codes_tt.txt as static levels. One
 transient; d[7:0] are read at the safe edge of ck2g, words unpacked in the one written order (d0 the
 earliest bit) and compared with the sent PRBS7 over latency only. Figures printed as "name = number".
 """
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -31,12 +31,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from benchlib import (ROOT, LEAVES, UI, FCLK, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
-                      crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS)
+                      crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
+                      boost_table, cpu_seconds)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice", "rx_lane"]     # netlist/NAME.sp, children first
 VSRC_OD = 0.4               # far end, open-circuit differential peak-to-peak
 EDGE = 25e-12               # linear ramp 0-100 %: 20-80 % in 15 ps
 SETTLE_BITS = 16            # bits after the pattern reaches the pad that neither the eye nor the count uses
-PATTERN_BITS = 560          # bits sent after the idle (about 4.4 PRBS7 periods)
+PATTERN_BITS = 560          # bits sent (about 4.4 PRBS7 periods)
+PATTERN_T0 = 0.0            # the far end's bit k has its leading edge centred at PATTERN_T0 + k UI (the model's k UI)
+CHANNELS = {"long": ("long.sp", "chan_long"), "short": ("short.sp", "chan_short")}   # channel/FILE, subcircuit
 
 
 
@@ -100,10 +103,26 @@ def level_files(args):
 
 
 def channel_file(args):
-    path = Path(args.channel) if args.channel else ROOT / "channel" / "long.sp"
+    """The lane's channel file: --channel long (the default) or short names channel/long.sp or
+    channel/short.sp (CHANNELS); any other value is taken as the path of a channel file."""
+    spec = (args.channel or "long").strip()
+    path = ROOT / "channel" / CHANNELS[spec][0] if spec in CHANNELS else Path(spec)
     if not path.is_file():
-        raise BenchError(f"{path} is missing")
+        raise BenchError(f"{path} is missing (--channel takes {' or '.join(CHANNELS)}, or a channel file)")
     return path.resolve()
+
+
+def channel_subckt(path):
+    """The name of the one subcircuit a channel file defines (chan_long in channel/long.sp, chan_short in
+    channel/short.sp, as CHANNELS states; a file of CHANNELS that defines another name fails)."""
+    path = Path(path).resolve()
+    names = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())
+    if len(names) != 1:
+        raise BenchError(f"{path} defines {len(names)} subcircuits, not one channel")
+    known = {(ROOT / "channel" / f).resolve(): n for f, n in CHANNELS.values()}
+    if path in known and names[0].lower() != known[path]:
+        raise BenchError(f"{path} defines {names[0]}, not {known[path]}")
+    return names[0]
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -156,73 +175,75 @@ def code_sources(codes, vdd):
 
 
 def clock_levels(args):
-    """The bench clock levels stated in netlist/clkgen.sp (common mode, single-ended peak-to-peak)."""
-    vcm, vpp, src = 0.45, 0.25, "default of COMMON.md"
-    for cand in [ROOT / "netlist" / "clkgen.sp"] + ([Path(args.levels) / "clkgen.sp"] if args.levels else []):
-        if cand.is_file():
-            text = cand.read_text()
-            m1 = (re.search(r"(?i)([0-9]*\.[0-9]+)\s*V\s*(?:of\s*)?common[ -]mode", text) or
-                  re.search(r"(?i)common[ -]mode\s*(?:of|=|:|at|is)?\s*(?:about\s*)?([0-9]*\.[0-9]+)\s*V", text))
-            m2 = re.search(r"(?i)([0-9]*\.[0-9]+)\s*V\s*(?:single[- ]ended\s*)?(?:peak[- ]to[- ]peak|p-?p)", text)
-            if m1:
-                vcm = float(m1[1])
-            if m2:
-                vpp = float(m2[1])
-            src = str(cand.relative_to(ROOT)) if cand.is_relative_to(ROOT) else str(cand)
-            break
-    return vcm, vpp, src
+    """The bench clock levels as bench/clocks.sp writes them, its .param values read by benchlib (the one
+    place they are written): (common mode V, single-ended peak-to-peak V, that file). args is not used."""
+    from benchlib import bench_clocks, CLOCKS_SP
+    clk = bench_clocks()
+    return clk["clk_vcm"], 2 * clk["clk_amp"], str(CLOCKS_SP.relative_to(ROOT))
 
 
 def clock_sources(vcm, vpp):
-    a = vpp / 2
-    # I = 0 deg, Q = 90 deg later; sines from t = 0 (so the operating point is a clock level)
-    return ["* bench quadrature clocks, 8 GHz sines",
-            f"Vip ip 0 SIN({vcm} {a} {FCLK:g} 0 0 0)",
-            f"Vin in 0 SIN({vcm} {a} {FCLK:g} 0 0 180)",
-            f"Vqp qp 0 SIN({vcm} {a} {FCLK:g} 0 0 -90)",
-            f"Vqn qn 0 SIN({vcm} {a} {FCLK:g} 0 0 90)"]
+    """The deck's bench quadrature clocks: bench/clocks.sp included whole (its four sines start at t = 0, so
+    the operating point is a clock level). vcm and vpp, from clock_levels(), must be the file's own."""
+    from benchlib import bench_clocks, CLOCKS_SP
+    clk = bench_clocks()
+    if abs(vcm - clk["clk_vcm"]) > 1e-9 or abs(vpp - 2 * clk["clk_amp"]) > 1e-9:
+        raise BenchError(f"clock levels {vcm} V cm, {vpp} V pp are not those of {CLOCKS_SP.name}")
+    return [f"* bench quadrature clocks, {FCLK / 1e9:g} GHz sines, as bench/clocks.sp writes them",
+            f".include {CLOCKS_SP}"]
 
 
-def far_end(bits, t_idle):
-    """PWL of the far end: zero differential until t_idle, then bits at 16 Gb/s, 25 ps linear edges."""
+def far_end(bits, t0=PATTERN_T0):
+    """The far end: bits at 16 Gb/s as a PWL of 25 ps linear edges, bit k's edge centred at t0 + k UI, from
+    a zero-differential start: 0 V until t0 (the operating point sees no pattern, DR9), then the second
+    half of a full-swing edge centred at t0 (0 V at t0, bit 0's level 12.5 ps later), as if bit 0 followed
+    its opposite. The lane starts the pattern at once (t0 = PATTERN_T0 = 0; R3-5).
+
+    Written as a behavioural source of the same PWL, pwl(time, ...), which sets no breakpoints: a PWL
+    voltage source makes each corner a breakpoint, and ngspice, whose time is a running sum of its steps,
+    takes a point as the breakpoint only within 100 ulps of it. At 1 ps steps the sum lags by about 0.3 ulp
+    a step, so after the 412.5 ps without a corner before bit 134 (PRBS7's run of seven ones) the step grid
+    landed 129 ulps (2.1e-22 s) short of the corner, and ngspice stepped 2.1e-22 s to reach it. The
+    transistor solve does not converge at such a step (1 fF over 2e-22 s is 5e6 S; the unknown named, a
+    static code line's source current, is about zero and is checked to 1 pA): "timestep too small" at
+    8.8625 ns in the short-channel lane, at 8.4625 ns in a pads + afe + clkgen deck whose pattern began at
+    0.1 ns. The sampled pwl() has no corner to reach; its steps stay within the lane's 1 ps maximum.
+    Times are written in ps to 1 fs (exact for these edges at any length of run) and checked increasing."""
     amp = VSRC_OD / 2                 # +-0.2 V differential, open circuit
-    pts = [(0.0, 0.0)]
-    level = 0.0
-    for k, b in enumerate(bits):
-        new = amp if b else -amp
-        tk = t_idle + k * UI
-        if new != level:
-            pts.append((tk - EDGE / 2, level))
-            pts.append((tk + EDGE / 2, new))
-            level = new
+    ui, half, t0p = UI * 1e12, EDGE / 2 * 1e12, round(t0 * 1e12, 3)          # ps
+    lev = [amp if b else -amp for b in bits]
+    pts = [(0.0, 0.0)] + ([(t0p, 0.0)] if t0p > 0 else []) + [(t0p + half, lev[0])]
+    for k in range(1, len(bits)):
+        if lev[k] != lev[k - 1]:
+            tk = t0p + k * ui
+            pts += [(tk - half, lev[k - 1]), (tk + half, lev[k])]
+    pts.append((pts[-1][0] + 1e6, pts[-1][1]))    # flat after the pattern (pwl() extends its last segment)
+    times = [f"{t:.3f}p" for t, _ in pts]
+    tv = [float(x[:-1]) for x in times]
+    if any(b <= a for a, b in zip(tv, tv[1:])):
+        raise BenchError("the far end's PWL times are not strictly increasing")
     def pwl(sign):
-        body = " ".join(f"{t:.4e} {sign * v / 2:.5f}" for t, v in pts)
-        words, lines, cur = body.split(" "), [], []
-        for i in range(0, len(words), 2):
-            cur.append(words[i] + " " + words[i + 1])
-            if len(cur) == 8:
-                lines.append("+ " + " ".join(cur))
-                cur = []
-        if cur:
-            lines.append("+ " + " ".join(cur))
-        return "\n".join(lines)
-    return ["* far end: ideal differential source 400 mVppd open circuit, 50 ohm a side, 150 fF pad, 100 nF",
-            f"Vfp fsp 0 PWL(\n{pwl(+1)} )",
-            f"Vfn fsn 0 PWL(\n{pwl(-1)} )",
+        pairs = [f"{x}, {sign * v / 2:.5f}" for x, (_, v) in zip(times, pts)]
+        return ",\n".join("+ " + ", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+    return ["* far end: ideal differential source 400 mVppd open circuit (a PWL of time, no breakpoints),",
+            "* 50 ohm a side, 150 fF pad, 100 nF",
+            f"Bfp fsp 0 V = pwl(time,\n{pwl(+1)} )",
+            f"Bfn fsn 0 V = pwl(time,\n{pwl(-1)} )",
             "Rfp fsp fpp 50", "Rfn fsn fpn 50",
             "Cfpp fpp 0 150f", "Cfpn fpn 0 150f",
             "Ccp fpp chp 100n", "Ccn fpn chn 100n"]
 
 
 def flight_time(run_dir, header, chan):
-    """Short channel-only run: a differential step behind 50 ohm into 50 ohm a side; returns the 50 %
-    arrival time (the flight time) and the DC gain to the far end's load."""
+    """Short channel-only run: a differential step behind 50 ohm into 50 ohm a side; returns the flight
+    time (the 50 % arrival less the step's own 50 % time, 22.5 ps) and the DC gain to the far end's load.
+    The channel's subcircuit is the one its file defines (channel_subckt())."""
     deck = "\n".join([
         "* eurus-span lane: channel flight time and DC gain (step, 50 ohm ends)",
         f".include {header}", f".include {chan}",
         "Vp sp 0 PWL(0 0 10p 0 35p 0.1)", "Vn sn 0 PWL(0 0 10p 0 35p -0.1)",
         "Rsp sp ip 50", "Rsn sn in 50",
-        "Xch ip in op on chan_long",
+        f"Xch ip in op on {channel_subckt(chan)}",
         "Rlp op 0 50", "Rln on 0 50",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "tran 2p 30n 0 5p", "let vod = v(op)-v(on)", "wrdata chan_step.dat vod", "echo DONE", ".endc", ".end"])
@@ -233,19 +254,20 @@ def flight_time(run_dir, header, chan):
     tc = crossings(t, v, 0.5 * final, rising=True)
     if not len(tc) or final <= 0:
         raise BenchError("the channel step never arrived")
-    return float(tc[0]), final / 0.2
+    return float(tc[0]) - 22.5e-12, final / 0.2
 
 
-def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t_idle, tstop, clk):
+def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, clk):
     vcm, vpp, _ = clk
-    lines = ["* eurus-span lane bench: far end, long channel, rx_lane (written by model/run.py)",
+    lines = ["* eurus-span lane bench: far end, channel, rx_lane (written by model/run.py)",
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
-    lines += far_end(bits, t_idle)
-    lines += ["* long channel", "Xch chp chn padp padn chan_long"] + supplies() + held_clocks()
+    lines += far_end(bits, t0)
+    lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies() + held_clocks()
     lines += clock_sources(vcm, vpp)
     lines += code_sources(codes, vdd)
     lines += ["* the lane",
-              "Xlane padp padn iref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5",
+              "Viso iso 0 0",
+              "Xlane padp padn iref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5 iso",
               "+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd 0 rx_lane"]
     srcs = ["vvdd", "vip", "vin", "vqp", "vqn"] + [f"v{p}{k}" for p, n in (("r", 4), ("c", 4), ("os", 6), ("pi", 6))
                                                   for k in range(n)]
@@ -255,7 +277,8 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t_idle, tstop
               f"tran 0.5p {tstop:.6e} 0 1p",
               f"let ptot = -({ptot})",
               "let vpad = v(padp)-v(padn)", "let vsamp = v(xlane.sp)-v(xlane.sn)", "let vck = v(xlane.ck)",
-              "wrdata lane.dat vpad vsamp vck v(ck2g) " + " ".join(f"v(d{k})" for k in range(8)) + " ptot",
+              "let vckb = v(xlane.ckb)", "let vctle = v(xlane.xafe.cop)-v(xlane.xafe.con)",
+              "wrdata lane.dat vpad vsamp vck vckb vctle v(ck2g) " + " ".join(f"v(d{k})" for k in range(8)) + " ptot",
               "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -266,16 +289,24 @@ def lane(args):
     cells, n_standin = cells_copy(netlist, standins, run_dir)
     levels = level_files(args)
     chan = channel_file(args)
-    codes = read_codes(args.codes)
     clk = clock_levels(args)
     t_start = time.time()
+    if args.codes:
+        # by hand only: codes from a file (bench/sweep.py's tt sweep, a design aid), never signed off
+        codes, res_m = read_codes(args.codes), None
+        print(f"# codes from {args.codes}, NOT from training: a design aid, not a bench result")
+    else:
+        # the signed-off codes: the model's block runs at this corner, training through the RTL on the
+        # long channel from reset (model case a), the codes read back from its registers
+        res_m = model_run(run_dir, header, netlist, vdd, corner, cases=["a"])
+        codes = trained_codes(res_m)
 
     flight, hdc = flight_time(run_dir, header, chan)
-    t_idle = math.ceil(flight / UI) * UI              # the far end idles through the flight time (DR9)
+    t0 = PATTERN_T0              # the pattern starts at once from zero differential; the pads see the flight time idle (R3-5)
     nbits = args.bits
     bits = prbs7(nbits)
-    tstop = t_idle + flight + nbits * UI
-    deck = lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t_idle, tstop, clk)
+    tstop = t0 + flight + nbits * UI
+    deck = lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, clk)
     if args.analyse_only:      # debugging the analysis on an earlier run's data; never a bench result
         (text, dt) = ("", 0.0)
         print("# ANALYSIS ONLY of an earlier run's lane.dat: not a bench result", file=sys.stderr)
@@ -285,11 +316,11 @@ def lane(args):
     t = d["time"]
     if t[-1] < tstop * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {t[-1]:.4g} s, short of {tstop:.4g} s")
-    res = analyse(d, bits, t_idle, flight, hdc, vdd, next(f for f in levels if f.stem == "slice"))
+    res = analyse(d, bits, t0, flight, hdc, vdd, next(f for f in levels if f.stem == "slice"))
     print("# levels: " + " ".join(str(f.relative_to(ROOT)) if f.is_relative_to(ROOT) else str(f) for f in levels))
     print(f"# lane at {corner}: codes {codes}, clocks {clk[0]} V cm {clk[1]} V pp ({clk[2]}), "
           f"stand-ins {standins or 'none'}")
-    print(f"# flight time {flight * 1e9:.3f} ns, channel DC gain {hdc:.3f}, {nbits} bits sent, "
+    print(f"# channel {chan.name} ({channel_subckt(chan)}), flight time {flight * 1e9:.3f} ns, channel DC gain {hdc:.3f}, {nbits} bits sent, "
           f"tstop {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), ngspice {dt:.0f} s")
     print(f"# latency {res['latency']} bits, locked {res['locked']}, safe edge of ck2g: {res['safe_edge']} "
           f"({res['edge_source']}, {res['safe_margin_ps']:.0f} ps from any d change), eye centre to sampler-0 clock edge {res['sample_offset_ps']:.1f} ps")
@@ -298,11 +329,30 @@ def lane(args):
         val = res[key]
         print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
     print(f"standin_blocks = {n_standin}")
+    if res_m is not None:
+        cmp = model_compare(d, bits, res, res_m, codes, t0, vdd)
+        print(f"trained_setting = {codes['boost']}")
+        print(f"trained_pi_code = {codes['pi']}")
+        print(f"trained_dac_code = {codes['dac']}")
+        print(f"# eye height at the sampler input: model {cmp['samp_eye_m_mv']:.1f} mV, transistors "
+              f"{cmp['samp_eye_t_mv']:.1f} mV; at the CTLE output (LA input, before limiting): model "
+              f"{cmp['ctle_eye_m_mv']:.1f} mV, transistors {cmp['ctle_eye_t_mv']:.1f} mV")
+        print(f"model_eye_error_pct = {abs(cmp['samp_err_signed_pct']):.3g}")
+        print(f"model_eye_error_signed_pct = {cmp['samp_err_signed_pct']:.3g}")
+        print(f"ctle_eye_error_pct = {abs(cmp['ctle_err_signed_pct']):.3g}")
+        print(f"ctle_eye_error_signed_pct = {cmp['ctle_err_signed_pct']:.3g}")
+        print(f"# transistor sampling instant (clock at the pin + aperture) from the transistor eye centre: "
+              f"0 deg {cmp['sample_err_0_ps']:+.2f} ps, 180 deg {cmp['sample_err_180_ps']:+.2f} ps")
+        print(f"sample_centre_error_ps = {cmp['sample_centre_error_ps']:.3g}")
+        print(f"model_clock_path_error_0_ps = {cmp['clock_path_err_0_ps']:.3g}")
+        print(f"model_clock_path_error_180_ps = {cmp['clock_path_err_180_ps']:.3g}")
+        print(f"model_data_path_error_ps = {cmp['data_path_err_ps']:.3g}")
     print(f"lane_run_s = {time.time() - t_start:.0f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if args.png:
         made = time.strftime("%Y-%m-%d %H:%M")
         what = "all leaves transistors" if not standins else f"stand-ins: {','.join(standins)}"
-        title = (f"eurus-span lane, sampler input sp-sn, {corner}, long channel, {what}\n"
+        title = (f"eurus-span lane, sampler input sp-sn, {corner}, channel {chan.stem}, {what}\n"
                  f"codes rcode {codes['rcode']} ccode {codes['ccode']} pi {codes['pi']} dac {codes['dac']}; "
                  f"made by: python3 model/run.py {' '.join(sys.argv[1:])} ({made})")
         eye_png(d, res, Path(args.png), title, args)
@@ -311,25 +361,21 @@ def lane(args):
     return 3 if args.analyse_only else 0
 
 
-def slice_edge_statement(path):
-    """The capture edge of ck2g as the slice netlist in use states it in its comments, if it does:
-    'capture ... on posedge ck2g', 'safe capture edge is the rising edge of ck2g' and the like."""
-    if path is None or not Path(path).is_file():
-        return None
-    text = " ".join(re.sub(r"^\s*\*+", "", ln) for ln in Path(path).read_text().splitlines()
-                    if ln.lstrip().startswith("*"))
-    text = re.sub(r"\s+", " ", text)
-    m = re.search(r"(?i)captur\w*[^.;]{0,40}?\b(posedge|negedge|rising|falling)\b[^.;]{0,20}?ck2g", text)
-    if not m:
-        return None
-    return "rise" if m[1].lower() in ("posedge", "rising") else "fall"
+def slice_edge_statement(path=None):
+    """The capture edge of ck2g, 'rise' or 'fall': CAPTURE_EDGE of bench/benchlib.py, the one place it is
+    written (netlist/slice.sp's comments describe the circuit and point there; path is not read)."""
+    from benchlib import CAPTURE_EDGE
+    if CAPTURE_EDGE not in ("rise", "fall"):
+        raise BenchError(f"benchlib.CAPTURE_EDGE is {CAPTURE_EDGE!r}, not 'rise' or 'fall'")
+    return CAPTURE_EDGE
 
 
-def analyse(d, bits, t_idle, flight, hdc, vdd, slice_file=None):
+def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
     t = d["time"]
     res = {}
-    # -- where the bits are: at the pad and at the sampler input (correlation at bit centres)
-    t_pad = align(t, d["vpad"], bits, t_idle + 0.5 * flight, t_idle + 1.5 * flight + 20 * UI, step=1e-12)
+    # -- where the bits are: at the pad and at the sampler input (correlation at bit centres); bit 0's
+    #    edge leaves the far end at t0 and reaches the pad about a flight time later
+    t_pad = align(t, d["vpad"], bits, t0 + 0.5 * flight, t0 + 1.5 * flight + 20 * UI, step=1e-12)
     t_pad = align(t, d["vpad"], bits, t_pad - UI, t_pad + UI, step=0.25e-12)
     t_sp = align(t, d["vsamp"], bits, t_pad - 2 * UI, t_pad + 40 * UI, step=0.5e-12)
     last = int((t[-1] - t_sp) / UI) - 2           # last bit wholly inside the run at sp
@@ -357,7 +403,9 @@ def analyse(d, bits, t_idle, flight, hdc, vdd, slice_file=None):
         raise BenchError("ck2g does not toggle")
     t_lo = t_sp + first * UI                      # judge timing once the lane carries data
     changes = np.sort(np.concatenate([crossings(t, d[f"v(d{k})"], vdd / 2) for k in range(8)]))
-    changes = changes[changes > t_lo]
+    # ... and before the run's last ck2g edges: a d change in the run's last few ps has its launching edge
+    # after the end (the short-channel lane's last change came 2 ps before the end, 497 ps after a fall)
+    changes = changes[(changes > t_lo) & (changes < min(rises[-1], falls[-1]))]
     if not len(changes):
         raise BenchError("no d bit ever changes in the compared window")
     period = float(np.median(np.diff(rises[rises > t_lo])))
@@ -367,18 +415,14 @@ def analyse(d, bits, t_idle, flight, hdc, vdd, slice_file=None):
         before, after = changes - edges[idx - 1], changes - edges[idx]
         return np.where(np.abs(before) <= np.abs(after), before, after)
     dr, dfall = dist(rises), dist(falls)
-    # the safe edge is the one the d changes keep farthest from; the other launches them
+    # the edge the d changes keep farthest from; it must be the capture edge, and the other launches them
     inferred = "fall" if np.abs(dr).min() < np.abs(dfall).min() else "rise"
-    stated = slice_edge_statement(slice_file)
-    if stated:
-        safe = stated
-        res["edge_source"] = f"as {Path(slice_file).name} states"
-        if safe != inferred:
-            print(f"# warning: slice.sp says capture on the {safe} of ck2g, but the d changes lie nearer it "
-                  f"than the other edge", file=sys.stderr)
-    else:
-        safe = inferred
-        res["edge_source"] = "inferred from the d changes"
+    safe = slice_edge_statement(slice_file)
+    res["edge_source"] = "CAPTURE_EDGE of bench/benchlib.py"
+    if safe != inferred:
+        raise BenchError(f"the d changes lie nearer the capture edge of ck2g ({safe}) than the other edge: "
+                         f"{np.abs(dr if safe == 'rise' else dfall).min() * 1e12:.1f} ps from it against "
+                         f"{np.abs(dfall if safe == 'rise' else dr).min() * 1e12:.1f} ps")
     launch = dr if safe == "fall" else dfall
     safe_margin = (np.abs(dfall) if safe == "fall" else np.abs(dr)).min()
     res["safe_edge"] = "falling" if safe == "fall" else "rising"
@@ -446,6 +490,170 @@ def eye_png(d, res, path, title, args):
 
 # ----------------------------------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------------------------------
+# the model: block runs at the corner, the real-number model and the RTL, training (benches model, lane)
+
+def _model_modules():
+    """model/blocks.py (block runs -> model_params.txt) and model/rnm.py (the Verilator model's runner)."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import blocks
+    import rnm
+    return blocks, rnm
+
+
+def model_run(run_dir, header, netlist, vdd, corner, cases=None):
+    """Block runs of the transistor cells at this corner, then the real-number model with the RTL
+    unchanged: training from reset on the cases given (all by default). The block runs' own report goes
+    to blocks.log in the run folder; figures printed here come from the model's results."""
+    import contextlib
+    blocks, rnm = _model_modules()
+    bdir = run_dir / "blocks"
+    bdir.mkdir(parents=True, exist_ok=True)
+    (bdir / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
+    params = run_dir / "model_params.txt"
+    with open(run_dir / "blocks.log", "w") as log, contextlib.redirect_stdout(log):
+        blocks.write_params(bdir, header, netlist, vdd, corner, params)
+    if not params.is_file():
+        raise BenchError("the block runs wrote no model_params.txt (see blocks.log)")
+    try:
+        res = rnm.run_model(params, run_dir / "rnm", cases, verbose=False)
+    except rnm.ModelError as err:
+        raise BenchError(f"model: {err}")
+    res["params"] = rnm.read_params(params)
+    res["params_path"] = params
+    for name, r in res["cases"].items():
+        print(f"# model case {name}: {r['cfg']['channel']}, finished {r.get('finished')} done {r.get('done')} "
+              f"cal_err {r.get('cal_err')} train_err {r.get('train_err')} time {r.get('train_time_us')} us, "
+              f"setting {r.get('setting')} PI {r.get('pi_code')} DAC {r.get('dac_code')}, trims {r.get('trims')}")
+    return res
+
+
+def trained_codes(res, case="a"):
+    """The codes the RTL's registers hold after training on the long channel (model case a): setting,
+    PI code and that setting's trim code, with the setting's R and C codes from the boost table."""
+    r = res["cases"].get(case)
+    if not r or r.get("finished") != 1 or r.get("done") != 1:
+        raise BenchError(f"the model's training (case {case}) did not end done: {r and {k: r.get(k) for k in ('done', 'cal_err', 'train_err')}}")
+    table, _ = boost_table()
+    setting = int(r["setting"])
+    rc, cc = table[setting]
+    return dict(boost=setting, rcode=rc, ccode=cc, pi=int(r["pi_code"]), dac=int(r["dac_code"]))
+
+
+def model(args):
+    """Bench `model`: block runs, the model with the RTL, training on both channels, the trim cases and
+    the bathtub at the long channel's trained codes."""
+    run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
+    res = model_run(run_dir, header, netlist, vdd, corner)
+    fig = res["figures"]
+    for ch, case in (("long", "a"), ("short", "c")):
+        r = res["cases"].get(case, {})
+        print(f"{ch}_setting = {r.get('setting')}")
+        print(f"{ch}_pi_code = {r.get('pi_code')}")
+        print(f"{ch}_dac_code = {r.get('dac_code')}")
+    missing = []
+    for key in ("timing_margin_ui", "train_time_long_us", "train_time_short_us", "trim_flag_beyond",
+                "trim_flag_within", "assertion_failures"):
+        val = fig.get(key)
+        if val is None:
+            missing.append(key)
+            continue
+        print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
+    for key in ("timing_margin_0deg_ui", "timing_margin_180deg_ui", "prbs31_trim_max_diff", "train_err_any"):
+        if fig.get(key) is not None:
+            print(f"# {key} = {fig[key]}")
+    made = time.strftime("%Y-%m-%d %H:%M")
+    if missing:
+        raise BenchError(f"the model gave no figure for {missing}")
+    if args.png_bathtub and res.get("bathtub"):
+        _, rnm = _model_modules()
+        rnm.bathtub_png(res["bathtub"], args.png_bathtub,
+                        f"eurus-span model bathtub, long channel, {corner}, trained codes "
+                        f"(setting {res['cases']['a']['setting']}, PI {res['cases']['a']['pi_code']}); "
+                        f"margin {fig.get('timing_margin_ui', float('nan')):.3f} UI\n"
+                        f"made by: python3 model/run.py model --corner {corner} --png-bathtub ... ({made})")
+        print(f"# bathtub written to {args.png_bathtub}")
+    if args.png_trace:
+        trace_png(res, Path(args.png_trace), corner, made)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if missing:
+        raise BenchError(f"the model gave no figure for {missing}")
+    return 0
+
+
+def trace_png(res, path, corner, made):
+    """The training trace: the 16 x 32 eye-scan map of the long and the short channel (error-free PI codes
+    of each setting), the winning setting and the trained PI code marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    for ax, (ch, case) in zip(axes, (("long", "a"), ("short", "c"))):
+        r = res["cases"][case]
+        if r.get("done") != 1:
+            raise BenchError(f"no training trace: model case {case} did not end done")
+        grid = np.array([[(m >> c) & 1 if m is not None else 0 for c in range(32)] for m in r["scan"]])
+        ax.imshow(grid, cmap="Greens", aspect="auto", origin="lower", vmin=0, vmax=1.4)
+        ax.plot([r["pi_code"] % 32], [r["setting"]], marker="x", color="red", ms=9, mew=2)
+        ax.set_xlabel("PI code (mod 32)")
+        ax.set_ylabel("boost setting")
+        ax.set_title(f"{ch} channel: setting {r['setting']}, PI {r['pi_code']}, DAC {r['dac_code']}, "
+                     f"done at {r['train_time_us']:.1f} us", fontsize=8)
+    fig.suptitle(f"eurus-span training trace at {corner} (model): error-free codes of the 16 x 32 scan (green), "
+                 f"trained codes (x)\nmade by: python3 model/run.py model --corner {corner} --png-trace ... ({made})",
+                 fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"# training trace written to {path}")
+
+
+def model_compare(d, bits, res_t, res_m, codes, t0, vdd):
+    """The model against the transistor lane at the trained codes (R3-1, R3-2, DR4): eye heights at the
+    sampler input and at the CTLE output (before the LA limits), the transistor sampling instants against
+    the transistor eye centre, and the model's clock-path and data-path delays against the transistors'."""
+    _, rnm = _model_modules()
+    p = res_m["params"]
+    out = {}
+    # the model's waveforms over the same bits, bit 0's edge at t = 0 (the lane's at t0)
+    w = np.loadtxt(res_m["wave"], comments="#", ndmin=2)
+    tm = w[:, 0] + t0
+    first, last = res_t["first"], res_t["last"]
+    for key, col_m, v_t in (("samp", 3, d["vsamp"]), ("ctle", 1, d["vctle"])):
+        tt = d["time"]
+        ta = align(tt, v_t, bits, res_t["t_sp"] - 3 * UI, res_t["t_sp"] + 3 * UI, step=0.25e-12)
+        tmod = align(tm, w[:, col_m], bits, ta - 4 * UI, ta + 4 * UI, step=0.25e-12)
+        eye_t = eye_of(tt, v_t, bits, ta, first, last)
+        eye_m = eye_of(tm, w[:, col_m], bits, tmod, first, min(last, int((tm[-1] - tmod) / UI) - 2))
+        out[f"{key}_eye_t_mv"], out[f"{key}_eye_m_mv"] = eye_t["height"] * 1e3, eye_m["height"] * 1e3
+        out[f"{key}_centre_t"], out[f"{key}_centre_m"] = eye_t["centre"], eye_m["centre"]
+        signed = (eye_m["height"] - eye_t["height"]) / eye_t["height"] * 100
+        out[f"{key}_err_signed_pct"] = signed
+    # transistor sampling instants: each sampler's clock crossing at its pin plus the aperture offset
+    ap = p["samp_ap"][0]
+    t_lo = res_t["t_sp"] + first * UI
+    centre = out["samp_centre_t"]
+    errs, clk_t = {}, {}
+    tclk = p["tclk"][0]
+    for name, vec, table in (("0", d["vck"], "pi_ck"), ("180", d["vckb"], "pi_ckb")):
+        cr = crossings(d["time"], vec, vdd / 2, rising=True)
+        cr = cr[cr > t_lo]
+        if not len(cr):
+            raise BenchError(f"no clock edge of the {name}-degree sampler in the compared window")
+        inst = cr + ap
+        off = ((inst - centre) / UI + 0.5) % 1.0 - 0.5
+        errs[name] = float(np.median(off) * UI)
+        # clock path: delay from the bench I clock's rising zero crossing (n * tclk) to the pin, mod tclk
+        clk_t[name] = float(np.median(cr % tclk))
+        out[f"clock_path_err_{name}_ps"] = ((p[table][codes["pi"]] - clk_t[name]) / tclk + 0.5) % 1.0 * tclk * 1e12 - tclk / 2 * 1e12
+    out["sample_err_0_ps"], out["sample_err_180_ps"] = errs["0"] * 1e12, errs["180"] * 1e12
+    out["sample_centre_error_ps"] = max(abs(errs["0"]), abs(errs["180"])) * 1e12
+    # data path: the model's eye centre at the sampler input against the transistors', mod 1 UI
+    out["data_path_err_ps"] = (((out["samp_centre_m"] - out["samp_centre_t"]) / UI + 0.5) % 1.0 - 0.5) * UI * 1e12
+    return out
+
+
 def add_lane_options(ap):
     """The options of the lane bench's runs (the sweep in bench/sweep.py takes the same)."""
     ap.add_argument("--standin", default=os.environ.get("LANE_STANDIN", ""),
@@ -453,11 +661,11 @@ def add_lane_options(ap):
     ap.add_argument("--levels", default=os.environ.get("LANE_LEVELS", ""),
                     help="a folder for level files not yet in netlist/ (scratch work only)")
     ap.add_argument("--channel", default=os.environ.get("LANE_CHANNEL", ""),
-                    help="channel file (default channel/long.sp)")
+                    help="long or short (channel/long.sp, channel/short.sp), or a channel file (default long)")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS),
                     help="corner of the own header when no signoff environment is set (default tt)")
     ap.add_argument("--codes", default="", help="codes file (default model/codes_tt.txt)")
-    ap.add_argument("--bits", type=int, default=PATTERN_BITS, help="PRBS7 bits sent after the idle")
+    ap.add_argument("--bits", type=int, default=PATTERN_BITS, help="PRBS7 bits sent")
     ap.add_argument("--png", default="", help="write the eye at the sampler input to this PNG")
     ap.add_argument("--analyse-only", action="store_true", help=argparse.SUPPRESS)
     ap.add_argument("--minutes", type=float, default=55, help="time-out of one ngspice run")
@@ -467,11 +675,13 @@ def add_lane_options(ap):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("mode", choices=["lane"])
+    ap.add_argument("mode", choices=["lane", "model"])
     add_lane_options(ap)
+    ap.add_argument("--png-bathtub", default="", help="model: write the bathtub at the trained codes to this PNG")
+    ap.add_argument("--png-trace", default="", help="model: write the training trace (scan maps) to this PNG")
     args = ap.parse_args(argv)
     try:
-        return lane(args)
+        return model(args) if args.mode == "model" else lane(args)
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
