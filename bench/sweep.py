@@ -39,7 +39,7 @@ def afe_deck(header, cells, levels, chan, codes, vdd, bits, t_idle, tstop):
     lines = ["* eurus-span sweep: far end, long channel, afe into two samplers (clock low)",
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
     lines += R.far_end(bits, t_idle)
-    lines += ["Xch chp chn padp padn chan_long"] + R.supplies()
+    lines += [f"Xch chp chn padp padn {R.channel_subckt(chan)}"] + R.supplies()
     lines += R.code_sources(codes, vdd)
     lines += ["Viso iso 0 0", "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
               "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",

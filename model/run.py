@@ -408,7 +408,6 @@ def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
     changes = changes[(changes > t_lo) & (changes < min(rises[-1], falls[-1]))]
     if not len(changes):
         raise BenchError("no d bit ever changes in the compared window")
-    period = float(np.median(np.diff(rises[rises > t_lo])))
     def dist(edges):
         """Signed time of each d change from the nearest edge of a kind, in [-T/2, T/2)."""
         idx = np.clip(np.searchsorted(edges, changes), 1, len(edges) - 1)
