@@ -31,7 +31,7 @@ corner in all):
             la_noise (the afe's own noise referred to the LA input).
   dac       setting 10, pads at zero differential: op at each of the 64 DAC codes -> dac_v; codes 0 and 63
             again at settings 0 and 15 (the CTLE load's dependence on the setting, printed).
-  pi        clkgen (pi, c2mos, dividers) driving the slice's samplers and retiming latches, the bias cell,
+  pi        clkgen (pi, c2mos, dividers) driving the slice (samplers, retiming, demuxes), the bias cell,
             rx_lane's wire loads, bench clocks and supplies from model/run.py; the six code lines step
             0..63 in one transient, 1.5 clock periods a code -> pi_ck, pi_ckb.
   samp_*    copies of the sampler on an input step shaped like the LA's output (its common mode, its
@@ -520,32 +520,14 @@ def clock_levels():
     return float(vals[0]), float(vals[1]), (vals[2] if len(vals) > 2 else "model/run.py")
 
 
-def slice_without_demux(run_dir):
-    """netlist/slice.sp with its demux14 instances taken out, as subcircuit slice_ck: the samplers, the
-    retiming latches and the ck2g buffer, i.e. every load on ck and ckb. The demultiplexers hang on ck4
-    and ck2 only (the dividers' outputs), and cost a third of the clock run's devices."""
-    text = (ROOT / "netlist" / "slice.sp").read_text()
-    out, n = [], 0
-    for line in text.splitlines():
-        if re.match(r"(?i)^\s*X\S*\s.*\sdemux14\s*$", line):
-            n += 1
-            continue
-        out.append(re.sub(r"(?i)^(\s*\.(subckt|ends)\s+)slice\b", r"\1slice_ck", line))
-    if n != 2 or not any(re.match(r"(?i)^\s*\.subckt\s+slice_ck\b", ln) for ln in out):
-        raise BenchError(f"netlist/slice.sp: expected two demux14 instances and .subckt slice, found {n}")
-    path = run_dir / "slice_ck.sp"
-    path.write_text("* written by model/blocks.py from netlist/slice.sp: the demux14 instances taken out\n"
-                    + "\n".join(out) + "\n")
-    return path
-
-
 def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
-    """clkgen driving the slice (less its demultiplexers, see slice_without_demux), the bias cell giving
-    vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA output's
+    """clkgen driving the slice (samplers, retiming latches, demultiplexers: with the demultiplexers taken
+    out, a third fewer devices, the transient's operating point at ff met a singular matrix at a divider
+    node), the bias cell giving vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA output's
     common mode +-data_diff/2; bench clocks and supplies as model/run.py makes them. The six code lines
     step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
 
-    Cost: the PI alone has about 300 devices; the run costs about 9 CPU-s a simulated ns (max step 2 ps,
+    Cost: the PI alone has about 300 devices; the run costs about 10 CPU-s a simulated ns (max step 2 ps,
     which moved the ck edge 0.25 ps against a 1 ps max step at tt). Each code holds for W = 1.5 clock
     periods + one PI step (T/64): the windows slide with the phase law, so the PI output's zero crossings
     sit at the same offsets u, u + T/2, u + T after every code change (ck and ckb in turn). The first
@@ -566,7 +548,7 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     tchg = [t_first + (k - 1) * W for k in range(1, 64)]    # change to code k at tchg[k-1]
     tstop = t_first + 63 * W + take[1] + 5e-12
     lines = ["* eurus-span blocks: PI + c2mos + dividers driving the slice, 64 codes (written by model/blocks.py)"]
-    lines += includes(ctx.header, ctx.netlist, [slice_without_demux(ctx.run_dir)])
+    lines += includes(ctx.header, ctx.netlist)
     lines += LANE.supplies()
     lines += ["Xbias iref vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}"]
     lines += LANE.clock_sources(vcm, vpp)
@@ -586,7 +568,7 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
               f"Vsp sp 0 {data_cm + data_diff / 2:.6f}", f"Vsn sn 0 {data_cm - data_diff / 2:.6f}",
               instance("Xclk", "clkgen", {**{p: p for p in subckt_ports("clkgen")}, "vss": "0"}),
               instance("Xslc", "slice", {**{p: p for p in subckt_ports("slice")}, "inp": "sp", "inn": "sn",
-                                         "vss": "0"}).replace(" slice", " slice_ck"),
+                                         "vss": "0"}),
               "* rx_lane's wire loads on the nets between the blocks",
               "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}", "Cwck4 ck4 0 {0.15f*wire}",
               "Cwck2 ck2 0 {0.15f*wire}", "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",

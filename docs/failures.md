@@ -88,11 +88,13 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   zero-delay stand-ins after the real CTLE put the eye centre 25.4 ps from the sampling edge. Fix: none
   needed in the design; with the PI code re-chosen for that mix the step had 0 errors
   (`docs/lane-closure.md`).
-- **Clock levels read from the clkgen comment wrongly** (0.25 V for the common mode). Fix: the parse now
-  reads 0.55 V common mode and 0.16 V peak to peak from `netlist/clkgen.sp`.
+- **Clock levels read from the clkgen comment wrongly** (0.25 V for the common mode). Fix then: the parse
+  read 0.55 V and 0.16 V from the comment. Superseded: the bench clocks are now written once, as `.param`
+  lines in `bench/clocks.sp`, which every deck includes and the lane's Python reads as parameters.
 - **ck2g capture edge chosen wrongly twice** (by the smallest delay after an edge, when d changed at an
-  edge; then from a file other than the slice in use). Fix: read the edge stated in the slice netlist in
-  use, and check that no d bit changes within 240 ps of it.
+  edge; then from a file other than the slice in use). Fix then: read the edge stated in the slice
+  netlist's comment. Superseded: the edge is one constant (`CAPTURE_EDGE` in `bench/benchlib.py`, the
+  rising edge, as the RTL's capture); the lane fails if the d changes lie nearer it than the other edge.
 - **Stand-in divider chatter at start-up shifted the early word count.** Fix: words are read only once
   data has reached the sampler.
 - **PI code steps glitched the sampler clock** (second review, case 3; bench `pi_step`, code lines with
@@ -112,3 +114,71 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   15.0 mV/ps: 12.65 ps a side at 1e-12 with the 0.5 ps RJ, where the plan allows 5.6 ps. Cause: the plan
   referred the noise as if the CTLE amplified the slope and not the noise. Not fixed in this issue: the
   model, which owns the timing margin, is not built; the rule for it is in `docs/plan.md`.
+
+## The lane's far end and channels (bench `lane`, issue of the logic and the model)
+
+- **The short-channel lane stopped with "timestep too small ... vpi5#branch" at 8.8625 ns** (tt and ss,
+  gear too), after the far end's PWL corner of bit 134. Cause: a PWL source makes every corner a
+  breakpoint; ngspice keeps time as a running sum of its steps and takes a point as at a breakpoint only
+  within 100 ulps; after the 412.5 ps without a corner before bit 134 (PRBS7's run of seven ones) the sum
+  lay 129 ulps short, so it forced a 2.1e-22 s step, where the static code lines' ideal sources (no
+  current, 1 fF) cannot converge. Reproduced without any channel (far end on the pads through 1 ohm).
+  Fix: the far end is a behavioural source `V = pwl(time, ...)`, which sets no breakpoints (times written
+  in ps to 1 fs, strictly increasing, with a flat point after the last bit since `pwl()` extends its last
+  segment). A first try with a held corner every UI ran through only by luck (-95 ulps at 8.4125 ns).
+  No tolerance, step or method was changed.
+- **Far-end times written with `%.4e`** rounded to 1 ps beyond 10 ns (24-26 ps edges, centres up to 0.5 ps
+  off). Fix: the times above.
+- **Flight time reported 22.5 ps long** (measured from t = 0, not from the step's own 50 % point). Fix:
+  subtracted.
+- **`d_to_ck2g_max_ps` read 496.6 ps on the short channel**: a d change 2 ps before the end of the run,
+  whose launching edge lay after it. Fix: only d changes before the run's last ck2g edges count.
+- **The pattern idled through the flight time** (about 90 UI of 747). Fix (R3-5): it starts at once from
+  zero differential (bit k's edge at k UI, as the model's far end); the pads still see the flight time
+  idle, so DR9 holds (`lane_pad_mean`).
+
+## Offset DAC and the idle-versus-data test (benches `model`, `la`)
+
+- **Idle taken for data; a good part flagged `cal_err`** (model at tt, every normal case: cause "data
+  during the trim"). Cause: the DAC's step at the LA input was 0.37 mV as the afe runs (the la bench's
+  500 ohm source had shown 0.95 mV: the CTLE's stage-2 load is about 190 ohm a side), so the off-null step
+  of 20 codes was 7.4 mV against 2.9 mV rms of noise and +-2.5 mV of opposite sampler offsets at the LA
+  input: about half the idle words toggled. The same step made the trim range 7.1 mV at the pad at the
+  weakest setting, against the 4.5 sigma (about 22 mV) of DR2. Fix: three times the unit current (the
+  resistors 192k / 2^k, the switches three times the fins): about 1.1 mV a step at the LA input, 21 mV of
+  range at the pad at the weakest setting; `trim_flag_within` 0 and `trim_flag_beyond` 1 at tt. The two
+  budgets of DR2 cannot both be met with six bits over this DC-gain swing: the step at the strongest
+  setting (DC gain about 0.27) refers to about 4 mV at the pad, at the budget's edge.
+- **The os_dac stand-in had the opposite polarity to the cell** (a higher code lowered outp - outn). Fix:
+  the stand-in follows the cell (and its 3 uA unit).
+
+## Input isolation (bench `rx_ac`, second review case 4)
+
+- **NMOS series switches** at the pads' common mode (0.686 x vdd) would be about 110 kohm a fin. Fix: PMOS
+  (11 kohm a fin at tt, 17 at ss).
+- **Shunts too small**: with 0.1 fF of pad-to-gate coupling (which the models lack) 16 fins gave -47.6 dB
+  at ss. Fix: 64 fins (-59.1 dB with that coupling).
+- **A failed copy in rx_ac printed a passing feedthrough**: an ngspice `foreach` read `v(xi$k.cop)` as the
+  variable `$k.cop`, the loop failed and the figure stayed at its start value. Fix: one line per copy into
+  a vector that starts at +1000 dB, so a failed copy fails the row.
+
+## Logic (bench `logic`)
+
+- **Stuck data passed the wait for data** in the bench: the stand-in flipped stuck bits outside the eye.
+  Fix (bench): stuck data holds its value at every code.
+- **A planted bug went uncaught** (`offnull_one_way_down`): the stand-in's idle noise (0.4 code rms) was
+  far below the 15-20 codes of noise and mismatch R3-4 is about. Fix (bench): 2 codes rms and +-2-code
+  sampler offsets; the bug now fails the bench.
+- **DAC settling one word short** in a trial (DAC_SETTLE 1). Fix: 2 words, so the first counted word holds
+  only bits launched 1.25 ns or more after a code change; the bench's late-lane case covers it.
+
+## Model (bench `model`)
+
+- **Verilator compile of 90 CPU-s and 1.2 us simulated a second.** Cause: unrolled, inlined loops, a
+  format string built on every assertion, 64-bit loop indices. Fix: class static methods,
+  `--unroll-count 4`, formats only on failure, 32-bit indices.
+- **The far end sent zeros** (and first runs trained on uninitialised registers): a reset held low from
+  t = 0 gives no edge to an asynchronous reset in Verilator. Fix: the bench top makes a reset edge.
+- **Composition of the pulses took 6.8 s a case** (direct convolution). Fix: FFT (0.7 s), checked
+  against direct sums.
+- **The front-end taps overflowed the model's arrays** (15.4k taps at tt against 8192). Fix: 32768.
