@@ -132,5 +132,7 @@ let vd = v(inp)-v(inn)
 set vd63 = "$&vd"
 let dac_lsb_mv = abs($vd63 - $vd0)/63*1000
 echo "dac_lsb_mv = $&dac_lsb_mv"
+* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+rusage all
 .endc
 .end

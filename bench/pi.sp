@@ -71,5 +71,7 @@ while k lt 65
   let k = k + 1
 end
 echo "pi_bench_done = 1"
+* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+rusage all
 .endc
 .end

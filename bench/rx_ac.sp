@@ -252,5 +252,7 @@ echo "boost_min_db = $&bmin"
 echo "boost_max_db = $&bmax"
 echo "cin_extra_ff = $&cex"
 echo "iso_feedthrough_db = $&ftw"
+* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+rusage all
 .endc
 .end

@@ -182,3 +182,24 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
 - **Composition of the pulses took 6.8 s a case** (direct convolution). Fix: FFT (0.7 s), checked
   against direct sums.
 - **The front-end taps overflowed the model's arrays** (15.4k taps at tt against 8192). Fix: 32768.
+
+## Timing margin (bench `model`, row `timing_margin`)
+
+- **0.0096 UI at ff against 0.15 UI** (0.192 at tt, 0.190 at ss; `signoff sim signoff/eurus_span.toml
+  model --corner tt,ss,ff`). Cause: at ff the long channel's eye at the LA input, at the trained setting
+  10, is 42.2 mV high (61.2 mV at tt) while the 2 mV at the pad through that setting's whole response and
+  the afe's own noise give 2.67 mV rms there (3.30 at tt): the signal falls more than the noise, since at ff
+  (R and C -20 %) the boost sits at higher frequencies, where the noise is and the pulse is not. The
+  samplers' opposite offsets of the case (+-21 mV at their inputs, +-2.7 mV at the LA input over the LA's
+  gain of 7.9) take the rest: the 0-degree sampler's bathtub only just reaches 1e-12 (8e-13 at the best
+  phase). Not fixed. What was done and what it showed:
+  1. Design change: the DAC step tripled (see "Offset DAC"), which made the trim and the idle test work;
+     it does not move the noise-limited opening.
+  2. Model study (scratch Python over the same block-run parameters, PRBS7, phases on the 0.49 ps grid):
+     with no sampler offsets (what a trim in each sampler, R3-3, would give) the best setting (10) at a
+     perfect centre gives 0.156 UI at ff; the trained model without sampler offsets gives 0.112 UI (its
+     run 21 codes long, centred on it at 1e-3, not at 1e-12).
+  3. Model study: a pole at the CTLE output to cut the noise bandwidth, 20 / 14 / 10 GHz, gives 0.105 /
+     0.113 / 0.102 UI at ff with the sampler offsets, at a perfect centre: not enough alone.
+  Next: a small trim in each sampler (R3-3, DR7), a CTLE whose high settings at ff keep the boost near
+  8 GHz with less gain above it, and a centre chosen on the eye at a lower error rate than the scan's.

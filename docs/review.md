@@ -1,31 +1,45 @@
 # eurus-span review table
 
-The faults found in the plan by the design review of the architecture (DR1-DR11) and by the second
-review of the plan (R2-1 to R2-5), each with the run or test that shows it handled, and its state.
-"Open" means the part it concerns is not built yet; each open fault stands on `signoff/pending`.
+The faults found in the plan by the design review of the architecture (DR1-DR11), by the second review
+of the plan (R2-1 to R2-5) and by the review of the plan for the logic, the model and the corners (R3-1
+to R3-6), each with the run or test that shows it handled, and its state. "Open" means a part it
+concerns is not built yet or a figure is not met; each open fault stands on `signoff/pending`.
+Runs named `signoff sim ... BENCH` are `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
+on the commit of the issue "the logic and the model at every corner"; figures are given tt / ss / ff.
 
 ## Design review of the architecture
 
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
-| DR1 | offset re-trim on live data walks the threshold to the eye's edge | model bench with PRBS7 and PRBS31 on both channels (`trim_flag_within`), logic case with data in the trim window | open: training, model and logic not built yet |
-| DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | `mismatch` bench at settings 0 and 15; `la` block run prints the DAC LSB | open: the mismatch bench is not built yet |
-| DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | logic bench, eye at each of the 32 offsets | open: logic not built yet |
-| DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `lane` and `afe_short` at every corner, eye centre against the model's instant | open: model and `afe_short` not built yet |
-| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin; `pi` block run (INL, DNL, duty, skew) at every corner | open: the model is not built; `pi` meets duty (0.98 % worst, ss) and skew (0.62 ps worst, ss) but misses INL at ss (0.672 step) and ff (0.506) against 0.5 |
-| DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, kept as project rows (`la_gain`, `la_bandwidth`, `la_swing`) | handled: la_gain x2 (I.R 0.25 V) and la_out (0.15 V): 13.50 dB, 26.9 GHz, 308 mVppd at ss |
-| DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual | open: the mismatch bench is not built yet |
-| DR8 | a failed training reports done with no flag | logic and model cases: both polynomials, polarities, stuck data, time-outs | open: logic and model not built yet |
-| DR9 | far-end coupling caps freeze the first bit's level into the run | `lane`: far end idle at zero differential through the flight time; `pad_mean_error_mv` (project row `lane_pad_mean`, within 5 mV) | handled: 0.11 mV at tt, 0.07 at ss, 0.16 at ff |
-| DR10 | bit order and the capture path exercised end to end by no bench | `lane` reads d[7:0] on the safe (rising) edge of ck2g and compares them in the one written order (`netlist/slice.sp`), searching latency only; `slice` does the same alone; `tests/test_compare.py` (a flipped bit counted, reversed words and swapped pairs fail, a latency shift alone passes) | handled for the transistor lane: 0 errors in 533 bits at tt, ss and ff; open for the logic case with the order reversed (not built yet) |
-| DR11 | the return-loss target was out of reach at ss | `rx_ac` at every corner prints `rl_worst_db` and `cin_extra_ff` | handled: -14.31 / -11.62 / -14.99 dB at tt / ss / ff with 6.1 / 5.6 / 6.6 fF a side beyond the pad (budget 20 fF) |
+| DR1 | offset re-trim on live data walks the threshold to the eye's edge | `logic` bench: data sent during the trim window raises `cal_err`; `model` bench: trim once a setting, with the input isolated, during the far end's idle or with data present (cases a-d), PRBS7 and PRBS31 on both channels (cases e), `trim_flag_within` and the PRBS31 trim codes against PRBS7's | handled: `trim_flag_within` = 0 at tt, ss, ff; the PRBS31 trim codes within 1 LSB of the idle ones (0 LSB apart at each corner) |
+| DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `model` block runs print the DAC step (1.07 / 0.97 / 1.17 mV at the LA input); `mismatch` bench at settings 0 and 15 | open: the mismatch bench is not built yet (next issue). The DAC's unit current was tripled in this issue (the 0.37 mV step left a 7 mV range at the pad; docs/failures.md) |
+| DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | `logic` bench: the eye at each of the 32 ring offsets, windows that wrap 31 -> 0, centre within 1 code; planted bug `ring_as_line` | handled: failures = 0 of 1604 checks; the planted bug fails 43 checks |
+| DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads (the clock path per PI code to the samplers' pins, the aperture, each setting's data-path delay); `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps), the model's clock-path and data-path errors printed apart | handled for the long channel: `sample_centre_error_ps` 0.44 at tt (ss, ff: see README); the model's clock path 0.17 ps and data path -0.25 ps from the transistors' at tt. Open for the short channel: `afe_short` is not built yet (next issue) |
+| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` block run (INL, duty, skew) | open: `timing_margin_ui` 0.192 / 0.190 / 0.0096 UI; ff misses 0.15 (the long channel's eye at the LA input is 42 mV at ff against 61 mV at tt, with 2.67 mV rms of noise there; docs/failures.md "Timing margin"). PI INL misses 0.5 step at ss and ff (`pi_inl`) |
+| DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 28.3 / 26.3 / 33.2 GHz, 337 / 346 / 322 mVppd (`signoff sim ... la`) |
+| DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual | open: the mismatch bench is not built yet (next issue); the RTL has one code a setting and states its tie rule |
+| DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
+| DR9 | far-end coupling caps freeze the first bit's level into the run | `lane`: far end starting at zero differential (the pads see the flight time idle); `pad_mean_error_mv` (`lane_pad_mean`, within 5 mV) | handled: 0.03 mV at tt with the pattern starting at once |
+| DR10 | bit order and the capture path exercised end to end by no bench | `logic`: the written order matches the sent PRBS7 end to end, the reversed order fails and training with it ends in `train_err`; planted bug `capture_reversed_order`; `lane` compares in the one written order | handled: 0 of 3200 bits differ in the written order, over 800 in the reversed one; the planted bug fails 328 checks; the lane 0 errors in 532 bits at tt on trained codes |
+| DR11 | the return-loss target was out of reach at ss | `rx_ac` at every corner prints `rl_worst_db` and `cin_extra_ff` | handled: -13.86 / -11.35 / -14.55 dB with 15.0 / 13.1 / 17.3 fF a side beyond the pad (budget 20 fF), the isolation switches included |
 
 ## Second review of the plan
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R2-1 | a trimmed idle input toggles, so the sequencer takes idle for data (and noise near the null sets `cal_err`) | the model trained with 2 mV rms noise and opposite sampler offsets; a logic case | not built yet: rule in `docs/plan.md`; on `signoff/pending` |
-| R2-2 | noise jitter budgeted at under half its value; the gain that refers it undefined | `bench/noise_jitter.sp` (AC of the transistor afe at settings 0, 10, 15) and `bench/noise_jitter.py` on the lane's sampler-input waveform, run by hand at tt and ss | the case holds: 2 mV rms at the pad (white, 0-16 GHz) through setting 10's whole response gives 25.9 mV rms at the sampler input against a slope of 15.0 mV/ps: 1.73 ps rms, 12.65 ps a side at 1e-12 with RJ at tt (11.15 at ss), against 5.6 ps budgeted; referred by the DC gain it would read 5.2 ps and hide the miss. The noise-free eye needed is 0.824 UI at tt and 0.776 UI at ss; the transistor lane gives 0.856 and 0.772 UI. Open until the model's margin is built with this definition (`docs/plan.md`) |
-| R2-3 | one PI step changes several code lines and can glitch the clock that runs the sequencer | `pi_step` bench: clkgen stepped 0..63..0 and back with 0-15 ps fixed skew between the lines; project rows `pi_step_min_pulse` (>= 57 ps) and `pi_step_divider` (0 miscounts) | fixed: before, a 45 ps ck pulse and a 21-23 ps edge jump at 31 -> 32 at every corner (s5 and s4 flip together, reversing the I pair for their skew); a glitch filter on the I-polarity line in `cells/pi.sch` gives 59.9 / 59.5 / 60.0 ps and no miscount at tt / ss / ff (bench run of the fix before it was applied); the rule that all six lines leave one register edge is in `docs/plan.md` |
-| R2-4 | a receiver reset while the far end transmits cannot train | a model run with data present from reset | not built yet: rule in `docs/plan.md`; on `signoff/pending` |
-| R2-5 | no timing agreed between the demultiplexer outputs and the routed capture stage | `lane` prints `d_to_ck2g_min_ps` and `d_to_ck2g_max_ps` at every corner; capture edge written in `netlist/slice.sp` | partly handled: d[7:0] change -5.4 to +0.1 ps around the launching (falling) edge of ck2g at ss, -2.9 to -0.4 at ff, -3.5 to -0.1 at tt, and no d bit changes within 240 ps of the capture edge; the flow that must take them as input delays is not built yet: on `signoff/pending` |
+| R2-1 | a trimmed idle input toggles, so the sequencer takes idle for data (and noise near the null sets `cal_err`) | `logic`: an idle input toggling near its null is not taken for data (and with the off-null step at 0 it is, which shows the test matters); `model` cases a and c: far end idle for 10 us, 2 mV rms noise, opposite sampler offsets of +-21 mV at the sampler inputs | handled: no `cal_err` and training waits for data at every corner; with the DAC's first step of 0.37 mV it failed (docs/failures.md) |
+| R2-2 | noise jitter budgeted at under half its value; the gain that refers it undefined | the model's bathtub: 2 mV rms white at the pad over 0-16 GHz through each setting's whole response to the LA input, never the DC gain | handled as a definition; the margin it gives is DR5's (ff short) |
+| R2-3 | one PI step changes several code lines and can glitch the clock that runs the sequencer | `pi_step` bench: the quadrant wraps both ways and two codes around them with 0-15 ps skew between the lines; the RTL drives the six lines from one register bank on one edge (`logic`: moves of exactly one step on word-clock edges) | fixed: 59.86 / 59.53 / 60.03 ps shortest pulse, no miscount |
+| R2-4 | a receiver reset while the far end transmits cannot train | rx_iso isolates the CTLE input during the trim (`rx_ac`: `iso_feedthrough_db`, project row `iso_feedthrough`); `model` cases b and d (data from reset); `logic` case 4 | handled: training ends `done` without `cal_err` in 75.2 us with data from reset at every corner; feedthrough -150.5 / -103.8 / -175.4 dB |
+| R2-5 | no timing agreed between the demultiplexer outputs and the routed capture stage | `lane` prints `d_to_ck2g_min_ps` and `d_to_ck2g_max_ps` at every corner; the capture edge is `CAPTURE_EDGE` in `bench/benchlib.py` (the RTL's posedge), and the lane fails if the d changes lie nearer it | open: the flow that takes them as input delays is not built yet |
+
+## Review of the plan for the logic, the model and the corners
+
+| case | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R3-1 | a signed difference meets a lone max by going the wrong way | `lane` prints `model_eye_error_pct` and `ctle_eye_error_pct` as absolute values, each with its signed value beside it | handled for the lane (7.7 % and 0.33 % at tt, signed +7.7 and +0.33); the `wire2x` bench and its planted bug are the next issue's |
+| R3-2 | the DR4 check compared the transistor eye with the model's own instant | `lane`: each sampler's transistor clock crossing at its pin plus the aperture from the sampler's block run, against the transistor eye centre (project row `lane_sample_centre`) | handled at tt: -0.11 ps (0 deg) and -0.44 ps (180 deg); ss and ff from the sign-off run (README) |
+| R3-3 | a noise-free majority vote of two samplers ties, and the trim lands on one sampler's threshold | the RTL's written tie rule; the model's vote carries the seeded 2 mV rms noise; `mismatch` measures each sampler's residual | open: the mismatch bench is not built yet |
+| R3-4 | a trim near a range end leaves no room for the idle-versus-data test | `logic`: nulls at codes 1-2 and 61-62 trim without `cal_err`; planted bug `offnull_one_way_down`; `model`: offsets at 95 % (`trim_flag_within`) and 105 % (`trim_flag_beyond`) of the weakest setting's range, with noise and opposite sampler offsets | handled: `trim_flag_within` 0 and `trim_flag_beyond` 1 at every corner; the planted bug fails 2 checks |
+| R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once (653 UI against 747); `pi_step` steps the wraps only (5.6 against 11.4 CPU-min at tt) | see the CPU table of the last `make test`; the model's block runs cost 4.6-5.5 CPU-min a corner against the 3 planned (the PI's 64-code run is 3.5-4.3 of it) |
+| R3-6 | noise added after the limiting amplifier gives a false error floor | the model's decisions and its bathtub use each bit's value at the LA input (CTLE output plus the DAC's threshold), the LA's linear response composed in, noise and RJ slope at that node | handled: the bathtub falls to 1e-20 and below at tt; the model's eye at the CTLE output agrees with the transistors' within 0.33 % at tt |
