@@ -3,90 +3,121 @@
 eurus-span is a 16 Gb/s NRZ receive slice for the ports of a switch or retimer chip, from the pad to a
 32-bit word, on ASAP7 predictive low-threshold FinFETs at 0.7 V ±5 % over 0 to 105 °C. One port serves
 both a short board trace and a long cable run. The analog lane is built as transistor-level xschem
-schematics with hand-written SPICE levels above them, simulated in ngspice 45; the logic and the
-real-number model (SystemVerilog) come next.
+schematics with hand-written SPICE levels above them, simulated in ngspice 45; the logic is synthesisable
+SystemVerilog, and a real-number model in SystemVerilog (Verilator) runs that logic unchanged.
 
-What stands now: every leaf block of the data and clock paths in transistors, the two channels, and
-the whole lane carrying PRBS7 through the long channel at the typical corner with every received bit
-compared with the bit sent (the specification's first milestone).
+What stands now: every leaf block of the data and clock paths in transistors, with an input isolation
+switch for the offset trim; the two channels; the logic (capture, 8:32, PRBS7/PRBS31 generator and
+checker, the training sequencer with time-outs, registers) with its self-checking bench and planted
+bugs; a real-number model of every block and channel whose parameters come from short block runs of
+the transistor cells at the bench's corner; training from reset on both channels in the model; and the
+whole transistor lane carrying PRBS7 through the long channel at tt, ss and ff on the codes that
+training left in the registers, every received bit compared with the bit sent.
 
 ## Block diagram
 
 ```
  far end (bench)          channel               rx_lane (transistors)
- PRBS7 400 mVppd  -> [ long: 0.2 m trace  ] -> rx_term -> ctle_stage x2 -> la_gain x2 -> la_out --+--> sampler 0 deg  --+
- 50 ohm a side,      [  + 1 m twinax      ]    50 ohm a side  R/C codes       ^ os_dac (6 b)      |                     |
- 15 ps edges,        [ short: 60 mm, two  ]    150 fF a side  (16 settings)                       +--> sampler 180 deg --+
- 150 fF pad          [  60 ohm steps      ]                                                                              |
-                                                          bench I/Q 8 GHz -> pi (64 steps) -> c2mos -> ck, ckb            |
-                                                                              |                                          v
-                                                               tspc_div2 (4 GHz) -> tspc_div2 (2 GHz) --> retime + demux14 x2
-                                                                                                         -> d[7:0] at 2 GHz, ck2g
- next: capture (2 GHz) -> deser 8:32 -> word[31:0] at 500 MHz; prbs, training sequencer, registers; model
+ PRBS7 400 mVppd  -> [ long: 0.2 m trace  ] -> rx_term -> rx_iso -> ctle_stage x2 -> la_gain x2 -> la_out --+--> sampler 0 deg  --+
+ 50 ohm a side,      [  + 1 m twinax      ]    50 ohm     (iso)     R/C codes       ^ os_dac (6 b)         |                     |
+ 15 ps edges,        [ short: 60 mm, two  ]    150 fF               (16 settings)                          +--> sampler 180 deg --+
+ 150 fF pad          [  60 ohm steps      ]                                                                                       |
+                                                 bench I/Q 8 GHz -> pi (64 steps) -> c2mos -> ck, ckb                              |
+                                                                     |                                                            v
+                                                      tspc_div2 (4 GHz) -> tspc_div2 (2 GHz) ------------------> retime + demux14 x2
+                                                                                                             -> d[7:0] at 2 GHz, ck2g
+ rx_logic (rtl/): capture (posedge ck2g) -> deser 8:32 -> word[31:0], wck 500 MHz -> prbs_chk (PRBS7/31)
+                  seq: trim 16 settings (iso = 1) -> wait for data -> 16 x 32 eye scan (ring) -> centre -> done
+                  regs: trim codes, trained setting and PI code, status, counters, flags -> boost, pi_code, dac_code, iso
+ model/ (SystemVerilog, Verilator): far end, channel, front end, LA, os_dac, samplers, PI and clocks, demux
+                  around rx_logic unchanged; parameters from block runs of the cells at the corner
 ```
 
 | where | what |
 |---|---|
-| `cells/NAME.sch` | the eleven leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
+| `cells/NAME.sch` | the twelve leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
 | `netlist/` | the hand-written levels above: `ctle`, `la`, `afe`, `clkgen`, `slice`, `rx_lane`; `boost_table.txt` (16 boost settings to R and C codes); the one written bit order is in `slice.sp` |
+| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `rx_logic` (the register map is in `regs.sv`) |
+| `model/` | the real-number model (`far_end`, `channel`, `frontend`, `la`, `os_dac`, `sampler`, `pi`, `demux`, `lane_model`, `tb_top`, `rnm_pkg`), its runner `rnm.py`, the block runs `blocks.py`, and `run.py`, the one script of the `model` and `lane` benches |
 | `channel/` | the long and short channels as RLGC ladders (`ladder.py` writes `long.sp` and `short.sp`), and their bench `check.py` |
-| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `standin/`, the ideal stand-in of each leaf used to close the lane before the transistors |
-| `model/run.py` | the `lane` bench (and, later, the model); `model/sweep.py` the tt sweep that chose the lane's codes, written to `model/codes_tt.txt` |
+| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `standin/`, the ideal stand-in of each leaf |
+| `tests/` | `test_compare.py` (the bit comparison), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the list of what is not met or not built |
-| `docs/` | `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), plots |
+| `docs/` | `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `plan.md`, plots |
 
 ## Results
 
-Each figure names the bench that made it. All of them come from one run of
-`signoff run signoff/eurus_span.toml` (the run `make test` makes) on commit f4c17ab, on the
-schematics' netlists (pre-layout transistors in ngspice 45), except where the run column says
-otherwise. Limits are the specification's; rows marked "project" are the architecture's budgets kept
-as the project's own rows.
+Each figure names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
+on this tree (the run `make test` makes repeats them, and prints them; see the last CI output), on the
+schematics' netlists (pre-layout transistors in ngspice 45). Limits are the specification's; rows
+marked "project" are the architecture's budgets kept as the project's own rows. "model" marks a figure of
+the real-number model, every other figure comes from transistors.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s | bits in error / bits compared | 0 / 533 | 0 / 533 | 0 / 533 | 0; ≥ 508 | `lane` |
-| eye at the sampler input, long | height, width | 310.1 mV, 0.856 UI | 286.5 mV, 0.772 UI | 270 mV, 0.88 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled | height, width | – | 289.9 mV, 0.872 UI | – | stretch: as above (ss) | `lane` at wire = 2 |
-| energy | pJ/bit, all supplies and bench clock sources | 0.321 | 0.269 | 0.371 | ≤ 1.2 (tt) | `lane` |
+| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
+| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 9, 37, 32 | 7, 36, 31 | 10, 39, 31 | – | `lane` |
+| eye at the sampler input, long | height, width | 286.3 mV, 0.888 UI | 256.1 mV, 0.884 UI | 242.8 mV, 0.868 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| energy | pJ/bit, all supplies and bench clock sources | 0.325 | 0.273 | 0.378 | ≤ 1.2 (tt) | `lane` |
+| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 7.7 % (+7.7) | 5.7 % (+5.7) | 5.8 % (+5.8) | ≤ 20 % | `lane` |
+| the same at the CTLE output, before the LA limits (project) | % (signed) | 0.33 (+0.33) | 0.95 (+0.95) | 0.09 (+0.09) | ≤ 20 % | `lane` |
+| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.44 | 0.52 | 0.99 | ≤ 3.906 (2 PI steps) | `lane` |
+| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.17, −0.05, −0.25 | +0.25, +0.05, −0.50 | +0.19, −0.20, −0.50 | – | `lane` |
+| timing margin at 1e-12, long, trained phase (model) | UI | 0.192 | 0.190 | **0.0096** | ≥ 0.15 | `model` |
+| training time from reset (model), long / short | µs | 81.94 / 81.87 | 81.96 / 81.85 | 81.97 / 81.91 | ≤ 100 | `model` |
+| offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
+| model assertions | failures | 0 | 0 | 0 | 0 | `model` |
+| trained codes, short channel (model) | setting, PI code, DAC code | 2, 19, 31 | 0, 16, 31 | 0, 24, 32 | – | `model` |
+| the logic's self-checking bench | failures / checks | 0 / 1604 | | | 0 | `logic` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.1 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
-| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.11 | 0.07 | 0.16 | ≤ 5 | `lane` |
-| return loss 0.1-8 GHz | worst dB | −14.31 | −11.62 | −14.99 | ≤ −10 | `rx_ac` |
-| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.45 / 16.25 | 0.78 / 14.01 | 0.18 / 15.29 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
-| input capacitance beyond the pad (DR11) | fF a side | 6.1 | 5.6 | 6.6 | budget ≤ 20 | `rx_ac` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.2 | −5.3 / +0.1 | −2.8 / −0.4 | – (second review, case 5) | `lane` |
+| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.03 | 0.0003 | 0.07 | ≤ 5 | `lane` |
+| return loss 0.1-8 GHz | worst dB | −13.86 | −11.35 | −14.55 | ≤ −10 | `rx_ac` |
+| the same, every wire load doubled (stretch) | worst dB | −13.84 | −11.34 | −14.54 | ≤ −10 | `rx_ac` at wire = 2 |
+| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.43 / 16.27 | 0.75 / 14.01 | 0.16 / 15.32 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
+| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 15.0 | 13.1 | 17.3 | budget ≤ 20 | `rx_ac` |
+| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | −150.7 | −104.1 | −175.6 | ≤ −52 | `rx_ac` |
 | channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `channel` |
 | channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `channel` |
 | channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `channel` |
-| LA gain (project, DR6) | dB | 16.19 | 13.50 | 15.30 | ≥ 12 | `la` |
-| LA bandwidth (project) | GHz | 29.2 | 26.9 | 34.5 | ≥ 20 | `la` |
-| LA swing (project) | mVppd | 301 | 308 | 287 | 250-350 | `la` |
-| offset DAC step at the LA input | mV | 0.946 | 0.886 | 1.003 | – | `la` |
+| LA gain (project, DR6), driven by the CTLE | dB | 18.41 | 15.14 | 17.91 | ≥ 12 | `la` |
+| LA bandwidth (project) | GHz | 28.3 | 26.3 | 33.2 | ≥ 20 | `la` |
+| LA swing (project) | mVppd | 337 | 346 | 322 | 250-350 | `la` |
+| offset DAC step at the LA input, CTLE as its load | mV | 1.067 | 0.972 | 1.174 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
-| PI INL over 64 codes (project, DR5) | steps | 0.271 | 0.672 | 0.506 | ≤ 0.5 | `pi` |
-| PI monotonic (project) | | yes | yes | yes | yes | `pi` |
+| PI INL over 64 codes (project, DR5) | steps | 0.271 | **0.672** | **0.506** | ≤ 0.5 | `pi` |
 | sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.98, 0.62 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
-| PI code stepped with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.54; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
+| PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.53; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
 
-The closure of the lane, stand-ins first and then one leaf at a time, is recorded in
-`docs/lane-closure.md`; the eye at tt is `docs/eye_tt.png`, the channels' loss `docs/channel_loss.png`.
-The noise-to-jitter check of the second review (case 2) is in `docs/review.md`.
+Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the timing margin at
+ff (the long channel's eye at the LA input is 42 mV at ff against 2.67 mV rms of noise there;
+`docs/failures.md`, "Timing margin") and the PI's INL at ss and ff. With every wire load doubled the
+model's margin is 0.176 / 0.194 / 0.016 UI (`model` at wire = 2, stretch row `timing_margin_wire2x`).
 
-The codes of the lane at tt (boost setting 10, PI code 6, DAC code 32) were chosen by a written sweep
-of short runs at tt (`python3 model/run.py sweep`, recorded in `model/codes_tt.txt`), not by training,
-which is not built yet. Everything not met or not built yet, with its reason and best figure, stands in
-`signoff/pending`, which CI prints.
+The training trace (the 16 x 32 eye-scan maps of both channels and the trained codes) is
+`docs/training_tt.png`, the bathtub at the long channel's trained codes `docs/bathtub_tt.png`, both from
+`python3 model/run.py model --corner tt --png-bathtub docs/bathtub_tt.png --png-trace
+docs/training_tt.png`; the eye at tt on the trained codes is `docs/eye_tt.png`, from `python3 model/run.py
+lane --corner tt --png docs/eye_tt.png`; the channels' loss is `docs/channel_loss.png`. The closure of
+the first lane, stand-ins first and then one leaf at a time, is recorded in `docs/lane-closure.md`.
+
+The signed-off codes are the ones the model's training left in the RTL's registers at the bench's own
+corner (`lane` trains first, then runs the transistors on them). `model/codes_tt.txt`, from the tt sweep
+of the first lane, is a design aid that only a by-hand `--codes` run uses. Everything not met or not
+built yet, with its reason and best figure, stands in `signoff/pending`, which CI prints.
 
 ## Running it
 
-Two commands from a fresh clone, on a machine with ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT`
+Two commands from a fresh clone, on a machine with ngspice 45, xschem, Verilator 5, the ASAP7 kit under `$PDK_ROOT`
 and `signoff`:
 
-    make lane     # the main job: the whole lane in transistors at tt: errors, bits, eye, energy
+    make lane     # the main job: training in the model at tt, then the whole lane in transistors on
+                  # the trained codes: errors, bits, eye, energy, model against transistors
     make test     # the own tests, then `signoff run signoff/eurus_span.toml`, then signoff/pending
 
-`make test` also builds the cell netlists from the schematics (`make netlists`). `.ci/run` installs the
+`make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
+run, prints each bench's CPU time and their sum (the whole CI is kept within 200 CPU-minutes). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off

@@ -10,16 +10,18 @@ from the start. Each rule's case stands on `signoff/pending` until a run or test
 - **Idle is not data (second review, case 1).** After the offset trim the input is nulled to about half
   an LSB; with 2 mV rms noise and two samplers of different offset, an idle input toggles. The
   stuck-data detector must therefore accept data only if transitions persist with the offset DAC moved
-  off its null by more than the noise plus the samplers' mismatch, in each direction. The trim's own
+  off its null by more than the noise plus the samplers' mismatch, the way with room (one way suffices:
+  idle stops toggling, data does not; R3-4). Built in `rtl/seq.sv` (OFFNULL, 20 codes by default). The trim's own
   "data transitions seen" test (which sets `cal_err`) uses the same rule, so noise near the null during
   the search does not flag a good part. The model trains with 2 mV rms noise and with opposite offsets
   in the two samplers.
 - **A receiver reset while the far end transmits (second review, case 4).** The trim must not rely on the
-  far end going idle after the receiver's reset: the requirements promise no idle period. The
-  sequencer isolates the CTLE input during the trim (series switches between the pads and the CTLE
-  gates, with shunts from the gates to vcm, is the suggested circuit; its effect on return loss and
-  noise is to be shown by `rx_ac` and the lane before it is adopted). The model gets a run with data
-  present from reset; training must still complete within 100 us.
+  far end going idle after the receiver's reset: the requirements promise no idle period. Built: the
+  sequencer isolates the CTLE input during the trim: the leaf `rx_iso` (PMOS series switches between
+  the pads and the CTLE gates, shunts from the gates to vcm), `iso` from `rtl/seq.sv`. Its effect:
+  `rx_ac` (return loss, boost, the capacitance beyond the pad, the feedthrough with iso = 1) and the
+  lane, which runs with iso = 0. The model runs with data present from reset (cases b and d) and ends
+  training within 100 us.
 - **Code lines from one register edge (second review, case 3).** The six PI code lines leave registers
   clocked by one edge, so their skew stays within the 15 ps that `bench/pi_step.sp` tests; the PI's
   I-polarity line carries a glitch filter (cells/pi.sch) that covers the s5/s4 flash at the quadrant
@@ -46,9 +48,17 @@ from the start. Each rule's case stands on `signoff/pending` until a run or test
 ## Port lists that differ from the architecture
 
 - **os_dac: `outp outn d0 d1 d2 d3 d4 d5 vdd vss`**, the architecture's list without `vbn`. The DAC as
-  built is ideal resistors to the LA input nodes, each grounded by an NMOS switch (a unit of about 1 uA;
-  a 1 uA unit mirrored from `vbn` would need a fraction of a fin): it has no current source, so `vbn`
+  built is ideal resistors to the LA input nodes, each grounded by an NMOS switch (a unit of about 3 uA
+  since the issue of the logic and the model, 1 uA before; such a unit mirrored from `vbn` would need a
+  fraction of a fin): it has no current source, so `vbn`
   reached nothing inside the cell. The `la` level and the bench stand-in take the same list. `la` at tt
   (`signoff sim signoff/eurus_span.toml la --corner tt`) prints the same figures before and after the
   port went: la_gain_db 16.186, la_bw_ghz 29.172, la_swing_mvppd 301.03, dac_lsb_mv 0.94563,
-  dac_zero_mv 6.05e-05.
+  dac_zero_mv 6.05e-05 (the la bench then drove the LA through 500 ohm at vdd - 0.12 V; it is now driven
+  by the CTLE itself).
+- **rx_iso: `inp inn outp outn vcm iso vdd vss`**, a leaf the architecture does not list: the input
+  isolation of the second review's case 4, between the pads (`inp inn`) and the CTLE's first stage
+  (`outp outn`), with shunts to the termination's centre tap `vcm`; `iso` = 1 isolates.
+- **afe: `padp padn iref outp outn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd vss`** and
+  **rx_lane: `padp padn iref ip in qp qn r0..r3 c0..c3 os0..os5 pi0..pi5 iso d0..d7 ck2g vdd vss`**: the
+  architecture's lists with `iso` added (after os5 and after pi5), driven by the sequencer's `iso`.
