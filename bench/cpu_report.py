@@ -3,8 +3,8 @@
 
     python3 bench/cpu_report.py build/signoff/eurus_span
 
-Reads the run folders signoff leaves under SPEC/BENCH/WHERE/ (WHERE is the corner, and the corner with
-its parameters for an `at` run). A command bench prints its own `cpu_s = N` (its process and every
+Reads the run folders signoff leaves under spec/BENCH/WHERE/ (WHERE is the corner, and the corner with
+its parameters for an `at` run), and those of each planted fault's rerun under faults/NAME/run/spec/. A command bench prints its own `cpu_s = N` (its process and every
 child it waited for: ngspice, Verilator, the model); a deck bench is one single-threaded ngspice run whose
 log ends with "Total elapsed time (seconds) = N", which is its CPU time within a few per cent. A run folder
 with neither is an error: the script exits 1 and says which, so no bench is left out of the sum.
@@ -45,21 +45,25 @@ def main(argv):
         print(f"cpu_report: {spec} is missing", file=sys.stderr)
         return 1
     rows, bad = [], []
-    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        for where in sorted(p for p in bench.iterdir() if p.is_dir()):
-            secs, how = run_time(where)
-            if secs is None:
-                bad.append(f"{bench.name}/{where.name}: {how}")
-            else:
-                rows.append((bench.name, where.name, secs, how))
+    runs = [("", spec)] + [(f"fault {f.name}: ", f / "run" / "spec")
+                           for f in sorted((top / "faults").glob("*")) if (f / "run" / "spec").is_dir()]
+    for label, folder in runs:
+        for bench in sorted(p for p in folder.iterdir() if p.is_dir()):
+            for where in sorted(p for p in bench.iterdir() if p.is_dir()):
+                secs, how = run_time(where)
+                if secs is None:
+                    bad.append(f"{label}{bench.name}/{where.name}: {how}")
+                else:
+                    rows.append((label + bench.name, where.name, secs, how))
     if not rows and not bad:
         print(f"cpu_report: no bench run folder under {spec}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'where':<16} {'CPU min':>8}  read from")
-    for b, w, s, how in rows:
-        print(f"{b:<12} {w:<16} {s / 60:8.2f}  {how}")
+    width = max(12, *(len(r[0]) for r in rows))
+    print(f"{'bench':<{width}} {'where':<16} {'CPU min':>8}  read from")
+    for b, w, secs, how in rows:
+        print(f"{b:<{width}} {w:<16} {secs / 60:8.2f}  {how}")
     total = sum(r[2] for r in rows) / 60
-    print(f"{'all benches':<29} {total:8.2f}  (CPU minutes; budget 200)")
+    print(f"{'all bench runs':<{width + 17}} {total:8.2f}  (CPU minutes; budget 200)")
     for line in bad:
         print(f"cpu_report: no CPU time for {line}", file=sys.stderr)
     return 1 if bad else 0

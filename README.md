@@ -58,6 +58,7 @@ the real-number model, every other figure comes from transistors.
 | PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
 | trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 9, 37, 32 | 7, 36, 31 | 10, 39, 31 | – | `lane` |
 | eye at the sampler input, long | height, width | 286.3 mV, 0.888 UI | 256.1 mV, 0.884 UI | 242.8 mV, 0.868 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled (stretch) | height, width | – | 257.6 mV, 0.880 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
 | energy | pJ/bit, all supplies and bench clock sources | 0.325 | 0.273 | 0.378 | ≤ 1.2 (tt) | `lane` |
 | model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 7.7 % (+7.7) | 5.7 % (+5.7) | 5.8 % (+5.8) | ≤ 20 % | `lane` |
 | the same at the CTLE output, before the LA limits (project) | % (signed) | 0.33 (+0.33) | 0.95 (+0.95) | 0.09 (+0.09) | ≤ 20 % | `lane` |
@@ -117,7 +118,8 @@ and `signoff`:
     make test     # the own tests, then `signoff run signoff/eurus_span.toml`, then signoff/pending
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
-run, prints each bench's CPU time and their sum (the whole CI is kept within 200 CPU-minutes). `.ci/run` installs the
+run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
+within 200 CPU-minutes; the last run took 182.6). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off
