@@ -223,24 +223,33 @@ def env_setup(mode, corner_default="tt"):
 
 
 def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
-    """Run one deck in run_dir; fail on any error, abort, or a transient short of its stop time."""
+    """Run one deck in run_dir; fail on any error, abort, a time-out, or a control script that did not
+    reach its end. Returns (log text, CPU seconds of the ngspice child)."""
     (run_dir / f"{name}.sp").write_text(deck)
     log = run_dir / f"{name}.log"
-    t0 = time.time()
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
-                              timeout=timeout)
-    dt = time.time() - t0
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT)
+        t0 = time.time()
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - t0 > timeout:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                raise BenchError(f"ngspice on {name} timed out after {timeout} s")
+            time.sleep(0.05)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     bad = [m.group(0).strip() for m in BAD_LOG.finditer(text)]
     bad = [b for b in bad if b]
-    if proc.returncode != 0 or bad:
+    if returncode != 0 or bad:
         lines = [ln for ln in text.splitlines() if BAD_LOG.search(ln)][:5]
-        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): {' | '.join(lines) or 'see ' + str(log)}")
+        raise BenchError(f"ngspice failed on {name} (exit {returncode}): {' | '.join(lines) or 'see ' + str(log)}")
     if "DONE" not in text:
         raise BenchError(f"ngspice on {name} did not reach the end of its control script (see {log})")
-    return text, dt
-
+    return text, cpu
 
 
 def read_wrdata(path):
@@ -280,3 +289,43 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+# ----------------------------------------------------------------------------------------------------
+# the bench world's deck pieces: far-end levels, supplies, bench clocks (the lane, the block runs, the sweep)
+
+# The far end (architecture, "The bench world"): an ideal differential source, 400 mVppd open circuit.
+VSRC_OD = 0.4               # far end, open-circuit differential peak-to-peak
+EDGE = 25e-12               # linear ramp 0-100 %: 20-80 % in 15 ps
+
+
+def supplies():
+    """The supply, the bench reference current, and what the operating point needs. The dividers' and
+    the retiming latches' dynamic nodes have no DC path, and the clock path holds ck at mid-rail at DC,
+    where the TSPC loops have no well-posed state: at full vdd gmin and source stepping and the transient
+    op all fail (at tt with 1 Gohm shunts alone it converged; at ss it did not). So:
+    .option rshunt=1e8, a 100 Mohm shunt on every node (7 nA at 0.7 V: below a thousandth of any bias
+    current, and a time constant of 0.1 ms or more on every dynamic node, against 125 ps of holding);
+    and .ic on the clock nets, which holds ck low, ckb high and the dividers' outputs at a definite state
+    while the operating point is found and releases them at t = 0 (no uic: every other node starts from
+    the operating point). Converged so at tt, ss, ss with doubled wire loads, and ff. The supply is not
+    ramped: a ramp leaves the 100 nF coupling caps and the bias filter (tens of ns) far from their state."""
+    return ["* supply, bench reference current; 100 Mohm shunts for the operating point of the dynamic nodes",
+            "Vvdd vdd 0 {vdd}", "Iref vdd iref 100u", ".option rshunt=1e8"]
+
+
+def clock_levels():
+    """The bench clock levels as bench/clocks.sp writes them, its .param values read by benchlib (the one
+    place they are written): (common mode V, single-ended peak-to-peak V, that file)."""
+    clk = bench_clocks()
+    return clk["clk_vcm"], 2 * clk["clk_amp"], str(CLOCKS_SP.relative_to(ROOT))
+
+
+def clock_sources(vcm, vpp):
+    """The deck's bench quadrature clocks: bench/clocks.sp included whole (its four sines start at t = 0, so
+    the operating point is a clock level). vcm and vpp, from clock_levels(), must be the file's own."""
+    clk = bench_clocks()
+    if abs(vcm - clk["clk_vcm"]) > 1e-9 or abs(vpp - 2 * clk["clk_amp"]) > 1e-9:
+        raise BenchError(f"clock levels {vcm} V cm, {vpp} V pp are not those of {CLOCKS_SP.name}")
+    return [f"* bench quadrature clocks, {FCLK / 1e9:g} GHz sines, as bench/clocks.sp writes them",
+            f".include {CLOCKS_SP}"]

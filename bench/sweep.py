@@ -39,7 +39,7 @@ def afe_deck(header, cells, levels, chan, codes, vdd, bits, t_idle, tstop):
     lines = ["* eurus-span sweep: far end, long channel, afe into two samplers (clock low)",
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
     lines += R.far_end(bits, t_idle)
-    lines += [f"Xch chp chn padp padn {R.channel_subckt(chan)}"] + R.supplies()
+    lines += [f"Xch chp chn padp padn {R.channel_subckt(chan)}"] + B.supplies()
     lines += R.code_sources(codes, vdd)
     lines += ["Viso iso 0 0", "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
               "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",
@@ -54,8 +54,8 @@ def clk_deck(header, cells, levels, codes, vdd, clk, tstop):
     vcm, vpp, _ = clk
     lines = ["* eurus-span sweep: clkgen with the slice as its load, ck edge time for one PI code",
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels]
-    lines += R.supplies()
-    lines += R.clock_sources(vcm, vpp)
+    lines += B.supplies()
+    lines += B.clock_sources(vcm, vpp)
     lines += R.code_sources(codes, vdd)
     lines += ["* vbn from the bias cell, as in afe", "Xbias iref vbn vcm vdd 0 bias",
               "Xclk ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 vbn ck ckb ck4 ck2 vdd 0 clkgen",
@@ -79,7 +79,7 @@ def sweep(args):
     cells, n_standin = R.cells_copy(netlist, standins, base)
     levels = R.level_files(args)
     chan = R.channel_file(args)
-    clk = R.clock_levels(args)
+    clk = B.clock_levels()
     table, table_path = B.boost_table(os.environ.get("LANE_BOOST_TABLE"))
     flight, _ = R.flight_time(base, header, chan)
     t_idle = math.ceil(flight / B.UI) * B.UI

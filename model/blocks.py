@@ -11,7 +11,7 @@ By hand (no signoff environment) it works in build/blocks_run/ with a header for
 (benchlib.env_setup("blocks", corner)); under signoff it takes $SIGNOFF_DIR, $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST. Figures typed in here are the specification's assumptions only: the 2 mV rms pad
 noise, the 16 GHz noise bandwidth, the UI and the far end's source (0.4 V open circuit, 25 ps 0-100 %
-edges, 50 ohm and 150 fF a side, from model/run.py); the bench clocks' levels are read from model/run.py
+edges, 50 ohm and 150 fF a side, from bench/benchlib.py); the bench clocks' levels are read from bench/clocks.sp
 at run time. Every other number is simulated.
 
 The runs (each prints its CPU seconds; ngspice single-threaded, at most two at once; about 3 CPU-min a
@@ -32,7 +32,7 @@ corner in all):
   dac       setting 10, pads at zero differential: op at each of the 64 DAC codes -> dac_v; codes 0 and 63
             again at settings 0 and 15 (the CTLE load's dependence on the setting, printed).
   pi        clkgen (pi, c2mos, dividers) driving the slice (samplers, retiming, demuxes), the bias cell,
-            rx_lane's wire loads, bench clocks and supplies from model/run.py; the six code lines step
+            rx_lane's wire loads, bench clocks and supplies from bench/benchlib.py; the six code lines step
             0..63 in one transient, 1.5 clock periods a code -> pi_ck, pi_ckb.
   samp_*    copies of the sampler on an input step shaped like the LA's output (its common mode, its
             limited swing, its linear edge), clocked by ck's own edge from the pi run; the step time at
@@ -41,11 +41,9 @@ corner in all):
             the LA input against ch_long_p convolved with fe_h_10 (peak, its time, rms over -4..+8 UI).
 """
 import argparse
-import importlib.util
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -58,26 +56,16 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "bench"))
 import benchlib  # noqa: E402
-from benchlib import ROOT, UI, FCLK, BenchError, BAD_LOG, read_wrdata, boost_table, crossings  # noqa: E402
+from benchlib import ROOT, UI, FCLK, BenchError, read_wrdata, boost_table, crossings  # noqa: E402
 
-
-def _lane_module():
-    """model/run.py (the lane bench), for the far end's source, the bench clocks and the supplies."""
-    spec = importlib.util.spec_from_file_location("eurus_lane_run", HERE / "run.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-LANE = _lane_module()
 
 # ---- the specification's assumptions (the only figures typed in) ----------------------------------
 PAD_NOISE = 2e-3            # V rms differential at the pad, white (architecture, "The bench world")
 NOISE_BW = 16e9             # Hz, the stated noise bandwidth
 DT = UI / 128               # grid of every sampled response
 TCLK = 1.0 / FCLK           # the bench I clock's period (benchlib: 8 GHz)
-VSRC = LANE.VSRC_OD / 2     # far end: open-circuit differential level of one bit (+0.2 V)
-EDGE = LANE.EDGE            # far end: 0-100 % linear edge (25 ps)
+VSRC = benchlib.VSRC_OD / 2  # far end: open-circuit differential level of one bit (+0.2 V)
+EDGE = benchlib.EDGE        # far end: 0-100 % linear edge (25 ps)
 S_CHECK = 10                # the setting of the self-check and of the channel pulses' load
 F_MAX = 160e9               # top of every AC grid: the pulse's spectrum is below 1e-3 of its DC value
                             # there (edges and UI) and the pads' 150 fF short the channel's output
@@ -94,31 +82,10 @@ _cpu_lock = threading.Lock()
 # running ngspice (benchlib's log checks; the CPU time of the child from wait4)
 
 def ngspice(deck, run_dir, name, timeout=900):
-    (run_dir / f"{name}.sp").write_text(deck)
-    log = run_dir / f"{name}.log"
-    with open(log, "w") as fh:
-        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT)
-        t0 = time.time()
-        while True:
-            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() - t0 > timeout:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                raise BenchError(f"ngspice on {name} timed out after {timeout} s")
-            time.sleep(0.05)
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    cpu = ru.ru_utime + ru.ru_stime
+    """benchlib's runner (its log checks), with the ngspice child's CPU time recorded and printed."""
+    text, cpu = benchlib.run_ngspice(deck, run_dir, name, timeout=timeout)
     with _cpu_lock:
         CPU[name] = cpu
-    text = log.read_text(errors="replace")
-    bad = [m.group(0).strip() for m in BAD_LOG.finditer(text) if m.group(0).strip()]
-    if proc.returncode != 0 or bad:
-        lines = [ln for ln in text.splitlines() if BAD_LOG.search(ln)][:5]
-        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): {' | '.join(lines) or 'see ' + str(log)}")
-    if "DONE" not in text:
-        raise BenchError(f"ngspice on {name} did not reach the end of its control script (see {log})")
     print(f"# run {name}: {cpu:.1f} CPU-s", flush=True)
     return text
 
@@ -195,7 +162,7 @@ def afe_inst(tag, padp, padn, s, out=("", ""), os_nodes=None, samplers=True, cod
 
 def power_lines(rshunt=False):
     """Supply and static code levels. With rshunt, the lane bench's 100 Mohm shunt on every node
-    (model/run.py, supplies()), for the DAC deck only: there rx_iso's gate nodes gp/gn, which hang on its
+    (bench/benchlib.py, supplies()), for the DAC deck only: there rx_iso's gate nodes gp/gn, which hang on its
     pass switches alone, stopped the operating point after a code change on a singular matrix. (In the
     16-copy front-end deck the shunt itself led gmin stepping through a singular matrix at a DAC
     inverter; without it that deck converges cleanly.) 1e-8 S is beside the CTLE's 5e-3 S loads."""
@@ -508,23 +475,11 @@ def la_noise(la, fe):
 # ----------------------------------------------------------------------------------------------------
 # run: PI and clocks on the real load
 
-def clock_levels():
-    """The bench clocks' common mode and single-ended peak-to-peak as model/run.py takes them."""
-    fn = getattr(LANE, "clock_levels", None)
-    if fn is None:
-        raise BenchError("model/run.py has no clock_levels(): the bench clock levels have moved; update blocks.py")
-    try:
-        vals = fn(SimpleNamespace(levels=""))
-    except TypeError:
-        vals = fn()
-    return float(vals[0]), float(vals[1]), (vals[2] if len(vals) > 2 else "model/run.py")
-
-
 def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     """clkgen driving the slice (samplers, retiming latches, demultiplexers: with the demultiplexers taken
     out, a third fewer devices, the transient's operating point at ff met a singular matrix at a divider
     node), the bias cell giving vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA output's
-    common mode +-data_diff/2; bench clocks and supplies as model/run.py makes them. The six code lines
+    common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The six code lines
     step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
 
     Cost: the PI alone has about 300 devices; the run costs about 10 CPU-s a simulated ns (max step 2 ps,
@@ -536,7 +491,7 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     hundreds of ps; that was seen, up to 1.6 ps). Of each code the two rises from 95 ps after its change
     to 220 ps after it are taken (crossings 94 and 156 ps after the change), one ck and one ckb; the run
     fails if a window holds any other count. One period a code cannot keep both crossings that clear."""
-    vcm, vpp, src = clock_levels()
+    vcm, vpp, src = benchlib.clock_levels()
     T = TCLK
     W = per * T + T / 64
     # the rises taken, as offsets after the code change: the last two crossings of the code (u + T/2 and
@@ -549,9 +504,9 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     tstop = t_first + 63 * W + take[1] + 5e-12
     lines = ["* eurus-span blocks: PI + c2mos + dividers driving the slice, 64 codes (written by model/blocks.py)"]
     lines += includes(ctx.header, ctx.netlist)
-    lines += LANE.supplies()
+    lines += benchlib.supplies()
     lines += ["Xbias iref vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}"]
-    lines += LANE.clock_sources(vcm, vpp)
+    lines += benchlib.clock_sources(vcm, vpp)
     lines += ["* PI code lines, stepping 0..63 (static CMOS levels between steps)"]
     for k in range(6):
         pts = [(0.0, 0)]
@@ -806,7 +761,7 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
            f"{fe['ydiff'] * 100:.2f} % of it over 0-16 GHz",
            f"# la_noise: the afe's own noise (CTLE {ctle_n * 1e3:.3f} mV, LA and the rest {la_only * 1e3:.3f} mV) "
            f"referred to the LA input, 0-16 GHz; samplers' noise not included",
-           f"# bench clocks from model/run.py: cm {pi['levels'][0]} V, {pi['levels'][1]} V pp single-ended ({pi['levels'][2]})"]
+           f"# bench clocks from bench/clocks.sp: cm {pi['levels'][0]} V, {pi['levels'][1]} V pp single-ended ({pi['levels'][2]})"]
     out = [h + "\n" for h in hdr]
     out.append(fmt("ui", UI))
     out.append(fmt("dt", DT))

@@ -30,12 +30,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from benchlib import (ROOT, LEAVES, UI, FCLK, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
+from benchlib import (ROOT, LEAVES, UI, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
                       crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
-                      boost_table, cpu_seconds)
+                      boost_table, cpu_seconds, VSRC_OD, EDGE, supplies, clock_levels,
+                      clock_sources)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice", "rx_lane"]     # netlist/NAME.sp, children first
-VSRC_OD = 0.4               # far end, open-circuit differential peak-to-peak
-EDGE = 25e-12               # linear ramp 0-100 %: 20-80 % in 15 ps
 SETTLE_BITS = 16            # bits after the pattern reaches the pad that neither the eye nor the count uses
 PATTERN_BITS = 560          # bits sent (about 4.4 PRBS7 periods)
 PATTERN_T0 = 0.0            # the far end's bit k has its leading edge centred at PATTERN_T0 + k UI (the model's k UI)
@@ -143,21 +142,6 @@ def read_codes(path=None):
     return codes
 
 
-def supplies():
-    """The supply, the bench reference current, and what the operating point needs. The dividers' and
-    the retiming latches' dynamic nodes have no DC path, and the clock path holds ck at mid-rail at DC,
-    where the TSPC loops have no well-posed state: at full vdd gmin and source stepping and the transient
-    op all fail (at tt with 1 Gohm shunts alone it converged; at ss it did not). So:
-    .option rshunt=1e8, a 100 Mohm shunt on every node (7 nA at 0.7 V: below a thousandth of any bias
-    current, and a time constant of 0.1 ms or more on every dynamic node, against 125 ps of holding);
-    and .ic on the clock nets, which holds ck low, ckb high and the dividers' outputs at a definite state
-    while the operating point is found and releases them at t = 0 (no uic: every other node starts from
-    the operating point). Converged so at tt, ss, ss with doubled wire loads, and ff. The supply is not
-    ramped: a ramp leaves the 100 nF coupling caps and the bias filter (tens of ns) far from their state."""
-    return ["* supply, bench reference current; 100 Mohm shunts for the operating point of the dynamic nodes",
-            "Vvdd vdd 0 {vdd}", "Iref vdd iref 100u", ".option rshunt=1e8"]
-
-
 def held_clocks():
     """The .ic of the lane's clock nets (see supplies()): held for the operating point only."""
     return ["* clock nets held for the operating point only, released at t = 0",
@@ -172,25 +156,6 @@ def code_sources(codes, vdd):
         for k in range(nbits):
             lines.append(f"V{prefix}{k} {prefix}{k} 0 {'{vdd}' if (value >> k) & 1 else 0}")
     return lines
-
-
-def clock_levels(args):
-    """The bench clock levels as bench/clocks.sp writes them, its .param values read by benchlib (the one
-    place they are written): (common mode V, single-ended peak-to-peak V, that file). args is not used."""
-    from benchlib import bench_clocks, CLOCKS_SP
-    clk = bench_clocks()
-    return clk["clk_vcm"], 2 * clk["clk_amp"], str(CLOCKS_SP.relative_to(ROOT))
-
-
-def clock_sources(vcm, vpp):
-    """The deck's bench quadrature clocks: bench/clocks.sp included whole (its four sines start at t = 0, so
-    the operating point is a clock level). vcm and vpp, from clock_levels(), must be the file's own."""
-    from benchlib import bench_clocks, CLOCKS_SP
-    clk = bench_clocks()
-    if abs(vcm - clk["clk_vcm"]) > 1e-9 or abs(vpp - 2 * clk["clk_amp"]) > 1e-9:
-        raise BenchError(f"clock levels {vcm} V cm, {vpp} V pp are not those of {CLOCKS_SP.name}")
-    return [f"* bench quadrature clocks, {FCLK / 1e9:g} GHz sines, as bench/clocks.sp writes them",
-            f".include {CLOCKS_SP}"]
 
 
 def far_end(bits, t0=PATTERN_T0):
@@ -289,7 +254,7 @@ def lane(args):
     cells, n_standin = cells_copy(netlist, standins, run_dir)
     levels = level_files(args)
     chan = channel_file(args)
-    clk = clock_levels(args)
+    clk = clock_levels()
     t_start = time.time()
     if args.codes:
         # by hand only: codes from a file (bench/sweep.py's tt sweep, a design aid), never signed off
@@ -321,7 +286,7 @@ def lane(args):
     print(f"# lane at {corner}: codes {codes}, clocks {clk[0]} V cm {clk[1]} V pp ({clk[2]}), "
           f"stand-ins {standins or 'none'}")
     print(f"# channel {chan.name} ({channel_subckt(chan)}), flight time {flight * 1e9:.3f} ns, channel DC gain {hdc:.3f}, {nbits} bits sent, "
-          f"tstop {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), ngspice {dt:.0f} s")
+          f"tstop {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), ngspice {dt:.0f} CPU-s")
     print(f"# latency {res['latency']} bits, locked {res['locked']}, safe edge of ck2g: {res['safe_edge']} "
           f"({res['edge_source']}, {res['safe_margin_ps']:.0f} ps from any d change), eye centre to sampler-0 clock edge {res['sample_offset_ps']:.1f} ps")
     for key in ("prbs_errors", "prbs_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",

@@ -183,6 +183,35 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   against direct sums.
 - **The front-end taps overflowed the model's arrays** (15.4k taps at tt against 8192). Fix: 32768.
 
+## Block runs of the model (`model/blocks.py`)
+
+- **The DAC's operating points fell back to gmin stepping** at every point of a DC sweep of a code voltage
+  through B sources (70 CPU-s). Fix: one `op` a code (0.15 s each).
+- **Singular matrix at rx_iso's gate nodes** in the DAC deck after a code change. Fix: the lane's 100 Mohm
+  shunt (`rshunt=1e8`) in that deck only (in the 16-copy front-end deck it caused its own singular matrix
+  in gmin stepping, so it stays out there).
+- **`.noise` plot names**: plot numbers are shared across analysis types, so `setplot noise1` failed.
+  Fix: `setplot previous`.
+- **A PI code change on a clock crossing bent that edge**, and the c2mos input coupling carried the error
+  for hundreds of ps (up to 1.6 ps); with one period a code the crossing 31 ps after a change still showed
+  the old code (up to 2.1 ps early). Fix: 1.5 periods plus T/64 a code, the windows sliding with the phase
+  law so every change falls between crossings (within 0.7 ps of a two-periods-a-code run).
+- **The PI run without the demultiplexers** (40 % cheaper, the same ck timing to 0.01 ps) met a singular
+  matrix at a divider node in the operating point at ff. Fix: the full slice stays as the load.
+- **The PI run at ff stopped with "timestep too small"** at 0.33 ns with a 2 ps maximum step. Fix: a retry
+  at 1.5 ps, then 1 ps (the lane's own); every attempt's CPU time counts.
+- **Front-end taps truncated**: with the band cut at 100 GHz the cut rang (1 % of the taps' sum 30-90 ps
+  before t = 0) and a slow tail held several % of the DC gain. Fix: a 160 GHz grid, 62.5 ps of
+  pre-ringing kept, taps trimmed by their running sum (within 0.1 %).
+
+## PI code steps (bench `pi_step`, R3-5)
+
+- **A 16-code jump between the wrap regions shortened a ck pulse** (55.34 ps at tt in the first wrap-only
+  run). Cause: the jump moves the PI a quarter period at once, which the sequencer never does. Fix: a hold
+  after each jump, the jump window left out of the pulse and period figures and printed apart.
+- **ngspice rejected a `.func` called inside another `.func`'s ternary** in a B source. Fix: the
+  expression written inline.
+
 ## Timing margin (bench `model`, row `timing_margin`)
 
 - **0.0096 UI at ff against 0.15 UI** (0.192 at tt, 0.190 at ss; `signoff sim signoff/eurus_span.toml
