@@ -119,7 +119,7 @@ and `signoff`:
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
-within 200 CPU-minutes; the run of `.ci/run` on a clean clone of 2be1b77 took 171.1, in 25 minutes on 8 cores). `.ci/run` installs the
+within 200 CPU-minutes; the run of `.ci/run` on a clean clone of f943870 took 158.8, in 24.5 minutes on 8 cores). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off
