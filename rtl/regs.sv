@@ -9,7 +9,8 @@
 //  0x01  STATUS        RO      0            [0] done [1] cal_err [2] train_err [7:4] state (0 trim boost,
 //                                           1 SAR step, 2 range-end vote, 3 idle-versus-data test,
 //                                           4 wait for data, 5 PI home, 6 scan point, 7 ring walk,
-//                                           8 centre walk, 9 done, 10 failed)
+//                                           8 centre walk, 9 done, 10 failed, 11 trim refinement
+//                                           votes)
 //                                           [15:8] cause: [8] trim ended at 0/63 still leaning,
 //                                           [9] data seen during the trim, [10..13] time-out in trim,
 //                                           wait, scan, centre, [14] best run < 8, [15] best run = 32
@@ -43,7 +44,8 @@
 //  others              RO      0
 //
 // REASONS FOR THE COUNTS (architecture, "Training" and "Budgets"):
-//  VOTE_WORDS 12: 384 decisions a vote; 16 settings x 6 steps x 12 words x 2 ns = 2.3 us of votes.
+//  VOTE_WORDS 12: 384 decisions a vote; 16 settings x (6 steps + 2 refinement votes) x 12 words x
+//   2 ns = 3.1 us of votes.
 //  OFFNULL 20: the idle-versus-data step must exceed noise plus the samplers' mismatch, about 15-20
 //   codes at setting 10 (R3-4); 20 and one direction keep it within 1..62 from any null.
 //  EYE_SETTLE 4, EYE_COUNT 64: architecture; 512 points x 68 words x 2 ns = 70 us.
@@ -61,9 +63,10 @@
 //  STEP_WORDS 4: a walk step gets the settling time of a scan point.
 //  WAIT_SET 8: a middle boost setting (the logic top's interface note), whose eye opens on either
 //   channel enough for transitions to show.
-//  TO_TRIM 4096: 2.5 x the trim at reset values (1650 words; 1680 with a search at a range end).
+//  TO_TRIM 4096: 1.95 x the longest trim at reset values (2098 words from reset to the wait, 448 of them
+//   the refinement votes; a search ending at 63 votes once at 63 in place of the two refinement votes).
 //  TO_WAIT 10000 (20 us): twice the far end's 10 us idle window; data arriving by then still
-//   trains within 100 us (trim 3.3 + wait 20 + scan 71.7 + centre 0.3 = 95.3 us).
+//   trains within 100 us (trim 4.2 + wait 20 + scan 71.7 + centre 0.3 = 96.2 us).
 //  TO_SCAN 40960: 1.14 x the scan at reset values (512 x 68 + 16 x 64 = 35840 words).
 //  TO_CENTRE 512: 4 x the longest walk (32 steps x 4 words).
 module regs (

@@ -4,17 +4,34 @@
 // 1. TRIM, iso = 1 (front-end input isolated), for each boost setting s = 0..15:
 //    boost = s, wait BOOST_SETTLE words; then a 6-step binary search (SAR) over dac_code, MSB first:
 //    each trial code is held DAC_SETTLE words, then the vote counts the ones among all decisions (both
-//    samplers: every bit of VOTE_WORDS words). TIE RULE OF THE VOTE: "too many ones" only when the ones
-//    outnumber the zeros strictly (ones > 16 x VOTE_WORDS); equal counts are "not too many ones", so the
-//    trial bit is kept. A higher code gives more ones, so the search ends at the highest code whose
-//    vote is not too many ones. A search ending at code 0 or 63 is voted once more at that code; if it
-//    still leans (at 0: more ones than zeros; at 63: more zeros than ones) the null lies beyond the DAC's
-//    range: cal_err (cause bit cal_range). Then the IDLE-VERSUS-DATA TEST (design review DR1, second
-//    review case 1, R3-4): the DAC moves OFFNULL codes off the found code the way with room (down if the
-//    code >= 32, else up; OFFNULL <= 31 keeps it in 1..62), holds DAC_SETTLE words, and counts the words
-//    that hold a transition over VOTE_WORDS words. An idle input so far off its null gives one value in
-//    every word but for rare noise; data toggles in every word. More than half the words toggling means
-//    data reached the samplers during the trim: cal_err (cause bit cal_data). The code goes to trim[s].
+//    samplers: every bit of VOTE_WORDS words, 32 x VOTE_WORDS decisions, half of them H = 16 x
+//    VOTE_WORDS). TIE RULE OF THE VOTE: "too many ones" only when the ones outnumber the zeros strictly
+//    (ones > H); equal counts are "not too many ones", so the trial bit is kept. A higher code gives
+//    more ones, so the search ends at the highest code c whose vote is not too many ones: the null lies
+//    between c and c + 1, on average half a code above c.
+//    REFINEMENT (state T_REF, when c < 63): two fresh votes, first at code c, then at code c + 1, each
+//    held DAC_SETTLE words and then counting VOTE_WORDS words as a trial does; the code whose ones-count
+//    is nearer to H is kept. TIE RULE OF THE REFINEMENT: c + 1 is kept only when |ones(c + 1) - H| <
+//    |ones(c) - H| strictly; equal distances keep c. So the trim ends on the nearer of the two codes
+//    that bracket the null, not half a code low. (The SAR's own votes at c or c + 1 are not reused: the
+//    search chose c because of them, so their counts lean.) At c = 63 there is no code 64: no
+//    refinement, the trim is 63. At c = 0 the refinement runs (code 1 may be nearer).
+//    RANGE END: a search (the SAR) that ends at c = 0 or 63 is voted once more at that code; if it still
+//    leans (at 0: more ones than zeros, ones > H; at 63: more zeros than ones, ones < H) the null lies
+//    beyond the DAC's range: cal_err (cause bit cal_range). At c = 0 that vote is the refinement's vote
+//    at code 0 (the SAR never votes at code 0 itself; it is the same measurement), and the flag does not
+//    depend on which of 0 and 1 the refinement keeps. At c = 63 it is the range-end vote of state
+//    T_END (no refinement). A refinement that keeps 63 after c = 62 is no range end: the SAR's vote at
+//    63 had too many ones, so the null lies below 63.
+//    Then the IDLE-VERSUS-DATA TEST (design review DR1, second review case 1, R3-4): the DAC moves
+//    OFFNULL codes off the kept code the way with room (down if the code >= 32, else up; OFFNULL <= 31
+//    keeps it in 1..62), holds DAC_SETTLE words, and counts the words that hold a transition over
+//    VOTE_WORDS words. An idle input so far off its null gives one value in every word but for rare
+//    noise; data toggles in every word. More than half the words toggling means data reached the
+//    samplers during the trim: cal_err (cause bit cal_data). The kept code goes to trim[s].
+//    A setting takes BOOST_SETTLE + 9 x (DAC_SETTLE + VOTE_WORDS) words (6 trials, 2 refinement votes,
+//    the idle test): 130 words at the reset values, 16 settings 2080 words (4.16 us); c = 63 takes one
+//    vote fewer (the range-end vote instead of the two refinement votes).
 // 2. WAIT FOR DATA, iso = 0: boost = WAIT_SET, dac_code = trim[WAIT_SET] moved OFFNULL codes the way with
 //    room (so idle noise near the null cannot toggle the words); data is accepted after DATA_WORDS
 //    consecutive words that hold a transition (a word with no transition is stuck or idle).
@@ -92,13 +109,16 @@ module seq (
   typedef enum logic [3:0] {
     T_BOOST = 4'd0, T_STEP = 4'd1, T_END = 4'd2, T_IDLE = 4'd3,
     WAIT    = 4'd4, S_HOME = 4'd5, S_PT  = 4'd6, S_ANA  = 4'd7,
-    C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10
+    C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10,
+    T_REF   = 4'd11                // the refinement votes: a new code, so STATUS keeps codes 0..10
   } state_t;
 
   state_t      st;
   logic [3:0]  s;            // boost setting being trimmed or scanned
   logic [2:0]  bitpos;       // SAR bit under trial
-  logic [5:0]  code;         // SAR result so far
+  logic [5:0]  code;         // SAR result so far, then the refinement's kept code
+  logic        rsec;         // refinement: 0 = voting at c, 1 = voting at c + 1
+  logic [13:0] acc_c;        // refinement: the ones-count of the vote at c
   logic [16:0] wcnt;         // words since this measurement began
   logic [13:0] acc;          // ones, toggling words or errored words of this measurement
   logic [19:0] pcnt;         // words since this phase began (time-out)
@@ -143,7 +163,7 @@ module seq (
     m_inc    = 6'd0;
     case (st)
       T_BOOST:      begin m_settle = {9'd0, boost_settle}; m_len = 17'd1; end
-      T_STEP, T_END: begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = ones; end
+      T_STEP, T_END, T_REF: begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = ones; end
       T_IDLE:       begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = {5'd0, tog}; end
       S_PT:         begin m_settle = {9'd0, eye_settle}; m_len = {9'd0, eye_count}; m_inc = {5'd0, chk_err}; end
       S_HOME, C_WALK: begin m_settle = 17'd0; m_len = {9'd0, step_words}; end
@@ -156,10 +176,19 @@ module seq (
     acc_n     = m_in ? acc + {8'd0, m_inc} : acc;
   end
 
+  logic [13:0] half;         // H: half the decisions of a vote, 16 x VOTE_WORDS
   logic too_many;            // the vote: ones outnumber zeros strictly (tie = not too many ones)
   logic too_few;             // zeros outnumber ones strictly
-  assign too_many = acc_n > {2'd0, vote_words, 4'd0};
-  assign too_few  = acc_n < {2'd0, vote_words, 4'd0};
+  assign half     = {2'd0, vote_words, 4'd0};
+  assign too_many = acc_n > half;
+  assign too_few  = acc_n < half;
+
+  // the refinement: the vote at c + 1 (acc_n) is nearer to H than the vote at c (acc_c), strictly
+  function automatic logic [13:0] dist_h(input logic [13:0] n, input logic [13:0] h);
+    return (n >= h) ? n - h : h - n;
+  endfunction
+  logic up_nearer;
+  assign up_nearer = dist_h(acc_n, half) < dist_h(acc_c, half);
 
   // ---- the ring walk's next values
   logic       ok_here;
@@ -181,11 +210,11 @@ module seq (
   logic timed_out;
   always_comb begin
     case (st)
-      T_BOOST, T_STEP, T_END, T_IDLE: timed_out = pcnt >= to_trim;
-      WAIT:                           timed_out = pcnt >= to_wait;
-      S_HOME, S_PT, S_ANA:            timed_out = pcnt >= to_scan;
-      C_WALK:                         timed_out = pcnt >= to_centre;
-      default:                        timed_out = 1'b0;
+      T_BOOST, T_STEP, T_END, T_REF, T_IDLE: timed_out = pcnt >= to_trim;
+      WAIT:                                  timed_out = pcnt >= to_wait;
+      S_HOME, S_PT, S_ANA:                   timed_out = pcnt >= to_scan;
+      C_WALK:                                timed_out = pcnt >= to_centre;
+      default:                               timed_out = 1'b0;
     endcase
   end
 
@@ -202,7 +231,7 @@ module seq (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0;
+      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0; rsec <= 1'b0; acc_c <= '0;
       wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
       okmap <= '0; ai <= '0; cur <= '0; slen <= '0; send <= '0;
       boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
@@ -230,10 +259,10 @@ module seq (
       if (timed_out) begin
         st <= FAIL; train_err <= 1'b1; iso <= 1'b0;
         case (st)
-          T_BOOST, T_STEP, T_END, T_IDLE: cause[2] <= 1'b1;
-          WAIT:                           cause[3] <= 1'b1;
-          S_HOME, S_PT, S_ANA:            cause[4] <= 1'b1;
-          default:                        cause[5] <= 1'b1;
+          T_BOOST, T_STEP, T_END, T_REF, T_IDLE: cause[2] <= 1'b1;
+          WAIT:                                  cause[3] <= 1'b1;
+          S_HOME, S_PT, S_ANA:                   cause[4] <= 1'b1;
+          default:                               cause[5] <= 1'b1;
         endcase
       end else begin
         case (st)
@@ -249,14 +278,28 @@ module seq (
             if (bitpos != 3'd0) begin
               bitpos   <= bitpos - 3'd1;
               dac_code <= c | (6'd1 << (bitpos - 3'd1));
-            end else if (c == 6'd0 || c == 6'd63) begin
-              st <= T_END; dac_code <= c;
+            end else if (c == 6'd63) begin
+              st <= T_END; dac_code <= c;            // no code 64: the range-end vote, no refinement
             end else begin
-              st <= T_IDLE; dac_code <= off_null(c, offnull);
+              st <= T_REF; rsec <= 1'b0; dac_code <= c;
             end
           end
-          T_END: if (m_last) begin                   // the range-end vote
-            if ((code == 6'd0 && too_many) || (code == 6'd63 && too_few)) begin
+          T_REF: if (m_last) begin                   // the refinement votes, at c then at c + 1
+            wcnt <= '0; acc <= '0;
+            if (!rsec) begin
+              // the range-end vote of a search ending at 0 is this vote at code 0
+              if (code == 6'd0 && too_many) begin
+                cal_err <= 1'b1; cause[0] <= 1'b1;
+              end
+              acc_c <= acc_n; rsec <= 1'b1; dac_code <= code + 6'd1;
+            end else begin
+              logic [5:0] k;
+              k = up_nearer ? code + 6'd1 : code;  // equal distances keep c
+              code <= k; st <= T_IDLE; dac_code <= off_null(k, offnull);
+            end
+          end
+          T_END: if (m_last) begin                   // the range-end vote of a search ending at 63
+            if (code == 6'd63 && too_few) begin
               cal_err <= 1'b1; cause[0] <= 1'b1;
             end
             st <= T_IDLE; dac_code <= off_null(code, offnull); wcnt <= '0; acc <= '0;

@@ -343,7 +343,7 @@ module tb;
   // common checks of a training that must end done
   task automatic check_trained(input string tag, input longint t_ns, input bit want_cal_err);
     logic [31:0] v, st, res;
-    int win, cen2, got, tr;
+    int win, cen2, got, tr, esum;
     reg_read(A_STATUS, st);
     check(done === 1'b1, $sformatf("%s: done after %0d ns (status 0x%08x)", tag, t_ns, st));
     check(train_err === 1'b0, $sformatf("%s: train_err clear (status 0x%08x)", tag, st));
@@ -361,17 +361,37 @@ module tb;
           $sformatf("%s: centre %0d within 1 code of %0.1f (window %0d+%0d)", tag, got,
                     real'(cen2) / 2.0, eye_lo[win], eye_w[win]));
     check(boost == res[3:0], $sformatf("%s: boost %0d is the trained setting", tag, boost));
+    esum = 0;
     for (int s = 0; s < 16; s++) begin
       reg_read(A_TRIM + 6'(s), v);
       tr = int'(v[5:0]);
       if (s == win) check(dac_code == v[5:0], $sformatf("%s: dac_code %0d is trim[%0d] %0d", tag, dac_code, s, tr));
       if (!want_cal_err)
-        // the search ends at the highest code whose vote is not too many ones: the null lies about
-        // half a code above the trim, give or take the vote's noise (about 0.2 code rms here)
-        check((2 * tr + 1) * 128 >= null_q[s] - 384 && (2 * tr + 1) * 128 <= null_q[s] + 384,
-              $sformatf("%s: trim[%0d] + 0.5 = %0.1f within 1.5 codes of the null %0.2f", tag, s,
-                        real'(tr) + 0.5, real'(null_q[s]) / 256.0));
+        // the search ends at the highest code c whose vote is not too many ones, and the refinement
+        // keeps the one of c and c + 1 whose vote is nearer to half ones: the nearer of the two codes
+        // that bracket the null, give or take the vote's noise. Here a vote's ones-count rises about
+        // 46 ones a code at the null (384 decisions, offsets +-2 codes, 2 codes rms) with about 7 ones
+        // rms: 0.16 code rms a vote, 0.22 code rms for the difference of two votes. A null 0.1 code
+        // from the midpoint of c and c + 1 keeps the farther code about one time in six (error 0.6
+        // code), one 0.3 code from it about one time in 100 to 200 (error 0.8 code); with the nulls
+        // here (fractions .00 to .99) and some 700 trims checked a run, a 0.75-code tolerance would
+        // fail by chance (a Monte Carlo of this stand-in: 8 trims of 10400 beyond 0.75 code, none
+        // beyond 1). An error over 1 code needs the farther code kept against a null at least 0.5
+        // code nearer the other, over 4 sigma of the difference. So: within 1 code, every trim.
+        check(tr * 256 >= null_q[s] - 256 && tr * 256 <= null_q[s] + 256,
+              $sformatf("%s: trim[%0d] = %0d within 1 code of the null %0.2f", tag, s, tr,
+                        real'(null_q[s]) / 256.0));
+      esum += tr * 256 - null_q[s];
     end
+    // no half-code bias: the mean of trim - null over the 16 settings within 0.3 code. With the
+    // refinement it is about -0.01 code (-0.07 with the nulls at the range ends), 0.055 (0.069) code
+    // rms (the same Monte Carlo): 0.3 code is over 3 sigma away. The search alone (trim = c) gives
+    // about -0.48 (-0.45), 0.076 code rms, and fails this check in nearly every training; the
+    // 1-code check above catches it only where noise leaves c more than a code below the null.
+    if (!want_cal_err)
+      check(esum >= -16 * 77 && esum <= 16 * 77,
+            $sformatf("%s: mean of trim - null over the 16 settings %0.3f code, within 0.3", tag,
+                      real'(esum) / 4096.0));
     check(iso === 1'b0, $sformatf("%s: iso released", tag));
     check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step (of %0d)", tag, pi_bad_step, pi_steps));
     check(pi_bad_edge == 0, $sformatf("%s: %0d PI changes off a wck edge", tag, pi_bad_edge));
@@ -826,7 +846,9 @@ module tb;
     check(words_near_null > 200 && toggle_words_near_null * 2 > words_near_null,
           $sformatf("the idle near the null toggles: %0d of %0d words", toggle_words_near_null, words_near_null));
     reg_read(A_TRAIN_WORDS, v);
-    check(v > 10000 && v < 12000, $sformatf("ended at the wait time-out: %0d words", v));
+    // the trim (2080 words at the reset values, the refinement's 448 among them) plus the wait
+    // time-out's 10000 words; the upper bound is the one of the trim without the refinement + 448
+    check(v > 12080 && v < 12448, $sformatf("ended at the wait time-out: %0d words", v));
     case_end();
 
     // the same idle with OFFNULL = 0: the bench's idle is then taken for data (the test has teeth)
