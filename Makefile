@@ -42,6 +42,7 @@ channel: tools
 # The project's own tests, then the sign-off run; the pending list is printed either way.
 own-tests: netlists
 	$(PYTHON) tests/test_compare.py
+	$(PYTHON) tests/test_tables.py
 
 # After the run: the CPU time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
 # of what is not met or not built. A bench run whose CPU time cannot be read fails the target.

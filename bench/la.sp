@@ -2,8 +2,8 @@
 * Signoff prepends the corner header (models, temp, vdd, rscale, cscale, wire) and the leaf cells.
 * Prints: la_gain_db la_bw_ghz la_loss_8g_db la_swing_mvppd la_out_cm_v dac_lsb_mv dac_zero_mv
 *
-* The LA is driven by the CTLE itself (netlist/ctle.sp, both stages, boost setting 10 of
-* netlist/boost_table.txt: R code 2, C code 14, the lane's setting), so its input sits at the CTLE's own
+* The LA is driven by the CTLE itself (netlist/ctle.sp, both stages, boost setting 8 of
+* netlist/boost_table.txt: R code 2, C code 15, the long channel's trained setting at ff), so its input sits at the CTLE's own
 * output common mode at every corner (the bench prints it; it moves with the DAC's common-mode current,
 * which the CTLE's loads carry), and the CTLE's loads turn the DAC current into the offset voltage as in
 * the afe. The bias cell gives the tail bias vbn
@@ -28,14 +28,14 @@ Cwv vcm vss {0.15f*wire}
 
 * vid: the differential voltage at the CTLE input, about vcm: ac 1 for the small-signal runs (the gain
 * is taken from the LA input nodes, so the CTLE's shaping does not enter it), a 200 mVppd 2 GHz square
-* for the swing (times setting 10's CTLE gain at the LA input: deep in limiting).
+* for the swing (times setting 8's CTLE gain at the LA input: deep in limiting).
 Vid id 0 dc 0 ac 1 pulse(-0.1 0.1 0 15p 15p 235p 500p)
 Esp gp vcm id 0 0.5
 Esn gn vcm id 0 -0.5
 Cwgp gp vss {0.15f*wire}
 Cwgn gn vss {0.15f*wire}
-* CTLE at setting 10: r3..r0 = 0010, c3..c0 = 1110 (ports r0 r1 r2 r3 c0 c1 c2 c3)
-Xctle gp gn inp inn lo hi lo lo lo hi hi hi vbn vdd vss ctle
+* CTLE at setting 8: r3..r0 = 0010, c3..c0 = 1111 (ports r0 r1 r2 r3 c0 c1 c2 c3)
+Xctle gp gn inp inn lo hi lo lo hi hi hi hi vbn vdd vss ctle
 Cwip inp vss {0.15f*wire}
 Cwin inn vss {0.15f*wire}
 
@@ -48,9 +48,11 @@ Vos5 os5 0 {b5*vdd}
 
 Xla inp inn outp outn os0 os1 os2 os3 os4 os5 vbn vdd vss la
 
-* load: two StrongARM samplers, about 3 fF a side each, plus 2 fF of routing, and the net's wire cap
-Clp outp vss 8f
-Cln outn vss 8f
+* load: two StrongARM samplers (64-fin input pair), one precharging (1.3-1.5 fF a side) while the other
+* evaluates (3.4-5.2 fF), measured by AC at 8 GHz on the sampler cell at ss/tt/ff, plus 2 fF of routing:
+* 6.8 / 7.6 / 8.7 fF a side at ss / tt / ff; 9 fF covers the largest. And the net's wire cap.
+Clp outp vss 9f
+Cln outn vss 9f
 Cwop outp vss {0.15f*wire}
 Cwon outn vss {0.15f*wire}
 

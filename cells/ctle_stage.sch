@@ -304,3 +304,13 @@ C {lab_pin.sym} 2400 930 0 0 {name=l152 lab=vss}
 C {capa.sym} 2550 900 0 0 {name=CW18 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 2550 870 0 0 {name=l153 lab=xb3}
 C {lab_pin.sym} 2550 930 0 0 {name=l154 lab=vss}
+T {band limit: 30 fF from each output to vss; with the stage's own load (next input pair, drains, wires, about
+20 fF) the load pole moves from above 40 GHz to about 16 GHz at tt (12 at ss, 23 at ff), so the CTLE peaks
+near 8-10 GHz instead of 16-26 GHz and the pad noise above Nyquist is not amplified (timing margin at ff)} 2800 -660 0 0 0.2 0.2 {}
+C {capa.sym} 3000 -500 0 0 {name=CLP value="\{30f*cscale\}" m=1}
+C {lab_pin.sym} 3000 -530 0 0 {name=l155 lab=outp}
+C {lab_pin.sym} 3000 -470 0 0 {name=l156 lab=vss}
+T {band limit: as CLP} 3200 -560 0 0 0.2 0.2 {}
+C {capa.sym} 3200 -500 0 0 {name=CLN value="\{30f*cscale\}" m=1}
+C {lab_pin.sym} 3200 -530 0 0 {name=l157 lab=outn}
+C {lab_pin.sym} 3200 -470 0 0 {name=l158 lab=vss}

@@ -13,20 +13,20 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=qp}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=qn}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
-T {tail: 16 fins, about 0.5 mA peak, so the input pair's discharge of ma mb starts within a few ps} 60 640 0 0 0.2 0.2 {}
+T {tail: 16 fins, about 0.6 mA peak at tt (0.4 at ss), so the input pair's discharge of ma mb starts within a few ps; kept at 16 with the 64-fin pair: the decision comes 1-3 ps later (ss: 49.7 against 48.9 ps at 0.5 mV in, 38.9 against 36.0 ps at 150 mV) and the slice's demux margins stay 63.0 / 51.8 ps at ss; 32 fins would win the 3 ps back but load ck with 16 more fins and kick the LA output harder (28 against 23 mV at ss)} 60 640 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 0 600 0 0 {name=N0 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 20 570 0 0 {name=l0d lab=t}
 C {lab_pin.sym} -20 600 0 0 {name=l0g lab=clk}
 C {lab_pin.sym} 20 630 0 0 {name=l0s lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l0b lab=vss}
-T {input pair: 16 fins a side, sigma 20 mV/sqrt(16) = 5 mV a device (7 mV pair), about 1 fF a side on the LA} -360 440 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} -200 400 0 0 {name=N1 model=nmos_lvt nfin=16}
+T {input pair: 64 fins a side (was 16) to halve the offset: sigma 20 mV/sqrt(64) = 2.5 mV a device, 3.5 mV the pair (3 sigma 10.6 mV); puts 1.4 fF a side on the LA output while precharging and 4.2 fF while evaluating (tt, AC at 8 GHz); its kickback on the LA output is 16 % of the signal just after the clock edge, under 1 mV within 31 ps} -360 440 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} -200 400 0 0 {name=N1 model=nmos_lvt nfin=64}
 C {lab_pin.sym} -180 370 0 0 {name=l1d lab=ma}
 C {lab_pin.sym} -220 400 0 0 {name=l1g lab=inp}
 C {lab_pin.sym} -180 430 0 0 {name=l1s lab=t}
 C {lab_pin.sym} -180 400 0 0 {name=l1b lab=vss}
-T {input pair: matches N1} 260 440 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 200 400 0 0 {name=N2 model=nmos_lvt nfin=16}
+T {input pair: 64 fins, matches N1 (the sigma there is the pair's)} 260 440 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 200 400 0 0 {name=N2 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 220 370 0 0 {name=l2d lab=mb}
 C {lab_pin.sym} 180 400 0 0 {name=l2g lab=inn}
 C {lab_pin.sym} 220 430 0 0 {name=l2s lab=t}

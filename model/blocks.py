@@ -22,13 +22,14 @@ corner in all):
             ch_short_p (the flight time stays in t0).
   fe_ac     16 afe copies, one per boost setting, the pads driven by an ideal floating differential
             source (the common mode stays rx_term's): AC pad -> cop-con (LA input) -> fe_h_S, fe_gdc,
-            fe_noise; the LA's AC (outp-outn over cop-con, the two samplers as its load) -> la_h, la_gain;
+            fe_noise (through the LA's normalised response too); the LA's AC (outp-outn over cop-con, the two samplers as its load) -> la_h, la_gain;
             the pad current of each copy -> the input admittance of each setting (the check that the
             channel pulses may be taken with setting 10's load).
   la        setting 10, pads at zero differential: op (LA input and output common mode); a DC sweep of the
             pad differential (the LA driven by the CTLE itself, at the CTLE's own output common mode) ->
             la_vin, la_vout; .noise at the LA output and at its input (Sparse solver, never KLU) ->
-            la_noise (the afe's own noise referred to the LA input).
+            la_noise (the afe's own noise at the decision node: the LA input through the LA's normalised
+            taps, where the model decides).
   dac       setting 10, pads at zero differential: op at each of the 64 DAC codes -> dac_v; codes 0 and 63
             again at settings 0 and 15 (the CTLE load's dependence on the setting, printed).
   pi        clkgen (pi, c2mos, dividers) driving the slice (samplers, retiming, demuxes), the bias cell,
@@ -106,7 +107,14 @@ def includes(header, netlist, extra=()):
             [f".include {ROOT / 'netlist' / (n + '.sp')}" for n in LEVELS] + [f".include {e}" for e in extra])
 
 
+# (R code, C code) by setting in place of netlist/boost_table.txt when set: bench/boost_sweep.py takes
+# 16 candidate pairs at a time through run_fe this way (a design aid; the benches never set it)
+CODES = None
+
+
 def setting_codes(s):
+    if CODES is not None:
+        return CODES[s]
     table, _ = boost_table()
     if s not in table:
         raise BenchError(f"boost_table.txt has no setting {s}")
@@ -340,7 +348,7 @@ def run_fe(ctx):
         res["h"][s] = taps[a:b]
         res["t0"][s] = (a - 128) * DT
         res["gdc"].append(H0.real)
-        res["noise"].append(PAD_NOISE * band_rms(f_all, np.concatenate([[H0.real], Hf]), NOISE_BW))
+        res.setdefault("Hall", {})[s] = np.concatenate([[H0.real], Hf])   # for the noise, below
         h8 = np.interp(8e9, f, np.abs(Hf))
         res["b8"].append(20 * math.log10(h8 / abs(H0.real)))
         res["Y"][s] = d[f"yr{s}"] + 1j * d[f"yi{s}"]
@@ -367,6 +375,12 @@ def run_fe(ctx):
     res["la_loss8"] = -20 * math.log10(np.interp(8e9, f, mag))
     res["f"] = f
     res["Hla"] = Hla
+    # the pad's noise at the decision node (the LA input through the LA's linear taps, where the model
+    # decides): 2 mV rms flat over 0..NOISE_BW at the pad, through each setting's whole response and
+    # the LA's normalised response, the same path the signal takes to that node
+    hla_all = np.concatenate([[1.0], Hla])
+    for k in range(16):
+        res["noise"].append(PAD_NOISE * band_rms(f_all, res["Hall"][k] * hla_all, NOISE_BW))
     # input admittance of each setting against setting S_CHECK's, 0..16 GHz
     band = f <= NOISE_BW
     ref = res["Y"][S_CHECK]
@@ -457,13 +471,14 @@ def run_la(ctx):
 
 def la_noise(la, fe):
     """The afe's own noise (CTLE, DAC, LA, bias; the pads held by an ideal source, so the termination's
-    noise is the pad noise's part) referred to the LA input: the LA-output PSD over |H_la|^2, integrated
-    0..NOISE_BW (the 0..62.5 MHz bin at the first point's density). Also the part that is the CTLE's
-    (the PSD at cop-con itself) and the LA's alone (the difference)."""
+    noise is the pad noise's part) at the decision node (the LA input through the LA's normalised linear
+    taps): the LA-output PSD over the LA's DC gain squared, integrated 0..NOISE_BW (the 0..62.5 MHz bin
+    at the first point's density). Also the part that is the CTLE's (the PSD at cop-con through the
+    LA's normalised response) and the LA's alone (the difference)."""
     f = la["nf"]
-    hla = np.interp(f, fe["f"], np.abs(fe["Hla"])) * fe["la_gain"]
-    psd_tot = (la["nout"] / hla) ** 2
-    psd_ctle = la["nin"] ** 2
+    hla = np.interp(f, fe["f"], np.abs(fe["Hla"]))
+    psd_tot = (la["nout"] / fe["la_gain"]) ** 2
+    psd_ctle = (la["nin"] * hla) ** 2
     ff = np.concatenate([[0.0], f])
     def integ(p):
         pp = np.concatenate([[p[0]], p])
@@ -589,15 +604,24 @@ def unwrap_steps(delay):
 # ----------------------------------------------------------------------------------------------------
 # run: sampler aperture
 
+SAMP_TC = 100e-12           # the sampler decks' clock crossing (see samp_deck)
+
+
 def samp_deck(ctx, name, steps, la, edge, t_ramp):
     """Copies of the sampler, copy j with its input step (LA-like: the LA's output common mode, -A to +A
     differential, a linear ramp of t_ramp) centred at steps[j]; all clocked by one ideal source that
-    replays ck's edge from the pi run, its vdd/2 crossing at T_C."""
-    T_C = 100e-12
+    replays ck's edge from the pi run, its vdd/2 crossing at T_C.
+
+    The operating point (clock low: precharge) has a node set, a first guess that is not held, at the
+    precharged state of each copy: ma, mb, oa, ob at vdd, ia, ib at 0, and the SR latch holding a 0 (qp
+    low, the decision of the input before its step). In precharge the latch's two states both solve
+    the operating point; with the 64-fin pair Newton's first steps from zero met singular matrices on
+    the way (at ss, tt and ff, with and without doubled wire loads), and so did a clock high at t = 0."""
+    T_C = SAMP_TC
     amp = la["swing"] / 2                       # differential half swing (V)
     cm = la["out_cm"]
     te, ve = edge["t"] + T_C, edge["v"]
-    pts = [(0.0, ve[0])] + list(zip(te, ve)) + [(210e-12, ve[-1])]
+    pts = [(0.0, ve[0])] + list(zip(te, ve)) + [(T_C + 110e-12, ve[-1])]
     clk = " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
     lines = [f"* eurus-span blocks: sampler aperture, {len(steps)} copies (written by model/blocks.py)",
              f".include {ctx.header}", f".include {ctx.netlist}", "Vvdd vdd 0 {vdd}",
@@ -608,7 +632,10 @@ def samp_deck(ctx, name, steps, la, edge, t_ramp):
                   f"Vn{j} n{j} 0 PWL(0 {cm + amp / 2:.6f} {a:.6e} {cm + amp / 2:.6f} {b:.6e} {cm - amp / 2:.6f})",
                   f"Xs{j} p{j} n{j} ck qp{j} qn{j} vdd 0 sampler",
                   f"Cqp{j} qp{j} 0 {{0.15f*wire}}", f"Cqn{j} qn{j} 0 {{0.15f*wire}}"]
-    lines += [".control", "tran 0.5p 200p 0 1p"]
+    lines += [".nodeset " + " ".join(f"v(xs{j}.ma)={{vdd}} v(xs{j}.mb)={{vdd}} v(xs{j}.oa)={{vdd}} v(xs{j}.ob)={{vdd}} "
+                                     f"v(xs{j}.ia)=0 v(xs{j}.ib)=0 v(qp{j})=0 v(qn{j})={{vdd}}"
+                                     for j in range(len(steps)))]
+    lines += [".control", f"tran 0.5p {(T_C + 100e-12) * 1e12:.0f}p 0 1p"]
     lines += [f"let dq{j} = v(qp{j})-v(qn{j})" for j in range(len(steps))]
     lines += [f"let e{j} = dq{j}[length(dq{j})-1]" for j in range(len(steps))]
     lines += [f"echo \"dec {j} $&e{j}\"" for j in range(len(steps))]
@@ -646,7 +673,7 @@ def run_samp(ctx, la, edge, t_ramp):
 
 
 def tc_shift(rel):
-    return rel + 100e-12
+    return rel + SAMP_TC
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -760,7 +787,7 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
            f"# channel pulses loaded by the afe at setting {S_CHECK}; input admittance of any setting within "
            f"{fe['ydiff'] * 100:.2f} % of it over 0-16 GHz",
            f"# la_noise: the afe's own noise (CTLE {ctle_n * 1e3:.3f} mV, LA and the rest {la_only * 1e3:.3f} mV) "
-           f"referred to the LA input, 0-16 GHz; samplers' noise not included",
+           f"at the decision node (LA input through the LA's taps), 0-16 GHz; samplers' noise not included",
            f"# bench clocks from bench/clocks.sp: cm {pi['levels'][0]} V, {pi['levels'][1]} V pp single-ended ({pi['levels'][2]})"]
     out = [h + "\n" for h in hdr]
     out.append(fmt("ui", UI))

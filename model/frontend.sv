@@ -1,7 +1,7 @@
 // eurus-span model: rx_term + the two-stage CTLE, pad (padp - padn) to the LA input (the CTLE stage-2
 // outputs, where the DAC adds its current), for the boost setting on `boost`: discrete taps on the dt
-// grid (fe_h_S, from fe_t0), DC gain fe_gdc and the rms noise at the LA input fe_noise (the pad's 2 mV
-// through the setting's whole response). iso = 1 zeroes the input (the isolation switches, ideal:
+// grid (fe_h_S, from fe_t0), DC gain fe_gdc and the rms noise fe_noise at the decision node (the pad's
+// 2 mV through the setting's whole response and the LA's normalised taps). iso = 1 zeroes the input (the isolation switches, ideal:
 // the fraction iso_feedthrough passes, 0 when the file has no such line). An input offset (a test
 // stimulus, +in_off_mv=X at the pad, the CTLE input pair's offset referred there) is applied before
 // the CTLE: it reaches the LA input times fe_gdc, iso or not.

@@ -9,7 +9,8 @@
 //   v(t) = g_iso * sum_k a_k P_S(t - k UI) + dac_v[code] + v_off * fe_gdc[S] - off_sampler / la_gain + n,
 // P_S = channel pulse (*) the setting's front-end taps (*) the LA's normalised linear taps, composed
 // once at start for all 16 settings (delay t0 = ch_t0 + fe_t0 + la_t0), linear between grid points;
-// n Gaussian, rms sqrt(fe_noise[S]^2 + la_noise^2). The noise stays on with iso = 1 (the trim votes
+// n Gaussian, rms sqrt(fe_noise[S]^2 + la_noise^2), both taken at that decision node (through the LA's
+// normalised taps, as P_S is). The noise stays on with iso = 1 (the trim votes
 // on noisy decisions) unless +iso_blocks_pad_noise (then la_noise alone while iso = 1).
 // Eight decisions a ck2g cycle: ck2g is ck / 4, so its edges follow the PI's phase (the group of ck cycles 4m .. 4m+3 is launched on ck2g's falling edge after its last
 // decision, captured on the rising edge 250 ps later).
@@ -231,7 +232,8 @@ module lane_model (
     return acc;
   endfunction
 
-  // rms noise at the LA input: the pad's noise through the setting (fe_noise) and the LA's own. By
+  // rms noise at the decision node: the pad's noise through the setting and the LA's normalised taps
+  // (fe_noise) and the afe's own (la_noise). By
   // default it stays on with iso = 1 (the architecture's trim votes on noisy decisions); with
   // +iso_blocks_pad_noise the isolation removes the pad's share while iso = 1 (la_noise only).
   bit iso_quiet = 0;

@@ -8,9 +8,10 @@ Builds the model (model/*.sv around rtl/rx_logic.sv, unchanged) with Verilator i
 outside DIR; verilator and make at -j 2), runs the training cases below (two at a time), reads each
 case's results as the bench top prints them (the trained codes come through rx_logic's register port),
 and works out the figures. Every case runs with the model's noise (the pad's 2 mV through each
-setting's response, fe_noise, and la_noise, at the LA input), 0.5 ps rms RJ on each decision instant,
-and opposite sampler offsets: +21 mV on the 0-degree sampler and -21 mV on the 180-degree one at the
-sampler input (3 x the hand estimate of 7 mV sigma; second review case 1, R3-3). The noise stays on
+setting's response, fe_noise, and la_noise, at the decision node: the LA input through the LA's
+normalised taps), 0.5 ps rms RJ on each decision instant,
+and opposite sampler offsets: +10.6 mV on the 0-degree sampler and -10.6 mV on the 180-degree one at
+the sampler input (3 x the hand estimate of 3.5 mV sigma, the 64-fin pair; second review case 1, R3-3). The noise stays on
 while iso = 1 (the trim votes on noisy decisions); --iso-blocks-pad-noise leaves only la_noise then.
 
 Cases (channel, pattern, far end, input offset at the pad):
@@ -34,8 +35,8 @@ sampler's trained instant to the nearer phase where BER reaches 1e-12, the small
 assertion_failures (the sum over every case; a case that did not finish counts one).
 
 The bathtub (case a, at its trained codes) is computed inside the model (lane_model.bathtub): every
-bit of four PRBS7 periods, each bit's noise-free value at the LA input before limiting at the sampling
-phase, BER = mean of Q(v sign / sigma), sigma^2 = fe_noise^2 + la_noise^2 + (slope x 0.5 ps)^2,
+bit of four PRBS7 periods, each bit's noise-free value at the decision node (the LA input through the
+LA's normalised taps, before limiting) at the sampling phase, BER = mean of Q(v sign / sigma), sigma^2 = fe_noise^2 + la_noise^2 + (slope x 0.5 ps)^2,
 Q from the C library's erfc (through DPI), phases of 0.1 ps over +-1 UI. It is written as data
 (bathtub_long.txt: phase_ps ber_0deg ber_180deg) for a PNG. The waveforms for the eye comparison
 (model_wave_long.txt: t, LA input node, decision node, sampler input; model_inst_long.txt: the sampling
@@ -57,7 +58,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 RTL = ["prbs_gen", "capture", "deser", "prbs_chk", "seq", "regs", "rx_logic"]
 MODEL = ["far_end", "channel", "frontend", "la", "os_dac", "sampler", "pi", "demux", "lane_model", "tb_top"]
-SAMPLER_OFF_MV = 21.0       # 3 x the hand estimate of the samplers' offset sigma (7 mV), opposite signs
+SAMPLER_OFF_MV = 10.6       # 3 x the hand estimate of the samplers' offset sigma (3.5 mV: the 64-fin pair,
+                            # 20 mV/sqrt(64) = 2.5 mV a device), opposite signs
 IDLE_US = 10.0              # the far end's idle window in the idle cases
 WITHIN, BEYOND = 0.95, 1.05
 BER_WALL = 1e-12

@@ -25,7 +25,7 @@
 //  0x08  BOOST_SETTLE  RW      4            [7:0] words a boost setting settles before its trim
 //  0x09  DATA_WORDS    RW      16           [7:0] consecutive toggling words that accept data
 //  0x0A  STEP_WORDS    RW      4            [7:0] words between PI steps of a walk
-//  0x0B  WAIT_SET      RW      8            [3:0] boost setting of the wait for data
+//  0x0B  WAIT_SET      RW      0            [3:0] boost setting of the wait for data
 //  0x0C  TO_TRIM       RW      4096         [19:0] trim time-out, words
 //  0x0D  TO_WAIT       RW      10000        [19:0] wait-for-data time-out, words
 //  0x0E  TO_SCAN       RW      40960        [19:0] eye-scan time-out, words
@@ -61,8 +61,10 @@
 //  BOOST_SETTLE 4: as EYE_SETTLE, for a boost change.
 //  DATA_WORDS 16: the offset idle toggles only in isolated noisy words; 16 in a row (32 ns) is data.
 //  STEP_WORDS 4: a walk step gets the settling time of a scan point.
-//  WAIT_SET 8: a middle boost setting (the logic top's interface note), whose eye opens on either
-//   channel enough for transitions to show.
+//  WAIT_SET 0: the weakest boost, the highest DC gain: the largest swing at the LA input on either
+//   channel, so that data toggles the words past the OFFNULL step (an open eye is not needed to see
+//   transitions). A middle setting (8, the logic top's interface note) left the long channel's swing at
+//   ff, with the band-limited CTLE, short of the 20-code step: the model's wait timed out.
 //  TO_TRIM 4096: 1.95 x the longest trim at reset values (2098 words from reset to the wait, 448 of them
 //   the refinement votes; a search ending at 63 votes once at 63 in place of the two refinement votes).
 //  TO_WAIT 10000 (20 us): twice the far end's 10 us idle window; data arriving by then still
@@ -144,7 +146,7 @@ module regs (
       boost_settle <= 8'd4;
       data_words   <= 8'd16;
       step_words   <= 8'd4;
-      wait_set     <= 4'd8;
+      wait_set     <= 4'd0;
       to_trim      <= 20'd4096;
       to_wait      <= 20'd10000;
       to_scan      <= 20'd40960;

@@ -529,7 +529,7 @@ module tb;
     do_reset();
     rw_a    = '{A_CTRL, A_VOTE, A_OFFNULL, A_EYE_SETTLE, A_EYE_COUNT, A_DAC_SETTLE, A_BOOST_SETTLE,
                 A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE, A_SCRATCH};
-    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 8, 4096, 10000, 40960, 512, 0};
+    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 0, 4096, 10000, 40960, 512, 0};
     rw_mask = '{32'h7, 32'hFF, 32'h1F, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hF,
                 32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hFFFF_FFFF};
     reg_read(A_ID, v);

@@ -171,6 +171,10 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   sampler offsets; the bug now fails the bench.
 - **DAC settling one word short** in a trial (DAC_SETTLE 1). Fix: 2 words, so the first counted word holds
   only bits launched 1.25 ns or more after a code change; the bench's late-lane case covers it.
+- **The wait for data timed out at ff** (bench `model`) once the CTLE was band-limited: at WAIT_SET 8 the long
+  channel's swing at the LA input no longer cleared the DAC's 20-code step off the null, so no word
+  toggled. Fix: WAIT_SET 0, the weakest boost and highest DC gain (the largest swing on either channel;
+  transitions show without an open eye).
 
 ## Model (bench `model`)
 
@@ -204,6 +208,17 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   before t = 0) and a slow tail held several % of the DC gain. Fix: a 160 GHz grid, 62.5 ps of
   pre-ringing kept, taps trimmed by their running sum (within 0.1 %).
 
+- **The sampler aperture decks' operating point with the 64-fin pair** met singular matrices (at the SR
+  latch's nodes; at ss with doubled wire loads first, then at every corner once the deck changed): in
+  precharge the latch's two states both solve the operating point and Newton's first steps from zero
+  pass between them. A held `.ic` on the latch outputs and a clock high at t = 0 met the same. Fix: a
+  `.nodeset` (a first guess, not held) at each copy's precharged state (ma, mb, oa, ob at vdd, ia, ib at
+  0, the latch holding a 0).
+- **The 16-copy front-end deck's operating point** met singular matrices on its first Newton step for some
+  groups of 16 (R, C) pairs in the boost sweep (at tt for R code 0, at ss and ff elsewhere), at nodes of
+  any block. The sweep (a design aid) runs such a group again in another order; the model's deck, with
+  the table's 16 settings, converges as it is at every corner.
+
 ## PI code steps (bench `pi_step`, R3-5)
 
 - **A 16-code jump between the wrap regions shortened a ck pulse** (55.34 ps at tt in the first wrap-only
@@ -214,21 +229,47 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
 
 ## Timing margin (bench `model`, row `timing_margin`)
 
-- **0.0096 UI at ff against 0.15 UI** (0.192 at tt, 0.190 at ss; `signoff sim signoff/eurus_span.toml
-  model --corner tt,ss,ff`). Cause: at ff the long channel's eye at the LA input, at the trained setting
-  10, is 42.2 mV high (61.2 mV at tt) while the 2 mV at the pad through that setting's whole response and
-  the afe's own noise give 2.67 mV rms there (3.30 at tt): the signal falls more than the noise, since at ff
-  (R and C -20 %) the boost sits at higher frequencies, where the noise is and the pulse is not. The
-  samplers' opposite offsets of the case (+-21 mV at their inputs, +-2.7 mV at the LA input over the LA's
-  gain of 7.9) take the rest: the 0-degree sampler's bathtub only just reaches 1e-12 (8e-13 at the best
-  phase). Not fixed. What was done and what it showed:
-  1. Design change: the DAC step tripled (see "Offset DAC"), which made the trim and the idle test work;
-     it does not move the noise-limited opening.
-  2. Model study (scratch Python over the same block-run parameters, PRBS7, phases on the 0.49 ps grid):
-     with no sampler offsets (what a trim in each sampler, R3-3, would give) the best setting (10) at a
-     perfect centre gives 0.156 UI at ff; the trained model without sampler offsets gives 0.112 UI (its
-     run 21 codes long, centred on it at 1e-3, not at 1e-12).
-  3. Model study: a pole at the CTLE output to cut the noise bandwidth, 20 / 14 / 10 GHz, gives 0.105 /
-     0.113 / 0.102 UI at ff with the sampler offsets, at a perfect centre: not enough alone.
-  Next: a small trim in each sampler (R3-3, DR7), a CTLE whose high settings at ff keep the boost near
-  8 GHz with less gain above it, and a centre chosen on the eye at a lower error rate than the scan's.
+Unmet at ff after three recorded design attempts; met at tt and ss. Each attempt's figures come from
+`signoff sim signoff/eurus_span.toml model --corner tt,ss,ff` on the tree of that attempt (scratch run
+folders; the committed figures are the CI run's, README).
+
+- **Start: 0.0096 UI at ff against 0.15 UI** (0.192 at tt, 0.190 at ss). At ff the long channel's eye at
+  the LA input (setting 10) was 42.2 mV high against 2.67 mV rms of noise there; the samplers' opposite
+  offsets of the case (+-21 mV at their inputs, +-2.7 mV at the LA input) and the trim's half-code-low
+  bias (the DAC one code, 1.18 mV, below its null) took the rest: the 0-degree sampler's 1e-12 opening
+  was 3.1 ps wide. Scratch studies (Python over the model's block-run parameters: PRBS7, the bathtub at
+  the best phase of each sampler) sorted the causes: at the best phase, setting 10 gave 0.125 / 0.086 UI
+  for the two samplers with exact trim, 0.047 with the trim one code low; 0.203 / 0.172 with the
+  sampler offsets halved; a second-order roll-off at 16-20 GHz on the CTLE added 0.04-0.06.
+- **Attempt 1 (design): the DAC step tripled** (see "Offset DAC"): made the trim and the idle test
+  work; it does not move the noise-limited opening.
+- **Attempt 2 (design): samplers' input pair 16 -> 64 fins a side, the trim ends on the nearer code, and
+  the noise taken at the decision node.** The pair's offset sigma halves (3.5 mV the pair; the model's
+  case offsets +-10.6 mV, +-1.35 mV at the LA input); the slice and LA rows stay met (the slice's timing
+  is the retiming latches'; the LA's swing and bandwidth with the larger input capacitance measured on a
+  copy of its deck). The sequencer's search now ends with two votes, at c and c + 1, and keeps the code
+  nearer the null (the bare search left the trim half a code low on average; planted bug
+  `trim_no_refinement`). The model's noise now passes the LA's normalised taps as the signal does (the
+  decision node), 2.67 -> 2.55 mV at ff. Result: **0.112 UI at ff** (setting 10, PI 39, DAC 32).
+- **Attempt 3 (design): a band-limited CTLE and a new boost table.** The CTLE peaked at 16-26 GHz (its
+  load pole above 40 GHz), amplifying the pad noise above Nyquist, most at ff where R and C are 20 % low.
+  30 fF from each ctle_stage output to vss puts the load pole near 16 GHz at tt. The boost at 8 GHz fell
+  at the top settings (14.0 -> 11.9 dB at ss for the old setting 15), so the table was chosen again from a
+  sweep of all 256 pairs at three corners (`bench/boost_sweep.py`, a design aid now committed): setting
+  15 reaches 13.6 dB at ss (the specification's 12 met; the architecture's budget of 14 is out of reach
+  with the band limit: the strongest pair gives 13.8). The first such table lost the fine steps near the
+  long channel's ff optimum (0.106 UI at ff, setting 9 = R 1 C 11); the table now must hold R 2 C 15, the
+  best of the pairs tried at ff (0.242 / 0.227 UI at the best phase against 0.172 / 0.156 for R 1 C 11).
+  Result: **0.118 UI at ff** (setting 8 = R 2 C 15, PI 41), 0.197 at tt, 0.240 at ss; with doubled wire
+  loads 0.152 at ff. A first form of the band limit, 400 fins of NMOS gate capacitance (whose pole would
+  move with the load resistor only), was dropped: the operating points of the la and dac decks met
+  singular matrices at the new devices' internal nodes at ss and ff.
+- **What is left: the centring.** At ff the 1e-12 openings at the trained code are 23.2 and 23.1 ps wide
+  (half-widths 0.186 and 0.185 UI), but the trained instant sits 2.6 and 4.3 ps before their centres.
+  The scan's error-free run (0 errors in 2048 bits a code) is a draw: from the model's bathtub, code 30
+  at ff is error-free with probability 0.08 and code 22 with 0.72, and this run took 30..53 where 31..54
+  was likelier; the centre (start + (length - 1) / 2, rounded down) then lands a code and a half early.
+  At tt and ss the trained instant is 1.2-2.9 ps early the same way. Next: a centre that does not lose
+  half a code when the run is even, and a longer count at the run's two edges only (the scan's time
+  allows about 10 us more within 100 us).
+
