@@ -10,7 +10,7 @@
 //                                           1 SAR step, 2 range-end vote, 3 idle-versus-data test,
 //                                           4 wait for data, 5 PI home, 6 scan point, 7 ring walk,
 //                                           8 centre walk, 9 done, 10 failed, 11 trim refinement
-//                                           votes)
+//                                           votes, 12 centre count at a neighbour of an even run)
 //                                           [15:8] cause: [8] trim ended at 0/63 still leaning,
 //                                           [9] data seen during the trim, [10..13] time-out in trim,
 //                                           wait, scan, centre, [14] best run < 8, [15] best run = 32
@@ -68,9 +68,11 @@
 //  TO_TRIM 4096: 1.95 x the longest trim at reset values (2098 words from reset to the wait, 448 of them
 //   the refinement votes; a search ending at 63 votes once at 63 in place of the two refinement votes).
 //  TO_WAIT 10000 (20 us): twice the far end's 10 us idle window; data arriving by then still
-//   trains within 100 us (trim 4.2 + wait 20 + scan 71.7 + centre 0.3 = 96.2 us).
+//   trains within 100 us (trim 4.2 + wait 20 + scan 71.7 + centre 0.8 = 96.7 us).
 //  TO_SCAN 40960: 1.14 x the scan at reset values (512 x 68 + 16 x 64 = 35840 words).
-//  TO_CENTRE 512: 4 x the longest walk (32 steps x 4 words).
+//  TO_CENTRE 512: 1.31 x the longest centre phase at reset values (391 words: for an even run the PI
+//   walks to both outer neighbours of the run and then to the kept code, 63 steps x 4 words at most,
+//   and counts 4 + 64 words at each neighbour; seq's header, step 4). An odd run walks 32 steps at most.
 module regs (
   input  logic        clk,          // wck
   input  logic        rst_n,        // synchronous-release reset of the wck domain

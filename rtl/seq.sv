@@ -47,9 +47,29 @@
 //    longer, so ties go to the weaker boost (lower s). A best run under MIN_RUN = 8 codes (no usable
 //    eye) or equal to 32 (no eye edge at all: the checker cannot be telling phases apart) sets
 //    train_err.
-// 4. CENTRE: boost = winner, dac_code = trim[winner]; target = start + (length - 1) / 2, a code in
-//    0..62 on the 64-code ring (a run 28..31,0..3 centres at 31, never at 0..3); the PI walks one step
-//    every STEP_WORDS words the shorter way round the 64-code ring. Then done = 1.
+// 4. CENTRE: boost = winner, dac_code = trim[winner]. The winner's run has start s (0..31) and length L
+//    (8..31); it is taken on the 64-code ring as the codes s .. s + L - 1 (a run 28..31,0..3 is 28..35:
+//    code 32 is code 0 on the other sampler). Every PI walk here goes one step every STEP_WORDS words
+//    the shorter way round the 64-code ring (state C_WALK).
+//    ODD L: target = s + (L - 1) / 2, the run's middle code; the PI walks there. Then done = 1.
+//    EVEN L: the run's middle lies half-way between c = s + L/2 - 1 and c + 1 (c = s + (L - 1) / 2
+//    rounded down, the odd rule's formula). HALF-CODE RULE: the sequencer measures the two codes just
+//    outside the run, left = s - 1 (mod 64: 63 for s = 0) and right = s + L (at most 61), that is
+//    c - L/2 and c + 1 + L/2. The PI (at code 0: the scan's last setting, odd, ends there) walks first
+//    to the neighbour nearer to it (equal distances: left), then through the run to the other; at each
+//    (state C_NBR) it settles EYE_SETTLE words and counts the errored words (prbs_chk) over EYE_COUNT
+//    words, as a scan point does. TIE RULE: c + 1 is kept only when right's count is strictly lower
+//    than left's; equal counts keep c (the old rounding down). Then the PI walks to the kept code and
+//    done = 1 (target, in RESULT, reads c until the choice). REASON: both neighbours err, but the side
+//    whose outer neighbour errs less is where the eye reaches further (its edge is less steep or lies
+//    further out), so the middle of the low-error opening lies on that side of the run's middle;
+//    rounding always down put the trained instant half a code (about 1 ps) early for every even run.
+//    The target is a code in 0..46 (s + 15 at most; c + 1 at most 46).
+//    TIME at the reset values (STEP_WORDS 4, EYE_SETTLE 4, EYE_COUNT 64): the two counts take
+//    2 x (4 + 64) = 136 words, and the walks 0 -> nearer neighbour -> other neighbour -> kept code at
+//    most 63 steps (s = 17, L = 30) against 32 for the direct walk. An even run adds 8 to 34 steps
+//    (32 to 136 words), the counts and two words of arrival: 170 to 274 words, 0.34 to 0.55 us. The
+//    centre phase takes at most 4 x 63 + 136 + 3 = 391 words (0.78 us), within TO_CENTRE (512).
 //
 // TIME-OUTS: every state belongs to one phase (trim, wait, scan, centre), and each phase has its own
 // time-out register, a count of words since the phase began; passing it ends in train_err (state
@@ -110,7 +130,8 @@ module seq (
     T_BOOST = 4'd0, T_STEP = 4'd1, T_END = 4'd2, T_IDLE = 4'd3,
     WAIT    = 4'd4, S_HOME = 4'd5, S_PT  = 4'd6, S_ANA  = 4'd7,
     C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10,
-    T_REF   = 4'd11                // the refinement votes: a new code, so STATUS keeps codes 0..10
+    T_REF   = 4'd11,               // the refinement votes: a new code, so STATUS keeps codes 0..10
+    C_NBR   = 4'd12                // centre: counting at a neighbour of an even run (codes 0..11 kept)
   } state_t;
 
   state_t      st;
@@ -128,6 +149,10 @@ module seq (
   logic [6:0]  cur, slen;    // ring walk: current run and longest run
   logic [5:0]  send;         // position where the longest run ended
   logic [4:0]  best_start;   // start of the best run so far (also in regs' RUN[best_set])
+  logic [5:0]  goal;         // centre: the code the PI walks to (a neighbour, then the target)
+  logic [1:0]  cph;          // centre: 0 to the first neighbour, 1 to the second, 2 to the target
+  logic        nb_rfirst;    // centre: the first neighbour counted is the right one
+  logic [13:0] nb_cnt;       // centre: the errored words counted at the first neighbour
 
   // ---- the word's contributions
   function automatic logic [5:0] pop32(input logic [31:0] x);
@@ -165,7 +190,7 @@ module seq (
       T_BOOST:      begin m_settle = {9'd0, boost_settle}; m_len = 17'd1; end
       T_STEP, T_END, T_REF: begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = ones; end
       T_IDLE:       begin m_settle = {9'd0, dac_settle}; m_len = {9'd0, vote_words}; m_inc = {5'd0, tog}; end
-      S_PT:         begin m_settle = {9'd0, eye_settle}; m_len = {9'd0, eye_count}; m_inc = {5'd0, chk_err}; end
+      S_PT, C_NBR:  begin m_settle = {9'd0, eye_settle}; m_len = {9'd0, eye_count}; m_inc = {5'd0, chk_err}; end
       S_HOME, C_WALK: begin m_settle = 17'd0; m_len = {9'd0, step_words}; end
       default:      ;
     endcase
@@ -213,7 +238,7 @@ module seq (
       T_BOOST, T_STEP, T_END, T_REF, T_IDLE: timed_out = pcnt >= to_trim;
       WAIT:                                  timed_out = pcnt >= to_wait;
       S_HOME, S_PT, S_ANA:                   timed_out = pcnt >= to_scan;
-      C_WALK:                                timed_out = pcnt >= to_centre;
+      C_WALK, C_NBR:                         timed_out = pcnt >= to_centre;
       default:                               timed_out = 1'b0;
     endcase
   end
@@ -227,6 +252,22 @@ module seq (
     else                    return p - 6'd1;
   endfunction
 
+  // the distance of two codes on the 64-code ring (the steps of a walk)
+  function automatic logic [5:0] dist64(input logic [5:0] p, input logic [5:0] t);
+    logic [5:0] diff;
+    diff = t - p;                             // mod 64
+    return (diff <= 6'd32) ? diff : 6'd0 - diff;
+  endfunction
+
+  // centre, even run: the outer neighbours of the run s .. s + L - 1, from target = c = s + L/2 - 1
+  logic [5:0] half_len, nb_left, nb_right;
+  logic [13:0] cnt_left, cnt_right;
+  assign half_len  = {1'b0, best_len[5:1]};
+  assign nb_left   = target - half_len;              // s - 1 (63 when s = 0)
+  assign nb_right  = target + half_len + 6'd1;       // s + L
+  assign cnt_left  = nb_rfirst ? acc_n : nb_cnt;     // valid at the second count's last word
+  assign cnt_right = nb_rfirst ? nb_cnt : acc_n;
+
   assign state_o = st;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -237,6 +278,7 @@ module seq (
       boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
       done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0; cause <= '0;
       best_set <= '0; best_len <= '0; best_start <= '0; target <= '0; best_map <= '0;
+      goal <= '0; cph <= '0; nb_rfirst <= 1'b0; nb_cnt <= '0;
       train_words <= '0;
       trim_we <= 1'b0; trim_idx <= '0; trim_val <= '0;
       run_we <= 1'b0; run_idx <= '0; run_len <= '0; run_start <= '0;
@@ -262,7 +304,7 @@ module seq (
           T_BOOST, T_STEP, T_END, T_REF, T_IDLE: cause[2] <= 1'b1;
           WAIT:                                  cause[3] <= 1'b1;
           S_HOME, S_PT, S_ANA:                   cause[4] <= 1'b1;
-          default:                               cause[5] <= 1'b1;
+          default:                               cause[5] <= 1'b1;   // C_WALK, C_NBR
         endcase
       end else begin
         case (st)
@@ -360,9 +402,20 @@ module seq (
                   st <= FAIL; train_err <= 1'b1;
                   if (bl < MIN_RUN) cause[6] <= 1'b1; else cause[7] <= 1'b1;
                 end else begin
+                  logic [5:0] c, lft, rgt;
+                  c   = {1'b0, bs} + ((bl - 6'd1) >> 1);   // odd L: the middle; even L: the lower
+                  lft = {1'b0, bs} - 6'd1;                 // even L: c - L/2
+                  rgt = {1'b0, bs} + bl;                   // even L: c + 1 + L/2
                   st <= C_WALK; pcnt <= '0; wcnt <= '0;
                   boost <= bset; dac_code <= trim_of(trims, bset);
-                  target <= {1'b0, bs} + ((bl - 6'd1) >> 1);
+                  target <= c;
+                  if (bl[0]) begin                         // odd: straight to the middle
+                    goal <= c; cph <= 2'd2;
+                  end else begin                           // even: the nearer neighbour first
+                    cph <= 2'd0;
+                    nb_rfirst <= dist64(pi_code, rgt) < dist64(pi_code, lft);
+                    goal <= (dist64(pi_code, rgt) < dist64(pi_code, lft)) ? rgt : lft;
+                  end
                 end
               end else begin
                 st <= S_PT; s <= s + 4'd1; boost <= s + 4'd1; dac_code <= trim_of(trims, s + 4'd1);
@@ -371,10 +424,26 @@ module seq (
             end
           end
           // ---------------- centre
-          C_WALK: if (pi_code == target) begin
-            st <= DONE; done <= 1'b1;
+          C_WALK: if (pi_code == goal) begin
+            wcnt <= '0; acc <= '0;
+            if (cph == 2'd2) begin
+              st <= DONE; done <= 1'b1;
+            end else begin
+              st <= C_NBR;                           // count at this neighbour
+            end
           end else if (m_last) begin
-            pi_code <= step_to(pi_code, target); wcnt <= '0;
+            pi_code <= step_to(pi_code, goal); wcnt <= '0;
+          end
+          C_NBR: if (m_last) begin                   // a neighbour of an even run counted
+            st <= C_WALK; wcnt <= '0; acc <= '0;
+            if (cph == 2'd0) begin
+              nb_cnt <= acc_n; cph <= 2'd1;
+              goal <= nb_rfirst ? nb_left : nb_right;
+            end else begin
+              logic [5:0] k;
+              k = (cnt_right < cnt_left) ? target + 6'd1 : target;   // equal counts keep c
+              target <= k; goal <= k; cph <= 2'd2;
+            end
           end
           default: ;                                 // DONE, FAIL: hold every code
         endcase

@@ -10,8 +10,12 @@
 //    each byte's bit order reversed (DR10). Stuck data holds its value at every code. A bit is right only if pi_code mod 32 lies inside the
 //    eye window of the current boost setting (a ring: a window may wrap 31 -> 0) and dac_code is
 //    within 4 codes of that setting's null; else it is flipped with probability 0.3. Soft edges
-//    (optional): the code on each side of a window errs with probability 1/1024 a bit. PI codes
-//    32..63 sample one bit later (the other sampler: latency only).
+//    (optional): the code on each side of a window errs with probability 1/1024 a bit. One-sided soft
+//    edges (optional, when soft edges are off): only the code left of a window (soft_lo) or only the
+//    code right of it (soft_hi) errs with probability 1/(soft_mask + 1) a bit (soft_mask 2^k - 1),
+//    the other side's code
+//    with 0.3 (an eye whose edge reaches further on one side). PI codes 32..63 sample one bit later
+//    (the other sampler: latency only).
 //  - idle: each decision is 1 when (dac_code - null[boost]) plus the sampler's own offset (+2 codes
 //    for the 180-degree sampler, d even; -2 codes for the 0-degree one, d odd) plus Gaussian-like
 //    noise of 2 codes rms (sum of four uniforms) is above 0: a higher code gives more ones. Noise and
@@ -128,6 +132,8 @@ module tb;
   int          eye_lo [16];      // eye window of each setting: codes eye_lo .. eye_lo + eye_w - 1 mod 32
   int          eye_w  [16];
   bit          soft_edge;
+  bit          soft_lo, soft_hi; // one-sided soft edges (used when soft_edge = 0)
+  int unsigned soft_mask;        // their error probability a bit: 1 / (soft_mask + 1)
   int          inj_left;         // injected errors still to send
   int          inj_gap;          // bits between injected errors
   int          inj_cnt;
@@ -142,19 +148,35 @@ module tb;
   // per-case observations
   int          toggle_words_near_null, words_near_null;
 
-  function automatic bit in_eye(input int s, input int c, output bit soft_b);
+  function automatic bit in_eye(input int s, input int c, output bit soft_b, output int unsigned smask);
     int off;
-    soft_b = 1'b0;
+    soft_b = 1'b0; smask = 1023;
     if (eye_w[s] <= 0) return 1'b0;
     off = (c - eye_lo[s] + 64) % 32;
     if (off < eye_w[s]) return 1'b1;
-    if (soft_edge && eye_w[s] < 31 && (off == eye_w[s] || off == 31)) soft_b = 1'b1;
+    if (eye_w[s] < 31) begin
+      if (soft_edge && (off == eye_w[s] || off == 31)) soft_b = 1'b1;
+      else if ((soft_hi && off == eye_w[s]) || (soft_lo && off == 31)) begin
+        soft_b = 1'b1; smask = soft_mask;
+      end
+    end
     return 1'b0;
+  endfunction
+
+  // a code's error probability a bit in the stand-in, in millionths (DAC on its null): 0 inside the
+  // window, 977 or 1e6 / (soft_mask + 1) on a soft edge, 300000 elsewhere
+  function automatic int err_ppm(input int s, input int c);
+    bit soft_b;
+    int unsigned smask;
+    if (in_eye(s, c, soft_b, smask)) return 0;
+    if (soft_b) return int'(1_000_000 / (smask + 1));
+    return 300_000;
   endfunction
 
   // one decision of the stand-in: j = position 0..7 in the byte (even = 180-degree sampler)
   function automatic bit lane_bit(input int j);
     bit sees_data, b, soft_b, ok;
+    int unsigned smask;
     int x;
     bit stuck_now;
     sees_data = (src != SRC_IDLE) && (($time - t_rel) >= data_from_ps);
@@ -175,11 +197,12 @@ module tb;
         t = b; b = prev_bit; prev_bit = t;
       end else prev_bit = b;
       b = b ^ inv_tx;
-      ok = in_eye(int'(boost_l), int'(pi_l) % 32, soft_b);
+      ok = in_eye(int'(boost_l), int'(pi_l) % 32, soft_b, smask);
       x  = int'(dac_l) * 256 - null_q[boost_l];
-      if (x > 4 * 256 || x < -4 * 256) ok = 1'b0;
-      if (!ok && (rnd() % 10) < 3) b = ~b;
-      else if (soft_b && (rnd() & 1023) == 0) b = ~b;
+      if (x > 4 * 256 || x < -4 * 256) begin ok = 1'b0; soft_b = 1'b0; end
+      // a soft edge's code errs only with its own small probability (not 0.3 as well)
+      if (!ok && !soft_b && (rnd() % 10) < 3) b = ~b;
+      else if (soft_b && (rnd() & smask) == 0) b = ~b;
       if (inj_on && inj_left > 0) begin
         inj_cnt++;
         if (inj_cnt >= inj_gap) begin
@@ -251,6 +274,27 @@ module tb;
     end
   end
 
+  // the centre's counts at the neighbours of an even run (seq state 12, C_NBR): words counted there,
+  // the first two codes counted at (in order), and the last state before FAIL
+  int         nbr_words = 0, nbr_n = 0, ctr_words = 0;
+  logic [5:0] nbr_a = 6'd0, nbr_b = 6'd0;
+  logic [3:0] live_state = 4'd0;
+  function automatic void nbr_clear();
+    nbr_words = 0; nbr_n = 0; nbr_a = 6'd0; nbr_b = 6'd0; live_state = 4'd0; ctr_words = 0;
+  endfunction
+  always @(posedge wck) begin
+    if (mon_on && rst_n) begin
+      if (dut.state == 4'd12) begin
+        nbr_words++;
+        if (nbr_n == 0) begin nbr_a = pi_code; nbr_n = 1; end
+        else if (nbr_n == 1 && pi_code != nbr_a) begin nbr_b = pi_code; nbr_n = 2; end
+        else if (pi_code != nbr_a && pi_code != nbr_b) nbr_n = 3;   // a third code: wrong
+      end
+      if (dut.state != 4'd10) live_state = dut.state;
+      if (dut.state == 4'd8 || dut.state == 4'd12) ctr_words++;        // the centre phase
+    end
+  end
+
   // ---------------------------------------------------------------------------------------------
   // register port
   task automatic reg_write(input logic [5:0] a, input logic [31:0] v);
@@ -283,7 +327,7 @@ module tb;
       eye_lo[s] = (offset + s / 4) % 32;
     end
     eye_w = '{3, 4, 5, 6, 7, 8, 8, 9, 9, 9, 12, 9, 8, 7, 6, 5};  // setting 10 wins by 3 codes
-    soft_edge = 1'b1;
+    soft_edge = 1'b1; soft_lo = 1'b0; soft_hi = 1'b0; soft_mask = 1023;
     lag_cyc = 0;
     inj_on = 1'b0; inj_left = 0; inj_gap = 1000; inj_cnt = 0;
     tx_st = 31'h2A5F_3C11 ^ seed[30:0];
@@ -301,6 +345,7 @@ module tb;
     t_rel = $time;
     iso_fell = 1'b0;
     pi_prev = 6'd0; pi_steps = 0; pi_bad_step = 0; pi_bad_edge = 0; done_rises = 0;
+    nbr_clear();
     toggle_words_near_null = 0; words_near_null = 0;
     mon_on = 1'b1;
     repeat (4) @(posedge wck);
@@ -343,7 +388,7 @@ module tb;
   // common checks of a training that must end done
   task automatic check_trained(input string tag, input longint t_ns, input bit want_cal_err);
     logic [31:0] v, st, res;
-    int win, cen2, got, tr, esum;
+    int win, cen2, got, tr, esum, rl, rs, c, lft, rgt, pl, pr, exp_lo, exp_hi, es, ec;
     reg_read(A_STATUS, st);
     check(done === 1'b1, $sformatf("%s: done after %0d ns (status 0x%08x)", tag, t_ns, st));
     check(train_err === 1'b0, $sformatf("%s: train_err clear (status 0x%08x)", tag, st));
@@ -361,6 +406,40 @@ module tb;
           $sformatf("%s: centre %0d within 1 code of %0.1f (window %0d+%0d)", tag, got,
                     real'(cen2) / 2.0, eye_lo[win], eye_w[win]));
     check(boost == res[3:0], $sformatf("%s: boost %0d is the trained setting", tag, boost));
+    // the centre exactly, from the winner's run as the scan found it (RUN[win]: start rs, length rl,
+    // the codes rs .. rs + rl - 1 of the 64-code ring). Odd run: its middle code, no neighbour counts.
+    // Even run: c = rs + rl/2 - 1 or c + 1 after counting at the outer neighbours rs - 1 (mod 64) and
+    // rs + rl, the nearer to the PI first (the scan leaves it at 0). The stand-in makes the choice
+    // exact where the neighbours' error probabilities differ (0.3 against 1/1024 or 1/64 a bit: about
+    // 64 against at most a few tens of 64 words) or are both 0.3 (every word errored at both: equal
+    // counts keep c); two soft edges (1/1024 both) may keep either.
+    reg_read(A_RUN + 6'(win), v);
+    rl = int'(v[5:0]); rs = int'(v[12:8]);
+    check(int'(res[29:24]) == rl, $sformatf("%s: RESULT's run length %0d is RUN[%0d]'s %0d", tag, res[29:24], win, rl));
+    c = rs + (rl - 1) / 2;
+    if (rl % 2 == 1) begin
+      check(got == c, $sformatf("%s: odd run %0d+%0d: target %0d is its middle %0d", tag, rs, rl, got, c));
+      check(nbr_words == 0, $sformatf("%s: odd run: no neighbour counts (%0d words counted)", tag, nbr_words));
+    end else begin
+      lft = (rs + 63) % 64; rgt = rs + rl;
+      pl = err_ppm(win, lft % 32); pr = err_ppm(win, rgt % 32);
+      if (pr < pl)                begin exp_lo = c + 1; exp_hi = c + 1; end
+      else if (pr > pl)           begin exp_lo = c;     exp_hi = c;     end
+      else if (pl >= 300_000)     begin exp_lo = c;     exp_hi = c;     end
+      else                        begin exp_lo = c;     exp_hi = c + 1; end
+      check(got >= exp_lo && got <= exp_hi,
+            $sformatf("%s: even run %0d+%0d, neighbours %0d (%0d ppm) and %0d (%0d ppm): target %0d, expected %0d..%0d",
+                      tag, rs, rl, lft, pl, rgt, pr, got, exp_lo, exp_hi));
+      check(nbr_n == 2 && ((nbr_a == 6'(lft) && nbr_b == 6'(rgt)) || (nbr_a == 6'(rgt) && nbr_b == 6'(lft))),
+            $sformatf("%s: counted at codes %0d, %0d (%0d codes); the run's neighbours are %0d and %0d",
+                      tag, nbr_a, nbr_b, nbr_n, lft, rgt));
+      check(int'(nbr_a) == ((ring64_dist(rgt, 0) < ring64_dist(lft, 0)) ? rgt : lft),
+            $sformatf("%s: the nearer neighbour counted first (%0d)", tag, nbr_a));
+      reg_read(A_EYE_SETTLE, v); es = int'(v[7:0]);
+      reg_read(A_EYE_COUNT, v);  ec = int'(v[7:0]);
+      check(nbr_words == 2 * (es + ec), $sformatf("%s: %0d words at the neighbours, 2 x (EYE_SETTLE + EYE_COUNT) = %0d",
+                                                  tag, nbr_words, 2 * (es + ec)));
+    end
     esum = 0;
     for (int s = 0; s < 16; s++) begin
       reg_read(A_TRIM + 6'(s), v);
@@ -574,7 +653,7 @@ module tb;
           $sformatf("CODES 0x%08x matches the code pins", v));
     // restart the training: the default configuration trains
     reg_write(A_CTRL, 32'h100);
-    t_rel = $time; done_rises = 0;
+    t_rel = $time; done_rises = 0; nbr_clear();
     begin
       longint t;
       train_wait(60000, t);
@@ -696,6 +775,42 @@ module tb;
     case_end();
   endtask
 
+  // the centre's half-code rule: setting 10 wins with a window of w codes at eye_lo[10] = offset + 2;
+  // no soft edges but the one-sided one (soft_lo or soft_hi, 1 / (mask + 1) a bit). The run must be
+  // the window itself (the soft code errs in the scan: with 1/64 a bit nearly every other word is
+  // errored), and the target its middle: lo + (w - 1) / 2 for odd w; for even w, c = lo + w/2 - 1 or
+  // c + 1 = exp (given), on the 64-code ring.
+  task automatic case_centre(input string name, input int unsigned seed, input int offset, input int w,
+                             input bit s_lo, input bit s_hi, input int unsigned mask, input int exp,
+                             input int exp_ctr = 0);
+    longint t;
+    logic [31:0] v;
+    case_begin(name);
+    cfg_normal(seed, offset);
+    soft_edge = 1'b0; soft_lo = s_lo; soft_hi = s_hi; soft_mask = mask;
+    eye_w = '{3, 4, 5, 6, 7, 8, 8, 9, 9, 9, 12, 9, 8, 7, 6, 5};
+    eye_w[10] = w;
+    do_reset();
+    train_wait(60000, t);
+    check_trained(name, t, 1'b0);
+    reg_read(A_RUN + 6'd10, v);
+    check(int'(v[5:0]) == w && int'(v[12:8]) == eye_lo[10],
+          $sformatf("%s: the run is the window: RUN[10] %0d+%0d (window %0d+%0d)", name, v[12:8], v[5:0], eye_lo[10], w));
+    reg_read(A_RESULT, v);
+    check(int'(v[13:8]) == exp && int'(pi_code) == exp,
+          $sformatf("%s: window %0d+%0d trains to PI %0d (RESULT %0d), expected %0d", name, eye_lo[10], w,
+                    pi_code, v[13:8], exp));
+    check(w % 2 == 1 || nbr_words > 0, $sformatf("%s: the even run's neighbours were counted", name));
+    check(ctr_words < 512, $sformatf("%s: the centre phase took %0d words, under TO_CENTRE's 512", name, ctr_words));
+    if (exp_ctr > 0)
+      check(ctr_words == exp_ctr, $sformatf("%s: the centre phase took %0d words (%0d)", name, ctr_words, exp_ctr));
+    check_held(name);
+    $display("  %s: window %0d+%0d, soft edge %s 1/%0d: trained in %0d ns at PI %0d (lower middle code %0d); centre %0d words",
+             name, eye_lo[10], w, s_lo ? "left" : (s_hi ? "right" : "none"), mask + 1, t, pi_code,
+             eye_lo[10] + (w - 1) / 2, ctr_words);
+    case_end();
+  endtask
+
   task automatic run_all();
     longint t_a, t_b, t;
     logic [31:0] v;
@@ -739,6 +854,17 @@ module tb;
     train_wait(60000, t);
     check_trained("run 8 (wraps 30..31,0..5)", t, 1'b0);
     case_end();
+
+    // the centre's half-code rule (seq step 4): an even run keeps the middle code on the side whose
+    // outer neighbour errs less; the mirror keeps the lower one; an odd run keeps its middle
+    case_centre("centre_even_right_cleaner", 32'h0000_5101, 25, 10, 1'b0, 1'b1, 63, 32);   // 27..36: c 31 -> 32
+    case_centre("centre_even_left_cleaner", 32'h0000_5102, 30, 10, 1'b1, 1'b0, 63, 4);     // 0..9, left 63: c 4
+    case_centre("centre_even_right_soft_1024", 32'h0000_5106, 9, 12, 1'b0, 1'b1, 1023, 17); // 11..22: c 16 -> 17
+    case_centre("centre_even_left_soft_1024", 32'h0000_5104, 16, 12, 1'b1, 1'b0, 1023, 23); // 18..29: c 23
+    case_centre("centre_odd_unchanged", 32'h0000_5105, 5, 11, 1'b0, 1'b1, 63, 12);          // 7..17: 12
+    // the longest centre walk: 0 -> 16 -> 47 -> 31, 63 steps, and two counts: 4 x 63 + 2 x 68 + 3 = 391
+    // words at the reset values (seq's header), within TO_CENTRE (512)
+    case_centre("centre_longest_walk", 32'h0000_5107, 15, 30, 1'b0, 1'b0, 63, 31, 391);    // 17..46: c 31
 
     case_begin("best_run_7_train_err");
     cfg_normal(32'h0000_5003, 2);
@@ -830,10 +956,22 @@ module tb;
     case_end();
 
     case_begin("timeout_centre");
-    cfg_normal(32'h0000_7004, 8);                              // window 10..21: walk 0 -> 15
+    cfg_normal(32'h0000_7004, 8);                              // window 10..21: walk 0 -> 9 first
     do_reset();
     reg_write(A_TO_CENTRE, 20);
     case_fail("centre time-out", 0, 5, 1'b0);
+    check(live_state == 4'd8, $sformatf("centre time-out in the walk (state %0d, 8)", live_state));
+    case_end();
+
+    // the same with the time-out inside the first neighbour's count (walk 9 steps = 37 words, then
+    // 68 words of settling and counting at code 9): the centre's time-out covers state C_NBR too
+    case_begin("timeout_centre_counting");
+    cfg_normal(32'h0000_7005, 8);
+    soft_edge = 1'b0;                                          // the run is the window 10..21
+    do_reset();
+    reg_write(A_TO_CENTRE, 60);
+    case_fail("centre time-out while counting", 0, 5, 1'b0);
+    check(live_state == 4'd12, $sformatf("centre time-out in the neighbour's count (state %0d, 12)", live_state));
     case_end();
 
     // second review case 1: the far end idles, the trimmed input toggles near its null; the wait
@@ -951,7 +1089,7 @@ module tb;
     check_trained("first training", t, 1'b0);
     pi_steps = 0;
     reg_write(A_CTRL, 32'h100);
-    t_rel = $time;
+    t_rel = $time; nbr_clear();
     words_wait(4);
     check(done === 1'b0 && iso === 1'b1, "restart clears done and isolates the input");
     train_wait(60000, t);
