@@ -35,6 +35,9 @@ corner in all):
   pi        clkgen (pi, c2mos, dividers) driving the slice (samplers, retiming, demuxes), the bias cell,
             rx_lane's wire loads, bench clocks and supplies from bench/benchlib.py; the six code lines step
             0..63 in one transient, 1.5 clock periods a code -> pi_ck, pi_ckb.
+  kick      setting 10's afe, pads held at +0.2 V, the two samplers on its outputs clocked by ck's edge
+            from the pi run and its mirror at 8 GHz: the disturbance of the sampler inputs after each
+            clock edge -> kick_t0, kick_v (the samplers' kickback on the LA output, for a decided 1).
   samp_*    copies of the sampler on an input step shaped like the LA's output (its common mode, its
             limited swing, its linear edge), clocked by ck's own edge from the pi run; the step time at
             which the decision flips, by a coarse and then a fine sweep -> samp_ap.
@@ -605,6 +608,8 @@ def unwrap_steps(delay):
 # run: sampler aperture
 
 SAMP_TC = 100e-12           # the sampler decks' clock crossing (see samp_deck)
+KICK_T0 = -2e-12            # the kick table's start and span after a sampler clock's vdd/2 crossing (run_kick)
+KICK_SPAN = 60e-12
 
 
 def samp_deck(ctx, name, steps, la, edge, t_ramp):
@@ -670,6 +675,72 @@ def run_samp(ctx, la, edge, t_ramp):
     flip = 0.5 * (fine[hi2[-1]] + fine[lo2[0]])
     undecided = int(lo2[0] - hi2[-1] - 1)
     return flip, undecided, (b - a)
+
+
+def run_kick(ctx, edge):
+    """The samplers' kickback on the LA output: one afe copy at setting S_CHECK, its pads held at +0.2 V
+    differential (the LA output limited high, both samplers deciding 1), the two samplers of the slice
+    on its outputs, clocked by ideal sources that replay ck's rising edge from the pi run (and its
+    mirror for the falling edge, each cut to +-25 ps) at 8 GHz, ck and ckb in antiphase. The operating
+    point has a node set at each sampler's precharged state holding a 1 (as samp_deck). The
+    differential at the sampler inputs after each rising edge of ck and of ckb (the one sampler starts
+    to evaluate as the other precharges), less its value 3 ps before that edge, is the kick for a
+    decided 1, on the DT grid from KICK_T0 to KICK_T0 + KICK_SPAN after the edge's vdd/2 crossing: the
+    mean over the last two edges of each clock (the first ones are left out: the start-up). Returns
+    (kick, the ck and ckb tables' largest difference, the peak |kick|)."""
+    T1, n_per = 150e-12, 5
+    cut = np.abs(edge["t"]) <= 25e-12
+    te, ve = edge["t"][cut], edge["v"][cut]
+    lo, hi = float(ve[0]), float(ve[-1])
+    vf = lo + hi - ve                          # the falling edge: the rising one mirrored
+
+    def clock(first_rise):
+        pts = [(0.0, lo)]
+        for n in range(n_per):
+            tr = first_rise + n * TCLK
+            pts += list(zip(tr + te, ve))
+            pts += list(zip(tr + TCLK / 2 + te, vf))
+        return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
+    tstop = T1 + (n_per - 1) * TCLK + TCLK / 2 + 10e-12
+    lines = ["* eurus-span blocks: the samplers' kickback on the LA output (written by model/blocks.py)"]
+    lines += includes(ctx.header, ctx.netlist)
+    lines += power_lines()
+    al, op, on = afe_inst("k", "pk", "nk", S_CHECK, samplers=False)
+    lines += al
+    lines += ["Vpdk pk nk dc 0.2",
+              f"Vck ck 0 PWL({clock(T1)})", f"Vckb ckb 0 PWL({clock(T1 + TCLK / 2)})",
+              f"Xs0k {op} {on} ck q0p q0n vdd 0 sampler", f"Xs1k {op} {on} ckb q1p q1n vdd 0 sampler",
+              "Cwq0p q0p 0 {0.15f*wire}", "Cwq0n q0n 0 {0.15f*wire}",
+              "Cwq1p q1p 0 {0.15f*wire}", "Cwq1n q1n 0 {0.15f*wire}",
+              "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}"]
+    lines += [".nodeset " + " ".join(f"v(xs{j}k.ma)={{vdd}} v(xs{j}k.mb)={{vdd}} v(xs{j}k.oa)={{vdd}} "
+                                     f"v(xs{j}k.ob)={{vdd}} v(xs{j}k.ia)=0 v(xs{j}k.ib)=0 v(q{j}p)={{vdd}} v(q{j}n)=0"
+                                     for j in range(2))]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.25p {tstop:.6e} 0 0.5p",
+              f"let vs = v({op})-v({on})", "wrdata kick.dat vs", "echo DONE", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", ctx.run_dir, "kick")
+    d = read_wrdata(ctx.run_dir / "kick.dat")
+    t, vs = d["time"], d["vs"]
+    if t[-1] < tstop * (1 - 1e-6):
+        raise BenchError("kick: the transient stopped short")
+    if not vs[-1] > 0.05:
+        raise BenchError(f"kick: the LA output is not limited high ({vs[-1] * 1e3:.1f} mV)")
+    tau = KICK_T0 + np.arange(int(round(KICK_SPAN / DT)) + 1) * DT
+    tabs = []
+    for first in (T1, T1 + TCLK / 2):
+        for n in (n_per - 2, n_per - 1):
+            t_e = first + n * TCLK
+            if t_e + tau[-1] > t[-1]:
+                continue
+            base = float(np.interp(t_e - 3e-12, t, vs))
+            tabs.append(np.interp(t_e + tau, t, vs) - base)
+    if len(tabs) < 3:
+        raise BenchError("kick: fewer than three settled edges in the run")
+    tabs = np.array(tabs)
+    kick = tabs.mean(axis=0)
+    spread = float(np.max(np.abs(tabs - kick)))
+    return kick, spread, float(np.max(np.abs(kick)))
 
 
 def tc_shift(rel):
@@ -751,7 +822,9 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
         t_ramp = (t80 - t20) / 0.6
         f_sa = pool.submit(run_samp, ctx, la, pi["edge"], t_ramp)
         chk, t_e = f_ck.result()
+        f_kk = pool.submit(run_kick, ctx, pi["edge"])
         flip, undecided, coarse_gap = f_sa.result()
+        kick, kick_spread, kick_peak = f_kk.result()
     wall = time.time() - t_start
 
     # ---- derived figures
@@ -781,7 +854,7 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
     hdr = [f"# eurus-span model parameters, corner {corner}, vdd {ctx.vdd} V, written {made}",
            f"# by: python3 model/blocks.py (header {ctx.header}, cells {ctx.netlist})",
            "# runs: chan_ac (ch_*), fe_ac (fe_*, la_gain, la_h), la (la_vin/la_vout, la_noise), dac (dac_v), "
-           "pi (pi_ck, pi_ckb), samp_coarse + samp_fine (samp_ap); check: the self-check",
+           "pi (pi_ck, pi_ckb), samp_coarse + samp_fine (samp_ap), kick (kick_t0, kick_v); check: the self-check",
            f"# self-check (far end + long channel + afe at setting {S_CHECK}, transistors, against ch_long_p "
            f"convolved with fe_h_{S_CHECK}): see the script's printout",
            f"# channel pulses loaded by the afe at setting {S_CHECK}; input admittance of any setting within "
@@ -823,6 +896,8 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
     out.append(fmt("pi_ck", pi["ck"]))
     out.append(fmt("pi_ckb", pi["ckb"]))
     out.append(fmt("samp_ap", samp_ap))
+    out.append(fmt("kick_t0", KICK_T0))
+    out.append(fmt("kick_v", kick))
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("".join(out))
 
@@ -857,6 +932,8 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
           f"{pi['offs'][1] * 1e12:.1f} ps after their code change")
     print(f"# PI steps {ck_steps.min() * 1e12:.3f}..{ck_steps.max() * 1e12:.3f} ps (ideal {TCLK / 64 * 1e12:.3f}); "
           f"I-clock crossings within {pi['zerr'] * 1e15:.1f} fs of n x tclk")
+    print(f"kick_peak_mv = {kick_peak * 1e3:.2f}   # the samplers' kickback on the LA output for a decided 1; "
+          f"ck and ckb edges within {kick_spread * 1e3:.2f} mV of the mean")
     print(f"samp_ap_ps = {samp_ap * 1e12:.3f}   # input ramp {t_ramp * 1e12:.1f} ps (0-100 %), "
           f"swing {la['swing'] * 1e3:.0f} mVppd at cm {la['out_cm']:.3f} V; {undecided} undecided copies in the fine sweep")
     print(f"flight_long_ns = {ch['long']['t0'] * 1e9:.4f}   # t0 of the long pulse; peak at {ch['long']['tpeak'] * 1e9:.4f} ns")

@@ -375,11 +375,14 @@ module lane_model (
   // Waveforms at the present codes on the dt grid over nbits of benchlib's PRBS7 (seed 0x7F, bit 0's
   // edge at t = 0, idle before and after): t, the LA input node (CTLE output + DAC, no LA taps),
   // the decision node (LA input through the LA's linear taps, before limiting), the sampler input
-  // (the LA's DC transfer of it). And the sampling instants of both samplers (nominal, no RJ).
+  // (the LA's DC transfer of it, plus each sampler's kickback after its clock edges, signed by its
+  // decision there). And the sampling instants of both samplers (nominal, no RJ).
   task automatic dump_wave(string path, string path_inst, int nbits);
     byte b[$];
     int fd, s, nce, npts;
     real ce [$];
+    real v1a [$];
+    real v2a [], v4a [];
     real t, x, xf, f, v1, v2, tend;
     int kmax;
     int i0, i;
@@ -396,7 +399,9 @@ module lane_model (
     rnm::check(fd != 0, {"waveform file opens: ", path});
     $fdisplay(fd, "# eurus-span model waveforms: setting %0d, PI code %0d, DAC code %0d (dac_v %.4f mV), %0d PRBS7 bits from seed 0x7F, bit 0's edge at t = 0",
               s, pi_code, dac_code, u_dac.v() * 1e3, nbits);
-    $fdisplay(fd, "# t_s v_la_in_V v_decision_V v_sampler_in_V");
+    $fdisplay(fd, "# t_s v_la_in_V v_decision_V v_sampler_in_V (the LA's DC transfer of the decision node plus both samplers' kickback after their clock edges)");
+    v2a = new[npts];
+    v4a = new[npts];
     for (int n = 0; n < npts; n++) begin
       t = real'(n) * dt;
       // LA input node: channel (*) front end, delay ch_t0 + fe_t0
@@ -424,8 +429,33 @@ module lane_model (
       end
       v1 += u_dac.v();
       v2 += u_dac.v();
-      $fdisplay(fd, "%.6e %.6e %.6e %.6e", t, v1, v2, u_la.limit(v2));
+      v1a.push_back(v1);
+      v2a[n] = v2;
+      v4a[n] = u_la.limit(v2);
     end
+    // the samplers' kickback: after each clock edge in the window, its sampler's kick, signed by the
+    // decision it takes there (the decision node at the edge + aperture against its threshold)
+    for (int m = -2; real'(m) * tclk < tend; m++) begin
+      for (int x = 0; x < 2; x++) begin
+        real te, td, vd;
+        int id, ia, ib;
+        logic dcs;
+        te = real'(m) * tclk + ((x == 0) ? u_pi.phi : u_pi.phib);
+        td = te + ((x == 0) ? u_sa.ap : u_sb.ap);
+        id = int'($floor(td / dt));
+        if (id < 0 || id + 1 >= npts) continue;
+        vd = v2a[id] + (td / dt - real'(id)) * (v2a[id + 1] - v2a[id]);
+        dcs = (vd - ((x == 0) ? u_sa.thr(u_la.gain) : u_sb.thr(u_la.gain))) > 0.0;
+        ia = int'($ceil((te + ((x == 0) ? u_sa.kick_t0 : u_sb.kick_t0)) / dt));
+        ib = ia + ((x == 0) ? u_sa.nkick : u_sb.nkick);
+        if (ia < 0) ia = 0;
+        if (ib > npts) ib = npts;
+        for (int n = ia; n < ib; n++)
+          v4a[n] += (x == 0) ? u_sa.kick_at(real'(n) * dt, te, dcs, dt) : u_sb.kick_at(real'(n) * dt, te, dcs, dt);
+      end
+    end
+    for (int n = 0; n < npts; n++)
+      $fdisplay(fd, "%.6e %.6e %.6e %.6e", real'(n) * dt, v1a[n], v2a[n], v4a[n]);
     $fclose(fd);
     rnm::check(u_la.outside == 0, $sformatf("the LA input stayed within la_vin [%.4g, %.4g] V over the dump (%0d of %0d points beyond)",
                u_la.vin[0], u_la.vin[u_la.nt - 1], u_la.outside, npts));

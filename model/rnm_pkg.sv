@@ -11,6 +11,7 @@ package rnm_pkg;
   localparam int MAXL = 8192;        // LA taps, max
   localparam int MAXP = MAXC + MAXF + MAXL;   // composed pulse points, max
   localparam int MAXT = 1024;        // LA DC-transfer points, max
+  localparam int MAXK = 512;         // sampler kick-table points, max
 
   // static methods of a class: Verilator compiles each once instead of inlining it at every call
   class rnm;
