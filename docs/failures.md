@@ -187,6 +187,15 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   against direct sums.
 - **The front-end taps overflowed the model's arrays** (15.4k taps at tt against 8192). Fix: 32768.
 
+- **The model's eye at the sampler input 20.2 % above the transistors' at tt** (`python3 model/run.py lane
+  --corner tt`, the lane at PI code 12 once the centre's half-code rule moved it from 11; 4.0 % at code
+  11). Cause: the 64-fin samplers kick the LA output back by up to 29 mV just after each clock edge
+  (16 % of the swing), and with the trained instant now at the eye's centre that dip sits at the centre
+  phase where the eye height is read; the model had no kickback. Fix: a block run of the kickback (the
+  afe's output with both samplers clocked, `kick` in `model/blocks.py`) whose disturbance, signed by each
+  decision, the model adds to its sampler-input waveform after every clock edge: 1.5 % at tt on the same
+  lane data (`--analyse-only` on that run).
+
 ## Block runs of the model (`model/blocks.py`)
 
 - **The DAC's operating points fell back to gmin stepping** at every point of a DC sweep of a code voltage
@@ -229,7 +238,7 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
 
 ## Timing margin (bench `model`, row `timing_margin`)
 
-Unmet at ff after three recorded design attempts; met at tt and ss. Each attempt's figures come from
+Met at every corner after four attempts, the last in the logic. Each attempt's figures come from
 `signoff sim signoff/eurus_span.toml model --corner tt,ss,ff` on the tree of that attempt (scratch run
 folders; the committed figures are the CI run's, README).
 
@@ -264,12 +273,15 @@ folders; the committed figures are the CI run's, README).
   loads 0.152 at ff. A first form of the band limit, 400 fins of NMOS gate capacitance (whose pole would
   move with the load resistor only), was dropped: the operating points of the la and dac decks met
   singular matrices at the new devices' internal nodes at ss and ff.
-- **What is left: the centring.** At ff the 1e-12 openings at the trained code are 23.2 and 23.1 ps wide
-  (half-widths 0.186 and 0.185 UI), but the trained instant sits 2.6 and 4.3 ps before their centres.
-  The scan's error-free run (0 errors in 2048 bits a code) is a draw: from the model's bathtub, code 30
-  at ff is error-free with probability 0.08 and code 22 with 0.72, and this run took 30..53 where 31..54
-  was likelier; the centre (start + (length - 1) / 2, rounded down) then lands a code and a half early.
-  At tt and ss the trained instant is 1.2-2.9 ps early the same way. Next: a centre that does not lose
-  half a code when the run is even, and a longer count at the run's two edges only (the scan's time
-  allows about 10 us more within 100 us).
-
+- **Attempt 4 (logic): the centre's half-code rule.** At ff the 1e-12 openings at the trained code were
+  23.2 and 23.1 ps wide (half-widths 0.186 and 0.185 UI), but the trained instant sat 2.6 and 4.3 ps
+  before their centres, and the transistor lane showed the same (the sampling instant 2.7 / 2.4 / 3.9 ps
+  before the transistor eye's centre at tt / ss / ff, against the project row's 3.9). The winners' runs
+  were 24 codes long at every corner, and for an even run the centre, start + (length - 1) / 2, always
+  took the lower of the two middle codes. The scan's error-free run is also a draw (0 errors in 2048
+  bits a code): from the model's bathtub, code 30 at ff is error-free with probability 0.08 and code 22
+  with 0.72, and this run took 30..53 where 31..54 was likelier. Fix (`rtl/seq.sv`, step 4): for an even
+  run the sequencer counts the errored words at the run's two outer neighbours and keeps the middle code
+  on the cleaner side (equal counts keep the lower); planted bug `centre_rounds_down`. Result: **0.158
+  UI at ff** (setting 8, PI 42), 0.229 at tt, 0.253 at ss; with doubled wire loads 0.227 / 0.259 / 0.152;
+  training 0.5 us longer (82.4 us).
