@@ -55,35 +55,35 @@ the real-number model, every other figure comes from transistors.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
-| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 9, 37, 32 | 7, 36, 31 | 10, 39, 31 | – | `lane` |
-| eye at the sampler input, long | height, width | 286.3 mV, 0.888 UI | 256.1 mV, 0.884 UI | 242.8 mV, 0.868 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled (stretch) | height, width | – | 257.6 mV, 0.880 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
-| energy | pJ/bit, all supplies and bench clock sources | 0.325 | 0.273 | 0.378 | ≤ 1.2 (tt) | `lane` |
-| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 7.7 % (+7.7) | 5.7 % (+5.7) | 5.8 % (+5.8) | ≤ 20 % | `lane` |
-| the same at the CTLE output, before the LA limits (project) | % (signed) | 0.33 (+0.33) | 0.95 (+0.95) | 0.09 (+0.09) | ≤ 20 % | `lane` |
-| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.44 | 0.52 | 0.99 | ≤ 3.906 (2 PI steps) | `lane` |
-| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.17, −0.05, −0.25 | +0.25, +0.05, −0.50 | +0.19, −0.20, −0.50 | – | `lane` |
-| timing margin at 1e-12, long, trained phase (model) | UI | 0.192 | 0.190 | **0.0096** | ≥ 0.15 | `model` |
-| training time from reset (model), long / short | µs | 81.94 / 81.87 | 81.96 / 81.85 | 81.97 / 81.91 | ≤ 100 | `model` |
+| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 531 | 0 / 531 | 0 / 532 | 0; ≥ 508 | `lane` |
+| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 6, 12, 32 | 6, 12, 32 | 8, 42, 32 | – | `lane` |
+| eye at the sampler input, long | height, width | 250.7 mV, 0.876 UI | 208.8 mV, 0.884 UI | 252.3 mV, 0.856 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled (stretch) | height, width | – | 203.4 mV, 0.872 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
+| energy | pJ/bit, all supplies and bench clock sources | 0.327 | 0.274 | 0.381 | ≤ 1.2 (tt) | `lane` |
+| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 1.5 % (+1.5) | 4.9 % (−4.9) | 8.0 % (−8.0) | ≤ 20 % | `lane` |
+| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.23 (+1.23) | 0.99 (+0.99) | 0.40 (+0.40) | ≤ 20 % | `lane` |
+| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.86 | 1.38 | 2.55 | ≤ 3.906 (2 PI steps) | `lane` |
+| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | −0.01, +0.07, −0.75 | −0.10, +0.17, −0.50 | +0.06, +0.09, −0.50 | – | `lane` |
+| timing margin at 1e-12, long, trained phase (model) | UI | 0.229 | 0.253 | 0.158 | ≥ 0.15 | `model` |
+| training time from reset (model), long / short | µs | 82.38 / 81.92 | 82.31 / 81.90 | 82.39 / 82.44 | ≤ 100 | `model` |
 | offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
 | model assertions | failures | 0 | 0 | 0 | 0 | `model` |
-| trained codes, short channel (model) | setting, PI code, DAC code | 2, 19, 31 | 0, 16, 31 | 0, 24, 32 | – | `model` |
-| the logic's self-checking bench | failures / checks | 0 / 1604 | | | 0 | `logic` |
+| trained codes, short channel (model) | setting, PI code, DAC code | 0, 25, 32 | 0, 23, 32 | 2, 24, 32 | – | `model` |
+| the logic's self-checking bench | failures / checks | 0 / 2124 | | | 0 | `logic` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.2 | −5.3 / +0.1 | −2.8 / −0.4 | – (second review, case 5) | `lane` |
-| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.03 | 0.0003 | 0.07 | ≤ 5 | `lane` |
-| return loss 0.1-8 GHz | worst dB | −13.86 | −11.35 | −14.55 | ≤ −10 | `rx_ac` |
-| the same, every wire load doubled (stretch) | worst dB | −13.84 | −11.34 | −14.54 | ≤ −10 | `rx_ac` at wire = 2 |
-| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.43 / 16.27 | 0.75 / 14.01 | 0.16 / 15.32 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
-| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 15.0 | 13.1 | 17.3 | budget ≤ 20 | `rx_ac` |
-| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | −150.7 | −104.1 | −175.6 | ≤ −52 | `rx_ac` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.2 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
+| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.04 | 0.07 | 0.07 | ≤ 5 | `lane` |
+| return loss 0.1-8 GHz | worst dB | −13.84 | −11.36 | −14.54 | ≤ −10 | `rx_ac` |
+| the same, every wire load doubled (stretch) | worst dB | −13.83 | −11.35 | −14.53 | ≤ −10 | `rx_ac` at wire = 2 |
+| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.68 / 17.64 | 0.25 / 13.61 | 0.51 / 18.27 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
+| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 15.1 | 13.1 | 17.5 | budget ≤ 20 | `rx_ac` |
+| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | −152.1 | −105.8 | −176.6 | ≤ −52 | `rx_ac` |
 | channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `channel` |
 | channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `channel` |
 | channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `channel` |
 | LA gain (project, DR6), driven by the CTLE | dB | 18.41 | 15.14 | 17.91 | ≥ 12 | `la` |
-| LA bandwidth (project) | GHz | 28.3 | 26.3 | 33.2 | ≥ 20 | `la` |
-| LA swing (project) | mVppd | 337 | 346 | 322 | 250-350 | `la` |
+| LA bandwidth (project) | GHz | 27.8 | 25.8 | 32.7 | ≥ 20 | `la` |
+| LA swing (project) | mVppd | 337 | 345 | 322 | 250-350 | `la` |
 | offset DAC step at the LA input, CTLE as its load | mV | 1.067 | 0.972 | 1.174 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
@@ -91,10 +91,10 @@ the real-number model, every other figure comes from transistors.
 | sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.98, 0.62 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
 | PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.53; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
 
-Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the timing margin at
-ff (the long channel's eye at the LA input is 42 mV at ff against 2.67 mV rms of noise there;
-`docs/failures.md`, "Timing margin") and the PI's INL at ss and ff. With every wire load doubled the
-model's margin is 0.176 / 0.194 / 0.016 UI (`model` at wire = 2, stretch row `timing_margin_wire2x`).
+Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the PI's INL at ss
+and ff. With every wire load doubled the model's margin is 0.227 / 0.259 / 0.152 UI (`model` at wire =
+2, stretch row `timing_margin_wire2x`). The timing margin at ff was the last row of the logic-and-model
+issue to be met: four attempts (`docs/failures.md`, "Timing margin") took it from 0.0096 to 0.158 UI.
 
 The training trace (the 16 x 32 eye-scan maps of both channels and the trained codes) is
 `docs/training_tt.png`, the bathtub at the long channel's trained codes `docs/bathtub_tt.png`, both from
@@ -119,7 +119,7 @@ and `signoff`:
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
-within 200 CPU-minutes; the run of `.ci/run` on a clean clone of f943870 took 158.8, in 24.5 minutes on 8 cores). `.ci/run` installs the
+within 200 CPU-minutes; the run of `.ci/run` on a clean clone of a814710 took 139.9, in 21.1 minutes on 8 cores). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off
