@@ -40,8 +40,8 @@ training left in the registers, every received bit compared with the bit sent.
 | `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `rx_logic` (the register map is in `regs.sv`) |
 | `model/` | the real-number model (`far_end`, `channel`, `frontend`, `la`, `os_dac`, `sampler`, `pi`, `demux`, `lane_model`, `tb_top`, `rnm_pkg`), its runner `rnm.py`, the block runs `blocks.py`, and `run.py`, the one script of the `model` and `lane` benches |
 | `channel/` | the long and short channels as RLGC ladders (`ladder.py` writes `long.sp` and `short.sp`), and their bench `check.py` |
-| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `standin/`, the ideal stand-in of each leaf |
-| `tests/` | `test_compare.py` (the bit comparison), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
+| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `standin/`, the ideal stand-in of each leaf |
+| `tests/` | `test_compare.py` (the bit comparison), `test_tables.py` (the hand-written decks `rx_ac.sp` and `la.sp` carry the boost table's codes), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the list of what is not met or not built |
 | `docs/` | `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `plan.md`, plots |
 
