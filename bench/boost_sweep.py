@@ -24,6 +24,7 @@ It prints the table with each setting's boost at the three corners and, with --w
 netlist/boost_table.txt (a generated file: its header names this script).
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -59,7 +60,8 @@ def sweep(corner):
         # the 16-copy deck's operating point can meet a singular matrix on its first iteration (which
         # benchlib refuses); the same pairs in another order number the nodes otherwise: up to 4 orders
         for turn in range(4):
-            blocks.CODES = group[turn * 5:] + group[:turn * 5] if turn % 2 == 0 else (group[turn * 5:] + group[:turn * 5])[::-1]
+            order = group[turn * 5:] + group[:turn * 5]          # rotated by 5 a turn, odd turns reversed
+            blocks.CODES = order[::-1] if turn % 2 else order
             try:
                 res = blocks.run_fe(ctx)
                 break
@@ -144,7 +146,6 @@ def write_table(path, b, g, cost):
              f"# setting 15 >= {MIN_B15_SS} dB at ss; holds R {REQUIRED[0]} C {REQUIRED[1]} (the long channel's pair at ff);",
              "# least sum of (largest corner step)^4, then highest DC gain.",
              "# Boost at 8 GHz over DC gain, dB, ss / tt / ff, and DC gain at ss (dB):"]
-    import math
     for s, p in enumerate(path):
         lines.append(f"#   {s:2d}: R {p[0]:2d} C {p[1]:2d}  {b[p][0]:6.2f} / {b[p][1]:6.2f} / {b[p][2]:6.2f}"
                      f"   ({20 * math.log10(g[p]):+.1f})")

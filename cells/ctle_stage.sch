@@ -305,8 +305,9 @@ C {capa.sym} 2550 900 0 0 {name=CW18 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 2550 870 0 0 {name=l153 lab=xb3}
 C {lab_pin.sym} 2550 930 0 0 {name=l154 lab=vss}
 T {band limit: 30 fF from each output to vss; with the stage's own load (next input pair, drains, wires, about
-20 fF) the load pole moves from above 40 GHz to about 16 GHz at tt (12 at ss, 23 at ff), so the CTLE peaks
-near 8-10 GHz instead of 16-26 GHz and the pad noise above Nyquist is not amplified (timing margin at ff)} 2800 -660 0 0 0.2 0.2 {}
+20 fF by hand) the load pole moves from above 40 GHz to about 16 GHz at tt (hand estimate). The front end then
+peaks at 7-10 GHz at tt, 5-7 at ss, 10-14 at ff (model block run fe_ac, settings 0-15) instead of 16-26 GHz, so
+the pad noise above Nyquist is not amplified (timing margin at ff)} 2800 -660 0 0 0.2 0.2 {}
 C {capa.sym} 3000 -500 0 0 {name=CLP value="\{30f*cscale\}" m=1}
 C {lab_pin.sym} 3000 -530 0 0 {name=l155 lab=outp}
 C {lab_pin.sym} 3000 -470 0 0 {name=l156 lab=vss}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l2d lab=mb}
 C {lab_pin.sym} 180 400 0 0 {name=l2g lab=inn}
 C {lab_pin.sym} 220 430 0 0 {name=l2s lab=t}
 C {lab_pin.sym} 220 400 0 0 {name=l2b lab=vss}
-T {latch NMOS: 8 fins, half the pair, strong regeneration without much load on ma} -360 240 0 0 0.2 0.2 {}
+T {latch NMOS: 8 fins (half the first 16-fin pair, an eighth of the 64-fin one; kept: the slice bench's timing rows at ss, tt, ff stayed met), strong regeneration without much load on ma} -360 240 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} -200 200 0 0 {name=N3 model=nmos_lvt nfin=8}
 C {lab_pin.sym} -180 170 0 0 {name=l3d lab=oa}
 C {lab_pin.sym} -220 200 0 0 {name=l3g lab=ob}

@@ -608,6 +608,18 @@ def unwrap_steps(delay):
 # run: sampler aperture
 
 SAMP_TC = 100e-12           # the sampler decks' clock crossing (see samp_deck)
+
+
+def precharge_nodeset(copies):
+    """A .nodeset line (a first guess for the operating point, not held) at the precharged state of
+    sampler copies given as (instance name, qp node, qn node, the bit the latch holds): ma, mb, oa, ob
+    at vdd, ia, ib at 0, the SR latch holding that bit. In precharge the latch's two states both solve
+    the operating point; with the 64-fin pair Newton's first steps from zero met singular matrices."""
+    parts = []
+    for inst, qp, qn, bit in copies:
+        parts.append(f"v({inst}.ma)={{vdd}} v({inst}.mb)={{vdd}} v({inst}.oa)={{vdd}} v({inst}.ob)={{vdd}} "
+                     f"v({inst}.ia)=0 v({inst}.ib)=0 v({qp})={'{vdd}' if bit else 0} v({qn})={0 if bit else '{vdd}'}")
+    return ".nodeset " + " ".join(parts)
 KICK_T0 = -2e-12            # the kick table's start and span after a sampler clock's vdd/2 crossing (run_kick)
 KICK_SPAN = 60e-12
 
@@ -617,11 +629,9 @@ def samp_deck(ctx, name, steps, la, edge, t_ramp):
     differential, a linear ramp of t_ramp) centred at steps[j]; all clocked by one ideal source that
     replays ck's edge from the pi run, its vdd/2 crossing at T_C.
 
-    The operating point (clock low: precharge) has a node set, a first guess that is not held, at the
-    precharged state of each copy: ma, mb, oa, ob at vdd, ia, ib at 0, and the SR latch holding a 0 (qp
-    low, the decision of the input before its step). In precharge the latch's two states both solve
-    the operating point; with the 64-fin pair Newton's first steps from zero met singular matrices on
-    the way (at ss, tt and ff, with and without doubled wire loads), and so did a clock high at t = 0."""
+    The operating point (clock low: precharge) has a node set at the precharged state of each copy
+    (precharge_nodeset), the latch holding a 0 (the decision of the input before its step); without it
+    the operating point met singular matrices at ss, tt and ff, and so did a clock high at t = 0."""
     T_C = SAMP_TC
     amp = la["swing"] / 2                       # differential half swing (V)
     cm = la["out_cm"]
@@ -637,9 +647,7 @@ def samp_deck(ctx, name, steps, la, edge, t_ramp):
                   f"Vn{j} n{j} 0 PWL(0 {cm + amp / 2:.6f} {a:.6e} {cm + amp / 2:.6f} {b:.6e} {cm - amp / 2:.6f})",
                   f"Xs{j} p{j} n{j} ck qp{j} qn{j} vdd 0 sampler",
                   f"Cqp{j} qp{j} 0 {{0.15f*wire}}", f"Cqn{j} qn{j} 0 {{0.15f*wire}}"]
-    lines += [".nodeset " + " ".join(f"v(xs{j}.ma)={{vdd}} v(xs{j}.mb)={{vdd}} v(xs{j}.oa)={{vdd}} v(xs{j}.ob)={{vdd}} "
-                                     f"v(xs{j}.ia)=0 v(xs{j}.ib)=0 v(qp{j})=0 v(qn{j})={{vdd}}"
-                                     for j in range(len(steps)))]
+    lines += [precharge_nodeset([(f"xs{j}", f"qp{j}", f"qn{j}", 0) for j in range(len(steps))])]
     lines += [".control", f"tran 0.5p {(T_C + 100e-12) * 1e12:.0f}p 0 1p"]
     lines += [f"let dq{j} = v(qp{j})-v(qn{j})" for j in range(len(steps))]
     lines += [f"let e{j} = dq{j}[length(dq{j})-1]" for j in range(len(steps))]
@@ -713,9 +721,7 @@ def run_kick(ctx, edge):
               "Cwq0p q0p 0 {0.15f*wire}", "Cwq0n q0n 0 {0.15f*wire}",
               "Cwq1p q1p 0 {0.15f*wire}", "Cwq1n q1n 0 {0.15f*wire}",
               "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}"]
-    lines += [".nodeset " + " ".join(f"v(xs{j}k.ma)={{vdd}} v(xs{j}k.mb)={{vdd}} v(xs{j}k.oa)={{vdd}} "
-                                     f"v(xs{j}k.ob)={{vdd}} v(xs{j}k.ia)=0 v(xs{j}k.ib)=0 v(q{j}p)={{vdd}} v(q{j}n)=0"
-                                     for j in range(2))]
+    lines += [precharge_nodeset([(f"xs{j}k", f"q{j}p", f"q{j}n", 1) for j in range(2)])]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.25p {tstop:.6e} 0 0.5p",
               f"let vs = v({op})-v({on})", "wrdata kick.dat vs", "echo DONE", ".endc", ".end"]

@@ -437,17 +437,19 @@ module lane_model (
     // decision it takes there (the decision node at the edge + aperture against its threshold)
     for (int m = -2; real'(m) * tclk < tend; m++) begin
       for (int x = 0; x < 2; x++) begin
-        real te, td, vd;
-        int id, ia, ib;
+        real te, td, vd, ap, thr, kt0;
+        int id, ia, ib, nk;
         logic dcs;
-        te = real'(m) * tclk + ((x == 0) ? u_pi.phi : u_pi.phib);
-        td = te + ((x == 0) ? u_sa.ap : u_sb.ap);
+        if (x == 0) begin te = u_pi.phi;  ap = u_sa.ap; thr = u_sa.thr(u_la.gain); kt0 = u_sa.kick_t0; nk = u_sa.nkick; end
+        else        begin te = u_pi.phib; ap = u_sb.ap; thr = u_sb.thr(u_la.gain); kt0 = u_sb.kick_t0; nk = u_sb.nkick; end
+        te = te + real'(m) * tclk;
+        td = te + ap;
         id = int'($floor(td / dt));
         if (id < 0 || id + 1 >= npts) continue;
         vd = v2a[id] + (td / dt - real'(id)) * (v2a[id + 1] - v2a[id]);
-        dcs = (vd - ((x == 0) ? u_sa.thr(u_la.gain) : u_sb.thr(u_la.gain))) > 0.0;
-        ia = int'($ceil((te + ((x == 0) ? u_sa.kick_t0 : u_sb.kick_t0)) / dt));
-        ib = ia + ((x == 0) ? u_sa.nkick : u_sb.nkick);
+        dcs = vd - thr > 0.0;
+        ia = int'($ceil((te + kt0) / dt));
+        ib = ia + nk;
         if (ia < 0) ia = 0;
         if (ib > npts) ib = npts;
         for (int n = ia; n < ib; n++)

@@ -152,6 +152,12 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
 - **The os_dac stand-in had the opposite polarity to the cell** (a higher code lowered outp - outn). Fix:
   the stand-in follows the cell (and its 3 uA unit).
 
+- **The strongest boost read 11.9 dB at ss after the boost table changed** (`signoff sim ... rx_ac`,
+  against 12). Cause: `bench/rx_ac.sp` is a hand-written deck whose afe copies carry the R and C code
+  levels written out, and they still held the old table's codes (settings 0 and 15 as R 13 C 6 and R 0 C
+  9). Fix: the copies rewritten from the table (13.6 dB at ss), the same for `bench/la.sp`'s CTLE, and
+  `tests/test_tables.py` in `make test`, which fails when either deck and the table differ.
+
 ## Input isolation (bench `rx_ac`, second review case 4)
 
 - **NMOS series switches** at the pads' common mode (0.686 x vdd) would be about 110 kohm a fin. Fix: PMOS
