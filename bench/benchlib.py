@@ -9,6 +9,7 @@ from the .param lines of bench/clocks.sp). The lane and model script (model/run.
 (bench/sweep.py), the slice and channel checks import it; it imports none of them.
 """
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import re
 import subprocess
 import time

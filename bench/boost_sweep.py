@@ -23,6 +23,8 @@ select: the 16 settings as a path through the pairs, setting 0 the weakest boost
 It prints the table with each setting's boost at the three corners and, with --write, writes
 netlist/boost_table.txt (a generated file: its header names this script).
 """
+import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import argparse
 import math
 import sys

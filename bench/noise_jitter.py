@@ -29,9 +29,10 @@ Definitions
              (architecture "Budgets", timing row); noise-free eye width needed = 2 x that / UI; and the
              margin left by a measured noise-free eye (--eye-ui) = eye/2 - (7.03 x total + 3.7 ps).
 """
+import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 

@@ -4,6 +4,7 @@ folder: $SIGNOFF_DIR under signoff, else the current folder or the folder given 
 figures as "name = number", and writes pi_delay.csv (code, delay from the bench I clock's rising zero
 crossing to ck's rising 50 % crossing, in ps) beside it for the model. Exits non-zero on missing rows."""
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import sys
 
 T_PS = 125.0          # 8 GHz period

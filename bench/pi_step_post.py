@@ -17,6 +17,7 @@ Lines starting with '#' are diagnostics. Exits non-zero, printing no figure, whe
 file is missing or short, the code sequence seen is not the one intended, or a figure can't be computed.
 """
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import sys
 
 import numpy as np

@@ -17,6 +17,7 @@ Prints, as "name = number":
 Exits non-zero if the file is missing or short.
 """
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import sys
 
 import numpy as np

@@ -10,10 +10,11 @@ Chosen by simulation at tt, not by training (training replaces this later):
   3. DAC code 32 (offset binary zero: no mismatch at tt).
 Runs go in $SIGNOFF_DIR/sweep (default build/sweep); the header and netlist come as for `lane`.
 """
+import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import concurrent.futures as cf
 import datetime
 import math
-import os
 import shutil
 from pathlib import Path
 

@@ -13,13 +13,13 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=qp}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=qn}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
-T {tail: 16 fins, about 0.6 mA peak at tt (0.4 at ss), so the input pair's discharge of ma mb starts within a few ps; kept at 16 with the 64-fin pair: the decision comes 1-3 ps later (ss: 49.7 against 48.9 ps at 0.5 mV in, 38.9 against 36.0 ps at 150 mV) and the slice's demux margins stay 63.0 / 51.8 ps at ss; 32 fins would win the 3 ps back but load ck with 16 more fins and kick the LA output harder (28 against 23 mV at ss)} 60 640 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 600 0 0 {name=N0 model=nmos_lvt nfin=16}
+T {tail: 8 fins (was 16), about 0.3 mA peak at tt: at a lower current the input pair builds more difference on ma mb before the latch takes over, so the latch NMOS's threshold counts less (threshold shift per mV of N3's threshold, tt, +10 mV on each device in turn: 0.78 with 16 fins here and 8 in N3, 0.68 with 8 here and 16 in N3); with N3/N4 at 16 fins the sampler's offset sigma at its input fell from 11.5 to 8.5 mV over the mismatch run's 100 samples and the trimmed offset from 21.7 to 11.9 mV; the slice bench at ss keeps 0 errors and its 63.0 / 51.8 ps demux margins. 6 fins took the trimmed offset to 11.2 mV but the model's margin at ff to 0.128 UI (docs/failures.md)} 60 640 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 0 600 0 0 {name=N0 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 570 0 0 {name=l0d lab=t}
 C {lab_pin.sym} -20 600 0 0 {name=l0g lab=clk}
 C {lab_pin.sym} 20 630 0 0 {name=l0s lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l0b lab=vss}
-T {input pair: 64 fins a side (was 16) to halve the offset: sigma 20 mV/sqrt(64) = 2.5 mV a device, 3.5 mV the pair (3 sigma 10.6 mV); puts 1.4 fF a side on the LA output while precharging and 4.2 fF while evaluating (tt, AC at 8 GHz); its kickback on the LA output is 16 % of the signal just after the clock edge, under 1 mV within 31 ps} -360 440 0 0 0.2 0.2 {}
+T {input pair: 64 fins a side (was 16): sigma 20 mV/sqrt(64) = 2.5 mV a device, about 2.3 mV each at the input (mismatch run); puts 1.4 fF a side on the LA output while precharging and 4.2 fF while evaluating (tt, AC at 8 GHz); 128 fins would take the sampler sigma lower still but double that load on the LA} -360 440 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} -200 400 0 0 {name=N1 model=nmos_lvt nfin=64}
 C {lab_pin.sym} -180 370 0 0 {name=l1d lab=ma}
 C {lab_pin.sym} -220 400 0 0 {name=l1g lab=inp}
@@ -31,14 +31,14 @@ C {lab_pin.sym} 220 370 0 0 {name=l2d lab=mb}
 C {lab_pin.sym} 180 400 0 0 {name=l2g lab=inn}
 C {lab_pin.sym} 220 430 0 0 {name=l2s lab=t}
 C {lab_pin.sym} 220 400 0 0 {name=l2b lab=vss}
-T {latch NMOS: 8 fins (half the first 16-fin pair, an eighth of the 64-fin one; kept: the slice bench's timing rows at ss, tt, ff stayed met), strong regeneration without much load on ma} -360 240 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} -200 200 0 0 {name=N3 model=nmos_lvt nfin=8}
+T {latch NMOS: 16 fins (was 8): the largest share of the sampler's offset (20 mV/sqrt(8) x 0.78 = 5.5 mV each at 8 fins); at 16 fins with the 8-fin tail 3.4 mV each (threshold shift per mV 0.68); 32 fins with the 16-fin tail gave no gain (the shift per mV rose to 1.43); the slice's timing rows at ss and ff stay met} -360 240 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} -200 200 0 0 {name=N3 model=nmos_lvt nfin=16}
 C {lab_pin.sym} -180 170 0 0 {name=l3d lab=oa}
 C {lab_pin.sym} -220 200 0 0 {name=l3g lab=ob}
 C {lab_pin.sym} -180 230 0 0 {name=l3s lab=ma}
 C {lab_pin.sym} -180 200 0 0 {name=l3b lab=vss}
 T {latch NMOS: matches N3} 260 240 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 200 200 0 0 {name=N4 model=nmos_lvt nfin=8}
+C {cells/sym/nfet.sym} 200 200 0 0 {name=N4 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 220 170 0 0 {name=l4d lab=ob}
 C {lab_pin.sym} 180 200 0 0 {name=l4g lab=oa}
 C {lab_pin.sym} 220 230 0 0 {name=l4s lab=mb}

@@ -44,9 +44,10 @@ corner in all):
   check     self-check: far end + long channel + afe at setting 10, one +1 bit, transient; the pulse at
             the LA input against ch_long_p convolved with fe_h_10 (peak, its time, rms over -4..+8 UI).
 """
+import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import argparse
 import math
-import os
 import re
 import sys
 import threading
@@ -494,21 +495,31 @@ def la_noise(la, fe):
 # run: PI and clocks on the real load
 
 def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
-    """clkgen driving the slice (samplers, retiming latches, demultiplexers: with the demultiplexers taken
-    out, a third fewer devices, the transient's operating point at ff met a singular matrix at a divider
-    node), the bias cell giving vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA output's
-    common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The six code lines
-    step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
+    """clkgen (pi, c2mos, the first divider) driving the slice's samplers and retiming latches, the bias
+    cell giving vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA
+    output's common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The six
+    code lines step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
 
-    Cost: the PI alone has about 300 devices; the run costs about 10 CPU-s a simulated ns (max step 2 ps,
-    which moved the ck edge 0.25 ps against a 1 ps max step at tt). Each code holds for W = 1.5 clock
-    periods + one PI step (T/64): the windows slide with the phase law, so the PI output's zero crossings
-    sit at the same offsets u, u + T/2, u + T after every code change (ck and ckb in turn). The first
-    change is placed so that u is near a quarter period (the change falls between two crossings, never on
-    one: a change on a crossing bends that edge and the c2mos input coupling carries the error on for
-    hundreds of ps; that was seen, up to 1.6 ps). Of each code the two rises from 95 ps after its change
-    to 220 ps after it are taken (crossings 94 and 156 ps after the change), one ck and one ckb; the run
-    fails if a window holds any other count. One period a code cannot keep both crossings that clear."""
+    clkgen and the slice are taken from netlist/ as written, less what hangs on ck4 and ck2 alone and so
+    loads neither ck nor ckb: the slice's two demultiplexers and its ck2g buffer, clkgen's second
+    divider (225 of 615 devices). Left out, with no load put in their place, the phase law moved by at
+    most 0.0014 ps at tt, ss and ff (0.0005 ps at ss and ff with doubled wire loads) and the time points
+    stayed the same; the CPU time fell to 0.55 of the whole deck's at tt. The operating point converged
+    at all five (a deck without the demultiplexers once met a singular matrix at a divider node at ff).
+    The retiming latches do load ck and ckb: without them the law moved by up to 0.17 ps.
+
+    Cost: the PI alone has about 300 devices; the run costs about 4 CPU-s a simulated ns at max step 2 ps
+    (2 ps moved the ck edge 0.25 ps against 1 ps at tt, and up to 0.18 ps against 1.5 ps). Each code
+    holds for W = 1.5 clock periods + one PI step (T/64): the windows slide with the phase law, so the PI
+    output's zero crossings sit at the same offsets u, u + T/2, u + T after every code change (ck and ckb
+    in turn). The first change is placed so that u is near a quarter period (the change falls between two
+    crossings, never on one: a change on a crossing bends that edge and the c2mos input coupling carries
+    the error on for hundreds of ps; that was seen, up to 1.6 ps). Of each code the two rises from 95 ps
+    after its change to 220 ps after it are taken (crossings 94 and 156 ps after the change), one ck and
+    one ckb; the run fails if a window holds any other count. The run ends with code 63's window. One
+    period a code (per = 1, the rises taken 40-160 ps after the change) is too short: the change is still
+    settling there, and the law moved by up to 2.2 ps (ck, the rise taken first) and 0.7 ps (ckb)
+    against 1.5 periods at tt."""
     vcm, vpp, src = benchlib.clock_levels()
     T = TCLK
     W = per * T + T / 64
@@ -519,9 +530,28 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
                                             # PI's crossings of code 0 lie near t = n T/2 (its phase law)
     tr = 10e-12
     tchg = [t_first + (k - 1) * W for k in range(1, 64)]    # change to code k at tchg[k-1]
-    tstop = t_first + 63 * W + take[1] + 5e-12
-    lines = ["* eurus-span blocks: PI + c2mos + dividers driving the slice, 64 codes (written by model/blocks.py)"]
+    tstop = tchg[-1] + take[1] + 5e-12      # the end of code 63's window
+    def trimmed(level, drop):
+        """.subckt LEVEL of netlist/LEVEL.sp, renamed LEVEL_pi, less the element lines for which drop(words)
+        holds; its ports stay (those left unused hang open, held by rshunt)."""
+        text = re.sub(r"\n\+", " ", (ROOT / "netlist" / f"{level}.sp").read_text())
+        m = re.search(rf"(?ims)^[ \t]*\.subckt\s+{level}\s.*?^[ \t]*\.ends\b", text)
+        if not m:
+            raise BenchError(f"netlist/{level}.sp has no .subckt {level}")
+        out = [ln for ln in m[0].splitlines() if not (ln.split() and drop(ln.split()))]
+        out[0] = re.sub(rf"(?i)\.subckt\s+{level}\s", f".subckt {level}_pi ", out[0])
+        out[-1] = f".ends {level}_pi"
+        return out
+    # what hangs on ck4 and ck2 alone: the slice's demux14 instances and its ck2g buffer (the devices and
+    # wire caps on g1, g2, ck2g), clkgen's second divider (the tspc_div2 clocked by ck4)
+    slc = trimmed("slice", lambda w: (w[0][0] in "Xx" and w[-1] == "demux14") or
+                  (w[0][0] in "NnCc" and bool({"g1", "g2", "ck2g"} & set(w[1:4]))))
+    clk = trimmed("clkgen", lambda w: w[0][0] in "Xx" and w[-1] == "tspc_div2" and w[1] == "ck4")
+    lines = ["* eurus-span blocks: PI + c2mos + first divider driving the slice's samplers and retiming, 64 codes "
+             "(written by model/blocks.py)"]
     lines += includes(ctx.header, ctx.netlist)
+    lines += ["* netlist/clkgen.sp less its second divider, netlist/slice.sp less its demultiplexers and ck2g"
+              " buffer (none of them loads ck or ckb)"] + clk + slc
     lines += benchlib.supplies()
     lines += ["Xbias iref vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}"]
     lines += benchlib.clock_sources(vcm, vpp)
@@ -539,9 +569,9 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
         lines.append(f"Vpi{k} pi{k} 0 PWL({body})")
     lines += ["* the slice's data inputs, static: LA output common mode, a held differential",
               f"Vsp sp 0 {data_cm + data_diff / 2:.6f}", f"Vsn sn 0 {data_cm - data_diff / 2:.6f}",
-              instance("Xclk", "clkgen", {**{p: p for p in subckt_ports("clkgen")}, "vss": "0"}),
+              instance("Xclk", "clkgen", {**{p: p for p in subckt_ports("clkgen")}, "vss": "0"}) + "_pi",
               instance("Xslc", "slice", {**{p: p for p in subckt_ports("slice")}, "inp": "sp", "inn": "sn",
-                                         "vss": "0"}),
+                                         "vss": "0"}) + "_pi",
               "* rx_lane's wire loads on the nets between the blocks",
               "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}", "Cwck4 ck4 0 {0.15f*wire}",
               "Cwck2 ck2 0 {0.15f*wire}", "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",
@@ -551,17 +581,21 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
               "TRAN_LINE",
               "let vi = v(ip)-v(in)",
               "wrdata pi.dat v(ck) v(ckb) vi", "echo DONE", ".endc", ".end"]
-    # max step 2 ps; where ngspice stops on "timestep too small" (ff: at 0.33 ns, a divider node, before
-    # any code change) the run is repeated with a smaller max step (1.5 ps, then 1 ps, the lane's own);
-    # the CPU time of every attempt counts
-    for i, ms in enumerate((maxstep, 1.5e-12, 1e-12)):
+    # max step 2 ps, 1.5 ps at ff: there the 2 ps run of the whole deck stopped on "timestep too small"
+    # (19 ps in; 21 ps in with doubled wire loads), so ff's law was made at 1.5 ps; the trimmed deck ran
+    # through at 2 ps at ff once, but its law lay up to 0.23 ps from the 1.5 ps one. Where ngspice stops
+    # on "timestep too small" the run is repeated with a smaller max step (1.5 ps, then 1 ps, the lane's
+    # own). A stopped attempt's CPU time is not in CPU (benchlib's runner raises before returning it).
+    first = min(maxstep, 1.5e-12) if ctx.corner == "ff" else maxstep
+    steps = [first] + [s for s in (1.5e-12, 1e-12) if s < first]
+    for i, ms in enumerate(steps):
         deck = "\n".join(lines).replace("TRAN_LINE", f"tran {min(ms, 1e-12):.3e} {tstop:.6e} 0 {ms:.3e}") + "\n"
         try:
             ngspice(deck, ctx.run_dir, "pi" if i == 0 else f"pi_retry{i}")
             used = ms
             break
         except BenchError as err:
-            if "too small" not in str(err) or i == 2:
+            if "too small" not in str(err) or i == len(steps) - 1:
                 raise
             print(f"# pi: max step {ms * 1e12:.1f} ps stopped on a too small time step; again at a smaller one")
     d = read_wrdata(ctx.run_dir / "pi.dat")
@@ -902,6 +936,10 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
     out.append(fmt("pi_ck", pi["ck"]))
     out.append(fmt("pi_ckb", pi["ckb"]))
     out.append(fmt("samp_ap", samp_ap))
+    # ck's rising edge of a settled code from the pi run (time from its vdd/2 crossing, voltage): not read
+    # by the model; the transistor benches that clock the samplers without the PI (afe_short) replay it
+    out.append(fmt("ck_edge_t", pi["edge"]["t"]))
+    out.append(fmt("ck_edge_v", pi["edge"]["v"]))
     out.append(fmt("kick_t0", KICK_T0))
     out.append(fmt("kick_v", kick))
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -10,8 +10,9 @@ case's results as the bench top prints them (the trained codes come through rx_l
 and works out the figures. Every case runs with the model's noise (the pad's 2 mV through each
 setting's response, fe_noise, and la_noise, at the decision node: the LA input through the LA's
 normalised taps), 0.5 ps rms RJ on each decision instant,
-and opposite sampler offsets: +10.6 mV on the 0-degree sampler and -10.6 mV on the 180-degree one at
-the sampler input (3 x the hand estimate of 3.5 mV sigma, the 64-fin pair; second review case 1, R3-3). The noise stays on
+and opposite sampler offsets: +18.0 mV on the 0-degree sampler and -18.0 mV on the 180-degree one at
+the sampler input (3 sigma of the half-difference of the two samplers' thresholds in the mismatch run;
+second review case 1, R3-3). The noise stays on
 while iso = 1 (the trim votes on noisy decisions); --iso-blocks-pad-noise leaves only la_noise then.
 
 Cases (channel, pattern, far end, input offset at the pad):
@@ -58,8 +59,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 RTL = ["prbs_gen", "capture", "deser", "prbs_chk", "seq", "regs", "rx_logic"]
 MODEL = ["far_end", "channel", "frontend", "la", "os_dac", "sampler", "pi", "demux", "lane_model", "tb_top"]
-SAMPLER_OFF_MV = 10.6       # 3 x the hand estimate of the samplers' offset sigma (3.5 mV: the 64-fin pair,
-                            # 20 mV/sqrt(64) = 2.5 mV a device), opposite signs
+SAMPLER_OFF_MV = 18.0       # opposite signs, at the sampler input: 3 sigma of the half-difference of the two
+                            # samplers' thresholds, the part of their offsets one trim cannot remove (each
+                            # sampler's sigma 8.47 mV over the mismatch bench's 100 samples: 3 x 8.47 /
+                            # sqrt(2); the worst half-difference there was 19.0 mV)
 IDLE_US = 10.0              # the far end's idle window in the idle cases
 WITHIN, BEYOND = 0.95, 1.05
 BER_WALL = 1e-12
@@ -160,7 +163,7 @@ def build(run_dir, log):
     return exe
 
 
-def case_args(name, c, params_path, run_dir, nbits, iso_quiet=False):
+def case_args(name, c, params_path, run_dir, nbits, iso_quiet=False, wave_case="a"):
     a = ["+iso_blocks_pad_noise"] if iso_quiet else []
     a += [f"+params={params_path}", f"+channel={c['channel']}", f"+idle_us={c['idle']}",
          f"+samp0_off_mv={SAMPLER_OFF_MV}", f"+samp1_off_mv={-SAMPLER_OFF_MV}", f"+in_off_mv={c['off_mv']:.6f}",
@@ -168,8 +171,11 @@ def case_args(name, c, params_path, run_dir, nbits, iso_quiet=False):
     if c["prbs31"]:
         a.append("+prbs31")
     if name == "a":
-        a += [f"+bathtub={run_dir / 'bathtub_long.txt'}", f"+wave={run_dir / 'model_wave_long.txt'}",
-              f"+inst={run_dir / 'model_inst_long.txt'}", f"+wave_bits={nbits}"]
+        a.append(f"+bathtub={run_dir / 'bathtub_long.txt'}")
+    if name == wave_case:           # a's (long) by default; afe_short asks for c's (short)
+        ch = c["channel"]
+        a += [f"+wave={run_dir / f'model_wave_{ch}.txt'}", f"+inst={run_dir / f'model_inst_{ch}.txt'}",
+              f"+wave_bits={nbits}"]
     return a
 
 
@@ -227,7 +233,7 @@ def margin_from_bathtub(path):
     return out, (ph, b0, b1)
 
 
-def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_quiet=False):
+def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_quiet=False, wave_case="a"):
     """Build the model, run the cases, return a dict of figures and per-case results."""
     t_wall = time.time()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -259,7 +265,7 @@ def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_qu
         while pending and len(running) < jobs:
             n = pending.pop(0)
             out = open(run_dir / f"case_{n}.txt", "w")
-            p = subprocess.Popen([str(exe)] + case_args(n, cdefs[n], params_path, run_dir, nbits, iso_quiet),
+            p = subprocess.Popen([str(exe)] + case_args(n, cdefs[n], params_path, run_dir, nbits, iso_quiet, wave_case),
                                  stdout=out, stderr=subprocess.STDOUT, cwd=run_dir)
             running.append((n, p, out, time.time()))
         time.sleep(0.05)
@@ -343,7 +349,8 @@ def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_qu
             f.write("#   scan map (bit c = PI code c error-free): "
                     + " ".join("-" if m is None else f"{m:08x}" for m in r["scan"]) + "\n")
     return dict(figures=fig, cases=results, run_dir=str(run_dir), bathtub=str(bt) if bt.exists() else None,
-                wave=str(run_dir / "model_wave_long.txt"), instants=str(run_dir / "model_inst_long.txt"))
+                wave=str(run_dir / f"model_wave_{cdefs[wave_case]['channel']}.txt"),
+                instants=str(run_dir / f"model_inst_{cdefs[wave_case]['channel']}.txt"))
 
 
 def bathtub_png(bt_path, png_path, title):

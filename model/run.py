@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""eurus-span benches: the whole transistor lane (`lane`).
+"""eurus-span benches: the whole transistor lane (`lane`), the model (`model`), the short channel
+(`afe_short`) and the doubled wire loads (`wire2x`).
 
     python3 model/run.py lane  [--standin all|NAME,NAME] [--png docs/eye_tt.png] [--bits N]
+    python3 model/run.py model [--png-bathtub F] [--png-trace F]
+    python3 model/run.py afe_short [--png F]     (the model's short-channel training, then the afe and
+                                                  the samplers in transistors at its codes)
+    python3 model/run.py wire2x                  (the model's margin at wire = 1 and wire = 2)
     (the tt code sweep, a design aid, is bench/sweep.py and takes the same options)
 
 Run from the repository root. Under signoff the environment gives SIGNOFF_DIR (the run folder),
@@ -19,8 +24,9 @@ bench quadrature clocks at 8 GHz, Iref 100 uA, codes from model/codes_tt.txt as 
 transient; d[7:0] are read at the safe edge of ck2g, words unpacked in the one written order (d0 the
 earliest bit) and compared with the sent PRBS7 over latency only. Figures printed as "name = number".
 """
-import argparse
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
+import argparse
 import re
 import subprocess
 import sys
@@ -335,11 +341,12 @@ def slice_edge_statement(path=None):
     return CAPTURE_EDGE
 
 
-def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
+def sampler_eye(d, bits, t0, flight):
+    """Where the bits are at the pad and at the sampler input (correlation at bit centres; bit 0's edge
+    leaves the far end at t0 and reaches the pad about a flight time later), and the eye at the sampler
+    input folded over the bits after SETTLE_BITS (the lane's and afe_short's)."""
     t = d["time"]
     res = {}
-    # -- where the bits are: at the pad and at the sampler input (correlation at bit centres); bit 0's
-    #    edge leaves the far end at t0 and reaches the pad about a flight time later
     t_pad = align(t, d["vpad"], bits, t0 + 0.5 * flight, t0 + 1.5 * flight + 20 * UI, step=1e-12)
     t_pad = align(t, d["vpad"], bits, t_pad - UI, t_pad + UI, step=0.25e-12)
     t_sp = align(t, d["vsamp"], bits, t_pad - 2 * UI, t_pad + 40 * UI, step=0.5e-12)
@@ -351,8 +358,15 @@ def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
     res["eye_height_mv"] = eye["height"] * 1e3
     res["eye_width_ui"] = eye["width"]
     res["eye"] = eye
-    res["t_sp"] = t_sp
+    res["t_pad"], res["t_sp"] = t_pad, t_sp
     res["first"], res["last"] = first, last
+    return res
+
+
+def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
+    t = d["time"]
+    res = sampler_eye(d, bits, t0, flight)
+    t_pad, t_sp, first, last, eye = res["t_pad"], res["t_sp"], res["first"], res["last"], res["eye"]
     # -- the sampler-0 clock edge against the eye centre (folded mod 1 UI)
     ck_r = crossings(t, d["vck"], vdd / 2, rising=True)
     ck_r = ck_r[ck_r > t_sp + first * UI]
@@ -465,7 +479,7 @@ def _model_modules():
     return blocks, rnm
 
 
-def model_run(run_dir, header, netlist, vdd, corner, cases=None):
+def model_run(run_dir, header, netlist, vdd, corner, cases=None, wave_case="a"):
     """Block runs of the transistor cells at this corner, then the real-number model with the RTL
     unchanged: training from reset on the cases given (all by default). The block runs' own report goes
     to blocks.log in the run folder; figures printed here come from the model's results."""
@@ -480,7 +494,7 @@ def model_run(run_dir, header, netlist, vdd, corner, cases=None):
     if not params.is_file():
         raise BenchError("the block runs wrote no model_params.txt (see blocks.log)")
     try:
-        res = rnm.run_model(params, run_dir / "rnm", cases, verbose=False)
+        res = rnm.run_model(params, run_dir / "rnm", cases, verbose=False, wave_case=wave_case)
     except rnm.ModelError as err:
         raise BenchError(f"model: {err}")
     res["params"] = rnm.read_params(params)
@@ -573,6 +587,22 @@ def trace_png(res, path, corner, made):
     print(f"# training trace written to {path}")
 
 
+def eye_compare(key, tt, v_t, tm, v_m, bits, res_t):
+    """The model's eye height against the transistors' over the same bits: each waveform aligned on the
+    bits by itself (the transistor one near res_t's sampler-input delay), both folded over first..last.
+    Returns KEY_eye_t_mv, KEY_eye_m_mv, KEY_centre_t, KEY_centre_m, KEY_err_signed_pct."""
+    first, last = res_t["first"], res_t["last"]
+    ta = align(tt, v_t, bits, res_t["t_sp"] - 3 * UI, res_t["t_sp"] + 3 * UI, step=0.25e-12)
+    tmod = align(tm, v_m, bits, ta - 4 * UI, ta + 4 * UI, step=0.25e-12)
+    eye_t = eye_of(tt, v_t, bits, ta, first, last)
+    eye_m = eye_of(tm, v_m, bits, tmod, first, min(last, int((tm[-1] - tmod) / UI) - 2))
+    if eye_t["height"] <= 0:
+        raise BenchError(f"the transistor eye at {key} is closed ({eye_t['height'] * 1e3:.1f} mV): no agreement to judge")
+    return {f"{key}_eye_t_mv": eye_t["height"] * 1e3, f"{key}_eye_m_mv": eye_m["height"] * 1e3,
+            f"{key}_centre_t": eye_t["centre"], f"{key}_centre_m": eye_m["centre"],
+            f"{key}_err_signed_pct": (eye_m["height"] - eye_t["height"]) / eye_t["height"] * 100}
+
+
 def model_compare(d, bits, res_t, res_m, codes, t0, vdd):
     """The model against the transistor lane at the trained codes (R3-1, R3-2, DR4): eye heights at the
     sampler input and at the CTLE output (before the LA limits), the transistor sampling instants against
@@ -585,15 +615,7 @@ def model_compare(d, bits, res_t, res_m, codes, t0, vdd):
     tm = w[:, 0] + t0
     first, last = res_t["first"], res_t["last"]
     for key, col_m, v_t in (("samp", 3, d["vsamp"]), ("ctle", 1, d["vctle"])):
-        tt = d["time"]
-        ta = align(tt, v_t, bits, res_t["t_sp"] - 3 * UI, res_t["t_sp"] + 3 * UI, step=0.25e-12)
-        tmod = align(tm, w[:, col_m], bits, ta - 4 * UI, ta + 4 * UI, step=0.25e-12)
-        eye_t = eye_of(tt, v_t, bits, ta, first, last)
-        eye_m = eye_of(tm, w[:, col_m], bits, tmod, first, min(last, int((tm[-1] - tmod) / UI) - 2))
-        out[f"{key}_eye_t_mv"], out[f"{key}_eye_m_mv"] = eye_t["height"] * 1e3, eye_m["height"] * 1e3
-        out[f"{key}_centre_t"], out[f"{key}_centre_m"] = eye_t["centre"], eye_m["centre"]
-        signed = (eye_m["height"] - eye_t["height"]) / eye_t["height"] * 100
-        out[f"{key}_err_signed_pct"] = signed
+        out.update(eye_compare(key, d["time"], v_t, tm, w[:, col_m], bits, res_t))
     # transistor sampling instants: each sampler's clock crossing at its pin plus the aperture offset
     ap = p["samp_ap"][0]
     t_lo = res_t["t_sp"] + first * UI
@@ -618,6 +640,186 @@ def model_compare(d, bits, res_t, res_m, codes, t0, vdd):
     return out
 
 
+# ----------------------------------------------------------------------------------------------------
+# bench afe_short: the short channel at its trained codes, front end and samplers in transistors (DR4)
+
+AFE_CLOCK_START = 100e-12   # both sampler clocks are held low (precharge) until here: the operating point
+                            # is found with both samplers precharged (precharge_nodeset), as the block runs do
+
+
+def sampler_clock(pts_edge, t_rise0, tclk, tstop, t_start):
+    """PWL of an ideal sampler clock: the PI run's settled ck edge (time from its vdd/2 crossing, cut to
+    +-25 ps) replayed at every rise t_rise0 + n tclk after t_start, and mirrored for every fall half a
+    period later; low before the first rise. Returns (PWL text, the rise times)."""
+    te, ve = pts_edge
+    cut = np.abs(te) <= 25e-12
+    te, ve = te[cut], ve[cut]
+    lo, hi = float(ve[0]), float(ve[-1])
+    vf = lo + hi - ve
+    n0 = int(np.ceil((t_start + 25e-12 - t_rise0) / tclk))
+    rises, pts = [], [(0.0, lo)]
+    n = n0
+    while t_rise0 + n * tclk + 25e-12 < tstop:
+        tr = t_rise0 + n * tclk
+        rises.append(tr)
+        pts += list(zip(tr + te, ve)) + list(zip(tr + tclk / 2 + te, vf))
+        n += 1
+    if not rises:
+        raise BenchError("afe_short: no sampler clock rise within the run")
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts), np.array(rises)
+
+
+def afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, ckb_pwl):
+    """Far end, the short channel, the afe (rx_term, rx_iso, CTLE, LA with its DAC, bias) at the trained
+    codes, rx_lane's wire caps on the LA outputs and the slice's two samplers on them, clocked by ideal
+    sources at the trained PI code's instants; each sampler's outputs carry wire caps."""
+    lines = ["* eurus-span afe_short bench: far end, short channel, afe and both samplers (written by model/run.py)",
+             f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
+    lines += far_end(bits, t0)
+    lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies()
+    lines += [l for l in code_sources(codes, None) if not l.startswith("Vpi")]     # no PI here
+    lines += ["Viso iso 0 0",
+              "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
+              "* rx_lane's wire caps between the blocks",
+              "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}", "Cwvbn vbn 0 {0.15f*wire}",
+              "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}",
+              "* the slice's two samplers (0 deg on ck, 180 deg on ckb), ideal clocks at the trained PI code",
+              "Xs0 sp sn ck s0p s0n vdd 0 sampler", "Xs180 sp sn ckb s1p s1n vdd 0 sampler",
+              "Cws0p s0p 0 {0.15f*wire}", "Cws0n s0n 0 {0.15f*wire}",
+              "Cws1p s1p 0 {0.15f*wire}", "Cws1n s1n 0 {0.15f*wire}",
+              f"Vck ck 0 PWL({ck_pwl})", f"Vckb ckb 0 PWL({ckb_pwl})"]
+    blocks, _ = _model_modules()
+    lines += [blocks.precharge_nodeset([("xs0", "s0p", "s0n", 0), ("xs180", "s1p", "s1n", 0)])]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.5p {tstop:.6e} 0 1p",
+              "let vpad = v(padp)-v(padn)", "let vsamp = v(sp)-v(sn)",
+              "let q0 = v(s0p)-v(s0n)", "let q1 = v(s1p)-v(s1n)",
+              "wrdata afe_short.dat vpad vsamp q0 q1", "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def afe_short(args):
+    """Bench afe_short: the model's block runs and its training on the short channel (case c) at this
+    corner; then the transistor front end and samplers on the short channel at the codes training left
+    (setting, DAC code; the PI code through the PI block run's phase law: ck rises at pi_ck[code] +
+    n tclk, ckb at pi_ckb[code] + n tclk, the same absolute time axis as the lane, DR4). Prints the eye at
+    the sampler input, the samplers' decisions against the bits sent, and the model's eye against it."""
+    run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
+    cells, _ = cells_copy(netlist, [], run_dir)
+    levels = level_files(args)
+    chan = (ROOT / "channel" / CHANNELS["short"][0]).resolve()
+    t_start = time.time()
+    res_m = model_run(run_dir, header, netlist, vdd, corner, cases=["c"], wave_case="c")
+    codes = trained_codes(res_m, "c")
+    p = res_m["params"]
+    tclk = p["tclk"][0]
+    edge = (np.array(p["ck_edge_t"]), np.array(p["ck_edge_v"]))
+    flight, hdc = flight_time(run_dir, header, chan)
+    t0 = PATTERN_T0
+    nbits = args.bits
+    bits = prbs7(nbits)
+    tstop = t0 + flight + nbits * UI
+    ck_pwl, rises0 = sampler_clock(edge, p["pi_ck"][codes["pi"]], tclk, tstop, AFE_CLOCK_START)
+    ckb_pwl, rises1 = sampler_clock(edge, p["pi_ckb"][codes["pi"]], tclk, tstop, AFE_CLOCK_START)
+    deck = afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, ckb_pwl)
+    text, dt = run_ngspice(deck, run_dir, "afe_short", timeout=args.minutes * 60)
+    d = read_wrdata(run_dir / "afe_short.dat")
+    t = d["time"]
+    if t[-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {t[-1]:.4g} s, short of {tstop:.4g} s")
+    res = sampler_eye(d, bits, t0, flight)
+    # the decisions: each sampler's latched output just before its next evaluation (3 ps before its
+    # clock's next rise), in the order of the rises; both samplers merged by time into one stream
+    dec = []
+    for rises, q in ((rises0, d["q0"]), (rises1, d["q1"])):
+        for tr in rises:
+            tq = tr + tclk - 3e-12
+            if tq <= t[-1]:
+                dec.append((tr, int(np.interp(tq, t, q) > 0)))
+    dec.sort()
+    # only decisions from the first bit the eye uses on: before it the far end's start is still settling
+    t_first = res["t_sp"] + res["first"] * UI - UI
+    rx = [b for tr, b in dec if tr >= t_first]
+    cmp = compare_bits(rx, bits, first=res["first"])
+    if cmp["errors"] is None:
+        raise BenchError("the samplers' stream is too short to compare")
+    out_m = eye_compare("samp", t, d["vsamp"], *model_wave(res_m, t0), bits, res)
+    print(f"# afe_short at {corner}: short channel ({chan.name}), model training case c: setting {codes['boost']} "
+          f"(R {codes['rcode']}, C {codes['ccode']}), PI {codes['pi']}, DAC {codes['dac']}; flight {flight * 1e9:.3f} ns, "
+          f"{nbits} bits, ngspice {dt:.0f} CPU-s")
+    print(f"# sampler clocks: ideal, the pi run's ck edge at pi_ck[{codes['pi']}] = {p['pi_ck'][codes['pi']] * 1e12:.2f} ps and "
+          f"pi_ckb = {p['pi_ckb'][codes['pi']] * 1e12:.2f} ps + n x {tclk * 1e12:.1f} ps; decisions read 3 ps before each next rise")
+    print(f"# samplers: latency {cmp['latency']} bits, locked {cmp['locked']}; eye at the sampler input: model "
+          f"{out_m['samp_eye_m_mv']:.1f} mV, transistors {out_m['samp_eye_t_mv']:.1f} mV")
+    print(f"eye_height_mv = {res['eye_height_mv']:.4g}")
+    print(f"eye_width_ui = {res['eye_width_ui']:.4g}")
+    print(f"sampler_errors = {cmp['errors']}")
+    print(f"sampler_bits = {cmp['bits']}")
+    print(f"trained_setting = {codes['boost']}")
+    print(f"trained_pi_code = {codes['pi']}")
+    print(f"trained_dac_code = {codes['dac']}")
+    print(f"model_eye_error_pct = {abs(out_m['samp_err_signed_pct']):.3g}")
+    print(f"model_eye_error_signed_pct = {out_m['samp_err_signed_pct']:.3g}")
+    print(f"afe_short_run_s = {time.time() - t_start:.0f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if args.png:
+        made = time.strftime("%Y-%m-%d %H:%M")
+        title = (f"eurus-span afe_short, sampler input sp-sn, {corner}, short channel, transistors (afe + samplers)\n"
+                 f"trained codes: setting {codes['boost']} PI {codes['pi']} DAC {codes['dac']}; "
+                 f"made by: python3 model/run.py {' '.join(sys.argv[1:])} ({made})")
+        res.update(prbs_errors=cmp["errors"], prbs_bits=cmp["bits"])
+        eye_png(d, res, Path(args.png), title, args)
+    return 0
+
+
+def model_wave(res_m, t0):
+    """The model's waveform file of the case asked for: (time on the bench's axis, sampler input)."""
+    w = np.loadtxt(res_m["wave"], comments="#", ndmin=2)
+    return w[:, 0] + t0, w[:, 3]
+
+
+# ----------------------------------------------------------------------------------------------------
+# bench wire2x: the timing margin with every wire load doubled against the nominal (R3-1)
+
+def header_with_wire(header, wire, out):
+    """A copy of the corner's header with `.param wire` set to wire (the header must hold one such line)."""
+    text = Path(header).read_text()
+    pat = re.compile(r"(?im)^(\s*\.param\s+wire\s*=\s*)\S+\s*$")
+    if len(pat.findall(text)) != 1:
+        raise BenchError(f"{header} does not hold exactly one '.param wire = ...' line")
+    Path(out).write_text(pat.sub(lambda m: f"{m[1]}{wire}", text))
+    return Path(out).resolve()
+
+
+def wire2x(args):
+    """Bench wire2x: in one run, the model's block runs and its training on the long channel (case a)
+    with the bathtub, at wire = 1 and at wire = 2 (each from its own copy of the corner's header);
+    prints both margins, margin_delta_ui = |margin at wire = 2 - margin at wire = 1| (the row's absolute
+    value, R3-1) and the signed difference beside it."""
+    run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
+    m = {}
+    for w in (1, 2):
+        sub = run_dir / f"wire{w}"
+        sub.mkdir(parents=True, exist_ok=True)
+        (sub / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
+        hw = header_with_wire(header, w, sub / "header.spice")
+        res = model_run(sub, hw, netlist, vdd, corner, cases=["a"])
+        r = res["cases"]["a"]
+        fig = res["figures"]
+        if fig.get("timing_margin_ui") is None:
+            raise BenchError(f"the model gave no timing margin at wire = {w}")
+        m[w] = fig["timing_margin_ui"]
+        print(f"# wire = {w}: trained setting {r.get('setting')} PI {r.get('pi_code')} DAC {r.get('dac_code')}; "
+              f"margin 0 deg {fig['timing_margin_0deg_ui']:.4f} UI, 180 deg {fig['timing_margin_180deg_ui']:.4f} UI")
+    delta = m[2] - m[1]
+    print(f"margin_wire1_ui = {m[1]:.4g}")
+    print(f"margin_wire2_ui = {m[2]:.4g}")
+    print(f"margin_delta_ui = {abs(delta):.4g}")
+    print(f"margin_delta_signed_ui = {delta:.4g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
 def add_lane_options(ap):
     """The options of the lane bench's runs (the sweep in bench/sweep.py takes the same)."""
     ap.add_argument("--standin", default=os.environ.get("LANE_STANDIN", ""),
@@ -639,13 +841,13 @@ def add_lane_options(ap):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("mode", choices=["lane", "model"])
+    ap.add_argument("mode", choices=["lane", "model", "afe_short", "wire2x"])
     add_lane_options(ap)
     ap.add_argument("--png-bathtub", default="", help="model: write the bathtub at the trained codes to this PNG")
     ap.add_argument("--png-trace", default="", help="model: write the training trace (scan maps) to this PNG")
     args = ap.parse_args(argv)
     try:
-        return model(args) if args.mode == "model" else lane(args)
+        return {"lane": lane, "model": model, "afe_short": afe_short, "wire2x": wire2x}[args.mode](args)
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

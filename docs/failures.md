@@ -291,3 +291,47 @@ folders; the committed figures are the CI run's, README).
   on the cleaner side (equal counts keep the lower); planted bug `centre_rounds_down`. Result: **0.158
   UI at ff** (setting 8, PI 42), 0.229 at tt, 0.253 at ss; with doubled wire loads 0.227 / 0.259 / 0.152;
   training 0.5 us longer (82.4 us).
+
+## Offset trim over mismatch (bench `mismatch`, rows `offset_trimmed` and `timing_margin`)
+
+- **The samplers' offset was 3 x its estimate.** The first full run of `mismatch` (100 seeded samples at
+  tt; the sampler's tail 16 fins, latch NMOS 8) gave a trimmed offset of 21.7 mV at worst (setting 15;
+  three samples over 12 mV) and each sampler's offset sigma at its input 11.2 / 11.8 mV, against the
+  3.5 mV estimated from the 64-fin input pair alone. Cause, from a threshold run with +10 mV on one
+  device at a time (tt): the latch NMOS N3/N4 move the threshold 0.78 mV a mV (7.1 mV sigma each at 8
+  fins): the input pair builds little difference on ma/mb before the latch takes over. One DAC for two
+  samplers leaves each about half their difference (DR7), and at setting 15 the pad-to-LA-output gain
+  is 1.69. Three attempts, each a full `mismatch` run:
+  - Attempt 1: latch NMOS 32 fins, latch PMOS 12: 22.05 mV. The latch NMOS's weight rose to 1.43 mV a
+    mV as its sigma halved; no gain. Reverted.
+  - Attempt 2: tail 8 fins, latch NMOS 16: the input pair integrates longer at the lower current, the
+    latch's weight falls to 0.68; each sampler's sigma 8.5 mV; **11.87 mV** (met, 0.13 mV to spare).
+    Kept.
+  - Attempt 3: tail 6 fins: sigma 7.7 mV, 11.22 mV; but with the model's sampler offsets set from it
+    (below), the margin at ff fell to 0.128 UI. Reverted to attempt 2.
+- **The model's sampler offsets were an estimate too.** The model's cases took +-10.6 mV at the sampler
+  inputs (3 x the 3.5 mV estimate). They now take +-18.0 mV, 3 sigma of the half-difference of two
+  samplers of 8.47 mV sigma each (the mismatch run; the worst half-difference there was 19.0 mV). The
+  timing margin at ff went from 0.174 (attempt 2's sampler at +-10.6 mV) to **0.150 UI**, 0.149 with
+  doubled wire loads (the stretch row misses by 0.001; on `signoff/pending`).
+- **Singular matrices in the bench's DC decks.** An operating point from scratch after a code change
+  sometimes ended gmin stepping on a "singular matrix" warning (sample 9 at la_out's bias node with gmin
+  stepping first; sample 42 at la_out's tail device with a 100 Mohm shunt on every node). Each such deck
+  ran clean under another of four ways of reaching the operating point (none touches a tolerance): the
+  bench tries them in turn and prints the one that ran clean (`DC_WAYS` in `bench/mismatch.py`).
+- **Open (DR2):** the DAC's step at the pad at setting 15 is 5.25 mV (median of the 100 samples) against
+  DR2's 4 mV; its range at setting 0 is +-22.7 mV against 4.5 sigma = 15.5 mV of the untrimmed offset
+  there. A DAC 1.46 x finer would meet both, at the cost of the idle-versus-data test's off-null step
+  (docs/failures.md, "Offset DAC and the idle-versus-data test"); not tried in this issue.
+
+## Crossed corners (`bench/crossed.py`, issue of the crossed corners)
+
+- **The CML stages' gain and swing follow the on-die resistors.** At ss devices with R and C 20 % low the
+  LA's gain fell to 6.2 dB (budget 12) and its swing to 214 mVppd (250-350), the PI's swing to 266 mV
+  (300); at ff devices with R and C 20 % high the LA's swing rose to 411 mVppd and its bandwidth fell to
+  19.9 GHz (20); at ff devices, 105 C and 0.665 V the LA's gain was 11.5 dB. Cause: every tail mirrors
+  the one ideal bench reference current (the architecture's bias), so I x R and gm x R move with R;
+  hot, low-supply devices have less gm. The model at ss with R 20 % low refused to run (the LA never
+  limits). Not mended in this issue: the mend is a bias whose tail currents track the on-die resistors
+  (a constant-swing replica loop), which moves every CML block at the locked corners too. Each miss
+  stands on `signoff/pending` with its figure; docs/crossed-corners.md has the table.
