@@ -17,6 +17,7 @@ transient that stopped short, or figure that cannot be computed ends it with a n
 Diagnostics go to stderr and to report.txt in the run folder.
 """
 import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
 import re
 import subprocess
 import sys
