@@ -86,9 +86,40 @@ EXTRA = {
     "pi": ["pi_dnl_steps"],
     "model": ["long_setting", "long_pi_code", "long_dac_code", "short_setting", "short_pi_code", "short_dac_code"],
 }
-# The likely cause of a bench's misses at a point, where the runs show it (written after reading them;
-# the doc prints a line only where that bench misses at that point).
-CAUSES = {}
+# The likely cause of a bench's misses at a point, where the runs show it (written after reading the runs
+# of 2026-12-20; the doc prints a line only where that bench misses or did not run at that point). Each
+# {POINT:BENCH.FIGURE} is that figure as this run printed it (wire = 1); {POINT:bathtub.ber_min},
+# {POINT:bathtub.thr_mv}, {POINT:case_a.NAME}, {POINT:assert.first} and {POINT:fe.gdc_at_OTHER} are read
+# from the model's folder at that point (rnm/bathtub_long.txt, rnm/case_a.txt, the first failed assertion,
+# the front end's DC gain in blocks.log at the long-channel setting OTHER's model trained to).
+CAUSES = {
+    ("x2", "la"): "hot and low supply cut the input pairs' gm: gain {x2:la.la_gain_db} dB against "
+                  "{ff:la.la_gain_db} dB at ff (the bandwidth rose to {x2:la.la_bw_ghz} GHz as the gain fell).",
+    ("x2", "model"): "the LA's lower gain ({x2:la.la_gain_db} dB against {ff:la.la_gain_db} dB at ff) refers the "
+                     "samplers' offset to the LA input as {x2:bathtub.thr_mv} mV against {ff:bathtub.thr_mv} mV at ff; "
+                     "the best BER of the long channel's bathtub at the trained codes is {x2:bathtub.ber_min}, never "
+                     "1e-12, so the margin is 0 (training still ends done on both channels, and "
+                     "{x2:case_a.post_err_words} of the {x2:case_a.post_words} words after it are in error).",
+    ("x3", "la"): "the CML tails carry the fixed bench reference current (Iref 100 uA) while their load resistors "
+                  "follow rscale (0.8 here, 1.2 at ss): swing {x3:la.la_swing_mvppd} mVppd against "
+                  "{ss:la.la_swing_mvppd} at ss, and the gain of the three stages (la_gain, la_gain, la_out) "
+                  "{x3:la.la_gain_db} dB against {ss:la.la_gain_db} dB.",
+    ("x3", "pi"): "the same for the PI's CML load (410 ohm x rscale, fixed tail): swing {x3:pi.pi_swing_mvppd} "
+                  "mVppd against {ss:pi.pi_swing_mvppd} at ss; the INL ({x3:pi.pi_inl_steps} steps) already "
+                  "misses at ss ({ss:pi.pi_inl_steps}).",
+    ("x3", "model"): "the LA does not limit: at {x3:la.la_gain_db} dB its DC transfer in the block run is still "
+                     "rising at the ends of the sweep, and the model refuses it from the first instant "
+                     "({x3:assert.first}).",
+    ("x4", "la"): "the load resistors follow rscale (1.2 here, 0.8 at ff) with the tails fixed: swing "
+                  "{x4:la.la_swing_mvppd} mVppd against {ff:la.la_swing_mvppd} at ff, gain {x4:la.la_gain_db} dB "
+                  "against {ff:la.la_gain_db} dB, and the larger R with C at +20 % lowers the bandwidth to "
+                  "{x4:la.la_bw_ghz} GHz ({ff:la.la_bw_ghz} at ff).",
+    ("x4", "model"): "the CTLE's gain follows its load R as well (its DC gain at setting {x4:model.long_setting}, "
+                     "where X4 trained, is {x4:fe.gdc_at_x4} against {ff:fe.gdc_at_x4} at ff), and the LA input in the "
+                     "long-channel case at the trained codes goes beyond the range the LA's DC sweep tabulated "
+                     "({x4:assert.first}); its margin, {x4:model.timing_margin_ui} UI, stands on an LA extrapolated "
+                     "beyond that range.",
+}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NGSPICE_TIME = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
@@ -318,9 +349,12 @@ def gather(points, rows, runinfo):
             wire2 = next((k for k in by_where if k.endswith("wire_2")), None)
 
             def where(name, wire):
+                # a run signoff reports as failed gives no figures, whatever its command printed before it stopped
                 key = wire2 if wire == 2 else plain
                 why = whole or (faults.get(key) if key else "no run folder")
-                return (by_where.get(key, {}).get(name.lower()) if key else None), why
+                if whole or not key or key in faults:
+                    return None, why
+                return by_where.get(key, {}).get(name.lower()), why
 
             for source, row in rows:
                 b, _, name = row["figure"].partition(".")
@@ -388,6 +422,43 @@ def ngspice_seconds(bench, point):
     return total
 
 
+def model_fact(point, kind, name):
+    """A fact of the model's run at a point (wire = 1), for the cause lines."""
+    folder = next((f for f in point_folders("model", point) if not f.name.endswith("wire_2")), None)
+    if folder is None:
+        return "?"
+    if kind == "bathtub":
+        text = read(folder / "rnm" / "bathtub_long.txt")
+        if name == "thr_mv":
+            m = re.search(r"thr0_mV (\S+)", text)
+            return f"{float(m[1]):.2f}" if m else "?"
+        bers = [min(float(a), float(b)) for a, b in re.findall(r"(?m)^\s*[-\d.]+\s+(\S+)\s+(\S+)\s*$", text)]
+        return f"{min(bers):.2g}" if bers else "?"
+    if kind == "case_a":
+        m = re.search(rf"(?m)^RESULT {name} = +(\S+)", read(folder / "rnm" / "case_a.txt"))
+        return m[1] if m else "?"
+    if kind == "assert":
+        return first_error(folder)[1].replace("ASSERTION FAILED at ", "") or "?"
+    if kind == "fe" and name.startswith("gdc_at_"):
+        other = next((f for f in point_folders("model", name[7:]) if not f.name.endswith("wire_2")), None)
+        setting = re.search(r"(?m)^long_setting = (\d+)", read(other / "command.log")) if other else None
+        gains = re.search(r"(?m)^# fe DC gain per setting: (.*)$", read(folder / "blocks.log"))
+        return gains[1].split()[int(setting[1])] if setting and gains else "?"
+    return "?"
+
+
+def cause_text(template, results):
+    def one(m):
+        point, kind, name = m[1], m[2], m[3]
+        if kind in ("bathtub", "case_a", "assert", "fe"):
+            return model_fact(point, kind, name)
+        for r in results.get(point, []):
+            if (r["bench"], r["name"]) == (kind, name) and "wire = 2" not in r["note"]:
+                return value_text(r["values"]) if r["values"] else "did not run"
+        return "?"
+    return re.sub(r"\{(\w+):(\w+)\.(\w+)\}", one, template)
+
+
 def model_summary(results, points):
     """One line a point: the model's margin, training times and trained codes (or why it did not run)."""
     out = ["| point | timing margin, UI (>= 0.15) | the same at wire = 2 (stretch) | training long / short, us (<= 100) | "
@@ -407,6 +478,9 @@ def model_summary(results, points):
                 return "did not run"
             text = value_text(r["values"])
             return f"**{text}**" if r["ok"] is False else text
+        if got and not any(r["values"] for r in got.values()):
+            out.append(f"| {label(p)} | did not run (see What failed) | | | | | | |")
+            continue
         codes = lambda ch: ", ".join(v(f"{ch}_{k}") for k in ("setting", "pi_code", "dac_code"))
         out.append(f"| {p.upper() if p in CROSSINGS else p} | {v('timing_margin_ui', 'timing_margin')} | "
                    f"{v('timing_margin_ui', 'timing_margin_wire2x')} | {v('train_time_long_us')} / {v('train_time_short_us')} | "
@@ -450,13 +524,16 @@ def write_doc(path, points, rows, runinfo, argv):
     out.append("")
     if notrun:
         out += ["Did not run:", ""]
-        out += [f"- {label(p)}, {b}" + (f" ({w.replace('_', ' ')})" if w else "") + f": did not run: {why}"
-                for p, b, w, why in notrun]
+        merged = {}
+        for p, b, w, why in notrun:
+            merged.setdefault((p, b, why), []).append(w.replace("_", " "))
+        out += [f"- {label(p)}, {b}" + (f" ({' and '.join(x for x in ws if x)})" if any(ws) else "")
+                + f": did not run: {why}" for (p, b, why), ws in merged.items()]
     else:
         out.append("Every run ran: signoff reported no ngspice error, failed measure, failed post-processor or "
                    "failed command, and every figure with a row has a value.")
     missed_at = {(p, r["bench"]) for p, r in misses} | {(p, b) for p, b, _, _ in notrun}
-    causes = [f"- {label(p)}, {b}: {CAUSES[(p, b)]}" for p in CROSSINGS for b in BENCHES
+    causes = [f"- {label(p)}, {b}: {cause_text(CAUSES[(p, b)], results)}" for p in CROSSINGS for b in BENCHES
               if (p, b) in missed_at and (p, b) in CAUSES]
     if causes:
         out += ["", "Likely causes, where the runs show them:", ""] + causes
@@ -549,6 +626,8 @@ def write_doc(path, points, rows, runinfo, argv):
                 shown_notrun.add(key)
                 names = [x["name"] + (" (wire = 2)" if "wire = 2" in x["note"] else "") for x in results[p]
                          if (x["bench"], x["notrun"]) == key]
+                if all(x["notrun"] == r["notrun"] for x in results[p] if x["bench"] == r["bench"]):
+                    names = ["all its figures" + (" (wire = 1 and 2)" if any("wire = 2" in n for n in names) else "")]
                 out.append(f"| {r['bench']} | {', '.join(names)} | did not run: {r['notrun']} | | | | | |")
                 continue
             yes = "" if r["ok"] is None else ("yes" if r["ok"] else "**no**")

@@ -331,7 +331,10 @@ folders; the committed figures are the CI run's, README).
   (300); at ff devices with R and C 20 % high the LA's swing rose to 411 mVppd and its bandwidth fell to
   19.9 GHz (20); at ff devices, 105 C and 0.665 V the LA's gain was 11.5 dB. Cause: every tail mirrors
   the one ideal bench reference current (the architecture's bias), so I x R and gm x R move with R;
-  hot, low-supply devices have less gm. The model at ss with R 20 % low refused to run (the LA never
-  limits). Not mended in this issue: the mend is a bias whose tail currents track the on-die resistors
+  hot, low-supply devices have less gm. The model at the crossings (bench `model`): at ff devices,
+  105 C and 0.665 V the margin is 0 (training ends done, the best BER of the bathtub 7.2e-12: the LA's
+  gain halved doubles the samplers' offset at the decision node); at ss with R 20 % low the model
+  refuses to run (the LA never limits); at ff with R 20 % high the LA's input leaves the range of the la
+  block run's table (+-89 mV) after training, 30356 assertions. Not mended in this issue: the mend is a bias whose tail currents track the on-die resistors
   (a constant-swing replica loop), which moves every CML block at the locked corners too. Each miss
   stands on `signoff/pending` with its figure; docs/crossed-corners.md has the table.
