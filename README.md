@@ -55,24 +55,34 @@ the real-number model, every other figure comes from transistors.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 531 | 0 / 531 | 0 / 532 | 0; ≥ 508 | `lane` |
-| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 6, 12, 32 | 6, 12, 32 | 8, 42, 32 | – | `lane` |
-| eye at the sampler input, long | height, width | 250.7 mV, 0.876 UI | 208.8 mV, 0.884 UI | 252.3 mV, 0.856 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled (stretch) | height, width | – | 203.4 mV, 0.872 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
+| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 531 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
+| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 6, 11, 32 | 7, 42, 32 | 8, 42, 32 | – | `lane` |
+| eye at the sampler input, long | height, width | 270.4 mV, 0.872 UI | 221.2 mV, 0.860 UI | 223.5 mV, 0.880 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled (stretch) | height, width | – | 225.5 mV, 0.848 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
 | energy | pJ/bit, all supplies and bench clock sources | 0.327 | 0.274 | 0.381 | ≤ 1.2 (tt) | `lane` |
-| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 1.5 % (+1.5) | 4.9 % (−4.9) | 8.0 % (−8.0) | ≤ 20 % | `lane` |
-| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.23 (+1.23) | 0.99 (+0.99) | 0.40 (+0.40) | ≤ 20 % | `lane` |
-| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.86 | 1.38 | 2.55 | ≤ 3.906 (2 PI steps) | `lane` |
-| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | −0.01, +0.07, −0.75 | −0.10, +0.17, −0.50 | +0.06, +0.09, −0.50 | – | `lane` |
-| timing margin at 1e-12, long, trained phase (model) | UI | 0.229 | 0.253 | 0.158 | ≥ 0.15 | `model` |
-| training time from reset (model), long / short | µs | 82.38 / 81.92 | 82.31 / 81.90 | 82.39 / 82.44 | ≤ 100 | `model` |
+| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 2.63 % (−2.63) | 4.22 % (−4.22) | 1.87 % (−1.87) | ≤ 20 % | `lane` |
+| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.23 (+1.23) | 0.86 (+0.86) | 0.40 (+0.40) | ≤ 20 % | `lane` |
+| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 1.27 | 2.10 | 0.73 | ≤ 3.906 (2 PI steps) | `lane` |
+| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.19, −0.12, −0.25 | +0.06, +0.12, −0.25 | +0.06, +0.09, −0.50 | – | `lane` |
+| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | – | 318.4 mV, 0.872 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
+| the samplers on the short channel (project) | bits in error / bits compared | – | 0 / 542 | – | 0; ≥ 508 | `afe_short` |
+| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | – | 1.68 % (−1.68) | – | ≤ 20 % | `afe_short` |
+| offset at the pad after the RTL's trim, worst of 100 samples, settings 0 and 15, both samplers | mV | 11.90 | | | ≤ 12 | `mismatch` |
+| the same per sampler (0 / 180 deg); per setting (0 / 15) | mV | 11.90 / 11.58; 1.69 / 11.90 | | | – (DR7, DR2) | `mismatch` |
+| offset at the pad before trim (stretch, reported) | mV | 46.83 | | | – | `mismatch` |
+| the DAC's step at the pad, setting 0 / 15 (median; worst) | mV | 0.711 / 5.25 (0.764 / 5.90) | | | – (DR2's fix: ≤ 4 at 15) | `mismatch` |
+| searches ended at a range end; samples with `cal_err` | count | 0; 0 | | | – (DR2) | `mismatch` |
+| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.206 | 0.243 | 0.150 | ≥ 0.15 | `model` |
+| timing margin, every wire load doubled (stretch) | UI | 0.226 | 0.219 | **0.149** | ≥ 0.15 | `model` at wire = 2 |
+| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project row `wire2x_delta`) (signed) | UI | 0.019 (+0.019) | 0.024 (−0.024) | 0.002 (−0.002) | ≤ 0.03 | `wire2x` |
+| training time from reset (model), long / short | µs | 82.39 / 81.91 | 82.28 / 81.90 | 82.39 / 81.93 | ≤ 100 | `model` |
 | offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
 | model assertions | failures | 0 | 0 | 0 | 0 | `model` |
-| trained codes, short channel (model) | setting, PI code, DAC code | 0, 25, 32 | 0, 23, 32 | 2, 24, 32 | – | `model` |
+| trained codes, short channel (model) | setting, PI code, DAC code | 0, 24, 32 | 0, 22, 32 | 0, 26, 32 | – | `model` |
 | the logic's self-checking bench | failures / checks | 0 / 2124 | | | 0 | `logic` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.2 | −5.4 / +0.1 | −2.9 / −0.4 | – (second review, case 5) | `lane` |
-| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.04 | 0.07 | 0.07 | ≤ 5 | `lane` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | −3.6 / −0.1 | −5.4 / +0.1 | −2.8 / −0.4 | – (second review, case 5) | `lane` |
+| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.04 | 0.0003 | 0.07 | ≤ 5 | `lane` |
 | return loss 0.1-8 GHz | worst dB | −13.84 | −11.36 | −14.54 | ≤ −10 | `rx_ac` |
 | the same, every wire load doubled (stretch) | worst dB | −13.83 | −11.35 | −14.53 | ≤ −10 | `rx_ac` at wire = 2 |
 | CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.68 / 17.64 | 0.25 / 13.61 | 0.51 / 18.27 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
@@ -92,9 +102,13 @@ the real-number model, every other figure comes from transistors.
 | PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.53; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
 
 Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the PI's INL at ss
-and ff. With every wire load doubled the model's margin is 0.227 / 0.259 / 0.152 UI (`model` at wire =
-2, stretch row `timing_margin_wire2x`). The timing margin at ff was the last row of the logic-and-model
-issue to be met: four attempts (`docs/failures.md`, "Timing margin") took it from 0.0096 to 0.158 UI.
+and ff, and the model's margin at ff with doubled wire loads (a stretch row, 0.001 UI short). The
+mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
+estimated from its input pair: the sampler's tail went to 8 fins and its latch NMOS to 16 (21.7 -> 11.9
+mV after trim, three recorded attempts), and the model's cases now carry ±18.0 mV sampler offsets (3
+sigma of the two samplers' half-difference), which took the margin at ff from 0.174 to 0.150 UI
+(`docs/failures.md`, "Offset trim over mismatch"). How the doubled wire loads move the eye, the return
+loss and the margin is in `docs/wire2x.md`; the crossed corners (issue 5) in `docs/crossed-corners.md`.
 
 The training trace (the 16 x 32 eye-scan maps of both channels and the trained codes) is
 `docs/training_tt.png`, the bathtub at the long channel's trained codes `docs/bathtub_tt.png`, both from

@@ -13,15 +13,15 @@ figures are given tt / ss / ff.
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
 | DR1 | offset re-trim on live data walks the threshold to the eye's edge | `logic` bench: data sent during the trim window raises `cal_err`; `model` bench: trim once a setting, with the input isolated, during the far end's idle or with data present (cases a-d), PRBS7 and PRBS31 on both channels (cases e), `trim_flag_within` and the PRBS31 trim codes against PRBS7's | handled: `trim_flag_within` = 0 at tt, ss, ff; the PRBS31 trim codes within 1 LSB of the idle ones (0 LSB apart at each corner) |
-| DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `mismatch` (100 seeded samples at tt): each sampler's offset at the pad before and after the RTL's own trim at settings 0 and 15, the DAC's step at the pad at both, the searches that ended at a range end | handled in part: trimmed offset MIS_TRIM mV worst (settings 0 / 15: MIS_S0 / MIS_S15 mV), no search at a range end and no `cal_err` in 100 samples; the DAC's range at setting 0 is +-22.7 mV against 4.5 sigma = 15.5 mV. Open: its step at setting 15 is MIS_STEP15 mV at the pad against the fix's 4 mV (docs/failures.md, "Offset trim over mismatch") |
+| DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `mismatch` (100 seeded samples at tt): each sampler's offset at the pad before and after the RTL's own trim at settings 0 and 15, the DAC's step at the pad at both, the searches that ended at a range end | handled in part: trimmed offset 11.90 mV worst (settings 0 / 15: 1.69 / 11.90 mV), no search at a range end and no `cal_err` in 100 samples; the DAC's range at setting 0 is +-22.7 mV against 4.5 sigma = 15.5 mV. Open: its step at setting 15 is 5.25 mV at the pad against the fix's 4 mV (docs/failures.md, "Offset trim over mismatch") |
 | DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | `logic` bench: the eye at each of the 32 ring offsets, windows that wrap 31 -> 0, centre within 1 code; planted bug `ring_as_line` | handled: failures = 0 of 2124 checks; the planted bug fails 89 checks |
-| DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` LANE_SC; `afe_short` at ss: setting AFE_SET, PI AFE_PI, eye AFE_EYE, AFE_ERR errors in AFE_BITS bits, model within AFE_MOD % |
-| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` block run (INL, duty, skew) | handled for the margin: `timing_margin_ui` 0.229 / 0.253 / 0.158 UI after four attempts (docs/failures.md "Timing margin": 64-fin samplers, the trim ending on the nearer code, a band-limited CTLE, the centre's half-code rule); 0.227 / 0.259 / 0.152 with doubled wire loads. Open: PI INL misses 0.5 step at ss and ff (`pi_inl`); the strongest boost at ss is 13.6 dB against this fix's 14 (the specification's 12 met) |
+| DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` 1.27 / 2.10 / 0.73; `afe_short` at ss: setting 0, PI 22, eye 318.4 mV, 0.872 UI, 0 errors in 542 bits, model within 1.68 % |
+| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` block run (INL, duty, skew) | handled for the margin: `timing_margin_ui` 0.206 / 0.243 / 0.150 UI (with the samplers' measured offsets, +-18.0 mV; 0.158 at ff with the earlier +-10.6 mV) after four attempts (docs/failures.md "Timing margin": 64-fin samplers, the trim ending on the nearer code, a band-limited CTLE, the centre's half-code rule); 0.226 / 0.219 / 0.149 with doubled wire loads (the stretch row misses at ff, on `signoff/pending`). Open: PI INL misses 0.5 step at ss and ff (`pi_inl`); the strongest boost at ss is 13.6 dB against this fix's 14 (the specification's 12 met) |
 | DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 27.8 / 25.8 / 32.7 GHz, 337 / 345 / 322 mVppd (`signoff sim ... la`, the CTLE at setting 8, 9 fF a side for the 64-fin samplers) |
-| DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual at the pad after the trim | handled for the row: MIS_S0DEG / MIS_S180DEG mV worst (0 / 180 degree samplers), within 12. Open in part: the samplers' offset sigma is 8.5 mV at their input (the mismatch run; 3 x the estimate from the input pair alone, since the latch counts), about 5.0 mV at the pad at setting 15 against the fix's 3 mV; attempts in docs/failures.md (tail 8 fins and latch NMOS 16 kept) |
+| DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual at the pad after the trim | handled for the row: 11.90 / 11.58 mV worst (0 / 180 degree samplers), within 12. Open in part: the samplers' offset sigma is 8.5 mV at their input (the mismatch run; 3 x the estimate from the input pair alone, since the latch counts), about 5.0 mV at the pad at setting 15 against the fix's 3 mV; attempts in docs/failures.md (tail 8 fins and latch NMOS 16 kept) |
 | DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
-| DR9 | far-end coupling caps freeze the first bit's level into the run | `lane`: far end starting at zero differential (the pads see the flight time idle); `pad_mean_error_mv` (`lane_pad_mean`, within 5 mV) | handled: 0.04 / 0.07 / 0.07 mV with the pattern starting at once |
-| DR10 | bit order and the capture path exercised end to end by no bench | `logic`: the written order matches the sent PRBS7 end to end, the reversed order fails and training with it ends in `train_err`; planted bug `capture_reversed_order`; `lane` compares in the one written order | handled: 0 of 3200 bits differ in the written order, over 800 in the reversed one; the planted bug fails 551 checks; the lane 0 errors in 531 / 531 / 532 bits on trained codes |
+| DR9 | far-end coupling caps freeze the first bit's level into the run | `lane`: far end starting at zero differential (the pads see the flight time idle); `pad_mean_error_mv` (`lane_pad_mean`, within 5 mV) | handled: 0.04 / 0.0003 / 0.07 mV with the pattern starting at once |
+| DR10 | bit order and the capture path exercised end to end by no bench | `logic`: the written order matches the sent PRBS7 end to end, the reversed order fails and training with it ends in `train_err`; planted bug `capture_reversed_order`; `lane` compares in the one written order | handled: 0 of 3200 bits differ in the written order, over 800 in the reversed one; the planted bug fails 551 checks; the lane 0 errors in 531 / 532 / 532 bits on trained codes |
 | DR11 | the return-loss target was out of reach at ss | `rx_ac` at every corner prints `rl_worst_db` and `cin_extra_ff` | handled: -13.84 / -11.36 / -14.54 dB with 15.1 / 13.1 / 17.5 fF a side beyond the pad (budget 20 fF), the isolation switches and the CTLE's band-limit capacitors included |
 
 ## Second review of the plan
@@ -31,16 +31,16 @@ figures are given tt / ss / ff.
 | R2-1 | a trimmed idle input toggles, so the sequencer takes idle for data (and noise near the null sets `cal_err`) | `logic`: an idle input toggling near its null is not taken for data (and with the off-null step at 0 it is, which shows the test matters); `model` cases a and c: far end idle for 10 us, 2 mV rms noise, opposite sampler offsets of +-18.0 mV at the sampler inputs (3 sigma of the two samplers' half-difference in the mismatch run); `mismatch`: the RTL's trim, idle-versus-data test included, on each of 100 samples' transistor thresholds | handled: no `cal_err` and training waits for data at every corner; no `cal_err` in the 100 mismatch samples; with the DAC's first step of 0.37 mV it failed (docs/failures.md) |
 | R2-2 | noise jitter budgeted at under half its value; the gain that refers it undefined | the model's bathtub: 2 mV rms white at the pad over 0-16 GHz through each setting's whole response and the LA's normalised response to the decision node, never the DC gain | handled as a definition; the margin it gives is DR5's |
 | R2-3 | one PI step changes several code lines and can glitch the clock that runs the sequencer | `pi_step` bench: the quadrant wraps both ways and two codes around them with 0-15 ps skew between the lines; the RTL drives the six lines from one register bank on one edge (`logic`: moves of exactly one step on word-clock edges) | fixed: 59.86 / 59.53 / 60.03 ps shortest pulse, no miscount |
-| R2-4 | a receiver reset while the far end transmits cannot train | rx_iso isolates the CTLE input during the trim (`rx_ac`: `iso_feedthrough_db`, project row `iso_feedthrough`); `model` cases b and d (data from reset); `logic` case 4 | handled: training ends `done` without `cal_err` in 76.5 / 76.5 / 76.6 us with data from reset; feedthrough -152.1 / -105.8 / -176.6 dB |
+| R2-4 | a receiver reset while the far end transmits cannot train | rx_iso isolates the CTLE input during the trim (`rx_ac`: `iso_feedthrough_db`, project row `iso_feedthrough`); `model` cases b and d (data from reset); `logic` case 4 | handled: training ends `done` without `cal_err` in 76.5 / 76.1 / 76.6 us (long channel; short 76.1 / 76.1 / 76.6) with data from reset; feedthrough -152.1 / -105.8 / -176.6 dB |
 | R2-5 | no timing agreed between the demultiplexer outputs and the routed capture stage | `lane` prints `d_to_ck2g_min_ps` and `d_to_ck2g_max_ps` at every corner; the capture edge is `CAPTURE_EDGE` in `bench/benchlib.py` (the RTL's posedge), and the lane fails if the d changes lie nearer it | open: the flow that takes them as input delays is not built yet |
 
 ## Review of the plan for the logic, the model and the corners
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R3-1 | a signed difference meets a lone max by going the wrong way | `lane` prints `model_eye_error_pct` and `ctle_eye_error_pct` as absolute values with the signed ones beside; `wire2x` prints `margin_delta_ui` = \|margin at wire = 2 - margin at wire = 1\| with `margin_delta_signed_ui` beside; planted bug `wire2x_margin_low` takes 0.05 UI off the margin at wire = 2 | handled: W2X_TEXT |
-| R3-2 | the DR4 check compared the transistor eye with the model's own instant | `lane`: each sampler's transistor clock crossing at its pin plus the aperture from the sampler's block run, against the transistor eye centre (project row `lane_sample_centre`) | handled: -0.56 / -0.98 / -2.26 ps (0 deg) and -0.86 / -1.38 / -2.55 ps (180 deg) |
+| R3-1 | a signed difference meets a lone max by going the wrong way | `lane` prints `model_eye_error_pct` and `ctle_eye_error_pct` as absolute values with the signed ones beside; `wire2x` prints `margin_delta_ui` = \|margin at wire = 2 - margin at wire = 1\| with `margin_delta_signed_ui` beside; planted bug `wire2x_margin_low` takes 0.05 UI off the margin at wire = 2 | handled: `margin_delta_ui` 0.019 / 0.024 / 0.002 UI, signed +0.019 / -0.024 / -0.002 (project row `wire2x_delta` and stretch row `margin_wire2x_delta`, <= 0.03); the planted bug fails `wire2x_delta` (the stretch row gates nothing, so no planted bug can fail it: signoff judges no stretch row as an item) |
+| R3-2 | the DR4 check compared the transistor eye with the model's own instant | `lane`: each sampler's transistor clock crossing at its pin plus the aperture from the sampler's block run, against the transistor eye centre (project row `lane_sample_centre`) | handled: -0.96 / -1.65 / -0.43 ps (0 deg) and -1.27 / -2.10 / -0.73 ps (180 deg) |
 | R3-3 | a noise-free majority vote of two samplers ties, and the trim lands on one sampler's threshold | the RTL's written tie rule; `mismatch`: every decision of the RTL's trim carries a fresh draw of the 2 mV rms pad noise (through the sample's own pad-to-LA-output gain), and each sampler's residual is measured in transistors at the chosen code | handled: each sampler keeps its half of the two thresholds' difference plus at most 3.0 mV at setting 15 (half a DAC step and the vote's spread) over the 100 samples |
 | R3-4 | a trim near a range end leaves no room for the idle-versus-data test | `logic`: nulls at codes 1-2 and 61-62 trim without `cal_err`; planted bug `offnull_one_way_down`; `model`: offsets at 95 % (`trim_flag_within`) and 105 % (`trim_flag_beyond`) of the weakest setting's range, with noise and opposite sampler offsets | handled: `trim_flag_within` 0 and `trim_flag_beyond` 1 at every corner; the planted bug fails 2 checks |
-| R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once; `pi_step` steps the wraps only; the PI block run on a deck without what hangs on ck4 and ck2 alone (0.55 of its CPU time, its law within 0.0014 ps); numpy's BLAS on one thread | handled: the model's block runs cost BLOCKS_CPU CPU-min a corner; the whole CI CI_CPU CPU-min (the CPU table of `make test`) |
-| R3-6 | noise added after the limiting amplifier gives a false error floor | the model's decisions and its bathtub use each bit's value at the LA input (CTLE output plus the DAC's threshold), the LA's linear response composed in, noise and RJ slope at that node | handled: the bathtub falls to 1e-20 and below at tt; the noise (pad, CTLE, LA) is taken at the decision node, through the LA's normalised taps as the signal is; the model's eye at the CTLE output agrees with the transistors' within 1.23 / 0.99 / 0.40 %. Open in part: the samplers' own noise is not modelled |
+| R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once; `pi_step` steps the wraps only; the PI block run on a deck without what hangs on ck4 and ck2 alone (0.55 of its CPU time, its law within 0.0014 ps); numpy's BLAS on one thread | handled: the model's block runs cost 113-157 CPU-s a run (1.9-2.6 CPU-min) in CI; the whole CI CI_CPU_TOTAL CPU-min (the CPU table of `make test`) |
+| R3-6 | noise added after the limiting amplifier gives a false error floor | the model's decisions and its bathtub use each bit's value at the LA input (CTLE output plus the DAC's threshold), the LA's linear response composed in, noise and RJ slope at that node | handled: the bathtub falls to 1e-20 and below at tt; the noise (pad, CTLE, LA) is taken at the decision node, through the LA's normalised taps as the signal is; the model's eye at the CTLE output agrees with the transistors' within 1.23 / 0.86 / 0.40 %. Open in part: the samplers' own noise is not modelled |
