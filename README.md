@@ -133,7 +133,7 @@ and `signoff`:
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
-within 200 CPU-minutes; the run of `.ci/run` on a clean clone of a814710 took 139.9, in 21.1 minutes on 8 cores). `.ci/run` installs the
+within 200 CPU-minutes; the run of `.ci/run` on a clean clone of 7862c53 took 153.7, in 32 minutes on 8 cores shared with other runs; the planted bug of `wire2x` adds its three reruns, about 15). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off
