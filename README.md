@@ -114,7 +114,7 @@ The training trace (the 16 x 32 eye-scan maps of both channels and the trained c
 `docs/training_tt.png`, the bathtub at the long channel's trained codes `docs/bathtub_tt.png`, both from
 `python3 model/run.py model --corner tt --png-bathtub docs/bathtub_tt.png --png-trace
 docs/training_tt.png`; the eye at tt on the trained codes is `docs/eye_tt.png`, from `python3 model/run.py
-lane --corner tt --png docs/eye_tt.png`; the channels' loss is `docs/channel_loss.png`. The closure of
+lane --corner tt --png docs/eye_tt.png`; the short channel's eye at ss on its trained codes is `docs/eye_short_ss.png`, from `python3 model/run.py afe_short --corner ss --png docs/eye_short_ss.png`; each mismatch sample's offsets before and after the trim are `docs/offsets_tt.png`, from `python3 bench/mismatch.py --jobs 3 --png docs/offsets_tt.png`; the channels' loss is `docs/channel_loss.png`. The closure of
 the first lane, stand-ins first and then one leaf at a time, is recorded in `docs/lane-closure.md`.
 
 The signed-off codes are the ones the model's training left in the RTL's registers at the bench's own
@@ -133,7 +133,7 @@ and `signoff`:
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
-within 200 CPU-minutes; the run of `.ci/run` on a clean clone of 7862c53 took 153.7, in 32 minutes on 8 cores shared with other runs; the planted bug of `wire2x` adds its three reruns, about 15). `.ci/run` installs the
+within 200 CPU-minutes; the run of `.ci/run` on a clean clone of 6913171 took 149.9, in 29 minutes on 8 cores, the three reruns of `wire2x`'s planted bug (12.6) included). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off
