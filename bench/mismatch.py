@@ -82,8 +82,8 @@ BAD_LOG), a delvtrand that did not reach its device, a missing or unparsed value
 failure, a trim that does not end, a sweep that never crosses: the script exits non-zero.
 Workers (--jobs, default 3 or $MISMATCH_JOBS) run samples in parallel, each in its own sub-folder of the
 run folder with its own .spiceinit (num_threads=1); the results do not depend on their number. About 10
-CPU-s a sample: 100 samples took 1052 CPU-s in the CI run on 7862c53 (17.5 CPU-minutes, the Verilator
-build included), about 6 minutes on 3 workers.
+CPU-s a sample: 100 samples took 959-1052 CPU-s in the CI runs on 7862c53 and 6913171 (16.0-17.5
+CPU-minutes, the Verilator build included), about 6 minutes on 3 workers.
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
