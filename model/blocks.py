@@ -719,6 +719,20 @@ def run_samp(ctx, la, edge, t_ramp):
     return flip, undecided, (b - a)
 
 
+def replayed_clock(edge_t, edge_v, rises, tclk):
+    """PWL text of an ideal sampler clock: a rising edge (time from its vdd/2 crossing, voltage; the pi
+    run's, cut to +-25 ps) replayed at each time of rises, and mirrored for the fall half a period later;
+    the edge's low level before the first (run_kick, and model/run.py's afe_short)."""
+    cut = np.abs(edge_t) <= 25e-12
+    te, ve = np.asarray(edge_t)[cut], np.asarray(edge_v)[cut]
+    lo, hi = float(ve[0]), float(ve[-1])
+    vf = lo + hi - ve                          # the falling edge: the rising one mirrored
+    pts = [(0.0, lo)]
+    for tr in rises:
+        pts += list(zip(tr + te, ve)) + list(zip(tr + tclk / 2 + te, vf))
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
+
+
 def run_kick(ctx, edge):
     """The samplers' kickback on the LA output: one afe copy at setting S_CHECK, its pads held at +0.2 V
     differential (the LA output limited high, both samplers deciding 1), the two samplers of the slice
@@ -731,18 +745,9 @@ def run_kick(ctx, edge):
     mean over the last two edges of each clock (the first ones are left out: the start-up). Returns
     (kick, the ck and ckb tables' largest difference, the peak |kick|)."""
     T1, n_per = 150e-12, 5
-    cut = np.abs(edge["t"]) <= 25e-12
-    te, ve = edge["t"][cut], edge["v"][cut]
-    lo, hi = float(ve[0]), float(ve[-1])
-    vf = lo + hi - ve                          # the falling edge: the rising one mirrored
 
     def clock(first_rise):
-        pts = [(0.0, lo)]
-        for n in range(n_per):
-            tr = first_rise + n * TCLK
-            pts += list(zip(tr + te, ve))
-            pts += list(zip(tr + TCLK / 2 + te, vf))
-        return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
+        return replayed_clock(edge["t"], edge["v"], [first_rise + n * TCLK for n in range(n_per)], TCLK)
     tstop = T1 + (n_per - 1) * TCLK + TCLK / 2 + 10e-12
     lines = ["* eurus-span blocks: the samplers' kickback on the LA output (written by model/blocks.py)"]
     lines += includes(ctx.header, ctx.netlist)

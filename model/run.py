@@ -648,25 +648,16 @@ AFE_CLOCK_START = 100e-12   # both sampler clocks are held low (precharge) until
 
 
 def sampler_clock(pts_edge, t_rise0, tclk, tstop, t_start):
-    """PWL of an ideal sampler clock: the PI run's settled ck edge (time from its vdd/2 crossing, cut to
-    +-25 ps) replayed at every rise t_rise0 + n tclk after t_start, and mirrored for every fall half a
-    period later; low before the first rise. Returns (PWL text, the rise times)."""
-    te, ve = pts_edge
-    cut = np.abs(te) <= 25e-12
-    te, ve = te[cut], ve[cut]
-    lo, hi = float(ve[0]), float(ve[-1])
-    vf = lo + hi - ve
+    """PWL of an ideal sampler clock (model/blocks.py's replayed_clock: the pi run's settled ck edge) with
+    a rise at every t_rise0 + n tclk after t_start whose edge ends within the run. Returns (PWL text, the
+    rise times)."""
+    blocks, _ = _model_modules()
     n0 = int(np.ceil((t_start + 25e-12 - t_rise0) / tclk))
-    rises, pts = [], [(0.0, lo)]
-    n = n0
-    while t_rise0 + n * tclk + 25e-12 < tstop:
-        tr = t_rise0 + n * tclk
-        rises.append(tr)
-        pts += list(zip(tr + te, ve)) + list(zip(tr + tclk / 2 + te, vf))
-        n += 1
-    if not rises:
+    n1 = int(np.ceil((tstop - 25e-12 - t_rise0) / tclk))
+    rises = t_rise0 + np.arange(n0, n1) * tclk
+    if not len(rises):
         raise BenchError("afe_short: no sampler clock rise within the run")
-    return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts), np.array(rises)
+    return blocks.replayed_clock(pts_edge[0], pts_edge[1], rises, tclk), rises
 
 
 def afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, ckb_pwl):
