@@ -13,7 +13,7 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=qp}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=qn}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
-T {tail: 8 fins (was 16), about 0.3 mA peak at tt: at a lower current the input pair builds more difference on ma mb before the latch takes over, so the latch NMOS's threshold counts less (threshold shift per mV of N3's threshold, tt, +10 mV on each device in turn: 0.78 with 16 fins here and 8 in N3, 0.68 with 8 here and 16 in N3); with N3/N4 at 16 fins the sampler's offset sigma at its input fell from 11.5 to 8.5 mV over the mismatch run's 100 samples and the trimmed offset from 21.7 to 11.9 mV; the slice bench at ss keeps 0 errors and its 63.0 / 51.8 ps demux margins. 6 fins took the trimmed offset to 11.2 mV but the model's margin at ff to 0.128 UI (docs/failures.md)} 60 640 0 0 0.2 0.2 {}
+T {tail: 8 fins (was 16), about 0.3 mA peak at tt: at a lower current the input pair builds more difference on ma mb before the latch takes over, so the latch NMOS's threshold counts less (threshold shift per mV of N3's threshold, tt, +10 mV on each device in turn, bench/sampler_sens.py: 0.78 with 16 fins here and 8 in N3, 0.68 with 8 here and 16 in N3); with N3/N4 at 16 fins the sampler's offset sigma at its input fell from 11.5 to 8.5 mV over the mismatch run's 100 samples and the trimmed offset from 21.7 to 11.9 mV; the slice bench at ss keeps 0 errors and its 63.0 / 51.8 ps demux margins. 6 fins took the trimmed offset to 11.2 mV but the model's margin at ff to 0.128 UI (docs/failures.md)} 60 640 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 0 600 0 0 {name=N0 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 570 0 0 {name=l0d lab=t}
 C {lab_pin.sym} -20 600 0 0 {name=l0g lab=clk}

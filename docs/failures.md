@@ -298,7 +298,7 @@ folders; the committed figures are the CI run's, README).
   tt; the sampler's tail 16 fins, latch NMOS 8) gave a trimmed offset of 21.7 mV at worst (setting 15;
   three samples over 12 mV) and each sampler's offset sigma at its input 11.2 / 11.8 mV, against the
   3.5 mV estimated from the 64-fin input pair alone. Cause, from a threshold run with +10 mV on one
-  device at a time (tt): the latch NMOS N3/N4 move the threshold 0.78 mV a mV (7.1 mV sigma each at 8
+  device at a time (tt; `bench/sampler_sens.py`, a design aid): the latch NMOS N3/N4 move the threshold 0.78 mV a mV (7.1 mV sigma each at 8
   fins): the input pair builds little difference on ma/mb before the latch takes over. One DAC for two
   samplers leaves each about half their difference (DR7), and at setting 15 the pad-to-LA-output gain
   is 1.69. Three attempts, each a full `mismatch` run:
@@ -323,6 +323,17 @@ folders; the committed figures are the CI run's, README).
   DR2's 4 mV; its range at setting 0 is +-22.7 mV against 4.5 sigma = 15.5 mV of the untrimmed offset
   there. A DAC 1.46 x finer would meet both, at the cost of the idle-versus-data test's off-null step
   (docs/failures.md, "Offset DAC and the idle-versus-data test"); not tried in this issue.
+
+## Benches of the issue "corners closed"
+
+- **A planted bug cannot fail a stretch row.** `wire2x_margin_low` first named the locked stretch row
+  `margin_wire2x_delta`; the CI run on 7862c53 failed the faults check ("no item ... went from pass to
+  fail": signoff judges no stretch row as an item). Fix: the project row `wire2x_delta`, the same figure
+  and limit made binding, which the planted bug fails at tt, ss and ff.
+- **Idle BLAS threads billed as CPU.** `wire2x` by hand at tt reported 845 CPU-s for about 370 CPU-s of
+  ngspice and Verilator; `afe_short` 1167 against about 515. numpy's eight BLAS threads spun while the
+  machine was loaded. Fix: every bench script sets `OPENBLAS_NUM_THREADS=1` before numpy loads (with the smaller PI block run of the same issue, wire2x
+  then took 237-334 CPU-s a corner).
 
 ## Crossed corners (`bench/crossed.py`, issue of the crossed corners)
 
