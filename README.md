@@ -133,7 +133,7 @@ and `signoff`:
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench's CPU time and their sum, the planted faults' reruns included (the whole CI is kept
-within 200 CPU-minutes; the run of `.ci/run` on a clean clone of 6913171 took 149.9, in 29 minutes on 8 cores, the three reruns of `wire2x`'s planted bug (12.6) included). `.ci/run` installs the
+within 200 CPU-minutes; the runs of `.ci/run` on clean clones of 6913171, d86bb88 and 8da4e83 took 149.9, 144.4 and 170.7 (the same figures; the machine ran all benches 15-20 % slower in the last), 29-38 minutes on 8 cores, the three reruns of `wire2x`'s planted bug (12-13) included). `.ci/run` installs the
 Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
 
 ## Sign-off

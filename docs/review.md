@@ -42,5 +42,5 @@ figures are given tt / ss / ff.
 | R3-2 | the DR4 check compared the transistor eye with the model's own instant | `lane`: each sampler's transistor clock crossing at its pin plus the aperture from the sampler's block run, against the transistor eye centre (project row `lane_sample_centre`) | handled: -0.96 / -1.65 / -0.43 ps (0 deg) and -1.27 / -2.10 / -0.73 ps (180 deg) |
 | R3-3 | a noise-free majority vote of two samplers ties, and the trim lands on one sampler's threshold | the RTL's written tie rule; `mismatch`: every decision of the RTL's trim carries a fresh draw of the 2 mV rms pad noise (through the sample's own pad-to-LA-output gain), and each sampler's residual is measured in transistors at the chosen code | handled: each sampler keeps its half of the two thresholds' difference plus at most 3.0 mV at setting 15 (half a DAC step and the vote's spread) over the 100 samples |
 | R3-4 | a trim near a range end leaves no room for the idle-versus-data test | `logic`: nulls at codes 1-2 and 61-62 trim without `cal_err`; planted bug `offnull_one_way_down`; `model`: offsets at 95 % (`trim_flag_within`) and 105 % (`trim_flag_beyond`) of the weakest setting's range, with noise and opposite sampler offsets | handled: `trim_flag_within` 0 and `trim_flag_beyond` 1 at every corner; the planted bug fails 2 checks |
-| R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once; `pi_step` steps the wraps only; the PI block run on a deck without what hangs on ck4 and ck2 alone (0.55 of its CPU time, its law within 0.0014 ps); numpy's BLAS on one thread | handled: the model's block runs cost 109-146 CPU-s a run (1.8-2.4 CPU-min) in CI; the whole CI 149.9 CPU-min (the CPU table of `make test` in the CI run on 6913171) |
+| R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once; `pi_step` steps the wraps only; the PI block run on a deck without what hangs on ck4 and ck2 alone (0.55 of its CPU time, its law within 0.0014 ps); numpy's BLAS on one thread | handled: the model's block runs cost 109-146 CPU-s a run (1.8-2.4 CPU-min) in CI; the whole CI 144.4-170.7 CPU-min (the CPU tables of `make test` in the CI runs on 6913171, d86bb88 and 8da4e83) |
 | R3-6 | noise added after the limiting amplifier gives a false error floor | the model's decisions and its bathtub use each bit's value at the LA input (CTLE output plus the DAC's threshold), the LA's linear response composed in, noise and RJ slope at that node | handled: the bathtub falls to 1e-20 and below at tt; the noise (pad, CTLE, LA) is taken at the decision node, through the LA's normalised taps as the signal is; the model's eye at the CTLE output agrees with the transistors' within 1.23 / 0.86 / 0.40 %. Open in part: the samplers' own noise is not modelled |
