@@ -45,6 +45,16 @@ SETTLE_BITS = 16            # bits after the pattern reaches the pad that neithe
 PATTERN_BITS = 560          # bits sent (about 4.4 PRBS7 periods)
 PATTERN_T0 = 0.0            # the far end's bit k has its leading edge centred at PATTERN_T0 + k UI (the model's k UI)
 CHANNELS = {"long": ("long.sp", "chan_long"), "short": ("short.sp", "chan_short")}   # channel/FILE, subcircuit
+# The lane deck's bench voltage sources by what they feed, for the energy per bit by block: rx_lane's three
+# supplies (the afe's, with the bench reference current Iref drawn from it; clkgen's; the slice's), the
+# four ideal bench clock sources (their v x i, mostly reactive: the PI's gates), and the static code lines.
+POWER_GROUPS = {
+    "p_afe": ["vvdd"],
+    "p_clkgen": ["vvddc"],
+    "p_slice": ["vvddd"],
+    "p_clock_sources": ["vip", "vin", "vqp", "vqn"],
+    "p_code_lines": [f"v{p}{k}" for p, n in (("r", 4), ("c", 4), ("os", 6), ("pi", 6)) for k in range(n)],
+}
 
 
 
@@ -236,20 +246,23 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, cl
     lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies() + held_clocks()
     lines += clock_sources(vcm, vpp)
     lines += code_sources(codes, vdd)
-    lines += ["* the lane",
+    lines += ["* the lane: the afe on vdd (with Iref), clkgen on vddc and the slice on vddd, each its own source",
+              "Vvddc vddc 0 {vdd}", "Vvddd vddd 0 {vdd}",
               "Viso iso 0 0",
               "Xlane padp padn iref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5 iso",
-              "+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd 0 rx_lane"]
-    srcs = ["vvdd", "vip", "vin", "vqp", "vqn"] + [f"v{p}{k}" for p, n in (("r", 4), ("c", 4), ("os", 6), ("pi", 6))
-                                                  for k in range(n)]
-    # power delivered by every bench voltage source (Iref's 100 uA is drawn through Vvdd)
-    ptot = " + ".join(f"v({'vdd' if s == 'vvdd' else s[1:]})*i({s})" for s in srcs)
+              "+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vddc vddd 0 rx_lane"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 0.5p {tstop:.6e} 0 1p",
-              f"let ptot = -({ptot})",
+              f"tran 0.5p {tstop:.6e} 0 1p"]
+    # power delivered by each group of bench voltage sources (POWER_GROUPS; Iref's 100 uA is drawn through
+    # Vvdd, the afe's supply); ptot is their sum, every source of the deck
+    for name, srcs in POWER_GROUPS.items():
+        psum = " + ".join(f"v({'vdd' if s == 'vvdd' else s[1:]})*i({s})" for s in srcs)
+        lines.append(f"let {name} = -({psum})")
+    lines += ["let ptot = " + " + ".join(POWER_GROUPS),
               "let vpad = v(padp)-v(padn)", "let vsamp = v(xlane.sp)-v(xlane.sn)", "let vck = v(xlane.ck)",
               "let vckb = v(xlane.ckb)", "let vctle = v(xlane.xafe.cop)-v(xlane.xafe.con)",
-              "wrdata lane.dat vpad vsamp vck vckb vctle v(ck2g) " + " ".join(f"v(d{k})" for k in range(8)) + " ptot",
+              "wrdata lane.dat vpad vsamp vck vckb vctle v(ck2g) " + " ".join(f"v(d{k})" for k in range(8))
+              + " ptot " + " ".join(POWER_GROUPS),
               "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -299,6 +312,9 @@ def lane(args):
                 "pad_mean_mv", "pad_mean_error_mv", "d_to_ck2g_min_ps", "d_to_ck2g_max_ps"):
         val = res[key]
         print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
+    for blk, (e_pj, p_mw) in res["energy_by_block"].items():
+        print(f"energy_{blk}_pj_per_bit = {e_pj:.4g}")
+        print(f"power_{blk}_mw = {p_mw:.4g}")
     print(f"standin_blocks = {n_standin}")
     if res_m is not None:
         cmp = model_compare(d, bits, res, res_m, codes, t0, vdd)
@@ -428,6 +444,13 @@ def analyse(d, bits, t0, flight, hdc, vdd, slice_file=None):
     m = (t >= ta) & (t <= tb)
     energy = np.trapezoid(d["ptot"][m], t[m])
     res["energy_pj_per_bit"] = float(energy / nb * 1e12)
+    # ... and by block (POWER_GROUPS), with each group's mean power; the groups sum to ptot
+    res["energy_by_block"] = {}
+    for name in POWER_GROUPS:
+        if name not in d:
+            raise BenchError(f"lane.dat has no column {name}")
+        e = float(np.trapezoid(d[name][m], t[m]))
+        res["energy_by_block"][name[2:]] = (e / nb * 1e12, e / (t[m][-1] - t[m][0]) * 1e3)
     # -- mean pad differential over the same bits (their span at the pad), against the pattern's mean
     pa, pb = t_pad + first * UI, min(t_pad + k_hi * UI, t[-1])
     mp = (t >= pa) & (t <= pb)
