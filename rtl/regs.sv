@@ -30,7 +30,7 @@
 //  0x0D  TO_WAIT       RW      10000        [19:0] wait-for-data time-out, words
 //  0x0E  TO_SCAN       RW      40960        [19:0] eye-scan time-out, words
 //  0x0F  TO_CENTRE     RW      512          [19:0] centre-walk time-out, words
-//  0x10  RESULT        RO      0            [3:0] trained setting [13:8] trained PI code (target)
+//  0x10  RESULT        RO      0x200000     [3:0] trained setting [13:8] trained PI code (target)
 //                                           [21:16] its trim code [29:24] best run length
 //  0x11  EYE_MAP       RO      0            bit c = PI code c error-free, at the trained setting
 //  0x12  ERR_WORDS     RO      0            errored words since clear (saturating)

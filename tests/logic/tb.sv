@@ -811,6 +811,88 @@ module tb;
     case_end();
   endtask
 
+  // One trained code set per channel, held in the registers (the specification's last paragraph):
+  // after done, the set (RESULT: setting, PI code, its trim code, run length; TRIM[0..15]; CODES, the
+  // live code pins; EYE_MAP and RUN[0..15]) is read back, then the far end changes under it for 60 us
+  // (the eye windows move by 11 codes and two settings' widths change, as another channel would; the far
+  // end then sends errored data, goes stuck, and idles), with register writes that do not restart. The
+  // set is read again every 5000 words and must be unchanged, with done held and no flag raised. A
+  // reset then clears it to the reset values (TRIM 32, RESULT 0), and training from that reset finds the
+  // new channel's set (another setting), which the registers hold in turn.
+  task automatic read_set(output logic [31:0] set [37]);
+    reg_read(A_RESULT, set[0]);
+    reg_read(A_CODES, set[1]);
+    reg_read(A_EYE_MAP, set[2]);
+    reg_read(A_STATUS, set[3]);
+    for (int s = 0; s < 16; s++) reg_read(A_TRIM + 6'(s), set[4 + s]);
+    for (int s = 0; s < 16; s++) reg_read(A_RUN + 6'(s), set[20 + s]);
+    set[36] = {boost, 2'b00, pi_code, 2'b00, dac_code, 3'b000, iso, done, cal_err, train_err};
+  endtask
+
+  task automatic case_set_held_until_reset();
+    logic [31:0] set0 [37];
+    logic [31:0] set1 [37];
+    logic [31:0] v;
+    longint t;
+    int diff, first_set;
+    case_begin("set_held_until_reset");
+    cfg_normal(32'h0000_C001, 6);
+    do_reset();
+    train_wait(60000, t);
+    check_trained("first channel", t, 1'b0);
+    read_set(set0);
+    first_set = int'(set0[0][3:0]);
+    // the channel changes under the held set: windows move, another setting would win now
+    for (int s = 0; s < 16; s++) eye_lo[s] = (eye_lo[s] + 11) % 32;
+    eye_w[10] = 5; eye_w[4] = 14;
+    for (int k = 0; k < 12; k++) begin
+      case (k)
+        3: begin inj_gap = 211; inj_cnt = 0; inj_left = 1000; inj_on = 1'b1; end   // errored data
+        6: begin inj_on = 1'b0; src = SRC_STUCK1; end                               // stuck at 1
+        9: src = SRC_IDLE;                                                          // the far end idles
+        default: ;
+      endcase
+      if (k == 4) begin                                        // register writes that do not restart
+        reg_write(A_SCRATCH, 32'hDEAD_0000 | 32'(k));
+        reg_read(A_CTRL, v);
+        reg_write(A_CTRL, (v & 32'h7) | 32'h200);              // clear the counters (W1), no restart
+        reg_write(A_EYE_COUNT, 32'd32);
+        reg_write(A_EYE_COUNT, 32'd64);
+      end
+      words_wait(2500);
+      read_set(set1);
+      diff = 0;
+      for (int i = 0; i < 37; i++) if (set1[i] !== set0[i]) diff++;
+      check(diff == 0, $sformatf("set held %0d us after done: %0d of 37 read-backs changed (RESULT 0x%08x -> 0x%08x)",
+                                 5 * (k + 1), diff, set0[0], set1[0]));
+      check(done === 1'b1 && !cal_err && !train_err, $sformatf("done held, no flag, %0d us after done", 5 * (k + 1)));
+    end
+    // the next reset clears the set; while reset is held the registers read their reset values
+    src = SRC_PRBS; data_from_ps = 0;
+    rst_n = 1'b0;
+    #10000;
+    reg_addr = A_RESULT; #1;
+    // setting 0, PI code 0, run 0, and [21:16] TRIM[0]'s reset value 32 (regs' map)
+    check(reg_rdata == 32'h0020_0000 && done === 1'b0,
+          $sformatf("in reset: RESULT reads 0x%08x (0x00200000), done %0d", reg_rdata, done));
+    for (int s = 0; s < 16; s++) begin
+      reg_addr = A_TRIM + 6'(s); #1;
+      check(reg_rdata == 32'd32, $sformatf("in reset: TRIM[%0d] reads %0d (32)", s, reg_rdata));
+    end
+    do_reset();
+    train_wait(60000, t);
+    check_trained("the changed channel from the next reset", t, 1'b0);
+    read_set(set1);
+    check(int'(set1[0][3:0]) == 4 && first_set == 10,
+          $sformatf("the next reset's training holds the new channel's set: setting %0d (was %0d)", set1[0][3:0], first_set));
+    words_wait(2500);
+    read_set(set0);
+    diff = 0;
+    for (int i = 0; i < 37; i++) if (set1[i] !== set0[i]) diff++;
+    check(diff == 0, $sformatf("the new set held 5 us after done: %0d of 37 read-backs changed", diff));
+    case_end();
+  endtask
+
   task automatic run_all();
     longint t_a, t_b, t;
     logic [31:0] v;
@@ -818,6 +900,7 @@ module tb;
     case_registers();
     case_order();
     case_normal("normal_prbs7_data_from_reset", 32'h0000_4001, 9, 1'b0, 0, t_a);
+    case_set_held_until_reset();
     case_normal("normal_prbs31_data_from_reset", 32'h0000_4002, 20, 1'b1, 0, t);
     case_normal("normal_idle_10us_then_data", 32'h0000_4003, 27, 1'b0, 64'd10_000_000, t_b);
     begin
