@@ -9,19 +9,19 @@ module rx_logic (
   input  logic        ck2g,        // 2 GHz capture clock from the lane
   input  logic        rst_n,       // asynchronous active-low reset, released synchronously inside
   input  logic [7:0]  d,           // demultiplexer outputs, d[0] the earliest bit received
-  input  logic [5:0]  reg_addr,
-  input  logic        reg_we,
-  input  logic [31:0] reg_wdata,
-  output logic [31:0] reg_rdata,
-  output logic [3:0]  boost,
-  output logic [5:0]  pi_code,
-  output logic [5:0]  dac_code,
-  output logic        iso,
-  output logic        wck,
-  output logic [31:0] word,
-  output logic        done,
-  output logic        cal_err,
-  output logic        train_err
+  input  logic [5:0]  reg_addr,    // register word address (regs' map), read combinationally
+  input  logic        reg_we,      // write enable, taken on a rising wck edge
+  input  logic [31:0] reg_wdata,   // write data
+  output logic [31:0] reg_rdata,   // read data of reg_addr
+  output logic [3:0]  boost,       // CTLE boost setting to the lane (R and C codes by the boost table)
+  output logic [5:0]  pi_code,     // PI code to the lane, moved one step at a time on wck edges
+  output logic [5:0]  dac_code,    // offset DAC code to the lane, offset binary (32 = zero)
+  output logic        iso,         // 1 isolates the lane's CTLE input from the pads (offset trim)
+  output logic        wck,         // 500 MHz word clock, ck2g / 4
+  output logic [31:0] word,        // received word on wck, bit 0 the earliest bit
+  output logic        done,        // training ended with a trained set
+  output logic        cal_err,     // offset trim failed (sticky until reset or restart)
+  output logic        train_err    // training failed (cause in STATUS)
 );
   // ---- resets
   logic [1:0] rck, rw;
