@@ -318,9 +318,7 @@ def lane(args):
     print(f"standin_blocks = {n_standin}")
     if res_m is not None:
         cmp = model_compare(d, bits, res, res_m, codes, t0, vdd)
-        print(f"trained_setting = {codes['boost']}")
-        print(f"trained_pi_code = {codes['pi']}")
-        print(f"trained_dac_code = {codes['dac']}")
+        print_code_set(codes)
         print(f"# eye height at the sampler input: model {cmp['samp_eye_m_mv']:.1f} mV, transistors "
               f"{cmp['samp_eye_t_mv']:.1f} mV; at the CTLE output (LA input, before limiting): model "
               f"{cmp['ctle_eye_m_mv']:.1f} mV, transistors {cmp['ctle_eye_t_mv']:.1f} mV")
@@ -530,15 +528,38 @@ def model_run(run_dir, header, netlist, vdd, corner, cases=None, wave_case="a"):
 
 
 def trained_codes(res, case="a"):
-    """The codes the RTL's registers hold after training on the long channel (model case a): setting,
-    PI code and that setting's trim code, with the setting's R and C codes from the boost table."""
+    """The code set the RTL's registers hold after training from reset (model case a: the long channel;
+    c: the short one; the RTL has no input that names the channel), as tb_top reads it back through the
+    register port: RESULT's setting, PI code and that setting's trim code, and TRIM[0..15]; with the
+    setting's R and C codes from the boost table. RESULT's trim code must be TRIM[setting], and the live
+    code pins (CODES) must carry the set (boost, PI, DAC, iso released)."""
     r = res["cases"].get(case)
     if not r or r.get("finished") != 1 or r.get("done") != 1:
         raise BenchError(f"the model's training (case {case}) did not end done: {r and {k: r.get(k) for k in ('done', 'cal_err', 'train_err')}}")
     table, _ = boost_table()
     setting = int(r["setting"])
     rc, cc = table[setting]
-    return dict(boost=setting, rcode=rc, ccode=cc, pi=int(r["pi_code"]), dac=int(r["dac_code"]))
+    trims = r.get("trims") or []
+    if len(trims) != 16 or any(t is None for t in trims):
+        raise BenchError(f"the model's case {case} read back no whole TRIM[0..15]: {trims}")
+    codes = dict(boost=setting, rcode=rc, ccode=cc, pi=int(r["pi_code"]), dac=int(r["dac_code"]),
+                 trims=[int(t) for t in trims])
+    live = (r.get("live_boost"), r.get("live_pi_code"), r.get("live_dac_code"), r.get("live_iso"))
+    if codes["dac"] != codes["trims"][setting] or live != (setting, codes["pi"], codes["dac"], 0):
+        raise BenchError(f"case {case}: RESULT (setting {setting}, PI {codes['pi']}, trim {codes['dac']}), "
+                         f"TRIM[{setting}] = {codes['trims'][setting]} and the live codes {live} disagree")
+    return codes
+
+
+def print_code_set(codes, prefix="trained"):
+    """The trained code set as figures: setting, its R and C codes, PI code, DAC code, TRIM[0..15]."""
+    print(f"{prefix}_setting = {codes['boost']}")
+    print(f"{prefix}_rcode = {codes['rcode']}")
+    print(f"{prefix}_ccode = {codes['ccode']}")
+    print(f"{prefix}_pi_code = {codes['pi']}")
+    print(f"{prefix}_dac_code = {codes['dac']}")
+    for s_, t_ in enumerate(codes["trims"]):
+        print(f"{prefix}_trim_{s_} = {t_}")
 
 
 def model(args):
@@ -547,11 +568,17 @@ def model(args):
     run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
     res = model_run(run_dir, header, netlist, vdd, corner)
     fig = res["figures"]
+    # one trained set per channel, from reset, read back from the registers (cases a and c); a case that
+    # did not end done prints what it has and fails below through its flags
     for ch, case in (("long", "a"), ("short", "c")):
         r = res["cases"].get(case, {})
-        print(f"{ch}_setting = {r.get('setting')}")
-        print(f"{ch}_pi_code = {r.get('pi_code')}")
-        print(f"{ch}_dac_code = {r.get('dac_code')}")
+        try:
+            print_code_set(trained_codes(res, case), prefix=ch)
+        except BenchError as err:
+            print(f"# {ch} channel (case {case}): no whole code set: {err}")
+            print(f"{ch}_setting = {r.get('setting')}")
+            print(f"{ch}_pi_code = {r.get('pi_code')}")
+            print(f"{ch}_dac_code = {r.get('dac_code')}")
     missing = []
     for key in ("timing_margin_ui", "train_time_long_us", "train_time_short_us", "trim_flag_beyond",
                 "trim_flag_within", "assertion_failures"):
@@ -562,7 +589,8 @@ def model(args):
         print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
     for key in ("timing_margin_0deg_ui", "timing_margin_180deg_ui", "prbs31_trim_max_diff", "train_err_any"):
         if fig.get(key) is not None:
-            print(f"# {key} = {fig[key]}")
+            val = fig[key]
+            print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
     made = time.strftime("%Y-%m-%d %H:%M")
     if missing:
         raise BenchError(f"the model gave no figure for {missing}")
@@ -769,9 +797,7 @@ def afe_short(args):
     print(f"eye_width_ui = {res['eye_width_ui']:.4g}")
     print(f"sampler_errors = {cmp['errors']}")
     print(f"sampler_bits = {cmp['bits']}")
-    print(f"trained_setting = {codes['boost']}")
-    print(f"trained_pi_code = {codes['pi']}")
-    print(f"trained_dac_code = {codes['dac']}")
+    print_code_set(codes)
     print(f"model_eye_error_pct = {abs(out_m['samp_err_signed_pct']):.3g}")
     print(f"model_eye_error_signed_pct = {out_m['samp_err_signed_pct']:.3g}")
     print(f"afe_short_run_s = {time.time() - t_start:.0f}")
