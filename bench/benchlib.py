@@ -20,7 +20,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["rx_term", "rx_iso", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "pi", "c2mos",
           "tspc_div2", "demux14", "bias"]
-CLOCKS_SP = ROOT / "bench" / "clocks.sp"   # the bench quadrature clocks, written once (decks include it)
+BASE_CLOCKS_SP = ROOT / "bench" / "clocks.sp"   # the bench quadrature clocks, written once (decks include it)
+# The line rate, chosen once per process before this module is imported: the environment's EURUS_RATE
+# ("16g", the default, or "20g" for the 20 Gb/s stretch; model/run.py sets it from its mode) picks the
+# bench clock file, and the clock frequency FCLK and the bit time UI below follow from that file's
+# clk_freq. The 10 GHz file holds the same levels as bench/clocks.sp (checked below, where FCLK is read).
+CLOCK_FILES = {"16g": "clocks.sp", "20g": "clocks_10g.sp"}   # line rate -> bench clock file in bench/
+RATE = os.environ.get("EURUS_RATE") or "16g"
 PRBS_SEED = 0x7F            # fixed seed of the PRBS7 generator
 # The capture edge of ck2g, written once: d[7:0] are read on the rising edge of ck2g, mid-way between the
 # falling edges that launch them (netlist/slice.sp describes the circuit). The lane fails if the d changes
@@ -50,10 +56,11 @@ def spice_number(text):
     return float(m[1]) * SPICE_SCALE.get(m[2] or "", 1.0)
 
 
-def bench_clocks(path=CLOCKS_SP):
-    """The bench clocks' .param values from bench/clocks.sp: {'clk_vcm': V, 'clk_amp': V, 'clk_freq': Hz}.
+def bench_clocks(path=None):
+    """The bench clocks' .param values from bench/clocks.sp (by default the clock file of this process's
+    rate, CLOCKS_SP): {'clk_vcm': V, 'clk_amp': V, 'clk_freq': Hz}.
     Each must stand once, as a plain number on a .param line; else BenchError."""
-    path = Path(path)
+    path = Path(path or CLOCKS_SP)
     if not path.is_file():
         raise BenchError(f"no bench clock file {path}")
     found = {}
@@ -73,8 +80,27 @@ def bench_clocks(path=CLOCKS_SP):
     return {k: found[k] for k in want}
 
 
-FCLK = bench_clocks()["clk_freq"]     # half-rate clock, from bench/clocks.sp
-UI = 1.0 / (2.0 * FCLK)              # one bit: 62.5 ps at 8 GHz (16 Gb/s)
+def rate_clocks(rate):
+    """The bench clock file of a line rate (CLOCK_FILES) and its .param values; a file other than
+    bench/clocks.sp must hold the same levels (clk_vcm, clk_amp) and a clk_freq of half the line rate."""
+    if rate not in CLOCK_FILES:
+        raise BenchError(f"EURUS_RATE={rate!r} is none of {sorted(CLOCK_FILES)}")
+    path = ROOT / "bench" / CLOCK_FILES[rate]
+    clk = bench_clocks(path)
+    if path != BASE_CLOCKS_SP:
+        base = bench_clocks(BASE_CLOCKS_SP)
+        for key in ("clk_vcm", "clk_amp"):
+            if abs(clk[key] - base[key]) > 1e-12:
+                raise BenchError(f"{path.name}: {key} = {clk[key]:g}, not {BASE_CLOCKS_SP.name}'s {base[key]:g}")
+    want = float(rate.rstrip("g")) * 1e9 / 2
+    if abs(clk["clk_freq"] - want) > 1e-6 * want:
+        raise BenchError(f"{path.name}: clk_freq = {clk['clk_freq']:g} Hz, not half of {rate}b/s")
+    return path, clk
+
+
+CLOCKS_SP, _clk = rate_clocks(RATE)   # from here on, the clock file of this process's rate
+FCLK = _clk["clk_freq"]               # half-rate clock, from the rate's clock file
+UI = 1.0 / (2.0 * FCLK)              # one bit: 62.5 ps at 8 GHz (16 Gb/s), 50 ps at 10 GHz (20 Gb/s)
 
 
 
@@ -328,5 +354,5 @@ def clock_sources(vcm, vpp):
     clk = bench_clocks()
     if abs(vcm - clk["clk_vcm"]) > 1e-9 or abs(vpp - 2 * clk["clk_amp"]) > 1e-9:
         raise BenchError(f"clock levels {vcm} V cm, {vpp} V pp are not those of {CLOCKS_SP.name}")
-    return [f"* bench quadrature clocks, {FCLK / 1e9:g} GHz sines, as bench/clocks.sp writes them",
+    return [f"* bench quadrature clocks, {FCLK / 1e9:g} GHz sines, as {CLOCKS_SP.relative_to(ROOT)} writes them",
             f".include {CLOCKS_SP}"]

@@ -524,9 +524,11 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     T = TCLK
     W = per * T + T / 64
     # the rises taken, as offsets after the code change: the last two crossings of the code (u + T/2 and
-    # u + T with per 1.5, u and u + T/2 with per 1; u about T/4), plus the c2mos delay (20-45 ps)
-    take = (95e-12, 220e-12) if per == 1.5 else (40e-12, 160e-12)
-    t_first = n_first * T - 30e-12          # code 0 until here (c2mos self-bias and dividers start); the
+    # u + T with per 1.5, u and u + T/2 with per 1; u about T/4), plus the c2mos delay (20-45 ps); a
+    # window of one period T holds one ck and one ckb rise. Written as fractions of T (95 and 220 ps at
+    # 8 GHz, 76 and 176 ps at 10 GHz for the 20 Gb/s stretch).
+    take = (0.76 * T, 1.76 * T) if per == 1.5 else (0.32 * T, 1.28 * T)
+    t_first = n_first * T - 0.24 * T        # code 0 until here (c2mos self-bias and dividers start); the
                                             # PI's crossings of code 0 lie near t = n T/2 (its phase law)
     tr = 10e-12
     tchg = [t_first + (k - 1) * W for k in range(1, 64)]    # change to code k at tchg[k-1]
@@ -626,7 +628,8 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
         offs += [a[0] - lo, b[0] - lo]
     # an edge of a settled code, for the sampler's clock (code 0)
     tr0 = rk[(rk >= t_first - W + take[0]) & (rk < t_first - W + take[1])][0]
-    m = (t >= tr0 - 40e-12) & (t <= tr0 + 40e-12)
+    half = min(40e-12, 0.32 * T)            # +-40 ps at 8 GHz; short of the neighbouring falls at 10 GHz
+    m = (t >= tr0 - half) & (t <= tr0 + half)
     edge = dict(t=t[m] - tr0, v=d["v(ck)"][m])
     return dict(ck=ck, ckb=ckb, edge=edge, levels=(vcm, vpp, src), zerr=zerr,
                 offs=(min(offs), max(offs)), maxstep=used)
@@ -655,7 +658,7 @@ def precharge_nodeset(copies):
                      f"v({inst}.ia)=0 v({inst}.ib)=0 v({qp})={'{vdd}' if bit else 0} v({qn})={0 if bit else '{vdd}'}")
     return ".nodeset " + " ".join(parts)
 KICK_T0 = -2e-12            # the kick table's start and span after a sampler clock's vdd/2 crossing (run_kick)
-KICK_SPAN = 60e-12
+KICK_SPAN = min(60e-12, 0.48 * TCLK)   # 60 ps at 8 GHz, 48 ps at 10 GHz: ends before the other sampler's edge
 
 
 def samp_deck(ctx, name, steps, la, edge, t_ramp):
@@ -721,9 +724,10 @@ def run_samp(ctx, la, edge, t_ramp):
 
 def replayed_clock(edge_t, edge_v, rises, tclk):
     """PWL text of an ideal sampler clock: a rising edge (time from its vdd/2 crossing, voltage; the pi
-    run's, cut to +-25 ps) replayed at each time of rises, and mirrored for the fall half a period later;
-    the edge's low level before the first (run_kick, and model/run.py's afe_short)."""
-    cut = np.abs(edge_t) <= 25e-12
+    run's, cut to +-25 ps, or to a quarter period less 1 ps where that is shorter, so that a rise and the
+    fall after it never overlap) replayed at each time of rises, and mirrored for the fall half a period
+    later; the edge's low level before the first (run_kick, and model/run.py's afe_short)."""
+    cut = np.abs(edge_t) <= min(25e-12, tclk / 4 - 1e-12)
     te, ve = np.asarray(edge_t)[cut], np.asarray(edge_v)[cut]
     lo, hi = float(ve[0]), float(ve[-1])
     vf = lo + hi - ve                          # the falling edge: the rising one mirrored

@@ -13,7 +13,7 @@
 // normalised taps, as P_S is). The noise stays on with iso = 1 (the trim votes
 // on noisy decisions) unless +iso_blocks_pad_noise (then la_noise alone while iso = 1).
 // Eight decisions a ck2g cycle: ck2g is ck / 4, so its edges follow the PI's phase (the group of ck cycles 4m .. 4m+3 is launched on ck2g's falling edge after its last
-// decision, captured on the rising edge 250 ps later).
+// decision, captured on the rising edge two ck periods later: 250 ps at 16 Gb/s, 200 ps at 20 Gb/s).
 `timescale 1ps/1fs
 module lane_model (
   input  logic        rst_n,
@@ -53,6 +53,7 @@ module lane_model (
   );
 
   real ui, dt, tclk;
+  real half_ps;                   // half a ck2g period (two ck periods) in ps, to the time precision (1 fs)
   int  R;                         // UI / dt
   real pt0;                       // s, delay of ps[.][0]
   real ps [NSET][MAXP + 1];       // composed pulses at the LA input (a zero beyond the end)
@@ -181,10 +182,12 @@ module lane_model (
     ui   = rnm::need1(path, "ui");
     dt   = rnm::need1(path, "dt");
     tclk = rnm::need1(path, "tclk");
-    rnm::check(ui > 62.0e-12 && ui < 63.0e-12, $sformatf("ui = %.6g s is 62.5 ps", ui));
+    rnm::check((ui > 62.0e-12 && ui < 63.0e-12) || (ui > 49.5e-12 && ui < 50.5e-12),
+               $sformatf("ui = %.6g s is 62.5 ps (16 Gb/s) or 50 ps (20 Gb/s)", ui));
     R = int'(ui / dt);             // int' rounds to the nearest
     rnm::check(R > 8 && (ui / dt - real'(R)) < 1.0e-6 && (real'(R) - ui / dt) < 1.0e-6, "ui is a whole number of dt");
     rnm::check(tclk > 1.99 * ui && tclk < 2.01 * ui, "tclk is two UI");
+    half_ps = real'(longint'(2.0 * tclk * 1.0e15 + 0.5)) / 1000.0;
     void'(rnm::need1(path, "vdd"));
     u_ch.load(path);
     u_fe.load(path);
@@ -273,7 +276,7 @@ module lane_model (
         s0[i]   = decide(1'b0, real'(4 * m + i) * tclk + phi);
       end
       ck2g = 1'b0;
-      #250;
+      #(half_ps);
       ck2g = 1'b1;
       m++;
       ngroups = m;

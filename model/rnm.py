@@ -66,7 +66,6 @@ SAMPLER_OFF_MV = 18.0       # opposite signs, at the sampler input: 3 sigma of t
 IDLE_US = 10.0              # the far end's idle window in the idle cases
 WITHIN, BEYOND = 0.95, 1.05
 BER_WALL = 1e-12
-UI_S = 62.5e-12
 CASE_TIMEOUT_S = 300        # wall seconds a case may take before it counts as not finished
 CASE_NAMES = ["a", "b", "c", "d", "e_long", "e_short", "f_long", "f_short", "g_long", "g_short"]
 
@@ -206,9 +205,8 @@ def parse_case(text):
     return res
 
 
-def margin_from_bathtub(path):
-    """timing margin (UI) per sampler from the bathtub file: distance from phase 0 to the nearer phase
-    where BER >= 1e-12 (0 if the trained instant itself is at or above it)."""
+def read_bathtub(path):
+    """The bathtub file's curves: (phase_ps, ber_0deg, ber_180deg) as lists."""
     ph, b0, b1 = [], [], []
     for line in Path(path).read_text().splitlines():
         if line.startswith("#") or not line.strip():
@@ -217,6 +215,14 @@ def margin_from_bathtub(path):
         ph.append(float(p)); b0.append(float(x)); b1.append(float(y))
     if not ph:
         raise ModelError(f"{path}: no bathtub points")
+    return ph, b0, b1
+
+
+def margin_from_bathtub(path, ui):
+    """timing margin (UI, of ui seconds: the parameter file's, 62.5 ps at 16 Gb/s) per sampler from the
+    bathtub file: distance from phase 0 to the nearer phase where BER >= 1e-12 (0 if the trained instant
+    itself is at or above it)."""
+    ph, b0, b1 = read_bathtub(path)
     i0 = min(range(len(ph)), key=lambda i: abs(ph[i]))
     out = []
     for ber in (b0, b1):
@@ -229,7 +235,7 @@ def margin_from_bathtub(path):
         right = next((ph[i] for i in range(i0, len(ph)) if ber[i] >= BER_WALL), None)
         if left is None or right is None:
             raise ModelError(f"{path}: no 1e-12 wall within +-1 UI")
-        out.append(min(abs(left), abs(right)) * 1e-12 / UI_S)
+        out.append(min(abs(left), abs(right)) * 1e-12 / ui)
     return out, (ph, b0, b1)
 
 
@@ -241,7 +247,7 @@ def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_qu
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     params = read_params(params_path)
-    for need in ("dac_v", "fe_gdc"):
+    for need in ("dac_v", "fe_gdc", "ui"):
         if need not in params:
             raise ModelError(f"{params_path}: no {need}")
     nbits = pattern_bits()
@@ -328,7 +334,7 @@ def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_qu
     bt = run_dir / "bathtub_long.txt"
     if "a" in results:
         if results["a"].get("done") == 1 and bt.exists():
-            m, curves = margin_from_bathtub(bt)
+            m, curves = margin_from_bathtub(bt, params["ui"][0])
             fig["timing_margin_ui"] = min(m)
             fig["timing_margin_0deg_ui"], fig["timing_margin_180deg_ui"] = m
         else:
@@ -357,7 +363,7 @@ def bathtub_png(bt_path, png_path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    _, (ph, b0, b1) = margin_from_bathtub(bt_path)
+    ph, b0, b1 = read_bathtub(bt_path)
     fig, ax = plt.subplots(figsize=(6, 4))
     ax.semilogy(ph, [max(b, 1e-30) for b in b0], label="0-degree sampler")
     ax.semilogy(ph, [max(b, 1e-30) for b in b1], label="180-degree sampler")

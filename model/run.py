@@ -7,6 +7,8 @@
     python3 model/run.py afe_short [--png F]     (the model's short-channel training, then the afe and
                                                   the samplers in transistors at its codes)
     python3 model/run.py wire2x                  (the model's margin at wire = 1 and wire = 2)
+    python3 model/run.py lane20 [--bits N]       (the lane at 20 Gb/s, 10 GHz bench clocks, on the codes
+                                                  of the model's training at 20 Gb/s; stretch row)
     (the tt code sweep, a design aid, is bench/sweep.py and takes the same options)
 
 Run from the repository root. Under signoff the environment gives SIGNOFF_DIR (the run folder),
@@ -35,6 +37,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The line rate, set before benchlib is imported (its bench clock file and bit time UI follow it): 20 Gb/s
+# for the bench lane20, 16 Gb/s for every other mode (main() checks the two agree); imported by another
+# script, this file leaves that script's EURUS_RATE as it is.
+if __name__ == "__main__":
+    os.environ["EURUS_RATE"] = "20g" if "lane20" in sys.argv[1:] else "16g"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from benchlib import (ROOT, LEAVES, UI, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
                       crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
@@ -860,6 +867,29 @@ def wire2x(args):
     return 0
 
 
+# ----------------------------------------------------------------------------------------------------
+# bench lane20: the stretch row "PRBS7 error-free at 20 Gb/s on the long channel at typical, bits compared
+# at the demultiplexer outputs"
+
+def lane20(args):
+    """Bench lane20: the lane bench (lane()) at 20 Gb/s. EURUS_RATE=20g, set above before benchlib is
+    imported, gives bench/clocks_10g.sp (10 GHz quadrature clocks at bench/clocks.sp's levels) and a bit
+    time of 50 ps to every piece: the far end's PWL, the model's block runs (model/blocks.py: channel
+    pulses of a 50 ps bit, the PI's phase law, the sampler's clock edge and the kickback at 10 GHz) and
+    the model (its UI, word time and ck2g from the parameter file). So the codes are the RTL's training
+    at 20 Gb/s on the long channel from reset in the model (case a), read back from its registers; then
+    the whole transistor lane at 20 Gb/s on them, d[7:0] read at ck2g's capture edge and compared with
+    the bits sent in the one written order, over latency only, as the lane bench does."""
+    from benchlib import RATE, CLOCKS_SP, FCLK
+    if RATE != "20g" or abs(UI - 50e-12) > 1e-18:
+        raise BenchError(f"lane20 runs at 20 Gb/s: benchlib has EURUS_RATE {RATE}, UI {UI * 1e12:g} ps")
+    print(f"# lane20: {1e-9 / UI:g} Gb/s, UI {UI * 1e12:g} ps, bench clocks {FCLK / 1e9:g} GHz from "
+          f"{CLOCKS_SP.relative_to(ROOT)}; " + ("codes from the file given by hand, NOT from training"
+          if args.codes else "codes from the model's training at 20 Gb/s (case a, long channel, from reset), "
+          "read from its registers; not from a sweep"))
+    return lane(args)
+
+
 def add_lane_options(ap):
     """The options of the lane bench's runs (the sweep in bench/sweep.py takes the same)."""
     ap.add_argument("--standin", default=os.environ.get("LANE_STANDIN", ""),
@@ -881,13 +911,17 @@ def add_lane_options(ap):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("mode", choices=["lane", "model", "afe_short", "wire2x"])
+    ap.add_argument("mode", choices=["lane", "model", "afe_short", "wire2x", "lane20"])
     add_lane_options(ap)
     ap.add_argument("--png-bathtub", default="", help="model: write the bathtub at the trained codes to this PNG")
     ap.add_argument("--png-trace", default="", help="model: write the training trace (scan maps) to this PNG")
     args = ap.parse_args(argv)
     try:
-        return {"lane": lane, "model": model, "afe_short": afe_short, "wire2x": wire2x}[args.mode](args)
+        from benchlib import RATE
+        if (RATE == "20g") != (args.mode == "lane20"):
+            raise BenchError(f"mode {args.mode} with EURUS_RATE {RATE}: lane20 alone runs at 20 Gb/s")
+        return {"lane": lane, "model": model, "afe_short": afe_short, "wire2x": wire2x,
+                "lane20": lane20}[args.mode](args)
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
