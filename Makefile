@@ -39,6 +39,16 @@ lane: netlists
 channel: tools
 	$(PYTHON) channel/check.py
 
+# The logic through the stock OpenROAD flow on ASAP7 cells (bench `flow`, flow/flow.py), run alone by
+# hand in build/flow, then the routed layout's picture docs/flow_layout.png (flow/layout_png.py, with
+# KLayout's Python module from $(KLAYOUT_PY)). FLOW_CORES sets the flow's NUM_CORES (default: nproc, 4 at most).
+FLOW_CORES ?=
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py $(if $(FLOW_CORES),--cores $(FLOW_CORES))
+	$(KLAYOUT_PY) flow/layout_png.py build/flow docs/flow_layout.png
+
 # The project's own tests, then the sign-off run; the pending list is printed either way.
 own-tests: netlists
 	$(PYTHON) tests/test_compare.py

@@ -7,24 +7,30 @@
 // assembled word (wbuf) is loaded on the ck2g edge where k = 3 ends, and wck rises one ck2g edge
 // later, so wbuf is stable for 0.5 ns before and 1.5 ns after the wck edge that registers it into
 // `word`; nothing in the wck domain samples a value that changes on the same edge.
+// The divider register is wck_q; wck leaves it through one buffer cell, u_wck_buf (under `SYNTHESIS`
+// an ASAP7 LVT BUFx4, the flow's library in flow/config.mk; a plain assign in simulation and lint), so
+// that the flow's SDC can create the generated word clock on a gate after the register
+// (flow/constraint.sdc): one created on the divider register's own output crashes the clock-tree
+// builder (signoff help closing).
 module deser (
   input  logic        ck2g,    // 2 GHz capture clock
   input  logic        rst_n,   // ck2g-domain reset: asynchronous assertion, synchronous release
   input  logic [7:0]  q,       // byte from capture, q[0] the earliest bit
-  output logic        wck,     // 500 MHz word clock, a register output
+  output logic        wck,     // 500 MHz word clock: the divider register through one buffer
   output logic [31:0] word     // the word on wck, bit 0 the earliest bit
 );
   logic [1:0]  k;       // byte number within the word
   logic [23:0] sh;      // bytes 0..2 of the word being assembled
   logic [31:0] wbuf;    // the last whole word, ck2g domain
+  logic        wck_q;   // the divider register (ck2g / 4)
 
   always_ff @(posedge ck2g or negedge rst_n) begin
     if (!rst_n) begin
-      k   <= 2'd0;
-      wck <= 1'b0;
+      k     <= 2'd0;
+      wck_q <= 1'b0;
     end else begin
-      k   <= k + 2'd1;
-      wck <= (k == 2'd0) || (k == 2'd1);  // rises on the edge after wbuf is loaded, 2 cycles high
+      k     <= k + 2'd1;
+      wck_q <= (k == 2'd0) || (k == 2'd1);  // rises on the edge after wbuf is loaded, 2 cycles high
     end
   end
 
@@ -36,6 +42,12 @@ module deser (
       default: wbuf   <= {q, sh};         // k = 3: the fourth byte is the latest, bits 31..24
     endcase
   end
+
+`ifdef SYNTHESIS
+  BUFx4_ASAP7_75t_L u_wck_buf (.A(wck_q), .Y(wck));  // kept by synthesis: a library cell instance
+`else
+  assign wck = wck_q;
+`endif
 
   always_ff @(posedge wck) word <= wbuf;
 endmodule

@@ -1,0 +1,88 @@
+# eurus-span: the SDC of rx_logic (the logic top), read by the ORFS flow (flow/config.mk) and by the
+# flow bench's own OpenSTA sessions (flow/flow.py). Units of the asap7 Liberty: ps and fF.
+# Before the clock tree the clocks are ideal; once ::clock_tree_built is 1 (flow/post_cts.tcl, and the
+# bench's sessions on the routed layout) they are propagated, so the tree's insertion delay is timed
+# against the port budgets below.
+
+# ---- clocks
+# ck2g: the 2 GHz capture clock from the lane's divider (500 ps).
+set clk_period 500
+create_clock -name ck2g -period $clk_period [get_ports ck2g]
+
+# wck: the 500 MHz word clock, ck2g divided by 4 in deser (register u_deser.wck_q). Created on the output
+# of the buffer cell after that register (u_deser.u_wck_buf, a BUFx4 instance in rtl/deser.sv), not on
+# the register's own output, which crashes the clock-tree builder (signoff help closing).
+create_generated_clock -name wck -source [get_ports ck2g] -divide_by 4 [get_pins {u_deser.u_wck_buf/Y}]
+
+# Jitter of the lane's clocks beyond what the tree adds: 10 ps on setup, 5 ps on hold (a tightening).
+set_clock_uncertainty -setup 10 [all_clocks]
+set_clock_uncertainty -hold 5 [all_clocks]
+
+# ---- drivers and loads
+# ck2g and d[7:0] come from the slice's CMOS demultiplexer and divider outputs; a BUFx4 stands for them.
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_L -pin Y [get_ports {ck2g d[*]}]
+# The register bus comes from the host's logic on wck; a BUFx2 stands for its driver.
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [get_ports {rst_n reg_addr[*] reg_we reg_wdata[*]}]
+# Every output drives a few gate inputs and a short wire, in the host's logic or the lane's code
+# switches: 5 fF (about five ASAP7 inputs and 10 um of wire).
+set_load 5 [all_outputs]
+
+# ---- derates: 5 % on cell and net delays, late and early, on clock and data paths alike, here in the
+# SDC so that the flow's repair runs with them too.
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -late 1.05 -net_delay
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+
+# ---- d[7:0] against ck2g
+# The data are launched by the FALLING edge of ck2g (rtl/capture.sv registers them on the rising edge).
+# The lane bench prints when d changes at the port relative to that falling edge (d_to_ck2g_min_ps,
+# d_to_ck2g_max_ps): the CI run on commit 6913171 of `signoff sim signoff/eurus_span.toml lane
+# --corner tt,ss,ff` gave -3.6 / -0.1 ps at tt, -5.4 / +0.1 ps at ss, -2.8 / -0.4 ps at ff. Over the
+# corners min -5.4, max +0.1 ps, a spread of 5.5 ps; widened by that spread on each side: -10.9 and
+# +5.6 ps. They are relative to ck2g at the port (no -reference_pin), so the routed tree's insertion
+# delay to the capture registers is timed against them (second review, case 5).
+set d_min_ps -10.9
+set d_max_ps 5.6
+set_input_delay -clock ck2g -clock_fall -max $d_max_ps [get_ports {d[*]}]
+set_input_delay -clock ck2g -clock_fall -min $d_min_ps [get_ports {d[*]}]
+
+# ---- the register bus and the code and status outputs against wck (2000 ps)
+# The host's registers run on the word clock in step with ours: the budgets below count from the mean
+# arrival of wck at this block's registers (signoff help timing: '-clock wck' before the tree, with a
+# -reference_pin on the register nearest that mean after it).
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival wck]
+# reg_addr, reg_we and reg_wdata: the host's clock-to-output and wire take at most 30 % of the word
+# period (600 ps); the earliest change is taken at that mean arrival itself (0 ps: no credit for the
+# host's clock-to-output).
+set_input_delay {*}$outside -max 600 [get_ports {reg_addr[*] reg_we reg_wdata[*]}]
+set_input_delay {*}$outside -min 0 [get_ports {reg_addr[*] reg_we reg_wdata[*]}]
+# reg_rdata, word, the flags and the codes go to the host's registers on wck (and the codes to the
+# lane's switches, which settle for whole words): wire and the host's setup take at most 30 % of the
+# period (600 ps); the host's hold needs nothing after the edge (0 ps).
+set wck_outputs [get_ports {reg_rdata[*] word[*] done cal_err train_err boost[*] pi_code[*] dac_code[*] iso}]
+set_output_delay {*}$outside -max 600 $wck_outputs
+set_output_delay {*}$outside -min 0 $wck_outputs
+
+# ---- the word handover, ck2g to wck
+# wbuf (ck2g) -> word (wck) in rtl/deser.sv: wbuf loads only on the ck2g edge where k = 3 ends, and
+# wck_q rises on the next ck2g edge (k counts from reset, so the two never meet on one edge): a word is
+# launched 500 ps before the wck edge that registers it and held until 1500 ps after it. The timer
+# pairs the setup check right (the ck2g edge 500 ps before); for hold it takes the ck2g edge that
+# coincides with wck's, on which wbuf never changes, so the hold check moves three ck2g cycles on, to
+# the edge where the next word is launched. Only the 32 word registers are its endpoints.
+set_multicycle_path -hold 3 -start -from [get_clocks ck2g] -to [get_cells {u_deser.word*}]
+
+# ---- rst_n, asynchronous
+# rst_n asserts asynchronously and is released through two-flop synchronisers on ck2g and on wck
+# (rtl/rx_logic.sv), so no clock edge relates to it: its path to every reset pin is bounded to one ck2g
+# period, clock latency aside, instead of a clocked check ...
+set_max_delay 500 -ignore_clock_latency -from [get_ports rst_n]
+# ... and its hold check is dropped: an asynchronous input has no hold relation to either clock.
+set_false_path -hold -from [get_ports rst_n]
+
+# ---- after the tree: propagated clocks
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
