@@ -49,6 +49,14 @@ flow:
 	$(PYTHON) flow/flow.py $(if $(FLOW_CORES),--cores $(FLOW_CORES))
 	$(KLAYOUT_PY) flow/layout_png.py build/flow docs/flow_layout.png
 
+# The datasheet, docs/datasheet.md, written by bench/datasheet.py from a whole sign-off run's folder
+# (RUN, default the last `make test`'s build/signoff/eurus_span): its report.json and every bench run's
+# printed figures; a figure it needs that the run lacks fails the target.
+RUN ?= build/signoff/eurus_span
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) bench/datasheet.py --run $(RUN) --out docs/datasheet.md
+
 # The project's own tests, then the sign-off run; the pending list is printed either way.
 own-tests: netlists
 	$(PYTHON) tests/test_compare.py

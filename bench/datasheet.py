@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+"""eurus-span: write docs/datasheet.md from one whole sign-off run (`make datasheet`).
+
+    python3 bench/datasheet.py [--run build/signoff/eurus_span] [--out docs/datasheet.md]
+
+Reads the run's report.json (its verdict), every bench run folder it left (spec/BENCH/WHERE/command.log
+of a command bench, run.log of a deck bench: each printed "name = number" line), and, for what CI does
+not run, the recorded outputs of make targets named in RECORDED (each file a `signoff sim` output with
+a first line naming the command and commit that made it). The static parts come from the sources: the
+ports from netlist/rx_lane.sp and rtl/rx_logic.sv, the register map from rtl/regs.sv's header. Every
+figure in the tables names its bench and corner, and is marked "schematic" (transistors, ngspice) or
+"model" (the real-number model) or "RTL" / "layout". A figure the tables need that the run did not print
+stops the script (exit 1): the datasheet is never written from part of a run.
+"""
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+CORNERS = ("tt", "ss", "ff")
+CORNER_WORDS = {"tt": "tt (0.70 V, 25 C)", "ss": "ss (0.665 V, 105 C, R and C +20 %)",
+                "ff": "ff (0.735 V, 0 C, R and C -20 %)"}
+# make targets run outside CI whose recorded outputs the datasheet reads: bench -> (file, what made it)
+RECORDED = {}
+
+
+class Missing(Exception):
+    pass
+
+
+def read_run(run):
+    """figures[bench][where][name] = float, from every run folder of the spec stage."""
+    figs = {}
+    spec = run / "spec"
+    if not spec.is_dir():
+        raise Missing(f"{spec} is missing: not a whole sign-off run")
+    for folder in sorted(p for p in spec.glob("*/*") if p.is_dir()):
+        bench, where = folder.parent.name, folder.name
+        logs = [folder / "command.log"] if (folder / "command.log").is_file() else [folder / "run.log"]
+        for log in logs:
+            if not log.is_file():
+                continue
+            for line in log.read_text(errors="replace").splitlines():
+                m = NUM.match(line.strip())
+                if m:
+                    figs.setdefault(bench, {}).setdefault(where, {})[m[1]] = float(m[2])
+    for bench, (path, _) in RECORDED.items():
+        p = ROOT / path
+        if not p.is_file():
+            raise Missing(f"the recorded output {path} is missing")
+        for line in p.read_text().splitlines():
+            m = NUM.match(line.strip())
+            if m:
+                figs.setdefault(bench, {}).setdefault("tt", {})[m[1]] = float(m[2])
+    return figs
+
+
+class Sheet:
+    def __init__(self, figs):
+        self.figs = figs
+
+    def get(self, bench, where, name):
+        try:
+            return self.figs[bench][where][name]
+        except KeyError:
+            raise Missing(f"{bench}.{name} at {where} is not in the run") from None
+
+    def has(self, bench, where, name):
+        return name in self.figs.get(bench, {}).get(where, {})
+
+    def f(self, bench, where, name, fmt="{:.3g}"):
+        v = self.get(bench, where, name)
+        return fmt.format(v) if fmt else str(v)
+
+    def i(self, bench, where, name):
+        return str(int(round(self.get(bench, where, name))))
+
+
+def ports_of(text, kind):
+    if kind == "spice":
+        m = re.search(r"(?ims)^\.subckt\s+rx_lane\s+(.*?)\n(?!\+)", text)
+        return " ".join(m[1].replace("\n+", " ").split())
+    rows = []
+    for m in re.finditer(r"(?m)^\s*(input|output)\s+logic\s*(\[[^\]]+\])?\s*(\w+),?\s*(//\s*(.*))?$", text):
+        rows.append((m[3], m[1], (m[2] or "").strip(), (m[5] or "").strip()))
+    return rows
+
+
+def register_map():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    lines = text.splitlines()
+    a = next(i for i, l in enumerate(lines) if l.strip() == "// REGISTER MAP")
+    b = next(i for i, l in enumerate(lines) if l.startswith("// REASONS FOR THE COUNTS"))
+    return "\n".join(l[3:] if l.startswith("// ") else l[2:] for l in lines[a + 1:b]).rstrip()
+
+
+def run_label(run):
+    try:
+        head = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(run), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        raise Missing(f"{run} is not inside a git clone: the run's commit cannot be named")
+    return head + (" (with uncommitted changes)" if dirty else "")
+
+
+def write(sheet, report, label, out):
+    s = sheet
+    L = []
+    add = L.append
+    tag = f"the sign-off run on {label}"
+    add("# eurus-span datasheet")
+    add("")
+    add(f"Generated by `python3 bench/datasheet.py` (`make datasheet`) from {tag} (`signoff run "
+        f"signoff/eurus_span.toml`, verdict {report.get('verdict')}); do not edit by hand. Each figure names "
+        f"its bench and corner and is marked **schematic** (pre-layout transistors in ngspice 45, ASAP7 "
+        f"models), **model** (the real-number model, parameters from block runs of those transistors at the "
+        f"same corner), **RTL** or **layout** (the logic's OpenROAD flow). `signoff sim signoff/eurus_span.toml "
+        f"BENCH --corner C` reruns one. Limits are the specification's; \"project\" marks the architecture's "
+        f"budgets kept as project rows.")
+    add("")
+    add("## What it is")
+    add("")
+    add("eurus-span is a 16 Gb/s NRZ receive slice for the ports of a switch or retimer chip, from the pad to "
+        "a 32-bit word, on ASAP7 low-threshold FinFETs at 0.7 V +-5 % over 0 to 105 C. One port serves a short "
+        "board trace and a long cable: a 50 ohm termination with 150 fF pads, an input isolation switch for "
+        "the offset trim, a two-stage source-degenerated CTLE with 16 boost settings, a three-stage CML "
+        "limiting amplifier with a 6-bit offset DAC, two half-rate StrongARM samplers at 0 and 180 degrees, a "
+        "64-step current-mode phase interpolator over two UI from bench quadrature clocks, TSPC dividers and "
+        "CMOS 1:4 demultiplexers (8 bits at 2 GHz), then the logic: capture, 8:32 (the word at 500 MHz), "
+        "PRBS7/PRBS31 generator and checker, the training sequencer and the registers. It is a pre-layout "
+        "design: the analog lane is schematic; the logic is routed by the stock OpenROAD flow.")
+    add("")
+    add("Corners: " + "; ".join(CORNER_WORDS[c] for c in CORNERS) + ".")
+    add("")
+    add("## Ports and supplies")
+    add("")
+    add("Analog lane (`netlist/rx_lane.sp`): `" + ports_of((ROOT / "netlist" / "rx_lane.sp").read_text(), "spice") + "`.")
+    add("")
+    add("| pin | what |")
+    add("|---|---|")
+    for pin, what in (("padp, padn", "the differential input at the pads (50 ohm a side to the centre tap, 150 fF pad a side)"),
+                      ("iref", "bench reference current, 100 uA into the bias cell"),
+                      ("ip, in, qp, qn", "bench quadrature clocks, 8 GHz sines (0.55 V common mode, 0.32 Vppd)"),
+                      ("r0..r3, c0..c3", "the CTLE's R and C codes of the boost setting (netlist/boost_table.txt), static CMOS levels"),
+                      ("os0..os5", "offset DAC code, offset binary (32 = zero)"),
+                      ("pi0..pi5", "PI code: pi5 pi4 the quadrant, pi3..pi0 the step"),
+                      ("iso", "1 isolates the CTLE input from the pads (the offset trim)"),
+                      ("d0..d7, ck2g", "8 bits at 2 GHz, d0 the earliest bit, launched by the falling edge of ck2g"),
+                      ("vdda, vddc, vddd", "supplies at vdd: the front end (termination, isolation, CTLE, LA, DAC, bias), the clock path (PI, c2mos, dividers), the data slice (samplers, retiming, demultiplexers)"),
+                      ("vss", "ground")):
+        add(f"| {pin} | {what} |")
+    add("")
+    add("Logic (`rtl/rx_logic.sv`):")
+    add("")
+    add("| port | dir | width | what |")
+    add("|---|---|---|---|")
+    for name, d, w, c in ports_of((ROOT / "rtl" / "rx_logic.sv").read_text(), "sv"):
+        add(f"| {name} | {d} | {w or '1'} | {c} |")
+    add("")
+    add("## Register map (`rtl/regs.sv`)")
+    add("")
+    add("```")
+    add(register_map())
+    add("```")
+    add("")
+    add("## Training")
+    add("")
+    add("From reset, with no input that names the channel: (1) with the CTLE input isolated, an offset trim "
+        "for each of the 16 boost settings (a binary search over the DAC on the two samplers' vote, then two "
+        "refinement votes; TRIM[s]); `cal_err` if a search ends at a range end still leaning or sees data; "
+        "(2) wait for data (the DAC moved off its null the way with room: idle stops toggling, data does not); "
+        "(3) eye scan: 16 settings x 32 PI codes in serpentine order, errors counted over 64 words a point, "
+        "the error-free run found on the ring; the longest run wins, ties to the weaker boost; a best run under "
+        "8 or of 32 sets `train_err`; (4) the PI walks one step at a time to the middle of the winning run "
+        "(an even run's middle kept on its cleaner side); `done`. Every state has a time-out. The trained set "
+        "(RESULT, TRIM[0..15], the live codes) holds in the registers until the next reset or restart "
+        "(`logic`, case set_held_until_reset).")
+    add("")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    add("| training time from reset, long / short channel, us | " + " | ".join(
+        f"{s.f('model', c, 'train_time_long_us', '{:.2f}')} / {s.f('model', c, 'train_time_short_us', '{:.2f}')}" for c in CORNERS)
+        + " | <= 100 | `model`, model |")
+    add("| offset beyond the trim range raises `cal_err`; within does not | " + " | ".join(
+        f"{s.i('model', c, 'trim_flag_beyond')}; {s.i('model', c, 'trim_flag_within')}" for c in CORNERS) + " | 1; 0 | `model`, model |")
+    add(f"| the logic's self-checking bench, failures / checks | {s.i('logic', 'tt', 'failures')} / {s.i('logic', 'tt', 'checks')} | | | 0 | `logic`, RTL (Verilator) |")
+    add("")
+    add("## Trained codes of both channels")
+    add("")
+    add("One set per channel, each from training from reset in the model and read back from the registers; the "
+        "lane (long channel, all transistors) and `afe_short` (short channel, front end and samplers in "
+        "transistors) run on them at each corner.")
+    add("")
+    add("| channel | figure | tt | ss | ff | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    for ch in ("long", "short"):
+        add(f"| {ch} | setting (R, C codes), PI code, DAC code | " + " | ".join(
+            f"{s.i('model', c, ch + '_setting')} ({s.i('model', c, ch + '_rcode')}, {s.i('model', c, ch + '_ccode')}), "
+            f"{s.i('model', c, ch + '_pi_code')}, {s.i('model', c, ch + '_dac_code')}" for c in CORNERS) + " | `model`, model |")
+        add(f"| {ch} | TRIM[0..15] | " + " | ".join(
+            " ".join(s.i('model', c, f'{ch}_trim_{k}') for k in range(16)) for c in CORNERS) + " | `model`, model |")
+    add("")
+    add("## Eyes, errors and the model against the transistors")
+    add("")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    add("| PRBS7 at 16 Gb/s, long channel, trained codes: bits in error / compared | " + " | ".join(
+        f"{s.i('lane', c, 'prbs_errors')} / {s.i('lane', c, 'prbs_bits')}" for c in CORNERS) + " | 0; >= 508 | `lane`, schematic |")
+    add("| eye at the sampler input, long channel: height mV, width UI | " + " | ".join(
+        f"{s.f('lane', c, 'eye_height_mv', '{:.1f}')}, {s.f('lane', c, 'eye_width_ui', '{:.3f}')}" for c in CORNERS)
+        + " | >= 60, >= 0.40 (ss) | `lane`, schematic |")
+    add("| eye at the sampler input, short channel: height mV, width UI | " + " | ".join(
+        f"{s.f('afe_short', c, 'eye_height_mv', '{:.1f}')}, {s.f('afe_short', c, 'eye_width_ui', '{:.3f}')}" for c in CORNERS)
+        + " | >= 60, >= 0.40 (ss) | `afe_short`, schematic |")
+    add("| short channel, the samplers' decisions: bits in error / compared | " + " | ".join(
+        f"{s.i('afe_short', c, 'sampler_errors')} / {s.i('afe_short', c, 'sampler_bits')}" for c in CORNERS)
+        + " | 0; >= 508 (project, ss) | `afe_short`, schematic |")
+    add("| model against transistors, eye height at the sampler input, long / short, % | " + " | ".join(
+        f"{s.f('lane', c, 'model_eye_error_pct', '{:.2f}')} / {s.f('afe_short', c, 'model_eye_error_pct', '{:.2f}')}" for c in CORNERS)
+        + " | <= 20 | `lane`, `afe_short` |")
+    add("| transistor sampling instant from the eye centre, ps | " + " | ".join(
+        s.f('lane', c, 'sample_centre_error_ps', '{:.2f}') for c in CORNERS) + " | <= 3.906 (project) | `lane`, schematic |")
+    add("| d[7:0] change from the launching edge of ck2g, min / max, ps | " + " | ".join(
+        f"{s.f('lane', c, 'd_to_ck2g_min_ps', '{:.1f}')} / {s.f('lane', c, 'd_to_ck2g_max_ps', '{:+.1f}')}" for c in CORNERS)
+        + " | inside the flow's input delays | `lane`, schematic |")
+    add("")
+    add("Eye plots: `docs/eye_tt.png` (long channel, tt) and `docs/eye_short_ss.png` (short channel, ss), each "
+        "titled with the command that made it.")
+    add("")
+    add("## Timing margin and bathtub (model)")
+    add("")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    add("| timing margin at 1e-12, long channel, trained phase, UI (0.5 ps rms RJ, 2 mV rms at the pad) | " + " | ".join(
+        s.f('model', c, 'timing_margin_ui', '{:.3f}') for c in CORNERS) + " | >= 0.15 | `model`, model |")
+    add("| the same per sampler, 0 / 180 degrees, UI | " + " | ".join(
+        f"{s.f('model', c, 'timing_margin_0deg_ui', '{:.3f}')} / {s.f('model', c, 'timing_margin_180deg_ui', '{:.3f}')}" for c in CORNERS)
+        + " | - | `model`, model |")
+    add("| model assertions failed | " + " | ".join(s.i('model', c, 'assertion_failures') for c in CORNERS) + " | 0 | `model`, model |")
+    add("")
+    add("The bathtub at the long channel's trained codes at tt is `docs/bathtub_tt.png`, the training trace "
+        "`docs/training_tt.png` (`python3 model/run.py model --corner tt --png-bathtub docs/bathtub_tt.png "
+        "--png-trace docs/training_tt.png`).")
+    add("")
+    add("## Front end")
+    add("")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    add("| differential return loss 0.1-8 GHz, worst, dB | " + " | ".join(s.f('rx_ac', c, 'rl_worst_db', '{:.2f}') for c in CORNERS) + " | <= -10 | `rx_ac`, schematic |")
+    add("| CTLE boost at 8 GHz over DC, setting 0 / setting 15, dB | " + " | ".join(
+        f"{s.f('rx_ac', c, 'boost_min_db', '{:.2f}')} / {s.f('rx_ac', c, 'boost_max_db', '{:.2f}')}" for c in CORNERS)
+        + " | <= 2 / >= 12 (ss) | `rx_ac`, schematic |")
+    add("| input capacitance beyond the pad, fF a side | " + " | ".join(s.f('rx_ac', c, 'cin_extra_ff', '{:.1f}') for c in CORNERS) + " | <= 20 (project) | `rx_ac`, schematic |")
+    add("| feedthrough pad to CTLE output with the input isolated, dB | " + " | ".join(s.f('rx_ac', c, 'iso_feedthrough_db', '{:.1f}') for c in CORNERS) + " | <= -52 (project) | `rx_ac`, schematic |")
+    add("| LA gain dB, bandwidth GHz, swing mVppd | " + " | ".join(
+        f"{s.f('la', c, 'la_gain_db', '{:.1f}')}, {s.f('la', c, 'la_bw_ghz', '{:.1f}')}, {s.f('la', c, 'la_swing_mvppd', '{:.0f}')}" for c in CORNERS)
+        + " | >= 12, >= 20, 250-350 (project) | `la`, schematic |")
+    add("| offset DAC step at the LA input, mV | " + " | ".join(s.f('la', c, 'dac_lsb_mv', '{:.3f}') for c in CORNERS) + " | - | `la`, schematic |")
+    add("")
+    add("## Offset before and after trim (tt, 100 mismatch samples)")
+    add("")
+    add("| figure | value | limit | bench, kind |")
+    add("|---|---|---|---|")
+    add(f"| mismatch samples, each its own seed | {s.i('mismatch', 'tt', 'samples')} | >= 100 | `mismatch`, schematic |")
+    add(f"| offset at the pad after the RTL's trim, worst over samples, settings 0 and 15, both samplers, mV | {s.f('mismatch', 'tt', 'offset_trimmed_mv', '{:.2f}')} | <= 12 | `mismatch`, schematic |")
+    add(f"| the same at setting 0 / setting 15, mV | {s.f('mismatch', 'tt', 'offset_trimmed_set0_mv', '{:.2f}')} / {s.f('mismatch', 'tt', 'offset_trimmed_set15_mv', '{:.2f}')} | - | `mismatch`, schematic |")
+    add(f"| offset at the pad before trim, worst, mV | {s.f('mismatch', 'tt', 'offset_untrimmed_mv', '{:.2f}')} | reported | `mismatch`, schematic |")
+    add(f"| the DAC's step at the pad, setting 0 / 15 (median), mV | {s.f('mismatch', 'tt', 'dac_step_set0_mv', '{:.3f}')} / {s.f('mismatch', 'tt', 'dac_step_set15_mv', '{:.3f}')} | - | `mismatch`, schematic |")
+    add(f"| searches ended at a range end; samples with `cal_err` | {s.i('mismatch', 'tt', 'range_end_searches')}; {s.i('mismatch', 'tt', 'cal_err_samples')} | - | `mismatch`, schematic and RTL |")
+    add("")
+    add("## Power and energy per bit")
+    add("")
+    add("Over the compared bits of the lane run at 16 Gb/s (PRBS7, long channel, trained codes), every supply "
+        "of the lane apart. The bench clock sources' v x i is mostly reactive (they drive the PI's gates; no "
+        "quadrature clock buffer is built); the bias's 100 uA reference is drawn from the front end's supply.")
+    add("")
+    add("| block | tt mW | tt pJ/bit | ss pJ/bit | ff pJ/bit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    for blk, what in (("afe", "front end (termination, isolation, CTLE, LA, DAC, bias)"),
+                      ("clkgen", "clock path (PI, c2mos, dividers)"), ("slice", "data slice (samplers, retiming, demultiplexers)"),
+                      ("clock_sources", "bench quadrature clock sources"), ("code_lines", "static code lines")):
+        add(f"| {what} | {s.f('lane', 'tt', f'power_{blk}_mw', '{:.3f}')} | " + " | ".join(
+            s.f('lane', c, f'energy_{blk}_pj_per_bit', '{:.4f}') for c in CORNERS) + " | `lane`, schematic |")
+    add("| **all** (limit 1.2 pJ/bit at tt) | | " + " | ".join(s.f('lane', c, 'energy_pj_per_bit', '{:.4f}') for c in CORNERS)
+        + " | `lane`, schematic |")
+    add("")
+    add("## Every wire load doubled (stretch rows)")
+    add("")
+    add("| figure | tt | ss | ff | nominal limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    add("| timing margin at wire = 1 / wire = 2, UI | " + " | ".join(
+        f"{s.f('wire2x', c, 'margin_wire1_ui', '{:.3f}')} / {s.f('wire2x', c, 'margin_wire2_ui', '{:.3f}')}" for c in CORNERS)
+        + " | >= 0.15 | `wire2x`, model |")
+    add("| \\|margin change\\| (signed), UI | " + " | ".join(
+        f"{s.f('wire2x', c, 'margin_delta_ui', '{:.3f}')} ({s.f('wire2x', c, 'margin_delta_signed_ui', '{:+.3f}')})" for c in CORNERS)
+        + " | <= 0.03 | `wire2x`, model |")
+    add("| return loss at wire = 2, dB | " + " | ".join(s.f('rx_ac', f'{c}_wire_2', 'rl_worst_db', '{:.2f}') for c in CORNERS)
+        + " | <= -10 | `rx_ac` at wire = 2, schematic |")
+    add(f"| eye at the sampler input at wire = 2, long channel, ss: height mV, width UI | | "
+        f"{s.f('lane', 'ss_wire_2', 'eye_height_mv', '{:.1f}')}, {s.f('lane', 'ss_wire_2', 'eye_width_ui', '{:.3f}')} | | >= 60, >= 0.40 | `lane` at wire = 2, schematic |")
+    add("")
+    add("## 20 Gb/s (stretch)")
+    add("")
+    where20 = "`lane20`" + (f", recorded ({RECORDED['lane20'][1]})" if "lane20" in RECORDED else "")
+    if s.has("lane20", "tt", "prbs_errors"):
+        add(f"| figure | tt | limit | bench, kind |")
+        add("|---|---|---|---|")
+        add(f"| PRBS7 at 20 Gb/s, long channel, compared at the demultiplexer outputs: bits in error / compared | "
+            f"{s.i('lane20', 'tt', 'prbs_errors')} / {s.i('lane20', 'tt', 'prbs_bits')} | 0; >= 508 | {where20}, schematic |")
+        for k, what, fmt in (("eye_height_mv", "eye height at the sampler input, mV", "{:.1f}"),
+                             ("eye_width_ui", "eye width at the sampler input, UI", "{:.3f}")):
+            if s.has("lane20", "tt", k):
+                add(f"| {what} | {s.f('lane20', 'tt', k, fmt)} | - | {where20}, schematic |")
+    else:
+        raise Missing("lane20's figures are neither in the run nor recorded")
+    add("")
+    add("## The logic, routed")
+    add("")
+    add("| figure | value | limit | bench, kind |")
+    add("|---|---|---|---|")
+    for k, what, lim in (("setup_slack_ns", "worst setup slack, slow and fast corners, 5 % derate, ns", ">= 0"),
+                         ("hold_slack_ns", "worst hold slack, slow and fast corners, 5 % derate, ns", ">= 0"),
+                         ("drc_violations", "routing violations left", "0"),
+                         ("cells", "standard cells", "-")):
+        add(f"| {what} | {s.f('flow', 'tt', k, '{:.4g}')} | {lim} | `flow`, layout |")
+    add("")
+    add("The routed logic: `docs/flow_layout.png`.")
+    add("")
+    add("## Channels (board and cable)")
+    add("")
+    add(f"Long: 0.2 m trace + 1 m twinax, {s.f('channel', 'tt', 'long_loss_8g_db', '{:.2f}')} dB at 8 GHz; short: 60 mm "
+        f"trace through two 60 ohm connector steps, {s.f('channel', 'tt', 'short_loss_8g_db', '{:.2f}')} dB at 8 GHz "
+        f"(`channel`; `docs/channel_loss.png`).")
+    add("")
+    add(f"Written {time.strftime('%Y-%m-%d')}.")
+    out.write_text("\n".join(L) + "\n")
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "eurus_span"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    args = ap.parse_args(argv)
+    run = Path(args.run).resolve()
+    try:
+        rep = run / "report.json"
+        if not rep.is_file():
+            raise Missing(f"{rep} is missing")
+        report = json.loads(rep.read_text())
+        if report.get("not_run"):
+            raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
+        figs = read_run(run)
+        write(Sheet(figs), report, run_label(run), Path(args.out))
+    except Missing as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(f"datasheet written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

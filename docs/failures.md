@@ -349,3 +349,91 @@ folders; the committed figures are the CI run's, README).
   block run's table (+-89 mV) after training, 30356 assertions. Not mended in this issue: the mend is a bias whose tail currents track the on-die resistors
   (a constant-swing replica loop), which moves every CML block at the locked corners too. Each miss
   stands on `signoff/pending` with its figure; docs/crossed-corners.md has the table.
+
+## Rows left on `signoff/pending` (issue of the flow, the code sets and the datasheet)
+
+What stays open at the end of that issue, a row each, under its `signoff/pending` key: the best figure,
+the analysis, the attempts on record, and why it is not yet marked out of reach. Figures are the CI run's
+named in the README unless a run is named.
+
+### `eurus_span:spec:pi_inl`
+
+- **Best figure:** 0.672 step at ss and 0.506 at ff (0.271 at tt) against 0.5 (`pi`).
+- **Analysis:** the design review of the corners (R4-2) probed the PI at ss, code 0, with the clocks held
+  at the I peak. The on pair has Vds 0.134 V against a Vdsat of 0.184 V, so its gm/gds is 1.5. The balanced
+  output common mode sits 95 mV below the 0.55 V clock common mode. The PI's pairs and tails are in
+  triode at ss: the law bends with headroom, not with the weights.
+- **Attempts on record ("Clock path" above):**
+  1. One pair for each unit, a smaller bench clock swing and one weight correction: 0.5-1.7 steps
+     fell to 0.27 / 0.67 / 0.51.
+  2. A 12 fF output filter: the law spread further. Removed.
+  3. Doubled tail current per fin with 240 ohm loads: 0.29 at tt and 0.24 at ff, but 0.91 at ss. More
+     current deepens the triode.
+- **Not out of reach:** the cause is named, and its mend is the "Bias and headroom" issue (R4-2): half
+  the current density, tails on their own branch, loads sized for the clock common mode.
+
+### `stretch-timing_margin_wire2x`
+
+- **Best figure:** 0.1488 UI at ff with doubled wire loads, 0.1504 at wire = 1 (the lock's row now reads
+  the `wire2x` bench's wire = 2 run).
+- **Analysis:** the margin at ff is set by the samplers' offsets. The model carries +-18.0 mV, 3 sigma of
+  the mismatch run's half-difference. At ff the LA's gain refers them to the decision node as about
+  2.3 mV, beside 2.55 mV rms of noise there.
+- **Attempts:** the four on the nominal margin ("Timing margin") and the sampler's three ("Offset trim
+  over mismatch"). The doubled wire loads move it by 0.002 UI; nothing was tried on the wire loads alone.
+- **Not out of reach:** the bias issue's aim of 0.18 UI at ff with room would carry the doubled loads too.
+
+### The crossed corners (`crossed-X2-la`, `crossed-X3-la`, `crossed-X3-pi`, `crossed-X4-la`, `crossed-X2-model`, `crossed-X3-model`, `crossed-X4-model`)
+
+- **Best figures:** the table in `docs/crossed-corners.md`.
+- **Analysis:** every CML tail mirrors one fixed reference current while its load follows on-die R (R4-4),
+  and hot, low-supply devices lose gm ("Crossed corners" above).
+- **Attempts:** none yet. The mend is a reference over an on-die resistor, which moves every CML block at
+  the locked corners too; it is the "Bias and headroom" issue's. Three attempts are not on record, so
+  none is marked out of reach.
+
+### `DR2` (in part): the DAC step at the pad at setting 15
+
+- **Best figure:** 5.25 mV (median of 100 samples, `mismatch`) against the fix's 4 mV. The trimmed offset
+  row is met (11.90 mV worst).
+- **Analysis:** the step at the pad is the LA-input step over the front end's DC gain. The strongest
+  settings' DC gain is cut by the CTLE's triode tails (R4-1), so the step grows there.
+- **Attempts:** the DAC step was tripled once for the idle-versus-data test ("Offset DAC"). A DAC
+  1.46 x finer was not tried.
+- **Not out of reach:** the bias issue resizes os_dac with the CTLE's new DC gain (its item 3).
+
+### `DR5` (in part): PI INL and the boost budget
+
+- **Best figures:** PI INL as `pi_inl` above. The strongest boost at ss is 13.61 dB against the budget's
+  14; the specification's 12 dB is met.
+- **Analysis:** the boost falls short because the CTLE's tails are in triode at ss. They act as about
+  450 ohm beside the degeneration (R4-1; with ideal tails the boost is 21.4 dB).
+- **Attempts on record:** the band-limited CTLE and its 256-pair table sweep ("Timing margin", attempt 3).
+- **Not out of reach:** the bias issue's CTLE redesign.
+
+### `DR7` (in part): the samplers' offset referred to the pad
+
+- **Best figure:** about 5.0 mV sigma at setting 15 against the fix's 3 mV. Each sampler's residual after
+  trim is 11.90 / 11.58 mV worst, which meets the row.
+- **Analysis:** the latch NMOS weighs 0.68 mV a mV in the threshold (`bench/sampler_sens.py`), and the
+  pad-to-sampler gain at setting 15 is 1.69.
+- **Attempts on record ("Offset trim over mismatch"):**
+  1. Latch NMOS at 32 fins: 22.05 mV.
+  2. Tail 8 fins and latch NMOS 16: 11.87 mV. Kept.
+  3. Tail 6 fins: 11.22 mV, but the ff margin fell to 0.128 UI.
+- **Not marked out of reach:** the fix's other branch, a small trim in each sampler, is untried, and the
+  bias issue raises the setting-15 gain (R4-1), which lowers the pad-referred figure.
+
+### `R3-6` (in part): the samplers' own noise
+
+- **Analysis:** the model refers the pad's, the CTLE's and the LA's noise to the decision node. No block
+  run gives the StrongARM's own input-referred noise. It is a time-varying circuit that `.noise` cannot
+  take, and ngspice's transient noise cannot be seeded.
+- **Attempts:** none. The plan is a seeded-PWL noise source at the sampler input: sweep its rms and
+  compare the decision error rate with a threshold run, or take its figure from the transient lane's
+  decision spread.
+
+### `R5-x`, `R4-x` and the parts of "The check" not built
+
+These belong to the two filed issues that follow, "The check completed" and "Bias and headroom". Each
+stands on `signoff/pending` as not built yet.

@@ -1,8 +1,9 @@
 # eurus-span review table
 
 The faults found in the plan by the design review of the architecture (DR1-DR11), by the second review
-of the plan (R2-1 to R2-5) and by the review of the plan for the logic, the model and the corners (R3-1
-to R3-6), each with the run or test that shows it handled, and its state. "Open" means a part it
+of the plan (R2-1 to R2-5), by the review of the plan for the logic, the model and the corners (R3-1
+to R3-6), by the review of the corners (R4-1 to R4-5) and by the review of the plan for the flow, the
+check and the bias (R5-1 to R5-5), each with the run or test that shows it handled, and its state. "Open" means a part it
 concerns is not built yet or a figure is not met; each open fault stands on `signoff/pending`.
 Runs named `signoff sim ... BENCH` are `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on the last commit of the issue "corners closed" (the CI run named in the README);
@@ -44,3 +45,23 @@ figures are given tt / ss / ff.
 | R3-4 | a trim near a range end leaves no room for the idle-versus-data test | `logic`: nulls at codes 1-2 and 61-62 trim without `cal_err`; planted bug `offnull_one_way_down`; `model`: offsets at 95 % (`trim_flag_within`) and 105 % (`trim_flag_beyond`) of the weakest setting's range, with noise and opposite sampler offsets | handled: `trim_flag_within` 0 and `trim_flag_beyond` 1 at every corner; the planted bug fails 2 checks |
 | R3-5 | CI cannot fit 120 minutes on a 2-core machine | `make test` prints each bench's CPU time and the sum; the far end starts its pattern at once; `pi_step` steps the wraps only; the PI block run on a deck without what hangs on ck4 and ck2 alone (0.55 of its CPU time, its law within 0.0014 ps); numpy's BLAS on one thread | handled: the model's block runs cost 109-146 CPU-s a run (1.8-2.4 CPU-min) in CI; the whole CI 144.4-170.7 CPU-min (the CPU tables of `make test` in the CI runs on 6913171, d86bb88 and 8da4e83) |
 | R3-6 | noise added after the limiting amplifier gives a false error floor | the model's decisions and its bathtub use each bit's value at the LA input (CTLE output plus the DAC's threshold), the LA's linear response composed in, noise and RJ slope at that node | handled: the bathtub falls to 1e-20 and below at tt; the noise (pad, CTLE, LA) is taken at the decision node, through the LA's normalised taps as the signal is; the model's eye at the CTLE output agrees with the transistors' within 1.23 / 0.86 / 0.40 %. Open in part: the samplers' own noise is not modelled |
+
+## Review of the corners
+
+| case | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R4-1 | the CTLE's tails are in triode at ss, so the tail sets the boost | the headroom bench; `rx_ac` boost with room at ss; the crossed corners (issue "Bias and headroom") | open: not built; the strongest boost at ss is 13.6 dB (`rx_ac`) |
+| R4-2 | the PI's pairs and tails have no headroom at ss | the headroom bench; `pi` INL at every corner (issue "Bias and headroom") | open: not built; `pi_inl` misses at ss and ff (`signoff/pending`) |
+| R4-3 | the PI benches bias the PI with a diode the lane does not have | `pi`, `pi_step`, `clkgen` on the bias cell (issue "Bias and headroom") | open: not built |
+| R4-4 | one fixed reference current feeds every tail, so swing follows on-die R | `make crossed` with no miss at the four crossings (issue "Bias and headroom") | open: the crossed corners' misses stand on `signoff/pending` |
+| R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issue "The check completed") | open in part: the flow's derated slack at both corners is built (`flow`); the reset bench, the circuit faults and the layout fault are not |
+
+## Review of the plan for the flow, the check and the bias
+
+| case | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the CPU table of `make test` prints every bench; the ledger is not written |
+| R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | open: not built |
+| R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | open: not built |
+| R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | see the `flow` bench's figures (README) |
+| R5-5 | the datasheet and the SDC go stale under later changes with nothing failing | `make datasheet` generates the datasheet from a whole sign-off run (`bench/datasheet.py`); the comparison in `make test` and the d-to-ck2g rows (issue "The check completed") | open in part: the datasheet is generated, not yet compared; the SDC's input delays are not yet held to the lane's figures by a row |
