@@ -49,6 +49,19 @@ flow:
 	$(PYTHON) flow/flow.py $(if $(FLOW_CORES),--cores $(FLOW_CORES))
 	$(KLAYOUT_PY) flow/layout_png.py build/flow docs/flow_layout.png
 
+# The 20 Gb/s stretch, outside CI (the whole CI's CPU budget does not hold it beside the flow): the lane
+# bench at 20 Gb/s at tt, by hand (the script writes signoff's header form for the corner), its output
+# recorded with the command, commit and date in docs/recorded/lane20_tt.txt (failures too: the record is
+# written whatever the run's exit status, and the target then fails if the run failed).
+.PHONY: lane20
+lane20: netlists
+	@mkdir -p build docs/recorded
+	@set -o pipefail; rc=0; $(PYTHON) model/run.py lane20 --corner tt 2>&1 | tee build/lane20.log || rc=$$?; \
+	  { echo "# recorded by make lane20: python3 model/run.py lane20 --corner tt, exit status $$rc"; \
+	    echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/lane20.log; } > docs/recorded/lane20_tt.txt; \
+	  echo "recorded in docs/recorded/lane20_tt.txt"; exit $$rc
+
 # The datasheet, docs/datasheet.md, written by bench/datasheet.py from a whole sign-off run's folder
 # (RUN, default the last `make test`'s build/signoff/eurus_span): its report.json and every bench run's
 # printed figures; a figure it needs that the run lacks fails the target.

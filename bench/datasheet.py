@@ -26,7 +26,8 @@ CORNERS = ("tt", "ss", "ff")
 CORNER_WORDS = {"tt": "tt (0.70 V, 25 C)", "ss": "ss (0.665 V, 105 C, R and C +20 %)",
                 "ff": "ff (0.735 V, 0 C, R and C -20 %)"}
 # make targets run outside CI whose recorded outputs the datasheet reads: bench -> (file, what made it)
-RECORDED = {}
+RECORDED = {"lane20": ("docs/recorded/lane20_tt.txt", "`make lane20`, outside CI")}
+RECORDED_FROM = {}    # bench -> the recorded file's first lines (command, exit status, commit, date)
 
 
 class Missing(Exception):
@@ -53,7 +54,12 @@ def read_run(run):
         p = ROOT / path
         if not p.is_file():
             raise Missing(f"the recorded output {path} is missing")
-        for line in p.read_text().splitlines():
+        text = p.read_text().splitlines()
+        head = [l.lstrip("# ").strip() for l in text if l.startswith("#")]
+        if len(head) < 2 or "exit status" not in head[0] or "commit" not in head[1]:
+            raise Missing(f"{path} does not begin with its command, exit status and commit")
+        RECORDED_FROM[bench] = f"{head[0]}; {head[1]}"
+        for line in text:
             m = NUM.match(line.strip())
             if m:
                 figs.setdefault(bench, {}).setdefault("tt", {})[m[1]] = float(m[2])
@@ -308,7 +314,7 @@ def write(sheet, report, label, out):
     add("")
     add("## 20 Gb/s (stretch)")
     add("")
-    where20 = "`lane20`" + (f", recorded ({RECORDED['lane20'][1]})" if "lane20" in RECORDED else "")
+    where20 = "`lane20`" + (f", recorded ({RECORDED_FROM['lane20']})" if "lane20" in RECORDED_FROM else "")
     if s.has("lane20", "tt", "prbs_errors"):
         add(f"| figure | tt | limit | bench, kind |")
         add("|---|---|---|---|")
