@@ -437,3 +437,44 @@ named in the README unless a run is named.
 
 These belong to the two filed issues that follow, "The check completed" and "Bias and headroom". Each
 stands on `signoff/pending` as not built yet.
+
+## Flow (bench `flow`, rows `flow_setup_slack`, `flow_hold_slack`, `flow_drc`)
+
+Met, in the bench's own one-corner OpenSTA sessions with the 5 % derate: setup 0.1393 ns (WC),
+hold 0.0185 ns (BC), 0 routing and 0 antenna violations, 9273 cells (`signoff sim
+signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). Met after these failures:
+
+- **The word clock got no tree (CTS-0105).** The flow's buffer on the wck output port sat on the clock
+  net and could not be removed (RSZ-0097). Fix: port buffers on the inputs only (`BUFFER_PORTS_ARGS`).
+- **Setup -1.1 to -1.3 ns on the word clock** (seq's error count through to dac_code). Cause: the platform's
+  adder map makes every adder a ripple chain of FAx1 cells. Fix: no adder map; ABC maps the adders, and
+  the estimate after synthesis went from -1304 to -59 ps.
+- **RVT cells missed by 20-50 ps after every repair**, which ran for half an hour. Fix: the LVT library,
+  the lane's own device flavour.
+- **Hold at the word handover (wbuf to word), 32 paths:** -335 ps in the flow, -148 ps (BC) and
+  -286 ps (WC) one corner at a time. Cause: the timer takes wbuf as changing on every ck2g edge. It
+  changes only where k = 3 ends, three ck2g cycles after the wck edge that takes it (rtl/deser.sv).
+  Fix: a multicycle hold of 3 ck2g cycles from ck2g to the word register, with that reasoning beside it
+  in the SDC. The other way was about 300 ps of hold buffering on each of 32 paths at WC, which the
+  two-corner flow could not insert.
+- **The register bus's hold against the whole wck tree** (about 500 ps of clock delay at WC). Cause: the
+  budgets counted from the ideal wck edge. Fix: they count from the mean wck arrival at the registers
+  (`at_mean_arrival`, `signoff help timing`). d[7:0] stays against ck2g at the port (second review,
+  case 5). The budgets are unchanged: 600 ps and 0.
+- **The bench's parsing:** the flow's final report has no "worst slack min" line, and its antenna report
+  is empty when clean. Fix: hold comes from the report's min-path section and antennas from the router's
+  log, each checked against the metrics file.
+- **CPU: about 95 CPU-minutes against the issue's 15. Not mended.**
+  - Where it goes: detailed routing about 60 (its first two passes about 20 each), pin access about 10,
+    the clock tree about 5, placement about 4.
+  - Attempt 1, RVT at 40 % utilisation: aborted after over 25 CPU-minutes of repair.
+  - Attempt 2, LVT at 30 %: the signed figure.
+  - A trial with cell padding (2 sites in global placement, 1 in detailed) on attempt 2's settings: the
+    router's first pass still took 21 CPU-minutes with 1887 violations. Stopped.
+  - Analysis: the time is the detailed router's on ASAP7's second metal. Most violations in its first
+    pass are end-of-line keep-outs, spacing and shorts on M2. Utilisation moves it little. 964 of the
+    1060 flops are the asynchronous set/reset DFFASRHQNx1, which every wck-domain register uses for its
+    reset value, so the mend lies in the logic's size (the register map and RUN table), not the flow's
+    settings.
+  - Consequence: the whole CI is over its 200 CPU-minutes (R5-1, on `signoff/pending`), and lane20 left
+    CI (`make lane20`, recorded).

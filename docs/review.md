@@ -33,7 +33,7 @@ figures are given tt / ss / ff.
 | R2-2 | noise jitter budgeted at under half its value; the gain that refers it undefined | the model's bathtub: 2 mV rms white at the pad over 0-16 GHz through each setting's whole response and the LA's normalised response to the decision node, never the DC gain | handled as a definition; the margin it gives is DR5's |
 | R2-3 | one PI step changes several code lines and can glitch the clock that runs the sequencer | `pi_step` bench: the quadrant wraps both ways and two codes around them with 0-15 ps skew between the lines; the RTL drives the six lines from one register bank on one edge (`logic`: moves of exactly one step on word-clock edges) | fixed: 59.86 / 59.53 / 60.03 ps shortest pulse, no miscount |
 | R2-4 | a receiver reset while the far end transmits cannot train | rx_iso isolates the CTLE input during the trim (`rx_ac`: `iso_feedthrough_db`, project row `iso_feedthrough`); `model` cases b and d (data from reset); `logic` case 4 | handled: training ends `done` without `cal_err` in 76.5 / 76.1 / 76.6 us (long channel; short 76.1 / 76.1 / 76.6) with data from reset; feedthrough -152.1 / -105.8 / -176.6 dB |
-| R2-5 | no timing agreed between the demultiplexer outputs and the routed capture stage | `lane` prints `d_to_ck2g_min_ps` and `d_to_ck2g_max_ps` at every corner; the capture edge is `CAPTURE_EDGE` in `bench/benchlib.py` (the RTL's posedge), and the lane fails if the d changes lie nearer it | open: the flow that takes them as input delays is not built yet |
+| R2-5 | no timing agreed between the demultiplexer outputs and the routed capture stage | `lane` prints `d_to_ck2g_min_ps` and `d_to_ck2g_max_ps` at every corner; the capture edge is `CAPTURE_EDGE` in `bench/benchlib.py` (the RTL's posedge), and the lane fails if the d changes lie nearer it | handled: the flow's SDC takes the lane's window over the corners (-5.4 to +0.1 ps from the launching edge, the CI run on 6913171), widened by its spread, as d[7:0]'s input delays against ck2g at the port with propagated clocks, so the routed tree's insertion delay is timed against it: d[7:0] setup / hold slack 0.252 / 0.175 ns (WC), 0.249 / 0.197 ns (BC) with the 5 % derate (`signoff sim ... flow`). That the window stays true under later changes is R5-5's |
 
 ## Review of the plan for the logic, the model and the corners
 
@@ -63,5 +63,5 @@ figures are given tt / ss / ff.
 | R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the CPU table of `make test` prints every bench; the ledger is not written |
 | R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | open: not built |
 | R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | open: not built |
-| R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | see the `flow` bench's figures (README) |
+| R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | handled: the flow bench times the routed database in its own OpenSTA sessions, WC then BC, each with the SDC's derates (checked in force: 1.05 late, 0.95 early) and the flow's SPEF; the word clock is generated on a buffer cell after deser's divider register. The flow's own two-corner figure shows the case: its hold slack is -0.0087 ns where one corner a session gives +0.0426 (WC) and +0.0185 ns (BC); the bench's rows read the one-corner sessions (`signoff sim ... flow`: setup 0.1393 ns, hold 0.0185 ns, 0 violations) |
 | R5-5 | the datasheet and the SDC go stale under later changes with nothing failing | `make datasheet` generates the datasheet from a whole sign-off run (`bench/datasheet.py`); the comparison in `make test` and the d-to-ck2g rows (issue "The check completed") | open in part: the datasheet is generated, not yet compared; the SDC's input delays are not yet held to the lane's figures by a row |
