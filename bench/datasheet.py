@@ -70,6 +70,11 @@ class Sheet:
     def __init__(self, figs):
         self.figs = figs
 
+    def ran(self, bench, where):
+        """Whether the run has a folder of this bench at this corner (signoff runs a bench only at the
+        corners its rows name): where it has none the tables say "not run", never a blank."""
+        return where in self.figs.get(bench, {})
+
     def get(self, bench, where, name):
         try:
             return self.figs[bench][where][name]
@@ -80,10 +85,14 @@ class Sheet:
         return name in self.figs.get(bench, {}).get(where, {})
 
     def f(self, bench, where, name, fmt="{:.3g}"):
+        if not self.ran(bench, where) and self.figs.get(bench):
+            return "not run"
         v = self.get(bench, where, name)
         return fmt.format(v) if fmt else str(v)
 
     def i(self, bench, where, name):
+        if not self.ran(bench, where) and self.figs.get(bench):
+            return "not run"
         return str(int(round(self.get(bench, where, name))))
 
 
@@ -129,7 +138,8 @@ def write(sheet, report, label, out):
         f"models), **model** (the real-number model, parameters from block runs of those transistors at the "
         f"same corner), **RTL** or **layout** (the logic's OpenROAD flow). `signoff sim signoff/eurus_span.toml "
         f"BENCH --corner C` reruns one. Limits are the specification's; \"project\" marks the architecture's "
-        f"budgets kept as project rows.")
+        f"budgets kept as project rows. \"not run\" marks a corner at which that run did not run the bench "
+        f"(signoff runs a bench at the corners its rows name).")
     add("")
     add("## What it is")
     add("")
@@ -314,7 +324,11 @@ def write(sheet, report, label, out):
     add("")
     add("## 20 Gb/s (stretch)")
     add("")
-    where20 = "`lane20`" + (f", recorded ({RECORDED_FROM['lane20']})" if "lane20" in RECORDED_FROM else "")
+    where20 = "`lane20`" + (" (recorded)" if "lane20" in RECORDED_FROM else "")
+    if "lane20" in RECORDED_FROM:
+        add(f"Run outside CI and recorded in `{RECORDED['lane20'][0]}` ({RECORDED_FROM['lane20']}): the lane at "
+            f"20 Gb/s on 10 GHz bench clocks, its codes from the model's training at 20 Gb/s.")
+        add("")
     if s.has("lane20", "tt", "prbs_errors"):
         add(f"| figure | tt | limit | bench, kind |")
         add("|---|---|---|---|")
