@@ -129,6 +129,10 @@ def write(sheet, report, label, out):
     s = sheet
     L = []
     add = L.append
+
+    def row(what, cell, limit, source):
+        """One table row: the figure, its value at each corner (cell(corner)), the limit, bench and kind."""
+        add(f"| {what} | " + " | ".join(cell(c) for c in CORNERS) + f" | {limit} | {source} |")
     tag = f"the sign-off run on {label}"
     add("# eurus-span datasheet")
     add("")
@@ -201,11 +205,10 @@ def write(sheet, report, label, out):
     add("")
     add("| figure | tt | ss | ff | limit | bench, kind |")
     add("|---|---|---|---|---|---|")
-    add("| training time from reset, long / short channel, us | " + " | ".join(
-        f"{s.f('model', c, 'train_time_long_us', '{:.2f}')} / {s.f('model', c, 'train_time_short_us', '{:.2f}')}" for c in CORNERS)
-        + " | <= 100 | `model`, model |")
-    add("| offset beyond the trim range raises `cal_err`; within does not | " + " | ".join(
-        f"{s.i('model', c, 'trim_flag_beyond')}; {s.i('model', c, 'trim_flag_within')}" for c in CORNERS) + " | 1; 0 | `model`, model |")
+    row("training time from reset, long / short channel, us", lambda c: f"{s.f('model', c, 'train_time_long_us', '{:.2f}')} / {s.f('model', c, 'train_time_short_us', '{:.2f}')}",
+        "<= 100", "`model`, model")
+    row("offset beyond the trim range raises `cal_err`; within does not", lambda c: f"{s.i('model', c, 'trim_flag_beyond')}; {s.i('model', c, 'trim_flag_within')}",
+        "1; 0", "`model`, model")
     add(f"| the logic's self-checking bench, failures / checks | {s.i('logic', 'tt', 'failures')} / {s.i('logic', 'tt', 'checks')} | | | 0 | `logic`, RTL (Verilator) |")
     add("")
     add("## Trained codes of both channels")
@@ -227,25 +230,20 @@ def write(sheet, report, label, out):
     add("")
     add("| figure | tt | ss | ff | limit | bench, kind |")
     add("|---|---|---|---|---|---|")
-    add("| PRBS7 at 16 Gb/s, long channel, trained codes: bits in error / compared | " + " | ".join(
-        f"{s.i('lane', c, 'prbs_errors')} / {s.i('lane', c, 'prbs_bits')}" for c in CORNERS) + " | 0; >= 508 | `lane`, schematic |")
-    add("| eye at the sampler input, long channel: height mV, width UI | " + " | ".join(
-        f"{s.f('lane', c, 'eye_height_mv', '{:.1f}')}, {s.f('lane', c, 'eye_width_ui', '{:.3f}')}" for c in CORNERS)
-        + " | >= 60, >= 0.40 (ss) | `lane`, schematic |")
-    add("| eye at the sampler input, short channel: height mV, width UI | " + " | ".join(
-        f"{s.f('afe_short', c, 'eye_height_mv', '{:.1f}')}, {s.f('afe_short', c, 'eye_width_ui', '{:.3f}')}" for c in CORNERS)
-        + " | >= 60, >= 0.40 (ss) | `afe_short`, schematic |")
-    add("| short channel, the samplers' decisions: bits in error / compared | " + " | ".join(
-        f"{s.i('afe_short', c, 'sampler_errors')} / {s.i('afe_short', c, 'sampler_bits')}" for c in CORNERS)
-        + " | 0; >= 508 (project, ss) | `afe_short`, schematic |")
-    add("| model against transistors, eye height at the sampler input, long / short, % | " + " | ".join(
-        f"{s.f('lane', c, 'model_eye_error_pct', '{:.2f}')} / {s.f('afe_short', c, 'model_eye_error_pct', '{:.2f}')}" for c in CORNERS)
-        + " | <= 20 | `lane`, `afe_short` |")
-    add("| transistor sampling instant from the eye centre, ps | " + " | ".join(
-        s.f('lane', c, 'sample_centre_error_ps', '{:.2f}') for c in CORNERS) + " | <= 3.906 (project) | `lane`, schematic |")
-    add("| d[7:0] change from the launching edge of ck2g, min / max, ps | " + " | ".join(
-        f"{s.f('lane', c, 'd_to_ck2g_min_ps', '{:.1f}')} / {s.f('lane', c, 'd_to_ck2g_max_ps', '{:+.1f}')}" for c in CORNERS)
-        + " | inside the flow's input delays | `lane`, schematic |")
+    row("PRBS7 at 16 Gb/s, long channel, trained codes: bits in error / compared", lambda c: f"{s.i('lane', c, 'prbs_errors')} / {s.i('lane', c, 'prbs_bits')}",
+        "0; >= 508", "`lane`, schematic")
+    row("eye at the sampler input, long channel: height mV, width UI", lambda c: f"{s.f('lane', c, 'eye_height_mv', '{:.1f}')}, {s.f('lane', c, 'eye_width_ui', '{:.3f}')}",
+        ">= 60, >= 0.40 (ss)", "`lane`, schematic")
+    row("eye at the sampler input, short channel: height mV, width UI", lambda c: f"{s.f('afe_short', c, 'eye_height_mv', '{:.1f}')}, {s.f('afe_short', c, 'eye_width_ui', '{:.3f}')}",
+        ">= 60, >= 0.40 (ss)", "`afe_short`, schematic")
+    row("short channel, the samplers' decisions: bits in error / compared", lambda c: f"{s.i('afe_short', c, 'sampler_errors')} / {s.i('afe_short', c, 'sampler_bits')}",
+        "0; >= 508 (project, ss)", "`afe_short`, schematic")
+    row("model against transistors, eye height at the sampler input, long / short, %", lambda c: f"{s.f('lane', c, 'model_eye_error_pct', '{:.2f}')} / {s.f('afe_short', c, 'model_eye_error_pct', '{:.2f}')}",
+        "<= 20", "`lane`, `afe_short`")
+    row("transistor sampling instant from the eye centre, ps", lambda c: s.f('lane', c, 'sample_centre_error_ps', '{:.2f}'),
+        "<= 3.906 (project)", "`lane`, schematic")
+    row("d[7:0] change from the launching edge of ck2g, min / max, ps", lambda c: f"{s.f('lane', c, 'd_to_ck2g_min_ps', '{:.1f}')} / {s.f('lane', c, 'd_to_ck2g_max_ps', '{:+.1f}')}",
+        "inside the flow's input delays", "`lane`, schematic")
     add("")
     add("Eye plots: `docs/eye_tt.png` (long channel, tt) and `docs/eye_short_ss.png` (short channel, ss), each "
         "titled with the command that made it.")
@@ -254,12 +252,12 @@ def write(sheet, report, label, out):
     add("")
     add("| figure | tt | ss | ff | limit | bench, kind |")
     add("|---|---|---|---|---|---|")
-    add("| timing margin at 1e-12, long channel, trained phase, UI (0.5 ps rms RJ, 2 mV rms at the pad) | " + " | ".join(
-        s.f('model', c, 'timing_margin_ui', '{:.3f}') for c in CORNERS) + " | >= 0.15 | `model`, model |")
-    add("| the same per sampler, 0 / 180 degrees, UI | " + " | ".join(
-        f"{s.f('model', c, 'timing_margin_0deg_ui', '{:.3f}')} / {s.f('model', c, 'timing_margin_180deg_ui', '{:.3f}')}" for c in CORNERS)
-        + " | - | `model`, model |")
-    add("| model assertions failed | " + " | ".join(s.i('model', c, 'assertion_failures') for c in CORNERS) + " | 0 | `model`, model |")
+    row("timing margin at 1e-12, long channel, trained phase, UI (0.5 ps rms RJ, 2 mV rms at the pad)", lambda c: s.f('model', c, 'timing_margin_ui', '{:.3f}'),
+        ">= 0.15", "`model`, model")
+    row("the same per sampler, 0 / 180 degrees, UI", lambda c: f"{s.f('model', c, 'timing_margin_0deg_ui', '{:.3f}')} / {s.f('model', c, 'timing_margin_180deg_ui', '{:.3f}')}",
+        "-", "`model`, model")
+    row("model assertions failed", lambda c: s.i('model', c, 'assertion_failures'),
+        "0", "`model`, model")
     add("")
     add("The bathtub at the long channel's trained codes at tt is `docs/bathtub_tt.png`, the training trace "
         "`docs/training_tt.png` (`python3 model/run.py model --corner tt --png-bathtub docs/bathtub_tt.png "
@@ -269,16 +267,18 @@ def write(sheet, report, label, out):
     add("")
     add("| figure | tt | ss | ff | limit | bench, kind |")
     add("|---|---|---|---|---|---|")
-    add("| differential return loss 0.1-8 GHz, worst, dB | " + " | ".join(s.f('rx_ac', c, 'rl_worst_db', '{:.2f}') for c in CORNERS) + " | <= -10 | `rx_ac`, schematic |")
-    add("| CTLE boost at 8 GHz over DC, setting 0 / setting 15, dB | " + " | ".join(
-        f"{s.f('rx_ac', c, 'boost_min_db', '{:.2f}')} / {s.f('rx_ac', c, 'boost_max_db', '{:.2f}')}" for c in CORNERS)
-        + " | <= 2 / >= 12 (ss) | `rx_ac`, schematic |")
-    add("| input capacitance beyond the pad, fF a side | " + " | ".join(s.f('rx_ac', c, 'cin_extra_ff', '{:.1f}') for c in CORNERS) + " | <= 20 (project) | `rx_ac`, schematic |")
-    add("| feedthrough pad to CTLE output with the input isolated, dB | " + " | ".join(s.f('rx_ac', c, 'iso_feedthrough_db', '{:.1f}') for c in CORNERS) + " | <= -52 (project) | `rx_ac`, schematic |")
-    add("| LA gain dB, bandwidth GHz, swing mVppd | " + " | ".join(
-        f"{s.f('la', c, 'la_gain_db', '{:.1f}')}, {s.f('la', c, 'la_bw_ghz', '{:.1f}')}, {s.f('la', c, 'la_swing_mvppd', '{:.0f}')}" for c in CORNERS)
-        + " | >= 12, >= 20, 250-350 (project) | `la`, schematic |")
-    add("| offset DAC step at the LA input, mV | " + " | ".join(s.f('la', c, 'dac_lsb_mv', '{:.3f}') for c in CORNERS) + " | - | `la`, schematic |")
+    row("differential return loss 0.1-8 GHz, worst, dB", lambda c: s.f('rx_ac', c, 'rl_worst_db', '{:.2f}'),
+        "<= -10", "`rx_ac`, schematic")
+    row("CTLE boost at 8 GHz over DC, setting 0 / setting 15, dB", lambda c: f"{s.f('rx_ac', c, 'boost_min_db', '{:.2f}')} / {s.f('rx_ac', c, 'boost_max_db', '{:.2f}')}",
+        "<= 2 / >= 12 (ss)", "`rx_ac`, schematic")
+    row("input capacitance beyond the pad, fF a side", lambda c: s.f('rx_ac', c, 'cin_extra_ff', '{:.1f}'),
+        "<= 20 (project)", "`rx_ac`, schematic")
+    row("feedthrough pad to CTLE output with the input isolated, dB", lambda c: s.f('rx_ac', c, 'iso_feedthrough_db', '{:.1f}'),
+        "<= -52 (project)", "`rx_ac`, schematic")
+    row("LA gain dB, bandwidth GHz, swing mVppd", lambda c: f"{s.f('la', c, 'la_gain_db', '{:.1f}')}, {s.f('la', c, 'la_bw_ghz', '{:.1f}')}, {s.f('la', c, 'la_swing_mvppd', '{:.0f}')}",
+        ">= 12, >= 20, 250-350 (project)", "`la`, schematic")
+    row("offset DAC step at the LA input, mV", lambda c: s.f('la', c, 'dac_lsb_mv', '{:.3f}'),
+        "-", "`la`, schematic")
     add("")
     add("## Offset before and after trim (tt, 100 mismatch samples)")
     add("")
@@ -311,14 +311,12 @@ def write(sheet, report, label, out):
     add("")
     add("| figure | tt | ss | ff | nominal limit | bench, kind |")
     add("|---|---|---|---|---|---|")
-    add("| timing margin at wire = 1 / wire = 2, UI | " + " | ".join(
-        f"{s.f('wire2x', c, 'margin_wire1_ui', '{:.3f}')} / {s.f('wire2x', c, 'margin_wire2_ui', '{:.3f}')}" for c in CORNERS)
-        + " | >= 0.15 | `wire2x`, model |")
-    add("| \\|margin change\\| (signed), UI | " + " | ".join(
-        f"{s.f('wire2x', c, 'margin_delta_ui', '{:.3f}')} ({s.f('wire2x', c, 'margin_delta_signed_ui', '{:+.3f}')})" for c in CORNERS)
-        + " | <= 0.03 | `wire2x`, model |")
-    add("| return loss at wire = 2, dB | " + " | ".join(s.f('rx_ac', f'{c}_wire_2', 'rl_worst_db', '{:.2f}') for c in CORNERS)
-        + " | <= -10 | `rx_ac` at wire = 2, schematic |")
+    row("timing margin at wire = 1 / wire = 2, UI", lambda c: f"{s.f('wire2x', c, 'margin_wire1_ui', '{:.3f}')} / {s.f('wire2x', c, 'margin_wire2_ui', '{:.3f}')}",
+        ">= 0.15", "`wire2x`, model")
+    row("\\|margin change\\| (signed), UI", lambda c: f"{s.f('wire2x', c, 'margin_delta_ui', '{:.3f}')} ({s.f('wire2x', c, 'margin_delta_signed_ui', '{:+.3f}')})",
+        "<= 0.03", "`wire2x`, model")
+    row("return loss at wire = 2, dB", lambda c: s.f('rx_ac', f'{c}_wire_2', 'rl_worst_db', '{:.2f}'),
+        "<= -10", "`rx_ac` at wire = 2, schematic")
     add(f"| eye at the sampler input at wire = 2, long channel, ss: height mV, width UI | | "
         f"{s.f('lane', 'ss_wire_2', 'eye_height_mv', '{:.1f}')}, {s.f('lane', 'ss_wire_2', 'eye_width_ui', '{:.3f}')} | | >= 60, >= 0.40 | `lane` at wire = 2, schematic |")
     add("")
