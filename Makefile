@@ -14,7 +14,7 @@ NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 all: netlists
 
 tools:
-	@for t in ngspice xschem verilator signoff $(PYTHON); do \
+	@for t in ngspice xschem verilator signoff openroad yosys $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH" >&2; exit 1; }; done
 
 # One netlist a leaf cell, written by xschem from cells/NAME.sch; the port order is the order of the
