@@ -582,10 +582,9 @@ def model(args):
         try:
             print_code_set(trained_codes(res, case), prefix=ch)
         except BenchError as err:
-            print(f"# {ch} channel (case {case}): no whole code set: {err}")
-            print(f"{ch}_setting = {r.get('setting')}")
-            print(f"{ch}_pi_code = {r.get('pi_code')}")
-            print(f"{ch}_dac_code = {r.get('dac_code')}")
+            # no figure then (a value of None is no number); the case's flags and missing figures fail below
+            print(f"# {ch} channel (case {case}): no whole code set: {err}; RESULT read setting "
+                  f"{r.get('setting')}, PI {r.get('pi_code')}, DAC {r.get('dac_code')}")
     missing = []
     for key in ("timing_margin_ui", "train_time_long_us", "train_time_short_us", "trim_flag_beyond",
                 "trim_flag_within", "assertion_failures"):

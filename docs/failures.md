@@ -181,6 +181,10 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   channel's swing at the LA input no longer cleared the DAC's 20-code step off the null, so no word
   toggled. Fix: WAIT_SET 0, the weakest boost and highest DC gain (the largest swing on either channel;
   transitions show without an open eye).
+- **The register map's reset value of RESULT was wrong** (issue of the flow and the code sets). The new
+  case `set_held_until_reset` read RESULT in reset as 0x00200000, not the 0 the map gave. Cause: RESULT's
+  [21:16] is TRIM[setting], whose reset value is 32, so the register reads 0x200000 in reset; the map's
+  text was wrong, not the logic. Fix: the map (rtl/regs.sv) says 0x200000, and the case checks it.
 
 ## Model (bench `model`)
 
@@ -469,7 +473,8 @@ signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). Met 
     the clock tree about 5, placement about 4.
   - Attempt 1, RVT at 40 % utilisation: aborted after over 25 CPU-minutes of repair.
   - Attempt 2, LVT at 30 %: the signed figure.
-  - A trial with cell padding (2 sites in global placement, 1 in detailed) on attempt 2's settings: the
+  - A trial with cell padding (2 sites in global placement, 1 in detailed) on attempt 2's settings, run by
+    hand in a scratch folder with a copy of flow/config.mk (not committed; the two lines are named here): the
     router's first pass still took 21 CPU-minutes with 1887 violations. Stopped.
   - Analysis: the time is the detailed router's on ASAP7's second metal. Most violations in its first
     pass are end-of-line keep-outs, spacing and shorts on M2. Utilisation moves it little. 964 of the
