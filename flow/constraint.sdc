@@ -41,7 +41,9 @@ set_timing_derate -early 0.95 -net_delay
 # --corner tt,ss,ff` gave -3.6 / -0.1 ps at tt, -5.4 / +0.1 ps at ss, -2.8 / -0.4 ps at ff. Over the
 # corners min -5.4, max +0.1 ps, a spread of 5.5 ps; widened by that spread on each side: -10.9 and
 # +5.6 ps. They are relative to ck2g at the port (no -reference_pin), so the routed tree's insertion
-# delay to the capture registers is timed against them (second review, case 5).
+# delay to the capture registers is timed against them (second review, case 5). The project rows
+# d_ck2g_min and d_ck2g_max (signoff/eurus_span.toml) hold the lane's figures inside this window at every
+# corner, so a circuit change that moves them fails a row; tests/test_sdc_rows.py keeps the two equal.
 set d_min_ps -10.9
 set d_max_ps 5.6
 set_input_delay -clock ck2g -clock_fall -max $d_max_ps [get_ports {d[*]}]
