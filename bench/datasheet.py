@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""eurus-span: write docs/datasheet.md from one whole sign-off run (`make datasheet`).
+"""eurus-span: write docs/datasheet.md from one whole sign-off run (`make datasheet`), or check the
+committed one against a run (`make datasheet-check`, run by `make test` after the sign-off run).
 
     python3 bench/datasheet.py [--run build/signoff/eurus_span] [--out docs/datasheet.md]
+    python3 bench/datasheet.py [--run build/signoff/eurus_span] --check docs/datasheet.md
 
 Reads the run's report.json (its verdict), every bench run folder it left (spec/BENCH/WHERE/command.log
 of a command bench, run.log of a deck bench: each printed "name = number" line), and, for what CI does
@@ -11,6 +13,41 @@ ports from netlist/rx_lane.sp and rtl/rx_logic.sv, the register map from rtl/reg
 figure in the tables names its bench and corner, and is marked "schematic" (transistors, ngspice) or
 "model" (the real-number model) or "RTL" / "layout". A figure the tables need that the run did not print
 stops the script (exit 1): the datasheet is never written from part of a run.
+
+--check FILE generates the datasheet from the run in memory (the same code, render(), that --out
+writes) and compares it with FILE figure by figure: a table by its section heading and its place in the
+section, a row by its first cell (its first two where first cells repeat, as in the trained codes'
+channel | figure), a column by its header; every number in every other cell is a figure, paired in
+order with the other version's. Lines outside tables (prose, the register map) are compared the same
+way, keyed by section and place. Each of these is a difference: a figure outside the tolerance; a
+figure in one version where the other has "not run", nothing, or another count of figures; a table,
+row, column or line in one version only; a figure that does not parse (nan, inf, None, 1.2.3), in
+either version. It prints each difference (table, row, column, committed and run value), then
+datasheet_figures_compared = N and datasheet_differences = N, and exits 1 on a difference, when no
+figure was compared, or when the run folder, its report.json or FILE is missing or unreadable.
+
+Tolerance: a figure agrees when |run - committed| <= max(0.2 % of |committed|, one step of the last
+printed digit, 0.005 ns in a row in ns). It applies to the run's figures: those in the corner and value
+columns (headers tt, ss, ff, value, "tt mW" ...) and the decimals of lines outside tables (the
+channels' losses). Why: the run is deterministic (fixed seeds, decks and codes), so a rerun of the same
+commit moves a figure only by round-off and by the flow's multi-thread routing. Round-off (another CPU
+or library build changes the last bits of a solve, and an adaptive time step can carry that a little
+further) reaches the page as a step of the last printed digit, or a small fraction of a percent: hence
+one printed step, of the coarser of the two prints (the generator prints each unit at a fixed
+resolution, 0.1 mV, 0.001 UI, 0.01 dB, 0.0001 pJ/bit, so this is an absolute floor per unit), and
+0.2 %. Multi-thread detailed routing may route a net another way and move the routed logic's slacks
+by a few ps: hence the 5 ps floor on the rows in ns. Whole numbers (no decimal point) are counts, codes
+and flags (bits, errors, checks, DAC, PI and TRIM codes, cells, violations): counted, not computed, so
+they must agree exactly, except in a value cell whose row or column names a unit of measure (mV,
+mVppd, dB, GHz, UI, ps, ns, us, fF, mW, pJ/bit, %): there a whole number is a measure printed whole
+(the LA swing in mVppd) and gets the tolerance with a step of 1. Every other number (limits, the bench
+and kind column, the port tables, whole numbers in lines, the register map) is the generator's own
+text, which no run moves: it must agree exactly.
+
+Not figures, excluded by rule: the lines that name the run's provenance, i.e. a line outside tables
+that names the sign-off run it came from ("the sign-off run on ..."), a commit ("commit 27a1d7c") or
+a date (2026-12-20): the generated-by line, the 20 Gb/s record's line and the written line. The run's
+commit is therefore not needed for --check (the run need not sit in a git clone).
 """
 import argparse
 import json
@@ -18,6 +55,7 @@ import re
 import subprocess
 import sys
 import time
+from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,7 +163,8 @@ def run_label(run):
     return head + (" (with uncommitted changes)" if dirty else "")
 
 
-def write(sheet, report, label, out):
+def render(sheet, report, label):
+    """The whole datasheet as text, from the run's figures (sheet), its report and its label."""
     s = sheet
     L = []
     add = L.append
@@ -358,24 +397,197 @@ def write(sheet, report, label, out):
         f"(`channel`; `docs/channel_loss.png`).")
     add("")
     add(f"Written {time.strftime('%Y-%m-%d')}.")
-    out.write_text("\n".join(L) + "\n")
+    return "\n".join(L) + "\n"
+
+
+def generate(run, label=None):
+    """The datasheet of a run folder as text (both --out and --check). label None: the run's commit."""
+    rep = run / "report.json"
+    if not rep.is_file():
+        raise Missing(f"{rep} is missing")
+    try:
+        report = json.loads(rep.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise Missing(f"{rep} cannot be read: {err}") from None
+    if not isinstance(report, dict):
+        raise Missing(f"{rep} is not a sign-off report")
+    if report.get("not_run"):
+        raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
+    figs = read_run(run)
+    return render(Sheet(figs), report, run_label(run) if label is None else label)
+
+
+# ---- --check: the committed datasheet against the one generated from the run ----
+# The tolerance's numbers are read from the docstring's "Tolerance:" paragraph, so they are written once
+# (the paragraph is also what the check prints).
+TOLERANCE = " ".join(__doc__[__doc__.index("Tolerance:"):__doc__.index("\n\n", __doc__.index("Tolerance:"))].split())
+EXCLUDED = " ".join(__doc__[__doc__.index("Not figures"):].split())
+REL_TOL = Decimal(re.search(r"max\(([0-9.]+) % of", TOLERANCE)[1]) / 100
+NS_FLOOR = Decimal(re.search(r"([0-9.]+) ns in a row in ns", TOLERANCE)[1])
+# a slot of a cell: "not run", a token that looks like a number but is none (nan, inf, None, 1.2.3), or a
+# number; a digit glued to a word or after a dot (PRBS7, ck2g, TRIM[0..15]'s 15) is no number
+SLOT = re.compile(r"(?P<notrun>not run)"
+                  r"|(?P<bad>(?<![\w.])[-+]?(?:nan|inf|None)\b|(?<![\w.])\d+\.\d+\.[\d.]*)"
+                  r"|(?P<num>(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)")
+UNIT = re.compile(r"(?<![\w/])(?:mVppd|mV|dB|GHz|UI|ps|ns|us|fF|mW|pJ/bit)(?![\w/])|%")
+VALUE_COLUMN = re.compile(r"(tt|ss|ff|value)\b")
+PROVENANCE = re.compile(r"the sign-off run on |\bcommit [0-9a-f]{7,40}\b|\b\d{4}-\d{2}-\d{2}\b")
+
+
+def cells(line):
+    """The cells of a markdown table line; an escaped pipe stays inside its cell."""
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
+def parse_sheet(text):
+    """tables[(section, n)] = (header, rows) and lines[(section, n)] = text: the parts to compare.
+    Provenance lines, headings, blank lines and table separators are left out."""
+    tables, lines, count = {}, {}, {}
+    section, in_code, block = "(top)", False, None
+    for line in text.splitlines():
+        if line.startswith("```"):
+            in_code = not in_code
+        if not in_code and line.startswith("|"):
+            if block is None:                    # a new table: its first line is the header
+                count[(section, "t")] = count.get((section, "t"), 0) + 1
+                block = tables[(section, count[(section, "t")])] = (cells(line), [])
+            elif not re.fullmatch(r"\|[-|: ]+\|", line.strip()):
+                block[1].append(cells(line))
+            continue
+        block = None
+        if not in_code and line.startswith("#"):
+            section = line.lstrip("#").strip()
+        elif line.strip() and not line.startswith("```") and not PROVENANCE.search(line):
+            count[(section, "l")] = count.get((section, "l"), 0) + 1
+            lines[(section, count[(section, "l")])] = line
+    return tables, lines
+
+
+def slots(text):
+    return [(m.lastgroup, m[0]) for m in SLOT.finditer(text)]
+
+
+def disagree(c, r, tol_dec, tol_whole, ns_row):
+    """Why run figure r disagrees with committed figure c (both as printed), or None if they agree:
+    exact, or within the tolerance where it applies (tol_dec: to decimals, tol_whole: to whole numbers
+    too). Decimal arithmetic, so a printed step is compared without binary round-off."""
+    dc, dr = Decimal(c), Decimal(r)
+    whole = all(ch not in t for t in (c, r) for ch in ".eE")
+    if not (tol_whole if whole else tol_dec):
+        # counts, codes, flags and the generator's own text
+        return None if dc == dr else "must agree exactly"
+    step = Decimal(1).scaleb(max(dc.as_tuple().exponent, dr.as_tuple().exponent))
+    tol = max(REL_TOL * abs(dc), step, NS_FLOOR if ns_row else Decimal(0))
+    return None if abs(dr - dc) <= tol else f"differ by {abs(dr - dc)}, tolerance {tol.normalize():f}"
+
+
+def compare_cell(where, ctext, rtext, tol_dec, tol_whole, ns_row, diffs):
+    """Pairs the figures of one cell (or line) in order; returns the number of figures compared."""
+    cs, rs = slots(ctext), slots(rtext)
+    if len(cs) != len(rs):
+        diffs.append(f"{where}: committed {ctext!r} ({len(cs)} figures), run {rtext!r} ({len(rs)} figures)")
+        return 0
+    n = 0
+    for k, ((ck, cv), (rk, rv)) in enumerate(zip(cs, rs)):
+        at = where + (f", figure {k + 1} of {len(cs)}" if len(cs) > 1 else "")
+        if "bad" in (ck, rk):
+            diffs.append(f"{at}: a figure that does not parse: committed {cv}, run {rv}")
+        elif ck != rk:                           # a figure against "not run"
+            diffs.append(f"{at}: committed {cv}, run {rv}")
+        elif ck == "num":
+            n += 1
+            why = disagree(cv, rv, tol_dec, tol_whole, ns_row)
+            if why:
+                diffs.append(f"{at}: committed {cv}, run {rv} ({why})")
+    return n
+
+
+def rows_by_key(header, rows, width):
+    """{row key: {column: cell}}; the key is the first `width` cells (a repeat gets #2, #3 ...)."""
+    out = {}
+    for r in rows:
+        key = " | ".join(r[:width])
+        k, n = key, 1
+        while k in out:
+            n += 1
+            k = f"{key} #{n}"
+        out[k] = {(header[j] if j < len(header) else f"column {j + 1}"): r[j] for j in range(width, len(r))}
+    return out
+
+
+def compare(committed, run_text):
+    """(differences, figures compared in tables, of them in corner or value columns, in lines)."""
+    (ct, cl), (rt, rl) = parse_sheet(committed), parse_sheet(run_text)
+    diffs, n_tab, n_value, n_line = [], 0, 0, 0
+    for key in list(ct) + [k for k in rt if k not in ct]:
+        name = f"table '{key[0]}'" + (f" #{key[1]}" if key[1] > 1 else "")
+        if key not in ct or key not in rt:
+            diffs.append(f"{name}: only in the {'run' if key not in ct else 'committed'} datasheet")
+            continue
+        (ch, crows), (rh, rrows) = ct[key], rt[key]
+        # the row key: the first cell, or the first two where first cells repeat in either version
+        width = 1 if all(len({r[0] for r in rs}) == len(rs) for rs in (crows, rrows)) else 2
+        cr, rr = rows_by_key(ch, crows, width), rows_by_key(rh, rrows, width)
+        for row in list(cr) + [k for k in rr if k not in cr]:
+            if row not in cr or row not in rr:
+                diffs.append(f"{name}, row '{row}': only in the {'run' if row not in cr else 'committed'} datasheet")
+                continue
+            for col in list(cr[row]) + [c for c in rr[row] if c not in cr[row]]:
+                if col not in cr[row] or col not in rr[row]:
+                    diffs.append(f"{name}, row '{row}', column '{col}': only in the "
+                                 f"{'run' if col not in cr[row] else 'committed'} datasheet")
+                    continue
+                # the tolerance only in a corner or value column; elsewhere the generator's own text
+                value = VALUE_COLUMN.match(col) is not None
+                n = compare_cell(f"{name}, row '{row}', column '{col}'", cr[row][col], rr[row][col], value,
+                                 value and bool(UNIT.search(row) or UNIT.search(col)), row.endswith(", ns"), diffs)
+                n_tab += n
+                n_value += n if value else 0
+    for key in list(cl) + [k for k in rl if k not in cl]:
+        name = f"section '{key[0]}', line {key[1]}"
+        if key not in cl or key not in rl:
+            diffs.append(f"{name}: only in the {'run' if key not in cl else 'committed'} datasheet")
+            continue
+        # a line's decimals may be the run's (the channels' losses); its whole numbers are the generator's
+        n_line += compare_cell(name, cl[key], rl[key], True, False, False, diffs)
+    return diffs, n_tab, n_value, n_line
+
+
+def check(run, path):
+    """--check: prints the differences and the counts; 0 only when figures were compared and all agree."""
+    print(f"datasheet check: {path} against the datasheet generated in memory from {run}")
+    print(TOLERANCE)
+    print(EXCLUDED)
+    try:
+        committed = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise Missing(f"the committed datasheet {path} cannot be read: {err}") from None
+    # the label only fills the provenance line, which is not compared
+    diffs, n_tab, n_value, n_line = compare(committed, generate(run, label="(provenance: not compared)"))
+    if n_tab + n_line == 0:
+        # nothing compared is no pass: it counts as a difference, so no line reads "0 differences"
+        diffs.append("no figure was compared: the check did not run")
+    for d in diffs:
+        print(f"difference: {d}")
+    print(f"datasheet_figures_compared = {n_tab + n_line}")
+    print(f"datasheet_differences = {len(diffs)}")
+    print(f"({n_tab} figures in table cells, {n_value} of them in corner or value columns; "
+          f"{n_line} in lines outside tables)")
+    return 1 if diffs else 0
 
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "eurus_span"))
-    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    mode.add_argument("--check", metavar="FILE", help="compare FILE with the datasheet generated from the run")
     args = ap.parse_args(argv)
     run = Path(args.run).resolve()
     try:
-        rep = run / "report.json"
-        if not rep.is_file():
-            raise Missing(f"{rep} is missing")
-        report = json.loads(rep.read_text())
-        if report.get("not_run"):
-            raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
-        figs = read_run(run)
-        write(Sheet(figs), report, run_label(run), Path(args.out))
+        if args.check:
+            return check(run, args.check)
+        Path(args.out).write_text(generate(run))
     except Missing as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
