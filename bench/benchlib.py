@@ -309,6 +309,15 @@ def boost_table(path=None):
     return table, path
 
 
+_START = time.monotonic()   # this process's start, near enough: every bench imports benchlib first
+
+
+def wall_seconds():
+    """Wall time since this bench process imported benchlib, in seconds: what a command bench prints as
+    `wall_s` beside its `cpu_s` (bench/cpu_report.py)."""
+    return time.monotonic() - _START
+
+
 def cpu_seconds():
     """CPU time (user + system) of this process and of every child it has waited for (ngspice,
     Verilator, the model), in seconds: what a command bench prints as `cpu_s` (bench/cpu_report.py)."""

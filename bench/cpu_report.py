@@ -1,38 +1,43 @@
 #!/usr/bin/env python3
-"""CPU time of each bench run of a sign-off run, and their sum (printed by `make test`).
+"""CPU and wall time of each bench run of a sign-off run, and their sums (printed by `make test`).
 
     python3 bench/cpu_report.py build/signoff/eurus_span
 
 Reads the run folders signoff leaves under spec/BENCH/WHERE/ (WHERE is the corner, and the corner with
 its parameters for an `at` run), and those of each planted fault's rerun under faults/NAME/run/spec/. A command bench prints its own `cpu_s = N` (its process and every
-child it waited for: ngspice, Verilator, the model); a deck bench is one single-threaded ngspice run whose
-log ends with "Total elapsed time (seconds) = N", which is its CPU time within a few per cent. A run folder
-with neither is an error: the script exits 1 and says which, so no bench is left out of the sum.
+child it waited for: ngspice, Verilator, the model) and `wall_s = N` (its wall time); a deck bench is one
+single-threaded ngspice run whose log ends with "Total elapsed time (seconds) = N": its wall time, and its
+CPU time within a few per cent. A run folder with neither, or a command bench without both lines, is an
+error: the script exits 1 and says which, so no bench is left out of the sums. The wall sum is the time
+the runs would take one after another; the whole run's wall time is less (signoff runs them side by side).
 """
 import re
 import sys
 from pathlib import Path
 
 CPU_LINE = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+WALL_LINE = re.compile(r"^wall_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 NGSPICE_LINE = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
 def run_time(folder):
-    """CPU seconds of one bench run folder, and how they were read."""
+    """CPU and wall seconds of one bench run folder, and how they were read (None, reason on a miss)."""
     cmd = folder / "command.log"
     if cmd.is_file():
-        hits = CPU_LINE.findall(cmd.read_text(errors="replace"))
-        if hits:
-            return float(hits[-1]), "cpu_s"
-        return None, "command.log has no cpu_s line"
+        text = cmd.read_text(errors="replace")
+        cpu, wall = CPU_LINE.findall(text), WALL_LINE.findall(text)
+        if cpu and wall:
+            return float(cpu[-1]), float(wall[-1]), "cpu_s, wall_s"
+        return None, None, "command.log lacks a " + " and a ".join(
+            n for n, hit in (("cpu_s", cpu), ("wall_s", wall)) if not hit) + " line"
     total, n = 0.0, 0
     for log in sorted(folder.glob("*.log")):
         for hit in NGSPICE_LINE.findall(log.read_text(errors="replace")):
             total += float(hit)
             n += 1
     if n:
-        return total, f"ngspice ({n} run{'s' if n > 1 else ''})"
-    return None, "no command.log and no ngspice log with its time"
+        return total, total, f"ngspice ({n} run{'s' if n > 1 else ''})"
+    return None, None, "no command.log and no ngspice log with its time"
 
 
 def main(argv):
@@ -50,22 +55,24 @@ def main(argv):
     for label, folder in runs:
         for bench in sorted(p for p in folder.iterdir() if p.is_dir()):
             for where in sorted(p for p in bench.iterdir() if p.is_dir()):
-                secs, how = run_time(where)
+                secs, wall, how = run_time(where)
                 if secs is None:
                     bad.append(f"{label}{bench.name}/{where.name}: {how}")
                 else:
-                    rows.append((label + bench.name, where.name, secs, how))
+                    rows.append((label + bench.name, where.name, secs, wall, how))
     if not rows and not bad:
         print(f"cpu_report: no bench run folder under {spec}", file=sys.stderr)
         return 1
     width = max(12, *(len(r[0]) for r in rows))
-    print(f"{'bench':<{width}} {'where':<16} {'CPU min':>8}  read from")
-    for b, w, secs, how in rows:
-        print(f"{b:<{width}} {w:<16} {secs / 60:8.2f}  {how}")
+    print(f"{'bench':<{width}} {'where':<16} {'CPU min':>8} {'wall min':>8}  read from")
+    for b, w, secs, wall, how in rows:
+        print(f"{b:<{width}} {w:<16} {secs / 60:8.2f} {wall / 60:8.2f}  {how}")
     total = sum(r[2] for r in rows) / 60
-    print(f"{'all bench runs':<{width + 17}} {total:8.2f}  (CPU minutes; budget 200)")
+    walls = sum(r[3] for r in rows) / 60
+    print(f"{'all bench runs':<{width + 17}} {total:8.2f} {walls:8.2f}  (CPU minutes, budget 200; "
+          f"wall minutes one after another)")
     for line in bad:
-        print(f"cpu_report: no CPU time for {line}", file=sys.stderr)
+        print(f"cpu_report: no CPU or wall time for {line}", file=sys.stderr)
     return 1 if bad else 0
 
 

@@ -99,7 +99,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, cpu_seconds  # noqa: E402
+from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, cpu_seconds, wall_seconds  # noqa: E402
 
 # ---- the specification's figures and the bench's own choices (stated) ---------------------------------
 SIGMA_1FIN = 0.020          # V: threshold offset sigma of a one-fin device (specification)
@@ -1002,6 +1002,7 @@ def main(argv=None):
                  f"{cmd}\n{made}")
         plot(Path(args.png), res, title)
         print(f"# plot {args.png}")
+    print(f"wall_s = {wall_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -199,6 +199,7 @@ def main():
     print(f"long_skrf_error_db = {figs['long_skrf_error_db']:.3f}")
     print(f"short_skrf_error_db = {figs['short_skrf_error_db']:.3f}")
     print(f"pulse_fft_error_pct = {figs['pulse_fft_error_pct']:.3f}")
+    print(f"wall_s = {R.wall_seconds():.1f}")
     print(f"cpu_s = {R.cpu_seconds():.1f}")
 
 

@@ -45,7 +45,7 @@ if __name__ == "__main__":
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from benchlib import (ROOT, LEAVES, UI, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
                       crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
-                      boost_table, cpu_seconds, VSRC_OD, EDGE, supplies, clock_levels,
+                      boost_table, cpu_seconds, wall_seconds, VSRC_OD, EDGE, supplies, clock_levels,
                       clock_sources)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice", "rx_lane"]     # netlist/NAME.sp, children first
 SETTLE_BITS = 16            # bits after the pattern reaches the pad that neither the eye nor the count uses
@@ -340,6 +340,7 @@ def lane(args):
         print(f"model_clock_path_error_180_ps = {cmp['clock_path_err_180_ps']:.3g}")
         print(f"model_data_path_error_ps = {cmp['data_path_err_ps']:.3g}")
     print(f"lane_run_s = {time.time() - t_start:.0f}")
+    print(f"wall_s = {wall_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if args.png:
         made = time.strftime("%Y-%m-%d %H:%M")
@@ -610,6 +611,7 @@ def model(args):
         print(f"# bathtub written to {args.png_bathtub}")
     if args.png_trace:
         trace_png(res, Path(args.png_trace), corner, made)
+    print(f"wall_s = {wall_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if missing:
         raise BenchError(f"the model gave no figure for {missing}")
@@ -807,6 +809,7 @@ def afe_short(args):
     print(f"model_eye_error_pct = {abs(out_m['samp_err_signed_pct']):.3g}")
     print(f"model_eye_error_signed_pct = {out_m['samp_err_signed_pct']:.3g}")
     print(f"afe_short_run_s = {time.time() - t_start:.0f}")
+    print(f"wall_s = {wall_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if args.png:
         made = time.strftime("%Y-%m-%d %H:%M")
@@ -862,6 +865,7 @@ def wire2x(args):
     print(f"margin_wire2_ui = {m[2]:.4g}")
     print(f"margin_delta_ui = {abs(delta):.4g}")
     print(f"margin_delta_signed_ui = {delta:.4g}")
+    print(f"wall_s = {wall_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
