@@ -47,7 +47,8 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "constraint.sdc"
 NICK = "eurus_span"          # DESIGN_NICKNAME in flow/config.mk
 PLATFORM = "asap7"
-FLOW_TIMEOUT_S = 45 * 60     # the flow's wall-time bound (a hung step fails the bench)
+FLOW_TIMEOUT_S = 80 * 60     # the flow's wall-time bound (a hung step fails the bench); under the bench's
+                             # 90 minutes in signoff/eurus_span.toml. It took 41 minutes in a loaded CI run.
 STA_TIMEOUT_S = 10 * 60
 DERATE = {"max": 1.05, "min": 0.95}
 
@@ -313,12 +314,12 @@ def flow_reports(out):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cores", type=int, default=0, help="NUM_CORES for the flow (default: nproc, 4 at most)")
+    ap.add_argument("--cores", type=int, default=0, help="NUM_CORES for the flow (default: nproc)")
     ap.add_argument("--keep", action="store_true", help="keep the run folder's earlier outputs (make reruns "
                     "only what is stale); by default they are removed first")
     args = ap.parse_args(argv[1:])
     t0 = time.time()
-    cores = args.cores or min(os.cpu_count() or 1, 4)
+    cores = args.cores or os.cpu_count() or 1
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
