@@ -7,6 +7,11 @@
 // assembled word (wbuf) is loaded on the ck2g edge where k = 3 ends, and wck rises one ck2g edge
 // later, so wbuf is stable for 0.5 ns before and 1.5 ns after the wck edge that registers it into
 // `word`; nothing in the wck domain samples a value that changes on the same edge.
+// Resets: k and the divider take the ck2g domain's reset (rst_n); `word`, a wck-domain register, takes
+// the wck domain's (wrst_n), which holds it at 0 through the first two wck edges after the release.
+// The first of them comes before wbuf holds a whole word (wck rises one ck2g edge after the release,
+// wbuf loads three edges later), so under the ck2g domain's reset `word` would take an unknown wbuf.
+// sh and wbuf have no reset: data registers, each written before `word` takes it.
 // The divider register is wck_q; wck leaves it through one buffer cell, u_wck_buf (under `SYNTHESIS`
 // an ASAP7 LVT BUFx4, the flow's library in flow/config.mk; a plain assign in simulation and lint), so
 // that the flow's SDC can create the generated word clock on a gate after the register
@@ -15,6 +20,7 @@
 module deser (
   input  logic        ck2g,    // 2 GHz capture clock
   input  logic        rst_n,   // ck2g-domain reset: asynchronous assertion, synchronous release
+  input  logic        wrst_n,  // wck-domain reset: asynchronous assertion, release synchronous to wck
   input  logic [7:0]  q,       // byte from capture, q[0] the earliest bit
   output logic        wck,     // 500 MHz word clock: the divider register through one buffer
   output logic [31:0] word     // the word on wck, bit 0 the earliest bit
@@ -49,5 +55,6 @@ module deser (
   assign wck = wck_q;
 `endif
 
-  always_ff @(posedge wck) word <= wbuf;
+  always_ff @(posedge wck or negedge wrst_n)
+    if (!wrst_n) word <= '0; else word <= wbuf;
 endmodule

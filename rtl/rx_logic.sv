@@ -36,7 +36,8 @@ module rx_logic (
   // ---- data path
   logic [7:0] cap_q;
   capture u_capture (.ck2g(ck2g), .d(d), .q(cap_q));
-  deser   u_deser   (.ck2g(ck2g), .rst_n(rst_ck_n), .q(cap_q), .wck(wck), .word(word));
+  deser   u_deser   (.ck2g(ck2g), .rst_n(rst_ck_n), .wrst_n(rst_w_n), .q(cap_q), .wck(wck),
+                     .word(word));
 
   // ---- control and status wires
   logic        sel31, invert, loopback, restart, clear;

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # The logic bench of eurus-span: builds tests/logic/tb.sv with the RTL of rtl/ (Verilator --binary
-# --timing, 2 build jobs), runs it, and prints the bench's figures; "failures = N" and "checks = N"
-# are the last lines. Works in $SIGNOFF_DIR (build/logic when unset). Exits non-zero when a tool is
-# missing, the build fails, the run fails or the figures are missing.
+# --timing, 2 build jobs), runs it on the case table tests/cases/logic_cases.txt, and prints the
+# bench's figures; "failures = N" and "checks = N" are the last lines. Works in $SIGNOFF_DIR
+# (build/logic when unset). Exits non-zero when a tool is missing, the build fails, the run fails or
+# the figures are missing.
 set -u
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 OUT="${SIGNOFF_DIR:-$ROOT/build/logic}"
@@ -26,7 +27,10 @@ echo "lint: clean on ${#SRC[@]} files and the top (verilator --lint-only -Wall)"
 verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -O2 --top-module tb \
   --Mdir "$OUT/obj" -o tb_logic "$ROOT/tests/logic/tb.sv" "${SRC[@]}" > "$OUT/build.log" 2>&1 || {
   tail -40 "$OUT/build.log"; echo "error: verilator build failed" >&2; exit 1; }
-"$OUT/obj/tb_logic" > "$OUT/run.log" 2>&1
+# the case table (seeds, channels, settings of each case) the bench reads
+CASES="$ROOT/tests/cases/logic_cases.txt"
+[ -f "$CASES" ] || { echo "error: missing $CASES" >&2; exit 1; }
+"$OUT/obj/tb_logic" +cases="$CASES" > "$OUT/run.log" 2>&1
 rc=$?
 if [ $rc -ne 0 ]; then tail -40 "$OUT/run.log"; echo "error: the bench exited with $rc" >&2; exit 1; fi
 grep -v '^\(failures\|checks\) = ' "$OUT/run.log" | grep -v '^- ' 

@@ -1,6 +1,8 @@
 // tb: the self-checking testbench of eurus-span's logic (rtl/rx_logic.sv and its submodules).
 // Built with Verilator --binary --timing by tests/logic/run.sh. Deterministic: all randomness comes
-// from the bench's own xorshift32 generator with a fixed seed for each case.
+// from the bench's own xorshift32 generator with a fixed seed for each case. The cases' seeds and the
+// settings each case changes (channel tables, far end, time-outs written) are the case table,
+// tests/cases/logic_cases.txt, read at the start (+cases=FILE); the procedure and the checks are here.
 //
 // The analog lane is a BEHAVIOURAL STAND-IN here (not the real-number model in model/): every ck2g
 // cycle it turns the sequencer's boost, pi_code, dac_code and iso into d[7:0] (d[0] the earliest bit),
@@ -78,6 +80,137 @@ module tb;
 
   function automatic void case_end();
     $display("case %-34s checks %4d  failures %3d", cname, c_checks, c_fail);
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // the case table (tests/cases/logic_cases.txt, its header gives the form), parsed once at the start.
+  // A key a case asks for and the table lacks, or a row or key no case reads, stops the bench: the
+  // table and the cases must agree. A class, so that Verilator calls the readers: it inlines a
+  // module's functions at every call, which here would double the build's time.
+  class case_table;
+    string  path;
+    longint n [string];        // "ROW KEY" a number, "ROW KEY#i" element i of a list
+    int     len [string];      // "ROW KEY": how many numbers
+    bit     used [string];     // "ROW KEY" and "ROW ": read by a case
+
+    function void error(input string msg);
+      $display("error: %s: %s", path, msg);
+      $fatal(1, "the case table");
+    endfunction
+
+    function longint parse(input string v, input string what);
+      longint x;
+      int     i, nd, dg;
+      bit     neg, hex;
+      x = 0; i = 0; nd = 0; neg = 1'b0; hex = 1'b0;
+      if (v.len() > 0 && v.getc(0) == 8'h2D) begin neg = 1'b1; i = 1; end
+      if (v.len() > i + 1 && v.getc(i) == 8'h30 && (v.getc(i + 1) == 8'h78 || v.getc(i + 1) == 8'h58)) begin
+        hex = 1'b1; i += 2;
+      end
+      for (; i < v.len(); i++) begin
+        byte c;
+        c = v.getc(i);
+        if (c >= 8'h30 && c <= 8'h39)              dg = int'(c) - 8'h30;
+        else if (hex && c >= 8'h61 && c <= 8'h66)  dg = int'(c) - 8'h61 + 10;
+        else if (hex && c >= 8'h41 && c <= 8'h46)  dg = int'(c) - 8'h41 + 10;
+        else begin error({what, ": not a number: ", v}); dg = 0; end
+        x = x * (hex ? 16 : 10) + longint'(dg);
+        nd++;
+      end
+      if (nd == 0) error({what, ": not a number: ", v});
+      return neg ? -x : x;
+    endfunction
+
+    // one KEY=VALUE word of a row: a number, or a comma-separated list of numbers
+    function void word(input string row, input string tok);
+      string key, v, k;
+      int    eq, a, m;
+      eq = -1;
+      for (int j = 0; j < tok.len(); j++) if (eq < 0 && tok.getc(j) == 8'h3D) eq = j;
+      if (eq < 1 || eq == tok.len() - 1) error({"row ", row, ": not KEY=VALUE: ", tok});
+      key = tok.substr(0, eq - 1);
+      v   = tok.substr(eq + 1, tok.len() - 1);
+      k   = {row, " ", key};
+      if (used.exists(k)) error({"row ", row, ": ", key, " twice"});
+      used[k] = 1'b0;
+      a = 0; m = 0;
+      for (int i = 0; i <= v.len(); i++)
+        if (i == v.len() || v.getc(i) == 8'h2C) begin
+          n[$sformatf("%s#%0d", k, m)] = parse(v.substr(a, i - 1), k);
+          m++;
+          a = i + 1;
+        end
+      len[k] = m;
+      n[k] = n[{k, "#0"}];
+    endfunction
+
+    function void load();
+      string line, row, tok;
+      int    fd, a, w;
+      if (!$value$plusargs("cases=%s", path)) begin
+        path = "(none)";
+        error("no +cases=FILE given");
+      end
+      fd = $fopen(path, "r");
+      if (fd == 0) error("cannot open it");
+      while ($fgets(line, fd) > 0) begin
+        row = ""; w = 0; a = -1;
+        for (int i = 0; i <= line.len(); i++) begin
+          bit blank;
+          blank = (i == line.len()) || line.getc(i) == 8'h20 || line.getc(i) == 8'h09 ||
+                  line.getc(i) == 8'h0A || line.getc(i) == 8'h0D;
+          if (!blank && a < 0) a = i;
+          else if (blank && a >= 0) begin
+            tok = line.substr(a, i - 1);
+            a = -1;
+            if (w == 0) begin
+              if (tok.getc(0) == 8'h23) break;               // a comment line
+              row = tok;
+              if (used.exists({row, " "})) error({"row ", row, " twice"});
+              used[{row, " "}] = 1'b0;
+            end else word(row, tok);
+            w++;
+          end
+        end
+      end
+      $fclose(fd);
+    endfunction
+
+    function void mark(input string row, input string key, input int want);
+      string k;
+      k = {row, " ", key};
+      if (!len.exists(k)) error({"row ", row, " has no ", key, "="});
+      if (len[k] != want) error($sformatf("row %s: %s has %0d numbers, not %0d", row, key, len[k], want));
+      used[k] = 1'b1;
+      used[{row, " "}] = 1'b1;
+    endfunction
+
+    function longint num(input string row, input string key);
+      mark(row, key, 1);
+      return n[{row, " ", key}];
+    endfunction
+
+    // element i of a list of 16 numbers (one a boost setting)
+    function int elem(input string row, input string key, input int i);
+      mark(row, key, 16);
+      return int'(n[$sformatf("%s %s#%0d", row, key, i)]);
+    endfunction
+
+    // every row and key read by some case
+    function void all_read();
+      foreach (used[k]) if (!used[k]) error({"no case reads ", k});
+    endfunction
+  endclass
+
+  case_table cases = new;
+  int        def_eye_w [16], def_null_q [16];  // the default channel (row `default`)
+
+  function automatic void cases_load();
+    cases.load();
+    for (int s = 0; s < 16; s++) begin
+      def_eye_w[s]  = cases.elem("default", "eye_w", s);
+      def_null_q[s] = cases.elem("default", "null_q", s);
+    end
   endfunction
 
   // ---------------------------------------------------------------------------------------------
@@ -323,16 +456,29 @@ module tb;
     iso_works = 1'b1; data_from_ps = 0; stuck_after_ps = 0;
     soff_q = 512; sigma_q = 512;                                 // +-2 codes, 2 codes rms (R3-4)
     for (int s = 0; s < 16; s++) begin
-      null_q[s] = 20 * 256 + 77 + s * 435;                       // 20.3 .. 45.8 codes
+      null_q[s] = def_null_q[s];                                 // 20.3 .. 45.8 codes
       eye_lo[s] = (offset + s / 4) % 32;
+      eye_w[s]  = def_eye_w[s];                                  // setting 10 wins by 3 codes
     end
-    eye_w = '{3, 4, 5, 6, 7, 8, 8, 9, 9, 9, 12, 9, 8, 7, 6, 5};  // setting 10 wins by 3 codes
     soft_edge = 1'b1; soft_lo = 1'b0; soft_hi = 1'b0; soft_mask = 1023;
     lag_cyc = 0;
     inj_on = 1'b0; inj_left = 0; inj_gap = 1000; inj_cnt = 0;
     tx_st = 31'h2A5F_3C11 ^ seed[30:0];
     if (tx_st[6:0] == 7'd0) tx_st[0] = 1'b1;
     prev_bit = 1'b0;
+  endfunction
+
+  // the set-up of a row of the case table: its seed and offset
+  function automatic void cfg_row(input string row);
+    cfg_normal(32'(cases.num(row, "seed")), int'(cases.num(row, "offset")));
+  endfunction
+
+  // a table of 16 (one a boost setting) from a row
+  function automatic void eye_w_row(input string row, input string key);
+    for (int s = 0; s < 16; s++) eye_w[s] = cases.elem(row, key, s);
+  endfunction
+  function automatic void null_q_row(input string row, input string key);
+    for (int s = 0; s < 16; s++) null_q[s] = cases.elem(row, key, s);
   endfunction
 
   task automatic do_reset();
@@ -549,7 +695,7 @@ module tb;
       check(ok, $sformatf("prbs_gen PRBS%0d obeys its recurrence over 6336 bits", p ? 31 : 7));
       check(ones > 2900 && ones < 3450, $sformatf("prbs_gen PRBS%0d balanced: %0d ones in 6336", p ? 31 : 7, ones));
       // checker: the bench's reference stream checks clean
-      st = 31'h1B2C_3D4E;
+      st = 31'(cases.num("prbs_units", "ref_state"));
       u_inv = 1'b0; urst_n = 1'b0; uclk_tick(); urst_n = 1'b1;
       u_word = ref_word(st, p[0]); uclk_tick(); u_word = ref_word(st, p[0]); uclk_tick();
       u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
@@ -586,7 +732,7 @@ module tb;
     end
     // PRBS31 sent to a PRBS7 checker and PRBS7 to a PRBS31 checker: errored
     for (int p = 0; p < 2; p++) begin
-      st = 31'h0F0F_1234;
+      st = 31'(cases.num("prbs_units", "cross_state"));
       u_sel31 = p[0]; urst_n = 1'b0; uclk_tick(); urst_n = 1'b1;
       u_clear = 1'b1; uclk_tick(); u_clear = 1'b0;
       for (int k = 0; k < 100; k++) begin u_word = ref_word(st, ~p[0]); uclk_tick(); end
@@ -604,7 +750,7 @@ module tb;
     logic [31:0] rw_def [15];
     logic [31:0] rw_mask [15];
     case_begin("registers");
-    cfg_normal(32'h0000_1001, 3);
+    cfg_row("registers");
     do_reset();
     rw_a    = '{A_CTRL, A_VOTE, A_OFFNULL, A_EYE_SETTLE, A_EYE_COUNT, A_DAC_SETTLE, A_BOOST_SETTLE,
                 A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE, A_SCRATCH};
@@ -670,12 +816,12 @@ module tb;
     bit rx [0:3199];
     int best, mm;
     case_begin("capture_deser_order");
-    st = 31'h55;
+    st = 31'(cases.num("capture_deser_order", "tx_state"));
     for (int i = 0; i < 127; i++) ref7[i] = ref_next(st, 1'b0);
     for (int r = 0; r < 2; r++) begin
-      cfg_normal(32'h0000_2002, 0);
+      cfg_row("capture_deser_order");
       raw = 1'b1; rev_order = r[0];
-      tx_st = 31'h55;
+      tx_st = 31'(cases.num("capture_deser_order", "tx_state"));
       do_reset();
       words_wait(20);
       if (r == 0) begin
@@ -703,7 +849,7 @@ module tb;
         check(best > 800, $sformatf("reversed byte order: %0d of 3200 bits differ at the best latency (must fail)", best));
     end
     // the reversed order end to end: training must fail (DR10)
-    cfg_normal(32'h0000_2003, 5);
+    cfg_row("capture_deser_order_trains");
     rev_order = 1'b1;
     do_reset();
     begin
@@ -714,12 +860,13 @@ module tb;
     case_end();
   endtask
 
-  task automatic case_normal(input string name, input int unsigned seed, input int offset,
-                             input bit p31, input longint idle_ps, output longint t_ns);
+  task automatic case_normal(input string name, output longint t_ns);
     logic [31:0] v;
+    bit p31;
     case_begin(name);
-    cfg_normal(seed, offset);
-    p31_tx = p31; data_from_ps = idle_ps;
+    cfg_row(name);
+    p31 = cases.num(name, "p31") != 0;
+    p31_tx = p31; data_from_ps = cases.num(name, "idle_ps");
     do_reset();
     if (p31) reg_write(A_CTRL, 32'h1);
     train_wait(60000, t_ns);
@@ -762,7 +909,7 @@ module tb;
     worst_t = 0;
     for (int off = 0; off < 32; off++) begin
       logic [31:0] v;
-      cfg_normal(32'h0000_3000 + off, off);
+      cfg_normal(32'(cases.num("eye_ring_32_offsets", "seed")) + off, off);
       do_reset();
       train_wait(60000, t);
       check_trained($sformatf("offset %0d", off), t, 1'b0);
@@ -780,15 +927,19 @@ module tb;
   // the window itself (the soft code errs in the scan: with 1/64 a bit nearly every other word is
   // errored), and the target its middle: lo + (w - 1) / 2 for odd w; for even w, c = lo + w/2 - 1 or
   // c + 1 = exp (given), on the 64-code ring.
-  task automatic case_centre(input string name, input int unsigned seed, input int offset, input int w,
-                             input bit s_lo, input bit s_hi, input int unsigned mask, input int exp,
-                             input int exp_ctr = 0);
+  task automatic case_centre(input string name);
     longint t;
     logic [31:0] v;
+    int w, exp, exp_ctr;
+    bit s_lo, s_hi;
+    int unsigned mask;
     case_begin(name);
-    cfg_normal(seed, offset);
+    cfg_row(name);
+    w = int'(cases.num(name, "w")); exp = int'(cases.num(name, "exp")); exp_ctr = int'(cases.num(name, "exp_ctr"));
+    s_lo = cases.num(name, "s_lo") != 0; s_hi = cases.num(name, "s_hi") != 0;
+    mask = 32'(cases.num(name, "mask"));
     soft_edge = 1'b0; soft_lo = s_lo; soft_hi = s_hi; soft_mask = mask;
-    eye_w = '{3, 4, 5, 6, 7, 8, 8, 9, 9, 9, 12, 9, 8, 7, 6, 5};
+    for (int s = 0; s < 16; s++) eye_w[s] = def_eye_w[s];
     eye_w[10] = w;
     do_reset();
     train_wait(60000, t);
@@ -836,15 +987,16 @@ module tb;
     longint t;
     int diff, first_set;
     case_begin("set_held_until_reset");
-    cfg_normal(32'h0000_C001, 6);
+    cfg_row("set_held_until_reset");
     do_reset();
     train_wait(60000, t);
     check_trained("first channel", t, 1'b0);
     read_set(set0);
     first_set = int'(set0[0][3:0]);
     // the channel changes under the held set: windows move, another setting would win now
-    for (int s = 0; s < 16; s++) eye_lo[s] = (eye_lo[s] + 11) % 32;
-    eye_w[10] = 5; eye_w[4] = 14;
+    for (int s = 0; s < 16; s++) eye_lo[s] = (eye_lo[s] + int'(cases.num("set_held_until_reset", "move"))) % 32;
+    eye_w[10] = int'(cases.num("set_held_until_reset", "moved_eye_w[10]"));
+    eye_w[4]  = int'(cases.num("set_held_until_reset", "moved_eye_w[4]"));
     for (int k = 0; k < 12; k++) begin
       case (k)
         3: begin inj_gap = 211; inj_cnt = 0; inj_left = 1000; inj_on = 1'b1; end   // errored data
@@ -899,16 +1051,16 @@ module tb;
     case_prbs_units();
     case_registers();
     case_order();
-    case_normal("normal_prbs7_data_from_reset", 32'h0000_4001, 9, 1'b0, 0, t_a);
+    case_normal("normal_prbs7_data_from_reset", t_a);
     case_set_held_until_reset();
-    case_normal("normal_prbs31_data_from_reset", 32'h0000_4002, 20, 1'b1, 0, t);
-    case_normal("normal_idle_10us_then_data", 32'h0000_4003, 27, 1'b0, 64'd10_000_000, t_b);
+    case_normal("normal_prbs31_data_from_reset", t);
+    case_normal("normal_idle_10us_then_data", t_b);
     begin
       logic [31:0] st;
       case_begin("idle_10us_wait_held");
       // the same set-up again: the wait for data must hold until the far end starts at 10 us
-      cfg_normal(32'h0000_4004, 14);
-      data_from_ps = 64'd10_000_000;
+      cfg_row(cname);
+      data_from_ps = cases.num(cname, "idle_ps");
       do_reset();
       words_wait(4500);                                        // 9 us after reset
       reg_read(A_STATUS, st);
@@ -921,18 +1073,18 @@ module tb;
     case_eye_ring();
 
     case_begin("tie_to_weaker_boost");
-    cfg_normal(32'h0000_5001, 6);
+    cfg_row(cname);
     soft_edge = 1'b0;
-    eye_w = '{3, 4, 5, 6, 7, 8, 8, 8, 8, 12, 12, 8, 8, 7, 6, 5};
+    eye_w_row(cname, "eye_w");
     do_reset();
     train_wait(60000, t);
     check_trained("tie 9/10", t, 1'b0);
     case_end();
 
     case_begin("best_run_8_trains");
-    cfg_normal(32'h0000_5002, 30);
+    cfg_row(cname);
     soft_edge = 1'b0;
-    eye_w = '{3, 4, 5, 6, 7, 7, 7, 7, 7, 7, 8, 7, 7, 7, 6, 5};
+    eye_w_row(cname, "eye_w");
     do_reset();
     train_wait(60000, t);
     check_trained("run 8 (wraps 30..31,0..5)", t, 1'b0);
@@ -940,53 +1092,53 @@ module tb;
 
     // the centre's half-code rule (seq step 4): an even run keeps the middle code on the side whose
     // outer neighbour errs less; the mirror keeps the lower one; an odd run keeps its middle
-    case_centre("centre_even_right_cleaner", 32'h0000_5101, 25, 10, 1'b0, 1'b1, 63, 32);   // 27..36: c 31 -> 32
-    case_centre("centre_even_left_cleaner", 32'h0000_5102, 30, 10, 1'b1, 1'b0, 63, 4);     // 0..9, left 63: c 4
-    case_centre("centre_even_right_soft_1024", 32'h0000_5106, 9, 12, 1'b0, 1'b1, 1023, 17); // 11..22: c 16 -> 17
-    case_centre("centre_even_left_soft_1024", 32'h0000_5104, 16, 12, 1'b1, 1'b0, 1023, 23); // 18..29: c 23
-    case_centre("centre_odd_unchanged", 32'h0000_5105, 5, 11, 1'b0, 1'b1, 63, 12);          // 7..17: 12
+    case_centre("centre_even_right_cleaner");  // 27..36: c 31 -> 32
+    case_centre("centre_even_left_cleaner");  // 0..9, left 63: c 4
+    case_centre("centre_even_right_soft_1024");  // 11..22: c 16 -> 17
+    case_centre("centre_even_left_soft_1024");  // 18..29: c 23
+    case_centre("centre_odd_unchanged");  // 7..17: 12
     // the longest centre walk: 0 -> 16 -> 47 -> 31, 63 steps, and two counts: 4 x 63 + 2 x 68 + 3 = 391
     // words at the reset values (seq's header), within TO_CENTRE (512)
-    case_centre("centre_longest_walk", 32'h0000_5107, 15, 30, 1'b0, 1'b0, 63, 31, 391);    // 17..46: c 31
+    case_centre("centre_longest_walk");  // 17..46: c 31
 
     case_begin("best_run_7_train_err");
-    cfg_normal(32'h0000_5003, 2);
+    cfg_row(cname);
     soft_edge = 1'b0;
-    eye_w = '{3, 4, 5, 6, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7, 6, 5};
+    eye_w_row(cname, "eye_w");
     do_reset();
     case_fail("run 7", 0, 6, 1'b0);
     case_end();
 
     case_begin("whole_ring_error_free_train_err");
-    cfg_normal(32'h0000_5004, 2);
-    eye_w[12] = 32;
+    cfg_row(cname);
+    eye_w[12] = int'(cases.num(cname, "eye_w[12]"));
     do_reset();
     case_fail("run 32", 0, 7, 1'b0);
     case_end();
 
     case_begin("prbs31_to_prbs7_checker");
-    cfg_normal(32'h0000_6001, 4);
+    cfg_row(cname);
     p31_tx = 1'b1;
     do_reset();
     case_fail("PRBS31 into PRBS7", 0, 6, 1'b0);
     case_end();
 
     case_begin("prbs7_to_prbs31_checker");
-    cfg_normal(32'h0000_6002, 4);
+    cfg_row(cname);
     do_reset();
     reg_write(A_CTRL, 32'h1);
     case_fail("PRBS7 into PRBS31", 0, 6, 1'b0);
     case_end();
 
     case_begin("inverted_data");
-    cfg_normal(32'h0000_6003, 11);
+    cfg_row(cname);
     inv_tx = 1'b1;
     do_reset();
     case_fail("inverted PRBS7", 0, 6, 1'b0);
     case_end();
 
     case_begin("inverted_data_invert_bit");
-    cfg_normal(32'h0000_6004, 11);
+    cfg_row(cname);
     inv_tx = 1'b1;
     do_reset();
     reg_write(A_CTRL, 32'h2);
@@ -995,53 +1147,53 @@ module tb;
     case_end();
 
     case_begin("stuck_0");
-    cfg_normal(32'h0000_6005, 11);
+    cfg_row(cname);
     src = SRC_STUCK0;
     do_reset();
     case_fail("stuck at 0", 0, 3, 1'b0);
     case_end();
 
     case_begin("stuck_1");
-    cfg_normal(32'h0000_6006, 11);
+    cfg_row(cname);
     src = SRC_STUCK1;
     do_reset();
     case_fail("stuck at 1", 0, 3, 1'b0);
     case_end();
 
     case_begin("stuck_0_after_data_accepted");
-    cfg_normal(32'h0000_6007, 11);
-    stuck_after_ps = 200_000;                                   // 200 ns after iso falls: in the scan
+    cfg_row(cname);
+    stuck_after_ps = cases.num(cname, "stuck_after_ps");        // 200 ns after iso falls: in the scan
     do_reset();
     case_fail("stuck after the wait", 0, 6, 1'b0);
     case_end();
 
     // time-outs: each phase's time-out written small; each ends in train_err, never done (DR8)
     case_begin("timeout_trim");
-    cfg_normal(32'h0000_7001, 8);
+    cfg_row(cname);
     do_reset();
-    reg_write(A_TO_TRIM, 100);
+    reg_write(A_TO_TRIM, 32'(cases.num(cname, "to_trim")));
     case_fail("trim time-out", 0, 2, 1'b0);
     case_end();
 
     case_begin("timeout_wait");
-    cfg_normal(32'h0000_7002, 8);
-    data_from_ps = 64'd1_000_000_000;                           // the far end never starts
+    cfg_row(cname);
+    data_from_ps = cases.num(cname, "idle_ps");                 // the far end never starts
     do_reset();
-    reg_write(A_TO_WAIT, 300);
+    reg_write(A_TO_WAIT, 32'(cases.num(cname, "to_wait")));
     case_fail("wait time-out", 0, 3, 1'b0);
     case_end();
 
     case_begin("timeout_scan");
-    cfg_normal(32'h0000_7003, 8);
+    cfg_row(cname);
     do_reset();
-    reg_write(A_TO_SCAN, 5000);
+    reg_write(A_TO_SCAN, 32'(cases.num(cname, "to_scan")));
     case_fail("scan time-out", 0, 4, 1'b0);
     case_end();
 
     case_begin("timeout_centre");
-    cfg_normal(32'h0000_7004, 8);                              // window 10..21: walk 0 -> 9 first
+    cfg_row(cname);                                            // window 10..21: walk 0 -> 9 first
     do_reset();
-    reg_write(A_TO_CENTRE, 20);
+    reg_write(A_TO_CENTRE, 32'(cases.num(cname, "to_centre")));
     case_fail("centre time-out", 0, 5, 1'b0);
     check(live_state == 4'd8, $sformatf("centre time-out in the walk (state %0d, 8)", live_state));
     case_end();
@@ -1049,10 +1201,10 @@ module tb;
     // the same with the time-out inside the first neighbour's count (walk 9 steps = 37 words, then
     // 68 words of settling and counting at code 9): the centre's time-out covers state C_NBR too
     case_begin("timeout_centre_counting");
-    cfg_normal(32'h0000_7005, 8);
+    cfg_row(cname);
     soft_edge = 1'b0;                                          // the run is the window 10..21
     do_reset();
-    reg_write(A_TO_CENTRE, 60);
+    reg_write(A_TO_CENTRE, 32'(cases.num(cname, "to_centre")));
     case_fail("centre time-out while counting", 0, 5, 1'b0);
     check(live_state == 4'd12, $sformatf("centre time-out in the neighbour's count (state %0d, 12)", live_state));
     case_end();
@@ -1060,7 +1212,7 @@ module tb;
     // second review case 1: the far end idles, the trimmed input toggles near its null; the wait
     // must not take it for data (it ends at the default wait time-out)
     case_begin("idle_near_null_not_data");
-    cfg_normal(32'h0000_8001, 8);
+    cfg_row(cname);
     src = SRC_IDLE;
     do_reset();
     case_fail("idle forever", 0, 3, 1'b0);
@@ -1074,7 +1226,7 @@ module tb;
 
     // the same idle with OFFNULL = 0: the bench's idle is then taken for data (the test has teeth)
     case_begin("idle_near_null_offnull_0_taken");
-    cfg_normal(32'h0000_8002, 8);
+    cfg_row(cname);
     src = SRC_IDLE;
     do_reset();
     reg_write(A_OFFNULL, 0);
@@ -1086,8 +1238,8 @@ module tb;
 
     // offsets beyond the trim range: cal_err, and the training still completes
     case_begin("offset_below_range");
-    cfg_normal(32'h0000_9001, 17);
-    null_q[3] = -4 * 256;
+    cfg_row(cname);
+    null_q[3] = int'(cases.num(cname, "null_q[3]"));
     do_reset();
     train_wait(60000, t);
     check_trained("null at -4", t, 1'b1);
@@ -1098,8 +1250,8 @@ module tb;
     case_end();
 
     case_begin("offset_above_range");
-    cfg_normal(32'h0000_9002, 17);
-    null_q[12] = 67 * 256;
+    cfg_row(cname);
+    null_q[12] = int'(cases.num(cname, "null_q[12]"));
     do_reset();
     train_wait(60000, t);
     check(cal_err === 1'b1, "null at 67: cal_err");
@@ -1111,7 +1263,7 @@ module tb;
 
     // DR1: data reaches the samplers during the trim (isolation broken): cal_err
     case_begin("data_during_trim");
-    cfg_normal(32'h0000_9003, 17);
+    cfg_row(cname);
     iso_works = 1'b0;
     do_reset();
     train_wait(60000, t);
@@ -1122,10 +1274,8 @@ module tb;
 
     // R3-4: nulls near each end of the DAC range
     case_begin("null_at_range_ends");
-    cfg_normal(32'h0000_A001, 23);
-    null_q = '{1 * 256 + 51, 1 * 256 + 154, 2 * 256, 61 * 256 + 77, 61 * 256 + 205, 62 * 256 + 102,
-               1 * 256 + 128, 62 * 256, 1 * 256 + 51, 61 * 256 + 128, 1 * 256 + 205, 62 * 256 + 51,
-               2 * 256, 61 * 256 + 77, 1 * 256 + 102, 62 * 256 + 102};
+    cfg_row(cname);
+    null_q_row(cname, "null_q");
     do_reset();
     train_wait(60000, t);
     check_trained("nulls 1.2..2 and 61.3..62.4", t, 1'b0);
@@ -1134,10 +1284,8 @@ module tb;
     case_end();
 
     case_begin("null_at_range_ends_data_during_trim");
-    cfg_normal(32'h0000_A002, 23);
-    null_q = '{1 * 256 + 51, 1 * 256 + 154, 2 * 256, 61 * 256 + 77, 61 * 256 + 205, 62 * 256 + 102,
-               1 * 256 + 128, 62 * 256, 1 * 256 + 51, 61 * 256 + 128, 1 * 256 + 205, 62 * 256 + 51,
-               2 * 256, 61 * 256 + 77, 1 * 256 + 102, 62 * 256 + 102};
+    cfg_row(cname);
+    null_q_row(cname, "null_q");
     iso_works = 1'b0;
     do_reset();
     train_wait(60000, t);
@@ -1147,7 +1295,7 @@ module tb;
 
     // case 4 of the second review: data present from reset, the isolation working
     case_begin("data_from_reset_iso_working");
-    cfg_normal(32'h0000_B001, 29);
+    cfg_row(cname);
     do_reset();
     train_wait(60000, t);
     check_trained("data from reset", t, 1'b0);
@@ -1156,8 +1304,8 @@ module tb;
     // the lane answering a code change 1 ns late (plus the 0.25 ns to the launching edge): the
     // 1.25 ns that DAC_SETTLE and EYE_SETTLE leave (regs' header)
     case_begin("lane_answers_1ns_late");
-    cfg_normal(32'h0000_B003, 13);
-    lag_cyc = 2;
+    cfg_row(cname);
+    lag_cyc = int'(cases.num(cname, "lag_cyc"));
     do_reset();
     train_wait(60000, t);
     check_trained("lag 1 ns", t, 1'b0);
@@ -1166,7 +1314,7 @@ module tb;
 
     // restart after done: the PI walks home one step at a time and the training repeats
     case_begin("restart_after_done");
-    cfg_normal(32'h0000_B002, 21);
+    cfg_row(cname);
     do_reset();
     train_wait(60000, t);
     check_trained("first training", t, 1'b0);
@@ -1184,7 +1332,9 @@ module tb;
   endtask
 
   initial begin
+    cases_load();
     run_all();
+    cases.all_read();
     $display("checks = %0d", n_checks);
     $display("failures = %0d", n_fail);
     $finish;
