@@ -14,7 +14,7 @@ NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 all: netlists
 
 tools:
-	@for t in ngspice xschem verilator signoff openroad yosys $(PYTHON); do \
+	@for t in ngspice xschem verilator signoff openroad yosys iverilog vvp $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH" >&2; exit 1; }; done
 
 # One netlist a leaf cell, written by xschem from cells/NAME.sch; the port order is the order of the
@@ -41,7 +41,7 @@ channel: tools
 
 # The logic through the stock OpenROAD flow on ASAP7 cells (bench `flow`, flow/flow.py), run alone by
 # hand in build/flow, then the routed layout's picture docs/flow_layout.png (flow/layout_png.py, with
-# KLayout's Python module from $(KLAYOUT_PY)). FLOW_CORES sets the flow's NUM_CORES (default: nproc, 4 at most).
+# KLayout's Python module from $(KLAYOUT_PY)). FLOW_CORES sets the flow's NUM_CORES (default: nproc).
 FLOW_CORES ?=
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 .PHONY: flow
@@ -70,22 +70,34 @@ RUN ?= build/signoff/eurus_span
 datasheet:
 	$(PYTHON) bench/datasheet.py --run $(RUN) --out docs/datasheet.md
 
-# The project's own tests, then the sign-off run; the pending list is printed either way.
+# The committed docs/datasheet.md against a run (design review R5-5): bench/datasheet.py generates the
+# datasheet from RUN in memory and compares every figure (tolerance and exclusions in its docstring,
+# and printed); a difference, no figure compared, or a run or report it cannot read fails the target.
+# `make test` runs it after the sign-off run, on that run.
+.PHONY: datasheet-check
+datasheet-check:
+	$(PYTHON) bench/datasheet.py --run $(RUN) --check docs/datasheet.md
+
+# The project's own tests, then the sign-off run (the pending list is printed either way), then the
+# committed datasheet against that run (datasheet-check), whose failure fails `make test`.
 own-tests: netlists
 	$(PYTHON) tests/test_compare.py
 	$(PYTHON) tests/test_tables.py
+	$(PYTHON) tests/test_datasheet_check.py
+	$(PYTHON) tests/test_sdc_rows.py
 
-# After the run: the CPU time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
-# of what is not met or not built. A bench run whose CPU time cannot be read fails the target.
+# After the run: the CPU and wall time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
+# of what is not met or not built. A bench run whose CPU or wall time cannot be read fails the target.
 signoff: netlists
 	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
-	  echo "---- CPU time of each bench ----"; cpu=0; $(PYTHON) bench/cpu_report.py build/signoff/eurus_span || cpu=1; \
+	  echo "---- CPU and wall time of each bench ----"; cpu=0; $(PYTHON) bench/cpu_report.py build/signoff/eurus_span || cpu=1; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; \
 	  last=$$(tail -n 1 build/signoff.log); \
-	  [ $$cpu -eq 0 ] || { echo "the CPU time of a bench could not be read" >&2; exit 1; }; \
+	  [ $$cpu -eq 0 ] || { echo "the CPU or wall time of a bench could not be read" >&2; exit 1; }; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "sign-off did not pass: $$last" >&2; exit 1;; esac
 
 test: tools own-tests signoff
+	@$(MAKE) --no-print-directory datasheet-check RUN=build/signoff/eurus_span
 
 clean:
 	rm -rf build

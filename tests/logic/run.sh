@@ -41,5 +41,6 @@ if [ -z "$f" ] || [ -z "$c" ]; then echo "error: the bench printed no failures/c
 times > "$OUT/times.txt"
 cpu=$(tail -1 "$OUT/times.txt" | awk '{ s = 0; for (i = 1; i <= 2; i++) { split($i, a, "m"); s += a[1] * 60 + a[2] } printf "%.1f", s }')
 echo "cpu_s = $cpu"
+echo "wall_s = $SECONDS"
 echo "$f"
 echo "$c"
