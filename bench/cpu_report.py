@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """CPU and wall time of each bench run of a sign-off run, and their sums (printed by `make test`).
 
-    python3 bench/cpu_report.py build/signoff/eurus_span
+    python3 bench/cpu_report.py build/signoff/eurus_span [--ledger]
+
+With --ledger it prints the README's ledger instead: a markdown table with one line a bench and one a
+planted fault's rerun (the corners it ran at, their CPU minutes summed, the longest single run's wall
+minutes), the sums, and the wall time of signoff's spec and faults stages from report.json.
 
 Reads the run folders signoff leaves under spec/BENCH/WHERE/ (WHERE is the corner, and the corner with
 its parameters for an `at` run), and those of each planted fault's rerun under faults/NAME/run/spec/. A command bench prints its own `cpu_s = N` (its process and every
@@ -40,7 +44,31 @@ def run_time(folder):
     return None, None, "no command.log and no ngspice log with its time"
 
 
+def ledger(top, rows):
+    """The README's ledger: one line a bench or fault rerun, the sums, and signoff's stage times."""
+    import json
+    groups = {}
+    for b, w, secs, wall, _ in rows:
+        g = groups.setdefault(b, {"where": [], "cpu": 0.0, "wall": 0.0})
+        g["where"].append(w)
+        g["cpu"] += secs
+        g["wall"] = max(g["wall"], wall)
+    print("| bench, or planted fault: its rerun | runs at | CPU min | longest run, wall min |")
+    print("|---|---|---|---|")
+    for b, g in groups.items():
+        print(f"| {b} | {', '.join(g['where'])} | {g['cpu'] / 60:.1f} | {g['wall'] / 60:.1f} |")
+    spec = sum(g["cpu"] for b, g in groups.items() if not b.startswith("fault ")) / 60
+    faults = sum(g["cpu"] for b, g in groups.items() if b.startswith("fault ")) / 60
+    print(f"| all benches / all fault reruns / whole | | {spec:.1f} / {faults:.1f} / {spec + faults:.1f} | |")
+    checks = json.loads((top / "report.json").read_text())["checks"]
+    stages = [(k, checks[k]["seconds"]) for k in ("spec", "faults")]
+    print("\nsignoff's stages, wall: " + ", ".join(f"{k} {v / 60:.1f} min" for k, v in stages)
+          + f", together {sum(v for _, v in stages) / 60:.1f} min")
+
+
 def main(argv):
+    as_ledger = "--ledger" in argv[2:]
+    argv = [a for a in argv if a != "--ledger"]
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
@@ -63,6 +91,13 @@ def main(argv):
     if not rows and not bad:
         print(f"cpu_report: no bench run folder under {spec}", file=sys.stderr)
         return 1
+    if as_ledger:
+        if bad:
+            for line in bad:
+                print(f"cpu_report: no CPU or wall time for {line}", file=sys.stderr)
+            return 1
+        ledger(top, rows)
+        return 0
     width = max(12, *(len(r[0]) for r in rows))
     print(f"{'bench':<{width}} {'where':<16} {'CPU min':>8} {'wall min':>8}  read from")
     for b, w, secs, wall, how in rows:
