@@ -159,3 +159,29 @@ The project needs the `signoff` command of this machine: it is the project's sig
 configuration is `signoff/eurus_span.toml`, which includes the locked limits
 `signoff/eurus_span.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failing item is on `signoff/pending`, which is not a sign-off.
+
+### The check
+
+`make test` runs the project's own tests (tests/test_*.py), then `signoff run` whole, then prints each
+bench run's CPU and wall time and `signoff/pending`, and ends with `make datasheet-check`: the committed
+`docs/datasheet.md` against the one `bench/datasheet.py` generates from that run, figure by figure
+within max(0.2 %, one printed step, 5 ps on rows in ns); a stale datasheet fails `make test`, and
+`make datasheet` rewrites it from a whole run.
+
+- **Reset test** (bench `reset`, rows `reset_unknowns` ≤ 0 and `reset_checks`): rx_logic and every module
+  of rtl/ under Icarus (`iverilog -g2012`; tests/reset/), from reset's assertion through its release and
+  5000 words of training. On every edge of ck2g and wck it samples the outputs, reg_rdata at all 64
+  addresses and every flip-flop yosys lists in the RTL but the three data registers deliberately without
+  reset; any x or z bit counts.
+- **Planted faults** (`[[fault]]` in signoff/eurus_span.toml, each a patch in tests/faults/ applied by
+  signoff to a copy, its first lines saying it is a deliberate test bug): seven in the logic (caught by
+  `logic_failures`), one in the logic's reset (`reset_timeout_no_reset`: seq's time-out counter without
+  reset, caught by `reset_unknowns`), one in a circuit (`tspc_div2_no_clocked_pulldown`: tspc_div2's last
+  stage without its clocked pull-down, the netlists rebuilt by `make netlists`, caught by `divider_10g`
+  at tt, ss and ff), one in the layout (`flow_rst_max_delay_in_ns`: rst_n's bound in the flow's SDC
+  written in ns, caught by `flow_setup_slack`), and `wire2x_margin_low` (R3-1, caught by `wire2x_delta`).
+  The circuit fault that moves a row of the model comes with the issue "Bias and headroom" and stands on
+  `signoff/pending` until then.
+- **Test inputs**: those the project writes are in `tests/cases/` (the logic bench's case table
+  `logic_cases.txt`, the reset bench's stimulus `reset.toml`); `tests/fixtures/` holds files taken from
+  elsewhere, none today (its README).

@@ -185,6 +185,18 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   case `set_held_until_reset` read RESULT in reset as 0x00200000, not the 0 the map gave. Cause: RESULT's
   [21:16] is TRIM[setting], whose reset value is 32, so the register reads 0x200000 in reset; the map's
   text was wrong, not the logic. Fix: the map (rtl/regs.sv) says 0x200000, and the case checks it.
+- **`word` was unknown from reset's assertion until the first whole word** (issue "The check completed"):
+  the reset bench's first run counted 45 samples of `word` with x bits. Cause: deser's word register had
+  no reset, and wck rises once after the release before wbuf holds a whole word. Fix: `word` takes the
+  wck domain's reset (rtl/deser.sv), which holds it at 0 through the first two wck edges after the
+  release; the reset bench then gives 0 unknowns, and the logic bench's log is unchanged (0 / 2235,
+  the same training times).
+- **A register that loses its reset is invisible at the outputs.** With seq's time-out counter `pcnt`
+  left without reset (the planted fault `reset_timeout_no_reset`), Icarus takes the else branch of the
+  x time-out test, training runs on, and no output or read-back ever shows an x. Fix (bench): the reset
+  bench samples every flip-flop that yosys lists in rx_logic by hierarchical name, but the three data
+  registers deliberately without reset (tests/cases/reset.toml); the fault gives 16,701 unknown samples,
+  all of `u_seq.pcnt`.
 
 ## Model (bench `model`)
 
@@ -483,3 +495,28 @@ signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). Met 
     settings.
   - Consequence: the whole CI is over its 200 CPU-minutes (R5-1, on `signoff/pending`), and lane20 left
     CI (`make lane20`, recorded).
+  - Calibration (issue "The check completed"): the platform's own example design gcd, run by hand with
+    the stock flow and its own config (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=.../asap7/gcd/config.mk`,
+    NUM_CORES=2, in a scratch folder): 430 instances, detailed routing 1.6 CPU-minutes, about 0.23 CPU-s
+    an instance, against about 0.36 here (66 CPU-minutes, about 11,000 instances with taps). The router's
+    cost is no quirk of this block's settings: it scales with the cells, so only a smaller logic lowers it.
+- **The layout's planted slip, first choice, absorbed** (issue "The check completed", R5-2). The flow given
+  the slow corner only (`CORNERS = slow` in flow/config.mk, so the fast corner's hold is never repaired),
+  run whole by hand on a copy of 9d8f011 with that one line changed (`python3 flow/flow.py --cores 3`):
+  BC hold slack +0.0046 ns, WC +0.0198, setup 0.1485 / 0.2506 ns, 0 violations, 9057 cells, 79.6
+  CPU-minutes. The slow corner's hold repair, with its 20 ps margin and the 5 % derate, covers the fast
+  corner here, so the slip fails no row; it was not kept as a fault. Fix: the layout fault is a slip no
+  repair can absorb, rst_n's max-delay bound written in nanoseconds (0.5) in the picosecond SDC
+  (`flow_rst_max_delay_in_ns`): the same by-hand run on a copy of d492919 with the patch applied gave
+  setup slack -0.0054 ns (WC) and -0.0025 ns (BC) on rst_n's path to its synchronisers (the flow's repair
+  left 4 endpoints unrepaired after the tree and after global routing), 0 violations, 9414 cells, 87.8
+  CPU-minutes in 25.9 minutes at NUM_CORES 6. The figure is small because the path is only the input
+  buffer and a wire, about 6 ps; no repair shortens it below its cells' own delay.
+- **The lane's transient at a 2 ps largest step** (issue "The check completed", a trial for R5-1, not
+  adopted). The lane's deck steps at its 1 ps largest step throughout (40,812 points over 40.8 ns). With
+  2 ps, run by hand on a copy of d492919 (`signoff sim ... lane --corner tt`, tt and tt_wire_2), the
+  transient took 870-878 CPU-s against 1324 at 1 ps (tt_wire_2, the same machine), and the figures moved:
+  eye height 270.4 -> 271.6 mV (tt) and 272.6 -> 276.3 mV (tt_wire_2), sample centre error 1.27 -> 1.36 ps
+  and 1.60 -> 1.66 ps, the model's clock and data path errors by up to 0.25 ps, 0 errors either way. Not
+  adopted: ss and ff were not run at 2 ps, and a 1.4 % move of the eye is more than a numerical setting
+  should make without a study at every corner.
