@@ -11,12 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import benchlib as run  # noqa: E402
 
-results = []
-
-
-def check(name, ok, detail=""):
-    results.append(ok)
-    print(f"{'PASS' if ok else 'FAIL'} {name} {detail}")
+from checks import check, finish  # noqa: E402
 
 
 tx = run.prbs7(600)
@@ -72,6 +67,4 @@ check("pairs swapped within words fails", (not r["locked"]) and r["errors"] > 0.
 w = np.array([[1, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 0, 1]])
 check("unpack order d0 first", list(run.unpack_words(w)) == [1] + [0] * 14 + [1])
 
-passed, failed = sum(results), len(results) - sum(results)
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -18,12 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import datasheet  # noqa: E402
 
-results = []
-
-
-def check(name, ok, detail=""):
-    results.append(ok)
-    print(f"{'PASS' if ok else 'FAIL'} {name} {detail}")
+from checks import check, finish  # noqa: E402
 
 
 class Needs(datasheet.Sheet):
@@ -96,6 +91,4 @@ with tempfile.TemporaryDirectory() as tmp:
     rc, n = run_check(run, sheet)
     check("(e) a figure against \"not run\": differences, exit 1", rc == 1 and bool(n), f"(exit {rc}, differences {n})")
 
-n_fail = results.count(False)
-print(f"{len(results) - n_fail} passed, {n_fail} failed")
-sys.exit(1 if n_fail or not results else 0)
+finish()

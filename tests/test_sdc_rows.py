@@ -10,12 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-results = []
-
-
-def check(name, ok, detail=""):
-    results.append(ok)
-    print(f"{'PASS' if ok else 'FAIL'} {name} {detail}")
+from checks import check, finish  # noqa: E402
 
 
 sdc = (ROOT / "flow" / "constraint.sdc").read_text()
@@ -41,5 +36,4 @@ for name, figure, key, sdc_key in (("d_ck2g_min", "lane.d_to_ck2g_min_ps", "min"
     check(f"row {name} {key} equals the SDC's {sdc_key}", row.get(key) == bounds[sdc_key],
           f"(row {row.get(key)}, SDC {bounds[sdc_key]})")
 
-print(f"{sum(results)} passed, {len(results) - sum(results)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

@@ -16,12 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import benchlib  # noqa: E402
 
-results = []
-
-
-def check(name, ok, detail=""):
-    results.append(ok)
-    print(f"{'PASS' if ok else 'FAIL'} {name} {detail}")
+from checks import check, finish  # noqa: E402
 
 
 table, _ = benchlib.boost_table()
@@ -60,6 +55,4 @@ for i, line in enumerate(la):
     break
 else:
     check("la.sp names its CTLE setting", False)
-n_fail = results.count(False)
-print(f"{len(results) - n_fail} passed, {n_fail} failed")
-sys.exit(1 if n_fail or not results else 0)
+finish()
