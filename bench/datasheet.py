@@ -55,6 +55,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -163,6 +164,13 @@ def run_label(run):
     return head + (" (with uncommitted changes)" if dirty else "")
 
 
+def project_limit(name, key):
+    """A project row's limit (key "min" or "max") from signoff/eurus_span.toml, as the datasheet prints it."""
+    with open(ROOT / "signoff" / "eurus_span.toml", "rb") as f:
+        rows = {r["name"]: r for r in tomllib.load(f).get("spec", [])}
+    return f"{rows[name][key]:+g}"
+
+
 def render(sheet, report, label):
     """The whole datasheet as text, from the run's figures (sheet), its report and its label."""
     s = sheet
@@ -249,6 +257,7 @@ def render(sheet, report, label):
     row("offset beyond the trim range raises `cal_err`; within does not", lambda c: f"{s.i('model', c, 'trim_flag_beyond')}; {s.i('model', c, 'trim_flag_within')}",
         "1; 0", "`model`, model")
     add(f"| the logic's self-checking bench, failures / checks | {s.i('logic', 'tt', 'failures')} / {s.i('logic', 'tt', 'checks')} | | | 0 | `logic`, RTL (Verilator) |")
+    add(f"| the reset test: samples with an x or z bit / checks, from reset's assertion through 5000 words | {s.i('reset', 'tt', 'unknown_outputs')} / {s.i('reset', 'tt', 'checks')} | | | 0; >= 6000000 (project) | `reset`, RTL (Icarus) |")
     add("")
     add("## Trained codes of both channels")
     add("")
@@ -276,13 +285,14 @@ def render(sheet, report, label):
     row("eye at the sampler input, short channel: height mV, width UI", lambda c: f"{s.f('afe_short', c, 'eye_height_mv', '{:.1f}')}, {s.f('afe_short', c, 'eye_width_ui', '{:.3f}')}",
         ">= 60, >= 0.40 (ss)", "`afe_short`, schematic")
     row("short channel, the samplers' decisions: bits in error / compared", lambda c: f"{s.i('afe_short', c, 'sampler_errors')} / {s.i('afe_short', c, 'sampler_bits')}",
-        "0; >= 508 (project, ss)", "`afe_short`, schematic")
+        "0; >= 508 (project)", "`afe_short`, schematic")
     row("model against transistors, eye height at the sampler input, long / short, %", lambda c: f"{s.f('lane', c, 'model_eye_error_pct', '{:.2f}')} / {s.f('afe_short', c, 'model_eye_error_pct', '{:.2f}')}",
         "<= 20", "`lane`, `afe_short`")
     row("transistor sampling instant from the eye centre, ps", lambda c: s.f('lane', c, 'sample_centre_error_ps', '{:.2f}'),
         "<= 3.906 (project)", "`lane`, schematic")
     row("d[7:0] change from the launching edge of ck2g, min / max, ps", lambda c: f"{s.f('lane', c, 'd_to_ck2g_min_ps', '{:.1f}')} / {s.f('lane', c, 'd_to_ck2g_max_ps', '{:+.1f}')}",
-        "inside the flow's input delays", "`lane`, schematic")
+        f">= {project_limit('d_ck2g_min', 'min')} / <= {project_limit('d_ck2g_max', 'max')}, the flow's input delays (project)",
+        "`lane`, schematic")
     add("")
     add("Eye plots: `docs/eye_tt.png` (long channel, tt) and `docs/eye_short_ss.png` (short channel, ss), each "
         "titled with the command that made it.")

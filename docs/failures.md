@@ -458,7 +458,9 @@ stands on `signoff/pending` as not built yet.
 
 Met, in the bench's own one-corner OpenSTA sessions with the 5 % derate: setup 0.1393 ns (WC),
 hold 0.0185 ns (BC), 0 routing and 0 antenna violations, 9273 cells (`signoff sim
-signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). Met after these failures:
+signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). After deser's `word` took the
+wck domain's reset (issue "The check completed"), the CI run on 65049ba: setup 0.1304 ns (WC), hold
+0.0167 ns (BC), 0 violations, 9460 cells, 97.3 CPU-minutes at NUM_CORES 8. Met after these failures:
 
 - **The word clock got no tree (CTS-0105).** The flow's buffer on the wck output port sat on the clock
   net and could not be removed (RSZ-0097). Fix: port buffers on the inputs only (`BUFFER_PORTS_ARGS`).
@@ -515,7 +517,8 @@ signoff/eurus_span.toml flow`, and the same figures by hand in build/flow). Met 
 - **The lane's transient at a 2 ps largest step** (issue "The check completed", a trial for R5-1, not
   adopted). The lane's deck steps at its 1 ps largest step throughout (40,812 points over 40.8 ns). With
   2 ps, run by hand on a copy of d492919 (`signoff sim ... lane --corner tt`, tt and tt_wire_2), the
-  transient took 870-878 CPU-s against 1324 at 1 ps (tt_wire_2, the same machine), and the figures moved:
+  transient took 870-878 CPU-s against 1324 at 1 ps (tt_wire_2, the same machine), and the figures moved
+  (1 ps: tt from the CI run on 65049ba, tt_wire_2 from the by-hand run beside the trial):
   eye height 270.4 -> 271.6 mV (tt) and 272.6 -> 276.3 mV (tt_wire_2), sample centre error 1.27 -> 1.36 ps
   and 1.60 -> 1.66 ps, the model's clock and data path errors by up to 0.25 ps, 0 errors either way. Not
   adopted: ss and ff were not run at 2 ps, and a 1.4 % move of the eye is more than a numerical setting

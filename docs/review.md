@@ -54,13 +54,13 @@ figures are given tt / ss / ff.
 | R4-2 | the PI's pairs and tails have no headroom at ss | the headroom bench; `pi` INL at every corner (issue "Bias and headroom") | open: not built; `pi_inl` misses at ss and ff (`signoff/pending`) |
 | R4-3 | the PI benches bias the PI with a diode the lane does not have | `pi`, `pi_step`, `clkgen` on the bias cell (issue "Bias and headroom") | open: not built |
 | R4-4 | one fixed reference current feeds every tail, so swing follows on-die R | `make crossed` with no miss at the four crossings (issue "Bias and headroom") | open: the crossed corners' misses stand on `signoff/pending` |
-| R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issue "The check completed") | open in part: built and caught (`signoff run`, faults check): the reset bench (`reset`: 0 unknown samples of 6,364,770 checks; its fault `reset_timeout_no_reset` 16,701), the block-bench circuit fault (`tspc_div2_no_clocked_pulldown`: `divider_10g` 0 at tt, ss and ff), seven logic faults, the layout fault (`flow_rst_max_delay_in_ns`: setup slack −0.0054 ns), the flow's derated slack at both corners, tests/cases and tests/fixtures; not built: the circuit fault that moves a row of the model (issue "Bias and headroom", on `signoff/pending`) |
+| R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issue "The check completed") | open in part: built, and each fault caught in the CI run on 65049ba (signoff's faults check, 11 of 11): the reset bench (`reset`: 0 unknown samples of 6,364,770 checks; its fault `reset_timeout_no_reset` 16,701), the block-bench circuit fault (`tspc_div2_no_clocked_pulldown`: `divider_10g` 0 at tt, ss and ff), seven logic faults, the layout fault (`flow_rst_max_delay_in_ns`: setup slack −0.0054 ns), the flow's derated slack at both corners, tests/cases and tests/fixtures; not built: the circuit fault that moves a row of the model (issue "Bias and headroom", on `signoff/pending`) |
 
 ## Review of the plan for the flow, the check and the bias
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the CPU table of `make test` prints every bench; the ledger is not written |
+| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the ledger is in the README ("The ledger of CI's time", `python3 bench/cpu_report.py ... --ledger` on the CI run on 65049ba): 488.0 CPU-minutes of bench runs in 71 minutes on 8 cores against 200 and 30; the flow and its layout fault 188.6, the four lane runs 90.3, `afe_short` 44.8, the other benches 125.7, the other faults' reruns 38.6. The flow's cost grows with the routed cells (calibrated against the platform's gcd, docs/failures.md, Flow); a 2 ps lane step was tried and not adopted; `lane20` left CI. Not met: on `signoff/pending` |
 | R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | handled: the layout fault is rst_n's max-delay bound written in ns in the ps SDC, which no repair can absorb: setup slack −0.0054 ns (WC), −0.0025 ns (BC), 87.8 CPU-minutes (by hand on d492919 with the patch, `python3 flow/flow.py --cores 6`); the first choice, the flow given the slow corner only, was absorbed: BC hold +0.0046 ns, 79.6 CPU-minutes (by hand on 9d8f011; docs/failures.md, Flow). The reset bench samples from the first edge after reset is asserted, and every flip-flop yosys lists besides outputs and read-backs, since Icarus's x-optimism hides a counter without reset: its fault (`pcnt` without reset) gives 16,701 unknown samples (`signoff sim ... reset` on a patched copy) |
 | R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | open in part: the block-bench fault on a cell the redesign leaves alone is built with `build = "make netlists"` (`tspc_div2_no_clocked_pulldown`: div10_ok 0 at tt, ss and ff, q at 10 GHz against 5; 12-13 CPU-s a corner); the model-caught fault waits for the bias redesign |
 | R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | handled: the flow bench times the routed database in its own OpenSTA sessions, WC then BC, each with the SDC's derates (checked in force: 1.05 late, 0.95 early) and the flow's SPEF; the word clock is generated on a buffer cell after deser's divider register. The flow's own two-corner figure shows the case: its hold slack is -0.0087 ns where one corner a session gives +0.0426 (WC) and +0.0185 ns (BC); the bench's rows read the one-corner sessions (`signoff sim ... flow`: setup 0.1393 ns, hold 0.0185 ns, 0 violations) |
