@@ -12,22 +12,22 @@ list of flip-flops can't be read, or the run ends early."""
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+from benchlib import cpu_seconds, wall_seconds  # noqa: E402  (what every command bench prints)
+
 CASES = ROOT / "tests/cases/reset.toml"
 TB = ROOT / "tests/reset/tb.sv"
 KEYS = ["ck2g_period_ps", "reset_assert_ps", "reset_hold_ck2g", "run_wck_cycles", "sample_delay_ps", "seed"]
 RESET_FF = {"$adff", "$adffe", "$aldff", "$aldffe", "$sdff", "$sdffe", "$sdffce", "$dffsr", "$dffsre"}
 PLAIN_FF = {"$dff", "$dffe"}
 MAXW = 256  # tb.sv's widest sampled value
-START = time.monotonic()
 
 
 def fail(msg):
@@ -136,9 +136,8 @@ def main():
         if not re.fullmatch(r"[a-z_0-9]+ = \d+", l) and l != "reset bench: end":
             print(l)
     # CPU seconds of this script and of yosys, iverilog and vvp; wall seconds since it started
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime:.1f}")
-    print(f"wall_s = {time.monotonic() - START:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {wall_seconds():.1f}")
     for k, v in figures.items():
         if k not in ("unknown_outputs", "checks"):
             print(f"{k} = {v}")
