@@ -62,6 +62,15 @@ lane20: netlists
 	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/lane20.log; } > docs/recorded/lane20_tt.txt; \
 	  echo "recorded in docs/recorded/lane20_tt.txt"; exit $$rc
 
+# The crossed corners (design review R4-4), outside CI: bench/crossed.py runs the block benches and the model
+# at X1-X4 (ss cold; ff hot at 0.665 V; ss and ff with on-die R and C at the other end of their spread),
+# and at the locked ss and ff beside them, each through signoff sim in build/h_xc2, and writes
+# docs/crossed-corners.md, failures too. CROSSED_JOBS cores (at most 3).
+CROSSED_JOBS ?= 3
+.PHONY: crossed
+crossed: netlists
+	$(PYTHON) bench/crossed.py -j $(CROSSED_JOBS) --doc docs/crossed-corners.md
+
 # The datasheet, docs/datasheet.md, written by bench/datasheet.py from a whole sign-off run's folder
 # (RUN, default the last `make test`'s build/signoff/eurus_span): its report.json and every bench run's
 # printed figures; a figure it needs that the run lacks fails the target.

@@ -335,8 +335,18 @@ VSRC_OD = 0.4               # far end, open-circuit differential peak-to-peak
 EDGE = 25e-12               # linear ramp 0-100 %: 20-80 % in 15 ps
 
 
+REFERENCE_SP = ROOT / "bench" / "reference.sp"   # the bench reference voltage into bias, written once
+
+
+def reference_source():
+    """The bench reference voltage into the bias cell's vref: bench/reference.sp included whole (one ideal
+    source on net vref, which several bias cells in one deck may share: vref is a gate)."""
+    return [f"* the bench reference voltage into bias, as {REFERENCE_SP.relative_to(ROOT)} writes it",
+            f".include {REFERENCE_SP}"]
+
+
 def supplies():
-    """The supply, the bench reference current, and what the operating point needs. The dividers' and
+    """The supply, the bench reference voltage, and what the operating point needs. The dividers' and
     the retiming latches' dynamic nodes have no DC path, and the clock path holds ck at mid-rail at DC,
     where the TSPC loops have no well-posed state: at full vdd gmin and source stepping and the transient
     op all fail (at tt with 1 Gohm shunts alone it converged; at ss it did not). So:
@@ -346,8 +356,8 @@ def supplies():
     while the operating point is found and releases them at t = 0 (no uic: every other node starts from
     the operating point). Converged so at tt, ss, ss with doubled wire loads, and ff. The supply is not
     ramped: a ramp leaves the 100 nF coupling caps and the bias filter (tens of ns) far from their state."""
-    return ["* supply, bench reference current; 100 Mohm shunts for the operating point of the dynamic nodes",
-            "Vvdd vdd 0 {vdd}", "Iref vdd iref 100u", ".option rshunt=1e8"]
+    return (["* supply; 100 Mohm shunts for the operating point of the dynamic nodes", "Vvdd vdd 0 {vdd}"] +
+            reference_source() + [".option rshunt=1e8"])
 
 
 def clock_levels():

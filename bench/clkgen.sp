@@ -7,10 +7,15 @@
 .param code=21
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* the PI tail bias as the bias cell gives it (10 uA a fin); its 100 uA is not clkgen's and is taken out below
-Iref vdd vbn 100u
-Nbias vbn vbn vss vss nmos_lvt l=20n nfin=10
-* clkgen's own supply, measured through its own source
+* the PI tail bias from the bias cell, as in the lane (design review R4-3): the bench reference voltage into
+* bias; its PI branch vbnp is the PI's vbn here; the CTLE and LA branches drive only their wire loads
+.include bench/reference.sp
+Xbias vref vbnc vbnl vbn vcm vdd vss bias
+Cwbc vbnc vss {0.15f*wire}
+Cwbl vbnl vss {0.15f*wire}
+Cwbn vbn vss {0.15f*wire}
+Cwvcm vcm vss {0.15f*wire}
+* clkgen's own supply, measured through its own source (the bias cell draws from vdd, not through it)
 Vclk vddc vdd 0
 * the bench quadrature clocks (ip, in, qp, qn), written once
 .include bench/clocks.sp

@@ -213,7 +213,7 @@ def render(sheet, report, label):
     add("| pin | what |")
     add("|---|---|")
     for pin, what in (("padp, padn", "the differential input at the pads (50 ohm a side to the centre tap, 150 fF pad a side)"),
-                      ("iref", "bench reference current, 100 uA into the bias cell"),
+                      ("vref", "bench reference voltage, 0.2 V into the bias cell (bench/reference.sp)"),
                       ("ip, in, qp, qn", "bench quadrature clocks, 8 GHz sines (0.55 V common mode, 0.32 Vppd)"),
                       ("r0..r3, c0..c3", "the CTLE's R and C codes of the boost setting (netlist/boost_table.txt), static CMOS levels"),
                       ("os0..os5", "offset DAC code, offset binary (32 = zero)"),

@@ -6,8 +6,8 @@
 * netlist/boost_table.txt: R code 2, C code 15, the long channel's trained setting at ff), so its input sits at the CTLE's own
 * output common mode at every corner (the bench prints it; it moves with the DAC's common-mode current,
 * which the CTLE's loads carry), and the CTLE's loads turn the DAC current into the offset voltage as in
-* the afe. The bias cell gives the tail bias vbn
-* and the CTLE input common mode vcm, as in the afe. (Before: a Thevenin source at vdd - 0.12 V, 500 ohm
+* the afe. The bias cell gives the tail biases vbnc (CTLE) and
+* vbnl (LA) and the CTLE input common mode vcm, as in the afe. (Before: a Thevenin source at vdd - 0.12 V, 500 ohm
 * a side, and a bench diode for vbn.)
 .include netlist/ctle.sp
 .include netlist/la.sp
@@ -20,10 +20,13 @@ Vss vss 0 0
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 
-* the bias cell: the bench reference 100 uA -> vbn (tails) and vcm (the CTLE input common mode)
-Iref vdd iref 100u
-Xbias iref vbn vcm vdd vss bias
-Cwb vbn vss {0.15f*wire}
+* the bias cell: the bench reference voltage -> vbnc, vbnl (tails) and vcm (the CTLE input common mode);
+* its PI branch vbnp drives nothing here but its wire load
+.include bench/reference.sp
+Xbias vref vbnc vbnl vbnp vcm vdd vss bias
+Cwbc vbnc vss {0.15f*wire}
+Cwbl vbnl vss {0.15f*wire}
+Cwbp vbnp vss {0.15f*wire}
 Cwv vcm vss {0.15f*wire}
 
 * vid: the differential voltage at the CTLE input, about vcm: ac 1 for the small-signal runs (the gain
@@ -35,7 +38,7 @@ Esn gn vcm id 0 -0.5
 Cwgp gp vss {0.15f*wire}
 Cwgn gn vss {0.15f*wire}
 * CTLE at setting 8: r3..r0 = 0010, c3..c0 = 1111 (ports r0 r1 r2 r3 c0 c1 c2 c3)
-Xctle gp gn inp inn lo hi lo lo hi hi hi hi vbn vdd vss ctle
+Xctle gp gn inp inn lo hi lo lo hi hi hi hi vbnc vdd vss ctle
 Cwip inp vss {0.15f*wire}
 Cwin inn vss {0.15f*wire}
 
@@ -46,7 +49,7 @@ Vos3 os3 0 {b3*vdd}
 Vos4 os4 0 {b4*vdd}
 Vos5 os5 0 {b5*vdd}
 
-Xla inp inn outp outn os0 os1 os2 os3 os4 os5 vbn vdd vss la
+Xla inp inn outp outn os0 os1 os2 os3 os4 os5 vbnl vdd vss la
 
 * load: two StrongARM samplers (64-fin input pair), one precharging (1.3-1.5 fF a side) while the other
 * evaluates (3.4-5.2 fF), measured by AC at 8 GHz on the sampler cell at ss/tt/ff, plus 2 fF of routing:

@@ -99,7 +99,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, cpu_seconds, wall_seconds  # noqa: E402
+from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, reference_source, cpu_seconds, wall_seconds  # noqa: E402
 
 # ---- the specification's figures and the bench's own choices (stated) ---------------------------------
 SIGMA_1FIN = 0.020          # V: threshold offset sigma of a one-fin device (specification)
@@ -304,12 +304,12 @@ def includes(ctx, levels=True):
 
 
 def afe_lines(ctx, code_lines):
-    """Supply, reference current, the floating pad source, iso, code lines, the afe and rx_lane's wire caps."""
-    conn = dict(padp="pp", padn="pn", iref="iref", outp="op", outn="on", iso="iso", vbn="vbn", vdd="vdd", vss="0")
+    """Supply, reference voltage, the floating pad source, iso, code lines, the afe and rx_lane's wire caps."""
+    conn = dict(padp="pp", padn="pn", vref="vref", outp="op", outn="on", iso="iso", vbnp="vbnp", vdd="vdd", vss="0")
     conn.update({f"r{k}": f"r{k}" for k in range(4)})
     conn.update({f"c{k}": f"c{k}" for k in range(4)})
     conn.update({f"os{k}": f"os{k}" for k in range(6)})
-    return (["Vvdd vdd 0 {vdd}", "Iref vdd iref 100u",
+    return (["Vvdd vdd 0 {vdd}"] + reference_source() + [
              "* pads: a floating differential source; the common mode stays rx_term's centre tap (vcm, from bias)",
              "Vpd pp pn dc 0", f"Viso iso 0 dc {ctx.vdd}"] + code_lines +
             [instance("Xa", ctx.design.subs, "afe", conn),

@@ -14,10 +14,14 @@
 .param tper=125p win=0.375n t0=0.75n tr=10p
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* tail bias as the bias cell gives it: 10 uA a fin at tt
-Iref vdd vbn 100u
-* a 10-fin diode at 100 uA: the reference for "K fins sink K x 10 uA"
-Nbias vbn vbn vss vss nmos_lvt l=20n nfin=10
+* the PI tail bias from the bias cell, as in the lane (design review R4-3): the bench reference voltage into
+* bias; its PI branch vbnp is the PI's vbn here; the CTLE and LA branches drive only their wire loads
+.include bench/reference.sp
+Xbias vref vbnc vbnl vbn vcm vdd vss bias
+Cwbc vbnc vss {0.15f*wire}
+Cwbl vbnl vss {0.15f*wire}
+Cwbn vbn vss {0.15f*wire}
+Cwvcm vcm vss {0.15f*wire}
 * the bench quadrature clocks (ip, in, qp, qn), written once
 .include bench/clocks.sp
 Vs0 s0 0 pulse(0 {vdd} {t0+1*win-tr/2} {tr} {tr} {1*win-tr} {2*win})

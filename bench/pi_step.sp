@@ -68,9 +68,14 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* the PI tail bias as the bias cell gives it (10 uA a fin)
-Iref vdd vbn 100u
-Nbias vbn vbn vss vss nmos_lvt l=20n nfin=10
+* the PI tail bias from the bias cell, as in the lane (design review R4-3): the bench reference voltage into
+* bias; its PI branch vbnp is the PI's vbn here; the CTLE and LA branches drive only their wire loads
+.include bench/reference.sp
+Xbias vref vbnc vbnl vbn vcm vdd vss bias
+Cwbc vbnc vss {0.15f*wire}
+Cwbl vbnl vss {0.15f*wire}
+Cwbn vbn vss {0.15f*wire}
+Cwvcm vcm vss {0.15f*wire}
 * the six code lines, each with its own delay
 Bp0 pi0 0 v={lv(time, d0, 1)}
 Bp1 pi1 0 v={lv(time, d1, 2)}

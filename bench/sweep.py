@@ -42,7 +42,7 @@ def afe_deck(header, cells, levels, chan, codes, vdd, bits, t_idle, tstop):
     lines += R.far_end(bits, t_idle)
     lines += [f"Xch chp chn padp padn {R.channel_subckt(chan)}"] + B.supplies()
     lines += R.code_sources(codes, vdd)
-    lines += ["Viso iso 0 0", "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
+    lines += ["Viso iso 0 0", "Xafe padp padn vref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbnp vdd 0 afe",
               "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",
               "* the samplers' input load, clock held low (precharge)",
               "Xs0 sp sn 0 q0p q0n vdd 0 sampler", "Xs1 sp sn 0 q1p q1n vdd 0 sampler",
@@ -58,7 +58,7 @@ def clk_deck(header, cells, levels, codes, vdd, clk, tstop):
     lines += B.supplies()
     lines += B.clock_sources(vcm, vpp)
     lines += R.code_sources(codes, vdd)
-    lines += ["* vbn from the bias cell, as in afe", "Xbias iref vbn vcm vdd 0 bias",
+    lines += ["* vbn from the bias cell's PI branch, as in afe", "Xbias vref vbnc vbnl vbn vcm vdd 0 bias",
               "Xclk ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 vbn ck ckb ck4 ck2 vdd 0 clkgen",
               "* the slice as the clocks' load, a small static input",
               "Vsp sp 0 {vdd-0.1}", "Vsn sn 0 {vdd-0.11}",

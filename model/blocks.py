@@ -147,14 +147,14 @@ def instance(inst_name, level, conn):
 
 
 def afe_inst(tag, padp, padn, s, out=("", ""), os_nodes=None, samplers=True, code_nodes=False):
-    """One afe copy at boost setting s (codes as static levels hi/lo), its own 100 uA reference into the
-    bias cell, os_dac at code 32 unless os_nodes is given, rx_lane's wire caps on its outputs and, as the
+    """One afe copy at boost setting s (codes as static levels hi/lo), the bench reference voltage (net vref,
+    benchlib.reference_source(), included once by the deck) into its bias cell, os_dac at code 32 unless os_nodes is given, rx_lane's wire caps on its outputs and, as the
     LA's load, the two samplers of the slice with their clock held low (precharge: the input pairs' gates
     as the LA output sees them between decisions)."""
     rc, cc = setting_codes(s)
     osn = (os_nodes or " ".join(["lo"] * 5 + ["hi"])).split()
     op, on = out[0] or f"o{tag}p", out[1] or f"o{tag}n"
-    conn = dict(padp=padp, padn=padn, iref=f"iref{tag}", outp=op, outn=on, iso="lo", vbn=f"vbn{tag}",
+    conn = dict(padp=padp, padn=padn, vref="vref", outp=op, outn=on, iso="lo", vbnp=f"vbnp{tag}",
                 vdd="vdd", vss="0")
     if code_nodes:          # the deck drives r0..r3, c0..c3 itself
         conn.update({f"{x}{k}": f"{x}{k}" for x in "rc" for k in range(4)})
@@ -163,7 +163,6 @@ def afe_inst(tag, padp, padn, s, out=("", ""), os_nodes=None, samplers=True, cod
         conn.update({f"c{k}": "hi" if (cc >> k) & 1 else "lo" for k in range(4)})
     conn.update({f"os{k}": osn[k] for k in range(6)})
     lines = [f"* afe copy {tag}: setting {s} (R code {rc}, C code {cc}), iso off (0) where the afe has it",
-             f"Iref{tag} vdd iref{tag} 100u",
              instance(f"Xa{tag}", "afe", conn),
              f"Cw{tag}p {op} 0 {{0.15f*wire}}", f"Cw{tag}n {on} 0 {{0.15f*wire}}"]
     if samplers:
@@ -496,7 +495,7 @@ def la_noise(la, fe):
 
 def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     """clkgen (pi, c2mos, the first divider) driving the slice's samplers and retiming latches, the bias
-    cell giving vbn, rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA
+    cell giving vbn (its PI branch vbnp, as in the lane), rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA
     output's common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The six
     code lines step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
 
@@ -555,7 +554,8 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     lines += ["* netlist/clkgen.sp less its second divider, netlist/slice.sp less its demultiplexers and ck2g"
               " buffer (none of them loads ck or ckb)"] + clk + slc
     lines += benchlib.supplies()
-    lines += ["Xbias iref vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}"]
+    lines += ["Xbias vref vbnc vbnl vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}",
+              "Cwvbnc vbnc 0 {0.15f*wire}", "Cwvbnl vbnl 0 {0.15f*wire}", "Cwvcm vcm 0 {0.15f*wire}"]
     lines += benchlib.clock_sources(vcm, vpp)
     lines += ["* PI code lines, stepping 0..63 (static CMOS levels between steps)"]
     for k in range(6):

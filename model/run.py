@@ -22,7 +22,7 @@ The lane bench: far end (ideal differential source, 400 mVppd open circuit, 50 o
 edges, 150 fF pad a side, 100 nF coupling caps, PRBS7 from a fixed seed as PWL at 16 Gb/s from a zero
 differential start, the pattern at once: bit k's edge centred at PATTERN_T0 + k UI), the channel
 (--channel long or short: channel/long.sp or channel/short.sp), rx_lane (netlist/*.sp over the cells),
-bench quadrature clocks at 8 GHz, Iref 100 uA, codes from model/codes_tt.txt as static levels. One
+bench quadrature clocks at 8 GHz, the bench reference voltage into bias, codes from model/codes_tt.txt as static levels. One
 transient; d[7:0] are read at the safe edge of ck2g, words unpacked in the one written order (d0 the
 earliest bit) and compared with the sent PRBS7 over latency only. Figures printed as "name = number".
 """
@@ -53,7 +53,7 @@ PATTERN_BITS = 560          # bits sent (about 4.4 PRBS7 periods)
 PATTERN_T0 = 0.0            # the far end's bit k has its leading edge centred at PATTERN_T0 + k UI (the model's k UI)
 CHANNELS = {"long": ("long.sp", "chan_long"), "short": ("short.sp", "chan_short")}   # channel/FILE, subcircuit
 # The lane deck's bench voltage sources by what they feed, for the energy per bit by block: rx_lane's three
-# supplies (the afe's, with the bench reference current Iref drawn from it; clkgen's; the slice's), the
+# supplies (the afe's, which feeds the bias cell; clkgen's; the slice's), the
 # four ideal bench clock sources (their v x i, mostly reactive: the PI's gates), and the static code lines.
 POWER_GROUPS = {
     "p_afe": ["vvdd"],
@@ -253,15 +253,15 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, cl
     lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies() + held_clocks()
     lines += clock_sources(vcm, vpp)
     lines += code_sources(codes, vdd)
-    lines += ["* the lane: the afe on vdd (with Iref), clkgen on vddc and the slice on vddd, each its own source",
+    lines += ["* the lane: the afe on vdd (with its bias cell), clkgen on vddc and the slice on vddd, each its own source",
               "Vvddc vddc 0 {vdd}", "Vvddd vddd 0 {vdd}",
               "Viso iso 0 0",
-              "Xlane padp padn iref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5 iso",
+              "Xlane padp padn vref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5 iso",
               "+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vddc vddd 0 rx_lane"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {tstop:.6e} 0 1p"]
-    # power delivered by each group of bench voltage sources (POWER_GROUPS; Iref's 100 uA is drawn through
-    # Vvdd, the afe's supply); ptot is their sum, every source of the deck
+    # power delivered by each group of bench voltage sources (POWER_GROUPS; the bias cell draws from
+    # Vvdd, the afe's supply; the bench reference voltage drives a gate); ptot is their sum, every source of the deck
     for name, srcs in POWER_GROUPS.items():
         psum = " + ".join(f"v({'vdd' if s == 'vvdd' else s[1:]})*i({s})" for s in srcs)
         lines.append(f"let {name} = -({psum})")
@@ -729,9 +729,9 @@ def afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, 
     lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies()
     lines += [l for l in code_sources(codes, None) if not l.startswith("Vpi")]     # no PI here
     lines += ["Viso iso 0 0",
-              "Xafe padp padn iref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbn vdd 0 afe",
+              "Xafe padp padn vref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbnp vdd 0 afe",
               "* rx_lane's wire caps between the blocks",
-              "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}", "Cwvbn vbn 0 {0.15f*wire}",
+              "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}", "Cwvbnp vbnp 0 {0.15f*wire}",
               "Cwck ck 0 {0.15f*wire}", "Cwckb ckb 0 {0.15f*wire}",
               "* the slice's two samplers (0 deg on ck, 180 deg on ckb), ideal clocks at the trained PI code",
               "Xs0 sp sn ck s0p s0n vdd 0 sampler", "Xs180 sp sn ckb s1p s1n vdd 0 sampler",
