@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_out: resistively loaded CML output stage (LA stage 3), drives both StrongARM samplers. Tail 0.8 mA at tt (half at vbn, half from a local 1/R replica), loads 182 ohm: I.R = 0.15 V, 0.3 Vppd out, output CM about vdd - 0.075 V.} -400 -400 0 0 0.3 0.3 {}
+T {la_out: resistively loaded CML output stage (LA stage 3), drives both StrongARM samplers. Tail 0.8 mA at tt (half at vbn, half from a local 1/R replica), loads 175 ohm: I.R = 0.14 V, 0.3 Vppd out at tt, output CM about vdd - 0.07 V.} -400 -400 0 0 0.3 0.3 {}
 T {ports in the architecture's order: inp inn outp outn vbn vdd vss} -400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=inn}
@@ -13,11 +13,11 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-T {R1/R2 loads: 182 ohm x 0.82 mA (tt) = 0.15 V a side; pole with about 10 fF (two samplers 6 fF, wires, own drains) near 80 GHz} 60 -330 0 0 0.2 0.2 {}
-C {res.sym} 0 -260 0 0 {name=R1 value="\{182*rscale\}" m=1}
+T {R1/R2 loads: 175 ohm x 0.82 mA (tt) = 0.14 V a side: 297 mVppd at ss, 345 at ff with R 20 % high, inside 250-350; pole with about 10 fF (two samplers 6 fF, wires, own drains) near 80 GHz} 60 -330 0 0 0.2 0.2 {}
+C {res.sym} 0 -260 0 0 {name=R1 value="\{175*rscale\}" m=1}
 C {lab_pin.sym} 0 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -230 0 0 {name=l2 lab=outn}
-C {res.sym} 200 -260 0 0 {name=R2 value="\{182*rscale\}" m=1}
+C {res.sym} 200 -260 0 0 {name=R2 value="\{175*rscale\}" m=1}
 C {lab_pin.sym} 200 -290 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -230 0 0 {name=l4 lab=outp}
 T {N1/N2 input pair: 128 fins a side at about 3 uA a fin (gm/Id about 16): gain about 1.2 with 0.15 V swing; full switching at about 0.1 Vppd in} 60 -170 0 0 0.2 0.2 {}
@@ -31,8 +31,8 @@ C {lab_pin.sym} 220 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -100 0 0 {name=l12 lab=vss}
-T {N3 tail, fixed half: 40 fins at vbn sink 0.4 mA (10 uA a fin at tt) whatever R does; Vds about 0.25 V} 60 10 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 60 0 0 {name=N3 model=nmos_lvt nfin=40}
+T {N3 tail, vbn half: 80 fins at vbn sink 0.4 mA (5 uA a fin at tt, going as 1/R with the bias branch), the LA tails' density} 60 10 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 0 60 0 0 {name=N3 model=nmos_lvt nfin=80}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -20 60 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 90 0 0 {name=l15 lab=vss}
