@@ -85,14 +85,14 @@ C {lab_pin.sym} 2020 -430 0 0 {name=l39 lab=yl}
 C {lab_pin.sym} 1980 -400 0 0 {name=l40 lab=g}
 C {lab_pin.sym} 2020 -370 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 2020 -400 0 0 {name=l42 lab=vdd}
-T {LA input replica: 40 fins at 2.5 uA/fin, the LA pairs' density, gate at vcm (near the CTLE's output common mode)} 2020 -220 0 0 0.2 0.2 {}
+T {LA input replica: 40 fins at 2.5 uA/fin, near the LA pairs' 3 uA/fin, gate at vcm (near the CTLE's output common mode)} 2020 -220 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 2000 -200 0 0 {name=NRL model=nmos_lvt nfin=40}
 C {lab_pin.sym} 2020 -230 0 0 {name=l43 lab=yl}
 C {lab_pin.sym} 1980 -200 0 0 {name=l44 lab=vcm}
 C {lab_pin.sym} 2020 -170 0 0 {name=l45 lab=xl}
 C {lab_pin.sym} 2020 -200 0 0 {name=l46 lab=vss}
-T {LA reference: 10 fins at 10 uA/fin, the LA tails' density: a K-fin LA tail at vbnl sinks K x 10 uA (tt)} 2020 -20 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 2000 0 0 0 {name=N1L model=nmos_lvt nfin=10}
+T {LA reference: 20 fins at 5 uA/fin, the LA tails' density: a K-fin LA tail at vbnl sinks K x 5 uA (tt)} 2020 -20 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 2000 0 0 0 {name=N1L model=nmos_lvt nfin=20}
 C {lab_pin.sym} 2020 -30 0 0 {name=l47 lab=xl}
 C {lab_pin.sym} 1980 0 0 0 {name=l48 lab=yl}
 C {lab_pin.sym} 2020 30 0 0 {name=l49 lab=vss}
