@@ -9,15 +9,15 @@ sweep: the front end's AC block run of model/blocks.py (run_fe: rx_term, CTLE, L
 the pads driven by a floating source) over all 256 pairs, 16 pairs a deck, at one corner, on the cells of
 build/cells (`make netlists`) with the header model/run.py writes for that corner. Writes
 build/boost_<corner>_run/pairs.txt: R code, C code, DC gain, boost at 8 GHz (gain at 8 GHz over DC gain,
-dB), the pad noise at the decision node (mV rms). About 16 x 20 CPU-s a corner.
+dB), the pad noise at the decision node (mV rms). About 16 x 45 CPU-s (11 CPU-min) a corner.
 
 select: the 16 settings as a path through the pairs, setting 0 the weakest boost, by these rules:
   - every step raises the boost at ss, tt and ff, by more than 0.2 dB at each;
   - setting 0 has R code >= 13 (the highest DC gains, for the short channel) and its boost at ss is
-    within the specification's 2 dB; setting 15 reaches at least 13.5 dB at ss (the specification asks
-    12; the architecture's budget of 14 is out of reach once the CTLE is band-limited: the strongest
-    pair gives 13.8 dB at ss);
-  - the table holds REQUIRED, the long channel's pair at ff (see its comment);
+    within the specification's 2 dB; setting 15 reaches at least 14 dB at ss (the specification asks
+    12; 14 is the architecture's budget, DR5: channel 14.5 + pads 0.4 + LA 0.5 dB). Reachable since the
+    CTLE's tails are out of triode (design review R4-1): the strongest pair gives 21.2 dB at ss, against
+    13.8 dB when the tails, not the degeneration, set the boost;
   - among such paths, the smallest sum over the steps of (the largest of the three corners' steps)^4
     (even steps at every corner), then the highest sum of DC gains at ss.
 It prints the table with each setting's boost at the three corners and, with --write, writes
@@ -40,12 +40,10 @@ from benchlib import ROOT, BenchError  # noqa: E402
 CORNERS = ("ss", "tt", "ff")
 MIN_STEP = 0.2          # dB, every step at every corner
 MAX_B0_SS = 2.0         # dB, setting 0 at ss (the specification's weakest boost)
-MIN_B15_SS = 13.5       # dB, setting 15 at ss: the specification asks 12; the architecture's budget of
-                        # 14 is out of reach with the CTLE's band limit (the strongest pair gives 13.8)
+MIN_B15_SS = 14.0       # dB, setting 15 at ss: the specification asks 12; the architecture's budget
+                        # (DR5) is 14, reachable with the tails out of triode (R4-1: the strongest pair
+                        # gives 21.2 dB at ss)
 MIN_R0 = 13             # setting 0's R code (high DC gain for the short channel)
-REQUIRED = (2, 15)      # the long channel's pair at ff: the best opening at 1e-12 of the pairs tried at
-                        # ff with the band-limited CTLE (docs/failures.md, "Timing margin"); every table
-                        # must hold it
 
 
 def sweep(corner):
@@ -114,21 +112,19 @@ def select():
     ends = {p for p in pairs if b[p][0] >= MIN_B15_SS}
     if not starts or not ends:
         raise BenchError("no pair meets the rule for setting 0 or setting 15")
-    # best[n][(q, f)] = (cost, -gain sum, path) of a path of n + 1 settings ending at q; f: the path
-    # holds REQUIRED
-    best = [{(p, p == REQUIRED): (0.0, -g[p], [p]) for p in starts}]
+    # best[n][q] = (cost, -gain sum, path) of a path of n + 1 settings ending at q
+    best = [{p: (0.0, -g[p], [p]) for p in starts}]
     for n in range(1, 16):
         layer = {}
-        for (p, f), (cost, ng, path) in best[-1].items():
+        for p, (cost, ng, path) in best[-1].items():
             for q in pairs:
                 if not step_ok(p, q):
                     continue
                 cand = (cost + step_cost(p, q), ng - g[q], path + [q])
-                key = (q, f or q == REQUIRED)
-                if key not in layer or cand[:2] < layer[key][:2]:
-                    layer[key] = cand
+                if q not in layer or cand[:2] < layer[q][:2]:
+                    layer[q] = cand
         best.append(layer)
-    finals = [v for (q, f), v in best[15].items() if q in ends and f]
+    finals = [v for q, v in best[15].items() if q in ends]
     if not finals:
         raise BenchError("no path of 16 settings meets the rules")
     cost, ng, path = min(finals, key=lambda v: v[:2])
@@ -145,7 +141,7 @@ def write_table(path, b, g, cost):
              "# model/blocks.py over all 256 pairs, cells as built from cells/*.sch). Rules (the script's",
              f"# docstring): every step > {MIN_STEP} dB at ss, tt and ff; setting 0 R code >= {MIN_R0} and boost <= "
              f"{MAX_B0_SS} dB at ss;",
-             f"# setting 15 >= {MIN_B15_SS} dB at ss; holds R {REQUIRED[0]} C {REQUIRED[1]} (the long channel's pair at ff);",
+             f"# setting 15 >= {MIN_B15_SS} dB at ss;",
              "# least sum of (largest corner step)^4, then highest DC gain.",
              "# Boost at 8 GHz over DC gain, dB, ss / tt / ff, and DC gain at ss (dB):"]
     for s, p in enumerate(path):

@@ -4,7 +4,7 @@
 * Copies of the front end, each driven by its own ideal differential Norton source (1 V open
 * circuit behind 100 ohm differential, no DC path, so the pads sit at vcm):
 *   xa0: afe at boost setting 0 (weakest), xa15: afe at setting 15 (strongest), codes from
-*   netlist/boost_table.txt (setting 0 = R 13 C 15, setting 15 = R 0 C 14); os_dac at code 32 (zero).
+*   netlist/boost_table.txt (setting 0 = R 13 C 15, setting 15 = R 1 C 11); os_dac at code 32 (zero).
 *   xref: rx_term alone, the pad reference for the capacitance beyond the pad.
 *   xi0..xi15: afe with iso = 1 (the CTLE input isolated, as during the offset trim), one copy for each
 *   of the 16 boost settings of netlist/boost_table.txt; os_dac at code 32.
@@ -19,105 +19,89 @@
 .include netlist/ctle.sp
 .include netlist/la.sp
 .include netlist/afe.sp
+* the bench reference voltage into every afe's bias cell (one source, shared)
+.include bench/reference.sp
 
 vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
 * setting 0: R code 13 (r3..r0 = 1101), C code 15 (c3..c0 = 1111); iso = 0
-Iref0 vdd iref0 100u
-Xa0 p0 n0 iref0 lp0 ln0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi lo vbn0 vdd 0 afe
+Xa0 p0 n0 vref lp0 ln0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi lo vbnp0 vdd 0 afe
 Rs0 p0 n0 100
 Is0 n0 p0 dc 0 ac 10m
-* setting 15: R code 0 (r3..r0 = 0000), C code 14 (c3..c0 = 1110); iso = 0
-Iref15 vdd iref15 100u
-Xa15 p15 n15 iref15 lp15 ln15 lo lo lo lo lo hi hi hi lo lo lo lo lo hi lo vbn15 vdd 0 afe
+* setting 15: R code 1 (r3..r0 = 0001), C code 11 (c3..c0 = 1011); iso = 0
+Xa15 p15 n15 vref lp15 ln15 hi lo lo lo hi hi lo hi lo lo lo lo lo hi lo vbnp15 vdd 0 afe
 Rs15 p15 n15 100
 Is15 n15 p15 dc 0 ac 10m
 * iso = 1: one afe copy for each boost setting (R code r3..r0, C code c3..c0, os_dac 32, iso = hi)
 * setting 0: R code 13, C code 15
-Irefi0 vdd irefi0 100u
-Xi0 pi0 ni0 irefi0 lpi0 lni0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi hi vbni0 vdd 0 afe
+Xi0 pi0 ni0 vref lpi0 lni0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi hi vbnpi0 vdd 0 afe
 Rsi0 pi0 ni0 100
 Isi0 ni0 pi0 dc 0 ac 10m
-* setting 1: R code 9, C code 14
-Irefi1 vdd irefi1 100u
-Xi1 pi1 ni1 irefi1 lpi1 lni1 hi lo lo hi lo hi hi hi lo lo lo lo lo hi hi vbni1 vdd 0 afe
+* setting 1: R code 10, C code 14
+Xi1 pi1 ni1 vref lpi1 lni1 lo hi lo hi lo hi hi hi lo lo lo lo lo hi hi vbnpi1 vdd 0 afe
 Rsi1 pi1 ni1 100
 Isi1 ni1 pi1 dc 0 ac 10m
-* setting 2: R code 7, C code 14
-Irefi2 vdd irefi2 100u
-Xi2 pi2 ni2 irefi2 lpi2 lni2 hi hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbni2 vdd 0 afe
+* setting 2: R code 8, C code 13
+Xi2 pi2 ni2 vref lpi2 lni2 lo lo lo hi hi lo hi hi lo lo lo lo lo hi hi vbnpi2 vdd 0 afe
 Rsi2 pi2 ni2 100
 Isi2 ni2 pi2 dc 0 ac 10m
-* setting 3: R code 6, C code 15
-Irefi3 vdd irefi3 100u
-Xi3 pi3 ni3 irefi3 lpi3 lni3 lo hi hi lo hi hi hi hi lo lo lo lo lo hi hi vbni3 vdd 0 afe
+* setting 3: R code 7, C code 14
+Xi3 pi3 ni3 vref lpi3 lni3 hi hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi3 vdd 0 afe
 Rsi3 pi3 ni3 100
 Isi3 ni3 pi3 dc 0 ac 10m
-* setting 4: R code 5, C code 15
-Irefi4 vdd irefi4 100u
-Xi4 pi4 ni4 irefi4 lpi4 lni4 hi lo hi lo hi hi hi hi lo lo lo lo lo hi hi vbni4 vdd 0 afe
+* setting 4: R code 6, C code 14
+Xi4 pi4 ni4 vref lpi4 lni4 lo hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi4 vdd 0 afe
 Rsi4 pi4 ni4 100
 Isi4 ni4 pi4 dc 0 ac 10m
-* setting 5: R code 4, C code 15
-Irefi5 vdd irefi5 100u
-Xi5 pi5 ni5 irefi5 lpi5 lni5 lo lo hi lo hi hi hi hi lo lo lo lo lo hi hi vbni5 vdd 0 afe
+* setting 5: R code 5, C code 13
+Xi5 pi5 ni5 vref lpi5 lni5 hi lo hi lo hi lo hi hi lo lo lo lo lo hi hi vbnpi5 vdd 0 afe
 Rsi5 pi5 ni5 100
 Isi5 ni5 pi5 dc 0 ac 10m
-* setting 6: R code 3, C code 14
-Irefi6 vdd irefi6 100u
-Xi6 pi6 ni6 irefi6 lpi6 lni6 hi hi lo lo lo hi hi hi lo lo lo lo lo hi hi vbni6 vdd 0 afe
+* setting 6: R code 4, C code 12
+Xi6 pi6 ni6 vref lpi6 lni6 lo lo hi lo lo lo hi hi lo lo lo lo lo hi hi vbnpi6 vdd 0 afe
 Rsi6 pi6 ni6 100
 Isi6 ni6 pi6 dc 0 ac 10m
-* setting 7: R code 2, C code 12
-Irefi7 vdd irefi7 100u
-Xi7 pi7 ni7 irefi7 lpi7 lni7 lo hi lo lo lo lo hi hi lo lo lo lo lo hi hi vbni7 vdd 0 afe
+* setting 7: R code 3, C code 10
+Xi7 pi7 ni7 vref lpi7 lni7 hi hi lo lo lo hi lo hi lo lo lo lo lo hi hi vbnpi7 vdd 0 afe
 Rsi7 pi7 ni7 100
 Isi7 ni7 pi7 dc 0 ac 10m
-* setting 8: R code 2, C code 15
-Irefi8 vdd irefi8 100u
-Xi8 pi8 ni8 irefi8 lpi8 lni8 lo hi lo lo hi hi hi hi lo lo lo lo lo hi hi vbni8 vdd 0 afe
+* setting 8: R code 2, C code 8
+Xi8 pi8 ni8 vref lpi8 lni8 lo hi lo lo lo lo lo hi lo lo lo lo lo hi hi vbnpi8 vdd 0 afe
 Rsi8 pi8 ni8 100
 Isi8 ni8 pi8 dc 0 ac 10m
-* setting 9: R code 1, C code 11
-Irefi9 vdd irefi9 100u
-Xi9 pi9 ni9 irefi9 lpi9 lni9 hi lo lo lo hi hi lo hi lo lo lo lo lo hi hi vbni9 vdd 0 afe
+* setting 9: R code 2, C code 9
+Xi9 pi9 ni9 vref lpi9 lni9 lo hi lo lo hi lo lo hi lo lo lo lo lo hi hi vbnpi9 vdd 0 afe
 Rsi9 pi9 ni9 100
 Isi9 ni9 pi9 dc 0 ac 10m
-* setting 10: R code 0, C code 7
-Irefi10 vdd irefi10 100u
-Xi10 pi10 ni10 irefi10 lpi10 lni10 lo lo lo lo hi hi hi lo lo lo lo lo lo hi hi vbni10 vdd 0 afe
+* setting 10: R code 2, C code 10
+Xi10 pi10 ni10 vref lpi10 lni10 lo hi lo lo lo hi lo hi lo lo lo lo lo hi hi vbnpi10 vdd 0 afe
 Rsi10 pi10 ni10 100
 Isi10 ni10 pi10 dc 0 ac 10m
-* setting 11: R code 0, C code 8
-Irefi11 vdd irefi11 100u
-Xi11 pi11 ni11 irefi11 lpi11 lni11 lo lo lo lo lo lo lo hi lo lo lo lo lo hi hi vbni11 vdd 0 afe
+* setting 11: R code 1, C code 7
+Xi11 pi11 ni11 vref lpi11 lni11 hi lo lo lo hi hi hi lo lo lo lo lo lo hi hi vbnpi11 vdd 0 afe
 Rsi11 pi11 ni11 100
 Isi11 ni11 pi11 dc 0 ac 10m
-* setting 12: R code 0, C code 9
-Irefi12 vdd irefi12 100u
-Xi12 pi12 ni12 irefi12 lpi12 lni12 lo lo lo lo hi lo lo hi lo lo lo lo lo hi hi vbni12 vdd 0 afe
+* setting 12: R code 1, C code 8
+Xi12 pi12 ni12 vref lpi12 lni12 hi lo lo lo lo lo lo hi lo lo lo lo lo hi hi vbnpi12 vdd 0 afe
 Rsi12 pi12 ni12 100
 Isi12 ni12 pi12 dc 0 ac 10m
-* setting 13: R code 0, C code 10
-Irefi13 vdd irefi13 100u
-Xi13 pi13 ni13 irefi13 lpi13 lni13 lo lo lo lo lo hi lo hi lo lo lo lo lo hi hi vbni13 vdd 0 afe
+* setting 13: R code 1, C code 9
+Xi13 pi13 ni13 vref lpi13 lni13 hi lo lo lo hi lo lo hi lo lo lo lo lo hi hi vbnpi13 vdd 0 afe
 Rsi13 pi13 ni13 100
 Isi13 ni13 pi13 dc 0 ac 10m
-* setting 14: R code 0, C code 12
-Irefi14 vdd irefi14 100u
-Xi14 pi14 ni14 irefi14 lpi14 lni14 lo lo lo lo lo lo hi hi lo lo lo lo lo hi hi vbni14 vdd 0 afe
+* setting 14: R code 1, C code 10
+Xi14 pi14 ni14 vref lpi14 lni14 hi lo lo lo lo hi lo hi lo lo lo lo lo hi hi vbnpi14 vdd 0 afe
 Rsi14 pi14 ni14 100
 Isi14 ni14 pi14 dc 0 ac 10m
-* setting 15: R code 0, C code 14
-Irefi15 vdd irefi15 100u
-Xi15 pi15 ni15 irefi15 lpi15 lni15 lo lo lo lo lo hi hi hi lo lo lo lo lo hi hi vbni15 vdd 0 afe
+* setting 15: R code 1, C code 11
+Xi15 pi15 ni15 vref lpi15 lni15 hi lo lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi15 vdd 0 afe
 Rsi15 pi15 ni15 100
 Isi15 ni15 pi15 dc 0 ac 10m
 * pad reference: rx_term alone
 Xref pr nr vcmr vdd 0 rx_term
-Vcmr vcmr 0 {0.686*vdd}
+Vcmr vcmr 0 {0.8*vdd}
 Rsr pr nr 100
 Isr nr pr dc 0 ac 10m
 * the LA outputs' wire to the samplers (this deck's own nets)

@@ -67,8 +67,8 @@ C {lab_pin.sym} 1620 -430 0 0 {name=l27 lab=yc}
 C {lab_pin.sym} 1580 -400 0 0 {name=l28 lab=g}
 C {lab_pin.sym} 1620 -370 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1620 -400 0 0 {name=l30 lab=vdd}
-T {CTLE input replica: 20 fins at 5 uA/fin, gate at vcm as the stage-1 pair's: its source xc sits where the CTLE's tails' drains sit} 1620 -220 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 1600 -200 0 0 {name=NRC model=nmos_lvt nfin=20}
+T {CTLE input replica: 37 fins at 2.7 uA/fin, the stage-1 pair's density, gate at vcm as that pair's: its source xc sits where the CTLE's tails' drains sit} 1620 -220 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 1600 -200 0 0 {name=NRC model=nmos_lvt nfin=37}
 C {lab_pin.sym} 1620 -230 0 0 {name=l31 lab=yc}
 C {lab_pin.sym} 1580 -200 0 0 {name=l32 lab=vcm}
 C {lab_pin.sym} 1620 -170 0 0 {name=l33 lab=xc}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ctle_stage: source-degenerated CML stage, NMOS pair N1/N2, 200 ohm loads, split tails N3/N4 (0.6 mA a side at vbn).
+T {ctle_stage: source-degenerated CML stage, NMOS pair N1/N2, 200 ohm loads, split tails N3/N4 (0.6 mA a side at tt from vbn, the bias cell's CTLE branch vbnc; the current goes as 1/R, so I x R holds over the R spread).
 Between the sources sp/sn: RS (always in) in parallel with a binary R bank (r0..r3, r0 the LSB) and a binary C bank
 (c0..c3). Stronger boost = lower R code (more degeneration, lower DC gain) with enough C to short it at 8 GHz.
 Each R branch is split round its switch (symmetric); each C bit is two mirrored half branches (switch at one source,
@@ -35,35 +35,38 @@ C {res.sym} 300 -600 0 0 {name=RL2 value="\{200*rscale\}" m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -570 0 0 {name=l4 lab=outn}
 
-T {input pair: 128 fins at 4.7 uA/fin (moderate inversion, gm/Id about 14); source near 0.15 V at vcm 0.48 V
-keeps the tail's Vds >= 0.1 V at ss; gate load about 6 fF a side} 60 -420 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 -400 0 0 {name=N1 model=nmos_lvt nfin=128}
+T {input pair: 224 fins at 2.7 uA/fin at tt (gm/Id about 19, 11.6 mS), so its Vgs is low (0.29 V at ss) and the sources sit
+at 0.24 V at ss under vcm 0.532 V (0.8 x vdd): each stage's tail keeps Vds - Vdsat >= 105 mV at ss and >= 64 mV at the
+worst crossing (ss with R 20 % low, 0.74 mA a side), where 128 fins (4.7 uA/fin) left 23 mV (stage 1) and 40 mV (stage 2;
+its input is stage 1's output CM, which vcm does not move); gate load about 8 fF a side, 17 fF beyond the pad at ss} 60 -420 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 0 -400 0 0 {name=N1 model=nmos_lvt nfin=224}
 C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
 T {input pair: as N1} 360 -420 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 300 -400 0 0 {name=N2 model=nmos_lvt nfin=128}
+C {cells/sym/nfet.sym} 300 -400 0 0 {name=N2 model=nmos_lvt nfin=224}
 C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 -370 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 320 -400 0 0 {name=l12 lab=vss}
 
-T {tail: 60 fins x 10 uA = 0.6 mA a side, 1.2 mA a stage (CTLE 1.9 mW at tt)} 60 -220 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 -200 0 0 {name=N3 model=nmos_lvt nfin=60}
+T {tail: 120 fins x 5 uA (vbnc) = 0.6 mA a side at tt, 1.2 mA a stage; half the density of a 10 uA fin, so Vdsat is about 50 mV lower at ss and the tail stays out of triode (design review R4-1)} 60 -220 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 0 -200 0 0 {name=N3 model=nmos_lvt nfin=120}
 C {lab_pin.sym} 20 -230 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l16 lab=vss}
 T {tail: as N3} 360 -220 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 300 -200 0 0 {name=N4 model=nmos_lvt nfin=60}
+C {cells/sym/nfet.sym} 300 -200 0 0 {name=N4 model=nmos_lvt nfin=120}
 C {lab_pin.sym} 320 -230 0 0 {name=l17 lab=sn}
 C {lab_pin.sym} 280 -200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 320 -170 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 -200 0 0 {name=l20 lab=vss}
 
-T {base degeneration, always in: 900 ohm gives 1 + gm R/2 near 3.7, DC gain -11 dB for two stages at ss,
-room for >= 14 dB boost at R code 0} 620 -260 0 0 0.2 0.2 {}
+T {base degeneration, always in: 900 ohm (1080 at ss) gives 1 + gm R/2 near 5.5 at ss (gm 8.3 mS); with the tails out of
+triode (R4-1) R code 0 gives -16.3 dB DC gain for two stages and up to 21 dB boost at ss, so the table's 14 dB at ss
+needs only R code 1 (-11.0 dB DC gain)} 620 -260 0 0 0.2 0.2 {}
 C {res.sym} 600 -200 0 0 {name=RS value="\{900*rscale\}" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l21 lab=sp}
 C {lab_pin.sym} 600 -170 0 0 {name=l22 lab=sn}
@@ -305,8 +308,8 @@ C {capa.sym} 2550 900 0 0 {name=CW18 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 2550 870 0 0 {name=l153 lab=xb3}
 C {lab_pin.sym} 2550 930 0 0 {name=l154 lab=vss}
 T {band limit: 30 fF from each output to vss; with the stage's own load (next input pair, drains, wires, about
-20 fF by hand) the load pole moves from above 40 GHz to about 16 GHz at tt (hand estimate). The front end then
-peaks at 7-10 GHz at tt, 5-7 at ss, 10-14 at ff (model block run fe_ac, settings 0-15) instead of 16-26 GHz, so
+23 fF by hand) the load pole moves from above 40 GHz to about 15 GHz at tt (hand estimate). The front end then
+peaks at 8-12 GHz at tt, 5.5-8 at ss, 11-18 at ff (model block run fe_ac, the table's 16 settings) instead of 16-26 GHz, so
 the pad noise above Nyquist is not amplified (timing margin at ff)} 2800 -660 0 0 0.2 0.2 {}
 C {capa.sym} 3000 -500 0 0 {name=CLP value="\{30f*cscale\}" m=1}
 C {lab_pin.sym} 3000 -530 0 0 {name=l155 lab=outp}

@@ -23,9 +23,9 @@ C {iopin.sym} -900 -300 0 0 {name=p6 lab=iso}
 C {iopin.sym} -900 -260 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -900 -220 0 0 {name=p8 lab=vss}
 
-T {series switch: 128 fins (the input pair's count), about 86 ohm on at tt (130 at ss) at Vsg = vcm; with the 6 fF
-CTLE gate its pole is above 100 GHz (pad to CTLE gain at 8 GHz within 0.05 dB); with the shunt it adds 7.5-10.7 fF
-a side beyond the pad (13-17 fF in all over the corners, budget 20 fF); fewer fins raise the noise (CTLE output
+T {series switch: 128 fins, about 75 ohm on at tt (115 at ss) at Vsg = vcm (0.8 x vdd); with the 10.5 fF
+CTLE gate (224 fins) its pole is near 200 GHz (pad to CTLE gain at 8 GHz within 0.05 dB); with the shunt it adds 7.5-10.7 fF
+a side beyond the pad (17-23 fF in all over the corners: return loss -11.2 dB at ss, -14.3 at ff); fewer fins raise the noise (CTLE output
 noise, setting 10, tt: +37 % with 32 fins, +20 % with 64, +10 % with 128), more fins the capacitance.
 Off (gate at vdd, Vgs = +0.2 V) it passes below -100 dB} 60 -460 0 0 0.2 0.2 {}
 C {cells/sym/pfet.sym} 0 -400 0 0 {name=NS1 model=pmos_lvt nfin=128}

@@ -172,12 +172,14 @@ def afe_inst(tag, padp, padn, s, out=("", ""), os_nodes=None, samplers=True, cod
 
 
 def power_lines(rshunt=False):
-    """Supply and static code levels. With rshunt, the lane bench's 100 Mohm shunt on every node
+    """Supply, the bench reference voltage into every bias cell (benchlib.reference_source(), net vref)
+    and static code levels. With rshunt, the lane bench's 100 Mohm shunt on every node
     (bench/benchlib.py, supplies()), for the DAC deck only: there rx_iso's gate nodes gp/gn, which hang on its
     pass switches alone, stopped the operating point after a code change on a singular matrix. (In the
     16-copy front-end deck the shunt itself led gmin stepping through a singular matrix at a DAC
     inverter; without it that deck converges cleanly.) 1e-8 S is beside the CTLE's 5e-3 S loads."""
-    return ["Vvdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"] + ([".option rshunt=1e8"] if rshunt else [])
+    return (["Vvdd vdd 0 {vdd}"] + benchlib.reference_source() + ["Vlo lo 0 0", "Vhi hi 0 {vdd}"] +
+            ([".option rshunt=1e8"] if rshunt else []))
 
 
 # ----------------------------------------------------------------------------------------------------
