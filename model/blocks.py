@@ -557,10 +557,7 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
               " buffer (none of them loads ck or ckb)"] + clk + slc
     lines += benchlib.supplies()
     lines += ["Xbias vref vbnc vbnl vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}",
-              "Cwvbnc vbnc 0 {0.15f*wire}", "Cwvbnl vbnl 0 {0.15f*wire}", "Cwvcm vcm 0 {0.15f*wire}",
-              "* a start for the bias loop's OTA output (0.32-0.37 V over the corners): without it the transient's",
-              "* operating point at ss met a singular matrix at a divider node on its way through gmin stepping",
-              ".nodeset v(xbias.g)=0.34"]
+              "Cwvbnc vbnc 0 {0.15f*wire}", "Cwvbnl vbnl 0 {0.15f*wire}", "Cwvcm vcm 0 {0.15f*wire}"]
     lines += benchlib.clock_sources(vcm, vpp)
     lines += ["* PI code lines, stepping 0..63 (static CMOS levels between steps)"]
     for k in range(6):
