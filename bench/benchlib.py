@@ -356,12 +356,10 @@ def supplies():
     while the operating point is found and releases them at t = 0 (no uic: every other node starts from
     the operating point). Converged so at tt, ss, ss with doubled wire loads, and ff. The supply is not
     ramped: a ramp leaves the 100 nF coupling caps and the bias filter (tens of ns) far from their state.
-    .option gminsteps=50: the bias cell's loop (an OTA driving its PMOS copies) moves the dynamic gmin
-    stepping's path; with ngspice's default steps the operating point of the PI block run met a singular
-    matrix at a divider's node on the way at ss in one build and at ff in another, both then converging;
-    fifty steps passed both decks, with no start values given."""
-    return (["* supply; 100 Mohm shunts and finer gmin steps for the operating point of the dynamic nodes",
-             "Vvdd vdd 0 {vdd}"] + reference_source() + [".option rshunt=1e8", ".option gminsteps=50"])
+    The bench reference (reference_source()) sets the operating point's method: source stepping, for the
+    bias cell's loop (bench/reference.sp says why)."""
+    return (["* supply; 100 Mohm shunts for the operating point of the dynamic nodes", "Vvdd vdd 0 {vdd}"] +
+            reference_source() + [".option rshunt=1e8"])
 
 
 def clock_levels():

@@ -8,3 +8,10 @@
 *            OTA's PMOS input pair keeps its tail resistor 0.2 V at ss and 0.665 V
 .param vref_v=0.2
 Vref vref 0 {vref_v}
+*
+* The operating point by source stepping (gmin stepping off): the bias cell's loop (an OTA driving the
+* PMOS copies of every branch) sends ngspice's dynamic gmin stepping through states where a matrix went
+* singular on the way (a divider's node in the PI block run at ss in one build and at ff in another; a
+* DAC switch's node in the 16-copy front-end block run at ff), though each run then converged. Source
+* stepping, which ramps every source up with the loop following, met none in those decks.
+.option gminsteps=0
