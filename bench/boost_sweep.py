@@ -18,6 +18,7 @@ select: the 16 settings as a path through the pairs, setting 0 the weakest boost
     12; 14 is the architecture's budget, DR5: channel 14.5 + pads 0.4 + LA 0.5 dB). Reachable since the
     CTLE's tails are out of triode (design review R4-1): the strongest pair gives 21.2 dB at ss, against
     13.8 dB when the tails, not the degeneration, set the boost;
+  - the table holds REQUIRED, R 2 C 15 (see its comment);
   - among such paths, the smallest sum over the steps of (the largest of the three corners' steps)^4
     (even steps at every corner), then the highest sum of DC gains at ss.
 It prints the table with each setting's boost at the three corners and, with --write, writes
@@ -44,6 +45,11 @@ MIN_B15_SS = 14.0       # dB, setting 15 at ss: the specification asks 12; the a
                         # (DR5) is 14, reachable with the tails out of triode (R4-1: the strongest pair
                         # gives 21.2 dB at ss)
 MIN_R0 = 13             # setting 0's R code (high DC gain for the short channel)
+REQUIRED = (2, 15)      # the long channel at ff: its timing margin is noise-limited there and the R 2 pairs
+                        # (DC gain -7.7 dB at ss) with high C train best; a table without them trained at
+                        # R 1 pairs (DC gain -11 dB) and gave 0.056 UI at ff, with R 2 C 15 (a step of
+                        # 1.72 dB at ss, above the architecture's 1.5) 0.155 UI (docs/failures.md, "Bias and
+                        # headroom")
 
 
 def sweep(corner):
@@ -112,19 +118,21 @@ def select():
     ends = {p for p in pairs if b[p][0] >= MIN_B15_SS}
     if not starts or not ends:
         raise BenchError("no pair meets the rule for setting 0 or setting 15")
-    # best[n][q] = (cost, -gain sum, path) of a path of n + 1 settings ending at q
-    best = [{p: (0.0, -g[p], [p]) for p in starts}]
+    # best[n][(q, f)] = (cost, -gain sum, path) of a path of n + 1 settings ending at q; f: the path
+    # holds REQUIRED
+    best = [{(p, p == REQUIRED): (0.0, -g[p], [p]) for p in starts}]
     for n in range(1, 16):
         layer = {}
-        for p, (cost, ng, path) in best[-1].items():
+        for (p, f), (cost, ng, path) in best[-1].items():
             for q in pairs:
                 if not step_ok(p, q):
                     continue
                 cand = (cost + step_cost(p, q), ng - g[q], path + [q])
-                if q not in layer or cand[:2] < layer[q][:2]:
-                    layer[q] = cand
+                key = (q, f or q == REQUIRED)
+                if key not in layer or cand[:2] < layer[key][:2]:
+                    layer[key] = cand
         best.append(layer)
-    finals = [v for q, v in best[15].items() if q in ends]
+    finals = [v for (q, f), v in best[15].items() if q in ends and f]
     if not finals:
         raise BenchError("no path of 16 settings meets the rules")
     cost, ng, path = min(finals, key=lambda v: v[:2])
@@ -141,7 +149,7 @@ def write_table(path, b, g, cost):
              "# model/blocks.py over all 256 pairs, cells as built from cells/*.sch). Rules (the script's",
              f"# docstring): every step > {MIN_STEP} dB at ss, tt and ff; setting 0 R code >= {MIN_R0} and boost <= "
              f"{MAX_B0_SS} dB at ss;",
-             f"# setting 15 >= {MIN_B15_SS} dB at ss;",
+             f"# setting 15 >= {MIN_B15_SS} dB at ss; holds R {REQUIRED[0]} C {REQUIRED[1]} (the long channel at ff);",
              "# least sum of (largest corner step)^4, then highest DC gain.",
              "# Boost at 8 GHz over DC gain, dB, ss / tt / ff, and DC gain at ss (dB):"]
     for s, p in enumerate(path):

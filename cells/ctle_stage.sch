@@ -307,14 +307,14 @@ C {lab_pin.sym} 2400 930 0 0 {name=l152 lab=vss}
 C {capa.sym} 2550 900 0 0 {name=CW18 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 2550 870 0 0 {name=l153 lab=xb3}
 C {lab_pin.sym} 2550 930 0 0 {name=l154 lab=vss}
-T {band limit: 30 fF from each output to vss; with the stage's own load (next input pair, drains, wires, about
-23 fF by hand) the load pole moves from above 40 GHz to about 15 GHz at tt (hand estimate). The front end then
-peaks at 8-12 GHz at tt, 5.5-8 at ss, 11-18 at ff (model block run fe_ac, the table's 16 settings) instead of 16-26 GHz, so
-the pad noise above Nyquist is not amplified (timing margin at ff)} 2800 -660 0 0 0.2 0.2 {}
-C {capa.sym} 3000 -500 0 0 {name=CLP value="\{30f*cscale\}" m=1}
+T {band limit: 40 fF from each output to vss; with the stage's own load (next input pair, drains, wires, about
+23 fF by hand) the load pole sits near 13 GHz at tt (hand estimate), so the pad noise above Nyquist is not amplified:
+the long channel's timing margin at ff is noise-limited (model at ff, each on its own table of the same rules:
+0.131 UI with 30 fF, 0.155 with 40 fF)} 2800 -660 0 0 0.2 0.2 {}
+C {capa.sym} 3000 -500 0 0 {name=CLP value="\{40f*cscale\}" m=1}
 C {lab_pin.sym} 3000 -530 0 0 {name=l155 lab=outp}
 C {lab_pin.sym} 3000 -470 0 0 {name=l156 lab=vss}
 T {band limit: as CLP} 3200 -560 0 0 0.2 0.2 {}
-C {capa.sym} 3200 -500 0 0 {name=CLN value="\{30f*cscale\}" m=1}
+C {capa.sym} 3200 -500 0 0 {name=CLN value="\{40f*cscale\}" m=1}
 C {lab_pin.sym} 3200 -530 0 0 {name=l157 lab=outn}
 C {lab_pin.sym} 3200 -470 0 0 {name=l158 lab=vss}
