@@ -64,10 +64,9 @@ Printed (one `name = value` line each): headroom_min_mv (worst Vds - Vdsat over 
 headroom_ctle_mv, headroom_la_mv, headroom_pi_mv (the worst of each group), headroom_devices (devices
 counted), cpu_s, wall_s; the worst device of each group and the ten worst overall as `# worst: ...`
 comment lines (group, device, condition, Vds, Vdsat, ids). headroom.csv in the run folder holds every
-counted device. The op needs ngspice's dynamic gmin stepping (about 1100 iterations; a direct Newton start
-fails on the PI copies; source stepping, tried, failed at ff): 23-41 CPU-s a corner (ss, tt, ff) on the
-cells of ba4ef15 with eight PI copies; 43 CPU-s at ss with today's ten, on a loaded machine; nearly all
-of it the op.
+counted device. The op is found by source stepping (bench/reference.sp, included with the reference
+voltage, turns gmin stepping off for every deck with a bias cell: the bias loop sent gmin stepping through
+singular matrices in other decks); 20-60 CPU-s a corner.
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
