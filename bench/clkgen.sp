@@ -33,11 +33,16 @@ Cl2 ckb vss {10f*cscale}
 Cl3 ck4 vss {5f*cscale}
 Cl4 ck2 vss {5f*cscale}
 
+* the operating point, as the lane bench finds it (bench/benchlib.py, supplies()): 100 Mohm shunts for the
+* dynamic nodes and the clock nets held for it only, released at t = 0 (no uic: with uic the bias cell's
+* loop starts from zero and takes tens of ns to bias the PI, so the clocks were missing)
+.option rshunt=1e8
+.ic v(ck)=0 v(ckb)={vdd} v(ck4)=0 v(ck2)=0 v(xclk.ck4b)={vdd} v(xclk.ck2b)={vdd}
+
 .control
 set num_threads=1
-* uic: at DC the self-biased c2mos holds ck at mid-rail, where the TSPC loops have no stable operating
-* point (the op fails); start from zero and let the clocks settle for 3 ns
-tran 1p 5n 0 1p uic
+* from the operating point with the clock nets held (above); the checks take the clocks after 3 ns
+tran 1p 5n 0 1p
 let vh = 0.5*v(vdd)[10]
 * ck4 and ck2 periods after 3 ns, and ck's
 meas tran pck trig v(ck) val=$&vh rise=30 targ v(ck) val=$&vh rise=34

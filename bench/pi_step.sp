@@ -6,7 +6,7 @@
 * Post-processor: bench/pi_step_post.py (reads pi_step_wave.txt and pi_step_par.txt from the run folder).
 *
 * Bench clocks: bench/clocks.sp, included below; tper is its period (125 ps at 8 GHz). clkgen loads as in
-* bench/clkgen.sp. Start with uic (the self-biased c2mos has no DC point the TSPC dividers can start from);
+* bench/clkgen.sp. It starts from the operating point with the clock nets held, as bench/clkgen.sp does;
 * nothing before tskip = 3 ns is measured.
 *
 * Code sequence: 47 events, one every ts = tper x 95/24 (494.8 ps, tper/24 short of four clock periods), the
@@ -94,10 +94,16 @@ Cl4 ck2 vss {5f*cscale}
 * the deck's timing, for the control lines and the post-processor
 .csparam tper={tper} ts={ts} t1={t1} tskip={tskip} tstop={tstop} nstep={nstep}
 
+* the operating point, as the lane bench finds it (bench/benchlib.py, supplies()): 100 Mohm shunts for the
+* dynamic nodes and the clock nets held for it only, released at t = 0 (no uic: with uic the bias cell's
+* loop starts from zero and takes tens of ns to bias the PI, so the clocks were missing)
+.option rshunt=1e8
+.ic v(ck)=0 v(ckb)={vdd} v(ck4)=0 v(ck2)=0 v(xclk.ck4b)={vdd} v(xclk.ck2b)={vdd}
+
 .control
 set num_threads=1
 shell rm -f pi_step_wave.txt pi_step_par.txt
-tran 1p $&tstop 0 1p uic
+tran 1p $&tstop 0 1p
 * the post-processor checks that the run reached tstop (ASAP7 can stop short with exit code 0)
 let tend = time[length(time) - 1]
 let vddv = v(vdd)[10]
