@@ -441,8 +441,11 @@ def run_dac(ctx):
 
 def run_la(ctx):
     """Setting S_CHECK with the samplers as the LA's load, DAC at code 32, pads driven by a floating
-    source: the op (LA input and output common mode), a DC sweep of the pad differential (the LA driven
-    by the CTLE itself, at the CTLE's own output common mode: LA input vs LA output), and two .noise runs
+    source: the op (LA input and output common mode), a DC sweep of the pad differential over +-0.3 V
+    (three times the far end's largest pad signal; the LA driven by the CTLE itself, at the CTLE's own
+    output common mode: LA input vs LA output; at tt the LA input then spans +-0.125 V. At +-0.4 V the
+    LA at 1.2 mA fell 0.4 uV over the sweep's first step, fully limited, and the model's monotonic table
+    refused it), and two .noise runs
     (Sparse solver, the default here; KLU breaks .noise): at the LA output and at the LA input."""
     s = S_CHECK
     lines = ["* eurus-span blocks: LA DC transfer from the CTLE, noise (written by model/blocks.py)"]
@@ -453,7 +456,7 @@ def run_la(ctx):
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "op",
            f"let cmi = (v(xa{s}.cop)+v(xa{s}.con))/2", f"let cmo = (v(o{s}p)+v(o{s}n))/2",
            "echo \"la_in_cm = $&cmi\"", "echo \"la_out_cm = $&cmo\"",
-           f"dc vpd{s} -0.4 0.4 0.004",
+           f"dc vpd{s} -0.3 0.3 0.003",
            f"let vin = v(xa{s}.cop)-v(xa{s}.con)", f"let vout = v(o{s}p)-v(o{s}n)",
            f"let cmin = (v(xa{s}.cop)+v(xa{s}.con))/2",
            "wrdata la_dc.dat vin vout cmin",
