@@ -251,11 +251,15 @@ def env_setup(mode, corner_default="tt"):
 
 def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
     """Run one deck in run_dir; fail on any error, abort, a time-out, or a control script that did not
-    reach its end. Returns (log text, CPU seconds of the ngspice child)."""
+    reach its end. Returns (log text, CPU seconds of the ngspice child). ngspice's standard output goes to
+    NAME.log and its standard error (the op's notes, warnings) to NAME.err, and the text returned is the
+    one then the other: written into one file the two streams interleaved inside a line (a source
+    stepping note in the middle of an echoed figure, in the mismatch bench's repeated operating points)."""
     (run_dir / f"{name}.sp").write_text(deck)
     log = run_dir / f"{name}.log"
-    with open(log, "w") as fh:
-        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT)
+    err = run_dir / f"{name}.err"
+    with open(log, "w") as fh, open(err, "w") as fe:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=fe)
         t0 = time.time()
         while True:
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
@@ -268,7 +272,7 @@ def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
             time.sleep(0.05)
     returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
     bad = [m.group(0).strip() for m in BAD_LOG.finditer(text)]
     bad = [b for b in bad if b]
     if returncode != 0 or bad:
