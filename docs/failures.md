@@ -454,6 +454,88 @@ named in the README unless a run is named.
 These belong to the two filed issues that follow, "The check completed" and "Bias and headroom". Each
 stands on `signoff/pending` as not built yet.
 
+## Bias and headroom (issue "Bias and headroom": benches `headroom`, `rx_ac`, `la`, `model`)
+
+Figures from `signoff sim signoff/eurus_span.toml BENCH --corner C --out DIR` on the tree of each step
+(scratch run folders), or from the named helper script; the committed figures are the CI run's (README).
+
+- **The headroom bench on the circuits before this issue** (cells of ba4ef15, the bench's first version,
+  with the PI at the quadrants' centres only): worst Vds - Vdsat -16.3 mV at tt, -68.8 at ss, +35.6 at ff
+  against 50. At ss the CTLE's stage-1 tails sat at Vds 0.129 V against Vdsat 0.198 V (516 uA), the LA's
+  first tail at +3.5 mV, the PI's tails at -41.3 mV; a scratch run at code 0, clocks at the I peak, gave
+  the review's PI pair (Vds 0.134 V, Vdsat 0.184 V, -50.7 mV). Cause: one ideal 100 uA mirrored at
+  10 uA a fin into every tail, whatever its Vds (R4-1, R4-2). Fix: the bias below. The PI's first codes
+  (0, 16, 32, 48) sit lower than the quadrants' centres, so the bench runs code 0 beside the centres.
+- **The bias.** The tails now follow a 0.2 V bench reference over an on-die 2 kohm (an OTA loop, three
+  PMOS copies), each branch's reference device under a replica of its block's input device, at the
+  tails' new density of 5 uA a fin. With the currents going as 1/R, I x R holds over the R spread, but
+  gm x R does not in moderate inversion: the LA's gain at ss fell to 12.36 dB (row 12; ss has R 20 % high,
+  so its currents are 1/1.2 of tt's). Fix: la_gain at 1.2 mA (I x R 0.3 V) on 240-fin tails and la_out's
+  loads 175 ohm: 14.2 dB at ss, swing 297-345 mVppd from ss to ff with R 20 % high (a first try with
+  290 ohm loads gave 15.3 dB but 17.9 GHz and 358 mVppd at ff with R 20 % high).
+- **The CTLE's tails.** 120-fin tails (5 uA a fin) with vcm raised to 0.8 x vdd gave 69 / 78 mV (stages 1
+  / 2) at ss but 23 / 40 mV at ss with R 20 % low. Fix: the input pair 128 -> 224 fins (its Vgs falls,
+  lifting both stages' sources): 105 / 112 mV at ss, 64 / 78 at that crossing. Cost: 17.0 fF beyond the
+  pad at ss, 22.6 at ff, where the architecture's budget says 20 fF a side (set for the ss return loss;
+  return loss -11.2 dB at ss, -14.3 at ff, rows met).
+- **The bias cell's reference voltage was left floating in the model's block decks** (model/blocks.py's
+  power_lines, the first commit of the bias): the first ss boost sweep gave -0.7 dB DC gain and 3.6 dB
+  of strongest boost, and was discarded. Fix: power_lines feeds vref.
+- **Singular matrices on the way to the operating point.** With the bias loop, ngspice's dynamic gmin
+  stepping met a singular matrix (a warning, the run then converging, which the benches count as a
+  failed run) at a divider node in the model's PI block run at ss, and, after a start value was set for
+  the loop, at ff; then at a DAC switch in the 16-copy front-end block run at ff. More gmin steps passed
+  by falling back to source stepping. Fix: bench/reference.sp turns gmin stepping off (source stepping)
+  in every deck with a bias cell (the headroom bench at ff took 19 CPU-s so, 66 with gmin stepping, both on a
+  loaded machine).
+- **The boost table and the timing margin at ff** (model at ff; each table chosen by
+  `bench/boost_sweep.py select` from that design's sweeps):
+  1. Table without the fixed pair R 2 C 15 (steps <= 1.42 dB): 0 UI at ff, trained at R 1 C 10 (DC gain
+     -11 dB); the best BER of the bathtub 1.5e-12 against 1e-12.
+  2. Same design, a table reaching 14 dB at ff too: 0 UI (trained at R 1 C 10).
+  3. Same design, R 2 C 15 held: 0.131 UI (trained at R 2 C 13).
+  4. Input pair back at 128 fins: 0.027 UI (its table held one R 2 pair).
+  5. Band limit 30 -> 40 fF, table without R 2 C 15: 0.056 UI (trained at R 1 C 10).
+  6. 40 fF with R 2 C 15 held: **0.155 UI** (trained at R 2 C 13). Kept.
+  7. 50 fF with R 2 C 15 held: 0.150 UI, and its table needed R 0 settings (DC gain -16.5 dB, a DAC step
+     at the pad near 7 mV against DR2's 4). Not kept.
+  Cause: at ff the long channel's margin is noise-limited (pad noise through the CTLE, 2.7 mV rms at the
+  trained setting, against a 1e-12 eye), and the R 1 pairs' heavier degeneration trains worse than the
+  R 2 pairs. The fixed pair R 2 C 15 makes a 1.72 dB step at ss, above the architecture's 1.5 dB target;
+  the issue's aim of 0.18 UI at ff was not reached.
+
+- **The PI on the new bias** (`signoff sim ... pi --corner tt,ss,ff`, run folders of each attempt;
+  INL tt / ss / ff against 0.5 step):
+  1. Tails and pairs at twice their fins (5 uA a fin), loads 410 ohm: 0.387 / 0.572 / 0.765; the on pair
+     at ss 25.6 mV below its Vdsat (Vds 0.115 V).
+  2. Pairs back at half their tail's fins (10 uA a fin: at a given load drop the pairs' Vgs - Vdsat
+     grows with density, and their Vds is set by the drop), switches 2 x their tail, loads 335 ohm
+     (I x R 0.30 V, output common mode vdd - 0.15 V), weights redrawn: 0.405 / 0.891 / 0.494. At ss the
+     1-fin code decode settled 98 ps after a code step, where the pi bench reads some codes after 126 ps
+     (codes 40-47: the clock-to-edge skew reached 1.5 ps).
+  3. Switches 1.5 x, the decode's gates 2-4 fins (settled in 69 ps), weights again: 0.332 / 0.559 / 0.433.
+  4. The clock swaps' PMOS 7 fins, weights 18 14 12 10 10 8 8 8 8 8 10 10 12 14 18, fixed units 6:
+     **0.291 / 0.517 / 0.44**. Kept; every other pi row met.
+  Cause of the ss residue: the c2mos delay grows about 1.8 ps as its input falls from 395 to 307 mVppd
+  across a quadrant at ss, the same in both halves of a quadrant, so no symmetric weight set cancels it
+  (the best over the 64 codes is about 0.47 step with continuous weights, 0.49-0.51 in whole fins). The
+  load cannot grow to raise the swing: the swing is 307 mVppd at ss against pi_swing's 300, and the pairs'
+  headroom falls. Not mended: a c2mos less sensitive to its input amplitude, or weights that differ
+  between a quadrant's halves.
+- **The PI's headroom at a quadrant's first code** (bench `headroom`): 43.5 / 5.6 / 75.5 mV at tt / ss /
+  ff against 50, the on pair at code 0 with the clocks at the I peak (ss: Vds 0.176 V, Vdsat 0.170 V,
+  30 uA), where the quadrants' centres give 52.7 mV at ss (the PI attempts' own op deck). At a first
+  code every steered unit is in one pair, whose drain sits a full I x R (0.30 V) below vdd while its
+  source follows the clock's peak (0.63 V) down by one Vgs: the tail, the switch and the pair share
+  vdd - I x R (0.365 V at ss), against the two Vdsat (about 0.13 + 0.17 V) and 100 mV of headroom. With
+  pi_swing's 300 mVppd at ss needing I x R near 0.3 V, the PI cannot hold both at ss with the bench
+  clocks' 0.55 V common mode; a lower drop with a swing-restoring c2mos, or a clock common mode chosen
+  for the pairs, are the mends, neither tried.
+- **clkgen and pi_step on the bias cell:** both started with `uic`, and the bias cell's loop and its
+  20 kohm x 1 pF filter then left vbn at 27 mV after 4.9 ns: no clocks (`clkgen_divides` not measured,
+  pi_step "clock missing"). Fix: both start from the operating point with the clock nets held, as the
+  lane does.
+
 ## Flow (bench `flow`, rows `flow_setup_slack`, `flow_hold_slack`, `flow_drc`)
 
 Met, in the bench's own one-corner OpenSTA sessions with the 5 % derate: setup 0.1393 ns (WC),
