@@ -50,11 +50,11 @@ figures are given tt / ss / ff.
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R4-1 | the CTLE's tails are in triode at ss, so the tail sets the boost | the headroom bench; `rx_ac` boost with room at ss; the crossed corners (issue "Bias and headroom") | open: not built; the strongest boost at ss is 13.6 dB (`rx_ac`) |
-| R4-2 | the PI's pairs and tails have no headroom at ss | the headroom bench; `pi` INL at every corner (issue "Bias and headroom") | open: not built; `pi_inl` misses at ss and ff (`signoff/pending`) |
-| R4-3 | the PI benches bias the PI with a diode the lane does not have | `pi`, `pi_step`, `clkgen` on the bias cell (issue "Bias and headroom") | open: not built |
-| R4-4 | one fixed reference current feeds every tail, so swing follows on-die R | `make crossed` with no miss at the four crossings (issue "Bias and headroom") | open: the crossed corners' misses stand on `signoff/pending` |
-| R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issue "The check completed") | open in part: built, and each fault caught in the CI run on 65049ba (signoff's faults check, 11 of 11): the reset bench (`reset`: 0 unknown samples of 6,364,770 checks; its fault `reset_timeout_no_reset` 16,701), the block-bench circuit fault (`tspc_div2_no_clocked_pulldown`: `divider_10g` 0 at tt, ss and ff), seven logic faults, the layout fault (`flow_rst_max_delay_in_ns`: setup slack −0.0054 ns), the flow's derated slack at both corners, tests/cases and tests/fixtures; not built: the circuit fault that moves a row of the model (issue "Bias and headroom", on `signoff/pending`) |
+| R4-1 | the CTLE's tails are in triode at ss, so the tail sets the boost | bench `headroom` (one op of two front ends at settings 0 and 15 and ten PIs on the lane's bias cell; the worst Vds - Vdsat of every tail and input pair); `rx_ac` boost at ss; the crossed corners (issue "Bias and headroom") | handled for the CTLE: the bias cell's CTLE branch at 5 uA a fin under a replica of the input device, tails 120 fins, pair 224 fins, vcm 0.8 x vdd: the CTLE's worst headroom 144 / 108.7 / 176.2 mV at tt / ss / ff (`signoff sim ... headroom` by hand on this issue's tree; 64.5 mV at ss with R 20 % low), against -16.3 / -68.8 / +35.6 before (the bench's first version on ba4ef15); the strongest boost at ss 14.28 dB (`rx_ac`, by hand), 13.6 before. The bench's row `headroom_min` is missed by the PI (R4-2) |
+| R4-2 | the PI's pairs and tails have no headroom at ss | bench `headroom`; `pi` INL at every corner (issue "Bias and headroom") | open: the PI's tails at 5 uA a fin on the bias cell's PI branch, loads 335 ohm (I x R 0.30 V), pairs at half their tails' fins: the quadrants' centres keep 52.7 mV at ss, but the on pair at code 0 with the clocks at the I peak has 43.5 / 5.6 / 75.5 mV at tt / ss / ff (`headroom` by hand), and `pi_inl` is 0.291 / 0.517 / 0.44 step (`pi`, by hand); both on `signoff/pending` with the analysis (docs/failures.md, "Bias and headroom") |
+| R4-3 | the PI benches bias the PI with a diode the lane does not have | `pi`, `pi_step`, `clkgen` on the bias cell (issue "Bias and headroom") | handled: the three decks take the bench reference voltage (bench/reference.sp) into the bias cell and bias the PI from its PI branch, as the lane does; `clkgen` and `pi_step` now start from the operating point (with `uic` the bias loop left the PI unbiased: docs/failures.md); `clkgen_divides` met at tt and ss by hand |
+| R4-4 | one fixed reference current feeds every tail, so swing follows on-die R | `make crossed` with no miss at the four crossings (issue "Bias and headroom") | open in part: the bias cell now makes every branch's current from 0.2 V over an on-die 2 kohm (rscale), so I x R holds over the R spread (branch currents 100 / 83 / 126 uA at tt / ss / ff, I x R within 0.5 %, by hand on the cell alone); the LA's swing at ff with R 20 % high 345 mVppd (411 before). The crossed corners are rerun by `make crossed` (docs/crossed-corners.md); the misses stand on `signoff/pending` |
+| R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issues "The check completed", "Bias and headroom") | handled: the reset bench, the block-bench circuit fault (`tspc_div2_no_clocked_pulldown`), seven logic faults, the layout fault (`flow_rst_max_delay_in_ns`), the flow's derated slack (issue "The check completed"); the circuit fault that moves a row of the model, `ctle_band_limit_4f` (R5-3), and a slip in the new bias, `bias_la_reference_at_old_density` (la_swing 444 / 421 / 464 mVppd at tt / ss / ff by hand), both with `build = "make netlists"` |
 
 ## Review of the plan for the flow, the check and the bias
 
@@ -62,6 +62,6 @@ figures are given tt / ss / ff.
 |---|---|---|---|
 | R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the ledger is in the README ("The ledger of CI's time", `python3 bench/cpu_report.py ... --ledger` on the CI run on 65049ba): 488.0 CPU-minutes of bench runs in 71 minutes on 8 cores against 200 and 30; the flow and its layout fault 188.6, the four lane runs 90.3, `afe_short` 44.8, the other benches 125.7, the other faults' reruns 38.6. The flow's cost grows with the routed cells (calibrated against the platform's gcd, docs/failures.md, Flow); a 2 ps lane step was tried and not adopted; `lane20` left CI. Not met: on `signoff/pending` |
 | R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | handled: the layout fault is rst_n's max-delay bound written in ns in the ps SDC, which no repair can absorb: setup slack −0.0054 ns (WC), −0.0025 ns (BC), 87.8 CPU-minutes (by hand on d492919 with the patch, `python3 flow/flow.py --cores 6`); the first choice, the flow given the slow corner only, was absorbed: BC hold +0.0046 ns, 79.6 CPU-minutes (by hand on 9d8f011; docs/failures.md, Flow). The reset bench samples from the first edge after reset is asserted, and every flip-flop yosys lists besides outputs and read-backs, since Icarus's x-optimism hides a counter without reset: its fault (`pcnt` without reset) gives 16,701 unknown samples (`signoff sim ... reset` on a patched copy) |
-| R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | open in part: the block-bench fault on a cell the redesign leaves alone is built with `build = "make netlists"` (`tspc_div2_no_clocked_pulldown`: div10_ok 0 at tt, ss and ff, q at 10 GHz against 5; 12-13 CPU-s a corner); the model-caught fault waits for the bias redesign |
+| R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | handled: the block-bench fault is on tspc_div2, which the redesign left alone. The model-caught fault, `ctle_band_limit_4f`, is on the redesigned CTLE: its band-limit caps written 4 fF for 40 fF. It travels so (`signoff sim ... model --corner ff` by hand, the design against a patched copy): the front end's block run `fe_ac` passes the wider band into the model's per-setting noise `fe_noise` (3.31 mV rms at setting 10 against 2.70) and response, and the model's `timing_margin` at ff falls to 0.035 UI against 0.155 on the design (limit 0.15: past it by 0.115 UI, 23 times the design's 0.005 distance) |
 | R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | handled: the flow bench times the routed database in its own OpenSTA sessions, WC then BC, each with the SDC's derates (checked in force: 1.05 late, 0.95 early) and the flow's SPEF; the word clock is generated on a buffer cell after deser's divider register. The flow's own two-corner figure shows the case: in the CI run on 65049ba its hold slack is -0.0204 ns where one corner a session gives +0.0358 (WC) and +0.0167 ns (BC); the bench's rows read the one-corner sessions (setup 0.1304 ns, hold 0.0167 ns, 0 violations, 9460 cells; before `word` took its reset, on issue 9's `signoff sim ... flow`: -0.0087 against +0.0426 / +0.0185 ns) |
 | R5-5 | the datasheet and the SDC go stale under later changes with nothing failing | `make datasheet` generates the datasheet from a whole sign-off run (`bench/datasheet.py`); the comparison in `make test` and the d-to-ck2g rows (issue "The check completed") | handled: `make test` ends with `make datasheet-check` on the run (bench/datasheet.py --check: every figure of docs/datasheet.md against the one generated from the run, within max(0.2 %, one printed step, 5 ps on ns rows); 0 differences of 531 figures on the CI run of 8353133; tests/test_datasheet_check.py); project rows `d_ck2g_min` / `d_ck2g_max` hold the lane's d-to-ck2g times in the SDC's window (−10.9 / +5.6 ps) at every corner, and tests/test_sdc_rows.py holds the rows equal to the SDC |
