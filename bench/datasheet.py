@@ -321,13 +321,16 @@ def render(sheet, report, label):
     row("CTLE boost at 8 GHz over DC, setting 0 / setting 15, dB", lambda c: f"{s.f('rx_ac', c, 'boost_min_db', '{:.2f}')} / {s.f('rx_ac', c, 'boost_max_db', '{:.2f}')}",
         "<= 2 / >= 12 (ss)", "`rx_ac`, schematic")
     row("input capacitance beyond the pad, fF a side", lambda c: s.f('rx_ac', c, 'cin_extra_ff', '{:.1f}'),
-        "<= 20 (project)", "`rx_ac`, schematic")
+        "budget <= 20 (architecture, set for the ss return loss; no row)", "`rx_ac`, schematic")
     row("feedthrough pad to CTLE output with the input isolated, dB", lambda c: s.f('rx_ac', c, 'iso_feedthrough_db', '{:.1f}'),
         "<= -52 (project)", "`rx_ac`, schematic")
     row("LA gain dB, bandwidth GHz, swing mVppd", lambda c: f"{s.f('la', c, 'la_gain_db', '{:.1f}')}, {s.f('la', c, 'la_bw_ghz', '{:.1f}')}, {s.f('la', c, 'la_swing_mvppd', '{:.0f}')}",
         ">= 12, >= 20, 250-350 (project)", "`la`, schematic")
     row("offset DAC step at the LA input, mV", lambda c: s.f('la', c, 'dac_lsb_mv', '{:.3f}'),
         "-", "`la`, schematic")
+    row("worst Vds - Vdsat of the tails and input pairs at their operating points: CTLE / LA / PI, mV",
+        lambda c: f"{s.f('headroom', c, 'headroom_ctle_mv', '{:.1f}')} / {s.f('headroom', c, 'headroom_la_mv', '{:.1f}')} / {s.f('headroom', c, 'headroom_pi_mv', '{:.1f}')}",
+        ">= 50 (project, the worst of the three)", "`headroom`, schematic")
     add("")
     add("## Offset before and after trim (tt, 100 mismatch samples)")
     add("")
@@ -344,7 +347,8 @@ def render(sheet, report, label):
     add("")
     add("Over the compared bits of the lane run at 16 Gb/s (PRBS7, long channel, trained codes), every supply "
         "of the lane apart. The bench clock sources' v x i is mostly reactive (they drive the PI's gates; no "
-        "quadrature clock buffer is built); the bias's 100 uA reference is drawn from the front end's supply.")
+        "quadrature clock buffer is built); the bias cell and its loop draw from the front end's supply, and the "
+        "bench reference voltage drives a gate.")
     add("")
     add("| block | tt mW | tt pJ/bit | ss pJ/bit | ff pJ/bit | bench, kind |")
     add("|---|---|---|---|---|---|")
