@@ -87,38 +87,30 @@ EXTRA = {
     "model": ["long_setting", "long_pi_code", "long_dac_code", "short_setting", "short_pi_code", "short_dac_code"],
 }
 # The likely cause of a bench's misses at a point, where the runs show it (written after reading the runs
-# of 2026-12-20; the doc prints a line only where that bench misses or did not run at that point). Each
-# {POINT:BENCH.FIGURE} is that figure as this run printed it (wire = 1); {POINT:bathtub.ber_min},
-# {POINT:bathtub.thr_mv}, {POINT:case_a.NAME}, {POINT:assert.first} and {POINT:fe.gdc_at_OTHER} are read
-# from the model's folder at that point (rnm/bathtub_long.txt, rnm/case_a.txt, the first failed assertion,
-# the front end's DC gain in blocks.log at the long-channel setting OTHER's model trained to).
+# of 2026-12-21, on the bias of the issue "Bias and headroom"; the doc prints a line only where that bench
+# misses or did not run at that point). Each {POINT:BENCH.FIGURE} is that figure as this run printed it
+# (wire = 1); {POINT:bathtub.ber_min}, {POINT:bathtub.thr_mv}, {POINT:case_a.NAME}, {POINT:assert.first} and
+# {POINT:fe.gdc_at_OTHER} are read from the model's folder at that point (rnm/bathtub_long.txt,
+# rnm/case_a.txt, the first failed assertion, the front end's DC gain in blocks.log at the long-channel
+# setting OTHER's model trained to).
 CAUSES = {
-    ("x2", "la"): "hot and low supply cut the input pairs' gm: gain {x2:la.la_gain_db} dB against "
-                  "{ff:la.la_gain_db} dB at ff (the bandwidth rose to {x2:la.la_bw_ghz} GHz as the gain fell).",
-    ("x2", "model"): "the LA's lower gain ({x2:la.la_gain_db} dB against {ff:la.la_gain_db} dB at ff) refers the "
-                     "samplers' offset to the LA input as {x2:bathtub.thr_mv} mV against {ff:bathtub.thr_mv} mV at ff; "
-                     "the best BER of the long channel's bathtub at the trained codes is {x2:bathtub.ber_min}, never "
-                     "1e-12, so the margin is 0 (training still ends done on both channels, and "
-                     "{x2:case_a.post_err_words} of the {x2:case_a.post_words} words after it are in error).",
-    ("x3", "la"): "the CML tails carry the fixed bench reference current (Iref 100 uA) while their load resistors "
-                  "follow rscale (0.8 here, 1.2 at ss): swing {x3:la.la_swing_mvppd} mVppd against "
-                  "{ss:la.la_swing_mvppd} at ss, and the gain of the three stages (la_gain, la_gain, la_out) "
-                  "{x3:la.la_gain_db} dB against {ss:la.la_gain_db} dB.",
-    ("x3", "pi"): "the same for the PI's CML load (410 ohm x rscale, fixed tail): swing {x3:pi.pi_swing_mvppd} "
-                  "mVppd against {ss:pi.pi_swing_mvppd} at ss; the INL ({x3:pi.pi_inl_steps} steps) already "
-                  "misses at ss ({ss:pi.pi_inl_steps}).",
-    ("x3", "model"): "the LA does not limit: at {x3:la.la_gain_db} dB its DC transfer in the block run is still "
-                     "rising at the ends of the sweep, and the model refuses it from the first instant "
-                     "({x3:assert.first}).",
-    ("x4", "la"): "the load resistors follow rscale (1.2 here, 0.8 at ff) with the tails fixed: swing "
-                  "{x4:la.la_swing_mvppd} mVppd against {ff:la.la_swing_mvppd} at ff, gain {x4:la.la_gain_db} dB "
-                  "against {ff:la.la_gain_db} dB, and the larger R with C at +20 % lowers the bandwidth to "
-                  "{x4:la.la_bw_ghz} GHz ({ff:la.la_bw_ghz} at ff).",
-    ("x4", "model"): "the CTLE's gain follows its load R as well (its DC gain at setting {x4:model.long_setting}, "
-                     "where X4 trained, is {x4:fe.gdc_at_x4} against {ff:fe.gdc_at_x4} at ff), and the LA input in the "
-                     "long-channel case at the trained codes goes beyond the range the LA's DC sweep tabulated "
-                     "({x4:assert.first}); its margin, {x4:model.timing_margin_ui} UI, stands on an LA extrapolated "
-                     "beyond that range.",
+    ("x1", "model"): "the la block run's DC transfer is not monotonic at its fully limited end (the error above): "
+                     "the fold-back of a fraction of a microvolt met at tt with a +-0.4 V sweep (docs/failures.md, "
+                     "\"Bias and headroom\") shows at this point with the +-0.3 V sweep; not mended here.",
+    ("x2", "model"): "the long channel's margin is noise-limited at ff devices (docs/failures.md, \"Bias and "
+                     "headroom\"); hot at low supply the LA's gain is {x2:la.la_gain_db} dB and refers the samplers' "
+                     "offset to the LA input as {x2:bathtub.thr_mv} mV; the best BER of the bathtub at the trained "
+                     "codes is {x2:bathtub.ber_min}, its 1e-12 opening {x2:model.timing_margin_ui} UI (training ends "
+                     "done on both channels, and {x2:case_a.post_err_words} of the {x2:case_a.post_words} words after "
+                     "it are in error).",
+    ("x3", "la"): "the tail currents go as 1/R, so I x R holds (swing {x3:la.la_swing_mvppd} mVppd), but gm x R "
+                  "does not: with R 20 % low the currents are 1.25 times, gm grows by less in moderate inversion, "
+                  "and the gain of the three stages is {x3:la.la_gain_db} dB.",
+    ("x3", "pi"): "the PI's I x R holds, yet its swing at the 45-degree codes is {x3:pi.pi_swing_mvppd} mVppd and "
+                  "its INL {x3:pi.pi_inl_steps} steps: not analysed in this issue (the INL misses at ss as well).",
+    ("x3", "model"): "the 16-copy front-end block run met a singular matrix at a DAC switch's internal node on the "
+                     "way to its operating point (source stepping; the error above); not mended at this point.",
+    ("x4", "pi"): "the INL, {x4:pi.pi_inl_steps} steps, stands at its limit: not analysed in this issue.",
 }
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NGSPICE_TIME = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)")

@@ -531,6 +531,26 @@ Figures from `signoff sim signoff/eurus_span.toml BENCH --corner C --out DIR` on
   pi_swing's 300 mVppd at ss needing I x R near 0.3 V, the PI cannot hold both at ss with the bench
   clocks' 0.55 V common mode; a lower drop with a swing-restoring c2mos, or a clock common mode chosen
   for the pairs, are the mends, neither tried.
+- **The LA's table at its fully limited end.** With la_gain at 1.2 mA the model's LA block run at tt
+  (its DC sweep of the pad differential over +-0.4 V) fell 0.4 uV over the first step, where the LA is
+  fully limited, and the block run refused the non-monotonic table. Fix: the sweep over +-0.3 V (three
+  times the far end's largest pad signal; the LA input spans +-0.125 V at tt). The same fold-back still
+  stops the model at the crossing of ss devices at 0 C (docs/crossed-corners.md); not mended there.
+- **Source stepping's notes cut into echoed figures.** The mismatch bench's repeated operating points each
+  print a source-stepping note on ngspice's standard error, and written into one file with its standard
+  output a note landed inside an echoed figure ("viso 0 3Note: ..."), so the run's own check refused it.
+  Fix: benchlib's runner keeps the two streams in two files and checks both.
+- **pi_step's divider count at a bench jump.** With the new PI, a 4 ps runt ck pulse follows the bench's
+  16-code jump between regions (13 -> 29) at tt, and the ck4 divider counted it: `pi_step_divider` 1 at
+  tt (0 at ss and ff). The sequencer never jumps so; the pulse row leaves the jump windows out by design,
+  the divider count does not, and it is left so (on `signoff/pending`).
+- **The crossed corners on the new bias** (`python3 bench/crossed.py -j 2 --no-locked`, docs/crossed-corners.md):
+  met now where the old bias missed: the LA at ff devices 105 C 0.665 V (14.3 dB), the LA at ff with R
+  20 % high (20.6 GHz, 345 mVppd), the model there (no assertion). Missed: the model's margin at ff devices
+  105 C 0.665 V, 0.133 UI (0 before); the LA's gain at ss with R 20 % low, 8.4 dB (6.2 before), where gm x
+  R falls with R; the PI there (INL 0.70, swing 250 mVppd) and at ff with R 20 % high (INL 0.502); the model
+  did not run at ss 0 C (the LA table above) nor at ss with R 20 % low (a singular matrix in the front
+  end's block run under source stepping).
 - **clkgen and pi_step on the bias cell:** both started with `uic`, and the bias cell's loop and its
   20 kohm x 1 pF filter then left vbn at 27 mV after 4.9 ns: no clocks (`clkgen_divides` not measured,
   pi_step "clock missing"). Fix: both start from the operating point with the clock nets held, as the
