@@ -166,10 +166,16 @@ def read_codes(path=None):
 
 
 def held_clocks():
-    """The .ic of the lane's clock nets (see supplies()): held for the operating point only."""
+    """The .ic of the lane's clock nets (see supplies()): held for the operating point only; and a start
+    for the bias cell's three branch outputs (their values at tt, within a few mV at ss and ff): with the
+    clock nets held, source stepping met a singular matrix at the first divider's output node at ff in
+    the CI run of 0f128aa, and with this start it met none in that deck nor in those of tt, ss and ss at
+    wire = 2."""
     return ["* clock nets held for the operating point only, released at t = 0",
             ".ic v(xlane.ck)=0 v(xlane.ckb)={vdd} v(xlane.ck4)=0 v(xlane.ck2)=0 "
-            "v(xlane.xclk.ck4b)={vdd} v(xlane.xclk.ck2b)={vdd}"]
+            "v(xlane.xclk.ck4b)={vdd} v(xlane.xclk.ck2b)={vdd}",
+            "* a start for the bias cell's branch outputs (PI, CTLE, LA)",
+            ".nodeset v(xlane.vbnp)=0.338 v(xlane.xafe.vbnc)=0.338 v(xlane.xafe.vbnl)=0.393"]
 
 
 def code_sources(codes, vdd):
