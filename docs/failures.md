@@ -371,7 +371,7 @@ folders; the committed figures are the CI run's, README).
 What stays open at the end of that issue, a row each, under its `signoff/pending` key: the best figure,
 the analysis, the attempts on record, and why it is not yet marked out of reach. Figures are the CI run's
 named in the README at that issue's end unless a run is named. The issue "Bias and headroom" (its section
-above) moved them: `pi_inl` to 0.517 at ss (0.44 at ff, met), DR2 met (3.549 mV), the boost budget met
+below) moved them: `pi_inl` to 0.517 at ss (0.44 at ff, met), DR2 met (3.549 mV), the boost budget met
 (14.28 dB), the crossed corners rerun; its own misses (`headroom_min`, `pi_step_divider`, `wire2x_delta`)
 are written there.
 
