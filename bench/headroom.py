@@ -77,6 +77,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
+from mismatch import read_subckts  # noqa: E402  (the same netlist reader as the mismatch bench's)
 from benchlib import (ROOT, BenchError, env_setup, run_ngspice, boost_table, bench_clocks,  # noqa: E402
                       cpu_seconds, wall_seconds)
 
@@ -109,28 +110,6 @@ OS_DAC_NOTE = ("os_dac (offset DAC): no tail and no input pair; a resistor DAC w
 
 # ----------------------------------------------------------------------------------------------------
 # netlists
-
-def read_subckts(text):
-    """NAME -> (ports, body lines) for every .subckt of a SPICE text (continuations joined, comments out)."""
-    text = re.sub(r"\n\s*\+", " ", text)
-    subs, cur = {}, None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        low = line.lower()
-        if low.startswith(".subckt"):
-            w = line.split()
-            cur = (w[1].lower(), [p.lower() for p in w[2:] if "=" not in p], [])
-        elif low.startswith(".ends"):
-            if cur is None:
-                raise BenchError(f".ends with no .subckt: {line}")
-            subs[cur[0]] = (cur[1], cur[2])
-            cur = None
-        elif cur is not None:
-            cur[2].append(line)
-    return subs
-
 
 def instance(inst, subs, sub, conn):
     """An instance line, its nodes given by port name: a port the bench does not connect fails the run."""
