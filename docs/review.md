@@ -60,8 +60,8 @@ figures are given tt / ss / ff.
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issue "The check completed") | open: the ledger is in the README ("The ledger of CI's time", `python3 bench/cpu_report.py ... --ledger` on the CI run on 65049ba): 488.0 CPU-minutes of bench runs in 71 minutes on 8 cores against 200 and 30; the flow and its layout fault 188.6, the four lane runs 90.3, `afe_short` 44.8, the other benches 125.7, the other faults' reruns 38.6. The flow's cost grows with the routed cells (calibrated against the platform's gcd, docs/failures.md, Flow); a 2 ps lane step was tried and not adopted; `lane20` left CI. Not met: on `signoff/pending` |
+| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issues "The check completed", "Bias and headroom") | open: the ledger (README, "The ledger of CI's time", `python3 bench/cpu_report.py RUN --ledger` on the CI run on 0f128aa): 540.0 CPU-minutes of bench runs in 91 minutes on 8 cores against 200 and 30 (two cores shared with another run for its first hour); the flow and its layout fault about 190, the four lane runs 95.2, `afe_short` 50.0; this issue's headroom bench 1.3 and its two faults 13.4. Not met: on `signoff/pending` |
 | R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | handled: the layout fault is rst_n's max-delay bound written in ns in the ps SDC, which no repair can absorb: setup slack −0.0054 ns (WC), −0.0025 ns (BC), 87.8 CPU-minutes (by hand on d492919 with the patch, `python3 flow/flow.py --cores 6`); the first choice, the flow given the slow corner only, was absorbed: BC hold +0.0046 ns, 79.6 CPU-minutes (by hand on 9d8f011; docs/failures.md, Flow). The reset bench samples from the first edge after reset is asserted, and every flip-flop yosys lists besides outputs and read-backs, since Icarus's x-optimism hides a counter without reset: its fault (`pcnt` without reset) gives 16,701 unknown samples (`signoff sim ... reset` on a patched copy) |
-| R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | handled: the block-bench fault is on tspc_div2, which the redesign left alone. The model-caught fault, `ctle_band_limit_4f`, is on the redesigned CTLE: its band-limit caps written 4 fF for 40 fF. It travels so (`signoff sim ... model --corner ff` by hand, the design against a patched copy): the front end's block run `fe_ac` passes the wider band into the model's per-setting noise `fe_noise` (3.31 mV rms at setting 10 against 2.70) and response, and the model's `timing_margin` at ff falls to 0.035 UI against 0.155 on the design (limit 0.15: past it by 0.115 UI, 23 times the design's 0.005 distance) |
+| R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | handled: the block-bench fault is on tspc_div2, which the redesign left alone. The model-caught fault, `ctle_band_limit_4f`, is on the redesigned CTLE: its band-limit caps written 4 fF for 40 fF. It travels so, in the CI run on 0f128aa (the design's `model` against the fault's rerun): the front end's block run `fe_ac` passes the wider band into the model's per-setting noise `fe_noise` (3.675 mV rms at setting 11, the long channel's trained setting at ff, against 3.004) and response, and the model's `timing_margin` at ff falls to 0.016 UI against 0.162 on the design (limit 0.15: past it by 0.134 UI, eleven times the design's 0.012 distance); tt and ss keep 0.208 and 0.259. Caught (signoff's faults check), as is the bias slip `bias_la_reference_at_old_density` (la_swing 443.7 / 420.5 / 463.9 mVppd at tt / ss / ff) |
 | R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | handled: the flow bench times the routed database in its own OpenSTA sessions, WC then BC, each with the SDC's derates (checked in force: 1.05 late, 0.95 early) and the flow's SPEF; the word clock is generated on a buffer cell after deser's divider register. The flow's own two-corner figure shows the case: in the CI run on 65049ba its hold slack is -0.0204 ns where one corner a session gives +0.0358 (WC) and +0.0167 ns (BC); the bench's rows read the one-corner sessions (setup 0.1304 ns, hold 0.0167 ns, 0 violations, 9460 cells; before `word` took its reset, on issue 9's `signoff sim ... flow`: -0.0087 against +0.0426 / +0.0185 ns) |
 | R5-5 | the datasheet and the SDC go stale under later changes with nothing failing | `make datasheet` generates the datasheet from a whole sign-off run (`bench/datasheet.py`); the comparison in `make test` and the d-to-ck2g rows (issue "The check completed") | handled: `make test` ends with `make datasheet-check` on the run (bench/datasheet.py --check: every figure of docs/datasheet.md against the one generated from the run, within max(0.2 %, one printed step, 5 ps on ns rows); 0 differences of 531 figures on the CI run of 8353133; tests/test_datasheet_check.py); project rows `d_ck2g_min` / `d_ck2g_max` hold the lane's d-to-ck2g times in the SDC's window (−10.9 / +5.6 ps) at every corner, and tests/test_sdc_rows.py holds the rows equal to the SDC |
