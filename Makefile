@@ -32,9 +32,12 @@ $(NETDIR)/%.spice: cells/%.sch cells/sym/nfet.sym cells/sym/pfet.sym | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 	@echo "netlist $@"
 
-# The main job: the whole lane in transistors at typical (errors, bits, eye, energy).
+# The main job: the whole lane in transistors at typical (errors, bits, eye, energy), the one lane at tt:
+# the bench `lane`'s script by hand with its own header for tt (as `make lane20`; `signoff sim ... lane`
+# runs every corner its rows name), a line of progress at each phase (block runs,
+# training, the transient with its simulated time, the comparison), in build/lane_run.
 lane: netlists
-	signoff sim $(CONFIG) lane --corner tt
+	$(PYTHON) model/run.py lane --corner tt --progress
 
 channel: tools
 	$(PYTHON) channel/check.py
@@ -49,18 +52,40 @@ flow:
 	$(PYTHON) flow/flow.py $(if $(FLOW_CORES),--cores $(FLOW_CORES))
 	$(KLAYOUT_PY) flow/layout_png.py build/flow docs/flow_layout.png
 
+# The logic through the same flow up to placement (bench `place`, flow/place.py), run alone by hand in
+# build/place: the placed layout's setup slack at WC and BC (ideal clocks). PLACE_CORES sets the flow's
+# NUM_CORES (default: 1, as signoff runs it).
+PLACE_CORES ?=
+.PHONY: place
+place:
+	$(PYTHON) flow/place.py $(if $(PLACE_CORES),--cores $(PLACE_CORES))
+
+# A stretch run outside CI, recorded (failures too: the record is written whatever the run's exit status,
+# and the target then fails if the run failed): $(1) the arguments of model/run.py, $(2) the record, with
+# the command, commit and date, then every figure the run printed.
+define record_run
+	@mkdir -p build docs/recorded
+	@set -o pipefail; rc=0; $(PYTHON) model/run.py $(1) 2>&1 | tee build/$@.log || rc=$$?; \
+	  { echo "# recorded by make $@: python3 model/run.py $(1), exit status $$rc"; \
+	    echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/$@.log; } > $(2); \
+	  echo "recorded in $(2)"; exit $$rc
+endef
+
 # The 20 Gb/s stretch, outside CI (the whole CI's CPU budget does not hold it beside the flow): the lane
-# bench at 20 Gb/s at tt, by hand (the script writes signoff's header form for the corner), its output
-# recorded with the command, commit and date in docs/recorded/lane20_tt.txt (failures too: the record is
-# written whatever the run's exit status, and the target then fails if the run failed).
+# bench at 20 Gb/s at tt, by hand (the script writes signoff's header form for the corner), recorded in
+# docs/recorded/lane20_tt.txt.
 .PHONY: lane20
 lane20: netlists
-	@mkdir -p build docs/recorded
-	@set -o pipefail; rc=0; $(PYTHON) model/run.py lane20 --corner tt 2>&1 | tee build/lane20.log || rc=$$?; \
-	  { echo "# recorded by make lane20: python3 model/run.py lane20 --corner tt, exit status $$rc"; \
-	    echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
-	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/lane20.log; } > docs/recorded/lane20_tt.txt; \
-	  echo "recorded in docs/recorded/lane20_tt.txt"; exit $$rc
+	$(call record_run,lane20 --corner tt,docs/recorded/lane20_tt.txt)
+
+# The doubled wire loads' lane at ss (the locked stretch rows eye_height_long_wire2x and
+# eye_width_long_wire2x, gating nothing), outside CI for the same reason (issue "CI within its time",
+# item 5): the lane bench by hand with its own header for ss at wire = 2, recorded in
+# docs/recorded/lane_wire2x_ss.txt; under signoff the bench refuses that run and says so.
+.PHONY: lane-wire2x
+lane-wire2x: netlists
+	$(call record_run,lane --corner ss --wire 2,docs/recorded/lane_wire2x_ss.txt)
 
 # The crossed corners (design review R4-4), outside CI: bench/crossed.py runs the block benches and the model
 # at X1-X4 (ss cold; ff hot at 0.665 V; ss and ff with on-die R and C at the other end of their spread),
@@ -96,14 +121,22 @@ own-tests: netlists
 	$(PYTHON) tests/test_sdc_rows.py
 
 # After the run: the CPU and wall time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
-# of what is not met or not built. A bench run whose CPU or wall time cannot be read fails the target.
+# of what is not met or not built. A bench run whose CPU or wall time cannot be read fails the target. When
+# sign-off neither passes nor is open, its failing lines not on signoff/pending are repeated last, where a
+# CI log's tail shows them.
 signoff: netlists
 	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
-	  echo "---- CPU and wall time of each bench ----"; cpu=0; $(PYTHON) bench/cpu_report.py build/signoff/eurus_span || cpu=1; \
+	  echo "---- CPU and wall time of each bench ----"; cpu=0; \
+	  $(PYTHON) bench/cpu_report.py build/signoff/eurus_span 2>build/cpu_report.err || cpu=1; cat build/cpu_report.err >&2; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; \
-	  last=$$(tail -n 1 build/signoff.log); \
-	  [ $$cpu -eq 0 ] || { echo "the CPU or wall time of a bench could not be read" >&2; exit 1; }; \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "sign-off did not pass: $$last" >&2; exit 1;; esac
+	  last=$$(tail -n 1 build/signoff.log); ok=0; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ok=1;; esac; \
+	  [ $$ok -eq 1 ] || { \
+	    echo "---- sign-off's failing items not on signoff/pending (first 20 lines, cut to 400 characters) ----" >&2; \
+	    grep -E '^(FAIL|ERROR)|^ +(fail|error)' build/signoff.log | grep -v '\[open: ' | head -n 20 | cut -c1-400 >&2; }; \
+	  [ $$cpu -eq 0 ] || { cat build/cpu_report.err >&2; echo "sign-off's last line: $$last" >&2; \
+	    echo "the CPU or wall time of a bench could not be read" >&2; exit 1; }; \
+	  [ $$ok -eq 1 ] || { echo "sign-off did not pass: $$last" >&2; exit 1; }
 
 test: tools own-tests signoff
 	@$(MAKE) --no-print-directory datasheet-check RUN=build/signoff/eurus_span

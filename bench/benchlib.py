@@ -217,10 +217,11 @@ def align(t, v, bits, t_lo, t_hi, step=0.5e-12):
 
 CORNERS = {"tt": ("TT", 25, 0.70, 1.0, 1.0), "ss": ("SS", 105, 0.665, 1.2, 1.2), "ff": ("FF", 0, 0.735, 0.8, 0.8)}
 
-def env_setup(mode, corner_default="tt"):
+def env_setup(mode, corner_default="tt", wire_default=1):
     """Run folder, header, cells netlist, vdd and corner: signoff's ($SIGNOFF_DIR, $SIGNOFF_HEADER,
     $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_VDD), or, by hand with none of them set, a header of the
-    same form for --corner written into the run folder and the cells of build/cells/ (`make netlists`)."""
+    same form for --corner (and wire_default as its wire load) written into the run folder and the cells
+    of build/cells/ (`make netlists`)."""
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or (ROOT / "build" / f"{mode}_run")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
@@ -232,7 +233,7 @@ def env_setup(mode, corner_default="tt"):
         header = run_dir / "header.spice"
         header.write_text(f"* {corner}, written by model/run.py as signoff writes its header\n"
                           f".include {pdk}/asap7/models/ngspice/7nm_{proc}.pm\n.option seed=1\n.temp {temp}\n"
-                          f".param vdd={vdd}\n.param rscale={rs}\n.param cscale={cs}\n.param wire=1\n")
+                          f".param vdd={vdd}\n.param rscale={rs}\n.param cscale={cs}\n.param wire={wire_default}\n")
         cells = [ROOT / "build" / "cells" / f"{c}.spice" for c in LEAVES]
         have = [c for c in cells if c.is_file()]
         netlist = run_dir / "cells.spice"
@@ -249,9 +250,29 @@ def env_setup(mode, corner_default="tt"):
 
 
 
-def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
+REFERENCE_VALUE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def simulated_time(log):
+    """The last simulated time ngspice has written into its log ("Reference value : T", its transient's
+    progress line), or None."""
+    try:
+        with open(log, "rb") as fh:
+            fh.seek(max(0, fh.seek(0, 2) - 4096))
+            hits = REFERENCE_VALUE.findall(fh.read())
+    except OSError:
+        return None
+    try:
+        return float(hits[-1]) if hits else None
+    except ValueError:
+        return None
+
+
+def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600, progress=None, every=30.0):
     """Run one deck in run_dir; fail on any error, abort, a time-out, or a control script that did not
-    reach its end. Returns (log text, CPU seconds of the ngspice child). ngspice's standard output goes to
+    reach its end. With progress, call it every `every` seconds with the transient's simulated time so far
+    (simulated_time(), None before the transient starts). Returns (log text, CPU seconds of the ngspice
+    child). ngspice's standard output goes to
     NAME.log and its standard error (the op's notes, warnings) to NAME.err, and the text returned is the
     one then the other: written into one file the two streams interleaved inside a line (a source
     stepping note in the middle of an echoed figure, in the mismatch bench's repeated operating points)."""
@@ -261,10 +282,14 @@ def run_ngspice(deck, run_dir, name, tstop=None, timeout=3600):
     with open(log, "w") as fh, open(err, "w") as fe:
         proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=fh, stderr=fe)
         t0 = time.time()
+        t_said = t0
         while True:
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
             if pid:
                 break
+            if progress and time.time() - t_said >= every:
+                t_said = time.time()
+                progress(simulated_time(log))
             if time.time() - t0 > timeout:
                 proc.kill()
                 os.wait4(proc.pid, 0)
@@ -329,6 +354,13 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def print_times():
+    """`wall_s` and `cpu_s` as a command bench prints them; a failing run prints them too, before it
+    exits non-zero, so that bench/cpu_report.py counts what every run cost."""
+    print(f"wall_s = {wall_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 # ----------------------------------------------------------------------------------------------------

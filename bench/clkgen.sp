@@ -66,7 +66,9 @@ print ck_period_ps ck4_period_ps ck2_period_ps
 echo "ck4_after_ck_ps = $&d4"
 echo "clk_div_ok = $&clk_div_ok"
 echo "clk_power_mw = $&clk_power_mw"
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 .end

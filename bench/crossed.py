@@ -23,8 +23,8 @@ Each of the six deck benches (rx_ac, la, slice, div, clkgen, pi) and the command
 logic) runs once at each crossing, and, for comparison, at the locked ss and ff corners: one
 `signoff sim` a bench and a point, -j 1 each, its own --out build/h_xc2/BENCH_POINT. rx_ac and model also
 run their wire = 2 stretch rows (return_loss_wire2x, timing_margin_wire2x) at each point, as signoff does.
-Runs share a budget of -j cores (at most 3): a deck bench takes one, a model run two (model/rnm.py builds
-with two jobs and runs its cases two at a time). A model run that refuses (the command exits non-zero,
+Runs share a budget of -j cores (at most 3), one a run: every bench starts one process at a time (the
+model's block runs, its build and its cases too). A model run that refuses (the command exits non-zero,
 e.g. on a failed model assertion) is a result: the doc reports it as "did not run: <its error line>".
 The script checks that each run carries the point's values (for a deck: run.sp's models file, .temp,
 .param vdd / rscale / cscale / wire, and ngspice's own TEMP line in run.log; for model: the same in the
@@ -55,7 +55,7 @@ DERIVED = RUNS / "crossed.toml"
 
 BENCHES = ["rx_ac", "la", "slice", "div", "clkgen", "pi", "model"]
 COMMAND = {"model"}            # command benches: no deck; signoff writes header.spice and keeps the stdout in command.log
-CORES = {"model": 2}           # model/rnm.py: verilator -j 2, make -j2, and the model's cases two at a time
+CORES = {}                    # cores a run takes beyond one, by bench: none (each bench starts one process at a time)
 ORDER = ["model", "pi", "slice", "rx_ac", "clkgen", "la", "div"]   # the longest first, so the pool ends together
 # name: (base corner, changes as signoff's --at, changes as a derived corner, words)
 POINTS = {
@@ -179,7 +179,7 @@ def run_one(bench, point):
 
 
 def run_all(jobs, budget):
-    """Run the jobs in order, each when its cores fit in the budget (a model run two, any other one)."""
+    """Run the jobs in order, each when its cores fit in the budget (CORES, one a run by default)."""
     cond = threading.Condition()
     state = {"free": budget, "running": 0}
     runinfo = {}
@@ -569,8 +569,8 @@ def write_doc(path, points, rows, runinfo, argv):
     out += ["", "## Benches", "",
             "Ran, each once at each crossing and at the locked ss and ff: "
             + ", ".join(f"`{b}`" for b in ran_benches) + f". One `signoff sim` a bench and a point (-j 1), its "
-            f"own folder {RUNS}/BENCH_POINT, at most three cores at a time (a model run counts two: it builds "
-            "and runs its cases two at a time). `rx_ac` and `model` also run their stretch rows at wire = 2 "
+            f"own folder {RUNS}/BENCH_POINT, at most three runs at a time, each on one core (a bench starts one "
+            "process at a time). `rx_ac` and `model` also run their stretch rows at wire = 2 "
             "(return_loss_wire2x, timing_margin_wire2x) at each point, as signoff does for those benches. "
             "`model` is `python3 model/run.py model`: the block runs of model/blocks.py on the transistor cells "
             "at the point, then the real-number model with the logic unchanged (training from reset on both "

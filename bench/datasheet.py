@@ -9,7 +9,8 @@ Reads the run's report.json (its verdict), every bench run folder it left (spec/
 of a command bench, run.log of a deck bench: each printed "name = number" line), and, for what CI does
 not run, the recorded outputs of make targets named in RECORDED (each file a `signoff sim` output with
 a first line naming the command and commit that made it). The static parts come from the sources: the
-ports from netlist/rx_lane.sp and rtl/rx_logic.sv, the register map from rtl/regs.sv's header. Every
+ports from netlist/rx_lane.sp and rtl/rx_logic.sv, the register map and the training's phase table
+from the logic's reference manual docs/reference.md, the reset test's length from tests/cases/reset.toml. Every
 figure in the tables names its bench and corner, and is marked "schematic" (transistors, ngspice) or
 "model" (the real-number model) or "RTL" / "layout". A figure the tables need that the run did not print
 stops the script (exit 1): the datasheet is never written from part of a run.
@@ -65,7 +66,9 @@ CORNERS = ("tt", "ss", "ff")
 CORNER_WORDS = {"tt": "tt (0.70 V, 25 C)", "ss": "ss (0.665 V, 105 C, R and C +20 %)",
                 "ff": "ff (0.735 V, 0 C, R and C -20 %)"}
 # make targets run outside CI whose recorded outputs the datasheet reads: bench -> (file, what made it)
-RECORDED = {"lane20": ("docs/recorded/lane20_tt.txt", "`make lane20`, outside CI")}
+# bench -> (file, what made it, the corner it ran at)
+RECORDED = {"lane20": ("docs/recorded/lane20_tt.txt", "`make lane20`, outside CI", "tt"),
+            "lane_wire2x": ("docs/recorded/lane_wire2x_ss.txt", "`make lane-wire2x`, outside CI", "ss")}
 RECORDED_FROM = {}    # bench -> the recorded file's first lines (command, exit status, commit, date)
 
 
@@ -89,7 +92,7 @@ def read_run(run):
                 m = NUM.match(line.strip())
                 if m:
                     figs.setdefault(bench, {}).setdefault(where, {})[m[1]] = float(m[2])
-    for bench, (path, _) in RECORDED.items():
+    for bench, (path, _, where) in RECORDED.items():
         p = ROOT / path
         if not p.is_file():
             raise Missing(f"the recorded output {path} is missing")
@@ -101,7 +104,7 @@ def read_run(run):
         for line in text:
             m = NUM.match(line.strip())
             if m:
-                figs.setdefault(bench, {}).setdefault("tt", {})[m[1]] = float(m[2])
+                figs.setdefault(bench, {}).setdefault(where, {})[m[1]] = float(m[2])
     return figs
 
 
@@ -145,12 +148,46 @@ def ports_of(text, kind):
     return rows
 
 
+REFERENCE = ROOT / "docs" / "reference.md"
+
+
+def manual_table(heading):
+    """The first Markdown table under a heading of the reference manual (docs/reference.md), as its lines."""
+    lines = REFERENCE.read_text().splitlines()
+    try:
+        a = lines.index(heading)
+    except ValueError:
+        raise Missing(f"{REFERENCE.relative_to(ROOT)} has no heading {heading!r}")
+    i = a + 1
+    while i < len(lines) and not lines[i].startswith("|"):
+        if lines[i].startswith("#"):
+            break
+        i += 1
+    table = []
+    while i < len(lines) and lines[i].startswith("|"):
+        table.append(lines[i])
+        i += 1
+    if len(table) < 3:
+        raise Missing(f"{REFERENCE.relative_to(ROOT)}: no table under {heading!r}")
+    return table
+
+
 def register_map():
-    text = (ROOT / "rtl" / "regs.sv").read_text()
-    lines = text.splitlines()
-    a = next(i for i, l in enumerate(lines) if l.strip() == "// REGISTER MAP")
-    b = next(i for i, l in enumerate(lines) if l.startswith("// REASONS FOR THE COUNTS"))
-    return "\n".join(l[3:] if l.startswith("// ") else l[2:] for l in lines[a + 1:b]).rstrip()
+    return "\n".join(manual_table("### Register map"))
+
+
+def training_phases():
+    return "\n".join(manual_table("### Timing at the reset values"))
+
+
+def training_rules():
+    return "\n".join(manual_table("### Rules"))
+
+
+def reset_words():
+    """The reset test's words of training after the release (tests/cases/reset.toml)."""
+    with open(ROOT / "tests" / "cases" / "reset.toml", "rb") as f:
+        return tomllib.load(f)["run_wck_cycles"]
 
 
 def run_label(run):
@@ -231,11 +268,12 @@ def render(sheet, report, label):
     for name, d, w, c in ports_of((ROOT / "rtl" / "rx_logic.sv").read_text(), "sv"):
         add(f"| {name} | {d} | {w or '1'} | {c} |")
     add("")
-    add("## Register map (`rtl/regs.sv`)")
+    add("## Register map (`docs/reference.md`)")
     add("")
-    add("```")
+    add("Read through the register port (`reg_addr`, `reg_we`, `reg_wdata` on a rising wck edge, `reg_rdata` "
+        "combinational); every address reads 0 while the word domain is in reset.")
+    add("")
     add(register_map())
-    add("```")
     add("")
     add("## Training")
     add("")
@@ -244,11 +282,18 @@ def render(sheet, report, label):
         "refinement votes; TRIM[s]); `cal_err` if a search ends at a range end still leaning or sees data; "
         "(2) wait for data (the DAC moved off its null the way with room: idle stops toggling, data does not); "
         "(3) eye scan: 16 settings x 32 PI codes in serpentine order, errors counted over 64 words a point, "
-        "the error-free run found on the ring; the longest run wins, ties to the weaker boost; a best run under "
+        "the error-free run found on the ring; the longest run wins, and of settings tied at the longest run "
+        "the middle of the widest band of adjacent ones (an even band rounded to the weaker boost; of equally "
+        "wide bands the first); a best run under "
         "8 or of 32 sets `train_err`; (4) the PI walks one step at a time to the middle of the winning run "
         "(an even run's middle kept on its cleaner side); `done`. Every state has a time-out. The trained set "
         "(RESULT, TRIM[0..15], the live codes) holds in the registers until the next reset or restart "
-        "(`logic`, case set_held_until_reset).")
+        "(`logic`, case set_held_until_reset). Its rules and its phases at the registers' reset values "
+        "(`docs/reference.md`, \"Training\", which also gives the time-outs' widths):")
+    add("")
+    add(training_rules())
+    add("")
+    add(training_phases())
     add("")
     add("| figure | tt | ss | ff | limit | bench, kind |")
     add("|---|---|---|---|---|---|")
@@ -257,7 +302,7 @@ def render(sheet, report, label):
     row("offset beyond the trim range raises `cal_err`; within does not", lambda c: f"{s.i('model', c, 'trim_flag_beyond')}; {s.i('model', c, 'trim_flag_within')}",
         "1; 0", "`model`, model")
     add(f"| the logic's self-checking bench, failures / checks | {s.i('logic', 'tt', 'failures')} / {s.i('logic', 'tt', 'checks')} | | | 0 | `logic`, RTL (Verilator) |")
-    add(f"| the reset test: samples with an x or z bit / checks, from reset's assertion through 5000 words | {s.i('reset', 'tt', 'unknown_outputs')} / {s.i('reset', 'tt', 'checks')} | | | 0; >= 6000000 (project) | `reset`, RTL (Icarus) |")
+    add(f"| the reset test: samples with an x or z bit / checks, from reset's assertion through {reset_words()} words | {s.i('reset', 'tt', 'unknown_outputs')} / {s.i('reset', 'tt', 'checks')} | | | 0; >= 6000000 (project) | `reset`, RTL (Icarus) |")
     add("")
     add("## Trained codes of both channels")
     add("")
@@ -370,9 +415,15 @@ def render(sheet, report, label):
         "<= 0.03", "`wire2x`, model")
     row("return loss at wire = 2, dB", lambda c: s.f('rx_ac', f'{c}_wire_2', 'rl_worst_db', '{:.2f}'),
         "<= -10", "`rx_ac` at wire = 2, schematic")
-    add(f"| eye at the sampler input at wire = 2, long channel, ss: height mV, width UI | | "
-        f"{s.f('lane', 'ss_wire_2', 'eye_height_mv', '{:.1f}')}, {s.f('lane', 'ss_wire_2', 'eye_width_ui', '{:.3f}')} | | >= 60, >= 0.40 | `lane` at wire = 2, schematic |")
+    add(f"| eye at the sampler input at wire = 2, long channel, ss: height mV, width UI; bits in error / compared | | "
+        f"{s.f('lane_wire2x', 'ss', 'eye_height_mv', '{:.1f}')}, {s.f('lane_wire2x', 'ss', 'eye_width_ui', '{:.3f}')}; "
+        f"{s.i('lane_wire2x', 'ss', 'prbs_errors')} / {s.i('lane_wire2x', 'ss', 'prbs_bits')} | | >= 60, >= 0.40 | "
+        f"`lane` at wire = 2{' (recorded)' if 'lane_wire2x' in RECORDED_FROM else ''}, schematic |")
     add("")
+    if "lane_wire2x" in RECORDED_FROM:
+        add(f"The lane at wire = 2 runs outside CI (the whole CI's CPU budget does not hold it) and is recorded "
+            f"in `{RECORDED['lane_wire2x'][0]}` ({RECORDED_FROM['lane_wire2x']}).")
+        add("")
     add("## 20 Gb/s (stretch)")
     add("")
     where20 = "`lane20`" + (" (recorded)" if "lane20" in RECORDED_FROM else "")

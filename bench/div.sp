@@ -57,4 +57,17 @@ CL8 q8 vss 3f
 .meas tran q8x when v(q8)='vdd/2' cross=1 td=4.05n
 .meas tran div8_tcq_ps param='(q8x-c8)*1e12'
 
+* the analysis from a control block, so that the run's CPU time is read after it (bench/ngspice_cpu.sp
+* says why, below), then quit: after a control block's run, ngspice in batch mode measures once more at
+* its end, where every param measure prints "failed"; the run's elapsed time (its wall time for
+* bench/cpu_report.py)
+.control
+run
+rusage all
+.endc
+.include bench/ngspice_cpu.sp
+.control
+quit
+.endc
+
 .end

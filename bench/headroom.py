@@ -79,7 +79,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
 from mismatch import read_subckts  # noqa: E402  (the same netlist reader as the mismatch bench's)
 from benchlib import (ROOT, BenchError, env_setup, run_ngspice, boost_table, bench_clocks,  # noqa: E402
-                      cpu_seconds, wall_seconds)
+                      print_times)
 
 LEVELS = ["ctle", "la", "afe"]          # netlist/NAME.sp, children first
 SETTINGS = (0, 15)                      # boost settings of the two afe copies
@@ -396,8 +396,7 @@ def main(argv=None):
     for g in GROUPS:
         print(f"headroom_{g}_mv = {min(r['hr'] for r in counted if r['group'] == g) * 1e3:.1f}")
     print(f"headroom_devices = {len(counted)}")
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print_times()
     return 0
 
 
@@ -406,4 +405,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
+        print_times()
         sys.exit(1)

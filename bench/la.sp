@@ -137,7 +137,9 @@ let vd = v(inp)-v(inn)
 set vd63 = "$&vd"
 let dac_lsb_mv = abs($vd63 - $vd0)/63*1000
 echo "dac_lsb_mv = $&dac_lsb_mv"
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 .end

@@ -2,7 +2,7 @@
 """eurus-span bench `mismatch`: the input-referred offset before and after the offset trim, over at least
 100 mismatch samples at tt, each sampler apart, at the weakest (0) and the strongest (15) boost setting.
 
-    python3 bench/mismatch.py [--samples 100] [--jobs 3] [--png FILE] [--run-dir DIR_run] [--corner tt]
+    python3 bench/mismatch.py [--samples 100] [--jobs 1] [--png FILE] [--run-dir DIR_run] [--corner tt]
 
 Rows (signoff/eurus_span.toml): mismatch.offset_trimmed_mv <= 12 mV (worst |offset| over the samples,
 settings 0 and 15 and both samplers), mismatch.samples >= 100, mismatch.offset_untrimmed_mv reported.
@@ -74,16 +74,22 @@ offset_trimmed_mv (worst over samples, settings 0 and 15 and both samplers), off
 worst per sampler and per setting, dac_step_set0_mv and dac_step_set15_mv (the LA output's step per code
 at the trimmed code divided by G: median, and _worst_ the largest), range_end_searches (trims of settings
 0 and 15 at code 0 or 63; _all16 over every setting), cal_err_samples, zero_thr_mv and zero_offset_mv
-(the zero sample), viso_check_mv, and cpu_s (this process and every child: ngspice, Verilator). The run
-folder keeps samples.csv (every sample); --png FILE draws each sample's offsets before and after the trim.
+(the zero sample), viso_check_mv, and wall_s and cpu_s (this process and every child: ngspice, Verilator;
+printed on a failure too), after a '#' line that splits the CPU by run. The run folder keeps samples.csv
+(every sample); --png FILE draws each sample's offsets before and after the trim.
 
 Failure is loud: an ngspice error, abort or unfinished control script (benchlib.run_ngspice, its
 BAD_LOG), a delvtrand that did not reach its device, a missing or unparsed value, a Verilator build or run
 failure, a trim that does not end, a sweep that never crosses: the script exits non-zero.
-Workers (--jobs, default 3 or $MISMATCH_JOBS) run samples in parallel, each in its own sub-folder of the
-run folder with its own .spiceinit (num_threads=1); the results do not depend on their number. About 10
-CPU-s a sample: 100 samples took 959-1052 CPU-s in the CI runs on 7862c53 and 6913171 (16.0-17.5
-CPU-minutes, the Verilator build included), about 6 minutes on 3 workers.
+Workers (--jobs, default 1 or $MISMATCH_JOBS) run samples in parallel, each in its own sub-folder of the
+run folder with its own .spiceinit (num_threads=1); the results do not depend on their number. Under
+signoff the bench runs one worker and builds with Verilator at -j 1: a bench gets one core (design
+review R6-5); more workers are for runs by hand. About 14 CPU-s a sample, nearly three quarters of it
+the transients of run S: 46 BSIM-CMG devices evaluated at every step of at most 1 ps (four fifths of
+ngspice's time goes to the model and its libm calls; starting ngspice takes about 0.05 s). By hand at
+tt with one worker on 4555f8f: 1398 CPU-s (S's fine staircases 779, its coarse loops 234, A 160, B 141,
+the Verilator build 46). With noopiter first in DC_WAYS (two runs, side by side): B 114-117, A 151-155,
+and 1406-1427 CPU-s in all, the transients having grown 3-5 % with the load of the second run.
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
@@ -99,7 +105,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, reference_source, cpu_seconds, wall_seconds  # noqa: E402
+from benchlib import ROOT, FCLK, BenchError, env_setup, run_ngspice, read_wrdata, boost_table, reference_source, cpu_seconds, print_times  # noqa: E402
 
 # ---- the specification's figures and the bench's own choices (stated) ---------------------------------
 SIGMA_1FIN = 0.020          # V: threshold offset sigma of a one-fin device (specification)
@@ -116,16 +122,22 @@ VISO_CHECK_MAX = 0.25e-3    # V: largest allowed |composed V_iso - exact| (3 % o
 # from 0.46 mV to 0.01-0.04 mV at the same cost). The transients keep the default, as the lane does.
 DC_RELTOL = ".option reltol=1e-5"
 # DC decks: how ngspice reaches each operating point. An operating point from scratch (after a code or
-# setting change) sometimes ends its gmin stepping on a "singular matrix" warning, which the runner fails
+# setting change) sometimes ended its gmin stepping on a "singular matrix" warning, which the runner fails
 # on (never loosened): in one full run at sample 9 at la_out's bias node vbr with gmin stepping first
 # (noopiter), at sample 42 at an internal node of la_out's tail device with a 100 Mohm shunt on every node
 # (rshunt); each of those decks ran clean under another of the four ways below, and the same deck under
 # the same way fails again (ngspice is deterministic here). So a DC deck runs the first way; one that met
 # the warning runs again the next way, and so on; the way that ran clean is printed, and a deck that meets
-# it under all four fails the bench. None touches a tolerance: noopiter goes to gmin stepping at once,
+# it under all four fails the bench. None touches a tolerance: noopiter skips the first direct Newton,
 # and the shunt draws 7 nA at 0.7 V (1.3 uV across the LA's 182 ohm loads, about a two-hundredth of the
-# 0.25 mV V_iso check).
-DC_WAYS = [[], [".option noopiter"], [".option rshunt=1e8"], [".option rshunt=1e8", ".option noopiter"]]
+# 0.25 mV V_iso check). Since bench/reference.sp turned gmin stepping off (gminsteps=0), an operating
+# point without noopiter is a direct Newton from scratch, which failed at every operating point of these
+# decks (up to 100 iterations each), then source stepping; noopiter is that source stepping at once, so it
+# comes first (run B took about a fifth less CPU, run A 5-10 %). The source stepping starts from zero either
+# way, but its first factorisation then takes another pivot order, so the answer moves by nanovolts (V_iso
+# by 61 nV at most over the 101 samples): every trim, decision count and figure of the rows came out the
+# same, and samples.csv but for one step of one gain's last digit.
+DC_WAYS = [[".option noopiter"], [], [".option rshunt=1e8", ".option noopiter"], [".option rshunt=1e8"]]
 
 
 def run_dc(lines, ctl, wdir, name):
@@ -619,7 +631,7 @@ def build_tb(run_dir):
     for f in src:
         if not Path(f).is_file():
             raise BenchError(f"missing {f}")
-    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    cmd = ["verilator", "--binary", "--timing", "-j", "1", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
            "--top-module", "mismatch_tb", "--Mdir", str(obj), "-o", "tb_mismatch"] + src
     log = run_dir / "tb_build.log"
     with open(log, "w") as fh:
@@ -873,7 +885,7 @@ def plot(path, res, title):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--samples", type=int, default=100, help="mismatch samples (the row asks >= 100)")
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("MISMATCH_JOBS", "3")), help="parallel workers")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("MISMATCH_JOBS", "1")), help="parallel workers")
     ap.add_argument("--corner", default="tt", help="by hand only: the header's corner (the rows are at tt)")
     ap.add_argument("--run-dir", help="by hand only: the run folder, its name ending in _run (default build/mismatch_run)")
     ap.add_argument("--png", help="plot of each sample's offsets before and after the trim")
@@ -897,7 +909,9 @@ def main(argv=None):
           f"({len(ctx.design.afe_devs)} in the afe, {len(ctx.design.s0_devs)} in each sampler), sigma "
           f"{SIGMA_1FIN * 1e3:.0f} mV / sqrt(nfin); R codes {ctx.settings.rcodes} ({ctx.settings.path.name}); "
           f"run folder {run_dir}", flush=True)
+    cpu0 = cpu_seconds()
     ctx.tb = build_tb(run_dir)
+    cpu_build = cpu_seconds() - cpu0
     spinit = (run_dir / ".spiceinit").read_text()
     if "num_threads=1" not in spinit:
         raise BenchError("the run folder's .spiceinit does not set num_threads=1")
@@ -994,6 +1008,11 @@ def main(argv=None):
     csv = run_dir / "samples.csv"
     write_csv(csv, [zero] + res)
     print(f"# every sample in {csv}; wall {time.time() - t_start:.0f} s with {args.jobs} workers")
+    runs = {k: sum(r["cpu"][k] for r in [zero] + res) for k in ("a", "s", "b")}
+    s_loop = sum(r["s_res"]["cpu_loop"] for r in [zero] + res)
+    print(f"# CPU-s over the {len(res) + 1} samples: run A {runs['a']:.0f}, S {runs['s']:.0f} "
+          f"(coarse loops {s_loop:.0f}, fine staircases {runs['s'] - s_loop:.0f}), B {runs['b']:.0f} (ngspice); "
+          f"the trims {sum(r['cpu']['t'] for r in [zero] + res):.0f} s of wall; the Verilator build {cpu_build:.0f}")
     if args.png:
         import textwrap
         made = time.strftime("%Y-%m-%d %H:%M")
@@ -1002,8 +1021,6 @@ def main(argv=None):
                  f"{cmd}\n{made}")
         plot(Path(args.png), res, title)
         print(f"# plot {args.png}")
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
@@ -1013,3 +1030,6 @@ if __name__ == "__main__":
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # a failed run's time too: bench/cpu_report.py reads these two lines from every run
+        print_times()

@@ -75,7 +75,9 @@ while k lt 65
   let k = k + 1
 end
 echo "pi_bench_done = 1"
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 .end

@@ -123,7 +123,9 @@ let code = (v(pi0) + 2*v(pi1) + 4*v(pi2) + 8*v(pi3) + 16*v(pi4) + 32*v(pi5))/vdd
 wrdata pi_step_wave.txt v(ck) v(ckb) v(ck4) v(ck2) v(xclk.piop) v(xclk.pion) code
 let tend_ns = tend*1e9
 echo "pi_step_sim_end_ns = $&tend_ns"
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 .end

@@ -236,7 +236,9 @@ echo "boost_min_db = $&bmin"
 echo "boost_max_db = $&bmax"
 echo "cin_extra_ff = $&cex"
 echo "iso_feedthrough_db = $&ftw"
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 .end

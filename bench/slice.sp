@@ -102,8 +102,10 @@ let slice_power_uw = pslice_avg*1e6
 let div_power_uw = pdiv_avg*1e6
 print slice_power_uw div_power_uw
 wrdata slice_wave.txt v(ck) v(ck4) v(ck2) v(ck2g) v(xslice.r0) v(xslice.r1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-* the run's elapsed time (one thread: its CPU time), read by bench/cpu_report.py
+* the run's elapsed time (its wall time for bench/cpu_report.py)
 rusage all
 .endc
+* the run's CPU time, as the kernel counts it (bench/ngspice_cpu.sp says why), last
+.include bench/ngspice_cpu.sp
 
 .end

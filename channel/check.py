@@ -40,6 +40,7 @@ BAND = (0.05e9, 16e9)
 
 def fail(msg):
     print(f"channel/check.py: FAIL: {msg}", file=sys.stderr)
+    R.print_times()
     sys.exit(1)
 
 
@@ -199,8 +200,7 @@ def main():
     print(f"long_skrf_error_db = {figs['long_skrf_error_db']:.3f}")
     print(f"short_skrf_error_db = {figs['short_skrf_error_db']:.3f}")
     print(f"pulse_fft_error_pct = {figs['pulse_fft_error_pct']:.3f}")
-    print(f"wall_s = {R.wall_seconds():.1f}")
-    print(f"cpu_s = {R.cpu_seconds():.1f}")
+    R.print_times()
 
 
 def make_plot(curves):

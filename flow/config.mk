@@ -31,6 +31,12 @@ export ABC_CLOCK_PERIOD_IN_PS = 500
 # slow corner by 20-50 ps after every repair, and the repair ran for half an hour.
 export ASAP7_USE_VT = LVT
 
+# Cells the flow must not use: the platform's own list ($FLOW_HOME/platforms/asap7/config.mk), repeated
+# because the platform's config assigns DONT_USE_CELLS after this file (hence `override`), and the two
+# true-Q flip-flops DFFHQx4 and DFFLQx4, so that the flip-flops map to DFFHQNx1 (the x4 cells are 25 %
+# larger than DFFHQNx1 and drive what only a single load needs).
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7* DFFLQx4_ASAP7*
+
 # Synthesis maps to the slow (WC: SS, 0.63 V, 100 C) library; placement, the tree and routing repair
 # both the slow and the fast (BC: FF, 0.77 V, 25 C) corners (signoff help closing, asap7).
 export CORNER = WC

@@ -14,8 +14,8 @@ noise, the 16 GHz noise bandwidth, the UI and the far end's source (0.4 V open c
 edges, 50 ohm and 150 fF a side, from bench/benchlib.py); the bench clocks' levels are read from bench/clocks.sp
 at run time. Every other number is simulated.
 
-The runs (each prints its CPU seconds; ngspice single-threaded, at most two at once; about 3 CPU-min a
-corner in all):
+The runs (each prints its CPU seconds; ngspice single-threaded, one run at a time: a bench gets one core;
+about 3 CPU-min a corner in all):
   chan_ac   far end (50 ohm + 150 fF a side) -> long / short channel -> pads loaded by the afe at boost
             setting 10 (rx_term, rx_iso off, CTLE, LA, os_dac at 32, bias): AC on a linear grid (31.25 MHz
             to 160 GHz), V(pad) / V(source); times the trapezoid pulse's spectrum, IFFT -> ch_long_p,
@@ -41,8 +41,9 @@ corner in all):
   samp_*    copies of the sampler on an input step shaped like the LA's output (its common mode, its
             limited swing, its linear edge), clocked by ck's own edge from the pi run; the step time at
             which the decision flips, by a coarse and then a fine sweep -> samp_ap.
-  check     self-check: far end + long channel + afe at setting 10, one +1 bit, transient; the pulse at
-            the LA input against ch_long_p convolved with fe_h_10 (peak, its time, rms over -4..+8 UI).
+  check     self-check (only when asked: the bench `model` and this script by hand print it): far end +
+            long channel + afe at setting 10, one +1 bit, transient; the pulse at the LA input against
+            ch_long_p convolved with fe_h_10 (peak, its time, rms over -4..+8 UI).
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
@@ -50,9 +51,7 @@ import argparse
 import math
 import re
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -80,7 +79,7 @@ T_CH = 32e-9                # channel AC window: 1/df (long flight 5.7 ns plus i
 T_FE = 8e-9                 # front-end AC window: 1/df (CTLE and LA responses die within 2 ns)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice"]
 CPU = {}                    # run name -> CPU seconds of its ngspice child
-_cpu_lock = threading.Lock()
+PROGRESS = None             # a caller's hook, called with (run name, CPU seconds) after each run
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -89,9 +88,10 @@ _cpu_lock = threading.Lock()
 def ngspice(deck, run_dir, name, timeout=900):
     """benchlib's runner (its log checks), with the ngspice child's CPU time recorded and printed."""
     text, cpu = benchlib.run_ngspice(deck, run_dir, name, timeout=timeout)
-    with _cpu_lock:
-        CPU[name] = cpu
+    CPU[name] = cpu
     print(f"# run {name}: {cpu:.1f} CPU-s", flush=True)
+    if PROGRESS:
+        PROGRESS(name, cpu)
     return text
 
 
@@ -841,50 +841,10 @@ def fmt(name, vals):
     return f"{name} {len(vals)} " + " ".join(body) + "\n"
 
 
-def write_params(run_dir, header, netlist, vdd, corner, out_path):
-    run_dir, out_path = Path(run_dir), Path(out_path)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    ctx = SimpleNamespace(run_dir=run_dir, header=Path(header), netlist=Path(netlist), vdd=float(vdd), corner=corner)
-    spiceinit = run_dir / ".spiceinit"
-    if not spiceinit.is_file() or "num_threads=1" not in spiceinit.read_text():
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        spiceinit.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    CPU.clear()
-    t_start = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        # at most two ngspice runs at once: la first (the PI's data inputs need its output common mode)
-        f_la = pool.submit(run_la, ctx)
-        f_ch = pool.submit(run_chan, ctx)
-        la = f_la.result()
-        diff = float(la["vout"][-1])             # a limited +1 at the sampler inputs
-        f_pi = pool.submit(run_pi, ctx, la["out_cm"], diff)
-        f_fe = pool.submit(run_fe, ctx)
-        f_dac = pool.submit(run_dac, ctx)
-        ch = f_ch.result()
-        fe = f_fe.result()
-        la["dac"], la["dac_span"] = f_dac.result()
-        # stage 3: the self-check (needs the flight time) and the sampler (needs ck's edge)
-        flight = ch["long"]["t0"]
-        f_ck = pool.submit(run_check, ctx, 50e-12, flight)
-        pi = f_pi.result()
-        # LA-like input for the sampler: the limited swing, the output common mode, the LA's edge (its
-        # linear step's 20-80 % time / 0.6 as a 0-100 % ramp)
-        la["swing"] = float(la["vout"][-1] - la["vout"][0])
-        step = np.cumsum(fe["la_h"])
-        t20 = np.interp(0.2, step, np.arange(len(step)) * DT)
-        t80 = np.interp(0.8, step, np.arange(len(step)) * DT)
-        t_ramp = (t80 - t20) / 0.6
-        f_sa = pool.submit(run_samp, ctx, la, pi["edge"], t_ramp)
-        chk, t_e = f_ck.result()
-        f_kk = pool.submit(run_kick, ctx, pi["edge"])
-        flip, undecided, coarse_gap = f_sa.result()
-        kick, kick_spread, kick_peak = f_kk.result()
-    wall = time.time() - t_start
-
-    # ---- derived figures
-    tot, ctle_n, la_only = la_noise(la, fe)
-    samp_ap = flip - 0.0                         # the clock's vdd/2 crossing is at T_C: steps are relative to it
-    # self-check: composed pulse at the LA input vs the transistor transient
+def self_check(ch, fe, chk, t_e):
+    """The self-check's figures: the composed pulse at the LA input (ch_long_p convolved with the setting's
+    taps) against the transistor transient of run_check, and the channel pulse against its pad
+    differential."""
     S = S_CHECK
     comp = np.convolve(ch["long"]["p"], fe["h"][S])
     t_comp = ch["long"]["t0"] + fe["t0"][S] + np.arange(len(comp)) * DT
@@ -897,20 +857,75 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
     rms_err = float(np.sqrt(np.mean((np.interp(tg, t_comp, comp) - np.interp(tg, tt, v)) ** 2)) / pk_x)
     # the pad itself: the channel pulse against the transient's pad differential
     vpad = chk["vpad"] - chk["vpad"][0]
-    tpad = ch["long"]["t0"] + np.arange(len(ch["long"]["p"])) * DT
     pad_pk_err = abs(ch["long"]["peak"] - float(vpad.max())) / float(vpad.max())
     pad_tp_err = abs(ch["long"]["tpeak"] - float(tt[np.argmax(vpad)]))
+    cursors = [float(np.interp(tp_x + k * UI, tt, v)) for k in (-1, 1, 2)]
+    return dict(pk_m=pk_m, tp_m=tp_m, pk_x=pk_x, tp_x=tp_x, cursors=cursors,
+                check_peak_err_pct=abs(pk_m - pk_x) / pk_x * 100, check_peak_time_err_ps=abs(tp_m - tp_x) * 1e12,
+                check_rms_err_pct=rms_err * 100, check_pad_peak_err_pct=pad_pk_err * 100,
+                pad_time_err_ps=pad_tp_err * 1e12)
 
-    ui_cursors = [float(np.interp(tp_x + k * UI, tt, v)) for k in (-1, 1, 2)]
+
+def print_self_check(c):
+    """The self-check's lines as this script prints them (figures as name = number)."""
+    print(f"# self-check, setting {S_CHECK}, LA input: composed peak {c['pk_m'] * 1e3:.2f} mV at {c['tp_m'] * 1e12:.1f} ps, "
+          f"transistors {c['pk_x'] * 1e3:.2f} mV at {c['tp_x'] * 1e12:.1f} ps; cursors -1/+1/+2 (transistor) "
+          + " ".join(f"{x * 1e3:.2f}" for x in c["cursors"]) + " mV")
+    print(f"# rms error over -4..+8 UI about the peak, of the peak; the channel pulse against the pad's "
+          f"transient: peak time {c['pad_time_err_ps']:.2f} ps apart")
+    print(f"check_peak_err_pct = {c['check_peak_err_pct']:.2f}")
+    print(f"check_peak_time_err_ps = {c['check_peak_time_err_ps']:.2f}")
+    print(f"check_rms_err_pct = {c['check_rms_err_pct']:.2f}")
+    print(f"check_pad_peak_err_pct = {c['check_pad_peak_err_pct']:.2f}")
+
+
+def write_params(run_dir, header, netlist, vdd, corner, out_path, check=False):
+    """The block runs at one corner, one ngspice run at a time, and the parameter file; with check, the
+    self-check run too (its figures printed and returned under "check", else None)."""
+    run_dir, out_path = Path(run_dir), Path(out_path)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ctx = SimpleNamespace(run_dir=run_dir, header=Path(header), netlist=Path(netlist), vdd=float(vdd), corner=corner)
+    spiceinit = run_dir / ".spiceinit"
+    if not spiceinit.is_file() or "num_threads=1" not in spiceinit.read_text():
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        spiceinit.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    CPU.clear()
+    t_start = time.time()
+    # one run at a time, in the order of their needs: the PI's data inputs need the LA's output common
+    # mode, the self-check the flight time, the sampler and the kick ck's edge from the pi run
+    la = run_la(ctx)
+    ch = run_chan(ctx)
+    diff = float(la["vout"][-1])             # a limited +1 at the sampler inputs
+    pi = run_pi(ctx, la["out_cm"], diff)
+    fe = run_fe(ctx)
+    la["dac"], la["dac_span"] = run_dac(ctx)
+    chk = run_check(ctx, 50e-12, ch["long"]["t0"]) if check else None
+    # LA-like input for the sampler: the limited swing, the output common mode, the LA's edge (its
+    # linear step's 20-80 % time / 0.6 as a 0-100 % ramp)
+    la["swing"] = float(la["vout"][-1] - la["vout"][0])
+    step = np.cumsum(fe["la_h"])
+    t20 = np.interp(0.2, step, np.arange(len(step)) * DT)
+    t80 = np.interp(0.8, step, np.arange(len(step)) * DT)
+    t_ramp = (t80 - t20) / 0.6
+    flip, undecided, coarse_gap = run_samp(ctx, la, pi["edge"], t_ramp)
+    kick, kick_spread, kick_peak = run_kick(ctx, pi["edge"])
+    wall = time.time() - t_start
+
+    # ---- derived figures
+    tot, ctle_n, la_only = la_noise(la, fe)
+    samp_ap = flip - 0.0                         # the clock's vdd/2 crossing is at T_C: steps are relative to it
+    checked = self_check(ch, fe, *chk) if chk else None
 
     # ---- the file
     made = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     hdr = [f"# eurus-span model parameters, corner {corner}, vdd {ctx.vdd} V, written {made}",
            f"# by: python3 model/blocks.py (header {ctx.header}, cells {ctx.netlist})",
            "# runs: chan_ac (ch_*), fe_ac (fe_*, la_gain, la_h), la (la_vin/la_vout, la_noise), dac (dac_v), "
-           "pi (pi_ck, pi_ckb), samp_coarse + samp_fine (samp_ap), kick (kick_t0, kick_v); check: the self-check",
-           f"# self-check (far end + long channel + afe at setting {S_CHECK}, transistors, against ch_long_p "
-           f"convolved with fe_h_{S_CHECK}): see the script's printout",
+           "pi (pi_ck, pi_ckb), samp_coarse + samp_fine (samp_ap), kick (kick_t0, kick_v)"
+           + ("; check: the self-check" if checked else ""),
+           (f"# self-check (far end + long channel + afe at setting {S_CHECK}, transistors, against ch_long_p "
+            f"convolved with fe_h_{S_CHECK}): see the script's printout" if checked else
+            "# self-check: not run (the bench `model` runs it)"),
            f"# channel pulses loaded by the afe at setting {S_CHECK}; input admittance of any setting within "
            f"{fe['ydiff'] * 100:.2f} % of it over 0-16 GHz",
            f"# la_noise: the afe's own noise (CTLE {ctle_n * 1e3:.3f} mV, LA and the rest {la_only * 1e3:.3f} mV) "
@@ -996,13 +1011,8 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
           f"swing {la['swing'] * 1e3:.0f} mVppd at cm {la['out_cm']:.3f} V; {undecided} undecided copies in the fine sweep")
     print(f"flight_long_ns = {ch['long']['t0'] * 1e9:.4f}   # t0 of the long pulse; peak at {ch['long']['tpeak'] * 1e9:.4f} ns")
     print(f"flight_short_ns = {ch['short']['t0'] * 1e9:.4f}   # peak at {ch['short']['tpeak'] * 1e9:.4f} ns")
-    print(f"# self-check, setting {S_CHECK}, LA input: composed peak {pk_m * 1e3:.2f} mV at {tp_m * 1e12:.1f} ps, "
-          f"transistors {pk_x * 1e3:.2f} mV at {tp_x * 1e12:.1f} ps; cursors -1/+1/+2 (transistor) "
-          + " ".join(f"{c * 1e3:.2f}" for c in ui_cursors) + " mV")
-    print(f"check_peak_err_pct = {abs(pk_m - pk_x) / pk_x * 100:.2f}")
-    print(f"check_peak_time_err_ps = {abs(tp_m - tp_x) * 1e12:.2f}")
-    print(f"check_rms_err_pct = {rms_err * 100:.2f}   # -4..+8 UI about the peak, of the peak")
-    print(f"check_pad_peak_err_pct = {pad_pk_err * 100:.2f}   # time {pad_tp_err * 1e12:.2f} ps")
+    if checked:
+        print_self_check(checked)
     for k in sorted(CPU):
         print(f"# cpu {k}: {CPU[k]:.1f} s")
     total = sum(CPU.values())
@@ -1010,7 +1020,7 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path):
     print(f"# wall {wall:.0f} s")
     if total > 180:
         print("# warning: block runs above the 3 CPU-minute budget", file=sys.stderr)
-    return dict(total_cpu=total, check_peak_err=abs(pk_m - pk_x) / pk_x)
+    return dict(total_cpu=total, check=checked)
 
 
 def main(argv=None):
@@ -1021,7 +1031,7 @@ def main(argv=None):
     try:
         run_dir, header, netlist, vdd, corner = benchlib.env_setup("blocks", a.corner)
         out = Path(a.out) if a.out else run_dir / "model_params.txt"
-        write_params(run_dir, header, netlist, vdd, corner, out)
+        write_params(run_dir, header, netlist, vdd, corner, out, check=True)
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ module far_end;
   real    word_s, word_ps;             // one 32-bit word: 32 UI (2 ns at 16 Gb/s, 1.6 ns at 20 Gb/s)
   longint nwords;                      // words written
 
-  prbs_gen u_gen (.clk(clk), .rst_n(rst_n), .sel31(sel31), .word(word));
+  prbs_gen u_gen (.clk(clk), .srst_n(rst_n), .sel31(sel31), .word(word));
 
   // write word j into the ring: idle, or the generator's next word (clocked here)
   task automatic put_word(longint j);
@@ -46,9 +46,10 @@ module far_end;
     first_data = longint'($ceil(idle_s / word_s)) * 32;
     nbits = 0;
     for (int i = 0; i < RING; i++) begin a[i] = 0; ar[i] = 0.0; end
-    // a reset edge (asserted, then released) for the generator's asynchronous reset
+    // the generator's reset is synchronous: one clock edge while it is held
     #0.001 rst_n = 1'b0;
-    #0.001 rst_n = 1'b1;
+    clk = 1'b1; #0.001 clk = 1'b0;
+    rst_n = 1'b1;
     #0.001;
     put_word(0);
     put_word(1);

@@ -5,7 +5,8 @@
     from rnm import run_model; res = run_model(params_path, run_dir)
 
 Builds the model (model/*.sv around rtl/rx_logic.sv, unchanged) with Verilator in DIR/obj (no cache
-outside DIR; verilator and make at -j 2), runs the training cases below (two at a time), reads each
+outside DIR; verilator and make at -j 1: a bench gets one core), runs the training cases below (one at
+a time; a caller that runs several parameter files gives run_model the binary it built once), reads each
 case's results as the bench top prints them (the trained codes come through rx_logic's register port),
 and works out the figures. Every case runs with the model's noise (the pad's 2 mV through each
 setting's response, fe_noise, and la_noise, at the decision node: the LA input through the LA's
@@ -146,13 +147,13 @@ def build(run_dir, log):
     if missing:
         raise ModelError(f"missing sources: {missing}")
     env = dict(os.environ, CCACHE_DISABLE="1", OBJCACHE="")
-    cmd = ["verilator", "-j", "2", "--cc", "--exe", "--main", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    cmd = ["verilator", "-j", "1", "--cc", "--exe", "--main", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
            "--unroll-count", "4", "--top-module", "tb_top", "-Mdir", str(obj)] + [str(s) for s in srcs]
     with open(log, "w") as f:
         r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=run_dir)
         if r.returncode:
             raise ModelError(f"verilator failed (exit {r.returncode}), see {log}")
-        r = subprocess.run(["make", "-j2", "-s", "-C", str(obj), "-f", "Vtb_top.mk", "OPT_FAST=-O2",
+        r = subprocess.run(["make", "-j1", "-s", "-C", str(obj), "-f", "Vtb_top.mk", "OPT_FAST=-O2",
                             "OPT_SLOW=-O1", "OPT_GLOBAL=-O1"], stdout=f, stderr=subprocess.STDOUT, env=env)
         if r.returncode:
             raise ModelError(f"C++ build failed (exit {r.returncode}), see {log}")
@@ -192,7 +193,7 @@ def parse_case(text):
             runs[int(k[4:])] = (int(ln), int(st))
         elif k.startswith("scan_"):
             scan[int(k[5:])] = None if v.startswith("none") else int(v, 16)
-        elif k in ("case", "cause", "eye_map"):
+        elif k in ("case", "cause", "trained_run"):
             res[k] = v
         elif k == "decisions":
             res[k] = [int(x) for x in v.split()]
@@ -239,8 +240,9 @@ def margin_from_bathtub(path, ui):
     return out, (ph, b0, b1)
 
 
-def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_quiet=False, wave_case="a"):
-    """Build the model, run the cases, return a dict of figures and per-case results."""
+def run_model(params_path, run_dir, case_list=None, jobs=1, verbose=True, iso_quiet=False, wave_case="a", exe=None):
+    """Build the model (or take exe, a binary build() made: the build reads no parameter file), run the
+    cases, return a dict of figures and per-case results."""
     t_wall = time.time()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     params_path = Path(params_path).resolve()
@@ -261,9 +263,12 @@ def run_model(params_path, run_dir, case_list=None, jobs=2, verbose=True, iso_qu
     say(f"rnm: the weakest setting (highest fe_gdc) is {sw}; its trim range at the pad {rng * 1e3:.3f} mV; trim_within offset "
         f"{cdefs['f_long']['off_mv']:+.3f} mV, trim_beyond {cdefs['g_long']['off_mv']:+.3f} mV; "
         f"sampler offsets +-{SAMPLER_OFF_MV} mV at the sampler input")
-    exe = build(run_dir, run_dir / "build_log.txt")
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"rnm: built in {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f} CPU-s")
+    if exe is None:
+        exe = build(run_dir, run_dir / "build_log.txt")
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        say(f"rnm: built in {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f} CPU-s")
+    else:
+        say(f"rnm: the model built before, {exe}")
 
     # run the cases, `jobs` at a time
     results, pending, running = {}, list(names), []

@@ -45,7 +45,7 @@ if __name__ == "__main__":
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from benchlib import (ROOT, LEAVES, UI, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
                       crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
-                      boost_table, cpu_seconds, wall_seconds, VSRC_OD, EDGE, supplies, clock_levels,
+                      boost_table, print_times, VSRC_OD, EDGE, supplies, clock_levels,
                       clock_sources)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice", "rx_lane"]     # netlist/NAME.sp, children first
 SETTLE_BITS = 16            # bits after the pattern reaches the pad that neither the eye nor the count uses
@@ -280,14 +280,26 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, cl
     return "\n".join(lines) + "\n"
 
 
+WIRE_PARAM = re.compile(r"(?im)^\.param\s+wire\s*=\s*([\d.]+)")
+
+
 def lane(args):
-    run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
+    run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner, args.wire)
+    wire = WIRE_PARAM.findall(header.read_text())
+    if os.environ.get("SIGNOFF_DIR") and wire and float(wire[-1]) != 1.0:
+        # the locked stretch rows eye_height_long_wire2x and eye_width_long_wire2x (gating nothing) ask
+        # for this run at ss; it leaves CI as `lane20` did (issue "CI within its time", item 5). main()
+        # prints the refusal's own time, as it does for every failed run.
+        raise BenchError(f"the lane at wire = {wire[-1]} runs outside CI: `make lane-wire2x` records it in "
+                         "docs/recorded/lane_wire2x_ss.txt (the whole CI's 200 CPU-minutes do not hold it; "
+                         "its stretch rows stand on signoff/pending with the recorded figures)")
     standins = parse_standin(args.standin)
     cells, n_standin = cells_copy(netlist, standins, run_dir)
     levels = level_files(args)
     chan = channel_file(args)
     clk = clock_levels()
     t_start = time.time()
+    progress(f"lane at {corner} in {run_dir}: block runs, training, the transient, the comparison")
     if args.codes:
         # by hand only: codes from a file (bench/sweep.py's tt sweep, a design aid), never signed off
         codes, res_m = read_codes(args.codes), None
@@ -298,6 +310,8 @@ def lane(args):
         res_m = model_run(run_dir, header, netlist, vdd, corner, cases=["a"])
         codes = trained_codes(res_m)
 
+    if res_m is not None:
+        progress(f"trained at {corner}: setting {codes['boost']}, PI {codes['pi']}, DAC {codes['dac']}")
     flight, hdc = flight_time(run_dir, header, chan)
     t0 = PATTERN_T0              # the pattern starts at once from zero differential; the pads see the flight time idle (R3-5)
     nbits = args.bits
@@ -308,7 +322,17 @@ def lane(args):
         (text, dt) = ("", 0.0)
         print("# ANALYSIS ONLY of an earlier run's lane.dat: not a bench result", file=sys.stderr)
     else:
-        text, dt = run_ngspice(deck, run_dir, "lane", timeout=args.minutes * 60)
+        progress(f"transient: the whole lane in transistors, {nbits} bits, {tstop * 1e9:.2f} ns to simulate "
+                 f"(about one CPU-second a bit)")
+        t_tran = time.time()
+
+        def said(t_sim):
+            if t_sim is not None:
+                progress(f"transient: {t_sim * 1e9:.2f} of {tstop * 1e9:.2f} ns simulated, "
+                         f"{time.time() - t_tran:.0f} s")
+        text, dt = run_ngspice(deck, run_dir, "lane", timeout=args.minutes * 60, progress=said if PROGRESS else None)
+        progress(f"transient done: {dt:.0f} CPU-s")
+    progress("comparison: the bits at d[7:0] against those sent, the eye, the energy, the model's eye")
     d = read_wrdata(run_dir / "lane.dat")
     t = d["time"]
     if t[-1] < tstop * (1 - 1e-6):
@@ -346,8 +370,7 @@ def lane(args):
         print(f"model_clock_path_error_180_ps = {cmp['clock_path_err_180_ps']:.3g}")
         print(f"model_data_path_error_ps = {cmp['data_path_err_ps']:.3g}")
     print(f"lane_run_s = {time.time() - t_start:.0f}")
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print_times()
     if args.png:
         made = time.strftime("%Y-%m-%d %H:%M")
         what = "all leaves transistors" if not standins else f"stand-ins: {','.join(standins)}"
@@ -357,6 +380,7 @@ def lane(args):
         eye_png(d, res, Path(args.png), title, args)
     if not res["locked"]:
         print("# the comparison never locked", file=sys.stderr)
+    progress(f"done: {res['prbs_errors']} errors in {res['prbs_bits']} bits, {time.time() - t_start:.0f} s")
     return 3 if args.analyse_only else 0
 
 
@@ -514,26 +538,44 @@ def _model_modules():
     return blocks, rnm
 
 
-def model_run(run_dir, header, netlist, vdd, corner, cases=None, wave_case="a"):
-    """Block runs of the transistor cells at this corner, then the real-number model with the RTL
-    unchanged: training from reset on the cases given (all by default). The block runs' own report goes
-    to blocks.log in the run folder; figures printed here come from the model's results."""
+PROGRESS = False            # --progress (make lane): a line at each phase for a user at the terminal
+
+
+def progress(msg):
+    """A line of progress (--progress only: under signoff the benches print what they always printed)."""
+    if PROGRESS:
+        print(f"-- {time.strftime('%H:%M:%S')} {msg}", flush=True)
+
+
+def model_run(run_dir, header, netlist, vdd, corner, cases=None, wave_case="a", exe=None, check=False):
+    """Block runs of the transistor cells at this corner (with check, the self-check too), then the
+    real-number model with the RTL unchanged (exe: a binary rnm.build() made, else built here): training
+    from reset on the cases given (all by default). The block runs' own report goes to blocks.log in the
+    run folder; figures printed here come from the model's results."""
     import contextlib
     blocks, rnm = _model_modules()
     bdir = run_dir / "blocks"
     bdir.mkdir(parents=True, exist_ok=True)
     (bdir / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
     params = run_dir / "model_params.txt"
+    progress(f"block runs at {corner}: the cells in ngspice one run at a time, a few CPU-minutes "
+             f"(report in {run_dir / 'blocks.log'})")
+    out = sys.stdout
+    blocks.PROGRESS = (lambda name, cpu: print(f"-- {time.strftime('%H:%M:%S')} block run {name}: {cpu:.0f} CPU-s",
+                                               file=out, flush=True)) if PROGRESS else None
     with open(run_dir / "blocks.log", "w") as log, contextlib.redirect_stdout(log):
-        blocks.write_params(bdir, header, netlist, vdd, corner, params)
+        res_b = blocks.write_params(bdir, header, netlist, vdd, corner, params, check=check)
     if not params.is_file():
         raise BenchError("the block runs wrote no model_params.txt (see blocks.log)")
+    progress(f"training: the model with the RTL (Verilator), case{'s' if not cases or len(cases) > 1 else ''} "
+             f"{', '.join(cases) if cases else 'all'}, one at a time")
     try:
-        res = rnm.run_model(params, run_dir / "rnm", cases, verbose=False, wave_case=wave_case)
+        res = rnm.run_model(params, run_dir / "rnm", cases, verbose=False, wave_case=wave_case, exe=exe)
     except rnm.ModelError as err:
         raise BenchError(f"model: {err}")
     res["params"] = rnm.read_params(params)
     res["params_path"] = params
+    res["blocks"] = res_b
     for name, r in res["cases"].items():
         print(f"# model case {name}: {r['cfg']['channel']}, finished {r.get('finished')} done {r.get('done')} "
               f"cal_err {r.get('cal_err')} train_err {r.get('train_err')} time {r.get('train_time_us')} us, "
@@ -580,8 +622,11 @@ def model(args):
     """Bench `model`: block runs, the model with the RTL, training on both channels, the trim cases and
     the bathtub at the long channel's trained codes."""
     run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
-    res = model_run(run_dir, header, netlist, vdd, corner)
+    res = model_run(run_dir, header, netlist, vdd, corner, check=True)
     fig = res["figures"]
+    # the block runs' self-check (one bit through the long channel into the afe in transistors against
+    # the model's composed pulse), printed by this bench alone
+    _model_modules()[0].print_self_check(res["blocks"]["check"])
     # one trained set per channel, from reset, read back from the registers (cases a and c); a case that
     # did not end done prints what it has and fails below through its flags
     for ch, case in (("long", "a"), ("short", "c")):
@@ -617,8 +662,7 @@ def model(args):
         print(f"# bathtub written to {args.png_bathtub}")
     if args.png_trace:
         trace_png(res, Path(args.png_trace), corner, made)
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print_times()
     if missing:
         raise BenchError(f"the model gave no figure for {missing}")
     return 0
@@ -715,7 +759,11 @@ AFE_CLOCK_START = 100e-12   # both sampler clocks are held low (precharge) until
 def sampler_clock(pts_edge, t_rise0, tclk, tstop, t_start):
     """PWL of an ideal sampler clock (model/blocks.py's replayed_clock: the pi run's settled ck edge) with
     a rise at every t_rise0 + n tclk after t_start whose edge ends within the run. Returns (PWL text, the
-    rise times)."""
+    rise times). A PWL voltage source makes each of its points a breakpoint (about 50 a clock period),
+    where ngspice cuts its step: afe_short costs about 3.5 times the lane's CPU a device and step (design
+    review R6-5). The same points as a behavioural pwl(time) source, which sets no breakpoints, cut the
+    transient about four times but moved the printed eye beyond the datasheet check's tolerance at tt and
+    ff (docs/failures.md, "CI within its time"), so the breakpoints stay."""
     blocks, _ = _model_modules()
     n0 = int(np.ceil((t_start + 25e-12 - t_rise0) / tclk))
     n1 = int(np.ceil((tstop - 25e-12 - t_rise0) / tclk))
@@ -746,6 +794,11 @@ def afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, 
               f"Vck ck 0 PWL({ck_pwl})", f"Vckb ckb 0 PWL({ckb_pwl})"]
     blocks, _ = _model_modules()
     lines += [blocks.precharge_nodeset([("xs0", "s0p", "s0n", 0), ("xs180", "s1p", "s1n", 0)])]
+    # the lane's maximum step, 1 ps. The eye printed at the sampler input moves by up to 1.5 % in height
+    # and 0.008 UI in width with the time grid alone (these clocks' breakpoints against a pwl(time) source
+    # at 1, 0.5 or 0.25 ps, at tt, ss and ff; sp-sn within 0.4 mV rms of each other): its worst bit lies
+    # at the samplers' kickback, and the bench's alignment takes the best of a 0.5 ps grid, where a flat
+    # correlation peak can pick the neighbouring point
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {tstop:.6e} 0 1p",
               "let vpad = v(padp)-v(padn)", "let vsamp = v(sp)-v(sn)",
@@ -815,8 +868,7 @@ def afe_short(args):
     print(f"model_eye_error_pct = {abs(out_m['samp_err_signed_pct']):.3g}")
     print(f"model_eye_error_signed_pct = {out_m['samp_err_signed_pct']:.3g}")
     print(f"afe_short_run_s = {time.time() - t_start:.0f}")
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print_times()
     if args.png:
         made = time.strftime("%Y-%m-%d %H:%M")
         title = (f"eurus-span afe_short, sampler input sp-sn, {corner}, short channel, transistors (afe + samplers)\n"
@@ -848,17 +900,23 @@ def header_with_wire(header, wire, out):
 
 def wire2x(args):
     """Bench wire2x: in one run, the model's block runs and its training on the long channel (case a)
-    with the bathtub, at wire = 1 and at wire = 2 (each from its own copy of the corner's header);
-    prints both margins, margin_delta_ui = |margin at wire = 2 - margin at wire = 1| (the row's absolute
-    value, R3-1) and the signed difference beside it."""
+    with the bathtub, at wire = 1 and at wire = 2 (each from its own copy of the corner's header; the
+    model built once, as its build reads no parameter file); prints both margins, margin_delta_ui =
+    |margin at wire = 2 - margin at wire = 1| (the row's absolute value, R3-1) and the signed difference
+    beside it."""
     run_dir, header, netlist, vdd, corner = env_setup(args.mode, args.corner)
+    _, rnm = _model_modules()
+    try:
+        exe = rnm.build(run_dir, run_dir / "build_log.txt")
+    except rnm.ModelError as err:
+        raise BenchError(f"model: {err}")
     m = {}
     for w in (1, 2):
         sub = run_dir / f"wire{w}"
         sub.mkdir(parents=True, exist_ok=True)
         (sub / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
         hw = header_with_wire(header, w, sub / "header.spice")
-        res = model_run(sub, hw, netlist, vdd, corner, cases=["a"])
+        res = model_run(sub, hw, netlist, vdd, corner, cases=["a"], exe=exe)
         r = res["cases"]["a"]
         fig = res["figures"]
         if fig.get("timing_margin_ui") is None:
@@ -871,8 +929,7 @@ def wire2x(args):
     print(f"margin_wire2_ui = {m[2]:.4g}")
     print(f"margin_delta_ui = {abs(delta):.4g}")
     print(f"margin_delta_signed_ui = {delta:.4g}")
-    print(f"wall_s = {wall_seconds():.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print_times()
     return 0
 
 
@@ -909,6 +966,8 @@ def add_lane_options(ap):
                     help="long or short (channel/long.sp, channel/short.sp), or a channel file (default long)")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS),
                     help="corner of the own header when no signoff environment is set (default tt)")
+    ap.add_argument("--wire", type=int, default=1, choices=[1, 2],
+                    help="wire load of the own header when no signoff environment is set (make lane-wire2x: 2)")
     ap.add_argument("--codes", default="", help="codes file (default model/codes_tt.txt)")
     ap.add_argument("--bits", type=int, default=PATTERN_BITS, help="PRBS7 bits sent")
     ap.add_argument("--png", default="", help="write the eye at the sampler input to this PNG")
@@ -924,7 +983,11 @@ def main(argv=None):
     add_lane_options(ap)
     ap.add_argument("--png-bathtub", default="", help="model: write the bathtub at the trained codes to this PNG")
     ap.add_argument("--png-trace", default="", help="model: write the training trace (scan maps) to this PNG")
+    ap.add_argument("--progress", action="store_true",
+                    help="print a line at each phase and the transient's simulated time as it goes (make lane)")
     args = ap.parse_args(argv)
+    global PROGRESS
+    PROGRESS = args.progress
     try:
         from benchlib import RATE
         if (RATE == "20g") != (args.mode == "lane20"):
@@ -933,10 +996,10 @@ def main(argv=None):
                 "lane20": lane20}[args.mode](args)
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
-        return 1
     except subprocess.TimeoutExpired:
         print("error: ngspice timed out", file=sys.stderr)
-        return 1
+    print_times()
+    return 1
 
 
 if __name__ == "__main__":

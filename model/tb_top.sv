@@ -19,15 +19,22 @@ module tb_top;
                      .reg_rdata(reg_rdata), .done(done), .cal_err(cal_err), .train_err(train_err),
                      .wck(wck), .word(word));
 
-  // the 16 x 32 scan map is not in the register map: read from seq's own map as each setting's ring
-  // walk begins (hierarchical, the results it leaves in RUN[s] come through the port)
+  // the 16 x 32 scan map and each setting's run are not in the register map: read from seq (hierarchical)
+  // as each setting's ring walk begins (the map) and as it ends (the run's length and start)
   logic [31:0] scan [16];
   bit          scanned [16];
-  always @(posedge wck)
+  logic [5:0]  run_len [16];
+  logic [4:0]  run_start [16];
+  always @(posedge wck) begin
     if (u_lane.u_logic.u_seq.st == 4'd7 && u_lane.u_logic.u_seq.ai == 6'd0) begin
       scan[u_lane.u_logic.u_seq.s] = u_lane.u_logic.u_seq.okmap;
       scanned[u_lane.u_logic.u_seq.s] = 1;
     end
+    if (u_lane.u_logic.u_seq.st == 4'd7 && u_lane.u_logic.u_seq.st_d != 4'd7) begin
+      run_len[u_lane.u_logic.u_seq.s] = u_lane.u_logic.u_seq.len_fin;
+      run_start[u_lane.u_logic.u_seq.s] = u_lane.u_logic.u_seq.start_fin;
+    end
+  end
 
   // diagnosis: +print_words_us=X prints 16 received words from X us on, with the live codes
   initial begin
@@ -72,7 +79,7 @@ module tb_top;
     if (!$value$plusargs("wave_bits=%d", nb)) nb = 560;
     if (!$value$plusargs("case=%s", cname)) cname = "none";
     p31 = $test$plusargs("prbs31");
-    foreach (scanned[i]) scanned[i] = 0;
+    foreach (scanned[i]) begin scanned[i] = 0; run_len[i] = '0; run_start[i] = '0; end
     #1 rst_n = 1'b0;               // the reset edge at t = 1 ps, released at 20 ns
     #19999 rst_n = 1'b1;
     // reset defaults train PRBS7; PRBS31 is one control write, made once the wck domain runs
@@ -108,12 +115,9 @@ module tb_top;
       rd(6'h20 + 6'(s), v);
       $display("RESULT trim_%0d = %0d", s, v[5:0]);
     end
-    for (int s = 0; s < 16; s++) begin
-      rd(6'h30 + 6'(s), v);
-      $display("RESULT run_%0d = %0d %0d", s, v[5:0], v[12:8]);
-    end
+    for (int s = 0; s < 16; s++) $display("RESULT run_%0d = %0d %0d", s, run_len[s], run_start[s]);
     rd(6'h11, v);
-    $display("RESULT eye_map = 0x%08x", v);
+    $display("RESULT trained_run = %0d %0d", v[5:0], v[12:8]);
     for (int s = 0; s < 16; s++)
       $display("RESULT scan_%0d = %s0x%08x", s, scanned[s] ? "" : "none ", scan[s]);
     if (status[0]) begin

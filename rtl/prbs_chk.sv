@@ -10,7 +10,7 @@
 // cleared by `clear`: errored words, errored bits, words checked.
 module prbs_chk (
   input  logic        clk,        // word clock
-  input  logic        rst_n,      // synchronous-release reset of the clk domain
+  input  logic        srst_n,     // synchronous reset
   input  logic        sel31,      // 0 = PRBS7, 1 = PRBS31
   input  logic        invert,     // 1 = the line is inverted (swapped pads): invert before checking
   input  logic        clear,      // one-cycle pulse: clear the counters
@@ -45,8 +45,8 @@ module prbs_chk (
     for (int i = 0; i < 32; i++) nerr = nerr + {5'd0, e[i]};
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk) begin
+    if (!srst_n) begin
       prev      <= '0;
       err_word  <= 1'b1;
       err_words <= '0;

@@ -1,15 +1,13 @@
 // rx_logic: the logic top of eurus-span (interface fixed by the lead: the logic top's interface note).
 // capture (d on the rising edge of ck2g) -> deser (8:32, wck = ck2g/4) -> word; on wck: prbs_chk
 // (self-synchronising PRBS7/PRBS31 checker), seq (training: trim, wait for data, eye scan, centre),
-// regs (register map in regs' header), prbs_gen (loopback source for the checker).
-// Reset: rst_n asserts asynchronously everywhere and is released synchronously, first in the ck2g
-// domain (two flops), then in the wck domain (two flops on wck, which starts once ck2g's reset is
-// released). The code outputs (boost, pi_code, dac_code, iso) are seq's registers, unchanged.
+// regs (docs/reference.md, "Registers"), prbs_gen (loopback source for the checker).
+// The code outputs (boost, pi_code, dac_code, iso) are seq's registers, unchanged.
 module rx_logic (
   input  logic        ck2g,        // 2 GHz capture clock from the lane
   input  logic        rst_n,       // asynchronous active-low reset, released synchronously inside
   input  logic [7:0]  d,           // demultiplexer outputs, d[0] the earliest bit received
-  input  logic [5:0]  reg_addr,    // register word address (regs' map), read combinationally
+  input  logic [5:0]  reg_addr,    // register word address (docs/reference.md), read combinationally
   input  logic        reg_we,      // write enable, taken on a rising wck edge
   input  logic [31:0] reg_wdata,   // write data
   output logic [31:0] reg_rdata,   // read data of reg_addr
@@ -23,15 +21,23 @@ module rx_logic (
   output logic        cal_err,     // offset trim failed (sticky until reset or restart)
   output logic        train_err    // training failed (cause in STATUS)
 );
-  // ---- resets
-  logic [1:0] rck, rw;
-  logic       rst_ck_n, rst_w_n;
+  // ---- resets: rst_n asserts at once and is released synchronously, first on ck2g (two flops: the
+  // divider then starts wck), then on wck. The second wck stage is one flop per user: rst_w_n resets
+  // asynchronously (word, the codes, the flags, which drive pins while wck is stopped); srst_*_n reset
+  // synchronously. One net as both kinds of reset is Verilator's SYNCASYNCNET.
+  logic [1:0] rck;
+  logic       rst_ck_n, rw0, rst_w_n, srst_seq_n, srst_regs_n, srst_chk_n, srst_gen_n;
   always_ff @(posedge ck2g or negedge rst_n)
     if (!rst_n) rck <= 2'b00; else rck <= {rck[0], 1'b1};
   assign rst_ck_n = rck[1];
   always_ff @(posedge wck or negedge rst_n)
-    if (!rst_n) rw <= 2'b00; else rw <= {rw[0], 1'b1};
-  assign rst_w_n = rw[1];
+    if (!rst_n) begin
+      rw0 <= 1'b0; rst_w_n <= 1'b0; srst_seq_n <= 1'b0; srst_regs_n <= 1'b0; srst_chk_n <= 1'b0;
+      srst_gen_n <= 1'b0;
+    end else begin
+      rw0 <= 1'b1; rst_w_n <= rw0; srst_seq_n <= rw0; srst_regs_n <= rw0; srst_chk_n <= rw0;
+      srst_gen_n <= rw0;
+    end
 
   // ---- data path
   logic [7:0] cap_q;
@@ -44,50 +50,50 @@ module rx_logic (
   logic [7:0]  vote_words, eye_settle, eye_count, dac_settle, boost_settle, data_words, step_words;
   logic [4:0]  offnull;
   logic [3:0]  wait_set;
-  logic [19:0] to_trim, to_wait, to_scan, to_centre;
+  logic [15:0] to_trim, to_wait, to_scan;
+  logic [14:0] to_centre;
   logic [95:0] trims;
-  logic        trim_we, run_we;
-  logic [3:0]  trim_idx, run_idx;
-  logic [5:0]  trim_val, run_len;
-  logic [4:0]  run_start;
+  logic        trim_we;
+  logic [3:0]  trim_idx;
+  logic [5:0]  trim_val;
   logic [3:0]  state, best_set;
   logic [7:0]  cause;
   logic [5:0]  best_len, target;
-  logic [31:0] best_map, train_words, err_words, err_bits, words;
+  logic [4:0]  best_start;
+  logic [15:0] train_words;
+  logic [31:0] err_words, err_bits, words;
   logic [31:0] gen_word, chk_in;
   logic        chk_err;
 
-  prbs_gen u_gen (.clk(wck), .rst_n(rst_w_n), .sel31(sel31), .word(gen_word));
+  prbs_gen u_gen (.clk(wck), .srst_n(srst_gen_n), .sel31(sel31), .word(gen_word));
 
   assign chk_in = loopback ? gen_word : word;
 
-  prbs_chk u_chk (.clk(wck), .rst_n(rst_w_n), .sel31(sel31), .invert(invert), .clear(clear),
+  prbs_chk u_chk (.clk(wck), .srst_n(srst_chk_n), .sel31(sel31), .invert(invert), .clear(clear),
                   .word(chk_in), .err_word(chk_err), .err_words(err_words), .err_bits(err_bits),
                   .words(words));
 
-  seq u_seq (.clk(wck), .rst_n(rst_w_n), .restart(restart), .word(chk_in), .chk_err(chk_err),
+  seq u_seq (.clk(wck), .rst_n(rst_w_n), .srst_n(srst_seq_n), .restart(restart), .word(chk_in), .chk_err(chk_err),
              .vote_words(vote_words), .dac_settle(dac_settle), .boost_settle(boost_settle),
              .eye_settle(eye_settle), .eye_count(eye_count), .data_words(data_words),
              .step_words(step_words), .offnull(offnull), .wait_set(wait_set),
              .to_trim(to_trim), .to_wait(to_wait), .to_scan(to_scan), .to_centre(to_centre),
              .trims(trims), .trim_we(trim_we), .trim_idx(trim_idx), .trim_val(trim_val),
-             .run_we(run_we), .run_idx(run_idx), .run_len(run_len), .run_start(run_start),
              .boost(boost), .pi_code(pi_code), .dac_code(dac_code), .iso(iso),
              .done(done), .cal_err(cal_err), .train_err(train_err), .state_o(state), .cause(cause),
              .best_set(best_set), .best_len(best_len), .target(target),
-             .best_map(best_map), .train_words(train_words));
+             .best_start(best_start), .train_words(train_words));
 
-  regs u_regs (.clk(wck), .rst_n(rst_w_n), .addr(reg_addr), .we(reg_we), .wdata(reg_wdata),
+  regs u_regs (.clk(wck), .srst_n(srst_regs_n), .addr(reg_addr), .we(reg_we), .wdata(reg_wdata),
                .rdata(reg_rdata), .sel31(sel31), .invert(invert), .loopback(loopback),
                .restart(restart), .clear(clear), .vote_words(vote_words), .offnull(offnull),
                .eye_settle(eye_settle), .eye_count(eye_count), .dac_settle(dac_settle),
                .boost_settle(boost_settle), .data_words(data_words), .step_words(step_words),
                .wait_set(wait_set), .to_trim(to_trim), .to_wait(to_wait), .to_scan(to_scan),
                .to_centre(to_centre), .trim_we(trim_we), .trim_idx(trim_idx), .trim_val(trim_val),
-               .trims(trims), .run_we(run_we), .run_idx(run_idx), .run_len(run_len),
-               .run_start(run_start), .done(done), .cal_err(cal_err), .train_err(train_err),
+               .trims(trims), .done(done), .cal_err(cal_err), .train_err(train_err),
                .state(state), .cause(cause), .best_set(best_set), .best_len(best_len),
-               .target(target), .best_map(best_map), .err_words(err_words), .err_bits(err_bits),
+               .target(target), .best_start(best_start), .err_words(err_words), .err_bits(err_bits),
                .words(words), .train_words(train_words), .boost(boost), .pi_code(pi_code),
                .dac_code(dac_code), .iso(iso));
 endmodule

@@ -1,85 +1,11 @@
-// seq: the training sequencer of eurus-span (architecture, "Training"; the logic top's interface note).
-// Everything runs on wck, one step a word (2 ns). After reset (or a restart) it runs by itself:
-//
-// 1. TRIM, iso = 1 (front-end input isolated), for each boost setting s = 0..15:
-//    boost = s, wait BOOST_SETTLE words; then a 6-step binary search (SAR) over dac_code, MSB first:
-//    each trial code is held DAC_SETTLE words, then the vote counts the ones among all decisions (both
-//    samplers: every bit of VOTE_WORDS words, 32 x VOTE_WORDS decisions, half of them H = 16 x
-//    VOTE_WORDS). TIE RULE OF THE VOTE: "too many ones" only when the ones outnumber the zeros strictly
-//    (ones > H); equal counts are "not too many ones", so the trial bit is kept. A higher code gives
-//    more ones, so the search ends at the highest code c whose vote is not too many ones: the null lies
-//    between c and c + 1, on average half a code above c.
-//    REFINEMENT (state T_REF, when c < 63): two fresh votes, first at code c, then at code c + 1, each
-//    held DAC_SETTLE words and then counting VOTE_WORDS words as a trial does; the code whose ones-count
-//    is nearer to H is kept. TIE RULE OF THE REFINEMENT: c + 1 is kept only when |ones(c + 1) - H| <
-//    |ones(c) - H| strictly; equal distances keep c. So the trim ends on the nearer of the two codes
-//    that bracket the null, not half a code low. (The SAR's own votes at c or c + 1 are not reused: the
-//    search chose c because of them, so their counts lean.) At c = 63 there is no code 64: no
-//    refinement, the trim is 63. At c = 0 the refinement runs (code 1 may be nearer).
-//    RANGE END: a search (the SAR) that ends at c = 0 or 63 is voted once more at that code; if it still
-//    leans (at 0: more ones than zeros, ones > H; at 63: more zeros than ones, ones < H) the null lies
-//    beyond the DAC's range: cal_err (cause bit cal_range). At c = 0 that vote is the refinement's vote
-//    at code 0 (the SAR never votes at code 0 itself; it is the same measurement), and the flag does not
-//    depend on which of 0 and 1 the refinement keeps. At c = 63 it is the range-end vote of state
-//    T_END (no refinement). A refinement that keeps 63 after c = 62 is no range end: the SAR's vote at
-//    63 had too many ones, so the null lies below 63.
-//    Then the IDLE-VERSUS-DATA TEST (design review DR1, second review case 1, R3-4): the DAC moves
-//    OFFNULL codes off the kept code the way with room (down if the code >= 32, else up; OFFNULL <= 31
-//    keeps it in 1..62), holds DAC_SETTLE words, and counts the words that hold a transition over
-//    VOTE_WORDS words. An idle input so far off its null gives one value in every word but for rare
-//    noise; data toggles in every word. More than half the words toggling means data reached the
-//    samplers during the trim: cal_err (cause bit cal_data). The kept code goes to trim[s].
-//    A setting takes BOOST_SETTLE + 9 x (DAC_SETTLE + VOTE_WORDS) words (6 trials, 2 refinement votes,
-//    the idle test): 130 words at the reset values, 16 settings 2080 words (4.16 us); c = 63 takes one
-//    vote fewer (the range-end vote instead of the two refinement votes).
-// 2. WAIT FOR DATA, iso = 0: boost = WAIT_SET, dac_code = trim[WAIT_SET] moved OFFNULL codes the way with
-//    room (so idle noise near the null cannot toggle the words); data is accepted after DATA_WORDS
-//    consecutive words that hold a transition (a word with no transition is stuck or idle).
-// 3. EYE SCAN: the PI first walks home to code 0 one step at a time (it is already there after a reset);
-//    for each setting s = 0..15: boost = s, dac_code = trim[s]; at each of 32 PI codes in serpentine
-//    order (even s: 0..31, odd s: 31..0, so the PI only ever moves one step) settle EYE_SETTLE words and
-//    count errored words (prbs_chk) over EYE_COUNT words; a code with none is error-free.
-//    RING RULE: the 32 results are a ring (code 32 is code 0 on the other sampler). The longest run of
-//    error-free codes is found by walking the ring twice (positions 0..63, code = position mod 32),
-//    counting consecutive error-free codes; a run that wraps 31 -> 0 is counted whole on the second
-//    pass. A run that reaches 32 is the whole ring (length 32). Within a setting the first run of the
-//    greatest length in that walk is kept; across settings a run replaces the best only if strictly
-//    longer, so ties go to the weaker boost (lower s). A best run under MIN_RUN = 8 codes (no usable
-//    eye) or equal to 32 (no eye edge at all: the checker cannot be telling phases apart) sets
-//    train_err.
-// 4. CENTRE: boost = winner, dac_code = trim[winner]. The winner's run has start s (0..31) and length L
-//    (8..31); it is taken on the 64-code ring as the codes s .. s + L - 1 (a run 28..31,0..3 is 28..35:
-//    code 32 is code 0 on the other sampler). Every PI walk here goes one step every STEP_WORDS words
-//    the shorter way round the 64-code ring (state C_WALK).
-//    ODD L: target = s + (L - 1) / 2, the run's middle code; the PI walks there. Then done = 1.
-//    EVEN L: the run's middle lies half-way between c = s + L/2 - 1 and c + 1 (c = s + (L - 1) / 2
-//    rounded down, the odd rule's formula). HALF-CODE RULE: the sequencer measures the two codes just
-//    outside the run, left = s - 1 (mod 64: 63 for s = 0) and right = s + L (at most 61), that is
-//    c - L/2 and c + 1 + L/2. The PI (at code 0: the scan's last setting, odd, ends there) walks first
-//    to the neighbour nearer to it (equal distances: left), then through the run to the other; at each
-//    (state C_NBR) it settles EYE_SETTLE words and counts the errored words (prbs_chk) over EYE_COUNT
-//    words, as a scan point does. TIE RULE: c + 1 is kept only when right's count is strictly lower
-//    than left's; equal counts keep c (the old rounding down). Then the PI walks to the kept code and
-//    done = 1 (target, in RESULT, reads c until the choice). REASON: both neighbours err, but the side
-//    whose outer neighbour errs less is where the eye reaches further (its edge is less steep or lies
-//    further out), so the middle of the low-error opening lies on that side of the run's middle;
-//    rounding always down put the trained instant half a code (about 1 ps) early for every even run.
-//    The target is a code in 0..46 (s + 15 at most; c + 1 at most 46).
-//    TIME at the reset values (STEP_WORDS 4, EYE_SETTLE 4, EYE_COUNT 64): the two counts take
-//    2 x (4 + 64) = 136 words, and the walks 0 -> nearer neighbour -> other neighbour -> kept code at
-//    most 63 steps (s = 17, L = 30) against 32 for the direct walk. An even run adds 8 to 34 steps
-//    (32 to 136 words), the counts and two words of arrival: 170 to 274 words, 0.34 to 0.55 us. The
-//    centre phase takes at most 4 x 63 + 136 + 3 = 391 words (0.78 us), within TO_CENTRE (512).
-//
-// TIME-OUTS: every state belongs to one phase (trim, wait, scan, centre), and each phase has its own
-// time-out register, a count of words since the phase began; passing it ends in train_err (state
-// FAIL), never done. DONE and FAIL are the end states. cal_err is sticky: the training goes on and the
-// flag reaches the final status. Restart (control register) begins again at the trim.
-// The boost, pi_code, dac_code and iso outputs are registers of this module, written on one wck edge:
-// the six PI code lines leave one register bank on one edge (second review case 3).
+// seq: the training sequencer (docs/reference.md, "Training"), one step a wck edge.
+// Two resets: rst_n asynchronous, only on the code and flag registers, which drive pins while wck is
+// stopped; srst_n synchronous on the rest, which are unknown until the first wck edge after the release.
+// The code registers (boost, pi_code, dac_code, iso) change together on one wck edge.
 module seq (
   input  logic        clk,           // wck
-  input  logic        rst_n,         // synchronous-release reset of the wck domain
+  input  logic        rst_n,         // asynchronous reset of the code and flag registers
+  input  logic        srst_n,        // synchronous reset of the other registers
   input  logic        restart,       // one-cycle pulse from regs
   input  logic [31:0] word,          // received word, bit 0 the earliest
   input  logic        chk_err,       // prbs_chk: the previous word was errored
@@ -93,19 +19,15 @@ module seq (
   input  logic [7:0]  step_words,
   input  logic [4:0]  offnull,
   input  logic [3:0]  wait_set,
-  input  logic [19:0] to_trim,
-  input  logic [19:0] to_wait,
-  input  logic [19:0] to_scan,
-  input  logic [19:0] to_centre,
+  input  logic [15:0] to_trim,
+  input  logic [15:0] to_wait,
+  input  logic [15:0] to_scan,
+  input  logic [14:0] to_centre,
   input  logic [95:0] trims,         // trim[s] = trims[6s+5:6s], held in regs
-  // results written into regs
+  // trim results written into regs
   output logic        trim_we,
   output logic [3:0]  trim_idx,
   output logic [5:0]  trim_val,
-  output logic        run_we,
-  output logic [3:0]  run_idx,
-  output logic [5:0]  run_len,
-  output logic [4:0]  run_start,
   // to the analog lane
   output logic [3:0]  boost,
   output logic [5:0]  pi_code,
@@ -116,43 +38,44 @@ module seq (
   output logic        cal_err,
   output logic        train_err,
   output logic [3:0]  state_o,
-  output logic [7:0]  cause,         // [0] cal_range [1] cal_data [2..5] time-out in trim, wait, scan,
-                                     // centre [6] best run < 8 [7] best run = 32
+  output logic [7:0]  cause,         // STATUS[15:8]
   output logic [3:0]  best_set,
   output logic [5:0]  best_len,
   output logic [5:0]  target,
-  output logic [31:0] best_map,
-  output logic [31:0] train_words    // words from reset or restart to done or train_err
+  output logic [4:0]  best_start,    // start of the trained setting's run (ring code 0..31)
+  output logic [15:0] train_words    // words from reset or restart to done or train_err, saturating
 );
-  localparam logic [5:0] MIN_RUN = 6'd8;   // architecture: a best run under 8 codes is no eye
+  localparam logic [5:0] MIN_RUN = 6'd8;   // a best run under 8 codes is no eye
 
   typedef enum logic [3:0] {
     T_BOOST = 4'd0, T_STEP = 4'd1, T_END = 4'd2, T_IDLE = 4'd3,
     WAIT    = 4'd4, S_HOME = 4'd5, S_PT  = 4'd6, S_ANA  = 4'd7,
     C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10,
-    T_REF   = 4'd11,               // the refinement votes: a new code, so STATUS keeps codes 0..10
-    C_NBR   = 4'd12                // centre: counting at a neighbour of an even run (codes 0..11 kept)
+    T_REF   = 4'd11,               // added after 0..10 were in STATUS: the codes keep their meaning
+    C_NBR   = 4'd12
   } state_t;
 
-  state_t      st;
-  logic [3:0]  s;            // boost setting being trimmed or scanned
-  logic [2:0]  bitpos;       // SAR bit under trial
-  logic [5:0]  code;         // SAR result so far, then the refinement's kept code
-  logic        rsec;         // refinement: 0 = voting at c, 1 = voting at c + 1
-  logic [13:0] acc_c;        // refinement: the ones-count of the vote at c
-  logic [16:0] wcnt;         // words since this measurement began
-  logic [13:0] acc;          // ones, toggling words or errored words of this measurement
-  logic [19:0] pcnt;         // words since this phase began (time-out)
-  logic [7:0]  cons;         // consecutive words with a transition (wait for data)
-  logic [31:0] okmap;        // error-free PI codes of the setting being scanned
-  logic [5:0]  ai;           // ring walk position 0..63
-  logic [6:0]  cur, slen;    // ring walk: current run and longest run
-  logic [5:0]  send;         // position where the longest run ended
-  logic [4:0]  best_start;   // start of the best run so far (also in regs' RUN[best_set])
-  logic [5:0]  goal;         // centre: the code the PI walks to (a neighbour, then the target)
-  logic [1:0]  cph;          // centre: 0 to the first neighbour, 1 to the second, 2 to the target
-  logic        nb_rfirst;    // centre: the first neighbour counted is the right one
-  logic [13:0] nb_cnt;       // centre: the errored words counted at the first neighbour
+  state_t       st;
+  logic [3:0]   s;            // boost setting being trimmed or scanned
+  logic [2:0]   bitpos;       // SAR bit under trial
+  logic [5:0]   code;         // SAR result so far, then the refinement's kept code
+  logic         rsec;         // refinement: 0 = voting at c, 1 = voting at c + 1
+  logic [13:0]  acc_c;        // refinement: the ones-count of the vote at c
+  logic [16:0]  wcnt;         // words since this measurement began
+  logic [13:0]  acc;          // ones, toggling words or errored words of this measurement
+  logic [15:0]  pcnt;         // words since this phase began (time-out), saturating
+  logic [7:0]   cons;         // consecutive words with a transition (wait for data)
+  logic [31:0]  okmap;        // error-free PI codes of the setting being scanned
+  logic [5:0]   ai;           // ring walk position 0..63
+  logic [6:0]   cur, slen;    // ring walk: current run and longest run
+  logic [5:0]   send;         // position where the longest run ended
+  logic [15:0][4:0] run_st;   // each setting's run start, for the winner of the tie rule
+  logic [3:0]   band_lo, cur_lo;   // tie rule: widest band of adjacent settings at the longest run,
+  logic [4:0]   band_w, cur_w;     // and the band ending at the last setting (width 0: none)
+  logic [5:0]   goal;         // centre: the code the PI walks to (a neighbour, then the target)
+  logic [1:0]   cph;          // centre: 0 to the first neighbour, 1 to the second, 2 to the target
+  logic         nb_rfirst;    // centre: the first neighbour counted is the right one
+  logic [13:0]  nb_cnt;       // centre: the errored words counted at the first neighbour
 
   // ---- the word's contributions
   function automatic logic [5:0] pop32(input logic [31:0] x);
@@ -171,7 +94,7 @@ module seq (
     return t[6 * i +: 6];
   endfunction
 
-  // the code OFFNULL codes off a null, the way with room (toward mid-scale)
+  // OFFNULL codes off a null, the way with room
   function automatic logic [5:0] off_null(input logic [5:0] c, input logic [4:0] off);
     if (c >= 6'd32) return c - {1'b0, off};
     else            return c + {1'b0, off};
@@ -201,19 +124,21 @@ module seq (
     acc_n     = m_in ? acc + {8'd0, m_inc} : acc;
   end
 
-  logic [13:0] half;         // H: half the decisions of a vote, 16 x VOTE_WORDS
-  logic too_many;            // the vote: ones outnumber zeros strictly (tie = not too many ones)
-  logic too_few;             // zeros outnumber ones strictly
+  logic [13:0] half;         // H = 16 x VOTE_WORDS, half the decisions of a vote
+  logic too_many, too_few;   // ones > H, ones < H (equal is neither)
   assign half     = {2'd0, vote_words, 4'd0};
   assign too_many = acc_n > half;
   assign too_few  = acc_n < half;
 
-  // the refinement: the vote at c + 1 (acc_n) is nearer to H than the vote at c (acc_c), strictly
   function automatic logic [13:0] dist_h(input logic [13:0] n, input logic [13:0] h);
     return (n >= h) ? n - h : h - n;
   endfunction
-  logic up_nearer;
+  logic up_nearer;           // refinement: the vote at c + 1 (acc_n) strictly nearer to H than at c
   assign up_nearer = dist_h(acc_n, half) < dist_h(acc_c, half);
+
+  logic [5:0] sar_c, ref_k;  // the SAR's code after this trial; the refinement's kept code
+  assign sar_c = too_many ? code : (code | (6'd1 << bitpos));
+  assign ref_k = up_nearer ? code + 6'd1 : code;
 
   // ---- the ring walk's next values
   logic       ok_here;
@@ -231,6 +156,32 @@ module seq (
     start_fin = (len_fin == 6'd32) ? 5'd0 : send_fin[4:0] - len_fin[4:0] + 5'd1;
   end
 
+  // ---- the tie rule's next band state, for setting s with run len_fin (valid at the ring walk's end)
+  logic [5:0] nb_len;
+  logic [3:0] nb_lo, nc_lo, nb_mid;
+  logic [4:0] nb_w, nc_w, nb_st;
+  always_comb begin
+    nb_len = best_len; nb_lo = band_lo; nb_w = band_w; nc_lo = cur_lo; nc_w = cur_w;
+    if (len_fin > best_len) begin                    // a new longest run: a band of one
+      nb_len = len_fin; nc_lo = s; nc_w = 5'd1; nb_lo = s; nb_w = 5'd1;
+    end else if (len_fin == best_len) begin          // tied: extend the band ending at s - 1
+      if (cur_w == 5'd0) begin nc_lo = s; nc_w = 5'd1; end
+      else               nc_w = cur_w + 5'd1;
+      if (nc_w > band_w) begin nb_lo = nc_lo; nb_w = nc_w; end   // strictly wider
+    end else begin
+      nc_w = 5'd0;
+    end
+    nb_mid = nb_lo + 4'((nb_w - 5'd1) >> 1);         // an even band rounds to the weaker boost
+    nb_st  = (nb_mid == s) ? start_fin : run_st[nb_mid];
+  end
+
+  // the scan's end: the winner's centre, odd run its middle c, even run c or c + 1 after counting at
+  // its outer neighbours lft and rgt
+  logic [5:0] win_c, win_lft, win_rgt;
+  assign win_c   = {1'b0, nb_st} + ((nb_len - 6'd1) >> 1);
+  assign win_lft = {1'b0, nb_st} - 6'd1;
+  assign win_rgt = {1'b0, nb_st} + nb_len;
+
   // ---- the phase time-out
   logic timed_out;
   always_comb begin
@@ -238,7 +189,7 @@ module seq (
       T_BOOST, T_STEP, T_END, T_REF, T_IDLE: timed_out = pcnt >= to_trim;
       WAIT:                                  timed_out = pcnt >= to_wait;
       S_HOME, S_PT, S_ANA:                   timed_out = pcnt >= to_scan;
-      C_WALK, C_NBR:                         timed_out = pcnt >= to_centre;
+      C_WALK, C_NBR:                         timed_out = pcnt >= {1'b0, to_centre};
       default:                               timed_out = 1'b0;
     endcase
   end
@@ -258,196 +209,230 @@ module seq (
     diff = t - p;                             // mod 64
     return (diff <= 6'd32) ? diff : 6'd0 - diff;
   endfunction
+  logic right_first;         // even run: the right neighbour is strictly nearer to the PI
+  assign right_first = dist64(pi_code, win_rgt) < dist64(pi_code, win_lft);
 
   // centre, even run: the outer neighbours of the run s .. s + L - 1, from target = c = s + L/2 - 1
-  logic [5:0] half_len, nb_left, nb_right;
+  logic [5:0] half_len, nb_left, nb_right, nbr_k;
   logic [13:0] cnt_left, cnt_right;
   assign half_len  = {1'b0, best_len[5:1]};
   assign nb_left   = target - half_len;              // s - 1 (63 when s = 0)
   assign nb_right  = target + half_len + 6'd1;       // s + L
   assign cnt_left  = nb_rfirst ? acc_n : nb_cnt;     // valid at the second count's last word
   assign cnt_right = nb_rfirst ? nb_cnt : acc_n;
+  assign nbr_k     = (cnt_right < cnt_left) ? target + 6'd1 : target;   // equal counts keep c
 
   assign state_o = st;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0; rsec <= 1'b0; acc_c <= '0;
-      wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
-      okmap <= '0; ai <= '0; cur <= '0; slen <= '0; send <= '0;
-      boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
-      done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0; cause <= '0;
-      best_set <= '0; best_len <= '0; best_start <= '0; target <= '0; best_map <= '0;
-      goal <= '0; cph <= '0; nb_rfirst <= 1'b0; nb_cnt <= '0;
-      train_words <= '0;
-      trim_we <= 1'b0; trim_idx <= '0; trim_val <= '0;
-      run_we <= 1'b0; run_idx <= '0; run_len <= '0; run_start <= '0;
-    end else if (restart) begin
-      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0;
-      wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
-      boost <= 4'd0; dac_code <= 6'd32; iso <= 1'b1;   // the PI stays; it walks home before the scan
-      done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0; cause <= '0;
-      best_set <= '0; best_len <= '0; best_start <= '0; target <= '0; best_map <= '0;
-      train_words <= '0;
-      trim_we <= 1'b0; run_we <= 1'b0;
+  // ---- the next state (d), from the state and the inputs
+  state_t       st_d;
+  logic [3:0]   s_d, boost_d, best_set_d, band_lo_d, cur_lo_d, trim_idx_d;
+  logic [2:0]   bitpos_d;
+  logic [5:0]   code_d, pi_code_d, dac_code_d, best_len_d, target_d, goal_d, ai_d, send_d, trim_val_d;
+  logic         rsec_d, iso_d, done_d, cal_err_d, train_err_d, nb_rfirst_d, trim_we_d;
+  logic [13:0]  acc_c_d, acc_d, nb_cnt_d;
+  logic [16:0]  wcnt_d;
+  logic [15:0]  pcnt_d, train_words_d;
+  logic [7:0]   cons_d, cause_d;
+  logic [31:0]  okmap_d;
+  logic [6:0]   cur_d, slen_d;
+  logic [15:0][4:0] run_st_d;
+  logic [4:0]   band_w_d, cur_w_d, best_start_d;
+  logic [1:0]   cph_d;
+
+  always_comb begin
+    st_d = st; s_d = s; bitpos_d = bitpos; code_d = code; rsec_d = rsec; acc_c_d = acc_c;
+    wcnt_d = wcnt; acc_d = acc; pcnt_d = pcnt; cons_d = cons; okmap_d = okmap; ai_d = ai;
+    cur_d = cur; slen_d = slen; send_d = send; run_st_d = run_st;
+    band_lo_d = band_lo; band_w_d = band_w; cur_lo_d = cur_lo; cur_w_d = cur_w;
+    goal_d = goal; cph_d = cph; nb_rfirst_d = nb_rfirst; nb_cnt_d = nb_cnt;
+    boost_d = boost; pi_code_d = pi_code; dac_code_d = dac_code; iso_d = iso;
+    done_d = done; cal_err_d = cal_err; train_err_d = train_err; cause_d = cause;
+    best_set_d = best_set; best_len_d = best_len; best_start_d = best_start; target_d = target;
+    train_words_d = train_words;
+    trim_we_d = trim_we; trim_idx_d = trim_idx; trim_val_d = trim_val;
+    if (restart) begin
+      st_d = T_BOOST; s_d = 4'd0; bitpos_d = 3'd5; code_d = 6'd0;
+      wcnt_d = '0; acc_d = '0; pcnt_d = '0; cons_d = '0;
+      boost_d = 4'd0; dac_code_d = 6'd32; iso_d = 1'b1;   // the PI stays; it walks home before the scan
+      done_d = 1'b0; cal_err_d = 1'b0; train_err_d = 1'b0; cause_d = '0;
+      best_set_d = '0; best_len_d = '0; best_start_d = '0; target_d = '0;
+      band_lo_d = '0; band_w_d = '0; cur_lo_d = '0; cur_w_d = '0;
+      train_words_d = '0;
+      trim_we_d = 1'b0;
     end else begin
-      trim_we <= 1'b0;
-      run_we  <= 1'b0;
-      if (st != DONE && st != FAIL && train_words != 32'hFFFF_FFFF) train_words <= train_words + 32'd1;
-      if (pcnt != 20'hF_FFFF) pcnt <= pcnt + 20'd1;
-      wcnt <= wcnt + 17'd1;
-      acc  <= acc_n;
+      trim_we_d = 1'b0;
+      if (st != DONE && st != FAIL && train_words != 16'hFFFF) train_words_d = train_words + 16'd1;
+      if (pcnt != 16'hFFFF) pcnt_d = pcnt + 16'd1;
+      wcnt_d = wcnt + 17'd1;
+      acc_d  = acc_n;
 
       if (timed_out) begin
-        st <= FAIL; train_err <= 1'b1; iso <= 1'b0;
+        st_d = FAIL; train_err_d = 1'b1; iso_d = 1'b0;
         case (st)
-          T_BOOST, T_STEP, T_END, T_REF, T_IDLE: cause[2] <= 1'b1;
-          WAIT:                                  cause[3] <= 1'b1;
-          S_HOME, S_PT, S_ANA:                   cause[4] <= 1'b1;
-          default:                               cause[5] <= 1'b1;   // C_WALK, C_NBR
+          T_BOOST, T_STEP, T_END, T_REF, T_IDLE: cause_d[2] = 1'b1;
+          WAIT:                                  cause_d[3] = 1'b1;
+          S_HOME, S_PT, S_ANA:                   cause_d[4] = 1'b1;
+          default:                               cause_d[5] = 1'b1;   // C_WALK, C_NBR
         endcase
       end else begin
         case (st)
           // ---------------- trim
           T_BOOST: if (m_last) begin                 // boost = s has settled: first SAR trial
-            st <= T_STEP; bitpos <= 3'd5; code <= 6'd0; dac_code <= 6'd32;
-            wcnt <= '0; acc <= '0;
+            st_d = T_STEP; bitpos_d = 3'd5; code_d = 6'd0; dac_code_d = 6'd32;
+            wcnt_d = '0; acc_d = '0;
           end
           T_STEP: if (m_last) begin
-            logic [5:0] c;
-            c = too_many ? code : (code | (6'd1 << bitpos));
-            code <= c; wcnt <= '0; acc <= '0;
+            code_d = sar_c; wcnt_d = '0; acc_d = '0;
             if (bitpos != 3'd0) begin
-              bitpos   <= bitpos - 3'd1;
-              dac_code <= c | (6'd1 << (bitpos - 3'd1));
-            end else if (c == 6'd63) begin
-              st <= T_END; dac_code <= c;            // no code 64: the range-end vote, no refinement
+              bitpos_d   = bitpos - 3'd1;
+              dac_code_d = sar_c | (6'd1 << (bitpos - 3'd1));
+            end else if (sar_c == 6'd63) begin
+              st_d = T_END; dac_code_d = sar_c;      // no code 64: the range-end vote, no refinement
             end else begin
-              st <= T_REF; rsec <= 1'b0; dac_code <= c;
+              st_d = T_REF; rsec_d = 1'b0; dac_code_d = sar_c;
             end
           end
           T_REF: if (m_last) begin                   // the refinement votes, at c then at c + 1
-            wcnt <= '0; acc <= '0;
+            wcnt_d = '0; acc_d = '0;
             if (!rsec) begin
-              // the range-end vote of a search ending at 0 is this vote at code 0
+              // a search ending at 0: this vote at code 0 is its range-end vote
               if (code == 6'd0 && too_many) begin
-                cal_err <= 1'b1; cause[0] <= 1'b1;
+                cal_err_d = 1'b1; cause_d[0] = 1'b1;
               end
-              acc_c <= acc_n; rsec <= 1'b1; dac_code <= code + 6'd1;
+              acc_c_d = acc_n; rsec_d = 1'b1; dac_code_d = code + 6'd1;
             end else begin
-              logic [5:0] k;
-              k = up_nearer ? code + 6'd1 : code;  // equal distances keep c
-              code <= k; st <= T_IDLE; dac_code <= off_null(k, offnull);
+              code_d = ref_k; st_d = T_IDLE; dac_code_d = off_null(ref_k, offnull);
             end
           end
           T_END: if (m_last) begin                   // the range-end vote of a search ending at 63
             if (code == 6'd63 && too_few) begin
-              cal_err <= 1'b1; cause[0] <= 1'b1;
+              cal_err_d = 1'b1; cause_d[0] = 1'b1;
             end
-            st <= T_IDLE; dac_code <= off_null(code, offnull); wcnt <= '0; acc <= '0;
+            st_d = T_IDLE; dac_code_d = off_null(code, offnull); wcnt_d = '0; acc_d = '0;
           end
           T_IDLE: if (m_last) begin                  // idle versus data
             if ({acc_n, 1'b0} > {7'd0, vote_words}) begin
-              cal_err <= 1'b1; cause[1] <= 1'b1;
+              cal_err_d = 1'b1; cause_d[1] = 1'b1;
             end
-            trim_we <= 1'b1; trim_idx <= s; trim_val <= code;
-            wcnt <= '0; acc <= '0;
+            trim_we_d = 1'b1; trim_idx_d = s; trim_val_d = code;
+            wcnt_d = '0; acc_d = '0;
             if (s == 4'd15) begin
-              st <= WAIT; s <= 4'd0; iso <= 1'b0; pcnt <= '0; cons <= '0;
-              boost <= wait_set;
-              // trim[15] is written into regs on this edge; take it from here when WAIT_SET = 15
-              dac_code <= off_null((wait_set == 4'd15) ? code : trim_of(trims, wait_set), offnull);
+              st_d = WAIT; s_d = 4'd0; iso_d = 1'b0; pcnt_d = '0; cons_d = '0;
+              boost_d = wait_set;
+              // trim[15] reaches regs on this same edge: take it from code when WAIT_SET = 15
+              dac_code_d = off_null((wait_set == 4'd15) ? code : trim_of(trims, wait_set), offnull);
             end else begin
-              st <= T_BOOST; s <= s + 4'd1; boost <= s + 4'd1; dac_code <= 6'd32;
+              st_d = T_BOOST; s_d = s + 4'd1; boost_d = s + 4'd1; dac_code_d = 6'd32;
             end
           end
           // ---------------- wait for data
           WAIT: begin
-            cons <= tog ? ((cons == 8'hFF) ? cons : cons + 8'd1) : 8'd0;
+            cons_d = tog ? ((cons == 8'hFF) ? cons : cons + 8'd1) : 8'd0;
             if (tog && (cons + 8'd1 >= data_words)) begin
-              st <= S_HOME; pcnt <= '0; wcnt <= '0; acc <= '0;
+              st_d = S_HOME; pcnt_d = '0; wcnt_d = '0; acc_d = '0;
             end
           end
           // ---------------- eye scan
           S_HOME: if (pi_code == 6'd0) begin
-            st <= S_PT; s <= 4'd0; boost <= 4'd0; dac_code <= trim_of(trims, 4'd0);
-            okmap <= '0; wcnt <= '0; acc <= '0;
+            st_d = S_PT; s_d = 4'd0; boost_d = 4'd0; dac_code_d = trim_of(trims, 4'd0);
+            okmap_d = '0; wcnt_d = '0; acc_d = '0;
           end else if (m_last) begin
-            pi_code <= step_to(pi_code, 6'd0); wcnt <= '0;
+            pi_code_d = step_to(pi_code, 6'd0); wcnt_d = '0;
           end
-          S_PT: if (m_last) begin
-            okmap[pi_code[4:0]] <= (acc_n == 14'd0);
-            wcnt <= '0; acc <= '0;
-            if (!s[0] && pi_code != 6'd31)     pi_code <= pi_code + 6'd1;
-            else if (s[0] && pi_code != 6'd0)  pi_code <= pi_code - 6'd1;
+          S_PT: if (m_last) begin                    // serpentine: even s up, odd s down
+            okmap_d[pi_code[4:0]] = (acc_n == 14'd0);
+            wcnt_d = '0; acc_d = '0;
+            if (!s[0] && pi_code != 6'd31)     pi_code_d = pi_code + 6'd1;
+            else if (s[0] && pi_code != 6'd0)  pi_code_d = pi_code - 6'd1;
             else begin
-              st <= S_ANA; ai <= '0; cur <= '0; slen <= '0; send <= '0;
+              st_d = S_ANA; ai_d = '0; cur_d = '0; slen_d = '0; send_d = '0;
             end
           end
-          S_ANA: begin
-            cur <= cur_n; slen <= slen_fin; send <= send_fin; ai <= ai + 6'd1;
+          S_ANA: begin                               // the ring walked twice, positions 0..63
+            cur_d = cur_n; slen_d = slen_fin; send_d = send_fin; ai_d = ai + 6'd1;
             if (ai == 6'd63) begin
-              run_we <= 1'b1; run_idx <= s; run_len <= len_fin; run_start <= start_fin;
-              if (len_fin > best_len) begin        // strictly longer: ties keep the weaker boost
-                best_len <= len_fin; best_start <= start_fin; best_set <= s; best_map <= okmap;
-              end
+              run_st_d[s] = start_fin;
+              band_lo_d = nb_lo; band_w_d = nb_w; cur_lo_d = nc_lo; cur_w_d = nc_w;
+              best_len_d = nb_len; best_set_d = nb_mid; best_start_d = nb_st;   // the tie rule so far
               if (s == 4'd15) begin
-                logic [5:0] bl;
-                logic [4:0] bs;
-                logic [3:0] bset;
-                bl   = (len_fin > best_len) ? len_fin   : best_len;
-                bs   = (len_fin > best_len) ? start_fin : best_start;
-                bset = (len_fin > best_len) ? s         : best_set;
-                if (bl < MIN_RUN || bl == 6'd32) begin
-                  st <= FAIL; train_err <= 1'b1;
-                  if (bl < MIN_RUN) cause[6] <= 1'b1; else cause[7] <= 1'b1;
+                if (nb_len < MIN_RUN || nb_len == 6'd32) begin
+                  st_d = FAIL; train_err_d = 1'b1;
+                  if (nb_len < MIN_RUN) cause_d[6] = 1'b1; else cause_d[7] = 1'b1;
                 end else begin
-                  logic [5:0] c, lft, rgt;
-                  c   = {1'b0, bs} + ((bl - 6'd1) >> 1);   // odd L: the middle; even L: the lower
-                  lft = {1'b0, bs} - 6'd1;                 // even L: c - L/2
-                  rgt = {1'b0, bs} + bl;                   // even L: c + 1 + L/2
-                  st <= C_WALK; pcnt <= '0; wcnt <= '0;
-                  boost <= bset; dac_code <= trim_of(trims, bset);
-                  target <= c;
-                  if (bl[0]) begin                         // odd: straight to the middle
-                    goal <= c; cph <= 2'd2;
+                  st_d = C_WALK; pcnt_d = '0; wcnt_d = '0;
+                  boost_d = nb_mid; dac_code_d = trim_of(trims, nb_mid);
+                  target_d = win_c;
+                  if (nb_len[0]) begin                     // odd: straight to the middle
+                    goal_d = win_c; cph_d = 2'd2;
                   end else begin                           // even: the nearer neighbour first
-                    cph <= 2'd0;
-                    nb_rfirst <= dist64(pi_code, rgt) < dist64(pi_code, lft);
-                    goal <= (dist64(pi_code, rgt) < dist64(pi_code, lft)) ? rgt : lft;
+                    cph_d = 2'd0;
+                    nb_rfirst_d = right_first;
+                    goal_d = right_first ? win_rgt : win_lft;
                   end
                 end
               end else begin
-                st <= S_PT; s <= s + 4'd1; boost <= s + 4'd1; dac_code <= trim_of(trims, s + 4'd1);
-                okmap <= '0; wcnt <= '0; acc <= '0;
+                st_d = S_PT; s_d = s + 4'd1; boost_d = s + 4'd1; dac_code_d = trim_of(trims, s + 4'd1);
+                okmap_d = '0; wcnt_d = '0; acc_d = '0;
               end
             end
           end
           // ---------------- centre
           C_WALK: if (pi_code == goal) begin
-            wcnt <= '0; acc <= '0;
+            wcnt_d = '0; acc_d = '0;
             if (cph == 2'd2) begin
-              st <= DONE; done <= 1'b1;
+              st_d = DONE; done_d = 1'b1;
             end else begin
-              st <= C_NBR;                           // count at this neighbour
+              st_d = C_NBR;                          // count at this neighbour
             end
           end else if (m_last) begin
-            pi_code <= step_to(pi_code, goal); wcnt <= '0;
+            pi_code_d = step_to(pi_code, goal); wcnt_d = '0;
           end
           C_NBR: if (m_last) begin                   // a neighbour of an even run counted
-            st <= C_WALK; wcnt <= '0; acc <= '0;
+            st_d = C_WALK; wcnt_d = '0; acc_d = '0;
             if (cph == 2'd0) begin
-              nb_cnt <= acc_n; cph <= 2'd1;
-              goal <= nb_rfirst ? nb_left : nb_right;
+              nb_cnt_d = acc_n; cph_d = 2'd1;
+              goal_d = nb_rfirst ? nb_left : nb_right;
             end else begin
-              logic [5:0] k;
-              k = (cnt_right < cnt_left) ? target + 6'd1 : target;   // equal counts keep c
-              target <= k; goal <= k; cph <= 2'd2;
+              target_d = nbr_k; goal_d = nbr_k; cph_d = 2'd2;
             end
           end
           default: ;                                 // DONE, FAIL: hold every code
         endcase
       end
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (!srst_n) begin
+      st <= T_BOOST; s <= 4'd0; bitpos <= 3'd5; code <= 6'd0; rsec <= 1'b0; acc_c <= '0;
+      wcnt <= '0; acc <= '0; pcnt <= '0; cons <= '0;
+      okmap <= '0; ai <= '0; cur <= '0; slen <= '0; send <= '0; run_st <= '0;
+      band_lo <= '0; band_w <= '0; cur_lo <= '0; cur_w <= '0;
+      goal <= '0; cph <= '0; nb_rfirst <= 1'b0; nb_cnt <= '0;
+      cause <= '0; best_set <= '0; best_len <= '0; best_start <= '0; target <= '0;
+      train_words <= '0;
+      trim_we <= 1'b0; trim_idx <= '0; trim_val <= '0;
+    end else begin
+      st <= st_d; s <= s_d; bitpos <= bitpos_d; code <= code_d; rsec <= rsec_d; acc_c <= acc_c_d;
+      wcnt <= wcnt_d; acc <= acc_d; pcnt <= pcnt_d; cons <= cons_d;
+      okmap <= okmap_d; ai <= ai_d; cur <= cur_d; slen <= slen_d; send <= send_d; run_st <= run_st_d;
+      band_lo <= band_lo_d; band_w <= band_w_d; cur_lo <= cur_lo_d; cur_w <= cur_w_d;
+      goal <= goal_d; cph <= cph_d; nb_rfirst <= nb_rfirst_d; nb_cnt <= nb_cnt_d;
+      cause <= cause_d; best_set <= best_set_d; best_len <= best_len_d; best_start <= best_start_d;
+      target <= target_d;
+      train_words <= train_words_d;
+      trim_we <= trim_we_d; trim_idx <= trim_idx_d; trim_val <= trim_val_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
+      done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0;
+    end else begin
+      boost <= boost_d; pi_code <= pi_code_d; dac_code <= dac_code_d; iso <= iso_d;
+      done <= done_d; cal_err <= cal_err_d; train_err <= train_err_d;
     end
   end
 endmodule

@@ -53,13 +53,13 @@ module tb;
                 .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
                 .cal_err(cal_err), .train_err(train_err));
 
-  // register addresses (regs' header)
+  // register addresses (docs/reference.md, "Registers")
   localparam logic [5:0] A_ID = 6'h00, A_STATUS = 6'h01, A_CTRL = 6'h02, A_VOTE = 6'h03,
     A_OFFNULL = 6'h04, A_EYE_SETTLE = 6'h05, A_EYE_COUNT = 6'h06, A_DAC_SETTLE = 6'h07,
     A_BOOST_SETTLE = 6'h08, A_DATA_WORDS = 6'h09, A_STEP_WORDS = 6'h0A, A_WAIT_SET = 6'h0B,
     A_TO_TRIM = 6'h0C, A_TO_WAIT = 6'h0D, A_TO_SCAN = 6'h0E, A_TO_CENTRE = 6'h0F,
-    A_RESULT = 6'h10, A_EYE_MAP = 6'h11, A_ERR_WORDS = 6'h12, A_ERR_BITS = 6'h13, A_WORDS = 6'h14,
-    A_TRAIN_WORDS = 6'h15, A_CODES = 6'h16, A_SCRATCH = 6'h17, A_TRIM = 6'h20, A_RUN = 6'h30;
+    A_RESULT = 6'h10, A_TRAINED_RUN = 6'h11, A_ERR_WORDS = 6'h12, A_ERR_BITS = 6'h13, A_WORDS = 6'h14,
+    A_TRAIN_WORDS = 6'h15, A_CODES = 6'h16, A_TRIM = 6'h20;
 
   // ---------------------------------------------------------------------------------------------
   // checks
@@ -428,6 +428,16 @@ module tb;
     end
   end
 
+  // each setting's run as the scan found it, from seq: the length as its ring walk ends (the last
+  // edge in state 7, S_ANA), the start from seq's own run_st, which the tie rule reads
+  int scan_len [16];
+  always @(posedge wck)
+    if (rst_n && dut.u_seq.st == 4'd7 && dut.u_seq.st_d != 4'd7) scan_len[dut.u_seq.s] = int'(dut.u_seq.len_fin);
+  task automatic seq_run(input int s, output int len, output int start);
+    len = scan_len[s];
+    start = int'(dut.u_seq.run_st[s]);
+  endtask
+
   // ---------------------------------------------------------------------------------------------
   // register port
   task automatic reg_write(input logic [5:0] a, input logic [31:0] v);
@@ -524,15 +534,25 @@ module tb;
   endfunction
 
   // the expected winner: the longest eye, ties to the lower setting
+  // the tie rule (seq, eye scan): of the settings whose window is the widest, the widest band of
+  // adjacent ones (the first of equally wide bands), and its middle, an even band's rounding down
   function automatic int exp_winner();
-    int w;
-    w = 0;
-    for (int s = 1; s < 16; s++) if (eye_w[s] > eye_w[w]) w = s;
-    return w;
+    int mx, lo, w, blo, bw;
+    mx = 0;
+    for (int s = 0; s < 16; s++) if (eye_w[s] > mx) mx = eye_w[s];
+    blo = 0; bw = 0; w = 0; lo = 0;
+    for (int s = 0; s < 16; s++) begin
+      if (eye_w[s] == mx) begin
+        if (w == 0) lo = s;
+        w++;
+        if (w > bw) begin bw = w; blo = lo; end
+      end else w = 0;
+    end
+    return blo + (bw - 1) / 2;
   endfunction
 
-  // common checks of a training that must end done
-  task automatic check_trained(input string tag, input longint t_ns, input bit want_cal_err);
+  // common checks of a training that must end done (called as check_trained, below)
+  task automatic check_trained_run(input string tag, input longint t_ns, input bit want_cal_err);
     logic [31:0] v, st, res;
     int win, cen2, got, tr, esum, rl, rs, c, lft, rgt, pl, pr, exp_lo, exp_hi, es, ec;
     reg_read(A_STATUS, st);
@@ -552,16 +572,18 @@ module tb;
           $sformatf("%s: centre %0d within 1 code of %0.1f (window %0d+%0d)", tag, got,
                     real'(cen2) / 2.0, eye_lo[win], eye_w[win]));
     check(boost == res[3:0], $sformatf("%s: boost %0d is the trained setting", tag, boost));
-    // the centre exactly, from the winner's run as the scan found it (RUN[win]: start rs, length rl,
+    // the centre exactly, from the winner's run as the scan found it (seq's: start rs, length rl,
     // the codes rs .. rs + rl - 1 of the 64-code ring). Odd run: its middle code, no neighbour counts.
     // Even run: c = rs + rl/2 - 1 or c + 1 after counting at the outer neighbours rs - 1 (mod 64) and
     // rs + rl, the nearer to the PI first (the scan leaves it at 0). The stand-in makes the choice
     // exact where the neighbours' error probabilities differ (0.3 against 1/1024 or 1/64 a bit: about
     // 64 against at most a few tens of 64 words) or are both 0.3 (every word errored at both: equal
     // counts keep c); two soft edges (1/1024 both) may keep either.
-    reg_read(A_RUN + 6'(win), v);
-    rl = int'(v[5:0]); rs = int'(v[12:8]);
-    check(int'(res[29:24]) == rl, $sformatf("%s: RESULT's run length %0d is RUN[%0d]'s %0d", tag, res[29:24], win, rl));
+    seq_run(win, rl, rs);
+    check(int'(res[29:24]) == rl, $sformatf("%s: RESULT's run length %0d is setting %0d's run %0d", tag, res[29:24], win, rl));
+    reg_read(A_TRAINED_RUN, v);
+    check(int'(v[5:0]) == rl && int'(v[12:8]) == rs,
+          $sformatf("%s: TRAINED_RUN %0d+%0d is setting %0d's run %0d+%0d", tag, v[12:8], v[5:0], win, rs, rl));
     c = rs + (rl - 1) / 2;
     if (rl % 2 == 1) begin
       check(got == c, $sformatf("%s: odd run %0d+%0d: target %0d is its middle %0d", tag, rs, rl, got, c));
@@ -623,8 +645,8 @@ module tb;
     check(pi_steps >= 496, $sformatf("%s: the PI stepped %0d times (scan: 16 x 31 steps)", tag, pi_steps));
   endtask
 
-  // checks of a training that must end in train_err with a given cause bit
-  task automatic check_failed(input string tag, input int cause_bit, input bit want_cal_err);
+  // checks of a training that must end in train_err with a given cause bit (called as check_failed)
+  task automatic check_failed_run(input string tag, input int cause_bit, input bit want_cal_err);
     logic [31:0] st;
     reg_read(A_STATUS, st);
     check(train_err === 1'b1, $sformatf("%s: train_err (status 0x%08x)", tag, st));
@@ -635,8 +657,8 @@ module tb;
     check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step", tag, pi_bad_step));
   endtask
 
-  // after done: the checker error-free at the trained codes, and codes held
-  task automatic check_held(input string tag);
+  // after done: the checker error-free at the trained codes, and codes held (called as check_held)
+  task automatic check_held_run(input string tag);
     logic [31:0] v, c0, c1;
     reg_read(A_CODES, c0);
     reg_read(A_CTRL, v);
@@ -651,6 +673,37 @@ module tb;
     check(c0 == c1 && done === 1'b1, $sformatf("%s: codes held after done (0x%08x, 0x%08x)", tag, c0, c1));
   endtask
 
+  // The three checks above run in processes of their own, one each, which a call starts and waits for
+  // through a request bit (a level, so a call made in the time step the last one ended is not missed):
+  // the simulator inlines a module's task at every call (it cannot keep one that reads the module's
+  // variables out of line, and a class's task that writes them does not wake the logic they drive), and
+  // these three, inlined 50 times, made most of the build's C++. Each begins by waiting for a wck edge
+  // and ends 1 ps after a register read, when no other process acts: it reads and writes what a direct
+  // call would, at the same times, and the bench prints the same lines.
+  string  chk_tag;
+  longint chk_t_ns;
+  bit     chk_cal_err;
+  int     chk_cause;
+  bit     trained_req = 1'b0, failed_req = 1'b0, held_req = 1'b0;
+  initial forever begin wait (trained_req); check_trained_run(chk_tag, chk_t_ns, chk_cal_err); trained_req = 1'b0; end
+  initial forever begin wait (failed_req);  check_failed_run(chk_tag, chk_cause, chk_cal_err);  failed_req = 1'b0;  end
+  initial forever begin wait (held_req);    check_held_run(chk_tag);                             held_req = 1'b0;    end
+  task automatic check_trained(input string tag, input longint t_ns, input bit want_cal_err);
+    chk_tag = tag; chk_t_ns = t_ns; chk_cal_err = want_cal_err;
+    trained_req = 1'b1;
+    wait (!trained_req);
+  endtask
+  task automatic check_failed(input string tag, input int cause_bit, input bit want_cal_err);
+    chk_tag = tag; chk_cause = cause_bit; chk_cal_err = want_cal_err;
+    failed_req = 1'b1;
+    wait (!failed_req);
+  endtask
+  task automatic check_held(input string tag);
+    chk_tag = tag;
+    held_req = 1'b1;
+    wait (!held_req);
+  endtask
+
   // ---------------------------------------------------------------------------------------------
   // unit benches of the PRBS blocks (own instances, own clock)
   logic        uclk = 1'b0;
@@ -659,8 +712,8 @@ module tb;
   logic [31:0] u_gen_word, u_word = 32'd0;
   logic        u_err;
   logic [31:0] u_err_words, u_err_bits, u_words;
-  prbs_gen u_gen (.clk(uclk), .rst_n(urst_n), .sel31(u_sel31), .word(u_gen_word));
-  prbs_chk u_chk (.clk(uclk), .rst_n(urst_n), .sel31(u_sel31), .invert(u_inv), .clear(u_clear),
+  prbs_gen u_gen (.clk(uclk), .srst_n(urst_n), .sel31(u_sel31), .word(u_gen_word));
+  prbs_chk u_chk (.clk(uclk), .srst_n(urst_n), .sel31(u_sel31), .invert(u_inv), .clear(u_clear),
                   .word(u_word), .err_word(u_err), .err_words(u_err_words), .err_bits(u_err_bits),
                   .words(u_words));
   task automatic uclk_tick();
@@ -746,20 +799,38 @@ module tb;
   // cases on the whole top
   task automatic case_registers();
     logic [31:0] v;
-    logic [5:0]  rw_a [15];
-    logic [31:0] rw_def [15];
-    logic [31:0] rw_mask [15];
+    logic [5:0]  rw_a [14];
+    logic [31:0] rw_def [14];
+    logic [31:0] rw_mask [14];
     case_begin("registers");
     cfg_row("registers");
+    // while the word domain is in reset every address reads 0
+    rst_n = 1'b0;
+    #20000;
+    begin
+      int nz;
+      nz = 0;
+      for (int a = 0; a < 64; a++) begin reg_addr = 6'(a); #1; if (reg_rdata !== 32'd0) nz++; end
+      reg_addr = 6'd0;
+      check(nz == 0, $sformatf("in reset: %0d of 64 addresses read other than 0", nz));
+    end
     do_reset();
     rw_a    = '{A_CTRL, A_VOTE, A_OFFNULL, A_EYE_SETTLE, A_EYE_COUNT, A_DAC_SETTLE, A_BOOST_SETTLE,
-                A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE, A_SCRATCH};
-    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 0, 4096, 10000, 40960, 512, 0};
+                A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE};
+    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 0, 4096, 10000, 40960, 512};
     rw_mask = '{32'h7, 32'hFF, 32'h1F, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hF,
-                32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hF_FFFF, 32'hFFFF_FFFF};
+                32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h7FFF};
     reg_read(A_ID, v);
     check(v == 32'h4553_5031, $sformatf("ID 0x%08x", v));
-    for (int i = 0; i < 15; i++) begin
+    // the addresses of no register read 0: 0x17..0x1F and 0x30..0x3F
+    begin
+      int nz;
+      nz = 0;
+      for (int a = 6'h17; a < 64; a++)
+        if (a < 6'h20 || a >= 6'h30) begin reg_read(6'(a), v); if (v !== 32'd0) nz++; end
+      check(nz == 0, $sformatf("%0d of the 25 unmapped addresses read other than 0", nz));
+    end
+    for (int i = 0; i < 14; i++) begin
       reg_read(rw_a[i], v);
       check(v == rw_def[i], $sformatf("reset value of 0x%02x: %0d, expected %0d", rw_a[i], v, rw_def[i]));
     end
@@ -769,7 +840,7 @@ module tb;
     end
     // write and read back patterns in every writable register (the trim is running meanwhile:
     // only the settling and counting registers are rewritten, then restored)
-    for (int i = 0; i < 15; i++) begin
+    for (int i = 0; i < 14; i++) begin
       logic [31:0] pat;
       if (rw_a[i] == A_CTRL) continue;                          // CTRL below (restart, clear)
       pat = 32'hA5C3_5A3C & rw_mask[i];
@@ -902,20 +973,34 @@ module tb;
     $display("  %s: ended after %0d ns", name, t);
   endtask
 
+  task automatic case_eye_w(input string name, input string tag, input int want_set);
+    longint t;
+    case_begin(name);
+    cfg_row(name);
+    soft_edge = 1'b0;
+    eye_w_row(name, "eye_w");
+    do_reset();
+    train_wait(60000, t);
+    check_trained(tag, t, 1'b0);
+    if (want_set >= 0)
+      check(int'(boost) == want_set, $sformatf("%s: trained setting %0d, expected %0d", tag, boost, want_set));
+    case_end();
+  endtask
+
   task automatic case_eye_ring();
     longint t;
     int worst_t;
     case_begin("eye_ring_32_offsets");
     worst_t = 0;
     for (int off = 0; off < 32; off++) begin
-      logic [31:0] v;
+      int rl, rs;
       cfg_normal(32'(cases.num("eye_ring_32_offsets", "seed")) + off, off);
       do_reset();
       train_wait(60000, t);
       check_trained($sformatf("offset %0d", off), t, 1'b0);
-      reg_read(A_RUN + 6'd10, v);
-      check(v[5:0] >= 12 && v[5:0] <= 14 && ring_dist(int'(v[12:8]), eye_lo[10]) <= 1,
-            $sformatf("offset %0d: RUN[10] length %0d start %0d (window %0d+12)", off, v[5:0], v[12:8], eye_lo[10]));
+      seq_run(10, rl, rs);
+      check(rl >= 12 && rl <= 14 && ring_dist(rs, eye_lo[10]) <= 1,
+            $sformatf("offset %0d: setting 10's run length %0d start %0d (window %0d+12)", off, rl, rs, eye_lo[10]));
       if (int'(t) > worst_t) worst_t = int'(t);
     end
     $display("  eye ring: slowest training %0d ns", worst_t);
@@ -930,7 +1015,7 @@ module tb;
   task automatic case_centre(input string name);
     longint t;
     logic [31:0] v;
-    int w, exp, exp_ctr;
+    int w, exp, exp_ctr, rl, rs;
     bit s_lo, s_hi;
     int unsigned mask;
     case_begin(name);
@@ -944,9 +1029,9 @@ module tb;
     do_reset();
     train_wait(60000, t);
     check_trained(name, t, 1'b0);
-    reg_read(A_RUN + 6'd10, v);
-    check(int'(v[5:0]) == w && int'(v[12:8]) == eye_lo[10],
-          $sformatf("%s: the run is the window: RUN[10] %0d+%0d (window %0d+%0d)", name, v[12:8], v[5:0], eye_lo[10], w));
+    seq_run(10, rl, rs);
+    check(rl == w && rs == eye_lo[10],
+          $sformatf("%s: the run is the window: setting 10's run %0d+%0d (window %0d+%0d)", name, rs, rl, eye_lo[10], w));
     reg_read(A_RESULT, v);
     check(int'(v[13:8]) == exp && int'(pi_code) == exp,
           $sformatf("%s: window %0d+%0d trains to PI %0d (RESULT %0d), expected %0d", name, eye_lo[10], w,
@@ -964,7 +1049,7 @@ module tb;
 
   // One trained code set per channel, held in the registers (the specification's last paragraph):
   // after done, the set (RESULT: setting, PI code, its trim code, run length; TRIM[0..15]; CODES, the
-  // live code pins; EYE_MAP and RUN[0..15]) is read back, then the far end changes under it for 60 us
+  // live code pins; TRAINED_RUN; and seq's own run of each setting) is read back, then the far end changes under it for 60 us
   // (the eye windows move by 11 codes and two settings' widths change, as another channel would; the far
   // end then sends errored data, goes stuck, and idles), with register writes that do not restart. The
   // set is read again every 5000 words and must be unchanged, with done held and no flag raised. A
@@ -973,10 +1058,14 @@ module tb;
   task automatic read_set(output logic [31:0] set [37]);
     reg_read(A_RESULT, set[0]);
     reg_read(A_CODES, set[1]);
-    reg_read(A_EYE_MAP, set[2]);
+    reg_read(A_TRAINED_RUN, set[2]);
     reg_read(A_STATUS, set[3]);
     for (int s = 0; s < 16; s++) reg_read(A_TRIM + 6'(s), set[4 + s]);
-    for (int s = 0; s < 16; s++) reg_read(A_RUN + 6'(s), set[20 + s]);
+    for (int s = 0; s < 16; s++) begin
+      int len, start;
+      seq_run(s, len, start);
+      set[20 + s] = {19'd0, 5'(start), 2'd0, 6'(len)};
+    end
     set[36] = {boost, 2'b00, pi_code, 2'b00, dac_code, 3'b000, iso, done, cal_err, train_err};
   endtask
 
@@ -1005,7 +1094,8 @@ module tb;
         default: ;
       endcase
       if (k == 4) begin                                        // register writes that do not restart
-        reg_write(A_SCRATCH, 32'hDEAD_0000 | 32'(k));
+        reg_write(A_WAIT_SET, 32'd5);                          // read only at the trim's end
+        reg_write(A_WAIT_SET, 32'd0);
         reg_read(A_CTRL, v);
         reg_write(A_CTRL, (v & 32'h7) | 32'h200);              // clear the counters (W1), no restart
         reg_write(A_EYE_COUNT, 32'd32);
@@ -1019,19 +1109,24 @@ module tb;
                                  5 * (k + 1), diff, set0[0], set1[0]));
       check(done === 1'b1 && !cal_err && !train_err, $sformatf("done held, no flag, %0d us after done", 5 * (k + 1)));
     end
-    // the next reset clears the set; while reset is held the registers read their reset values
+    // the next reset clears the set; while reset is held the registers read 0 and the pins their
+    // reset values
     src = SRC_PRBS; data_from_ps = 0;
     rst_n = 1'b0;
     #10000;
     reg_addr = A_RESULT; #1;
-    // setting 0, PI code 0, run 0, and [21:16] TRIM[0]'s reset value 32 (regs' map)
-    check(reg_rdata == 32'h0020_0000 && done === 1'b0,
-          $sformatf("in reset: RESULT reads 0x%08x (0x00200000), done %0d", reg_rdata, done));
-    for (int s = 0; s < 16; s++) begin
-      reg_addr = A_TRIM + 6'(s); #1;
-      check(reg_rdata == 32'd32, $sformatf("in reset: TRIM[%0d] reads %0d (32)", s, reg_rdata));
-    end
+    check(reg_rdata == 32'd0 && done === 1'b0 && boost == 4'd0 && pi_code == 6'd0 && dac_code == 6'd32 && iso === 1'b1,
+          $sformatf("in reset: RESULT reads 0x%08x (0), done %0d, codes %0d %0d %0d %0d (0 0 32 1)", reg_rdata, done,
+                    boost, pi_code, dac_code, iso));
     do_reset();
+    // after the release the registers read their reset values: setting 0, PI code 0, run 0, and
+    // [21:16] TRIM[0]'s reset value 32
+    reg_read(A_RESULT, v);
+    check(v == 32'h0020_0000, $sformatf("after the reset: RESULT reads 0x%08x (0x00200000)", v));
+    for (int s = 0; s < 16; s++) begin
+      reg_read(A_TRIM + 6'(s), v);
+      check(v == 32'd32, $sformatf("after the reset: TRIM[%0d] reads %0d (32)", s, v));
+    end
     train_wait(60000, t);
     check_trained("the changed channel from the next reset", t, 1'b0);
     read_set(set1);
@@ -1072,34 +1167,36 @@ module tb;
     end
     case_eye_ring();
 
-    case_begin("tie_to_weaker_boost");
-    cfg_row(cname);
-    soft_edge = 1'b0;
-    eye_w_row(cname, "eye_w");
-    do_reset();
-    train_wait(60000, t);
-    check_trained("tie 9/10", t, 1'b0);
-    case_end();
-
-    case_begin("best_run_8_trains");
-    cfg_row(cname);
-    soft_edge = 1'b0;
-    eye_w_row(cname, "eye_w");
-    do_reset();
-    train_wait(60000, t);
-    check_trained("run 8 (wraps 30..31,0..5)", t, 1'b0);
-    case_end();
+    // the stand-in's windows from the row's eye_w, no soft edges: training must end done, on the setting
+    // the tie rule gives (check_trained's exp_winner), and, where given, on the setting named here.
+    // One call in a loop, as for the centre's cases below: Verilator inlines a task at every call.
+    begin
+      string name [4], tag [4];
+      int    want_set [4];
+      name[0] = "tie_to_weaker_boost";   tag[0] = "tie 9/10";                  want_set[0] = -1;
+      // the tie rule (R6-3): 8 and 10-13 tie at the longest window; the band 10-13 is the widest, and
+      // its even width rounds to the weaker boost: 11
+      name[1] = "tie_band_middle";       tag[1] = "tie 8, 10-13";              want_set[1] = 11;
+      // two equally wide bands (2-3 and 9-10): the first, the weaker boosts, and its lower setting
+      name[2] = "tie_equal_bands_first"; tag[2] = "tie 2-3, 9-10";             want_set[2] = 2;
+      name[3] = "best_run_8_trains";     tag[3] = "run 8 (wraps 30..31,0..5)"; want_set[3] = -1;
+      for (int i = 0; i < 4; i++) case_eye_w(name[i], tag[i], want_set[i]);
+    end
 
     // the centre's half-code rule (seq step 4): an even run keeps the middle code on the side whose
     // outer neighbour errs less; the mirror keeps the lower one; an odd run keeps its middle
-    case_centre("centre_even_right_cleaner");  // 27..36: c 31 -> 32
-    case_centre("centre_even_left_cleaner");  // 0..9, left 63: c 4
-    case_centre("centre_even_right_soft_1024");  // 11..22: c 16 -> 17
-    case_centre("centre_even_left_soft_1024");  // 18..29: c 23
-    case_centre("centre_odd_unchanged");  // 7..17: 12
-    // the longest centre walk: 0 -> 16 -> 47 -> 31, 63 steps, and two counts: 4 x 63 + 2 x 68 + 3 = 391
-    // words at the reset values (seq's header), within TO_CENTRE (512)
-    case_centre("centre_longest_walk");  // 17..46: c 31
+    begin
+      string name [6];
+      name[0] = "centre_even_right_cleaner";    // 27..36: c 31 -> 32
+      name[1] = "centre_even_left_cleaner";     // 0..9, left 63: c 4
+      name[2] = "centre_even_right_soft_1024";  // 11..22: c 16 -> 17
+      name[3] = "centre_even_left_soft_1024";   // 18..29: c 23
+      name[4] = "centre_odd_unchanged";         // 7..17: 12
+      // the longest centre walk: 0 -> 16 -> 47 -> 31, 63 steps, and two counts: 4 x 63 + 2 x 68 + 3 =
+      // 391 words at the reset values (docs/reference.md, "Timing"), within TO_CENTRE (512)
+      name[5] = "centre_longest_walk";          // 17..46: c 31
+      for (int i = 0; i < 6; i++) case_centre(name[i]);
+    end
 
     case_begin("best_run_7_train_err");
     cfg_row(cname);
@@ -1302,7 +1399,7 @@ module tb;
     case_end();
 
     // the lane answering a code change 1 ns late (plus the 0.25 ns to the launching edge): the
-    // 1.25 ns that DAC_SETTLE and EYE_SETTLE leave (regs' header)
+    // 1.25 ns that DAC_SETTLE and EYE_SETTLE leave (docs/reference.md, "Registers")
     case_begin("lane_answers_1ns_late");
     cfg_row(cname);
     lag_cyc = int'(cases.num(cname, "lag_cyc"));

@@ -8,9 +8,11 @@
 // wck (both rising and falling; the wck edges fall on ck2g's rising edges, so one sample serves
 // both), through the release and run_wck_cycles word-clock cycles of training. Each sample checks
 //  - every output of rx_logic (boost, pi_code, dac_code, iso, wck, word, done, cal_err, train_err),
-//  - reg_rdata at each of the 64 register addresses, read through the register port as regs' map
-//    does (reg_addr set, reg_rdata read 1 ps later; reg_we stays 0),
-//  - every flip-flop but the deliberately reset-free data registers, by hierarchical name.
+//  - reg_rdata at each of the 64 register addresses, read through the register port (reg_addr set,
+//    reg_rdata read 1 ps later; reg_we stays 0): 0 while the word domain is in reset,
+//  - every flip-flop but the deliberately reset-free data registers, by hierarchical name: those
+//    with an asynchronous reset or none from the assertion on, those with a synchronous reset from
+//    their clock's first rising edge after the assertion (before it they hold whatever they held).
 // Any bit that is x or z is a failure. Only sampled values count: Icarus is x-optimistic in `if`
 // and `case` (an x condition takes the else branch), so a register that lost its reset may leave
 // every output defined while it stays x itself.
@@ -39,7 +41,7 @@ module tb;
   // reg_addr: 0 (ID) between the samples' sweeps of the 64 addresses.
   logic [5:0]  reg_addr = 6'd0;
   // reg_we: 0 throughout (and reg_wdata 0): the reset values train the lane with no register write
-  // (regs' header), and a write would put the bench's own values into the registers.
+  // (docs/reference.md, "Registers"), and a write would put the bench's own values into the registers.
   logic        reg_we = 1'b0;
   logic [31:0] reg_wdata = 32'd0;
 
@@ -101,6 +103,9 @@ module tb;
     bench_err = 1'b1;
   endfunction
 
+  // a clock's first rising edge after the assertion has come: its synchronous flip-flops are defined
+  bit defined_ck2g = 1'b0, defined_wck = 1'b0;
+
   // the flip-flops sampled: sample_flops(), check_flop_widths(), SAMPLED_FLOPS (their count)
 `include "reset_flops.svh"
 
@@ -131,6 +136,8 @@ module tb;
   function automatic void note_edge(input int k);
     if (!armed) return;
     n_edges[k]++;
+    if (k == 0) defined_ck2g = 1'b1;
+    if (k == 2) defined_wck = 1'b1;
     if (busy || (pend_mask != 0 && $time != t_kick)) begin
       $display("error: %s at %0d ps came while a sample was pending or being taken", edge_name[k], $time);
       bench_err = 1'b1;

@@ -41,20 +41,21 @@ sign-off run (`make datasheet`).
 |---|---|
 | `cells/NAME.sch` | the twelve leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
 | `netlist/` | the hand-written levels above: `ctle`, `la`, `afe`, `clkgen`, `slice`, `rx_lane`; `boost_table.txt` (16 boost settings to R and C codes); the one written bit order is in `slice.sp` |
-| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `rx_logic` (the register map is in `regs.sv`) |
-| `flow/` | the logic through the stock OpenROAD flow on ASAP7 cells: `config.mk`, `constraint.sdc` (clocks, the d[7:0] input delays from the lane's measured window, the 5 % derate), `post_cts.tcl`, and `flow.py`, the bench `flow` (the flow, then its own OpenSTA session at each corner on the routed database, the DRC count, `docs/flow_layout.png`); `make flow` runs it alone |
+| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `rx_logic` (the register map, the training sequence, its rules and timing are in `docs/reference.md`) |
+| `flow/` | the logic through the stock OpenROAD flow on ASAP7 cells: `config.mk`, `constraint.sdc` (clocks, the d[7:0] input delays from the lane's measured window, the 5 % derate), `post_cts.tcl`, and `flow.py`, the bench `flow` (the flow, then its own OpenSTA session at each corner on the routed database, the DRC count, `docs/flow_layout.png`); `place.py`, the bench `place` (the same flow up to placement on one core, then an OpenSTA session a corner on the placed database: the setup slack that the layout's planted fault fails, R7-1); `flowlib.py`, what both share; `make flow` and `make place` run them alone |
 | `model/` | the real-number model (`far_end`, `channel`, `frontend`, `la`, `os_dac`, `sampler`, `pi`, `demux`, `lane_model`, `tb_top`, `rnm_pkg`), its runner `rnm.py`, the block runs `blocks.py`, and `run.py`, the one script of the `model`, `lane`, `afe_short`, `wire2x` and `lane20` benches |
 | `channel/` | the long and short channels as RLGC ladders (`ladder.py` writes `long.sp` and `short.sp`), and their bench `check.py` |
-| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `reference.sp`, the bench reference voltage into the bias cell written once (with the operating point's method the bias loop needs); `headroom.py`, the bench `headroom` (the worst Vds - Vdsat of every tail and input pair of the CTLE, LA and PI at their operating points on the lane's bias); `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `mismatch.py` and `mismatch_tb.sv`, the bench `mismatch` (100 seeded samples, the RTL's own trim under Verilator); `sampler_sens.py`, each sampler device's threshold shift under mismatch (a design aid that chose the sampler's tail and latch); `crossed.py`, the block benches at the crossed corners, run once outside CI, which writes `docs/crossed-corners.md`; `clocks_10g.sp`, the 10 GHz bench clocks of the 20 Gb/s stretch (`lane20`), the levels of `clocks.sp`; `datasheet.py`, which writes `docs/datasheet.md` from a whole sign-off run (`make datasheet`); `standin/`, the ideal stand-in of each leaf |
+| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `reference.sp`, the bench reference voltage into the bias cell written once (with the operating point's method the bias loop needs); `headroom.py`, the bench `headroom` (the worst Vds - Vdsat of every tail and input pair of the CTLE, LA and PI at their operating points on the lane's bias); `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `mismatch.py` and `mismatch_tb.sv`, the bench `mismatch` (100 seeded samples, the RTL's own trim under Verilator); `sampler_sens.py`, each sampler device's threshold shift under mismatch (a design aid that chose the sampler's tail and latch); `crossed.py`, the block benches at the crossed corners, run once outside CI, which writes `docs/crossed-corners.md`; `clocks_10g.sp`, the 10 GHz bench clocks of the 20 Gb/s stretch (`lane20`), the levels of `clocks.sp`; `datasheet.py`, which writes `docs/datasheet.md` from a whole sign-off run (`make datasheet`); `ngspice_cpu.sp`, included last by each block deck so that its run prints its own CPU time (this ngspice prints only elapsed time); `standin/`, the ideal stand-in of each leaf |
 | `tests/` | `test_compare.py` (the bit comparison), `test_tables.py` (the hand-written decks `rx_ac.sp` and `la.sp` carry the boost table's codes), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the list of what is not met or not built |
-| `docs/` | `datasheet.md` (generated by `make datasheet` from a whole sign-off run: ports, supplies, register map, training, the trained code sets of both channels, eyes, return loss, boost, offsets, margin, power by block, the doubled wire loads, 20 Gb/s, the routed logic); `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `plan.md`, `crossed-corners.md` (the crossed corners, generated by `bench/crossed.py`), `wire2x.md` (how the doubled wire loads move the eye, the return loss and the margin), plots |
+| `docs/` | `datasheet.md` (generated by `make datasheet` from a whole sign-off run: ports, supplies, register map, training, the trained code sets of both channels, eyes, return loss, boost, offsets, margin, power by block, the doubled wire loads, 20 Gb/s, the routed logic); `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `reference.md` (the logic's reference manual: clocks and resets, the register map, the training sequence, its rules and timing), `plan.md`, `crossed-corners.md` (the crossed corners, generated by `bench/crossed.py`), `recorded/` (the outputs of `make lane20` and `make lane-wire2x`, run outside CI), `wire2x.md` (how the doubled wire loads move the eye, the return loss and the margin), plots |
 
 ## Results
 
 The datasheet, `docs/datasheet.md`, generated by `make datasheet` from the whole sign-off run of `.ci/run` on a clean
-clone of 0f128aa (its lane at ff, which stopped on a singular matrix there, from `signoff sim ... lane --corner ff`
-on f5da6b4, which mended it), holds every figure with its bench, corner and kind (ports, register map, training, the trained
+clone of fd93a47 (sign-off OPEN, every failure on `signoff/pending`, every planted fault caught, `make test`
+green; every figure as in the run on 2747c6d within the datasheet check's tolerance, only its provenance line
+changed), holds every figure with its bench, corner and kind (ports, register map, training, the trained
 code sets, power by block); the figures below are that run's. Each figure here names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on this tree (the run `make test` makes repeats them, and prints them; see the last CI output), on the
 schematics' netlists (pre-layout transistors in ngspice 45). Limits are the specification's; rows
@@ -66,7 +67,7 @@ the real-number model, every other figure comes from transistors.
 | PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 531 | 0 / 531 | 0 / 532 | 0; ≥ 508 | `lane` |
 | trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 8, 11, 32 | 5, 13, 32 | 11, 41, 32 | – | `lane` |
 | eye at the sampler input, long | height, width | 252.2 mV, 0.868 UI | 211.5 mV, 0.856 UI | 268.0 mV, 0.880 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled (stretch) | height, width | – | 221.1 mV, 0.868 UI | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
+| the same, every wire load doubled (stretch; outside CI, `make lane-wire2x` on 100da02, recorded in `docs/recorded/lane_wire2x_ss.txt`) | height, width; errors / bits | – | 221.1 mV, 0.868 UI; 0 / 532 | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
 | energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's), and the four ideal bench clock sources' v x i, which is mostly reactive (they drive the PI's gates; no quadrature clock buffer is built); the bench reference voltage drives a gate | 0.3371 | 0.2669 | 0.4490 | ≤ 1.2 (tt) | `lane` |
 | the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2846 / 0.0458 / 0.0066 / 0.0001 | 0.2242 / 0.0371 / 0.0054 / 0.0001 | 0.3804 / 0.0602 / 0.0083 / 0.0001 | – | `lane` |
 | model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 0.15 % (+0.15) | 3.09 % (-3.09) | 3.64 % (-3.64) | ≤ 20 % | `lane` |
@@ -82,18 +83,19 @@ the real-number model, every other figure comes from transistors.
 | the DAC's step at the pad, setting 0 / 15 (median; worst) | mV | 0.551 / 3.549 (0.793 / 4.500) | | | – (DR2's fix: ≤ 4 at 15) | `mismatch` |
 | searches ended at a range end; samples with `cal_err` | count | 0; 0 | | | – (DR2) | `mismatch` |
 | timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.238 | 0.221 | 0.162 | ≥ 0.15 | `model` |
-| timing margin, every wire load doubled (stretch) | UI | 0.232 | 0.227 | **0.109** | ≥ 0.15 | `wire2x` (its run at wire = 2) |
-| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project row `wire2x_delta`) (signed) | UI | 0.006 (-0.006) | 0.006 (+0.006) | **0.053** (-0.053) | ≤ 0.03 | `wire2x` |
+| timing margin, every wire load doubled (stretch) | UI | 0.232 | 0.227 | 0.157 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
+| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ff, `wire2x_delta_ff`) (signed) | UI | 0.006 (-0.006) | 0.006 (+0.006) | 0.005 (-0.005) | ≤ 0.03 | `wire2x` |
 | training time from reset (model), long / short | µs | 82.31 / 82.45 | 81.83 / 82.42 | 82.39 / 82.45 | ≤ 100 | `model` |
 | offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
 | model assertions | failures | 0 | 0 | 0 | 0 | `model` |
 | trained codes, short channel (model) | setting, PI code, DAC code | 0, 25, 32 | 0, 23, 32 | 0, 27, 32 | – | `model` |
 | TRIM[0..15] read back from the registers, long and short channel (model) | codes | all 32 | all 32 | all 32 | – | `model` (the model's cases carry no input offset; the mismatch run trims real ones) |
-| the logic's self-checking bench (the trained set held after `done` until the next reset among its cases) | failures / checks | 0 / 2235 | | | 0 | `logic` |
-| the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 6,364,770 | | | 0 | `reset` |
-| the logic routed (stock OpenROAD flow, ASAP7 LVT cells): worst setup / hold slack, one corner a session, 5 % derate | ns | WC 0.1304 / 0.0358, BC 0.2517 / 0.0167 | | | ≥ 0 | `flow` |
-| the same, the flow's own two-corner session (R5-4) | ns | 0.0272 / −0.0204 | | | – | `flow` |
-| routing and antenna violations left; standard cells | count | 0; 9460 | | | 0 | `flow` |
+| the logic's self-checking bench (the trained set held after `done` until the next reset among its cases) | failures / checks | 0 / 2365 | | | 0 | `logic` |
+| the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 6,482,196 | | | 0 | `reset` |
+| the logic routed (stock OpenROAD flow, ASAP7 LVT cells): worst setup / hold slack, one corner a session, 5 % derate | ns | WC 0.1318 / 0.0408, BC 0.2540 / 0.0167 | | | ≥ 0 | `flow` |
+| the same, the flow's own two-corner session (R5-4) | ns | 0.0500 / 0.0157 | | | – | `flow` |
+| the logic placed (the same flow to placement, one core; ideal clocks, estimated wires): worst setup slack, one corner a session, 5 % derate (project, R7-1) | ns | WC 0.1329, BC 0.2169 | | | ≥ 0 | `place` |
+| routing and antenna violations left; standard cells | count | 0; 7628 | | | 0 | `flow` |
 | PRBS7 at 20 Gb/s, long channel, at the demultiplexer outputs (stretch; outside CI: `make lane20` on 27a1d7c, recorded in `docs/recorded/lane20_tt.txt`) | bits in error / compared | 0 / 533 | | | 0; ≥ 508 | `lane20` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
 | d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.1 | -5.3 / +0.1 | -2.9 / -0.5 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
@@ -113,12 +115,14 @@ the real-number model, every other figure comes from transistors.
 | offset DAC step at the LA input, CTLE as its load | mV | 1.067 | 0.972 | 1.174 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
-| PI INL over 64 codes (project, DR5) | steps | 0.271 | **0.672** | **0.506** | ≤ 0.5 | `pi` |
-| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.39, 0.36 | 0.98, 0.62 | 0.46, 0.35 | ≤ 1.2, ≤ 1.5 | `pi` |
-| PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.86; 0 | 59.53; 0 | 60.03; 0 | ≥ 57; 0 | `pi_step` |
+| PI INL over 64 codes (project, DR5) | steps | 0.291 | **0.517** | 0.440 | ≤ 0.5 | `pi` |
+| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.34, 0.45 | 0.96, 0.65 | 0.44, 0.37 | ≤ 1.2, ≤ 1.5 | `pi` |
+| PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.72; **1** | 58.68; 0 | 59.95; 0 | ≥ 57; 0 | `pi_step` |
 
-Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the PI's INL at ss
-and ff, and the model's margin at ff with doubled wire loads (a stretch row, 0.001 UI short). The
+Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the PI's INL at ss,
+the headroom of the PI's pair at tt and ss, and one divider edge miscounted at tt after the bench's 16-code
+jump (issue "The clock path rebuilt" takes all three). Training's tie rule (issue "CI within its time",
+R6-3) took the margin at ff with doubled wire loads from 0.109 to 0.157 UI and moved no other figure. The
 mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
 estimated from its input pair: the sampler's tail went to 8 fins and its latch NMOS to 16 (21.7 -> 11.9
 mV after trim, three recorded attempts), and the model's cases now carry ±18.0 mV sampler offsets (3
@@ -144,67 +148,100 @@ Two commands from a fresh clone, on a machine with ngspice 45, xschem, Verilator
 the OpenROAD flow scripts under `$FLOW_HOME` and Yosys, the ASAP7 kit under `$PDK_ROOT`, and `signoff`:
 
     make lane     # the main job: training in the model at tt, then the whole lane in transistors on
-                  # the trained codes: errors, bits, eye, energy, model against transistors
+                  # the trained codes: errors, bits, eye, energy, model against transistors; one lane
+                  # at tt with a line at each phase, in build/lane_run (19.3 CPU-minutes in
+                  # 19.4 minutes by hand with an empty HOME on 81ad9b3)
     make test     # the own tests, then `signoff run signoff/eurus_span.toml`, then signoff/pending
 
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench run's CPU and wall time and their sums, the planted faults' reruns included, and
 compares the datasheet with the run. The whole CI is meant to stay within 200 CPU-minutes and 30 minutes
-on 8 cores; **it does not** (R5-1, open on `signoff/pending`): the run of `.ci/run` on a clean clone of
-0f128aa took 91 minutes on 8 cores (two of them shared with another run for its first hour) and 540.0 CPU-minutes of bench runs (the ledger below). `.ci/run` installs the
-Python packages (`requirements.txt`) and the Debian packages the build uses, then calls `make test`.
+on 8 cores; **it does not** (R5-1 and R6-5, open on `signoff/pending`): the run of `.ci/run` on a clean clone
+of ee97002 took 36.5 minutes on 8 cores and 250.6 CPU-minutes of user and system time (`time`), 249.5 of
+them in bench runs (the ledger below); the same work took 44.2 minutes and 310.3 CPU-minutes in the run
+on fd93a47. Every bench starts one process at a time but the flow, which keeps
+its threads. `.ci/run` installs the Python packages (`requirements.txt`) and the Debian packages the build
+uses, then calls `make test`.
 
-### The ledger of CI's time (R5-1)
+### The ledger of CI's time (R5-1, R6-5)
 
-Every bench run and planted fault's rerun of the CI run on a clean clone of 0f128aa (`.ci/run`, empty
-HOME, 8 cores, shared with a run of `bench/crossed.py` on two of them for its first hour), from `python3 bench/cpu_report.py
-RUN --ledger` on that run, its lane at ff taken from `signoff sim ... lane --corner ff` on f5da6b4 (the run's own
-lane at ff stopped on a singular matrix at the operating point, which f5da6b4 mended): CPU minutes summed over
-the corners a bench ran at, and the longest single run's wall minutes (signoff runs the benches side by side,
-so a run's wall time includes its waits for cores).
+Every bench run and planted fault's rerun of the run of `.ci/run` on a clean clone of ee97002 (empty HOME,
+8 cores, nothing else running; sign-off OPEN, 61 of 64 spec items, 13 of 13 faults caught, the datasheet
+check 0 differences in 585 figures), from `python3 bench/cpu_report.py RUN --ledger`: CPU minutes summed
+over the corners a bench ran at (each run's own CPU: the command's children, or ngspice's CPU ticks for a
+block deck), the processes or threads it starts at once, and the longest single run's wall minutes
+(signoff runs the benches side by side, so a run's wall time includes its waits for cores).
 
-| bench, or planted fault: its rerun | runs at | CPU min | longest run, wall min |
-|---|---|---|---|
-| afe_short | ff, ss, tt | 50.0 | 30.9 |
-| channel | tt | 0.1 | 0.1 |
-| clkgen | ff, ss, tt | 5.4 | 2.1 |
-| div | ff, ss, tt | 1.1 | 0.4 |
-| flow | tt | 101.7 | 48.1 |
-| headroom | ff, ss, tt | 1.3 | 1.1 |
-| la | ff, ss, tt | 1.3 | 0.5 |
-| lane | ff, ss, ss_wire_2, tt | 95.2 | 47.9 |
-| logic | tt | 2.7 | 3.8 |
-| mismatch | tt | 33.9 | 24.8 |
-| model | ff, ss, tt | 16.7 | 10.0 |
-| pi | ff, ss, tt | 23.1 | 8.0 |
-| pi_step | ff, ss, tt | 17.9 | 6.7 |
-| reset | tt | 0.6 | 0.7 |
-| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 4.2 | 1.1 |
-| slice | ff, ss, tt | 14.1 | 4.8 |
-| wire2x | ff, ss, tt | 26.6 | 11.8 |
-| fault bias_la_reference_at_old_density: la | ff, ss, tt | 0.7 | 0.3 |
-| fault ctle_band_limit_4f: model | ff, ss, tt | 12.7 | 3.3 |
-| fault flow_rst_max_delay_in_ns: flow | tt | 91.4 | 25.9 |
-| fault logic_capture_reversed_order: logic | tt | 2.4 | 2.9 |
-| fault logic_centre_rounds_down: logic | tt | 2.4 | 3.0 |
-| fault logic_chk_stuck_passes: logic | tt | 2.4 | 3.0 |
-| fault logic_offnull_one_way_down: logic | tt | 2.4 | 3.0 |
-| fault logic_ring_as_line: logic | tt | 2.4 | 3.0 |
-| fault logic_seq_no_cal_err: logic | tt | 2.4 | 3.0 |
-| fault logic_trim_no_refinement: logic | tt | 2.3 | 2.9 |
-| fault reset_timeout_no_reset: reset | tt | 0.6 | 1.4 |
-| fault tspc_div2_no_clocked_pulldown: div | ff, ss, tt | 0.6 | 0.2 |
-| fault wire2x_margin_low: wire2x | ff, ss, tt | 21.5 | 6.2 |
-| all benches / all fault reruns / whole | | 395.9 / 144.1 / 540.0 | |
+| bench, or planted fault: its rerun | runs at | processes or threads at once | CPU min | longest run, wall min |
+|---|---|---|---|---|
+| afe_short | ff, ss, tt | 1 | 32.0 | 16.8 |
+| channel | tt | 1 | 0.0 | 0.0 |
+| clkgen | ff, ss, tt | 1 | 2.0 | 0.7 |
+| div | ff, ss, tt | 1 | 0.4 | 0.1 |
+| flow | tt | 8 | 63.9 | 22.7 |
+| headroom | ff, ss, tt | 1 | 0.9 | 0.7 |
+| la | ff, ss, tt | 1 | 0.4 | 0.3 |
+| lane | ff, ss, ss_wire_2, tt | 1 | 50.0 | 23.2 |
+| logic | tt | 1 | 0.9 | 0.9 |
+| mismatch | tt | 1 | 20.1 | 26.2 |
+| model | ff, ss, tt | 1 | 9.9 | 3.5 |
+| pi | ff, ss, tt | 1 | 9.9 | 4.1 |
+| pi_step | ff, ss, tt | 1 | 12.6 | 4.3 |
+| place | tt | 1 | 3.3 | 3.3 |
+| reset | tt | 1 | 0.4 | 0.4 |
+| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 1 | 1.2 | 0.2 |
+| slice | ff, ss, tt | 1 | 5.0 | 2.6 |
+| wire2x | ff, ss, tt | 1 | 15.7 | 8.8 |
+| fault bias_la_reference_at_old_density: la | ff, ss, tt | 1 | 0.5 | 0.2 |
+| fault ctle_band_limit_4f: model | ff | 1 | 3.1 | 3.1 |
+| fault flow_rst_max_delay_in_ns: place | tt | 1 | 3.5 | 3.4 |
+| fault logic_capture_reversed_order: logic | tt | 1 | 1.1 | 1.1 |
+| fault logic_centre_rounds_down: logic | tt | 1 | 1.2 | 1.2 |
+| fault logic_chk_stuck_passes: logic | tt | 1 | 1.2 | 1.2 |
+| fault logic_offnull_one_way_down: logic | tt | 1 | 1.2 | 1.2 |
+| fault logic_ring_as_line: logic | tt | 1 | 1.1 | 1.1 |
+| fault logic_seq_no_cal_err: logic | tt | 1 | 1.2 | 1.2 |
+| fault logic_trim_no_refinement: logic | tt | 1 | 1.1 | 1.1 |
+| fault reset_timeout_no_reset: reset | tt | 1 | 0.4 | 0.4 |
+| fault tspc_div2_no_clocked_pulldown: div | ff, ss, tt | 1 | 0.4 | 0.1 |
+| fault wire2x_margin_low: wire2x | ff | 1 | 5.0 | 5.0 |
+| all benches / all fault reruns / whole | | | 228.6 / 20.9 / 249.5 | |
 
-signoff's stages, wall: spec 61.8 min, faults 28.9 min, together 90.7 min; `.ci/run` whole 91.1 minutes, 523.4 CPU-minutes of
-user and system time (`time`).
+signoff's stages, wall: spec 30.8 min, faults 5.5 min, together 36.3 min
 
-Where the 200 CPU-minutes go: the flow and its layout fault take about 190 (the detailed router, which
-grows with the cells: docs/failures.md, Flow); the four lane runs 95.2 and `afe_short` at three corners
-50.0, each a transistor transient stepped at 1 ps; this issue's headroom bench adds 1.3 and its two planted
-faults 13.4. The bias loop adds its operating point to every transistor bench (source stepping). The budget
-needs both a smaller routed logic and cheaper transistor runs; `lane20` already runs outside CI.
+signoff's stages, wall: spec 30.8 min, faults 5.5 min, together 36.3 min; `.ci/run` whole 36.5 minutes,
+250.6 CPU-minutes of user and system time (`time`): the ledger adds up to it but for the installs, the
+netlists and the own tests. The critical path: the spec stage's longest bench, `mismatch` at one worker
+(26.2 minutes; the flow at its 8 threads took 22.7), then the longest fault rerun, `wire2x_margin_low`
+(5.0 minutes).
+
+Between the runs on fd93a47 and on ee97002 only the docs and `make signoff`'s report of a failing run
+changed, and all 68 of sign-off's figures are equal; the same benches took 310.3 CPU-minutes and 44.2
+minutes in the first and 250.6 and 36.5 in the second (the flow 79.5 -> 63.9, the three lanes 61.9 -> 50.0,
+`afe_short` 43.3 -> 32.0). A bench's CPU agrees between whole CI runs only to about 20 %; the cause was not
+measured. A third run of the same benches, on a clean clone of 13ba5c4 (the logic bench's check
+processes on a level hand-off; every printed line the same), took 274.5 CPU-minutes (`time`) and 40.2
+minutes, sign-off OPEN with all 68 figures equal, 13 of 13 faults caught.
+
+The run on fd93a47 against the run on 2747c6d (338.0 CPU-minutes, `time`; 336.5 in bench runs; 48.3 minutes), every figure
+the same (the datasheet check, 0 differences):
+- the eight logic runs 22.1 -> 8.9 CPU-minutes: the bench's three check tasks compiled once (Verilator had
+  inlined them at 50 calls: its C++ 4.9 -> 1.8 MB), the C++ at -O1 in one file; every printed line the same
+  on the design and under each of the seven logic faults (by hand, 1281.8 -> 701.0 CPU-s);
+- `mismatch`'s DC decks go to source stepping at once (about 40 CPU-s of 1398 by hand); its time-out is
+  now the lane's 60 minutes. Its samplers' transients, three quarters of it, could not be cut without
+  moving a figure (docs/failures.md, "CI within its time");
+- the rest moved with the machine, not the work: the same benches cost 8 to 19 % more CPU in a run on
+  bb601bd (361.8 CPU-minutes, 51.8 minutes, with the flow at 4 threads, since reverted: it lengthened the
+  spec stage) and 0 to 12 % less in the run on fd93a47 (the three lanes 65.7 / 77.0 / 61.9): a bench's CPU agrees
+  between runs of the whole CI only to about that spread.
+
+Where the remaining minutes go, in the run on fd93a47 (309.0 against 200): the flow 79.5 (the detailed router, about 0.43 CPU-s a
+cell); three lane transients 61.9 and `afe_short` 43.3, transistor transients stepped at 1 ps whose cost
+goes with the device count (the PI holds 293 of the lane's 703 transistors: issue "The clock path
+rebuilt" takes it); the PI's benches `pi` and `pi_step` 28.7 and the PI's block run in every model run
+(about 100 CPU-s each); the mismatch run 25.1 (100 samples, the locked count); `wire2x` 19.4 and its
+fault 5.0; the model 11.5 and its fault 3.0; the eight logic runs 8.9; the rest 23.
 
 ## Sign-off
 
@@ -224,17 +261,20 @@ within max(0.2 %, one printed step, 5 ps on rows in ns); a stale datasheet fails
 - **Reset test** (bench `reset`, rows `reset_unknowns` ≤ 0 and `reset_checks`): rx_logic and every module
   of rtl/ under Icarus (`iverilog -g2012`; tests/reset/), from reset's assertion through its release and
   5000 words of training. On every edge of ck2g and wck it samples the outputs, reg_rdata at all 64
-  addresses and every flip-flop yosys lists in the RTL but the three data registers deliberately without
-  reset; any x or z bit counts.
+  addresses and the asynchronous flip-flops from reset's assertion, and each synchronous flip-flop (yosys
+  `opt_dff` tells them apart) from its clock's first edge; any x or z bit counts.
 - **Planted faults** (`[[fault]]` in signoff/eurus_span.toml, each a patch in tests/faults/ applied by
-  signoff to a copy, its first lines saying it is a deliberate test bug): seven in the logic (caught by
-  `logic_failures`), one in the logic's reset (`reset_timeout_no_reset`: seq's time-out counter without
-  reset, caught by `reset_unknowns`), one in a circuit (`tspc_div2_no_clocked_pulldown`: tspc_div2's last
-  stage without its clocked pull-down, the netlists rebuilt by `make netlists`, caught by `divider_10g`
-  at tt, ss and ff), one in the layout (`flow_rst_max_delay_in_ns`: rst_n's bound in the flow's SDC
-  written in ns, caught by `flow_setup_slack`), and `wire2x_margin_low` (R3-1, caught by `wire2x_delta`).
-  The circuit fault that moves a row of the model comes with the issue "Bias and headroom" and stands on
-  `signoff/pending` until then.
+  signoff to a copy, its first lines saying it is a deliberate test bug), each aimed at the cheapest row
+  that catches it: seven in the logic (caught by `logic_failures`), one in the logic's reset
+  (`reset_timeout_no_reset`: seq's time-out counter without reset, caught by `reset_unknowns`), two in
+  circuits with the netlists rebuilt by `make netlists` (`tspc_div2_no_clocked_pulldown`: tspc_div2's last
+  stage without its clocked pull-down, caught by `divider_10g` at tt, ss and ff;
+  `bias_la_reference_at_old_density`, caught by `la_swing`), the circuit fault that moves a row of the model
+  (`ctle_band_limit_4f`, caught by the margin at ff, `timing_margin_ff`), one in the layout
+  (`flow_rst_max_delay_in_ns`: rst_n's bound in the flow's SDC written in ns, caught by the placed logic's
+  `place_setup_slack`), and `wire2x_margin_low` (R3-1, caught by `wire2x_delta_ff`). In the CI run on
+  fd93a47 (as on 2747c6d): 16,664 unknown samples; 2 to 602 logic failures; divider flag 0; LA swing 420.6-463.9 mVppd;
+  margin 0.016 UI; setup slack -0.0138 ns; delta 0.0548 UI.
 - **Test inputs**: those the project writes are in `tests/cases/` (the logic bench's case table
   `logic_cases.txt`, the reset bench's stimulus `reset.toml`); `tests/fixtures/` holds files taken from
   elsewhere, none today (its README).

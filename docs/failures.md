@@ -197,6 +197,24 @@ signoff/eurus_span.toml BENCH --corner C`) or the block decks in `bench/` run st
   bench samples every flip-flop that yosys lists in rx_logic by hierarchical name, but the three data
   registers deliberately without reset (tests/cases/reset.toml); the fault gives 16,701 unknown samples,
   all of `u_seq.pcnt`.
+- **Verilator's -Wall stopped on the lean register block** (issue 20, the lean logic): UNUSEDSIGNAL on
+  `wdata[31:16]` once SCRATCH, the one 32-bit writable register, had gone. Fix: the port keeps the logic
+  top's 32 bits and names the unused half beside it, with the lint pragma around that one port.
+- **The reset bench could not name the registers after `opt_dff`** (issue 20): yosys's `opt_dff`, which
+  folds a synchronous reset into the flip-flop so that the bench can tell the kinds apart, cuts a register
+  whose bits differ in enable into slices named `$auto$ff.cc:...`; the bench stopped ("cannot name the
+  flip-flop"). Fix (bench): the names and widths from yosys before `opt_dff`, each register's kind after
+  it, read by the register's bits (tests/reset/run.py).
+- **`ring_as_line` failed every training once RUN had gone** (issue 20): the logic bench read a setting's
+  run from seq at ring position 63, which a run search cut short at 31 never reaches, so every case read a
+  run of 0, not only the wrapping windows the fault's header names (341 failures). Fix (bench): the run
+  is read as the walk ends, the last edge in S_ANA, as the RUN register was written (89 failures, in the
+  cases with windows that wrap).
+- **The model did not build on the lean logic** (issue 20, `signoff sim signoff/eurus_span.toml model
+  --corner tt`): the far end (model/far_end.sv) instantiates `prbs_gen` by its old reset port and gave its
+  asynchronous reset an edge with no clock. Fix: the far end names `srst_n` and clocks the generator once
+  while its reset is held; the same first word follows, and every printed figure of the model at tt
+  equals the baseline run on c6a980f.
 
 ## Model (bench `model`)
 
@@ -602,6 +620,15 @@ wck domain's reset (issue "The check completed"), the CI run on 65049ba: setup 0
     settings.
   - Consequence: the whole CI is over its 200 CPU-minutes (R5-1, on `signoff/pending`), and lane20 left
     CI (`make lane20`, recorded).
+  - The lean logic (issue 20, R6-5): synchronous reset on DFFHQNx1 in the word domain (asynchronous only on
+    the synchronisers, the divider and the registers that drive pins), the RUN table and SCRATCH gone,
+    16-bit time-outs. Both by hand, `python3 flow/flow.py --cores 3`: on c6a980f (before) 9927 cells,
+    1126 flops after synthesis (1062 DFFASRHQNx1, 64 DFFHQx4) with 1064 TIEHIx1, the detailed router's
+    first pass 2379 violations, 101.5 CPU-minutes (detailed routing 71.1); on b9a377b (after) 7628
+    cells, 834 flops after synthesis (59 DFFASRHQNx1, 775 DFFHQNx1) with 61 TIEHIx1, first pass 1761,
+    75.8 CPU-minutes (detailed routing 54.2). Slacks (WC setup / hold, BC setup / hold) 0.1261 / 0.0437,
+    0.2503 / 0.0187 ns before and 0.1318 / 0.0408, 0.2540 / 0.0167 ns after; 0 violations both. The
+    router still costs about 0.43 CPU-s an instance: the cut follows the cells.
   - Calibration (issue "The check completed"): the platform's own example design gcd, run by hand with
     the stock flow and its own config (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=.../asap7/gcd/config.mk`,
     NUM_CORES=2, in a scratch folder): 430 instances, detailed routing 1.6 CPU-minutes, about 0.23 CPU-s
@@ -628,3 +655,86 @@ wck domain's reset (issue "The check completed"), the CI run on 65049ba: setup 0
   and 1.60 -> 1.66 ps, the model's clock and data path errors by up to 0.25 ps, 0 errors either way. Not
   adopted: ss and ff were not run at 2 ps, and a 1.4 % move of the eye is more than a numerical setting
   should make without a study at every corner.
+
+## CI within its time (issue "CI within its time": benches `wire2x`, `afe_short`, `lane`)
+
+- **`wire2x_delta` failed at ff on a training tie** (R6-3). At ff with doubled wire loads, settings 8 and
+  10-13 tied at 22 error-free codes and the old rule (a run replaces the best only if strictly longer)
+  kept setting 8: margin 0.1088 UI against 0.1616 at wire = 1 (setting 11), delta 0.0528 UI. The noise
+  was the same as at tt; a count over 64 words ranks settings near 5e-4, not at the 1e-12 the row is
+  judged at. Fix (rtl/seq.sv, c6a980f): of the settings tied at the longest run, the middle of the
+  widest band of adjacent ones, an even band rounded to the weaker boost (8 and 10-13 give 11). On
+  c6a980f, `signoff sim signoff/eurus_span.toml wire2x --corner tt,ss,ff`: at ff wire = 2 trains setting
+  11, PI 40, margin 0.1568 UI, delta 0.0048 UI (0.0064 at tt, 0.0064 at ss); the long and short channels'
+  trained codes at wire = 1 and every printed figure of `lane`, `afe_short` and `model` at tt, ss and ff
+  came out as in the datasheet before it (`signoff sim ... BENCH --corner tt,ss,ff` on c6a980f).
+- **afe_short's clocks without breakpoints moved its eye** (issue item 4b, not landed). The sampler clocks
+  as behavioural pwl(time) sources of the same points as the PWL voltage sources cut the transient about
+  four times (705 / 643 / 782 -> 183 / 188 / 180 CPU-s at tt / ss / ff), but the printed eye moved beyond
+  the datasheet check's tolerance: height 274.7 -> 278.5 mV at tt and 269.8 -> 273.0 mV at ff, width
+  0.912 -> 0.904 and 0.888 -> 0.884 UI (ss within tolerance; errors, bits and codes unchanged). Cause: the
+  eye at the sampler input depends on the time grid by up to 1.5 % in height; its worst bit lies at the
+  samplers' kickback, and the alignment takes the best of a 0.5 ps grid. At a 0.25 ps largest step tt and
+  ff matched but ss moved to 272.3 mV, at about 78 % of the old cost. Not landed: a speed change must move
+  no figure; the PWL sources with their breakpoints stay (model/run.py, sampler_clock).
+- **The lane timed out at signoff's 60 minutes under load** (the baseline runs of this issue). With about
+  fifteen jobs on 8 cores, `signoff sim ... lane --corner tt,ss,ff` (which also ran tt and ff at wire = 2)
+  gave each ngspice a third of a core, and tt, ss and ff passed signoff's 60-minute bound; only ss at
+  wire = 2 finished (1427.7 CPU-s in 3590.9 s). The run was repeated with patience 3 on three jobs (a
+  derived configuration in the run folder, not the project's). Consequence: the lane's bound holds only
+  while the load stays at the machine's cores, which is why every bench now starts one process at a
+  time (item 4a).
+- **The CPU report stopped the CI run on 2747c6d** (`make test` red after sign-off OPEN and 13 of 13
+  faults caught). The lane's run at wire = 2, refused under signoff since the doubled wire loads' lane left
+  CI, printed no `cpu_s` and `wall_s` lines, and bench/cpu_report.py rightly refuses a run whose time it
+  cannot read. Fix (model/run.py, 01d84b6): the refusal prints its own wall and CPU time (0.3 CPU-s)
+  before it exits non-zero; on a copy of that run's logs with those lines, the report and
+  `make datasheet-check` passed (0 differences). The whole CI was not rerun after the fix.
+- **`mismatch` could not be cut to 10 CPU-minutes without moving a figure** (item 4; the CI run on
+  2747c6d gave it 27.8 CPU-minutes and 35.3 minutes of wall under load, near signoff's 40). By hand at tt
+  on 4555f8f, one worker, a load near 3 on 8 cores: 1398 CPU-s, of which the transients of run S (the two
+  samplers' coarse loop and fine staircase) 1013, runs A and B 160 and 141, the Verilator build 46.
+  Cause: S is 46 BSIM-CMG devices evaluated at every step of at most 1 ps (four fifths of ngspice's time
+  in the model and its libm calls); starting ngspice costs 0.05 s a run, so fewer processes would save
+  about 20 s. Fix, as far as it goes (bench/mismatch.py, DC_WAYS): the DC decks go to source stepping at
+  once instead of after a direct Newton that failed at every operating point: B 141 -> 114-117 CPU-s,
+  A 160 -> 151-155, about 40 s in all; every row figure, trim and decision count the same, samples.csv
+  but for one step of one gain's last digit. Not tried: a cheaper S, which would change its time grid
+  and could move a sampler's decision near a staircase step (afe_short's clocks moved its eye so).
+- **The CI run on 4555f8f stopped at the CPU report again** (after 3169 s, exit 2). What CI kept of its
+  output was the tail only: the pending list, then "the CPU or wall time of a bench could not be read";
+  the report's own line naming the run came before the pending list and was cut off, and so was
+  sign-off's last line. The run that lacked its time is not known. What was checked by hand on 4555f8f:
+  the refused lane at wire = 2 prints its time (a copy of the run folder of 2747c6d under the same
+  environment), and the seven logic faults' patched copies each print `cpu_s` and `wall_s`. Two ways a
+  run could still lack its time were found: (1) a command bench that failed printed none (model/run.py on
+  any error but the refusal, headroom, channel, reset, and the flow's and place's failure, which printed
+  `cpu_s` without `wall_s`); (2) a bench killed at signoff's time-out prints nothing, and `mismatch`,
+  whose bound is 40 minutes, took 35.3 minutes of wall in the run on 2747c6d and its CI ran 4.5 minutes
+  longer. Fix: every command bench prints its times on its failure paths too (b9c7191); `make signoff`
+  repeats the report's misses and sign-off's last line at its end, where CI's tail shows them; the
+  mismatch bench's time-out raised to the lane's 60 minutes, since its work could not be cut (below). The
+  flow at 4 threads (a14bbc5), meant to leave the cores to the one-process benches, was reverted (below).
+- **The flow at 4 threads lengthened CI** (a14bbc5, reverted in 644fdb7). By hand on b9c7191 at 4 threads
+  the router left the same violations at each iteration as at 8 (1761, 199, 94, 1, 1, 0) and every printed
+  figure came out the same, in 70.0 CPU-minutes and 24.0 minutes on an idle machine, so the flow was held
+  to 4 threads to leave the cores to the one-process benches. In the run of `.ci/run` on a clean clone of
+  bb601bd it took 37.5 minutes of wall and 82.9 CPU-minutes, against 27.7 and 78.0 at 8 threads in the run
+  on 2747c6d; the spec stage took 45.0 minutes against 40.5, and the whole run 51.8 against 48.3. Likely cause
+  (not measured apart): signoff keeps every core busy either way, so the flow's share of cores, not the
+  load, sets its wall time. The other benches did not get cheaper for it: the same work cost 8 to 19 % more CPU than in the
+  run on 2747c6d (the lanes 65.7 -> 77.0, `afe_short` 44.9 -> 52.4); why is not known, and whole runs'
+  CPU per bench agree only to about that spread. Fix: the flow back at the machine's cores; the run of
+  `.ci/run` on a clean clone of fd93a47 then took 44.2 minutes and 310.3 CPU-minutes (the flow 27.7
+  minutes at 8 threads, the spec stage 38.3, the lanes 61.9 CPU-minutes).
+- **The CI run on d9facac failed sign-off's spec stage** (after 2737 s, exit 2: "SIGNOFF FAIL ...
+  failed: spec"). CI kept only the tail: the pending list and sign-off's last line; the failing item's
+  line came earlier and was cut off, so the item is not known. The CPU report passed, so every bench run
+  printed its times: no bench was killed at its time-out. The tree equals fd93a47 but for docs, and the
+  run of `.ci/run` on a clean clone of fd93a47 was green, as was the one on ee97002 (36.5 minutes; all 68
+  of sign-off's figures equal to fd93a47's). Ruled out by runs: the older Verilator 5.032 in /usr/bin
+  (the logic bench under a PATH that puts /usr/bin first fails its build on -fno-inline-funcs-eager, and
+  the RTL of 16b230c, which landed, fails 576 checks under it, so CI's PATH gives 5.046); figures that
+  vary between runs (none of the 68 did across three whole runs). Not found: what differed in CI's run.
+  Fix, as far as it goes: `make signoff` now repeats sign-off's failing lines that are not on
+  `signoff/pending` at its end, where CI's tail shows them (ee97002).

@@ -67,9 +67,9 @@ from the start. Each rule's case stands on `signoff/pending` until a run or test
 
 - **Training, step 1 (trim)**: the binary search ends with two more votes, at the found code c and at
   c + 1, and keeps the code nearer the null (the search alone leaves the trim half a code low on
-  average). A setting takes 130 words at the reset values: the trim of 16 settings is 4.2 us (`logic` bench) from
-  reset, not the 2.3 us of the architecture's training budget. Written in `rtl/seq.sv`'s header.
-- **WAIT_SET = 0** at reset (`rtl/regs.sv`), not a middle setting: the wait for data needs the largest
+  average). A setting takes 131 words at the reset values: the trim of 16 settings is 4.2 us (`logic` bench) from
+  reset, not the 2.3 us of the architecture's training budget. Written in `docs/reference.md`, "Training".
+- **WAIT_SET = 0** at reset (`docs/reference.md`, "Registers"), not a middle setting: the wait for data needs the largest
   swing at the LA input, which the weakest boost (highest DC gain) gives on either channel; at ff, with
   the band-limited CTLE, setting 8 left the long channel's swing short of the 20-code off-null step
   (docs/failures.md, "Logic").

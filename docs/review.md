@@ -2,8 +2,9 @@
 
 The faults found in the plan by the design review of the architecture (DR1-DR11), by the second review
 of the plan (R2-1 to R2-5), by the review of the plan for the logic, the model and the corners (R3-1
-to R3-6), by the review of the corners (R4-1 to R4-5) and by the review of the plan for the flow, the
-check and the bias (R5-1 to R5-5), each with the run or test that shows it handled, and its state. "Open" means a part it
+to R3-6), by the review of the corners (R4-1 to R4-5), by the review of the plan for the flow, the
+check and the bias (R5-1 to R5-5), by the review after the bias redesign (R6-1 to R6-7) and by the review
+of the plan for CI's time and the clock path (R7-1 to R7-5), each with the run or test that shows it handled, and its state. "Open" means a part it
 concerns is not built yet or a figure is not met; each open fault stands on `signoff/pending`.
 Runs named `signoff sim ... BENCH` are `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on the last commit of the issue "corners closed" (the CI run named in the README);
@@ -60,8 +61,35 @@ figures are given tt / ss / ff.
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issues "The check completed", "Bias and headroom") | open: the ledger (README, "The ledger of CI's time", `python3 bench/cpu_report.py RUN --ledger` on the CI run on 0f128aa): 540.0 CPU-minutes of bench runs in 91 minutes on 8 cores against 200 and 30 (two cores shared with another run for its first hour); the flow and its layout fault about 190, the four lane runs 95.2, `afe_short` 50.0; this issue's headroom bench 1.3 and its two faults 13.4. Not met: on `signoff/pending` |
+| R5-1 | CI will not fit once the flow, `lane20`, the new faults and the bias loop land | a ledger of every bench and fault rerun in the README from a whole CI run (issues "The check completed", "Bias and headroom") | open: the ledger (README, "The ledger of CI's time", `python3 bench/cpu_report.py RUN --ledger`) of the run of `.ci/run` on a clean clone of ee97002: 250.6 CPU-minutes (`time`; 249.5 in bench runs) in 36.5 minutes on 8 cores against 200 and 30; the same work took 310.3 in 44.2 on fd93a47; before it 361.8 in 51.8 (bb601bd, the flow at 4 threads), 338.0 in 48.3 (2747c6d), 410 in 65.7 (16b230c), 540.0 of bench runs in 91 (0f128aa). Not met: on `signoff/pending` with where each minute goes |
 | R5-2 | planted faults that cannot fail their rows | a layout slip the repair cannot absorb; the reset bench sampling from the first edge after reset (issue "The check completed") | handled: the layout fault is rst_n's max-delay bound written in ns in the ps SDC, which no repair can absorb: setup slack −0.0054 ns (WC), −0.0025 ns (BC), 87.8 CPU-minutes (by hand on d492919 with the patch, `python3 flow/flow.py --cores 6`); the first choice, the flow given the slow corner only, was absorbed: BC hold +0.0046 ns, 79.6 CPU-minutes (by hand on 9d8f011; docs/failures.md, Flow). The reset bench samples from the first edge after reset is asserted, and every flip-flop yosys lists besides outputs and read-backs, since Icarus's x-optimism hides a counter without reset: its fault (`pcnt` without reset) gives 16,701 unknown samples (`signoff sim ... reset` on a patched copy) |
 | R5-3 | circuit-fault patches on cells that the bias redesign rewrites | the block-bench fault on a cell the redesign leaves alone; the model-caught fault after the redesign (issues "The check completed" and "Bias and headroom") | handled: the block-bench fault is on tspc_div2, which the redesign left alone. The model-caught fault, `ctle_band_limit_4f`, is on the redesigned CTLE: its band-limit caps written 4 fF for 40 fF. It travels so, in the CI run on 0f128aa (the design's `model` against the fault's rerun): the front end's block run `fe_ac` passes the wider band into the model's per-setting noise `fe_noise` (3.675 mV rms at setting 11, the long channel's trained setting at ff, against 3.004) and response, and the model's `timing_margin` at ff falls to 0.016 UI against 0.162 on the design (limit 0.15: past it by 0.134 UI, eleven times the design's 0.012 distance); tt and ss keep 0.208 and 0.259. Caught (signoff's faults check), as is the bias slip `bias_la_reference_at_old_density` (la_swing 443.7 / 420.5 / 463.9 mVppd at tt / ss / ff) |
 | R5-4 | the flow's slack from a multi-corner session misjudges the divided word clock | `flow`: its own OpenSTA sessions on the routed database, one corner's Liberty a session, the SDC's 5 % derate, the word clock generated on a gate after its register | handled: the flow bench times the routed database in its own OpenSTA sessions, WC then BC, each with the SDC's derates (checked in force: 1.05 late, 0.95 early) and the flow's SPEF; the word clock is generated on a buffer cell after deser's divider register. The flow's own two-corner figure shows the case: in the CI run on 65049ba its hold slack is -0.0204 ns where one corner a session gives +0.0358 (WC) and +0.0167 ns (BC); the bench's rows read the one-corner sessions (setup 0.1304 ns, hold 0.0167 ns, 0 violations, 9460 cells; before `word` took its reset, on issue 9's `signoff sim ... flow`: -0.0087 against +0.0426 / +0.0185 ns) |
 | R5-5 | the datasheet and the SDC go stale under later changes with nothing failing | `make datasheet` generates the datasheet from a whole sign-off run (`bench/datasheet.py`); the comparison in `make test` and the d-to-ck2g rows (issue "The check completed") | handled: `make test` ends with `make datasheet-check` on the run (bench/datasheet.py --check: every figure of docs/datasheet.md against the one generated from the run, within max(0.2 %, one printed step, 5 ps on ns rows); 0 differences of 531 figures on the CI run of 8353133; tests/test_datasheet_check.py); project rows `d_ck2g_min` / `d_ck2g_max` hold the lane's d-to-ck2g times in the SDC's window (−10.9 / +5.6 ps) at every corner, and tests/test_sdc_rows.py holds the rows equal to the SDC |
+
+## Review after the bias redesign
+
+Runs named "on c6a980f" are `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff` on that commit
+(training's tie rule alone, the issue "CI within its time"); "the CI run" is the run of `.ci/run` on a
+clean clone named in the README's ledger.
+
+| case | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R6-1 | the PI's stack does not fit under its swing | `headroom` at tt, ss, ff and the crossings; `pi` (issue "The clock path rebuilt") | open: not built yet; `headroom_min` on `signoff/pending` |
+| R6-2 | c2mos turns the PI's amplitude into delay | `pi`, `pi_step` at tt, ss, ff, X3, X4 (issue "The clock path rebuilt") | open: not built yet; `pi_inl` on `signoff/pending` |
+| R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), on `signoff/pending` |
+| R6-4 | with on-die loads and a 1/R bias, X3 loses gain | a resistor calibration (later work) | open: not built; `crossed-X3-*` on `signoff/pending` |
+| R6-5 | CI is 2 to 3 times its time and cannot land on a 2-core machine | the lean logic, faults at their cheapest rows, benches at one process each, the CI ledger (README) | open: the run of `.ci/run` on a clean clone of ee97002 (README, "The ledger of CI's time"): green, 250.6 CPU-minutes (`time`; 249.5 in bench runs) and 36.5 minutes on 8 cores (the same work: 310.3 and 44.2 on fd93a47), against the issue's 250 and 40 (and the aim's 200 and 30): not met, on `signoff/pending`. Cut, every figure the same: the layout fault's rerun 91.4 -> 4.1 CPU-minutes (R7-1); the flow 101.7 -> 78.0 (the lean logic: 9460 -> 7628 cells); `wire2x_margin_low` 21.5 -> 6.6 and `ctle_band_limit_4f` 12.7 -> 3.7 (one corner); the lane at wire = 2 outside CI (`make lane-wire2x`); one process a bench but the flow; the eight logic runs 22.1 -> 8.9 (its checks compiled once; every printed line the same on the design and under the seven logic faults); `mismatch`'s DC decks (about 40 CPU-s). Not cut: `afe_short`'s clocks without breakpoints moved its eye; `mismatch`'s sampler transients, three quarters of it; the flow at 4 threads lengthened the spec stage (run on bb601bd) and was reverted. A bench's CPU agrees between whole CI runs only to about 20 %. What is left is the transistor transients (three lanes 61.9, `afe_short` 43.3, the PI's benches 28.7 and its block run in every model run) and the flow 79.5: issue "The clock path rebuilt" takes the PI's 293 of the lane's 703 transistors |
+| R6-6 | `pi_step_divider` fails on a stimulus the sequencer never makes | `pi_step` at three corners (issue "The clock path rebuilt") | open: not built yet; `pi_step_divider` on `signoff/pending` |
+| R6-7 | the bench clocks are ideal voltage sources on the PI's gates | `ckrx` behind 50 ohm, counted in the energy (issue "The clock path rebuilt") | open: not built yet |
+
+## Review of the plan for CI's time and the clock path
+
+| case | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R7-1 | the flow stands twice in series on the critical path | bench `place` (flow/place.py: the stock flow to placement on one core, then an OpenSTA session a corner with the SDC and its derate), project row `place_setup_slack`; `flow_rst_max_delay_in_ns` aimed at it | handled: in the CI run on 2747c6d `place_setup_slack` is 0.1329 ns (WC; BC 0.2169) on the design, 4.2 CPU-minutes, and the fault's rerun gives -0.0138 ns in 4.1 CPU-minutes, where the whole flow's rerun took 91.4 (26.5 minutes of wall); the flow runs once, 27.7 minutes of wall at its 8 threads |
+| R7-2 | the lean logic takes the reset test under its own bound | `reset` on the lean logic | handled without a longer run: the bench samples 162 signals a sample (the outputs, 64 read-backs, 17 asynchronous flip-flops from reset's assertion and 72 synchronous ones from their clock's first edge; seq's 16 run starts, which the tie rule added, among them), 6,482,196 checks at 5000 words against 6,000,000 (`python3 tests/reset/run.py` on b9a377b, and 6,482,196 in the CI run on 2747c6d); the fault `reset_timeout_no_reset` gives 16,664 unknown samples |
+| R7-3 | the tie rule moves trained codes, so "every figure unmoved" cannot hold across it | the tie rule landed first, alone (c6a980f); `lane`, `afe_short`, `model`, `wire2x` at tt, ss, ff on it against the datasheet before it; the speed cuts held against those runs | handled: on c6a980f every trained code and printed figure of `lane` (tt, ss, ff and ss at wire = 2), `afe_short` and `model` at tt, ss, ff equals the datasheet's before it; the tie rule moved `wire2x` at ff alone (wire = 2: setting 8 -> 11, PI 40, margin 0.1088 -> 0.1568 UI, delta 0.0528 -> 0.0048). In the CI run on 2747c6d, after the speed cuts, every printed figure of `lane` (tt, ss, ff), `afe_short`, `model` and `wire2x` (tt, ss, ff) equals these runs' within the datasheet check's tolerance, errors, bits and codes exactly (the model adds its self-check's four figures); the one cut that moved a figure, `afe_short`'s clocks without breakpoints, did not land (docs/failures.md, "CI within its time") |
+| R7-4 | one CML stage is no limiter at ss or X3, and X3 needs the resistor calibration | `pi` at three corners and X4 (issue "The clock path rebuilt") | open: not built yet |
+| R7-5 | with the decode in the logic, a code jump's runt is set by the lines' skew | `pi_step` at three corners, `flow` (issue "The clock path rebuilt") | open: not built yet |
+
