@@ -172,13 +172,18 @@ proc data_delay {sp ep side} {
   return [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
 }
 foreach side {max min} {
-  set found 0
+  # the pins' names first: each query frees the path ends of the one before (OpenSTA deletes its path
+  # groups at every search), so a path end is never read after data_delay's own query
+  set pairs {}
   foreach pe [find_timing_paths -path_delay $side -sort_by_slack -group_path_count 50 -endpoint_path_count 1] {
     set sp [get_property $pe startpoint]
     set ep [get_property $pe endpoint]
     if {[get_property $sp is_port] || [get_property $ep is_port]} continue
-    set sp [get_full_name $sp]
-    set ep [get_full_name $ep]
+    lappend pairs [list [get_full_name $sp] [get_full_name $ep]]
+  }
+  set found 0
+  foreach pair $pairs {
+    lassign $pair sp ep
     set d [data_delay $sp $ep $side]
     if {$d > 1.0} { set found 1; break }
   }

@@ -738,3 +738,19 @@ wck domain's reset (issue "The check completed"), the CI run on 65049ba: setup 0
   vary between runs (none of the 68 did across three whole runs). Not found: what differed in CI's run.
   Fix, as far as it goes: `make signoff` now repeats sign-off's failing lines that are not on
   `signoff/pending` at its end, where CI's tail shows them (ee97002).
+- **The CI run of the parked stop failed the flow's BC session** (after 2171 s, exit 2; `make signoff`'s
+  repeat of the failing lines named it: `flow_setup_slack`, `flow_hold_slack` and `flow_drc` gave no
+  value, "the bc session failed (exit -11)", a segmentation fault of openroad in the BC OpenSTA session).
+  Cause: a use-after-free in the session's own Tcl (flow/flowlib.py, the derate check). The loop over the
+  worst paths read each path end's pins after `data_delay` had made its own `find_timing_paths` query,
+  and every query frees the path ends of the one before (OpenSTA deletes its path groups in
+  `searchPreamble`). The loop goes on past its first path only where that path's data delay is 1 ps or
+  less, which on the routed design happens at BC's hold side alone (the first path,
+  `u_deser.k[1]` QN to `u_deser.wck_q` D, 0.40 ps); whether the freed memory was reused decided whether
+  the session crashed, which is why the same commit passed in some runs and failed in others (likely
+  also the red run on d9facac, whose failing item was not kept). Shown by `valgrind` on the BC session of
+  a routed run of the flow: 20 invalid reads in `sta::Properties::getProperty(PathEnd*)` of memory freed by
+  `PathGroups::~PathGroups` from `Sta::searchPreamble`, and none with the fix. Fix: the pins' names are
+  taken from the path ends first, and `data_delay` is called on the names afterwards; the same paths are
+  chosen in the same order (`flow` by hand on the fixed tree: every printed figure as in the datasheet,
+  both derate paths the same).
