@@ -4,7 +4,7 @@
 SHELL      := /bin/bash
 PYTHON     ?= python3
 CONFIG     := signoff/eurus_span.toml
-CELLS      := rx_term rx_iso ctle_stage la_gain la_out os_dac sampler pi c2mos tspc_div2 demux14 bias
+CELLS      := rx_term rx_iso ctle_stage la_gain la_out os_dac sampler ckrx pi cml_lim c2mos tspc_div2 demux14 bias
 NETDIR     := build/cells
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))

@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["rx_term", "rx_iso", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "pi", "c2mos",
-          "tspc_div2", "demux14", "bias"]
+LEAVES = ["rx_term", "rx_iso", "ctle_stage", "la_gain", "la_out", "os_dac", "sampler", "ckrx", "pi", "cml_lim",
+          "c2mos", "tspc_div2", "demux14", "bias"]
 BASE_CLOCKS_SP = ROOT / "bench" / "clocks.sp"   # the bench quadrature clocks, written once (decks include it)
 # The line rate, chosen once per process before this module is imported: the environment's EURUS_RATE
 # ("16g", the default, or "20g" for the 20 Gb/s stretch; model/run.py sets it from its mode) picks the
@@ -316,6 +316,26 @@ def read_wrdata(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
+def read_deck_params(path, keys):
+    """A deck's parameter file (lines 'name value', written by its .control) as {name: float}; a missing
+    file or key, or a run that stopped before its tstop (key tend), raises BenchError."""
+    par = {}
+    try:
+        with open(path) as fh:
+            for line in fh:
+                f = line.split()
+                if len(f) == 2:
+                    par[f[0]] = float(f[1])
+    except OSError as e:
+        raise BenchError(f"no parameter file: {e}")
+    for key in keys:
+        if key not in par:
+            raise BenchError(f"parameter {key} missing from {os.path.basename(path)}")
+    if "tend" in par and "tstop" in par and par["tend"] < par["tstop"] - 1e-12:
+        raise BenchError("the simulation stopped short at %.3f ns of %.3f ns" % (par["tend"] * 1e9, par["tstop"] * 1e9))
+    return par
+
+
 def boost_table(path=None):
     """setting -> (rcode, ccode) from netlist/boost_table.txt: lines of integers 'setting rcode ccode'
     (comments after '#'); codes may be written as integers or as 4-bit binary strings (b3..b0)."""
@@ -336,6 +356,21 @@ def boost_table(path=None):
     if not table:
         raise BenchError(f"{path} holds no 'setting rcode ccode' line")
     return table, path
+
+
+PI_LINES = [f"t{j}" for j in range(16)] + ["ni", "nq"]   # the PI cell's code lines, in its port order
+
+
+def pi_lines(code):
+    """The PI's 18 code lines for code 0..63 as {name: 0 or 1}, the logic's decode (rtl/, the architecture's
+    pi row): quadrant q = code[5:4], step k = code[3:0]; t_j = (j < k) xor q[0] (1: unit j to the Q pair),
+    ni = q[1] xor q[0] (the I pair's sign negative), nq = q[1] (the Q pair's sign negative)."""
+    if not 0 <= code <= 63:
+        raise BenchError(f"PI code {code} outside 0..63")
+    q1, q0, k = code >> 5 & 1, code >> 4 & 1, code & 15
+    lines = {f"t{j}": int(j < k) ^ q0 for j in range(16)}
+    lines.update(ni=q1 ^ q0, nq=q1)
+    return lines
 
 
 _START = time.monotonic()   # this process's start, near enough: every bench imports benchlib first
@@ -400,7 +435,8 @@ def supplies():
 
 def clock_levels():
     """The bench clock levels as bench/clocks.sp writes them, its .param values read by benchlib (the one
-    place they are written): (common mode V, single-ended peak-to-peak V, that file)."""
+    place they are written): (the sources' DC level V, each source's open-circuit peak-to-peak V, that
+    file). Each source sits behind 50 ohm, so at the terminated pins the swing is half of it."""
     clk = bench_clocks()
     return clk["clk_vcm"], 2 * clk["clk_amp"], str(CLOCKS_SP.relative_to(ROOT))
 

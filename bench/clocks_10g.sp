@@ -7,11 +7,16 @@
 *
 *   clk_freq  frequency, Hz: 10 GHz, the half-rate clock of 20 Gb/s
 *
-* Phases as bench/clocks.sp: I = ip/in at 0 deg, Q = qp/qn lagging I by 90 deg; in and qn inverted.
-.param clk_vcm=0.55
-.param clk_amp=0.08
+* Phases and sources as bench/clocks.sp: each an ideal sine on its own source node behind 50 ohm to the lane
+* pin; I = ip/in at 0 deg, Q = qp/qn lagging I by 90 deg; in and qn inverted.
+.param clk_vcm=0.35
+.param clk_amp=0.09
 .param clk_freq=10g
-Vip ip 0 sin({clk_vcm} {clk_amp} {clk_freq} 0 0 0)
-Vin in 0 sin({clk_vcm} {-clk_amp} {clk_freq} 0 0 0)
-Vqp qp 0 sin({clk_vcm} {clk_amp} {clk_freq} 0 0 -90)
-Vqn qn 0 sin({clk_vcm} {-clk_amp} {clk_freq} 0 0 -90)
+Vip ip_s 0 sin({clk_vcm} {clk_amp} {clk_freq} 0 0 0)
+Vin in_s 0 sin({clk_vcm} {-clk_amp} {clk_freq} 0 0 0)
+Vqp qp_s 0 sin({clk_vcm} {clk_amp} {clk_freq} 0 0 -90)
+Vqn qn_s 0 sin({clk_vcm} {-clk_amp} {clk_freq} 0 0 -90)
+Rsip ip_s ip 50
+Rsin in_s in 50
+Rsqp qp_s qp 50
+Rsqn qn_s qn 50

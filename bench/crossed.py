@@ -18,9 +18,10 @@ includes signoff/eurus_span.toml unchanged (every row and limit as locked) and a
 the locked ss and ff corners with only rscale and cscale changed. The model bench runs X3 and X4 the
 same way, so that every bench sees one corner definition.
 
-Each of the six deck benches (rx_ac, la, slice, div, clkgen, pi) and the command bench model
-(`python3 model/run.py model`: block runs of every leaf at the point, then the real-number model and the
-logic) runs once at each crossing, and, for comparison, at the locked ss and ff corners: one
+Each of the six deck benches (rx_ac, la, slice, div, clkgen, pi) and the command benches headroom (`python3
+bench/headroom.py`: every tail and input pair of the CTLE, the LA and the clock path at their operating points;
+design review R6-1, R6-4) and model (`python3 model/run.py model`: block runs of every leaf at the point, then
+the real-number model and the logic) runs once at each crossing, and, for comparison, at the locked ss and ff corners: one
 `signoff sim` a bench and a point, -j 1 each, its own --out build/h_xc2/BENCH_POINT. rx_ac and model also
 run their wire = 2 stretch rows (return_loss_wire2x, timing_margin_wire2x) at each point, as signoff does.
 Runs share a budget of -j cores (at most 3), one a run: every bench starts one process at a time (the
@@ -53,10 +54,10 @@ LIMITS = "signoff/eurus_span.limits.toml"
 RUNS = Path("build/h_xc2")
 DERIVED = RUNS / "crossed.toml"
 
-BENCHES = ["rx_ac", "la", "slice", "div", "clkgen", "pi", "model"]
-COMMAND = {"model"}            # command benches: no deck; signoff writes header.spice and keeps the stdout in command.log
+BENCHES = ["rx_ac", "la", "slice", "div", "clkgen", "pi", "headroom", "model"]
+COMMAND = {"model", "headroom"}   # command benches: no deck; signoff writes header.spice and keeps the stdout in command.log
 CORES = {}                    # cores a run takes beyond one, by bench: none (each bench starts one process at a time)
-ORDER = ["model", "pi", "slice", "rx_ac", "clkgen", "la", "div"]   # the longest first, so the pool ends together
+ORDER = ["model", "pi", "slice", "rx_ac", "clkgen", "headroom", "la", "div"]   # the longest first, so the pool ends together
 # name: (base corner, changes as signoff's --at, changes as a derived corner, words)
 POINTS = {
     "x1": ("ss", {"temp": 0}, None, "ss devices at 0 C (slow and cold)"),
@@ -236,16 +237,18 @@ def check_header(folder, want):
         # a command bench: the header signoff wrote, which every block deck must include, and the block logs
         deck = read(folder / "header.spice")
         blocks = folder / "blocks"
-        log = "".join(read(f) for f in sorted(blocks.glob("*.log"))) if blocks.is_dir() else ""
+        # the model's block runs lie in blocks/, the headroom bench's decks in the run folder itself
+        decks = (sorted(blocks.glob("*.sp")) if blocks.is_dir() else []) + sorted(folder.glob("*.sp"))
+        log = "".join(read(f.with_suffix(".log")) for f in decks)
         own = (folder / "header.spice").resolve()
-        for sp in sorted(blocks.glob("*.sp")) if blocks.is_dir() else []:
+        for sp in decks:
             inc = re.findall(r"(?im)^\.include\s+(\S*header\S*\.spice)", read(sp))
             if [Path(i).resolve() for i in inc] != [own]:
                 bad.append(f"{sp.name} includes {inc}")
         told = re.search(r"(?m)^# eurus-span model parameters, corner (\S+), vdd (\S+) V", read(folder / "model_params.txt"))
         if told and abs(float(told[2]) - want["vdd"]) > 1e-9:
             bad.append(f"block runs told vdd {told[2]}")
-        if not told:
+        if not told and blocks.is_dir():
             notes.append("no model_params.txt (the run stopped before the block runs ended)")
     models = re.search(r"(?im)^\.include\s+\S*7nm_(\w+)\.pm", deck)
     if not models or models[1].lower() != want["process"]:

@@ -138,6 +138,26 @@ class Sheet:
         return str(int(round(self.get(bench, where, name))))
 
 
+def clock_pins_text():
+    """The bench clocks at the lane's clock pins, from bench/clocks.sp's own .param lines."""
+    text = (ROOT / "bench" / "clocks.sp").read_text()
+    par = {}
+    for name in ("clk_vcm", "clk_amp", "clk_freq"):
+        m = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.]+)\s*(g?)\s*$", text)
+        if not m:
+            raise Missing(f"bench/clocks.sp has no plain .param {name}")
+        par[name] = float(m[1]) * (1e9 if m[2] else 1.0)
+    return (f"bench quadrature clocks: {par['clk_freq'] / 1e9:g} GHz sines from sources behind 50 ohm a side "
+            f"(source level {par['clk_vcm']:g} V, {par['clk_amp']:g} V amplitude a side open circuit, so "
+            f"{2 * par['clk_amp']:g} Vppd differential at the terminated pins; bench/clocks.sp)")
+
+
+def pi_devices():
+    """The transistors of the PI cell, counted in its schematic."""
+    text = (ROOT / "cells" / "pi.sch").read_text()
+    return len(re.findall(r"(?m)^C \{cells/sym/[np]fet\.sym\}", text))
+
+
 def ports_of(text, kind):
     if kind == "spice":
         m = re.search(r"(?ims)^\.subckt\s+rx_lane\s+(.*?)\n(?!\+)", text)
@@ -236,7 +256,8 @@ def render(sheet, report, label):
         "board trace and a long cable: a 50 ohm termination with 150 fF pads, an input isolation switch for "
         "the offset trim, a two-stage source-degenerated CTLE with 16 boost settings, a three-stage CML "
         "limiting amplifier with a 6-bit offset DAC, two half-rate StrongARM samplers at 0 and 180 degrees, a "
-        "64-step current-mode phase interpolator over two UI from bench quadrature clocks, TSPC dividers and "
+        "64-step current-mode phase interpolator over two UI from bench quadrature clocks through on-die clock "
+        "receivers, a limiter and c2mos, TSPC dividers and "
         "CMOS 1:4 demultiplexers (8 bits at 2 GHz), then the logic: capture, 8:32 (the word at 500 MHz), "
         "PRBS7/PRBS31 generator and checker, the training sequencer and the registers. It is a pre-layout "
         "design: the analog lane is schematic; the logic is routed by the stock OpenROAD flow.")
@@ -251,13 +272,13 @@ def render(sheet, report, label):
     add("|---|---|")
     for pin, what in (("padp, padn", "the differential input at the pads (50 ohm a side to the centre tap, 150 fF pad a side)"),
                       ("vref", "bench reference voltage, 0.2 V into the bias cell (bench/reference.sp)"),
-                      ("ip, in, qp, qn", "bench quadrature clocks, 8 GHz sines (0.55 V common mode, 0.32 Vppd)"),
+                      ("ip, in, qp, qn", clock_pins_text()),
                       ("r0..r3, c0..c3", "the CTLE's R and C codes of the boost setting (netlist/boost_table.txt), static CMOS levels"),
                       ("os0..os5", "offset DAC code, offset binary (32 = zero)"),
-                      ("pi0..pi5", "PI code: pi5 pi4 the quadrant, pi3..pi0 the step"),
+                      ("pt0..pt15, pni, pnq", "the PI code c as 18 thermometer and polarity lines from the logic's one register bank (quadrant q = c[5:4], step k = c[3:0]): pt_j = (j < k) xor q[0] steers PI unit j to the Q pair, pni = q[1] xor q[0] and pnq = q[1] negate the I and the Q pair"),
                       ("iso", "1 isolates the CTLE input from the pads (the offset trim)"),
                       ("d0..d7, ck2g", "8 bits at 2 GHz, d0 the earliest bit, launched by the falling edge of ck2g"),
-                      ("vdda, vddc, vddd", "supplies at vdd: the front end (termination, isolation, CTLE, LA, DAC, bias), the clock path (PI, c2mos, dividers), the data slice (samplers, retiming, demultiplexers)"),
+                      ("vdda, vddc, vddd", "supplies at vdd: the front end (termination, isolation, CTLE, LA, DAC, bias), the clock path (clock receivers, PI, limiter, c2mos, dividers), the data slice (samplers, retiming, demultiplexers)"),
                       ("vss", "ground")):
         add(f"| {pin} | {what} |")
     add("")
@@ -373,9 +394,34 @@ def render(sheet, report, label):
         ">= 12, >= 20, 250-350 (project)", "`la`, schematic")
     row("offset DAC step at the LA input, mV", lambda c: s.f('la', c, 'dac_lsb_mv', '{:.3f}'),
         "-", "`la`, schematic")
-    row("worst Vds - Vdsat of the tails and input pairs at their operating points: CTLE / LA / PI, mV",
-        lambda c: f"{s.f('headroom', c, 'headroom_ctle_mv', '{:.1f}')} / {s.f('headroom', c, 'headroom_la_mv', '{:.1f}')} / {s.f('headroom', c, 'headroom_pi_mv', '{:.1f}')}",
-        ">= 50 (project, the worst of the three)", "`headroom`, schematic")
+    row("worst Vds - Vdsat of the tails and input pairs at their operating points: CTLE / LA, mV",
+        lambda c: f"{s.f('headroom', c, 'headroom_ctle_mv', '{:.1f}')} / {s.f('headroom', c, 'headroom_la_mv', '{:.1f}')}",
+        ">= 50 (project)", "`headroom`, schematic")
+    add("")
+    add("## Clock path")
+    add("")
+    add("Two clock receivers (`ckrx`, I and Q) take the bench clocks through 50 ohm a side, terminate them on die "
+        "and AC-couple them onto a replica-set common mode ahead of one CML stage; the PI's fixed I and Q pairs "
+        "take their tail currents from a current DAC of sine-weighted units that its code lines steer; the "
+        "limiter (`cml_lim`) restores the swing ahead of c2mos, which makes the sampler clocks ck and ckb; two "
+        f"TSPC dividers make ck4 and ck2. The PI holds {pi_devices()} transistors (`cells/pi.sch`).")
+    add("")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    row("PI integral nonlinearity, worst over 64 codes, steps (1.95 ps)", lambda c: s.f('pi', c, 'pi_inl_steps', '{:.3f}'),
+        "<= 0.5 (project)", "`pi`, schematic")
+    row("PI phase rises with every code step, 63 to 0 included (1 yes)", lambda c: s.i('pi', c, 'pi_monotonic'),
+        "1 (project)", "`pi`, schematic")
+    row("smallest swing after the limiter over the codes, mVppd", lambda c: s.f('pi', c, 'pi_swing_mvppd', '{:.0f}'),
+        ">= 300 (project)", "`pi`, schematic")
+    row("sampler clocks: duty from 50 % worst, %; 0/180 skew, ps; slowest 20-80 % edge, ps",
+        lambda c: f"{s.f('pi', c, 'ck_duty_pct', '{:.2f}')}; {s.f('pi', c, 'ck_skew_ps', '{:.2f}')}; {s.f('pi', c, 'ck_edge_ps', '{:.1f}')}",
+        "<= 1.2; <= 1.5; <= 15 (project)", "`pi`, schematic")
+    row("shortest ck or ckb pulse while the code steps with skewed lines, ps; divider edges miscounted",
+        lambda c: f"{s.f('pi_step', c, 'ck_min_pulse_ps', '{:.1f}')}; {s.i('pi_step', c, 'div_count_errors')}",
+        ">= 57; 0 (project)", "`pi_step`, schematic")
+    row("worst Vds - Vdsat of the tails and input pairs of the clock path at their operating points, mV",
+        lambda c: s.f('headroom', c, 'headroom_clock_mv', '{:.1f}'), ">= 50 (project)", "`headroom`, schematic")
     add("")
     add("## Offset before and after trim (tt, 100 mismatch samples)")
     add("")
@@ -391,14 +437,15 @@ def render(sheet, report, label):
     add("## Power and energy per bit")
     add("")
     add("Over the compared bits of the lane run at 16 Gb/s (PRBS7, long channel, trained codes), every supply "
-        "of the lane apart. The bench clock sources' v x i is mostly reactive (they drive the PI's gates; no "
-        "quadrature clock buffer is built); the bias cell and its loop draw from the front end's supply, and the "
-        "bench reference voltage drives a gate.")
+        "of the lane apart. The clock path counts the clock buffers: the two clock receivers (I and Q), the PI, "
+        "its limiter, c2mos and the dividers. The bench clock sources deliver their power into their own 50 ohm "
+        "and the clock receivers' on-die terminations, and it is counted in the total; the bias cell and its "
+        "loop draw from the front end's supply, and the bench reference voltage drives a gate.")
     add("")
     add("| block | tt mW | tt pJ/bit | ss pJ/bit | ff pJ/bit | bench, kind |")
     add("|---|---|---|---|---|---|")
     for blk, what in (("afe", "front end (termination, isolation, CTLE, LA, DAC, bias)"),
-                      ("clkgen", "clock path (PI, c2mos, dividers)"), ("slice", "data slice (samplers, retiming, demultiplexers)"),
+                      ("clkgen", "clock path (clock receivers, PI, limiter, c2mos, dividers)"), ("slice", "data slice (samplers, retiming, demultiplexers)"),
                       ("clock_sources", "bench quadrature clock sources"), ("code_lines", "static code lines")):
         add(f"| {what} | {s.f('lane', 'tt', f'power_{blk}_mw', '{:.3f}')} | " + " | ".join(
             s.f('lane', c, f'energy_{blk}_pj_per_bit', '{:.4f}') for c in CORNERS) + " | `lane`, schematic |")

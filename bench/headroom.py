@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """eurus-span bench `headroom`: the worst drain-source headroom Vds - Vdsat of every tail and input-pair
-device of the CTLE, the LA, the offset DAC and the PI, from one DC operating point at the corner.
+device of the CTLE, the LA, the offset DAC and the clock path (clock receivers, PI, limiter) at the corner.
 
     python3 bench/headroom.py [--run-dir DIR_run] [--corner tt]
 
@@ -14,7 +14,8 @@ Why: design review R4-1 (the CTLE tails sit in triode at ss) and R4-2 (the PI's 
 headroom at ss). A tail in triode no longer sets the current it was sized for; a pair in triode loses its
 gain. The bench makes that a number at every corner.
 
-The deck (one ngspice process, `op` only):
+Two decks, run one after the other (one ngspice process at a time):
+Deck 1, the front end's DC operating point (`op`):
   xa0, xa15  two front ends (afe, netlist/afe.sp) at boost settings 0 and 15 (R and C codes from
              netlist/boost_table.txt, static levels tied to vdd or ground), offset DAC at code 32 (its zero:
              os5 high, os0..os4 low), iso low (normal operation); the pads connected to nothing but the
@@ -22,22 +23,16 @@ The deck (one ngspice process, `op` only):
              (bench/reference.sp, one source on vref) into each afe's bias cell; outp, outn
              loaded by 6 fF each and nothing more. The afe and its bias are made in ONE function,
              afe_with_bias(), the one place to change when the bias interface changes.
-  xpCi, xpCq ten phase interpolators (pi), each loaded by c2mos (ports inp inn ck ckb vdd vss) as in
-             bench/pi.sp (0.15 fF x wire on the PI outputs, 10 fF x cscale on ck and ckb), at the code at
-             the first code of quadrant 0 and the centre of each quadrant (C = 0, 8, 24, 40, 56; s5 the MSB) times two clock states held as DC
-             sources of the instance's own: the I peak (ip = clk_vcm + clk_amp, in = clk_vcm - clk_amp,
-             qp = qn = clk_vcm) and the Q peak (ip = in = clk_vcm, qp = clk_vcm + clk_amp,
-             qn = clk_vcm - clk_amp). clk_vcm and clk_amp are read from bench/clocks.sp
-             (benchlib.bench_clocks()). The PI's tail bias vbn is the vbnp the setting-0 afe exports (its
-             bias cell's PI branch: the lane's own bias, as netlist/rx_lane.sp connects it). The c2mos is coupled through its input
-             capacitors: at DC it does not load the PI. At a quadrant centre the units split between
-             the I and the Q pair; at a quadrant's first code (0, 16, 32, 48) every steered unit is in one
-             pair, whose on side then sits lowest (at ss on ba4ef15: code 0, I peak, pair Vds 0.134 V against
-             Vdsat 0.184 V, -50.7 mV, where the centres gave -8.9 mV), so both are run (PI_CODES). The
-             quadrants' first codes differ only by which gate inputs the swaps exchange: run at all four
-             (0, 16, 32, 48) on the cells of this bench's first version at ss, each gave the same worst
-             pair to 0.1 mV (-68.3 mV), so code 0 stands for them and the op stays within a CPU-minute.
   One vdd source at {vdd} (the header's .param) feeds everything.
+Deck 2, the clock path in a transient (design review R6-1, R6-7): clkgen (netlist/clkgen.sp: two ckrx, pi,
+  cml_lim, c2mos, two tspc_div2) on the bench clocks of bench/clocks.sp (sines behind 50 ohm a side into
+  the clock receivers), its tails biased by a bias cell's PI branch vbnp as in the lane, loaded as in
+  bench/clkgen.sp, its 18 code lines (the logic's decode, benchlib.pi_lines) held at each of PI_CODES in
+  turn for HOLD_PERIODS clock periods: code 0 (a quadrant's first code, all the current in one pair) and
+  the centre of each quadrant (8, 24, 40, 56: the units split between the I and the Q pair). The clock
+  receivers AC-couple their inputs, so a clock peak cannot be held as DC: every device is judged at every
+  time point of the last JUDGED_PERIODS periods of each code's window (the clock's peaks included, its
+  tail currents settled), and its worst point counts.
 
 How devices are chosen: a rule per cell (DEVICE_RULES below), applied to the subcircuit definitions read
 from the cells netlist and the levels, while walking the hierarchy down from the deck's own instances, so
@@ -47,26 +42,29 @@ that each selected device's ngspice name (n.xa15.xctle.x1.n3) and its drain and 
               vss and whose drain is a pair device's source (N3 N4)
   la_gain     pair as above (N1 N2); tail as above (N3)
   la_out      pair as above (N1 N2); tail as above (N3 on vbn and N4 on its own mirror vbr)
-  pi          pair: every NMOS whose gate is one of the swapped clock nets gip gin gqp gqn (64); tail: every
-              NMOS whose gate is the cell's vbn port (17)
+  ckrx, pi,   the stack rule: a tail is an NMOS whose source is the cell's vss, not diode-connected, whose
+  cml_lim     drain is the source of another NMOS; every NMOS whose source is a tail's drain is a pair device
+              (the PI's four pairs and their mirror-output tails; a replica stack counts as well)
   os_dac      none: the offset DAC has no tail and no input pair. It is a resistor DAC whose NMOS switches
               sit in triode by design (each switch in series with its resistor, the current set by the
               resistor); Vds - Vdsat means nothing for them. The run says so in a printed comment line.
 A rule that finds no pair or no tail in its cell, names a gate net the cell lacks, or catches a PMOS fails
-the bench. A device counts only when it carries current: |ids| >= 1 uA a fin (a steered-off PI unit's
-pair, or the off side of a pair held at a clock peak, carries none); how many were left out so is printed.
+the bench. A device counts only where it carries current: |ids| >= 1 uA a fin (a PI pair whose sign is
+off, or the off side of a pair at a clock peak, carries none); how many were left out so is printed.
 
-The .control prints @DEV[vdssat] and @DEV[ids] of every selected device (the OSDI BSIM-CMG instance has no
-vds or vdsat parameter) and v(NODE) of every drain and source node; Vds = v(drain) - v(source). Every value
-is parsed strictly: a missing or unparsed one fails the bench (non-zero exit, a message), never a zero.
+Deck 1 prints @DEV[vdssat] and @DEV[ids] of every selected device (the OSDI BSIM-CMG instance has no vds or
+vdsat parameter) and v(NODE) of every drain and source node; deck 2 writes the same vectors over time
+(wrdata); Vds = v(drain) - v(source). Every value is read strictly: a missing or unparsed one, or a
+transient that stopped short, fails the bench (non-zero exit, a message), never a zero.
 
 Printed (one `name = value` line each): headroom_min_mv (worst Vds - Vdsat over all counted devices, mV),
-headroom_ctle_mv, headroom_la_mv, headroom_pi_mv (the worst of each group), headroom_devices (devices
+headroom_ctle_mv, headroom_la_mv, headroom_ckrx_mv, headroom_pi_mv, headroom_lim_mv (the worst of each
+group), headroom_clock_mv (the worst of the clock path's three), headroom_devices (device conditions
 counted), cpu_s, wall_s; the worst device of each group and the ten worst overall as `# worst: ...`
 comment lines (group, device, condition, Vds, Vdsat, ids). headroom.csv in the run folder holds every
-counted device. The op is found by source stepping (bench/reference.sp, included with the reference
-voltage, turns gmin stepping off for every deck with a bias cell: the bias loop sent gmin stepping through
-singular matrices in other decks); 20-60 CPU-s a corner.
+counted device. Each operating point is found by source stepping (bench/reference.sp, included with the
+reference voltage, turns gmin stepping off for every deck with a bias cell: the bias loop sent gmin
+stepping through singular matrices in other decks).
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
@@ -74,6 +72,8 @@ import argparse
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
@@ -85,6 +85,9 @@ LEVELS = ["ctle", "la", "afe"]          # netlist/NAME.sp, children first
 SETTINGS = (0, 15)                      # boost settings of the two afe copies
 DAC_CODE = 32                           # os_dac's zero (offset binary): os5 high, os0..os4 low
 PI_CODES = (0, 8, 24, 40, 56)   # the first code of quadrant 0 and the centre of each quadrant
+HOLD_PERIODS = 8                        # clock periods each PI code is held in the clock path's transient
+JUDGED_PERIODS = 2                      # of which the last ones are judged (the code's tail currents settled)
+TCLK = 1.0 / benchlib.FCLK              # the bench clock period
 OUT_LOAD = "6f"                         # each afe output's only load
 IDS_MIN_PER_FIN = 1e-6                  # A: a device below this a fin carries no current and is not counted
 N_WORST = 10
@@ -96,14 +99,22 @@ MOS_MODEL = re.compile(r"^([np])mos_\w+$", re.I)
 #   ("feeds_pair",)  an NMOS whose source is the cell's vss port and whose drain is a pair device's source
 # os_dac has neither (None, None): a resistor DAC with switches in triode by design (see the docstring).
 # When the bias splits into several branches, the PI's tail rule names the new gate net(s) here.
+#   ("stack",)       the clock path's CML cells (R6-1): a tail is an NMOS whose source is vss, not
+#                    diode-connected, whose drain is the source of another NMOS; that NMOS is a pair device
+#                    (so a replica stack counts too, as it sets the others' operating point)
 DEVICE_RULES = {
     "ctle_stage": ("ctle", ("gate", ("inp", "inn")), ("feeds_pair",)),
     "la_gain": ("la", ("gate", ("inp", "inn")), ("feeds_pair",)),
     "la_out": ("la", ("gate", ("inp", "inn")), ("feeds_pair",)),
-    "pi": ("pi", ("gate", ("gip", "gin", "gqp", "gqn")), ("gate", ("vbn",))),
+    "ckrx": ("ckrx", ("stack",), ("stack",)),
+    "pi": ("pi", ("stack",), ("stack",)),
+    "cml_lim": ("lim", ("stack",), ("stack",)),
     "os_dac": ("dac", None, None),
 }
-GROUPS = ("ctle", "la", "pi")           # groups with devices (and a figure each)
+AFE_GROUPS = ("ctle", "la")             # groups of the front end's operating point (deck 1)
+CLOCK_GROUPS = ("ckrx", "pi", "lim")    # groups of the clock path's transient (deck 2)
+GROUPS = AFE_GROUPS + CLOCK_GROUPS      # groups with devices (and a figure each)
+CLOCK_CELLS = ("ckrx", "pi", "cml_lim")
 OS_DAC_NOTE = ("os_dac (offset DAC): no tail and no input pair; a resistor DAC whose NMOS switches sit in "
                "triode by design, so none of its devices is counted")
 
@@ -161,6 +172,14 @@ def select_in_cell(subs, cell):
             raise BenchError(f"{cell}: the {role} rule catches PMOS {bad}")
         return hit
 
+    if pair_rule[0] == "stack":
+        nmos = [m for m in mos if m[6] == "n"]
+        tails = [m for m in nmos if m[3] == "vss" and m[1] != m[2] and any(o[3] == m[1] for o in nmos if o is not m)]
+        drains = {m[1] for m in tails}
+        pairs = [m for m in nmos if m[3] in drains and m not in tails]
+        if not pairs or not tails:
+            raise BenchError(f"{cell}: the stack rule finds {len(pairs)} pair and {len(tails)} tail devices (none may be 0)")
+        return [(m[0], "pair", m[1], m[3], m[7]) for m in pairs] + [(m[0], "tail", m[1], m[3], m[7]) for m in tails]
     pairs = by_gate(pair_rule, "pair")
     if tail_rule[0] == "gate":
         tails = by_gate(tail_rule, "tail")
@@ -228,20 +247,16 @@ def afe_with_bias(subs, tag, rcode, ccode):
 
 
 def build_deck(header, netlist, subs):
-    """Deck lines and the top-level conditions: {top instance: 'setting 15' / 'code 24 I peak'}."""
+    """Deck 1, the front end's operating point: lines and the top-level conditions {top instance: 'setting 15'}."""
     table, tpath = boost_table()
     for s in SETTINGS:
         if s not in table:
             raise BenchError(f"{tpath.name} has no setting {s}")
-    clk = bench_clocks()
-    vcm, amp = clk["clk_vcm"], clk["clk_amp"]
     cond = {}
-    lines = [f"* eurus-span headroom: DC operating point of {len(SETTINGS)} afe copies and {2 * len(PI_CODES)} pi + "
-             "c2mos copies (written by bench/headroom.py)",
+    lines = [f"* eurus-span headroom: DC operating point of {len(SETTINGS)} afe copies (written by bench/headroom.py)",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'netlist' / (lv + '.sp')}" for lv in LEVELS]
     lines += ["* the one supply", "Vvdd vdd 0 {vdd}"]
-    exports = None
     for s in SETTINGS:
         rc, cc = table[s]
         tag = str(s)
@@ -251,27 +266,49 @@ def build_deck(header, netlist, subs):
         lines += [ln for ln in shared if ln not in lines]
         lines += al + [f"Co{tag}p o{tag}p 0 {OUT_LOAD}", f"Co{tag}n o{tag}n 0 {OUT_LOAD}"]
         cond[f"xa{tag}"] = f"setting {s}"
-        if exports is None:
-            exports = ex                # the setting-0 afe's bias feeds every PI
-    states = {"i": ("I peak", vcm + amp, vcm - amp, vcm, vcm), "q": ("Q peak", vcm, vcm, vcm + amp, vcm - amp)}
-    for code in PI_CODES:
-        for key, (label, vip, vin, vqp, vqn) in states.items():
-            t = f"{code}{key}"
-            lines.append(f"* pi at code {code}, clocks held at the {label} (clk_vcm {vcm:g}, clk_amp {amp:g} "
-                         f"from bench/clocks.sp), c2mos as its load as in bench/pi.sp")
-            lines += [f"Vip{t} ip{t} 0 dc {vip:.6f}", f"Vin{t} in{t} 0 dc {vin:.6f}",
-                      f"Vqp{t} qp{t} 0 dc {vqp:.6f}", f"Vqn{t} qn{t} 0 dc {vqn:.6f}"]
-            conn = {"ip": f"ip{t}", "in": f"in{t}", "qp": f"qp{t}", "qn": f"qn{t}", "outp": f"po{t}p",
-                    "outn": f"po{t}n", "vdd": "vdd", "vss": "0"}
-            conn.update({f"s{k}": "vdd" if (code >> k) & 1 else "0" for k in range(6)})
-            conn.update(exports)
-            lines.append(instance(f"Xp{t}", subs, "pi", conn))
-            cconn = {"inp": f"po{t}p", "inn": f"po{t}n", "ck": f"ck{t}", "ckb": f"ckb{t}", "vdd": "vdd", "vss": "0"}
-            lines += [instance(f"Xc{t}", subs, "c2mos", cconn),
-                      f"Cwp{t} po{t}p 0 {{0.15f*wire}}", f"Cwn{t} po{t}n 0 {{0.15f*wire}}",
-                      f"Clp{t} ck{t} 0 {{10f*cscale}}", f"Cln{t} ckb{t} 0 {{10f*cscale}}"]
-            cond[f"xp{t}"] = f"code {code} {label}"
     return lines, cond
+
+
+def code_windows():
+    """(start, end) of each PI code's window in the clock path's transient, in s, in PI_CODES order."""
+    w = HOLD_PERIODS * TCLK
+    return [(k * w, (k + 1) * w) for k in range(len(PI_CODES))]
+
+
+def build_clock_deck(header, netlist, subs, vdd):
+    """Deck 2, the clock path in a transient: clkgen (netlist/clkgen.sp: two ckrx, pi, cml_lim, c2mos, the
+    dividers) on the bench clocks (bench/clocks.sp, through their 50 ohm), its tails biased by a bias cell's
+    PI branch as in bench/pi.sp, its code lines held at each of PI_CODES in turn."""
+    lines = [f"* eurus-span headroom: the clock path on the bench clocks at PI codes {', '.join(map(str, PI_CODES))} "
+             "(written by bench/headroom.py)", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'netlist' / 'clkgen.sp'}"]
+    lines += ["* the one supply", "Vvdd vdd 0 {vdd}"] + benchlib.reference_source()
+    lines += ["* the tail bias from a bias cell's PI branch (vbnp), as the lane's afe exports it",
+              "Xbias vref vbnc vbnl vbn vcm vdd 0 bias", "Cwbc vbnc 0 {0.15f*wire}", "Cwbl vbnl 0 {0.15f*wire}",
+              "Cwbn vbn 0 {0.15f*wire}", "Cwvcm vcm 0 {0.15f*wire}"]
+    vcm, vpp, _ = benchlib.clock_levels()
+    lines += benchlib.clock_sources(vcm, vpp)
+    wins = code_windows()
+    lines.append("* the PI's 18 code lines (the logic's decode, benchlib.pi_lines), each code held for its window, "
+                 "10 ps edges")
+    for name in benchlib.PI_LINES:
+        lev = benchlib.pi_lines(PI_CODES[0])[name]
+        pts = [(0.0, lev)]
+        for (t0, _), code in zip(wins[1:], PI_CODES[1:]):
+            b = benchlib.pi_lines(code)[name]
+            if b != lev:
+                pts += [(t0 - 5e-12, lev), (t0 + 5e-12, b)]
+                lev = b
+        lines.append(f"Vp{name} p{name} 0 PWL(" + " ".join(f"{t:.6e} {vdd if v else 0}" for t, v in pts) + ")")
+    ports = subs["clkgen"][0]
+    conn = {p: p for p in ports}
+    conn.update(vss="0")
+    lines += [instance("Xclk", subs, "clkgen", conn),
+              "* loads as in bench/clkgen.sp: samplers and retiming latches on ck and ckb, demultiplexers on ck4, ck2",
+              "Cl1 ck 0 {10f*cscale}", "Cl2 ckb 0 {10f*cscale}", "Cl3 ck4 0 {5f*cscale}", "Cl4 ck2 0 {5f*cscale}",
+              "* clock nets held for the operating point only, released at t = 0 (as the lane bench)",
+              ".ic v(ck)=0 v(ckb)={vdd} v(ck4)=0 v(ck2)=0 v(xclk.ck4b)={vdd} v(xclk.ck2b)={vdd}"]
+    return lines, wins[-1][1]
 
 
 FLOAT = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -322,20 +359,23 @@ def main(argv=None):
         raise BenchError("the run folder's .spiceinit does not set num_threads=1")
 
     text = Path(netlist).read_text()
-    for lv in LEVELS:
+    for lv in LEVELS + ["clkgen"]:
         text += "\n" + (ROOT / "netlist" / f"{lv}.sp").read_text()
     subs = read_subckts(text)
-    for need in ("afe", "pi", "c2mos", *DEVICE_RULES):
+    for need in ("afe", "clkgen", "bias", *DEVICE_RULES):
         if need not in subs:
             raise BenchError(f"no subcircuit {need} in the cells and levels")
 
     lines, cond = build_deck(header, netlist, subs)
     found, seen = [], {}
     walk(subs, [ln for ln in lines if ln[:1] in "Xx"], "", {}, found, seen)
+    clines, tstop = build_clock_deck(header, netlist, subs, vdd)
+    cfound = []
+    walk(subs, [ln for ln in clines if ln[:1] in "Xx"], "", {}, cfound, seen)
     for cell in DEVICE_RULES:
         if not seen.get(cell):
-            raise BenchError(f"the deck holds no instance of {cell}")
-    print(f"# headroom at {corner}, vdd {vdd:g} V: {len(found)} selected devices in "
+            raise BenchError(f"the decks hold no instance of {cell}")
+    print(f"# headroom at {corner}, vdd {vdd:g} V: {len(found) + len(cfound)} selected devices in "
           + ", ".join(f"{seen[c]} {c}" for c in DEVICE_RULES) + f"; run folder {run_dir}", flush=True)
     for cell, (group, pr, tr) in DEVICE_RULES.items():
         if pr is None:
@@ -347,6 +387,7 @@ def main(argv=None):
         print(f"# rule {cell}: {np_} pair ({short(names('pair'))}), {nt} tail ({short(names('tail'))})")
     print(f"# {OS_DAC_NOTE} ({seen['os_dac']} instances in the deck)")
 
+    # deck 1: the front end's operating point
     nodes = sorted({n for d in found for n in (d["d"], d["s"]) if n != "0"})
     ctl = [".control", "op", "* node voltages of every selected device's drain and source"]
     ctl += [f"print v({n})" for n in nodes]
@@ -354,21 +395,55 @@ def main(argv=None):
     ctl += [f"print @{d['dev']}[{p}]" for d in found for p in ("vdssat", "ids")]
     ctl += ["echo DONE", ".endc", ".end"]
     log, cpu_ng = run_ngspice("\n".join(lines + ctl) + "\n", run_dir, "headroom", timeout=NG_TIMEOUT)
-    print(f"# op: {cpu_ng:.1f} CPU-s in ngspice", flush=True)
+    print(f"# front end op: {cpu_ng:.1f} CPU-s in ngspice", flush=True)
     volt, par = parse(log, found, nodes)
+    samples = []        # (device, condition, vds, vdsat, ids) of every judged point
+    for d in found:
+        samples.append((d, cond[d["top"]], volt[d["d"]] - volt[d["s"]], par[(d["dev"], "vdssat")],
+                        par[(d["dev"], "ids")]))
+
+    # deck 2: the clock path's transient, each device judged at every time point of each code's last periods
+    cnodes = sorted({n for d in cfound for n in (d["d"], d["s"]) if n != "0"})
+    vecs = [f"v({n})" for n in cnodes] + [f"@{d['dev']}[{p}]" for d in cfound for p in ("vdssat", "ids")]
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(vecs),
+           f"tran 1p {tstop:.6e} 0 1p", "wrdata headroom_clock.dat " + " ".join(vecs), "echo DONE", ".endc", ".end"]
+    _, cpu_ck = run_ngspice("\n".join(clines + ctl) + "\n", run_dir, "headroom_clock", timeout=NG_TIMEOUT)
+    print(f"# clock path transient: {cpu_ck:.1f} CPU-s in ngspice", flush=True)
+    w = benchlib.read_wrdata(run_dir / "headroom_clock.dat")
+    low = {k.lower(): v for k, v in w.items()}
+    t = low.get("time")
+    if t is None or t[-1] < tstop * (1 - 1e-6):
+        raise BenchError("the clock path's transient stopped short or wrote no time")
+    miss = [v for v in vecs if v.lower() not in low]
+    if miss:
+        raise BenchError(f"the clock path's transient wrote no {len(miss)} vectors, e.g. {', '.join(miss[:3])}")
+    low["v(0)"] = np.zeros_like(t)
+    for code, (t0, t1) in zip(PI_CODES, code_windows()):
+        m = (t >= t1 - JUDGED_PERIODS * TCLK) & (t <= t1)
+        if m.sum() < 50:
+            raise BenchError(f"code {code}: only {m.sum()} time points in its judged periods")
+        for d in cfound:
+            vds = low[f"v({d['d']})"][m] - low[f"v({d['s']})"][m]
+            vdsat = low[f"@{d['dev']}[vdssat]"][m]
+            ids = low[f"@{d['dev']}[ids]"][m]
+            on = np.abs(ids) >= IDS_MIN_PER_FIN * d["nfin"]
+            if not on.any():
+                samples.append((d, f"code {code}", vds[0], vdsat[0], ids[0]))    # off all along: left out below
+                continue
+            k = int(np.argmin(np.where(on, vds - vdsat, np.inf)))
+            tk = (t[m][k] - t0) % TCLK
+            samples.append((d, f"code {code}, {tk * 1e12:.0f} ps into a clock period", vds[k], vdsat[k], ids[k]))
 
     counted, excluded = [], {g: 0 for g in GROUPS}
-    for d in found:
+    for d, where, vds, vdsat, ids in samples:
         group = DEVICE_RULES[d["cell"]][0]
-        vds = volt[d["d"]] - volt[d["s"]]
-        vdsat, ids = par[(d["dev"], "vdssat")], par[(d["dev"], "ids")]
         if abs(ids) < IDS_MIN_PER_FIN * d["nfin"]:
             excluded[group] += 1
             continue
-        counted.append(dict(group=group, dev=d["dev"], cell=d["cell"], role=d["role"], cond=cond[d["top"]],
+        counted.append(dict(group=group, dev=d["dev"], cell=d["cell"], role=d["role"], cond=where,
                             nfin=d["nfin"], vds=vds, vdsat=vdsat, hr=vds - vdsat, ids=ids))
-    print(f"# left out, under {IDS_MIN_PER_FIN * 1e6:g} uA a fin (steered-off PI units, off sides of pairs "
-          f"held at a clock peak): {sum(excluded.values())} of {len(found)} ("
+    print(f"# left out, under {IDS_MIN_PER_FIN * 1e6:g} uA a fin at every judged point (tails of a PI pair "
+          f"whose sign or quadrant is off): {sum(excluded.values())} of {len(samples)} device conditions ("
           + ", ".join(f"{g} {excluded[g]}" for g in GROUPS) + ")")
     for g in GROUPS:
         if not any(r["group"] == g for r in counted):
@@ -395,6 +470,7 @@ def main(argv=None):
     print(f"headroom_min_mv = {worst[0]['hr'] * 1e3:.1f}")
     for g in GROUPS:
         print(f"headroom_{g}_mv = {min(r['hr'] for r in counted if r['group'] == g) * 1e3:.1f}")
+    print(f"headroom_clock_mv = {min(r['hr'] for r in counted if r['group'] in CLOCK_GROUPS) * 1e3:.1f}")
     print(f"headroom_devices = {len(counted)}")
     print_times()
     return 0

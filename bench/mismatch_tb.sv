@@ -31,13 +31,15 @@ module mismatch_tb;
   logic [31:0] reg_wdata = 32'd0;
   logic [31:0] reg_rdata;
   logic [3:0]  boost;
-  logic [5:0]  pi_code, dac_code;
+  logic [5:0]  dac_code;
+  logic [15:0] pi_t;                   // the PI's lines: unused here (the trim does not move the PI)
+  logic        pi_ni, pi_nq;
   logic        iso, wck, done, cal_err, train_err;
   logic [31:0] word;
 
   rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
-                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_code(pi_code),
-                .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
+                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
+                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
                 .cal_err(cal_err), .train_err(train_err));
 
   real viso [16][64];

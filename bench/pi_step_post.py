@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
 """Post-processor of bench/pi_step.sp (clkgen while the PI code steps across the four quadrant wraps, both
-ways, with skewed code lines; the deck's comments give the sequence). Reads pi_step_par.txt and
+ways, and jumps 16 codes between them, with its 18 code lines skewed; the deck's comments give the sequence). Reads pi_step_par.txt and
 pi_step_wave.txt (written by the deck with wrdata: one time column, vector names in the first line) from
 $SIGNOFF_DIR, or the folder given as the first argument, or the current folder.
 
 Prints, as "name = number", over t >= tskip:
-  ck_min_pulse_ps      shortest high or low pulse of ck or ckb (50 % crossings), outside the jump windows
+  ck_min_pulse_ps      shortest high or low pulse of ck or ckb (50 % crossings), the jumps included (R6-6)
   div_count_errors     sum over the toggle intervals of ck4 (and of ck2) of |ck (ck4) rises in it - 1|:
                        each ck rise must toggle ck4 once, each ck4 rise ck2 once
   pi_step_max_jump_ps  largest change of the ck rise time from one clock period to the next, less the
                        ideal one PI step (tper / 64 = 1.953 ps); 0 when none exceeds one step; outside
                        the jump windows
-A jump window runs from a 16-code jump between regions (not a sequencer step) to half an event before the
-next step; its shortest pulse is printed as a diagnostic. The dividers are counted over the whole run.
+A jump window runs from a 16-code jump between regions (not a sequencer step) to the first step after it
+(two events, eight clock periods); it is left out of pi_step_max_jump_ps only (a jump moves the phase a quarter period by design), and its
+shortest pulse is printed apart as a diagnostic. The dividers are counted over the whole run.
 Lines starting with '#' are diagnostics. Exits non-zero, printing no figure, when the run stopped short, a
 file is missing or short, the code sequence seen is not the one intended, or a figure can't be computed.
 """
@@ -23,7 +24,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchlib import crossings as level_crossings  # noqa: E402
+from benchlib import crossings as level_crossings, read_deck_params, BenchError  # noqa: E402
 
 PULSE_BOUND_PS = 57.0      # the acceptance bound stated in bench/pi_step.sp
 REGION = 12                # events a region: a 16-code jump (none in the first), a hold, five steps up
@@ -45,9 +46,9 @@ def cde(m, nstep):
 
 
 def jump_windows(t1, ts, nstep):
-    """(start, end) of each jump window: from a 16-code jump (event 12, 24, 36 at t1 + (m - 1) ts) to half
-    an event before the first step after it (event m + 2)."""
-    return [(t1 + (m - 1) * ts, t1 + (m + 0.5) * ts) for m in range(REGION, nstep + 1, REGION)]
+    """(start, end) of each jump window: from a 16-code jump (event 12, 24, 36 at t1 + (m - 1) ts) to the
+    first step after it (event m + 2): the PI's tail filters spread the jump over about four periods."""
+    return [(t1 + (m - 1) * ts, t1 + (m + 1) * ts) for m in range(REGION, nstep + 1, REGION)]
 
 
 def crossings(t, v, level):
@@ -92,20 +93,11 @@ def toggle_errors(toggles, rises, t_from):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    par = {}
     try:
-        with open(os.path.join(folder, "pi_step_par.txt")) as fh:
-            for line in fh:
-                f = line.split()
-                if len(f) == 2:
-                    par[f[0]] = float(f[1])
-    except OSError as e:
-        fail("no parameter file: %s" % e)
-    for key in ("tper", "ts", "t1", "tskip", "tstop", "nstep", "tend", "vdd"):
-        if key not in par:
-            fail("parameter %s missing from pi_step_par.txt" % key)
-    if par["tend"] < par["tstop"] - 1e-12:
-        fail("the simulation stopped short at %.3f ns of %.3f ns" % (par["tend"] * 1e9, par["tstop"] * 1e9))
+        par = read_deck_params(os.path.join(folder, "pi_step_par.txt"),
+                               ("tper", "ts", "t1", "tskip", "tstop", "nstep", "tend", "vdd"))
+    except BenchError as e:
+        fail(str(e))
     names, cols = None, None
     try:
         with open(os.path.join(folder, "pi_step_wave.txt")) as fh:
@@ -161,7 +153,7 @@ def main():
             fail("%s has %d rising edges after %.1f ns, expected about %.0f: clock missing" %
                  (w, n_have, tskip * 1e9, n_exp))
 
-    # shortest pulses of ck and ckb, outside the jump windows (a pulse that overlaps one is left out)
+    # shortest pulses of ck and ckb, the jump windows included; those inside them also printed apart
     jw = jump_windows(t1, ts, nstep)
 
     def in_jump(a, b):
@@ -170,7 +162,6 @@ def main():
     for w in ("v(ck)", "v(ckb)"):
         p = pulses(cr[w], tskip)
         jumped += [x for x in p if in_jump(x[2], x[2] + x[0])]
-        p = [x for x in p if not in_jump(x[2], x[2] + x[0])]
         if len(p) < 100:
             fail("too few pulses of %s to measure (%d)" % (w, len(p)))
         hi = min(x for x in p if x[1] == "high")
@@ -180,7 +171,7 @@ def main():
         allp += [(x[0], w, x[1], x[2]) for x in p]
     if not jumped:
         fail("no pulse in the jump windows: the sequence is not the one intended")
-    print("# jump windows (%s ns): %d pulses left out, shortest %.2f ps (not judged)" %
+    print("# jump windows (%s ns): %d pulses, shortest %.2f ps (counted in ck_min_pulse_ps)" %
           (", ".join("%.3f-%.3f" % (a * 1e9, b * 1e9) for a, b in jw), len(jumped), min(jumped)[0] * 1e12))
     pmin = min(allp)
     runts = [x for x in allp if x[0] * 1e12 < PULSE_BOUND_PS]

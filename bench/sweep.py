@@ -59,7 +59,7 @@ def clk_deck(header, cells, levels, codes, vdd, clk, tstop):
     lines += B.clock_sources(vcm, vpp)
     lines += R.code_sources(codes, vdd)
     lines += ["* vbn from the bias cell's PI branch, as in afe", "Xbias vref vbnc vbnl vbn vcm vdd 0 bias",
-              "Xclk ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 vbn ck ckb ck4 ck2 vdd 0 clkgen",
+              "Xclk ip in qp qn " + " ".join(f"p{n}" for n in B.PI_LINES) + " vbn ck ckb ck4 ck2 vdd 0 clkgen",
               "* the slice as the clocks' load, a small static input",
               "Vsp sp 0 {vdd-0.1}", "Vsn sn 0 {vdd-0.11}",
               "Xslc sp sn ck ckb ck4 ck2 d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd 0 slice",

@@ -10,7 +10,7 @@ stage holds over the R spread (design review R4-4). A PMOS-input OTA holds s = v
 NP1's 100 uA (at R nominal) is copied by NPC, NPL and NPP into three branches. Each branch's reference device
 (N1C, N1L, N1P, at its tails' current density) sits under a replica of its block's input device (NRC, NRL, NRP,
 gate at vcm, at the input pair's current density), so it works at the Vds of the tails it feeds (R4-1, R4-2):
-vbnc feeds the CTLE's tails, vbnl the LA's, vbnp the PI's. vcm = 0.8 x vdd (0.56 V at tt) from a divider,
+vbnc feeds the CTLE's tails, vbnl the LA's, vbnp the clock path's (ckrx, the PI's DAC, cml_lim). vcm = 0.8 x vdd (0.56 V at tt) from a divider,
 the termination's centre tap and so the CTLE's input common mode. Supply current about 0.52 mA at tt.} -700 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=vref}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=vbnc}
@@ -97,20 +97,20 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l47 lab=xl}
 C {lab_pin.sym} 1980 0 0 0 {name=l48 lab=yl}
 C {lab_pin.sym} 2020 30 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l50 lab=vss}
-T {PI copy: 21 fins, 100 uA at tt into the PI branch} 2420 -420 0 0 0.2 0.2 {}
+T {PI copy: 21 fins, 100 uA at tt into the clock path's branch} 2420 -420 0 0 0.2 0.2 {}
 C {cells/sym/pfet.sym} 2400 -400 0 0 {name=NPP model=pmos_lvt nfin=21}
 C {lab_pin.sym} 2420 -430 0 0 {name=l51 lab=yp}
 C {lab_pin.sym} 2380 -400 0 0 {name=l52 lab=g}
 C {lab_pin.sym} 2420 -370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2420 -400 0 0 {name=l54 lab=vdd}
-T {PI input replica: 20 fins at 5 uA/fin, the PI pairs' density, gate at vcm (near the bench clocks' 0.55 V common mode)} 2420 -220 0 0 0.2 0.2 {}
+T {PI input replica: 20 fins at 5 uA/fin, the clock path's pairs' density, gate at vcm (0.56 V at tt, where the ckrx stages hold the PI's pair gates and the ckrx replicas their own): xp sits where those tails' drains sit} 2420 -220 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 2400 -200 0 0 {name=NRP model=nmos_lvt nfin=20}
 C {lab_pin.sym} 2420 -230 0 0 {name=l55 lab=yp}
 C {lab_pin.sym} 2380 -200 0 0 {name=l56 lab=vcm}
 C {lab_pin.sym} 2420 -170 0 0 {name=l57 lab=xp}
 C {lab_pin.sym} 2420 -200 0 0 {name=l58 lab=vss}
-T {PI reference: 20 fins at 5 uA/fin, the PI tails' density: a K-fin PI tail at vbnp sinks K x 5 uA (tt)} 2420 -20 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 2400 0 0 0 {name=N1P model=nmos_lvt nfin=20}
+T {PI reference: 40 fins at 2.5 uA/fin (20 fins at 5 uA/fin before the clock path's rebuild): a K-fin tail at vbnp sinks K x 2.5 uA (tt); the lower density leaves the clock path's tails (ckrx, cml_lim) a Vdsat about 20 mV smaller under their pairs at ss} 2420 -20 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 2400 0 0 0 {name=N1P model=nmos_lvt nfin=40}
 C {lab_pin.sym} 2420 -30 0 0 {name=l59 lab=xp}
 C {lab_pin.sym} 2380 0 0 0 {name=l60 lab=yp}
 C {lab_pin.sym} 2420 30 0 0 {name=l61 lab=vss}

@@ -15,8 +15,10 @@ create_clock -name ck2g -period $clk_period [get_ports ck2g]
 create_generated_clock -name wck -source [get_ports ck2g] -divide_by 4 [get_pins {u_deser.u_wck_buf/Y}]
 
 # Jitter of the lane's clocks beyond what the tree adds: 10 ps on setup, 5 ps on hold (a tightening).
-set_clock_uncertainty -setup 10 [all_clocks]
-set_clock_uncertainty -hold 5 [all_clocks]
+set wck_unc_setup_ps 10
+set wck_unc_hold_ps 5
+set_clock_uncertainty -setup $wck_unc_setup_ps [all_clocks]
+set_clock_uncertainty -hold $wck_unc_hold_ps [all_clocks]
 
 # ---- drivers and loads
 # ck2g and d[7:0] come from the slice's CMOS demultiplexer and divider outputs; a BUFx4 stands for them.
@@ -63,9 +65,46 @@ set_input_delay {*}$outside -min 0 [get_ports {reg_addr[*] reg_we reg_wdata[*]}]
 # reg_rdata, word, the flags and the codes go to the host's registers on wck (and the codes to the
 # lane's switches, which settle for whole words): wire and the host's setup take at most 30 % of the
 # period (600 ps); the host's hold needs nothing after the edge (0 ps).
-set wck_outputs [get_ports {reg_rdata[*] word[*] done cal_err train_err boost[*] pi_code[*] dac_code[*] iso}]
+set wck_outputs [get_ports {reg_rdata[*] word[*] done cal_err train_err boost[*] dac_code[*] iso}]
 set_output_delay {*}$outside -max 600 $wck_outputs
 set_output_delay {*}$outside -min 0 $wck_outputs
+
+# ---- the PI's 18 code lines against wck: one window after the edge (R7-5)
+# pi_t[15:0], pi_ni and pi_nq leave one bank of flip-flops (rtl/pi_lines.sv) on one wck edge; a code
+# jump's runt on ck grows with their spread at the PI, so every line must arrive inside one window after
+# the wck edge at the registers' mean arrival, 25 ps wide (bench/pi_step.sp applies it). The
+# lines' delay scales with the corner (about 90 ps at WC, 45 at BC), so the window is the corner's: a
+# session that reads one corner's Liberty (the sessions of flow/flow.py and flow/place.py) times that
+# window. One that reads both (the flow's own repair and final report) cannot: it times the lines as the
+# other outputs on wck (below 1400 ps, 0 ps hold). A line is one flip-flop's QN on its port, which no
+# repair makes faster: timed against the span of the two windows, the repair put a buffer after the QN
+# of each line, and one line's rise and fall then came 16 ps apart at WC instead of 10. The clock
+# uncertainty moves all 18 together (one edge, one bank): it is added back, so the timer's checks are
+# exactly arrival <= hi (setup) and arrival >= lo (hold).
+# The routed lines (flow bench, 5 % derates) arrived 80.8 to 93.3 ps after the edge at WC and 39.1 to
+# 46.1 ps at BC: each corner's window is 25 ps wide round them, 5.7 ps or more to spare at each end.
+#                corner  lo   hi  (ps after the wck edge)
+set pi_windows {{slow  75 100} {fast  30  55}}
+set pi_slow [expr {[llength [get_libs -quiet *_SS_*]] > 0}]
+set pi_fast [expr {[llength [get_libs -quiet *_FF_*]] > 0}]
+set pi_win_lo_ps 1e9
+set pi_win_hi_ps -1e9
+foreach w $pi_windows {
+  lassign $w corner lo hi
+  if {($corner eq "slow" && $pi_slow) || ($corner eq "fast" && $pi_fast)} {
+    set pi_win_lo_ps [expr {min($pi_win_lo_ps, $lo)}]
+    set pi_win_hi_ps [expr {max($pi_win_hi_ps, $hi)}]
+  }
+}
+if {$pi_win_lo_ps > $pi_win_hi_ps} { error "constraint.sdc: the session reads neither corner's Liberty (SS, FF)" }
+set pi_lines [get_ports {pi_t[*] pi_ni pi_nq}]
+if {$pi_slow && $pi_fast} {
+  set_output_delay {*}$outside -max 600 $pi_lines
+  set_output_delay {*}$outside -min 0 $pi_lines
+} else {
+  set_output_delay {*}$outside -max [expr {2000 - $pi_win_hi_ps - $wck_unc_setup_ps}] $pi_lines
+  set_output_delay {*}$outside -min [expr {$wck_unc_hold_ps - $pi_win_lo_ps}] $pi_lines
+}
 
 # ---- the word handover, ck2g to wck
 # wbuf (ck2g) -> word (wck) in rtl/deser.sv: wbuf loads only on the ck2g edge where k = 3 ends, and

@@ -14,7 +14,9 @@ cells, then its own OpenSTA sessions on the routed layout, one corner a session.
    with the platform's rules: what the flow's own final report times), ::clock_tree_built 1 and
    flow/constraint.sdc (5 % derates, propagated clocks). Each prints its worst setup and hold slack
    (every check: setup, hold, recovery, removal, the max-delay bound of rst_n), the slack of d[7:0]
-   into the capture registers and of the ck2g-to-wck handover, and shows that the derates are in
+   into the capture registers and of the ck2g-to-wck handover, the PI lines' earliest and latest
+   arrival after the wck edge (each line's hold and setup slack against the SDC's window of the
+   corner, read back to an arrival: the window's edge plus or minus the slack), and shows that the derates are in
    force twice: the derates as the session writes them back (write_sdc), and the same worst path's
    data delay with and without them (1.05 late, 0.95 early, to 0.1 %). The run folder, the flow's
    make and the sessions are flow/flowlib.py's, which flow/place.py (bench `place`) shares.
@@ -23,7 +25,9 @@ cells, then its own OpenSTA sessions on the routed layout, one corner a session.
    reports/.../5_route_drc.rpt beside logs/.../5_2_route.json, and the antenna check after detailed
    routing (logs/.../5_2_route.log, its report reports/.../drt_antennas.log, and the metrics).
 
-Prints setup_slack_wc_ns, hold_slack_wc_ns, setup_slack_bc_ns, hold_slack_bc_ns, setup_slack_ns and
+Prints setup_slack_wc_ns, hold_slack_wc_ns, setup_slack_bc_ns, hold_slack_bc_ns, the PI lines'
+pi_lines_early_C_ps, pi_lines_late_C_ps, pi_lines_spread_C_ps (late - early) and the SDC's window width
+pi_window_C_ps at each corner C (wc, bc), pi_lines_spread_ps (the wider corner's), setup_slack_ns and
 hold_slack_ns (the worse corner), the flow's own flow_setup_slack_ns and flow_hold_slack_ns,
 drc_violations (routing violations left after detailed routing plus nets that break the antenna rule),
 cells (standard cells of the routed block, fill, decap and tap cells aside), cpu_s (this script and
@@ -52,7 +56,24 @@ PROBES_TCL = '''# d[7:0] into the capture registers, and the ck2g-to-wck handove
 puts "EURUS d_setup_ps [worst max -from [get_ports {d[*]}]]"
 puts "EURUS d_hold_ps [worst min -from [get_ports {d[*]}]]"
 puts "EURUS handover_setup_ps [worst max -from [get_clocks ck2g] -to [get_clocks wck]]"
-puts "EURUS handover_hold_ps [worst min -from [get_clocks ck2g] -to [get_clocks wck]]"'''
+puts "EURUS handover_hold_ps [worst min -from [get_clocks ck2g] -to [get_clocks wck]]"
+# the PI's 18 lines: each one's latest and earliest arrival after the wck edge (ps), from its slacks
+# against the SDC's window (setup: arrival = pi_win_hi_ps - slack; hold: arrival = pi_win_lo_ps + slack)
+set pi_late {}
+set pi_early {}
+foreach port [get_ports {pi_t[*] pi_ni pi_nq}] {
+  set name [get_full_name $port]
+  set late [expr {$pi_win_hi_ps - [worst max -to $port]}]
+  set early [expr {$pi_win_lo_ps + [worst min -to $port]}]
+  puts "EURUS_LINE $name [format %.2f $early] [format %.2f $late]"
+  lappend pi_late $late
+  lappend pi_early $early
+}
+if {[llength $pi_late] != 18} { error "found [llength $pi_late] PI lines, not 18" }
+puts "EURUS pi_early_ps [tcl::mathfunc::min {*}$pi_early]"
+puts "EURUS pi_late_ps [tcl::mathfunc::max {*}$pi_late]"
+puts "EURUS pi_win_lo_ps $pi_win_lo_ps"
+puts "EURUS pi_win_hi_ps $pi_win_hi_ps"'''
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -127,7 +148,8 @@ def main(argv):
         results = results_dir(out)
         odb, spef = need_file(results / "6_final.odb"), need_file(results / "6_final.spef")
         corners, cells = corner_sessions(flow_home, out, cores, odb, ROUTED_TCL % spef, PROBES_TCL,
-                                         ("d_setup_ps", "d_hold_ps", "handover_setup_ps", "handover_hold_ps"))
+                                         ("d_setup_ps", "d_hold_ps", "handover_setup_ps", "handover_hold_ps",
+                                          "pi_early_ps", "pi_late_ps", "pi_win_lo_ps", "pi_win_hi_ps"))
         own = flow_reports(out)
     except ERRORS as e:
         return failed(e, t0)
@@ -141,6 +163,15 @@ def main(argv):
         print(f"d_hold_slack_{c}_ns = {r['d_hold_ns']:.4f}")
         print(f"handover_setup_slack_{c}_ns = {r['handover_setup_ns']:.4f}")
         print(f"handover_hold_slack_{c}_ns = {r['handover_hold_ns']:.4f}")
+    # the PI lines' arrival after the wck edge at each corner, against that corner's window in the SDC
+    for c, r in corners.items():
+        print(f"# {c}: the 18 PI lines arrive {r['pi_early_ns'] * 1e3:.2f} to {r['pi_late_ns'] * 1e3:.2f} ps after "
+              f"the wck edge; the SDC's window {r['pi_win_lo_ns'] * 1e3:.1f} to {r['pi_win_hi_ns'] * 1e3:.1f} ps")
+        print(f"pi_lines_early_{c}_ps = {r['pi_early_ns'] * 1e3:.2f}")
+        print(f"pi_lines_late_{c}_ps = {r['pi_late_ns'] * 1e3:.2f}")
+        print(f"pi_lines_spread_{c}_ps = {(r['pi_late_ns'] - r['pi_early_ns']) * 1e3:.2f}")
+        print(f"pi_window_{c}_ps = {(r['pi_win_hi_ns'] - r['pi_win_lo_ns']) * 1e3:.2f}")
+    print(f"pi_lines_spread_ps = {max(r['pi_late_ns'] - r['pi_early_ns'] for r in corners.values()) * 1e3:.2f}")
     print(f"setup_slack_ns = {min(r['setup_ns'] for r in corners.values()):.4f}")
     print(f"hold_slack_ns = {min(r['hold_ns'] for r in corners.values()):.4f}")
     print(f"flow_setup_slack_ns = {own['flow_setup_slack_ns']:.4f}")

@@ -498,40 +498,44 @@ def la_noise(la, fe):
 # ----------------------------------------------------------------------------------------------------
 # run: PI and clocks on the real load
 
-def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
+def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=6.5):
     """clkgen (pi, c2mos, the first divider) driving the slice's samplers and retiming latches, the bias
     cell giving vbn (its PI branch vbnp, as in the lane), rx_lane's wire caps on ck, ckb, ck4, ck2; the slice's data inputs static at the LA
-    output's common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The six
-    code lines step 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
+    output's common mode +-data_diff/2; bench clocks and supplies as bench/benchlib.py makes them. The 18
+    code lines step through codes 0, 1, .. 63 together (10 ps edges, as from one register) in one transient.
 
     clkgen and the slice are taken from netlist/ as written, less what hangs on ck4 and ck2 alone and so
     loads neither ck nor ckb: the slice's two demultiplexers and its ck2g buffer, clkgen's second
-    divider (225 of 615 devices). Left out, with no load put in their place, the phase law moved by at
+    divider. Left out (with the former PI), with no load put in their place, the phase law moved by at
     most 0.0014 ps at tt, ss and ff (0.0005 ps at ss and ff with doubled wire loads) and the time points
     stayed the same; the CPU time fell to 0.55 of the whole deck's at tt. The operating point converged
     at all five (a deck without the demultiplexers once met a singular matrix at a divider node at ff).
     The retiming latches do load ck and ckb: without them the law moved by up to 0.17 ps.
 
-    Cost: the PI alone has about 300 devices; the run costs about 4 CPU-s a simulated ns at max step 2 ps
-    (2 ps moved the ck edge 0.25 ps against 1 ps at tt, and up to 0.18 ps against 1.5 ps). Each code
-    holds for W = 1.5 clock periods + one PI step (T/64): the windows slide with the phase law, so the PI
-    output's zero crossings sit at the same offsets u, u + T/2, u + T after every code change (ck and ckb
-    in turn). The first change is placed so that u is near a quarter period (the change falls between two
-    crossings, never on one: a change on a crossing bends that edge and the c2mos input coupling carries
-    the error on for hundreds of ps; that was seen, up to 1.6 ps). Of each code the two rises from 95 ps
-    after its change to 220 ps after it are taken (crossings 94 and 156 ps after the change), one ck and
-    one ckb; the run fails if a window holds any other count. The run ends with code 63's window. One
-    period a code (per = 1, the rises taken 40-160 ps after the change) is too short: the change is still
-    settling there, and the law moved by up to 2.2 ps (ck, the rise taken first) and 0.7 ps (ckb)
-    against 1.5 periods at tt."""
+    Cost and windows: clkgen has 134 devices (the PI 80); its PI's tails follow a code line through a
+    smoothing filter (cells/pi.sch: near 220 ps at tt, 300 ps at ss, 150 ps at ff), so each code holds for
+    W = 6.5 clock periods + one PI step (T/64), 2.7 time constants at ss: the windows slide with the phase
+    law, so the PI output's zero crossings sit at the same offsets u, u + T/2, u + T after every code change
+    (ck and ckb in turn). The first change is placed so that u is near a quarter period (the change falls
+    between two crossings, never on one: a change on a crossing bends that edge and the c2mos input coupling
+    carries the error on). Of each code the rises in the last period of its window, from (per - 0.74) T to
+    (per + 0.26) T after its change, are taken, one ck and one ckb; the run fails if a window holds any other
+    count. The run ends with code 63's window. At tt the law from 4.5 periods a code lay within 0.25 ps of
+    this one (INL 0.331 against 0.323 step); 6.5 periods cost 97 CPU-s at tt at max step 2 ps.
+    (With the former PI, 300 devices and no smoothing, 1.5 periods a code sufficed.)"""
     vcm, vpp, src = benchlib.clock_levels()
     T = TCLK
     W = per * T + T / 64
-    # the rises taken, as offsets after the code change: the last two crossings of the code (u + T/2 and
-    # u + T with per 1.5, u and u + T/2 with per 1; u about T/4), plus the c2mos delay (20-45 ps); a
-    # window of one period T holds one ck and one ckb rise. Written as fractions of T (95 and 220 ps at
-    # 8 GHz, 76 and 176 ps at 10 GHz for the 20 Gb/s stretch).
-    take = (0.76 * T, 1.76 * T) if per == 1.5 else (0.32 * T, 1.28 * T)
+    # the rises taken, as offsets after the code change: the code's last two crossings (u + (per - 1) T + T/2
+    # and u + per T; u and u + T/2 with per 1; u about T/4), plus the path's delay behind the PI; a window
+    # of one period T holds one ck and one ckb rise. Written as fractions of T, so they hold at 10 GHz
+    # (the 20 Gb/s stretch) too.
+    if per == 1:
+        take = (0.32 * T, 1.28 * T)
+    elif per >= 1.5 and (2 * per) % 1 == 0:
+        take = ((per - 0.74) * T, (per + 0.26) * T)
+    else:
+        raise BenchError(f"pi: a code must hold one period or a whole number of half periods from 1.5 on, not {per}")
     t_first = n_first * T - 0.24 * T        # code 0 until here (c2mos self-bias and dividers start); the
                                             # PI's crossings of code 0 lie near t = n T/2 (its phase law)
     tr = 10e-12
@@ -562,18 +566,19 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
     lines += ["Xbias vref vbnc vbnl vbn vcm vdd 0 bias", "Cwvbn vbn 0 {0.15f*wire}",
               "Cwvbnc vbnc 0 {0.15f*wire}", "Cwvbnl vbnl 0 {0.15f*wire}", "Cwvcm vcm 0 {0.15f*wire}"]
     lines += benchlib.clock_sources(vcm, vpp)
-    lines += ["* PI code lines, stepping 0..63 (static CMOS levels between steps)"]
-    for k in range(6):
-        pts = [(0.0, 0)]
-        lev = 0
+    lines += ["* the PI's 18 code lines (thermometer and polarity, the logic's decode: benchlib.pi_lines), stepping",
+              "* codes 0..63 (static CMOS levels between steps)"]
+    for name in benchlib.PI_LINES:
+        lev = benchlib.pi_lines(0)[name]
+        pts = [(0.0, lev)]
         for code in range(1, 64):
-            b = (code >> k) & 1
+            b = benchlib.pi_lines(code)[name]
             if b != lev:
                 tc = tchg[code - 1]
                 pts += [(tc - tr / 2, lev), (tc + tr / 2, b)]
                 lev = b
         body = " ".join(f"{t:.6e} {ctx.vdd if v else 0}" for t, v in pts)
-        lines.append(f"Vpi{k} pi{k} 0 PWL({body})")
+        lines.append(f"Vp{name} p{name} 0 PWL({body})")
     lines += ["* the slice's data inputs, static: LA output common mode, a held differential",
               f"Vsp sp 0 {data_cm + data_diff / 2:.6f}", f"Vsn sn 0 {data_cm - data_diff / 2:.6f}",
               instance("Xclk", "clkgen", {**{p: p for p in subckt_ports("clkgen")}, "vss": "0"}) + "_pi",
@@ -586,7 +591,8 @@ def run_pi(ctx, data_cm, data_diff, maxstep=2e-12, n_first=6, per=1.5):
               ".ic v(ck)=0 v(ckb)={vdd} v(ck4)=0 v(ck2)=0 v(xclk.ck4b)={vdd} v(xclk.ck2b)={vdd}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               "TRAN_LINE",
-              "let vi = v(ip)-v(in)",
+              "* the I clock at its ideal sources, ahead of their 50 ohm (bench/clocks.sp)",
+              "let vi = v(ip_s)-v(in_s)",
               "wrdata pi.dat v(ck) v(ckb) vi", "echo DONE", ".endc", ".end"]
     # max step 2 ps, 1.5 ps at ff: there the 2 ps run of the whole deck stopped on "timestep too small"
     # (19 ps in; 21 ps in with doubled wire loads), so ff's law was made at 1.5 ps; the trimmed deck ran
@@ -930,7 +936,7 @@ def write_params(run_dir, header, netlist, vdd, corner, out_path, check=False):
            f"{fe['ydiff'] * 100:.2f} % of it over 0-16 GHz",
            f"# la_noise: the afe's own noise (CTLE {ctle_n * 1e3:.3f} mV, LA and the rest {la_only * 1e3:.3f} mV) "
            f"at the decision node (LA input through the LA's taps), 0-16 GHz; samplers' noise not included",
-           f"# bench clocks from bench/clocks.sp: cm {pi['levels'][0]} V, {pi['levels'][1]} V pp single-ended ({pi['levels'][2]})"]
+           f"# bench clocks from bench/clocks.sp: sources at {pi['levels'][0]} V DC, {pi['levels'][1]} V pp open circuit a side, behind 50 ohm ({pi['levels'][2]})"]
     out = [h + "\n" for h in hdr]
     out.append(fmt("ui", UI))
     out.append(fmt("dt", DT))

@@ -31,7 +31,10 @@ module lane_model (
   logic       ck2g = 1'b1;
   logic [7:0] d;
   logic [3:0] boost;
-  logic [5:0] pi_code, dac_code;
+  logic [5:0] dac_code;
+  logic [15:0] pi_t;              // the PI's code lines from the logic (the clock path's interface note)
+  logic       pi_ni, pi_nq;
+  logic [5:0] pi_code;            // the code the lines carry, as the PI reads them back (for the prints)
   logic       iso;
   logic [3:0] s180 = '0, s0 = '0;
 
@@ -40,7 +43,8 @@ module lane_model (
   frontend u_fe (.boost(boost), .iso(iso));
   la       u_la ();
   os_dac   u_dac (.code(dac_code));
-  pi       u_pi (.code(pi_code));
+  pi       u_pi (.t(pi_t), .ni(pi_ni), .nq(pi_nq));
+  assign pi_code = u_pi.code;
   sampler  #(.IDX(0)) u_sa ();      // 0 degrees (ck)
   sampler  #(.IDX(1)) u_sb ();      // 180 degrees (ckb)
   demux    u_dmx (.ck2g(ck2g), .s180(s180), .s0(s0), .d(d));
@@ -48,8 +52,8 @@ module lane_model (
   rx_logic u_logic (
     .ck2g(ck2g), .rst_n(rst_n), .d(d),
     .reg_addr(reg_addr), .reg_we(reg_we), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .boost(boost), .pi_code(pi_code), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word),
-    .done(done), .cal_err(cal_err), .train_err(train_err)
+    .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni), .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso),
+    .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err)
   );
 
   real ui, dt, tclk;

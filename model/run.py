@@ -46,7 +46,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from benchlib import (ROOT, LEAVES, UI, BenchError, prbs7, unpack_words, compare_bits,  # noqa: E402
                       crossings, eye_of, align, env_setup, run_ngspice, read_wrdata, CORNERS,
                       boost_table, print_times, VSRC_OD, EDGE, supplies, clock_levels,
-                      clock_sources)
+                      clock_sources, PI_LINES, pi_lines)
 LEVELS = ["ctle", "la", "afe", "clkgen", "slice", "rx_lane"]     # netlist/NAME.sp, children first
 SETTLE_BITS = 16            # bits after the pattern reaches the pad that neither the eye nor the count uses
 PATTERN_BITS = 560          # bits sent (about 4.4 PRBS7 periods)
@@ -54,14 +54,19 @@ PATTERN_T0 = 0.0            # the far end's bit k has its leading edge centred a
 CHANNELS = {"long": ("long.sp", "chan_long"), "short": ("short.sp", "chan_short")}   # channel/FILE, subcircuit
 # The lane deck's bench voltage sources by what they feed, for the energy per bit by block: rx_lane's three
 # supplies (the afe's, which feeds the bias cell; clkgen's; the slice's), the
-# four ideal bench clock sources (their v x i, mostly reactive: the PI's gates), and the static code lines.
+# four bench clock sources (each behind 50 ohm into the clock receivers' on-die termination, so their v x i
+# is the power the termination and the source resistors take), and the static code lines.
 POWER_GROUPS = {
     "p_afe": ["vvdd"],
     "p_clkgen": ["vvddc"],
     "p_slice": ["vvddd"],
     "p_clock_sources": ["vip", "vin", "vqp", "vqn"],
-    "p_code_lines": [f"v{p}{k}" for p, n in (("r", 4), ("c", 4), ("os", 6), ("pi", 6)) for k in range(n)],
+    "p_code_lines": [f"v{p}{k}" for p, n in (("r", 4), ("c", 4), ("os", 6)) for k in range(n)]
+                    + [f"vp{n}" for n in PI_LINES],
 }
+# the node each source drives where its name does not say it: the afe's supply, and the bench clocks'
+# ideal sines, each on its own node ahead of its 50 ohm (bench/clocks.sp)
+SOURCE_NODE = {"vvdd": "vdd", "vip": "ip_s", "vin": "in_s", "vqp": "qp_s", "vqn": "qn_s"}
 
 
 
@@ -178,12 +183,17 @@ def held_clocks():
             ".nodeset v(xlane.vbnp)=0.338 v(xlane.xafe.vbnc)=0.338 v(xlane.xafe.vbnl)=0.393"]
 
 
-def code_sources(codes, vdd):
+def code_sources(codes, vdd, pi=True):
+    """The codes as static CMOS levels: the CTLE's R and C codes, the offset DAC's, and (pi) the PI's 18
+    thermometer and polarity lines pt0..pt15, pni, pnq from the trained PI code, decoded as the logic does
+    (benchlib.pi_lines)."""
     lines = ["* codes as static CMOS levels"]
-    for prefix, value, nbits in (("r", codes["rcode"], 4), ("c", codes["ccode"], 4),
-                                 ("os", codes["dac"], 6), ("pi", codes["pi"], 6)):
+    for prefix, value, nbits in (("r", codes["rcode"], 4), ("c", codes["ccode"], 4), ("os", codes["dac"], 6)):
         for k in range(nbits):
             lines.append(f"V{prefix}{k} {prefix}{k} 0 {'{vdd}' if (value >> k) & 1 else 0}")
+    if pi:
+        for name, level in pi_lines(codes["pi"]).items():
+            lines.append(f"Vp{name} p{name} 0 {'{vdd}' if level else 0}")
     return lines
 
 
@@ -262,14 +272,15 @@ def lane_deck(args, header, cells, levels, chan, codes, vdd, bits, t0, tstop, cl
     lines += ["* the lane: the afe on vdd (with its bias cell), clkgen on vddc and the slice on vddd, each its own source",
               "Vvddc vddc 0 {vdd}", "Vvddd vddd 0 {vdd}",
               "Viso iso 0 0",
-              "Xlane padp padn vref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 pi0 pi1 pi2 pi3 pi4 pi5 iso",
+              "Xlane padp padn vref ip in qp qn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5",
+              "+ " + " ".join(f"p{n}" for n in PI_LINES) + " iso",
               "+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vddc vddd 0 rx_lane"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {tstop:.6e} 0 1p"]
     # power delivered by each group of bench voltage sources (POWER_GROUPS; the bias cell draws from
     # Vvdd, the afe's supply; the bench reference voltage drives a gate); ptot is their sum, every source of the deck
     for name, srcs in POWER_GROUPS.items():
-        psum = " + ".join(f"v({'vdd' if s == 'vvdd' else s[1:]})*i({s})" for s in srcs)
+        psum = " + ".join(f"v({SOURCE_NODE.get(s, s[1:])})*i({s})" for s in srcs)
         lines.append(f"let {name} = -({psum})")
     lines += ["let ptot = " + " + ".join(POWER_GROUPS),
               "let vpad = v(padp)-v(padn)", "let vsamp = v(xlane.sp)-v(xlane.sn)", "let vck = v(xlane.ck)",
@@ -781,7 +792,7 @@ def afe_short_deck(header, cells, levels, chan, codes, bits, t0, tstop, ck_pwl, 
              f".include {header}", f".include {cells}"] + [f".include {f}" for f in levels] + [f".include {chan}"]
     lines += far_end(bits, t0)
     lines += [f"* channel: {chan.name}", f"Xch chp chn padp padn {channel_subckt(chan)}"] + supplies()
-    lines += [l for l in code_sources(codes, None) if not l.startswith("Vpi")]     # no PI here
+    lines += code_sources(codes, None, pi=False)     # no PI here
     lines += ["Viso iso 0 0",
               "Xafe padp padn vref sp sn r0 r1 r2 r3 c0 c1 c2 c3 os0 os1 os2 os3 os4 os5 iso vbnp vdd 0 afe",
               "* rx_lane's wire caps between the blocks",

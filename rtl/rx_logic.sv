@@ -2,7 +2,9 @@
 // capture (d on the rising edge of ck2g) -> deser (8:32, wck = ck2g/4) -> word; on wck: prbs_chk
 // (self-synchronising PRBS7/PRBS31 checker), seq (training: trim, wait for data, eye scan, centre),
 // regs (docs/reference.md, "Registers"), prbs_gen (loopback source for the checker).
-// The code outputs (boost, pi_code, dac_code, iso) are seq's registers, unchanged.
+// The code outputs boost, dac_code and iso are seq's registers; the PI takes its code as 18 lines
+// (pi_t, pi_ni, pi_nq: the clock path's interface note), decoded from seq's next code and registered in
+// pi_lines on the edge on which seq's pi_code changes. pi_code stays inside (regs reads it back).
 module rx_logic (
   input  logic        ck2g,        // 2 GHz capture clock from the lane
   input  logic        rst_n,       // asynchronous active-low reset, released synchronously inside
@@ -12,7 +14,9 @@ module rx_logic (
   input  logic [31:0] reg_wdata,   // write data
   output logic [31:0] reg_rdata,   // read data of reg_addr
   output logic [3:0]  boost,       // CTLE boost setting to the lane (R and C codes by the boost table)
-  output logic [5:0]  pi_code,     // PI code to the lane, moved one step at a time on wck edges
+  output logic [15:0] pi_t,        // PI thermometer lines to the lane (code moved one step a wck edge)
+  output logic        pi_ni,       // PI polarity line: the I pair negative
+  output logic        pi_nq,       // PI polarity line: the Q pair negative
   output logic [5:0]  dac_code,    // offset DAC code to the lane, offset binary (32 = zero)
   output logic        iso,         // 1 isolates the lane's CTLE input from the pads (offset trim)
   output logic        wck,         // 500 MHz word clock, ck2g / 4
@@ -59,6 +63,7 @@ module rx_logic (
   logic [3:0]  state, best_set;
   logic [7:0]  cause;
   logic [5:0]  best_len, target;
+  logic [5:0]  pi_code, pi_next;
   logic [4:0]  best_start;
   logic [15:0] train_words;
   logic [31:0] err_words, err_bits, words;
@@ -79,7 +84,7 @@ module rx_logic (
              .step_words(step_words), .offnull(offnull), .wait_set(wait_set),
              .to_trim(to_trim), .to_wait(to_wait), .to_scan(to_scan), .to_centre(to_centre),
              .trims(trims), .trim_we(trim_we), .trim_idx(trim_idx), .trim_val(trim_val),
-             .boost(boost), .pi_code(pi_code), .dac_code(dac_code), .iso(iso),
+             .boost(boost), .pi_code(pi_code), .pi_next(pi_next), .dac_code(dac_code), .iso(iso),
              .done(done), .cal_err(cal_err), .train_err(train_err), .state_o(state), .cause(cause),
              .best_set(best_set), .best_len(best_len), .target(target),
              .best_start(best_start), .train_words(train_words));
@@ -96,4 +101,7 @@ module rx_logic (
                .target(target), .best_start(best_start), .err_words(err_words), .err_bits(err_bits),
                .words(words), .train_words(train_words), .boost(boost), .pi_code(pi_code),
                .dac_code(dac_code), .iso(iso));
+
+  // the PI's lines: one bank on wck, with the code registers' asynchronous reset (wck stops in reset)
+  pi_lines u_pil (.clk(wck), .rst_n(rst_w_n), .code_d(pi_next), .t(pi_t), .ni(pi_ni), .nq(pi_nq));
 endmodule

@@ -31,6 +31,7 @@ module seq (
   // to the analog lane
   output logic [3:0]  boost,
   output logic [5:0]  pi_code,
+  output logic [5:0]  pi_next,       // pi_code's next value: the PI lines' bank takes its decode
   output logic [5:0]  dac_code,
   output logic        iso,
   // status
@@ -425,6 +426,8 @@ module seq (
       trim_we <= trim_we_d; trim_idx <= trim_idx_d; trim_val <= trim_val_d;
     end
   end
+
+  assign pi_next = pi_code_d;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

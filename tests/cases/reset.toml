@@ -7,8 +7,9 @@ reset_hold_ck2g = 16        # rst_n stays low for 16 ck2g cycles (8 ns), then ri
 # Word-clock cycles run after the release: the synchronisers (two ck2g and two wck edges), the whole
 # trim of the 16 settings at the reset values (2096 words, docs/reference.md "Timing"), the wait for
 # data, and the first settings of the eye scan (a setting's scan is 32 points x 68 words, then its
-# ring walk and the tie rule's update, at about 4400 words). At 5000 words the bench makes 6,482,196
-# checks (R7-2: the row reset_checks asks for 6,000,000), 162 signals a sample on c6a980f's lean logic.
+# ring walk and the tie rule's update, at about 4400 words). At 5000 words the bench makes 6,682,346
+# checks (R7-2: the row reset_checks asks for 6,000,000), 167 signals a sample with the PI lines' bank
+# (11 outputs, 64 read-backs, 92 flip-flops).
 run_wck_cycles = 5000
 sample_delay_ps = 20        # each sample is taken this long after the edge
 seed = 0x5EED0001           # the xorshift32 seed of the random bytes on d

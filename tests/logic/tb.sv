@@ -5,11 +5,13 @@
 // tests/cases/logic_cases.txt, read at the start (+cases=FILE); the procedure and the checks are here.
 //
 // The analog lane is a BEHAVIOURAL STAND-IN here (not the real-number model in model/): every ck2g
-// cycle it turns the sequencer's boost, pi_code, dac_code and iso into d[7:0] (d[0] the earliest bit),
-// launched on the falling edge of ck2g as the slice's demultiplexers launch them:
+// cycle it turns the sequencer's boost, dac_code and iso and the PI code that the 18 PI lines carry
+// (pi_lane: pi_t, pi_ni, pi_nq decoded back as the lane's PI does, the clock path's interface note) into
+// d[7:0] (d[0] the earliest bit), launched on the falling edge of ck2g as the slice's demultiplexers
+// launch them:
 //  - data: the far end's PRBS7 or PRBS31 (the bench's own generator), or stuck at 0 or 1, optionally
 //    inverted (swapped pads), optionally with single bits flipped (injected errors), optionally with
-//    each byte's bit order reversed (DR10). Stuck data holds its value at every code. A bit is right only if pi_code mod 32 lies inside the
+//    each byte's bit order reversed (DR10). Stuck data holds its value at every code. A bit is right only if pi_lane mod 32 lies inside the
 //    eye window of the current boost setting (a ring: a window may wrap 31 -> 0) and dac_code is
 //    within 4 codes of that setting's null; else it is flipped with probability 0.3. Soft edges
 //    (optional): the code on each side of a window errs with probability 1/1024 a bit. One-sided soft
@@ -44,14 +46,43 @@ module tb;
   logic [31:0] reg_wdata = 32'd0;
   logic [31:0] reg_rdata;
   logic [3:0]  boost;
-  logic [5:0]  pi_code, dac_code;
+  logic [5:0]  dac_code;
+  logic [15:0] pi_t;
+  logic        pi_ni, pi_nq;
   logic        iso, wck, done, cal_err, train_err;
   logic [31:0] word;
 
   rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
-                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_code(pi_code),
-                .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
+                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
+                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
                 .cal_err(cal_err), .train_err(train_err));
+
+  // ---------------------------------------------------------------------------------------------
+  // the PI lines (the clock path's interface note), written here from the note and not from rtl/:
+  // code c = {q, k}: t_j = (j < k) ^ q[0], ni = q[1] ^ q[0], nq = q[1]; {nq, ni, t} as one vector
+  function automatic logic [17:0] lines_of(input logic [5:0] c);
+    logic [15:0] t;
+    for (int j = 0; j < 16; j++) t[j] = (j < int'(c[3:0])) ^ c[4];
+    return {c[5], c[5] ^ c[4], t};
+  endfunction
+  // the inverse, as the lane's PI reads the lines: q[1] = nq, q[0] = ni ^ nq, k = the units with
+  // t_j ^ q[0] = 1; valid only when those are units 0..k-1, k <= 15 (a thermometer), no line x or z
+  function automatic logic [5:0] code_of(input logic [17:0] l, output bit valid);
+    logic [15:0] u;
+    logic        q1, q0;
+    int          k;
+    q1 = l[17]; q0 = l[16] ^ l[17];
+    u = l[15:0] ^ {16{q0}};
+    k = 0;
+    for (int j = 0; j < 16; j++) k += int'(u[j] === 1'b1);
+    valid = !$isunknown(l) && k < 16 && (u == 16'((32'd1 << k) - 32'd1));
+    return {q1, q0, 4'(k)};
+  endfunction
+  logic [17:0] pi_lines;
+  logic [5:0]  pi_lane;            // the code the lines carry, the stand-in's PI code
+  bit          pi_lane_ok;
+  assign pi_lines = {pi_nq, pi_ni, pi_t};
+  always_comb pi_lane = code_of(pi_lines, pi_lane_ok);
 
   // register addresses (docs/reference.md, "Registers")
   localparam logic [5:0] A_ID = 6'h00, A_STATUS = 6'h01, A_CTRL = 6'h02, A_VOTE = 6'h03,
@@ -361,7 +392,7 @@ module tb;
     for (int i = 7; i > 0; i--) begin
       boost_h[i] = boost_h[i - 1]; pi_h[i] = pi_h[i - 1]; dac_h[i] = dac_h[i - 1]; iso_h[i] = iso_h[i - 1];
     end
-    boost_h[0] = boost; pi_h[0] = pi_code; dac_h[0] = dac_code; iso_h[0] = iso;
+    boost_h[0] = boost; pi_h[0] = pi_lane; dac_h[0] = dac_code; iso_h[0] = iso;
     boost_l = boost_h[lag_cyc]; pi_l = pi_h[lag_cyc]; dac_l = dac_h[lag_cyc]; iso_l = iso_h[lag_cyc];
     if (rst_n) begin
       for (int j = 0; j < 8; j++) v[j] = lane_bit(j);
@@ -375,24 +406,46 @@ module tb;
   end
 
   // ---------------------------------------------------------------------------------------------
-  // monitors: PI steps (one step, on one wck edge, all six lines at once), done rises
+  // monitors: PI steps (one step, on one wck edge, all 18 lines at once, a valid pattern), done rises
   longint t_wck = 0;
   always @(posedge wck) t_wck = $time;
   logic [5:0] pi_prev = 6'd0;
-  int     pi_steps = 0, pi_bad_step = 0, pi_bad_edge = 0;
+  int     pi_steps = 0, pi_bad_step = 0, pi_bad_edge = 0, pi_bad_lines = 0;
   int     done_rises = 0;
   bit     mon_on = 1'b0;
-  always @(pi_code) begin
+  bit [63:0] codes_seen = '0;      // the codes the lines carried, over the whole bench
+  always @(pi_lines) begin
+    logic [5:0] c, dlt;
+    bit ok;
+    c = code_of(pi_lines, ok);
+    if (ok) codes_seen[c] = 1'b1;
     if (mon_on) begin
-      logic [5:0] dlt;
-      dlt = pi_code - pi_prev;
-      pi_steps++;
-      if (dlt != 6'd1 && dlt != 6'd63) pi_bad_step++;
-      if ($time != t_wck) pi_bad_edge++;
+      if ($time != t_wck) pi_bad_edge++;                         // a line changed off a wck edge
+      if (!ok) pi_bad_lines++;
+      else if (c != pi_prev) begin
+        dlt = c - pi_prev;
+        pi_steps++;
+        if (dlt != 6'd1 && dlt != 6'd63) pi_bad_step++;
+      end
     end
-    pi_prev = pi_code;
+    if (ok) pi_prev = c;
   end
   always @(posedge done) if (mon_on) done_rises++;
+
+  // the lines against seq's code register, half a word after each wck edge (both change on the edge):
+  // the decode of pi_code, so the lines took the code on the edge pi_code took it; seq's register is read
+  // by name (the top exports only the lines)
+  int     pi_dec_edges = 0, pi_dec_bad = 0;
+  longint dec_edges_all = 0;
+  always @(negedge wck) if (mon_on && rst_n) begin
+    pi_dec_edges++; dec_edges_all++;
+    if (pi_lines !== lines_of(dut.u_seq.pi_code)) begin
+      pi_dec_bad++;
+      if (pi_dec_bad <= 3)
+        $display("  [%s] at %0d ps the lines are 18'b%b, the decode of pi_code %0d is 18'b%b", cname, $time,
+                 pi_lines, dut.u_seq.pi_code, lines_of(dut.u_seq.pi_code));
+    end
+  end
 
   // observe the idle at the trimmed null during the trim: words while iso = 1 and the DAC within
   // one code of the null (a toggle there is what case 1 of the second review is about)
@@ -419,9 +472,9 @@ module tb;
     if (mon_on && rst_n) begin
       if (dut.state == 4'd12) begin
         nbr_words++;
-        if (nbr_n == 0) begin nbr_a = pi_code; nbr_n = 1; end
-        else if (nbr_n == 1 && pi_code != nbr_a) begin nbr_b = pi_code; nbr_n = 2; end
-        else if (pi_code != nbr_a && pi_code != nbr_b) nbr_n = 3;   // a third code: wrong
+        if (nbr_n == 0) begin nbr_a = pi_lane; nbr_n = 1; end
+        else if (nbr_n == 1 && pi_lane != nbr_a) begin nbr_b = pi_lane; nbr_n = 2; end
+        else if (pi_lane != nbr_a && pi_lane != nbr_b) nbr_n = 3;   // a third code: wrong
       end
       if (dut.state != 4'd10) live_state = dut.state;
       if (dut.state == 4'd8 || dut.state == 4'd12) ctr_words++;        // the centre phase
@@ -500,7 +553,8 @@ module tb;
     rst_n = 1'b1;
     t_rel = $time;
     iso_fell = 1'b0;
-    pi_prev = 6'd0; pi_steps = 0; pi_bad_step = 0; pi_bad_edge = 0; done_rises = 0;
+    pi_prev = 6'd0; pi_steps = 0; pi_bad_step = 0; pi_bad_edge = 0; pi_bad_lines = 0; done_rises = 0;
+    pi_dec_edges = 0; pi_dec_bad = 0;
     nbr_clear();
     toggle_words_near_null = 0; words_near_null = 0;
     mon_on = 1'b1;
@@ -551,6 +605,15 @@ module tb;
     return blo + (bw - 1) / 2;
   endfunction
 
+  // the PI lines since the reset: a valid pattern at every change, and at every wck edge the decode of
+  // seq's pi_code
+  function automatic void check_lines(input string tag);
+    check(pi_bad_lines == 0, $sformatf("%s: %0d changes of the PI lines to no valid pattern", tag, pi_bad_lines));
+    check(pi_dec_bad == 0 && pi_dec_edges > 0,
+          $sformatf("%s: the PI lines are the decode of pi_code at %0d of %0d wck edges", tag,
+                    pi_dec_edges - pi_dec_bad, pi_dec_edges));
+  endfunction
+
   // common checks of a training that must end done (called as check_trained, below)
   task automatic check_trained_run(input string tag, input longint t_ns, input bit want_cal_err);
     logic [31:0] v, st, res;
@@ -567,7 +630,7 @@ module tb;
     // the centre: within 1 code (on the 32 ring) of the middle of the winner's window
     cen2 = 2 * eye_lo[win] + eye_w[win] - 1;                // twice the middle
     got = int'(res[13:8]);
-    check(got == int'(pi_code), $sformatf("%s: pi_code %0d is the trained code %0d", tag, pi_code, got));
+    check(got == int'(pi_lane), $sformatf("%s: the PI lines carry the trained code %0d (%0d)", tag, got, pi_lane));
     check(ring64_dist(2 * (got % 32), cen2 % 64) <= 2,
           $sformatf("%s: centre %0d within 1 code of %0.1f (window %0d+%0d)", tag, got,
                     real'(cen2) / 2.0, eye_lo[win], eye_w[win]));
@@ -641,8 +704,9 @@ module tb;
                       real'(esum) / 4096.0));
     check(iso === 1'b0, $sformatf("%s: iso released", tag));
     check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step (of %0d)", tag, pi_bad_step, pi_steps));
-    check(pi_bad_edge == 0, $sformatf("%s: %0d PI changes off a wck edge", tag, pi_bad_edge));
+    check(pi_bad_edge == 0, $sformatf("%s: %0d PI line changes off a wck edge", tag, pi_bad_edge));
     check(pi_steps >= 496, $sformatf("%s: the PI stepped %0d times (scan: 16 x 31 steps)", tag, pi_steps));
+    check_lines(tag);
   endtask
 
   // checks of a training that must end in train_err with a given cause bit (called as check_failed)
@@ -655,6 +719,8 @@ module tb;
     check(st[7:4] == 4'd10, $sformatf("%s: state FAIL (status 0x%08x)", tag, st));
     check(cal_err === want_cal_err, $sformatf("%s: cal_err = %0d", tag, want_cal_err));
     check(pi_bad_step == 0, $sformatf("%s: %0d PI moves of more than one step", tag, pi_bad_step));
+    check(pi_bad_edge == 0, $sformatf("%s: %0d PI line changes off a wck edge", tag, pi_bad_edge));
+    check_lines(tag);
   endtask
 
   // after done: the checker error-free at the trained codes, and codes held (called as check_held)
@@ -716,6 +782,10 @@ module tb;
   prbs_chk u_chk (.clk(uclk), .srst_n(urst_n), .sel31(u_sel31), .invert(u_inv), .clear(u_clear),
                   .word(u_word), .err_word(u_err), .err_words(u_err_words), .err_bits(u_err_bits),
                   .words(u_words));
+  logic [5:0]  u_code = 6'd0;
+  logic [15:0] u_t;
+  logic        u_ni, u_nq;
+  pi_lines u_pil (.clk(uclk), .rst_n(urst_n), .code_d(u_code), .t(u_t), .ni(u_ni), .nq(u_nq));
   task automatic uclk_tick();
     #1000 uclk = 1'b1; #1000 uclk = 1'b0;
   endtask
@@ -795,6 +865,52 @@ module tb;
     case_end();
   endtask
 
+  // pi_lines on its own: its 18 lines against the interface note's decode (lines_of, above), for every
+  // code and every jump from one code to another (64 x 64, though seq moves one step an edge): the
+  // lines hold the old code's pattern until the clock edge, take the new one's on it, and decode back
+  // (code_of) to the code; the asynchronous reset takes them low with no clock edge. And the note's
+  // statements about a step: one t line flips inside a quadrant, t15 and one polarity line at a wrap.
+  task automatic case_pi_lines_units();
+    int bad_hold, bad_take, bad_back, bad_step, jumps;
+    logic [17:0] prev_l;
+    bit ok;
+    case_begin("pi_lines_units");
+    urst_n = 1'b1; u_code = 6'd37; uclk_tick();
+    #500 urst_n = 1'b0; #500;
+    check({u_nq, u_ni, u_t} === 18'd0, $sformatf("asynchronous reset: the lines are 18'b%b, all low", {u_nq, u_ni, u_t}));
+    urst_n = 1'b1;
+    bad_hold = 0; bad_take = 0; bad_back = 0; jumps = 0;
+    for (int a = 0; a < 64; a++)
+      for (int b = 0; b < 64; b++) begin
+        u_code = 6'(a); uclk_tick();
+        u_code = 6'(b); #500;
+        if ({u_nq, u_ni, u_t} !== lines_of(6'(a))) bad_hold++;   // D moved, no edge yet
+        uclk_tick();
+        if ({u_nq, u_ni, u_t} !== lines_of(6'(b))) bad_take++;
+        if (code_of({u_nq, u_ni, u_t}, ok) != 6'(b) || !ok) bad_back++;
+        jumps++;
+      end
+    check(bad_hold == 0, $sformatf("%0d of %0d jumps changed a line before the clock edge", bad_hold, jumps));
+    check(bad_take == 0, $sformatf("%0d of %0d jumps left lines other than the decode of the new code", bad_take, jumps));
+    check(bad_back == 0, $sformatf("%0d of %0d codes did not decode back from the lines", bad_back, jumps));
+    bad_step = 0;
+    for (int c = 0; c < 64; c++) begin
+      int flips, want;
+      u_code = 6'(c); uclk_tick();
+      prev_l = {u_nq, u_ni, u_t};
+      u_code = 6'(c + 1); uclk_tick();
+      flips = $countones(prev_l ^ {u_nq, u_ni, u_t});
+      want = ((c + 1) % 16 == 0) ? 2 : 1;
+      if (flips != want || (want == 2 && (prev_l[15] == u_t[15] || prev_l[17:16] == {u_nq, u_ni}))) begin
+        bad_step++;
+        $display("  code %0d -> %0d: %0d lines flipped (18'b%b -> 18'b%b)", c, (c + 1) % 64, flips, prev_l,
+                 {u_nq, u_ni, u_t});
+      end
+    end
+    check(bad_step == 0, $sformatf("%0d of 64 one-step moves flipped other lines than one t (t15 and one polarity line at a wrap)", bad_step));
+    case_end();
+  endtask
+
   // ---------------------------------------------------------------------------------------------
   // cases on the whole top
   task automatic case_registers();
@@ -866,7 +982,7 @@ module tb;
     reg_read(A_STATUS, v);
     check(v[2:0] == {train_err, cal_err, done}, "STATUS read-only, follows the flags");
     reg_read(A_CODES, v);
-    check(v[3:0] == boost && v[13:8] == pi_code && v[21:16] == dac_code && v[24] == iso,
+    check(v[3:0] == boost && v[13:8] == pi_lane && v[21:16] == dac_code && v[24] == iso,
           $sformatf("CODES 0x%08x matches the code pins", v));
     // restart the training: the default configuration trains
     reg_write(A_CTRL, 32'h100);
@@ -961,7 +1077,7 @@ module tb;
     check(v <= 1, $sformatf("loopback PRBS%0d: %0d errored words in 300", p31 ? 31 : 7, v));
     reg_write(A_CTRL, {31'd0, p31});
     $display("  %s: trained in %0d ns (setting %0d, PI %0d); trim ended (iso fell) at %0d ns",
-             name, t_ns, boost, pi_code, (t_iso_fall - t_rel) / 1000);
+             name, t_ns, boost, pi_lane, (t_iso_fall - t_rel) / 1000);
     case_end();
   endtask
 
@@ -1033,16 +1149,16 @@ module tb;
     check(rl == w && rs == eye_lo[10],
           $sformatf("%s: the run is the window: setting 10's run %0d+%0d (window %0d+%0d)", name, rs, rl, eye_lo[10], w));
     reg_read(A_RESULT, v);
-    check(int'(v[13:8]) == exp && int'(pi_code) == exp,
+    check(int'(v[13:8]) == exp && int'(pi_lane) == exp,
           $sformatf("%s: window %0d+%0d trains to PI %0d (RESULT %0d), expected %0d", name, eye_lo[10], w,
-                    pi_code, v[13:8], exp));
+                    pi_lane, v[13:8], exp));
     check(w % 2 == 1 || nbr_words > 0, $sformatf("%s: the even run's neighbours were counted", name));
     check(ctr_words < 512, $sformatf("%s: the centre phase took %0d words, under TO_CENTRE's 512", name, ctr_words));
     if (exp_ctr > 0)
       check(ctr_words == exp_ctr, $sformatf("%s: the centre phase took %0d words (%0d)", name, ctr_words, exp_ctr));
     check_held(name);
     $display("  %s: window %0d+%0d, soft edge %s 1/%0d: trained in %0d ns at PI %0d (lower middle code %0d); centre %0d words",
-             name, eye_lo[10], w, s_lo ? "left" : (s_hi ? "right" : "none"), mask + 1, t, pi_code,
+             name, eye_lo[10], w, s_lo ? "left" : (s_hi ? "right" : "none"), mask + 1, t, pi_lane,
              eye_lo[10] + (w - 1) / 2, ctr_words);
     case_end();
   endtask
@@ -1066,7 +1182,7 @@ module tb;
       seq_run(s, len, start);
       set[20 + s] = {19'd0, 5'(start), 2'd0, 6'(len)};
     end
-    set[36] = {boost, 2'b00, pi_code, 2'b00, dac_code, 3'b000, iso, done, cal_err, train_err};
+    set[36] = {boost, 2'b00, pi_lane, 2'b00, dac_code, 3'b000, iso, done, cal_err, train_err};
   endtask
 
   task automatic case_set_held_until_reset();
@@ -1115,9 +1231,9 @@ module tb;
     rst_n = 1'b0;
     #10000;
     reg_addr = A_RESULT; #1;
-    check(reg_rdata == 32'd0 && done === 1'b0 && boost == 4'd0 && pi_code == 6'd0 && dac_code == 6'd32 && iso === 1'b1,
-          $sformatf("in reset: RESULT reads 0x%08x (0), done %0d, codes %0d %0d %0d %0d (0 0 32 1)", reg_rdata, done,
-                    boost, pi_code, dac_code, iso));
+    check(reg_rdata == 32'd0 && done === 1'b0 && boost == 4'd0 && pi_lines === 18'd0 && dac_code == 6'd32 && iso === 1'b1,
+          $sformatf("in reset: RESULT reads 0x%08x (0), done %0d, boost %0d, PI lines 18'b%b, dac %0d, iso %0d (0 0 0 32 1)",
+                    reg_rdata, done, boost, pi_lines, dac_code, iso));
     do_reset();
     // after the release the registers read their reset values: setting 0, PI code 0, run 0, and
     // [21:16] TRIM[0]'s reset value 32
@@ -1144,6 +1260,7 @@ module tb;
     longint t_a, t_b, t;
     logic [31:0] v;
     case_prbs_units();
+    case_pi_lines_units();
     case_registers();
     case_order();
     case_normal("normal_prbs7_data_from_reset", t_a);
@@ -1422,6 +1539,19 @@ module tb;
     check(done === 1'b0 && iso === 1'b1, "restart clears done and isolates the input");
     train_wait(60000, t);
     check_trained("after restart", t, 1'b0);
+    case_end();
+
+    // the top's PI lines over every case above: each of the 64 codes carried, and the decode of
+    // pi_code at every wck edge (each case's own count is checked in its training checks)
+    case_begin("pi_lines_all_codes");
+    begin
+      string miss;
+      miss = "";
+      for (int c = 0; c < 64; c++) if (!codes_seen[c]) miss = {miss, $sformatf(" %0d", c)};
+      check(codes_seen == '1, $sformatf("the top's PI lines carried %0d of the 64 codes (missing:%s)",
+                                        $countones(codes_seen), miss));
+      $display("  the lines checked against the decode of pi_code at %0d wck edges", dec_edges_all);
+    end
     case_end();
 
     $display("train_time_data_from_reset_us = %0.2f", real'(t_a) / 1000.0);

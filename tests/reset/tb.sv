@@ -7,7 +7,8 @@
 // From the reset's assertion on, a sample is taken sample_delay_ps after every edge of ck2g and of
 // wck (both rising and falling; the wck edges fall on ck2g's rising edges, so one sample serves
 // both), through the release and run_wck_cycles word-clock cycles of training. Each sample checks
-//  - every output of rx_logic (boost, pi_code, dac_code, iso, wck, word, done, cal_err, train_err),
+//  - every output of rx_logic (boost, the PI lines pi_t, pi_ni and pi_nq, dac_code, iso, wck, word, done,
+//    cal_err, train_err),
 //  - reg_rdata at each of the 64 register addresses, read through the register port (reg_addr set,
 //    reg_rdata read 1 ps later; reg_we stays 0): 0 while the word domain is in reset,
 //  - every flip-flop but the deliberately reset-free data registers, by hierarchical name: those
@@ -47,12 +48,14 @@ module tb;
 
   logic [31:0] reg_rdata, word;
   logic [3:0]  boost;
-  logic [5:0]  pi_code, dac_code;
+  logic [5:0]  dac_code;
+  logic [15:0] pi_t;
+  logic        pi_ni, pi_nq;
   logic        iso, wck, done, cal_err, train_err;
 
   rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
-                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_code(pi_code),
-                .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
+                .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
+                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
                 .cal_err(cal_err), .train_err(train_err));
 
   // ---- checks
@@ -112,7 +115,9 @@ module tb;
   task automatic sample_all();
     n_samples++;
     `CHK("boost", boost)
-    `CHK("pi_code", pi_code)
+    `CHK("pi_t", pi_t)
+    `CHK("pi_ni", pi_ni)
+    `CHK("pi_nq", pi_nq)
     `CHK("dac_code", dac_code)
     `CHK("iso", iso)
     `CHK("wck", wck)

@@ -26,26 +26,27 @@ sign-off run (`make datasheet`).
  50 ohm a side,      [  + 1 m twinax      ]    50 ohm     (iso)     R/C codes       ^ os_dac (6 b)         |                     |
  15 ps edges,        [ short: 60 mm, two  ]    150 fF               (16 settings)                          +--> sampler 180 deg --+
  150 fF pad          [  60 ohm steps      ]                                                                                       |
-                                                 bench I/Q 8 GHz -> pi (64 steps) -> c2mos -> ck, ckb                              |
+                 bench I/Q 8 GHz, 50 ohm -> ckrx x2 -> pi (64 steps) -> cml_lim -> c2mos -> ck, ckb                              |
                                                                      |                                                            v
                                                       tspc_div2 (4 GHz) -> tspc_div2 (2 GHz) ------------------> retime + demux14 x2
                                                                                                              -> d[7:0] at 2 GHz, ck2g
  rx_logic (rtl/): capture (posedge ck2g) -> deser 8:32 -> word[31:0], wck 500 MHz -> prbs_chk (PRBS7/31)
                   seq: trim 16 settings (iso = 1) -> wait for data -> 16 x 32 eye scan (ring) -> centre -> done
-                  regs: trim codes, trained setting and PI code, status, counters, flags -> boost, pi_code, dac_code, iso
+                  regs: trim codes, trained setting and PI code, status, counters, flags -> boost, dac_code, iso
+                  pi_lines: seq's next PI code decoded to 18 lines, one bank on wck -> pi_t[15:0], pi_ni, pi_nq
  model/ (SystemVerilog, Verilator): far end, channel, front end, LA, os_dac, samplers, PI and clocks, demux
                   around rx_logic unchanged; parameters from block runs of the cells at the corner
 ```
 
 | where | what |
 |---|---|
-| `cells/NAME.sch` | the twelve leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
+| `cells/NAME.sch` | the fourteen leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
 | `netlist/` | the hand-written levels above: `ctle`, `la`, `afe`, `clkgen`, `slice`, `rx_lane`; `boost_table.txt` (16 boost settings to R and C codes); the one written bit order is in `slice.sp` |
-| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `rx_logic` (the register map, the training sequence, its rules and timing are in `docs/reference.md`) |
-| `flow/` | the logic through the stock OpenROAD flow on ASAP7 cells: `config.mk`, `constraint.sdc` (clocks, the d[7:0] input delays from the lane's measured window, the 5 % derate), `post_cts.tcl`, and `flow.py`, the bench `flow` (the flow, then its own OpenSTA session at each corner on the routed database, the DRC count, `docs/flow_layout.png`); `place.py`, the bench `place` (the same flow up to placement on one core, then an OpenSTA session a corner on the placed database: the setup slack that the layout's planted fault fails, R7-1); `flowlib.py`, what both share; `make flow` and `make place` run them alone |
+| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `pi_lines`, `rx_logic` (the register map, the training sequence, its rules and timing are in `docs/reference.md`) |
+| `flow/` | the logic through the stock OpenROAD flow on ASAP7 cells: `config.mk`, `constraint.sdc` (clocks, the d[7:0] input delays from the lane's measured window, the PI lines' 25 ps window after the wck edge at each corner, the 5 % derate), `post_cts.tcl`, and `flow.py`, the bench `flow` (the flow, then its own OpenSTA session at each corner on the routed database, the DRC count, `docs/flow_layout.png`); `place.py`, the bench `place` (the same flow up to placement on one core, then an OpenSTA session a corner on the placed database: the setup slack that the layout's planted fault fails, R7-1); `flowlib.py`, what both share; `make flow` and `make place` run them alone |
 | `model/` | the real-number model (`far_end`, `channel`, `frontend`, `la`, `os_dac`, `sampler`, `pi`, `demux`, `lane_model`, `tb_top`, `rnm_pkg`), its runner `rnm.py`, the block runs `blocks.py`, and `run.py`, the one script of the `model`, `lane`, `afe_short`, `wire2x` and `lane20` benches |
 | `channel/` | the long and short channels as RLGC ladders (`ladder.py` writes `long.sp` and `short.sp`), and their bench `check.py` |
-| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `reference.sp`, the bench reference voltage into the bias cell written once (with the operating point's method the bias loop needs); `headroom.py`, the bench `headroom` (the worst Vds - Vdsat of every tail and input pair of the CTLE, LA and PI at their operating points on the lane's bias); `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `mismatch.py` and `mismatch_tb.sv`, the bench `mismatch` (100 seeded samples, the RTL's own trim under Verilator); `sampler_sens.py`, each sampler device's threshold shift under mismatch (a design aid that chose the sampler's tail and latch); `crossed.py`, the block benches at the crossed corners, run once outside CI, which writes `docs/crossed-corners.md`; `clocks_10g.sp`, the 10 GHz bench clocks of the 20 Gb/s stretch (`lane20`), the levels of `clocks.sp`; `datasheet.py`, which writes `docs/datasheet.md` from a whole sign-off run (`make datasheet`); `ngspice_cpu.sp`, included last by each block deck so that its run prints its own CPU time (this ngspice prints only elapsed time); `standin/`, the ideal stand-in of each leaf |
+| `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `reference.sp`, the bench reference voltage into the bias cell written once (with the operating point's method the bias loop needs); `headroom.py`, the bench `headroom` (the worst Vds - Vdsat of every tail and input pair of the CTLE and the LA at their operating points on the lane's bias, and of the clock path's receivers, PI and limiter over whole clock periods); `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `mismatch.py` and `mismatch_tb.sv`, the bench `mismatch` (100 seeded samples, the RTL's own trim under Verilator); `sampler_sens.py`, each sampler device's threshold shift under mismatch (a design aid that chose the sampler's tail and latch); `crossed.py`, the block benches at the crossed corners, run once outside CI, which writes `docs/crossed-corners.md`; `clocks_10g.sp`, the 10 GHz bench clocks of the 20 Gb/s stretch (`lane20`), the levels of `clocks.sp`; `datasheet.py`, which writes `docs/datasheet.md` from a whole sign-off run (`make datasheet`); `ngspice_cpu.sp`, included last by each block deck so that its run prints its own CPU time (this ngspice prints only elapsed time); `standin/`, the ideal stand-in of each leaf |
 | `tests/` | `test_compare.py` (the bit comparison), `test_tables.py` (the hand-written decks `rx_ac.sp` and `la.sp` carry the boost table's codes), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the list of what is not met or not built |
 | `docs/` | `datasheet.md` (generated by `make datasheet` from a whole sign-off run: ports, supplies, register map, training, the trained code sets of both channels, eyes, return loss, boost, offsets, margin, power by block, the doubled wire loads, 20 Gb/s, the routed logic); `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `reference.md` (the logic's reference manual: clocks and resets, the register map, the training sequence, its rules and timing), `plan.md`, `crossed-corners.md` (the crossed corners, generated by `bench/crossed.py`), `recorded/` (the outputs of `make lane20` and `make lane-wire2x`, run outside CI), `wire2x.md` (how the doubled wire loads move the eye, the return loss and the margin), plots |

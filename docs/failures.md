@@ -754,3 +754,62 @@ wck domain's reset (issue "The check completed"), the CI run on 65049ba: setup 0
   taken from the path ends first, and `data_delay` is called on the names afterwards; the same paths are
   chosen in the same order (`flow` by hand on the fixed tree: every printed figure as in the datasheet,
   both derate paths the same).
+
+## The clock path rebuilt (issue "The clock path rebuilt": cells `ckrx`, `pi`, `cml_lim`; benches `pi`, `pi_step`, `clkgen`, `headroom`, `flow`)
+
+Attempts on the way to the cells as committed; each figure from `signoff sim signoff/eurus_span.toml BENCH
+--corner C` (X4: `--corner ff --at rscale=1.2 --at cscale=1.2`) or `python3 bench/headroom.py --corner C` on
+the cells of that attempt, before this issue's commit.
+
+- **The PI's tails carried 520 uA, not 400** (first PI, code 8, tt). Cause: the DAC's reference device and
+  its PMOS diode sat at another Vds than the bias cell's reference and the units (20 nm devices' DIBL, about
+  +30 % in all). Fix: the PMOS diode 41 -> 53 fins.
+- **The axis steps were short** (DNL -0.83 step at 0 -> 1, 16 -> 17, ...; INL 0.81 at tt). Cause: a side
+  with no DAC current (Q at code 0) let its diode and tail gate fall to 0 V, and its first unit then slewed
+  the smoothing filter and the tail gate: the Q tail reached 9 of 41 uA 750 ps after the step. Fix: the
+  mirror ratio 8 -> 4, a keep-alive current into each diode and a third diode dK, to which the off sign's
+  tail is switched (its mirror of dK cancels the on sign's keep-alive in the output); the filter 15 fF /
+  25 kohm -> 3 fF / 15 kohm. Every step then settles alike (time constant near 220 ps at tt).
+- **A smaller clock bent the phase law** (clock amplitude 0.06 and 0.045 V against 0.09, tt: INL 0.70 and
+  1.06 against 0.48). Cause: in their linear range the pairs' gm goes as I^0.7 (moderate inversion), not I,
+  so sine-weighted currents give an S in each quadrant. Kept 0.09 V.
+- **The corners bent the law different ways** (INL 0.48 / 0.72 / 0.30 at tt / ss / ff, 1.51 at X4; swing
+  after the limiter 283 mVppd at ss). Cause: at ss the pairs are nearly linear, at X4 (pins 10 % more signal,
+  the clock receiver more gain) hard switched, and the PI's output carried both shapes to the limiter. Fix:
+  an output filter on the PI (20 fF, then 41 fF with 410 ohm loads: a 17 ps pole), so the zero crossings
+  follow the fundamental, whose phase is the current-weighted sum of I and Q whatever the pairs' switching;
+  the units' weights corrected by a minimax fit of the measured per-step errors, first over tt, ss and ff
+  (X4 0.717), then over all four (INL 0.163 / 0.377 / 0.244, X4 0.372).
+- **The limiter's pairs had no headroom when fully switched** (`headroom` 42.2 / 43.1 / 38.9 mV, the second
+  stage's pair). Cause: DC-coupled, a stage's pair sees the previous stage's full swing, its gate at vdd and
+  its drain at vdd - I x R, so its headroom and its gain trade directly; three DC-coupled stages gave 45 mV
+  at tt and a chain gain of 2.05 at ss. Fix: each stage AC-coupled (50 fF, 20 kohm) onto a common mode
+  0.17 V under vdd.
+- **The limiter's gain budget was missed** (R7-4: two stages gave the PI's smallest output at ss times the
+  chain's gain at 8 GHz 1.13 times the last stage's full-switching input, against 2). Cause: a stage at
+  I x R 0.2 V gains about 1.9 at ss, and I x R cannot grow without taking the next pair's headroom. Fix:
+  three stages (150 uA, 150 uA, 270 uA): gain 5.78 at ss, 0.141 Vppd x 5.78 = 2.39 times 0.341 Vppd.
+- **A keep-alive-level PI pair at ff had 22 mV** (code 0, its gate at a clock peak while the I pairs pull
+  the drains low). Fix: the PI's loads 500 -> 410 ohm (I x R 0.165 V), the drains' trough lifted.
+- **The planted fault stopped failing `pi_swing`** (one coupling capacitor in aF: 384.7 / 275.3 / 400.8
+  mVppd). Cause: the limiter now restores full swing from the fault's smaller clock, which R7-4 asks of it.
+  The fault is caught by `pi_inl` at every corner (1.054 / 1.026 / 1.161 step) and is aimed there.
+- **Exploratory variants' operating points failed in the headroom deck** ("timestep too small" at the bias
+  cell's OTA tail, or a singular matrix at a divider's node at ff, in 5 variants); the committed cells
+  converge at tt, ss and ff. Not mended: the clock path's transient deck starts from source stepping with
+  the clock nets held, as the lane's does.
+- **The PI lines' flip-flop for nq was merged with seq's pi_code[5]** (same D, clock and reset; yosys's
+  opt_merge across the flattened hierarchy), leaving 17 flip-flops in the bank. A `keep` on the variable
+  does not reach the cell through read_slang, and the flow's SYNTH_KEEP_MODULES names no module slang
+  elaborates (`pi_lines$rx_logic.u_pil`). Fix: `(* keep_hierarchy *)` on the module.
+- **One SDC window could not hold both corners** (the lines arrive 78.5 to 103.1 ps after the wck edge at
+  WC and 41.7 to 51.2 at BC behind an inverter, 61 ps in all; one line's rise and fall alone 20 ps apart
+  at WC). Fix: the bank stores each line's complement, so the flip-flop's QN drives the line (12.6 ps spread
+  at WC, 7.0 at BC), and the window is the corner's, 25 ps wide. Timed against the span of both windows in
+  the flow's two-corner repair, the repair put a buffer after each line and widened the spread to 17.8 ps;
+  so a two-corner session times the lines as the other wck outputs, and the one-corner sessions of
+  `flow` and `place` time the windows.
+- **The logic bench's check "lines low in reset" failed before the first release** under Verilator (all
+  ones): the bank's reset value is now 1 and Verilator starts its reset net at 0 with no edge. Icarus has the
+  edge and the reset test passed. Fix: that check stays after a release only; the model's PI holds code 0
+  until the lines first form a code and checks it is code 0.

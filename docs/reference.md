@@ -15,11 +15,18 @@ timing. `docs/datasheet.md` takes its register map and its phase table from here
   both an asynchronous and a synchronous reset.
 - Asynchronous reset only on the reset synchronisers, the divider (`deser`'s byte counter and wck
   register), and the registers that drive pins while wck is stopped: `word`, the codes `boost`,
-  `pi_code`, `dac_code`, `iso`, and the flags `done`, `cal_err`, `train_err`. Every other register of
-  the wck domain resets synchronously (DFFHQNx1 in the flow, no tie cell for an unused set pin): it
+  `pi_code`, `dac_code`, `iso`, the PI's 18 code lines (`pi_lines`' bank), and the flags `done`,
+  `cal_err`, `train_err`. Every other register of the wck domain resets synchronously (DFFHQNx1 in the flow, no tie cell for an unused set pin): it
   takes its reset value at wck's first rising edge after the release of the ck2g synchronisers and
   holds an unknown value before it.
 - `reg_rdata` reads 0 at every address while the word domain is in reset, for that reason.
+- The PI takes its code as 18 lines, `pi_t[15:0]`, `pi_ni`, `pi_nq` (`rtl/pi_lines.sv`): for code
+  c = {q, k} (q = c[5:4] the quadrant, k = c[3:0] the step), `pi_t[j]` = (j < k) xor q[0] steers the PI's
+  current unit j to its Q pair, `pi_ni` = q[1] xor q[0] and `pi_nq` = q[1] negate its I and its Q pair.
+  The decode is of `seq`'s next code, registered in one bank of 18 flip-flops on wck, so every line of a
+  change leaves on the edge on which `pi_code` changes, and the lines' skew at the lane is what the flow's
+  SDC bounds (`flow/constraint.sdc`); the code still moves one step a wck edge, so one step changes one
+  `pi_t` line, or at a quadrant's wrap `pi_t[15]` and one sign line. Reset holds every line low (code 0).
 - `capture`'s byte and `deser`'s bytes being assembled have no reset: each is written before it is
   read. `word` takes the wck domain's reset, which holds it at 0 through the first two wck edges after
   the release, before `deser`'s word buffer holds a whole word.
