@@ -6,7 +6,7 @@ committed one against a run (`make datasheet-check`, run by `make test` after th
     python3 bench/datasheet.py [--run build/signoff/eurus_span] --check docs/datasheet.md
 
 Reads the run's report.json (its verdict), every bench run folder it left (spec/BENCH/WHERE/command.log
-of a command bench, run.log of a deck bench: each printed "name = number" line), and, for what CI does
+of a command bench, run.log and post.log of a deck bench: each printed "name = number" line), and, for what CI does
 not run, the recorded outputs of make targets named in RECORDED (each file a `signoff sim` output with
 a first line naming the command and commit that made it). The static parts come from the sources: the
 ports from netlist/rx_lane.sp and rtl/rx_logic.sv, the register map and the training's phase table
@@ -84,7 +84,10 @@ def read_run(run):
         raise Missing(f"{spec} is missing: not a whole sign-off run")
     for folder in sorted(p for p in spec.glob("*/*") if p.is_dir()):
         bench, where = folder.parent.name, folder.name
-        logs = [folder / "command.log"] if (folder / "command.log").is_file() else [folder / "run.log"]
+        # a command bench prints into command.log; a deck bench into run.log, and its post-processor
+        # (pi, pi_step) into post.log
+        logs = [folder / "command.log"] if (folder / "command.log").is_file() else [folder / "run.log",
+                                                                                    folder / "post.log"]
         for log in logs:
             if not log.is_file():
                 continue
