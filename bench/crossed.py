@@ -84,11 +84,14 @@ EXTRA = {
     "slice": ["d_capture_setup_ps", "d_capture_hold_ps"],
     "div": ["div8_ok", "div10_tcq_ps", "div10_duty_pct"],
     "clkgen": ["ck_period_ps", "ck4_period_ps", "ck2_period_ps", "ck4_after_ck_ps"],
-    "pi": ["pi_dnl_steps"],
+    "pi": ["pi_dnl_steps", "pi_out_swing_mvppd"],
+    "headroom": ["headroom_ctle_mv", "headroom_la_mv", "headroom_ckrx_mv", "headroom_pi_mv", "headroom_lim_mv",
+                 "headroom_clock_mv"],
     "model": ["long_setting", "long_pi_code", "long_dac_code", "short_setting", "short_pi_code", "short_dac_code"],
 }
 # The likely cause of a bench's misses at a point, where the runs show it (written after reading the runs
-# of 2026-12-21, on the bias of the issue "Bias and headroom"; the doc prints a line only where that bench
+# of 2026-12-21, on the bias of the issue "Bias and headroom", and of 2026-12-22 on the rebuilt clock path
+# of the issue "The clock path rebuilt"; the doc prints a line only where that bench
 # misses or did not run at that point). Each {POINT:BENCH.FIGURE} is that figure as this run printed it
 # (wire = 1); {POINT:bathtub.ber_min}, {POINT:bathtub.thr_mv}, {POINT:case_a.NAME}, {POINT:assert.first} and
 # {POINT:fe.gdc_at_OTHER} are read from the model's folder at that point (rnm/bathtub_long.txt,
@@ -107,11 +110,27 @@ CAUSES = {
     ("x3", "la"): "the tail currents go as 1/R, so I x R holds (swing {x3:la.la_swing_mvppd} mVppd), but gm x R "
                   "does not: with R 20 % low the currents are 1.25 times, gm grows by less in moderate inversion, "
                   "and the gain of the three stages is {x3:la.la_gain_db} dB.",
-    ("x3", "pi"): "the PI's I x R holds, yet its swing at the 45-degree codes is {x3:pi.pi_swing_mvppd} mVppd and "
-                  "its INL {x3:pi.pi_inl_steps} steps: not analysed in this issue (the INL misses at ss as well).",
-    ("x3", "model"): "the 16-copy front-end block run met a singular matrix at a DAC switch's internal node on the "
-                     "way to its operating point (source stepping; the error above); not mended at this point.",
-    ("x4", "pi"): "the INL, {x4:pi.pi_inl_steps} steps, stands at its limit: not analysed in this issue.",
+    ("x3", "pi"): "the PI's I x R holds and the limiter restores {x3:pi.pi_swing_mvppd} mVppd, but the INL is "
+                  "{x3:pi.pi_inl_steps} steps: with on-die R 20 % low the clock receivers and the PI's pairs run at "
+                  "1.25 times their current and lower gm x R, so the pairs switch less and the law bends the way it "
+                  "does at ss, further; X3 is judged after the resistor calibration (R6-4, R7-4).",
+    ("x3", "model"): "the model ran at this point (it did not before the clock path was rebuilt): training ends done "
+                     "with the longest error-free run {x3:case_a.best_run} codes, and with the LA's gain at "
+                     "{x3:la.la_gain_db} dB the samplers' offset stands at {x3:bathtub.thr_mv} mV at the LA input; "
+                     "the 1e-12 opening is {x3:model.timing_margin_ui} UI. X3 waits for the resistor calibration (R6-4).",
+    ("x1", "headroom"): "the clock path's transient deck found no operating point at ss devices at 0 C (\"timestep too "
+                        "small\" at the bias cell's OTA tail node, the error above); the committed cells converge at "
+                        "tt, ss and ff; not mended in this issue.",
+    ("x2", "pi"): "hot fast devices at 0.665 V: the INL, {x2:pi.pi_inl_steps} steps, just over the limit; the unit "
+                  "weights were fitted over tt, ss, ff and X4 (docs/failures.md, \"The clock path rebuilt\"); not "
+                  "refitted for X2.",
+    ("x2", "headroom"): "the limiter's worst pair, fully switched, keeps {x2:headroom.headroom_lim_mv} mV at ff devices "
+                        "at 105 C and 0.665 V (at ff {ff:headroom.headroom_lim_mv} mV); not analysed in this issue.",
+    ("x3", "headroom"): "with on-die R 20 % low the worst device keeps {x3:headroom.headroom_min_mv} mV (the CTLE "
+                        "{x3:headroom.headroom_ctle_mv}, the LA {x3:headroom.headroom_la_mv}, the clock path "
+                        "{x3:headroom.headroom_clock_mv}); judged after the resistor calibration (R6-4).",
+    ("x4", "headroom"): "the limiter's worst pair keeps {x4:headroom.headroom_lim_mv} mV at ff devices with on-die R "
+                        "20 % high (at ff {ff:headroom.headroom_lim_mv} mV); not analysed in this issue.",
 }
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NGSPICE_TIME = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)")
@@ -491,13 +510,14 @@ def label(p):
 def write_doc(path, points, rows, runinfo, argv):
     results, notrun, headers = gather(points, rows, runinfo)
     digest, newest = cells_stamp()
+    n_cells = len(list((ROOT / "build" / "cells").glob("*.spice")))
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     ran_benches = [b for b in BENCHES]
     out = ["# Crossed corners: the block benches and the model outside the locked corners",
            "",
            f"Generated by `python3 bench/crossed.py{(' ' + ' '.join(argv)) if argv else ''}` on {today} "
            f"(a design aid, not in CI; nothing here gates sign-off). Cell netlists: build/cells/*.spice as they "
-           f"stood (newest {newest}, sha256 of the twelve {digest}); pre-layout transistors, ngspice 45; "
+           f"stood (newest {newest}, sha256 of the {n_cells} {digest}); pre-layout transistors, ngspice 45; "
            f"runs in {RUNS}/.",
            ""]
     # ---- what failed

@@ -415,12 +415,13 @@ def render(sheet, report, label):
         "<= 0.5 (project)", "`pi`, schematic")
     row("PI phase rises with every code step, 63 to 0 included (1 yes)", lambda c: s.i('pi', c, 'pi_monotonic'),
         "1 (project)", "`pi`, schematic")
-    row("smallest swing after the limiter over the codes, mVppd", lambda c: s.f('pi', c, 'pi_swing_mvppd', '{:.0f}'),
-        ">= 300 (project)", "`pi`, schematic")
+    row("smallest swing over the codes after the limiter / at the PI's own output, mVppd",
+        lambda c: f"{s.f('pi', c, 'pi_swing_mvppd', '{:.0f}')} / {s.f('pi', c, 'pi_out_swing_mvppd', '{:.0f}')}",
+        ">= 300 / - (project)", "`pi`, schematic")
     row("sampler clocks: duty from 50 % worst, %; 0/180 skew, ps; slowest 20-80 % edge, ps",
         lambda c: f"{s.f('pi', c, 'ck_duty_pct', '{:.2f}')}; {s.f('pi', c, 'ck_skew_ps', '{:.2f}')}; {s.f('pi', c, 'ck_edge_ps', '{:.1f}')}",
         "<= 1.2; <= 1.5; <= 15 (project)", "`pi`, schematic")
-    row("shortest ck or ckb pulse while the code steps with skewed lines, ps; divider edges miscounted",
+    row("shortest ck or ckb pulse while the code steps across the wraps and jumps 16 codes up, its lines skewed by the SDC's 25 ps, ps; divider edges miscounted",
         lambda c: f"{s.f('pi_step', c, 'ck_min_pulse_ps', '{:.1f}')}; {s.i('pi_step', c, 'div_count_errors')}",
         ">= 57; 0 (project)", "`pi_step`, schematic")
     row("worst Vds - Vdsat of the tails and input pairs of the clock path at their operating points, mV",

@@ -65,42 +65,42 @@ the real-number model, every other figure comes from transistors.
 
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 531 | 0 / 531 | 0 / 532 | 0; ≥ 508 | `lane` |
-| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 8, 11, 32 | 5, 13, 32 | 11, 41, 32 | – | `lane` |
-| eye at the sampler input, long | height, width | 252.2 mV, 0.868 UI | 211.5 mV, 0.856 UI | 268.0 mV, 0.880 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled (stretch; outside CI, `make lane-wire2x` on 100da02, recorded in `docs/recorded/lane_wire2x_ss.txt`) | height, width; errors / bits | – | 221.1 mV, 0.868 UI; 0 / 532 | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
-| energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's), and the four ideal bench clock sources' v x i, which is mostly reactive (they drive the PI's gates; no quadrature clock buffer is built); the bench reference voltage drives a gate | 0.3371 | 0.2669 | 0.4490 | ≤ 1.2 (tt) | `lane` |
-| the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2846 / 0.0458 / 0.0066 / 0.0001 | 0.2242 / 0.0371 / 0.0054 / 0.0001 | 0.3804 / 0.0602 / 0.0083 / 0.0001 | – | `lane` |
-| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 0.15 % (+0.15) | 3.09 % (-3.09) | 3.64 % (-3.64) | ≤ 20 % | `lane` |
-| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.16 (+1.16) | 1.59 (+1.59) | 0.49 (+0.49) | ≤ 20 % | `lane` |
-| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.88 | 1.56 | 1.73 | ≤ 3.906 (2 PI steps) | `lane` |
-| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.23, -0.20, -0.25 | +0.13, -0.16, -0.25 | +0.08, -0.02, -0.75 | – | `lane` |
-| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | 274.7 mV, 0.912 UI | 275.0 mV, 0.892 UI | 269.8 mV, 0.888 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
+| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
+| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 7, 35, 32 | 6, 34, 32 | 10, 35, 32 | – | `lane` |
+| eye at the sampler input, long | height, width | 250.4 mV, 0.864 UI | 207.7 mV, 0.856 UI | 255.7 mV, 0.884 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| the same, every wire load doubled (stretch; outside CI, `make lane-wire2x` on d7c9484, recorded in `docs/recorded/lane_wire2x_ss.txt`) | height, width; errors / bits | – | 216.7 mV, 0.852 UI; 0 / 532 | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
+| energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's; the clock path's with its clock receivers, PI, limiter, c2mos and dividers), and the power the four bench clock sources deliver behind their 50 ohm into the clock receivers' terminations; the bench reference voltage drives a gate | 0.3809 | 0.3028 | 0.5077 | ≤ 1.2 (tt); ≤ 0.40 (tt, issue "The clock path rebuilt") | `lane` |
+| the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2846 / 0.0796 / 0.0066 / 0.0101 | 0.2242 / 0.0639 / 0.0055 / 0.0092 | 0.3804 / 0.1077 / 0.0083 / 0.0113 | – | `lane` |
+| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 1.09 % (-1.09) | 2.09 % (-2.09) | 1.08 % (-1.08) | ≤ 20 % | `lane` |
+| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.25 (+1.25) | 1.50 (+1.50) | 0.40 (+0.40) | ≤ 20 % | `lane` |
+| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.84 | 1.26 | 1.16 | ≤ 3.906 (2 PI steps) | `lane` |
+| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.05, +0.19, -0.50 | +0.04, +0.12, 0.00 | +0.07, +0.13, -0.75 | – | `lane` |
+| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | 277.8 mV, 0.900 UI | 269.4 mV, 0.876 UI | 280.6 mV, 0.908 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
 | the samplers on the short channel (project) | bits in error / bits compared | 0 / 542 | 0 / 542 | 0 / 542 | 0; ≥ 508 | `afe_short` |
-| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | 0.08 % (-0.08) | 1.10 % (-1.10) | 0.69 % (+0.69) | ≤ 20 % | `afe_short` |
+| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | 0.06 % (-0.06) | 1.02 % (-1.02) | 0.01 % (-0.01) | ≤ 20 % | `afe_short` |
 | offset at the pad after the RTL's trim, worst of 100 samples, settings 0 and 15, both samplers | mV | 8.74 | | | ≤ 12 | `mismatch` |
 | the same per sampler (0 / 180 deg); per setting (0 / 15) | mV | 8.74 / 7.43; 1.44 / 8.74 | | | – (DR7, DR2) | `mismatch` |
 | offset at the pad before trim (stretch, reported) | mV | 34.19 | | | – | `mismatch` |
 | the DAC's step at the pad, setting 0 / 15 (median; worst) | mV | 0.551 / 3.549 (0.793 / 4.500) | | | – (DR2's fix: ≤ 4 at 15) | `mismatch` |
 | searches ended at a range end; samples with `cal_err` | count | 0; 0 | | | – (DR2) | `mismatch` |
-| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.238 | 0.221 | 0.162 | ≥ 0.15 | `model` |
-| timing margin, every wire load doubled (stretch) | UI | 0.232 | 0.227 | 0.157 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
-| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ff, `wire2x_delta_ff`) (signed) | UI | 0.006 (-0.006) | 0.006 (+0.006) | 0.005 (-0.005) | ≤ 0.03 | `wire2x` |
-| training time from reset (model), long / short | µs | 82.31 / 82.45 | 81.83 / 82.42 | 82.39 / 82.45 | ≤ 100 | `model` |
+| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.234 | 0.235 | **0.149** | ≥ 0.15 | `model` |
+| timing margin, every wire load doubled (stretch) | UI | 0.234 | 0.224 | 0.154 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
+| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ff, `wire2x_delta_ff`) (signed) | UI | 0.000 (+0.000) | 0.011 (-0.011) | 0.005 (+0.005) | ≤ 0.03 | `wire2x` |
+| training time from reset (model), long / short | µs | 82.44 / 81.85 | 81.97 / 81.83 | 81.97 / 82.37 | ≤ 100 | `model` |
 | offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
 | model assertions | failures | 0 | 0 | 0 | 0 | `model` |
-| trained codes, short channel (model) | setting, PI code, DAC code | 0, 25, 32 | 0, 23, 32 | 0, 27, 32 | – | `model` |
+| trained codes, short channel (model) | setting, PI code, DAC code | 1, 16, 32 | 0, 14, 32 | 4, 17, 32 | – | `model` |
 | TRIM[0..15] read back from the registers, long and short channel (model) | codes | all 32 | all 32 | all 32 | – | `model` (the model's cases carry no input offset; the mismatch run trims real ones) |
-| the logic's self-checking bench (the trained set held after `done` until the next reset among its cases) | failures / checks | 0 / 2365 | | | 0 | `logic` |
-| the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 6,482,196 | | | 0 | `reset` |
-| the logic routed (stock OpenROAD flow, ASAP7 LVT cells): worst setup / hold slack, one corner a session, 5 % derate | ns | WC 0.1318 / 0.0408, BC 0.2540 / 0.0167 | | | ≥ 0 | `flow` |
-| the same, the flow's own two-corner session (R5-4) | ns | 0.0500 / 0.0157 | | | – | `flow` |
-| the logic placed (the same flow to placement, one core; ideal clocks, estimated wires): worst setup slack, one corner a session, 5 % derate (project, R7-1) | ns | WC 0.1329, BC 0.2169 | | | ≥ 0 | `place` |
-| routing and antenna violations left; standard cells | count | 0; 7628 | | | 0 | `flow` |
-| PRBS7 at 20 Gb/s, long channel, at the demultiplexer outputs (stretch; outside CI: `make lane20` on 27a1d7c, recorded in `docs/recorded/lane20_tt.txt`) | bits in error / compared | 0 / 533 | | | 0; ≥ 508 | `lane20` |
+| the logic's self-checking bench (the trained set held after `done` until the next reset among its cases) | failures / checks | 0 / 2528 | | | 0 | `logic` |
+| the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 6,682,346 | | | 0 | `reset` |
+| the logic routed (stock OpenROAD flow, ASAP7 LVT cells): worst setup / hold slack, one corner a session, 5 % derate | ns | WC 0.0067 / 0.0058, BC 0.0089 / 0.0091 (the PI lines' 25 ps windows the worst checks) | | | ≥ 0 | `flow` |
+| the same, the flow's own two-corner session (R5-4) | ns | 0.0444 / 0.0145 | | | – | `flow` |
+| the logic placed (the same flow to placement, one core; ideal clocks, estimated wires): worst setup slack, one corner a session, 5 % derate (project, R7-1) | ns | WC 0.0104, BC 0.0096 | | | ≥ 0 | `place` |
+| routing and antenna violations left; standard cells | count | 0; 7728 | | | 0 | `flow` |
+| PRBS7 at 20 Gb/s, long channel, at the demultiplexer outputs (stretch; outside CI: `make lane20` on d7c9484, recorded in `docs/recorded/lane20_tt.txt`) | bits in error / compared | 0 / 533 | | | 0; ≥ 508 | `lane20` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.1 | -5.3 / +0.1 | -2.9 / -0.5 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
-| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.0447 | 0.0671 | 0.0712 | ≤ 5 | `lane` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.1 | -5.4 / +0.1 | -2.8 / -0.4 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
+| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.0324 | 0.0003 | 0.0712 | ≤ 5 | `lane` |
 | return loss 0.1-8 GHz | worst dB | -13.63 | -11.24 | -14.33 | ≤ −10 | `rx_ac` |
 | the same, every wire load doubled (stretch) | worst dB | -13.62 | -11.23 | -14.32 | ≤ −10 | `rx_ac` at wire = 2 |
 | CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.47 / 15.79 | -0.17 / 14.28 | 0.38 / 14.36 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
@@ -112,18 +112,23 @@ the real-number model, every other figure comes from transistors.
 | LA gain (project, DR6), driven by the CTLE | dB | 18.44 | 14.17 | 19.88 | ≥ 12 | `la` |
 | LA bandwidth (project) | GHz | 28.0 | 26.4 | 31.9 | ≥ 20 | `la` |
 | LA swing (project) | mVppd | 309 | 296 | 325 | 250-350 | `la` |
-| headroom: the worst Vds − Vdsat of the tails and input pairs at their operating points (project, R4-1, R4-2): CTLE / LA / PI | mV | 144.0 / 117.8 / **43.5** | 108.7 / 74.5 / **5.6** | 176.2 / 153.5 / 75.5 | ≥ 50 | `headroom` |
+| headroom: the worst Vds − Vdsat of the tails and input pairs at their operating points (project, R4-1, R4-2, R6-1): CTLE / LA / clock path (receivers, PI, limiter over whole clock periods) | mV | 144.0 / 117.8 / 65.4 | 108.7 / 74.5 / 60.5 | 176.2 / 153.5 / 58.6 | ≥ 50 | `headroom` |
 | offset DAC step at the LA input, CTLE as its load | mV | 1.067 | 0.972 | 1.174 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
-| PI INL over 64 codes (project, DR5) | steps | 0.291 | **0.517** | 0.440 | ≤ 0.5 | `pi` |
-| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.34, 0.45 | 0.96, 0.65 | 0.44, 0.37 | ≤ 1.2, ≤ 1.5 | `pi` |
-| PI code stepped across the quadrant wraps with skewed lines (project, second review case 3) | shortest ck pulse, ps; divider miscounts | 59.72; **1** | 58.68; 0 | 59.95; 0 | ≥ 57; 0 | `pi_step` |
+| PI INL over 64 codes (project, DR5) | steps | 0.163 | 0.377 | 0.244 | ≤ 0.5 | `pi` |
+| the limiter's output, smallest over the codes (project, R6-2, R7-4); the PI's own output | mVppd | 404.3; 191.6 | 400.4; 141.2 | 411.4; 235.3 | ≥ 300 | `pi` |
+| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.29, 0.12 | 0.38, 0.07 | 0.46, 0.21 | ≤ 1.2, ≤ 1.5 | `pi` |
+| PI code stepped across the quadrant wraps and jumped 16 codes up, the 18 lines skewed by the SDC's 25 ps (project, second review case 3, R6-6, R7-5) | shortest ck pulse, ps; divider miscounts | 61.61; 0 | 61.22; 0 | 61.15; 0 | ≥ 57; 0 | `pi_step` |
 
-Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the PI's INL at ss,
-the headroom of the PI's pair at tt and ss, and one divider edge miscounted at tt after the bench's 16-code
-jump (issue "The clock path rebuilt" takes all three). Training's tie rule (issue "CI within its time",
-R6-3) took the margin at ff with doubled wire loads from 0.109 to 0.157 UI and moved no other figure. The
+Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the timing margin at
+ff, 0.149 UI. The rebuilt clock path (issue "The clock path rebuilt": clock receivers behind 50 ohm, a PI
+of fixed pairs with its decode in the logic, a three-stage limiter ahead of c2mos) met the PI's INL, the
+clock path's headroom and the code-step rows at every corner, but at ff training now keeps boost setting 10
+after a tie with setting 11 at 23 error-free codes of the eye scan, where it kept 11 before (0.162 UI), and
+setting 10's eye is narrower at 1e-12 (design review R6-3: training ranks near 5e-4). Training's tie rule
+(issue "CI within its time", R6-3) took the margin at ff with doubled wire loads from 0.109 to 0.157 UI and
+moved no other figure. The
 mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
 estimated from its input pair: the sampler's tail went to 8 fins and its latch NMOS to 16 (21.7 -> 11.9
 mV after trim, three recorded attempts), and the model's cases now carry ±18.0 mV sampler offsets (3
@@ -272,15 +277,15 @@ within max(0.2 %, one printed step, 5 ps on rows in ns); a stale datasheet fails
 - **Planted faults** (`[[fault]]` in signoff/eurus_span.toml, each a patch in tests/faults/ applied by
   signoff to a copy, its first lines saying it is a deliberate test bug), each aimed at the cheapest row
   that catches it: seven in the logic (caught by `logic_failures`), one in the logic's reset
-  (`reset_timeout_no_reset`: seq's time-out counter without reset, caught by `reset_unknowns`), two in
+  (`reset_timeout_no_reset`: seq's time-out counter without reset, caught by `reset_unknowns`), three in
   circuits with the netlists rebuilt by `make netlists` (`tspc_div2_no_clocked_pulldown`: tspc_div2's last
   stage without its clocked pull-down, caught by `divider_10g` at tt, ss and ff;
-  `bias_la_reference_at_old_density`, caught by `la_swing`), the circuit fault that moves a row of the model
-  (`ctle_band_limit_4f`, caught by the margin at ff, `timing_margin_ff`), one in the layout
+  `bias_la_reference_at_old_density`, caught by `la_swing`; `ckrx_cap_in_af`: one of the clock receiver's
+  coupling capacitors in aF, caught by `pi_inl` at tt, ss and ff, R8-5), the circuit fault that moves a row
+  of the model (`ctle_band_limit_4f`, aimed at the margin at ff, `timing_margin_ff`, which the design itself
+  now misses at ff: on `signoff/pending` until it is back), one in the layout
   (`flow_rst_max_delay_in_ns`: rst_n's bound in the flow's SDC written in ns, caught by the placed logic's
-  `place_setup_slack`), and `wire2x_margin_low` (R3-1, caught by `wire2x_delta_ff`). In the CI run on
-  fd93a47 (as on 2747c6d): 16,664 unknown samples; 2 to 602 logic failures; divider flag 0; LA swing 420.6-463.9 mVppd;
-  margin 0.016 UI; setup slack -0.0138 ns; delta 0.0548 UI.
+  `place_setup_slack`), and `wire2x_margin_low` (R3-1, caught by `wire2x_delta_ff`).
 - **Test inputs**: those the project writes are in `tests/cases/` (the logic bench's case table
   `logic_cases.txt`, the reset bench's stimulus `reset.toml`); `tests/fixtures/` holds files taken from
   elsewhere, none today (its README).

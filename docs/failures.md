@@ -813,3 +813,13 @@ the cells of that attempt, before this issue's commit.
   ones): the bank's reset value is now 1 and Verilator starts its reset net at 0 with no edge. Icarus has the
   edge and the reset test passed. Fix: that check stays after a release only; the model's PI holds code 0
   until the lines first form a code and checks it is code 0.
+- **The timing margin at ff fell under 0.15 UI** (the run of `.ci/run` on a clean clone of 5804f72:
+  `timing_margin` 0.1488 UI at ff, 0.1616 on the clock path before; tt and ss 0.2336 and 0.2352). Cause, read
+  from that run's model at ff: training now keeps boost setting 10, where it kept 11. With the new PI's
+  phase law setting 11's longest error-free run of the eye scan is 23 codes, not 24, and ties setting 10's;
+  the tie rule (R6-3) takes the middle of the band {10, 11}, an even band rounded to the weaker boost. At
+  1e-12 setting 10's eye is 20.4 ps wide for both samplers (setting 11's was 21.7 and 22.6), and the 180 deg
+  sampler's instant sits 1.0 ps before its eye's centre (the samplers' offsets in the model's cases split
+  the two eyes' centres by 1.4 ps; the trained code falls 0.3 ps early of their midpoint). Training ranks
+  settings near 5e-4 where the row judges 1e-12. Not mended in this issue: the row and the fault aimed at
+  it (`ctle_band_limit_4f`, which cannot catch while the design misses its row) stand on `signoff/pending`.

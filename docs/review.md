@@ -3,9 +3,10 @@
 The faults found in the plan by the design review of the architecture (DR1-DR11), by the second review
 of the plan (R2-1 to R2-5), by the review of the plan for the logic, the model and the corners (R3-1
 to R3-6), by the review of the corners (R4-1 to R4-5), by the review of the plan for the flow, the
-check and the bias (R5-1 to R5-5), by the review after the bias redesign (R6-1 to R6-7) and by the review
-of the plan for CI's time and the clock path (R7-1 to R7-5), each with the run or test that shows it handled, and its state. "Open" means a part it
-concerns is not built yet or a figure is not met; each open fault stands on `signoff/pending`.
+check and the bias (R5-1 to R5-5), by the review after the bias redesign (R6-1 to R6-7), by the review
+of the plan for CI's time and the clock path (R7-1 to R7-5), by the review after three refused landings
+(R8-1 to R8-5) and by the review of the tracking-mode plan (R9-1 to R9-5), each with the run or test that
+shows it handled, and its state. "Open" means a part it concerns is not built yet or a figure is not met; each open fault stands on `signoff/pending`.
 Runs named `signoff sim ... BENCH` are `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on the last commit of the issue "corners closed" (the CI run named in the README);
 figures are given tt / ss / ff.
@@ -18,7 +19,7 @@ figures are given tt / ss / ff.
 | DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `mismatch` (100 seeded samples at tt): each sampler's offset at the pad before and after the RTL's own trim at settings 0 and 15, the DAC's step at the pad at both, the searches that ended at a range end | handled: in the CI run on 0f128aa (issue "Bias and headroom"), the DAC's step at the pad at setting 15 is 3.549 mV (median; 4.500 worst) against the fix's 4 mV, with os_dac unchanged (the new CTLE's strongest DC gain, -11 dB, against the triode tails' lower one before: 5.25 mV); trimmed offset 8.74 mV worst (settings 0 / 15: 1.44 / 8.74 mV), no search at a range end and no `cal_err` in 100 samples |
 | DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | `logic` bench: the eye at each of the 32 ring offsets, windows that wrap 31 -> 0, centre within 1 code; planted bug `ring_as_line` | handled: failures = 0 of 2124 checks; the planted bug fails 89 checks |
 | DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` 1.27 / 2.10 / 0.73; `afe_short` at ss: setting 0, PI 22, eye 318.4 mV, 0.872 UI, 0 errors in 542 bits, model within 1.68 % |
-| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` block run (INL, duty, skew) | handled for the margin: `timing_margin_ui` 0.238 / 0.229 / 0.162 UI in the CI run on 0f128aa (the new CTLE: band limit 40 fF and the R 2 C 15 pair held, docs/failures.md "Bias and headroom"); the strongest boost at ss 14.28 dB, this fix's 14 met. Open: PI INL 0.517 step at ss (`pi_inl`), and with doubled wire loads the margin at ff is 0.109 (`wire2x_delta` 0.053 UI at ff, on `signoff/pending`) |
+| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | open: in the run of `.ci/run` on a clean clone of 5804f72, `timing_margin_ui` 0.2336 / 0.2352 / 0.1488 UI; at ff training keeps boost setting 10 after a tie with 11 at 23 error-free codes (setting 11 kept before, 0.1616 UI), and setting 10's eye at 1e-12 is 20.4 ps against 21.7 (R6-3's ranking near 5e-4), on `signoff/pending`; PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met |
 | DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 27.8 / 25.8 / 32.7 GHz, 337 / 345 / 322 mVppd (`signoff sim ... la`, the CTLE at setting 8, 9 fF a side for the 64-fin samplers) |
 | DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual at the pad after the trim | handled for the row: 8.74 / 7.43 mV worst (0 / 180 degree samplers) in the CI run on 0f128aa, within 12; at setting 15 the trimmed offsets are 2.68 mV rms over the samples and both samplers, the samplers' threshold difference referred to the pad 2.90 mV median (15.8 worst). Open in part: no trim in each sampler, and the fix's 3 mV sigma of the samplers' own offset at the pad not computed as such in this run |
 | DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
@@ -52,7 +53,7 @@ figures are given tt / ss / ff.
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
 | R4-1 | the CTLE's tails are in triode at ss, so the tail sets the boost | bench `headroom` (one op of two front ends at settings 0 and 15 and ten PIs on the lane's bias cell; the worst Vds - Vdsat of every tail and input pair); `rx_ac` boost at ss; the crossed corners (issue "Bias and headroom") | handled for the CTLE: the bias cell's CTLE branch at 5 uA a fin under a replica of the input device, tails 120 fins, pair 224 fins, vcm 0.8 x vdd: the CTLE's worst headroom 144 / 108.7 / 176.2 mV at tt / ss / ff (`signoff sim ... headroom` by hand on this issue's tree; 64.5 mV at ss with R 20 % low), against -16.3 / -68.8 / +35.6 before (the bench's first version on ba4ef15); the strongest boost at ss 14.28 dB (`rx_ac`, by hand), 13.6 before. The bench's row `headroom_min` is missed by the PI (R4-2) |
-| R4-2 | the PI's pairs and tails have no headroom at ss | bench `headroom`; `pi` INL at every corner (issue "Bias and headroom") | open: the PI's tails at 5 uA a fin on the bias cell's PI branch, loads 335 ohm (I x R 0.30 V), pairs at half their tails' fins: the quadrants' centres keep 52.7 mV at ss, but the on pair at code 0 with the clocks at the I peak has 43.5 / 5.6 / 75.5 mV at tt / ss / ff (`headroom` by hand), and `pi_inl` is 0.291 / 0.517 / 0.44 step (`pi`, by hand); both on `signoff/pending` with the analysis (docs/failures.md, "Bias and headroom") |
+| R4-2 | the PI's pairs and tails have no headroom at ss | bench `headroom`; `pi` INL at every corner | handled by the rebuilt clock path (R6-1): in the run of `.ci/run` on a clean clone of 5804f72, the PI's worst 106.8 / 85.6 / 58.6 mV and `pi_inl` 0.163 / 0.377 / 0.244 step |
 | R4-3 | the PI benches bias the PI with a diode the lane does not have | `pi`, `pi_step`, `clkgen` on the bias cell (issue "Bias and headroom") | handled: the three decks take the bench reference voltage (bench/reference.sp) into the bias cell and bias the PI from its PI branch, as the lane does; `clkgen` and `pi_step` now start from the operating point (with `uic` the bias loop left the PI unbiased: docs/failures.md); `clkgen_divides` met at tt and ss by hand |
 | R4-4 | one fixed reference current feeds every tail, so swing follows on-die R | `make crossed` with no miss at the four crossings (issue "Bias and headroom") | open in part: the bias cell now makes every branch's current from 0.2 V over an on-die 2 kohm (rscale), so I x R holds over the R spread (branch currents 100 / 83 / 126 uA at tt / ss / ff, I x R within 0.5 %, by hand on the cell alone); the LA's swing at ff with R 20 % high 345 mVppd (411 before). The crossed corners are rerun by `make crossed` (docs/crossed-corners.md); the misses stand on `signoff/pending` |
 | R4-5 | the check's own parts were missing from the specification copy | the reset bench, the four planted faults, the flow's derated slack (issues "The check completed", "Bias and headroom") | handled: the reset bench, the block-bench circuit fault (`tspc_div2_no_clocked_pulldown`), seven logic faults, the layout fault (`flow_rst_max_delay_in_ns`), the flow's derated slack (issue "The check completed"); the circuit fault that moves a row of the model, `ctle_band_limit_4f` (R5-3), and a slip in the new bias, `bias_la_reference_at_old_density` (la_swing 444 / 421 / 464 mVppd at tt / ss / ff by hand), both with `build = "make netlists"` |
@@ -75,13 +76,13 @@ clean clone named in the README's ledger.
 
 | case | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R6-1 | the PI's stack does not fit under its swing | `headroom` at tt, ss, ff and the crossings; `pi` (issue "The clock path rebuilt") | open: not built yet; `headroom_min` on `signoff/pending` |
-| R6-2 | c2mos turns the PI's amplitude into delay | `pi`, `pi_step` at tt, ss, ff, X3, X4 (issue "The clock path rebuilt") | open: not built yet; `pi_inl` on `signoff/pending` |
+| R6-1 | the PI's stack does not fit under its swing | the PI rebuilt (`cells/pi.sch`): four fixed pairs, each tail a mirror output, no switch in a stack, I x R 0.165 V; `ckrx` AC-couples the clocks onto a replica-set common mode; `headroom` over the clock path in a transient on the bench clocks (every tail and pair of `ckrx`, `pi`, `cml_lim` at PI codes 0, 8, 24, 40, 56, judged at every time point of whole clock periods) at tt, ss, ff, and at X1-X4 in `make crossed` | handled: in the run of `.ci/run` on a clean clone of 5804f72, `headroom_min` 65.4 / 60.5 / 58.6 mV (clock path: receivers 92.9 / 60.5 / 122.0, PI 106.8 / 85.6 / 58.6, limiter 65.4 / 63.9 / 63.2); the crossings in docs/crossed-corners.md |
+| R6-2 | c2mos turns the PI's amplitude into delay | `cml_lim` between the PI and c2mos (three AC-coupled CML stages); `pi` (the swing after the limiter, the PI's own swing, INL) at tt, ss, ff and X4; `pi_step` at tt, ss, ff | handled: in the run of `.ci/run` on a clean clone of 5804f72, `pi_inl` 0.163 / 0.377 / 0.244 step with c2mos fed 404.3 / 400.4 / 411.4 mVppd from a PI whose own output is 191.6 / 141.2 / 235.3 mVppd; X4 in docs/crossed-corners.md |
 | R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), on `signoff/pending` |
 | R6-4 | with on-die loads and a 1/R bias, X3 loses gain | a resistor calibration (later work) | open: not built; `crossed-X3-*` on `signoff/pending` |
 | R6-5 | CI is 2 to 3 times its time and cannot land on a 2-core machine | the lean logic, faults at their cheapest rows, benches at one process each, the CI ledger (README) | handled: the run of `.ci/run` on a clean clone of ab716f7 (README, "The ledger of CI's time"): green, 156.4 CPU-minutes (`time`) and 22.6 minutes on 8 cores, within the issue's 250 and 40 and the aim's 200 and 30 (runs of the same work on ee97002, 13ba5c4 and fd93a47 took 250.6 to 310.3 and 36.5 to 44.2: R5-1). Cut, every figure the same: the layout fault's rerun 91.4 -> 4.1 CPU-minutes (R7-1); the flow 101.7 -> 78.0 (the lean logic: 9460 -> 7628 cells); `wire2x_margin_low` 21.5 -> 6.6 and `ctle_band_limit_4f` 12.7 -> 3.7 (one corner); the lane at wire = 2 outside CI (`make lane-wire2x`); one process a bench but the flow; the eight logic runs 22.1 -> 8.9 (its checks compiled once; every printed line the same on the design and under the seven logic faults); `mismatch`'s DC decks (about 40 CPU-s). Not cut: `afe_short`'s clocks without breakpoints moved its eye; `mismatch`'s sampler transients, three quarters of it; the flow at 4 threads lengthened the spec stage (run on bb601bd) and was reverted. A bench's CPU agrees between whole CI runs only to about 20 %. What was left in the run on fd93a47 was the transistor transients (three lanes 61.9, `afe_short` 43.3, the PI's benches 28.7 and its block run in every model run) and the flow 79.5: issue "The clock path rebuilt" takes the PI's 293 of the lane's 703 transistors |
-| R6-6 | `pi_step_divider` fails on a stimulus the sequencer never makes | `pi_step` at three corners (issue "The clock path rebuilt") | open: not built yet; `pi_step_divider` on `signoff/pending` |
-| R6-7 | the bench clocks are ideal voltage sources on the PI's gates | `ckrx` behind 50 ohm, counted in the energy (issue "The clock path rebuilt") | open: not built yet |
+| R6-6 | `pi_step_divider` fails on a stimulus the sequencer never makes | the PI's tails follow the code lines through a filter (about 220 ps at tt), so a code change moves the phase over one to four clock periods; `pi_step` at tt, ss, ff with the 16-code jumps up (13 -> 29, 29 -> 45, 45 -> 61) and the lines skewed by the SDC's 25 ps | handled in part: in the run of `.ci/run` on a clean clone of 5804f72, `pi_step_divider` 0 / 0 / 0 and `pi_step_min_pulse` 61.61 / 61.22 / 61.15 ps with the jumps' windows included; a jump down is not in the bench (a first-order estimate from the filter's time constant: its first ck pulse near 55 ps), on `signoff/pending` |
+| R6-7 | the bench clocks are ideal voltage sources on the PI's gates | `bench/clocks.sp`: each sine behind 50 ohm into `ckrx` (terminated on die, AC-coupled, one CML stage), the clock receivers in the clock path's supply and the sources' delivered power in the lane's energy; `pi` at tt, ss, ff | handled: in the run of `.ci/run` on a clean clone of 5804f72, the lane's energy at tt 0.3809 pJ/bit (clock path 0.0796, of it the clock receivers; bench clock sources 0.0101), within the issue's 0.40; `pi` met at tt, ss, ff |
 
 ## Review of the plan for CI's time and the clock path
 
@@ -90,6 +91,25 @@ clean clone named in the README's ledger.
 | R7-1 | the flow stands twice in series on the critical path | bench `place` (flow/place.py: the stock flow to placement on one core, then an OpenSTA session a corner with the SDC and its derate), project row `place_setup_slack`; `flow_rst_max_delay_in_ns` aimed at it | handled: in the CI run on 2747c6d `place_setup_slack` is 0.1329 ns (WC; BC 0.2169) on the design, 4.2 CPU-minutes, and the fault's rerun gives -0.0138 ns in 4.1 CPU-minutes, where the whole flow's rerun took 91.4 (26.5 minutes of wall); the flow runs once, 27.7 minutes of wall at its 8 threads |
 | R7-2 | the lean logic takes the reset test under its own bound | `reset` on the lean logic | handled without a longer run: the bench samples 162 signals a sample (the outputs, 64 read-backs, 17 asynchronous flip-flops from reset's assertion and 72 synchronous ones from their clock's first edge; seq's 16 run starts, which the tie rule added, among them), 6,482,196 checks at 5000 words against 6,000,000 (`python3 tests/reset/run.py` on b9a377b, and 6,482,196 in the CI run on 2747c6d); the fault `reset_timeout_no_reset` gives 16,664 unknown samples |
 | R7-3 | the tie rule moves trained codes, so "every figure unmoved" cannot hold across it | the tie rule landed first, alone (c6a980f); `lane`, `afe_short`, `model`, `wire2x` at tt, ss, ff on it against the datasheet before it; the speed cuts held against those runs | handled: on c6a980f every trained code and printed figure of `lane` (tt, ss, ff and ss at wire = 2), `afe_short` and `model` at tt, ss, ff equals the datasheet's before it; the tie rule moved `wire2x` at ff alone (wire = 2: setting 8 -> 11, PI 40, margin 0.1088 -> 0.1568 UI, delta 0.0528 -> 0.0048). In the CI run on 2747c6d, after the speed cuts, every printed figure of `lane` (tt, ss, ff), `afe_short`, `model` and `wire2x` (tt, ss, ff) equals these runs' within the datasheet check's tolerance, errors, bits and codes exactly (the model adds its self-check's four figures); the one cut that moved a figure, `afe_short`'s clocks without breakpoints, did not land (docs/failures.md, "CI within its time") |
-| R7-4 | one CML stage is no limiter at ss or X3, and X3 needs the resistor calibration | `pi` at three corners and X4 (issue "The clock path rebuilt") | open: not built yet |
-| R7-5 | with the decode in the logic, a code jump's runt is set by the lines' skew | `pi_step` at three corners, `flow` (issue "The clock path rebuilt") | open: not built yet |
+| R7-4 | one CML stage is no limiter at ss or X3, and X3 needs the resistor calibration | the limiter's gain budget (`cells/cml_lim.sch`: three stages); its chain gain at 8 GHz (AC, c2mos as load) and the last stage's full-switching input (DC) by hand; `pi` at tt, ss, ff and X4 | handled for tt, ss, ff and X4: gain 8.60 / 5.78 / 9.82 (tt / ss / ff), full-switching input 0.290 / 0.341 / 0.277 Vppd, the PI's smallest output at ss 0.141 Vppd x 5.78 = 2.39 times 0.341 (2 asked); `pi_swing` 404.3 / 400.4 / 411.4 mVppd in the run of `.ci/run` on a clean clone of 5804f72. X3 waits for the resistor calibration (R6-4) |
+| R7-5 | with the decode in the logic, a code jump's runt is set by the lines' skew | `rtl/pi_lines.sv`: the decode of seq's next code in one bank of 18 flip-flops on wck, each line its flip-flop's QN; `flow/constraint.sdc`: every line inside a 25 ps window after the wck edge at each corner, timed by `flow`'s and `place`'s one-corner sessions; `pi_step` applies 25 ps; `logic` checks the lines against the decode at every wck edge | handled: in the run of `.ci/run` on a clean clone of 5804f72, the routed lines arrive 80.76-93.32 ps after the edge at WC and 39.12-46.11 ps at BC (spread 12.6 and 7.0 ps), `flow` setup / hold slack WC 0.0067 / 0.0058 ns and BC 0.0089 / 0.0091 ns (the lines' windows the worst checks), 7728 cells (7628 before); `logic` 0 failures of 2528 checks; `pi_step` met with the polarity lines 25 ps after the thermometer |
 
+## Review after three refused landings
+
+| fault | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R8-1 | the README's results table is written by hand and has gone stale | a short table of the specification's rows written by the datasheet's generator and compared by `datasheet-check` (issue "Tracking mode in the model") | open: not built; the README's table was brought to the run of `.ci/run` on a clean clone of 5804f72 by hand in this issue |
+| R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual checked against `regs.sv` (issue "Tracking mode in the logic"); fixed design text read from the sources | open in part: the clock pins' levels are now read from `bench/clocks.sp`'s own lines and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`); the register map is still read from `rtl/regs.sv` |
+| R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | open in part: after this issue's RTL change all 14 patches apply (`patch -p1 --dry-run --forward -F2`) and each is caught in the faults stage of the run of `.ci/run` on a clean clone of 5804f72; `ring_as_line.patch`'s context still holds a comment line and `centre_rounds_down.patch` still changes a commented line (not regenerated: both apply) |
+| R8-4 | "CI within its time" item 5 cannot be done as written | none in the lock: the lane at wire = 2 stays in CI; a missed budget stays on `signoff/pending` as R5-1 | handled: the item is dropped, as the fix says; R5-1 stands on `signoff/pending` with its figures |
+| R8-5 | a planted clock fault that stops the clock crashes its bench instead of failing its row | `pi` and `clkgen` count edges in their post-processors (no `.meas` a missing clock voids); the planted fault `ckrx_cap_in_af` (one of ckrx's coupling capacitors in aF) at every corner | handled: in the faults stage of the run of `.ci/run` on a clean clone of 5804f72, `ckrx_cap_in_af` fails `pi_inl` at tt, ss and ff (1.054 / 1.026 / 1.161 step by hand on the same cells); with both coupling capacitors in aF (a stopped clock, by hand on the first cells of this issue at tt) `pi` printed `pi_swing` 18.8 mVppd, `pi_inl` 32 and `pi_monotonic` 0, and `clkgen` `clk_div_ok` 0, each with its reason, no run voided |
+
+## Review of the tracking-mode plan
+
+| fault | what it is | run or test that covers it | state |
+|---|---|---|---|
+| R9-1 | off frequency, the static eye scan never trains | training in tracking mode (issues "Tracking mode in the logic" and "... in the model") | open: not built |
+| R9-2 | the wander and margin rows as first written could not be met or read | phase error against the far end's unwrapped bit centres; the margin from the tracked run's own instants | open: not built; the static margin at ff is 0.1488 UI in the run of `.ci/run` on a clean clone of 5804f72 (DR5) |
+| R9-3 | entering and leaving tracking make the code jump | one live code moved one step by the loop or by `seq` | open: not built |
+| R9-4 | the energy target left no room for the edge path | the edge path's own budget above the rebuilt clock path's 0.40 pJ/bit | open: not built; the rebuilt clock path leaves the lane at 0.3809 pJ/bit at tt in the run of `.ci/run` on a clean clone of 5804f72 |
+| R9-5 | the edge path would raise the lane's CPU by 83 % | the lane's CPU a UI before and after in the ledger | open: not built; the rebuilt clock path took the lane from 703 to 510 transistors and its transient from 0.80 / 0.75 / 0.80 to 0.55 / 0.50 / 0.55 CPU-s a UI at tt / ss / ff (520 / 487 / 524 -> 358 / 325 / 361 CPU-s for 653 UI; the clean-clone runs of 45c39b9 and 5804f72) |
