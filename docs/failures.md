@@ -821,5 +821,11 @@ the cells of that attempt, before this issue's commit.
   1e-12 setting 10's eye is 20.4 ps wide for both samplers (setting 11's was 21.7 and 22.6), and the 180 deg
   sampler's instant sits 1.0 ps before its eye's centre (the samplers' offsets in the model's cases split
   the two eyes' centres by 1.4 ps; the trained code falls 0.3 ps early of their midpoint). Training ranks
-  settings near 5e-4 where the row judges 1e-12. Not mended in this issue: the row and the fault aimed at
-  it (`ctle_band_limit_4f`, which cannot catch while the design misses its row) stand on `signoff/pending`.
+  settings near 5e-4 where the row judges 1e-12. Attempt 1, a diagnostic on a copy of the tree with the tie
+  rounded to the stronger boost (`signoff sim signoff/eurus_span.toml model --corner ff`): training keeps
+  setting 11 at PI 35 and the margin is 0.136 UI: setting 11's eye is wider at 1e-12 (21.7 and 22.6 ps) but
+  the trained instant falls 2.45 and 1.60 ps late of the two eyes' centres. So the tie rule is not the lever:
+  where the centre of the scan's longest run falls against the eyes' 1e-12 centres (a 1.95 ps grid, eyes
+  asymmetric at ff) decides it, and the rebuilt PI's phase offset moved that grid. Not mended in this issue
+  (design review R9-2 names more static margin at ff or a finer PI step): the row and the fault aimed at it
+  (`ctle_band_limit_4f`, which cannot catch while the design misses its row) stand on `signoff/pending`.
