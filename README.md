@@ -126,8 +126,10 @@ Figures in bold miss their limit and stand on `signoff/pending` with their reaso
 ff, 0.149 UI. The rebuilt clock path (issue "The clock path rebuilt": clock receivers behind 50 ohm, a PI
 of fixed pairs with its decode in the logic, a three-stage limiter ahead of c2mos) met the PI's INL, the
 clock path's headroom and the code-step rows at every corner, but at ff training now keeps boost setting 10
-after a tie with setting 11 at 23 error-free codes of the eye scan, where it kept 11 before (0.162 UI), and
-setting 10's eye is narrower at 1e-12 (design review R6-3: training ranks near 5e-4). Training's tie rule
+after a tie with setting 11 at 23 error-free codes of the eye scan, where it kept 11 before (0.162 UI); with
+setting 11 (a diagnostic with the tie rounded the other way) the margin is 0.136 UI, its trained instant 2 ps
+late of the eyes' 1e-12 centres: where the scan's 1.95 ps grid puts the centre decides it
+(`docs/failures.md`, "The clock path rebuilt"). Training's tie rule
 (issue "CI within its time", R6-3) took the margin at ff with doubled wire loads from 0.109 to 0.157 UI and
 moved no other figure. The
 mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
