@@ -32,7 +32,7 @@ module lane_model (
   logic [7:0] d;
   logic [3:0] boost;
   logic [5:0] dac_code;
-  logic [15:0] pi_t;              // the PI's code lines from the logic (the clock path's interface note)
+  logic [15:0] pi_t;              // the PI's code lines from the logic (rtl/pi_lines.sv)
   logic       pi_ni, pi_nq;
   logic [5:0] pi_code;            // the code the lines carry, as the PI reads them back (for the prints)
   logic       iso;

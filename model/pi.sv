@@ -1,5 +1,5 @@
 // eurus-span model: the phase interpolator and the clock path to the samplers (pi, c2mos, buffers).
-// The PI takes its code as the logic's 18 lines (the clock path's interface note): t[15:0], ni, nq,
+// The PI takes its code as the logic's 18 lines (the architecture's pi row; rtl/pi_lines.sv): t[15:0], ni, nq,
 // read back to the code c = {q, k} by q[1] = nq, q[0] = ni ^ nq, k = the units j with t[j] ^ q[0] = 1,
 // which must be units 0..k-1, k <= 15 (a thermometer; checked at every change of the lines, no line x or z).
 // pi_ck[code] / pi_ckb[code]: time from a rising zero crossing of the bench I clock (at n tclk) to the

@@ -1,4 +1,4 @@
-// pi_lines: the PI's 18 code lines (the clock path's interface note): the thermometer and polarity
+// pi_lines: the PI's 18 code lines (the architecture's pi row; rtl/pi_lines.sv): the thermometer and polarity
 // decode of seq's next PI code, registered in one bank of 18 flip-flops on wck, so that every line of a
 // code change leaves on one wck edge, the edge on which seq's pi_code takes the same code (R7-5: lines
 // decoded after the register settle apart, and a jump passes through codes between).

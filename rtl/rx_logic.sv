@@ -1,9 +1,9 @@
-// rx_logic: the logic top of eurus-span (interface fixed by the lead: the logic top's interface note).
+// rx_logic: the logic top of eurus-span.
 // capture (d on the rising edge of ck2g) -> deser (8:32, wck = ck2g/4) -> word; on wck: prbs_chk
 // (self-synchronising PRBS7/PRBS31 checker), seq (training: trim, wait for data, eye scan, centre),
 // regs (docs/reference.md, "Registers"), prbs_gen (loopback source for the checker).
 // The code outputs boost, dac_code and iso are seq's registers; the PI takes its code as 18 lines
-// (pi_t, pi_ni, pi_nq: the clock path's interface note), decoded from seq's next code and registered in
+// (pi_t, pi_ni, pi_nq: the architecture's pi row), decoded from seq's next code and registered in
 // pi_lines on the edge on which seq's pi_code changes. pi_code stays inside (regs reads it back).
 module rx_logic (
   input  logic        ck2g,        // 2 GHz capture clock from the lane

@@ -6,7 +6,7 @@
 //
 // The analog lane is a BEHAVIOURAL STAND-IN here (not the real-number model in model/): every ck2g
 // cycle it turns the sequencer's boost, dac_code and iso and the PI code that the 18 PI lines carry
-// (pi_lane: pi_t, pi_ni, pi_nq decoded back as the lane's PI does, the clock path's interface note) into
+// (pi_lane: pi_t, pi_ni, pi_nq decoded back as the lane's PI does, by the architecture's pi row) into
 // d[7:0] (d[0] the earliest bit), launched on the falling edge of ck2g as the slice's demultiplexers
 // launch them:
 //  - data: the far end's PRBS7 or PRBS31 (the bench's own generator), or stuck at 0 or 1, optionally
@@ -58,7 +58,7 @@ module tb;
                 .cal_err(cal_err), .train_err(train_err));
 
   // ---------------------------------------------------------------------------------------------
-  // the PI lines (the clock path's interface note), written here from the note and not from rtl/:
+  // the PI lines (the architecture's pi row), written here from that row and not from rtl/:
   // code c = {q, k}: t_j = (j < k) ^ q[0], ni = q[1] ^ q[0], nq = q[1]; {nq, ni, t} as one vector
   function automatic logic [17:0] lines_of(input logic [5:0] c);
     logic [15:0] t;
@@ -865,7 +865,7 @@ module tb;
     case_end();
   endtask
 
-  // pi_lines on its own: its 18 lines against the interface note's decode (lines_of, above), for every
+  // pi_lines on its own: its 18 lines against the architecture's decode (lines_of, above), for every
   // code and every jump from one code to another (64 x 64, though seq moves one step an edge): the
   // lines hold the old code's pattern until the clock edge, take the new one's on it, and decode back
   // (code_of) to the code; the asynchronous reset takes them low with no clock edge. And the note's
