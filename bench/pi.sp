@@ -9,9 +9,8 @@
 * ... 63 and 0 again, one every win = 7 clock periods, so every measured code is one step from the one
 * before (the PI's smoothing leaves the same small lag on each). The 18 lines t0..t15, ni, nq are the
 * logic's decode of the code (rtl/pi_lines.sv) and switch together (10 ps ramps), as from one
-* register bank. The PI's tail filter has a time constant of about 200 ps at tt (290 ps at ss): the ck rise
-* measured in each window is the first at least tset = 6 periods after the code change (7 % of a step of
-* the change left at ss, alike for every step).
+* register bank. The PI's tail filter (its time constant is given in cells/pi.sch) lags every step alike:
+* the ck rise measured in each window is the first at least tset = 6 periods after the code change.
 *
 * The run writes pi_par.txt (the deck's timing) and pi_wave.txt (ck, ckb, the PI's differential output, the
 * limiter's, the code the lines carry) with wrdata; bench/pi_post.py counts the edges in it and prints the

@@ -19,7 +19,7 @@
 * Between regions ('|') the code jumps 16 up (13->29, 29->45, 45->61), with the same line skews, and holds
 * for one event. The sequencer never jumps (it moves one step a word clock edge), but the PI must pass a
 * jump without a runt or a miscounted divider edge (R6-6): the jumps' pulses count in ck_min_pulse_ps and
-* the dividers are counted over the whole run. The PI's tail filters (about 200 ps at tt, 290 ps at ss)
+* the dividers are counted over the whole run. The PI's tail filters (their time constant in cells/pi.sch)
 * spread a jump's quarter period over about four clock periods; the jump windows (from a jump to the
 * first step after it, two events) are left out of pi_step_max_jump_ps only, whose bound is one step a period.
 * The first code change (13->14) is at 3.274 ns, after tskip.

@@ -16,8 +16,8 @@
 * closes). The delay from the bench I clock's rising zero crossing (ip_s rising through its DC level) to
 * ck's rising 50 % crossing, for every code, is written by bench/pi_post.py as pi_delay.csv.
 *
-* While a code changes: the PI's tail currents follow the lines through RC filters (about 200 ps at tt,
-* 290 ps at ss), so any change moves the phase over one to four clock periods, and lines skewed by up to
+* While a code changes: the PI's tail currents follow the lines through RC filters (their time constant in
+* cells/pi.sch), so any change moves the phase over one to four clock periods, and lines skewed by up to
 * 25 ps move a tail by at most a tenth of its change (bench/pi_step.sp: one-step changes across the four
 * wraps and 16-code jumps up, the polarity lines 25 ps after the thermometer).
 *

@@ -78,7 +78,7 @@ clean clone named in the README's ledger.
 |---|---|---|---|
 | R6-1 | the PI's stack does not fit under its swing | the PI rebuilt (`cells/pi.sch`): four fixed pairs, each tail a mirror output, no switch in a stack, I x R 0.165 V; `ckrx` AC-couples the clocks onto a replica-set common mode; `headroom` over the clock path in a transient on the bench clocks (every tail and pair of `ckrx`, `pi`, `cml_lim` at PI codes 0, 8, 24, 40, 56, judged at every time point of whole clock periods) at tt, ss, ff, and at X1-X4 in `make crossed` | handled: in the run of `.ci/run` on a clean clone of 5804f72, `headroom_min` 65.4 / 60.5 / 58.6 mV (clock path: receivers 92.9 / 60.5 / 122.0, PI 106.8 / 85.6 / 58.6, limiter 65.4 / 63.9 / 63.2); the crossings in docs/crossed-corners.md |
 | R6-2 | c2mos turns the PI's amplitude into delay | `cml_lim` between the PI and c2mos (three AC-coupled CML stages); `pi` (the swing after the limiter, the PI's own swing, INL) at tt, ss, ff and X4; `pi_step` at tt, ss, ff | handled: in the run of `.ci/run` on a clean clone of 5804f72, `pi_inl` 0.163 / 0.377 / 0.244 step with c2mos fed 404.3 / 400.4 / 411.4 mVppd from a PI whose own output is 191.6 / 141.2 / 235.3 mVppd; X4 in docs/crossed-corners.md |
-| R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), on `signoff/pending` |
+| R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled for the doubled wire loads: at ff `wire2x_delta` 0.0048 UI in the run of `.ci/run` on a clean clone of 9251de5 (margin 0.1488 at wire = 1, 0.1536 at wire = 2; tt 0.000, ss 0.011), `wire2x_margin_low` caught. On the rebuilt clock path (that run) the tie itself recurs at ff at wire = 1: settings 10 and 11 tie at 23 error-free codes and the rule keeps 10 (margin 0.1488 UI, on `signoff/pending` as `timing_margin`); a diagnostic copy with the tie rounded to 11 gives 0.136 UI, its instant 2 ps late of the eyes' 1e-12 centres, so ranking near 5e-4 and the scan's 1.95 ps grid remain (DR5, R9-2). Before it, on c6a980f: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), on `signoff/pending` |
 | R6-4 | with on-die loads and a 1/R bias, X3 loses gain | a resistor calibration (later work) | open: not built; `crossed-X3-*` on `signoff/pending` |
 | R6-5 | CI is 2 to 3 times its time and cannot land on a 2-core machine | the lean logic, faults at their cheapest rows, benches at one process each, the CI ledger (README) | handled: the run of `.ci/run` on a clean clone of ab716f7 (README, "The ledger of CI's time"): green, 156.4 CPU-minutes (`time`) and 22.6 minutes on 8 cores, within the issue's 250 and 40 and the aim's 200 and 30 (runs of the same work on ee97002, 13ba5c4 and fd93a47 took 250.6 to 310.3 and 36.5 to 44.2: R5-1). Cut, every figure the same: the layout fault's rerun 91.4 -> 4.1 CPU-minutes (R7-1); the flow 101.7 -> 78.0 (the lean logic: 9460 -> 7628 cells); `wire2x_margin_low` 21.5 -> 6.6 and `ctle_band_limit_4f` 12.7 -> 3.7 (one corner); the lane at wire = 2 outside CI (`make lane-wire2x`); one process a bench but the flow; the eight logic runs 22.1 -> 8.9 (its checks compiled once; every printed line the same on the design and under the seven logic faults); `mismatch`'s DC decks (about 40 CPU-s). Not cut: `afe_short`'s clocks without breakpoints moved its eye; `mismatch`'s sampler transients, three quarters of it; the flow at 4 threads lengthened the spec stage (run on bb601bd) and was reverted. A bench's CPU agrees between whole CI runs only to about 20 %. What was left in the run on fd93a47 was the transistor transients (three lanes 61.9, `afe_short` 43.3, the PI's benches 28.7 and its block run in every model run) and the flow 79.5: issue "The clock path rebuilt" takes the PI's 293 of the lane's 703 transistors |
 | R6-6 | `pi_step_divider` fails on a stimulus the sequencer never makes | the PI's tails follow the code lines through a filter (about 220 ps at tt), so a code change moves the phase over one to four clock periods; `pi_step` at tt, ss, ff with the 16-code jumps up (13 -> 29, 29 -> 45, 45 -> 61) and the lines skewed by the SDC's 25 ps | handled in part: in the run of `.ci/run` on a clean clone of 5804f72, `pi_step_divider` 0 / 0 / 0 and `pi_step_min_pulse` 61.61 / 61.22 / 61.15 ps with the jumps' windows included; a jump down is not in the bench (a first-order estimate from the filter's time constant: its first ck pulse near 55 ps), on `signoff/pending` |
