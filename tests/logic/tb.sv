@@ -868,8 +868,8 @@ module tb;
   // pi_lines on its own: its 18 lines against the architecture's decode (lines_of, above), for every
   // code and every jump from one code to another (64 x 64, though seq moves one step an edge): the
   // lines hold the old code's pattern until the clock edge, take the new one's on it, and decode back
-  // (code_of) to the code; the asynchronous reset takes them low with no clock edge. And the note's
-  // statements about a step: one t line flips inside a quadrant, t15 and one polarity line at a wrap.
+  // (code_of) to the code; the asynchronous reset takes them low with no clock edge. And the reference
+  // manual's words on a step: one t line flips inside a quadrant, t15 and one polarity line at a wrap.
   task automatic case_pi_lines_units();
     int bad_hold, bad_take, bad_back, bad_step, jumps;
     logic [17:0] prev_l;
