@@ -131,8 +131,8 @@ C {res.sym} 2500 0 0 0 {name=R3B value="\{70*rscale\}" m=1}
 C {lab_pin.sym} 2500 -30 0 0 {name=l53 lab=rb3}
 C {lab_pin.sym} 2500 30 0 0 {name=l54 lab=sn}
 
-T {C switch bit 0, half a: 12 fins, about 0.5 kohm on; with 6 fF its pole is near 50 GHz} 60 320 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 300 0 0 {name=NC0A model=nmos_lvt nfin=12}
+T {C switch bit 0, half a: 15 fins, about 0.4 kohm on; with 7.5 fF its pole is near 50 GHz (switches scale with their C)} 60 320 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 0 300 0 0 {name=NC0A model=nmos_lvt nfin=15}
 C {lab_pin.sym} 20 270 0 0 {name=l55 lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l56 lab=c0}
 C {lab_pin.sym} 20 330 0 0 {name=l57 lab=xa0}
@@ -142,13 +142,13 @@ T {bleeder: 100 kohm holds xa0 at DC with the switch off (else the operating poi
 C {res.sym} 200 300 0 0 {name=RB0A value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 200 330 0 0 {name=l60 lab=xa0}
-T {C bank bit 0, half a: 6 fF; both halves give the 12 fF unit between the sources} 420 240 0 0 0.2 0.2 {}
-C {capa.sym} 400 300 0 0 {name=C0A value="\{6f*cscale\}" m=1}
+T {C bank bit 0, half a: 7.5 fF; both halves give the 15 fF unit between the sources} 420 240 0 0 0.2 0.2 {}
+C {capa.sym} 400 300 0 0 {name=C0A value="\{7.5f*cscale\}" m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l61 lab=xa0}
 C {lab_pin.sym} 400 330 0 0 {name=l62 lab=sn}
 
-T {C switch bit 1, half a: 24 fins for 12 fF} 760 320 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 700 300 0 0 {name=NC1A model=nmos_lvt nfin=24}
+T {C switch bit 1, half a: 30 fins for 15 fF} 760 320 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 700 300 0 0 {name=NC1A model=nmos_lvt nfin=30}
 C {lab_pin.sym} 720 270 0 0 {name=l63 lab=sp}
 C {lab_pin.sym} 680 300 0 0 {name=l64 lab=c1}
 C {lab_pin.sym} 720 330 0 0 {name=l65 lab=xa1}
@@ -157,13 +157,13 @@ T {bleeder: as RB0A} 920 240 0 0 0.2 0.2 {}
 C {res.sym} 900 300 0 0 {name=RB1A value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l67 lab=sp}
 C {lab_pin.sym} 900 330 0 0 {name=l68 lab=xa1}
-T {C bank bit 1, half a: 12 fF (24 fF the bit)} 1120 240 0 0 0.2 0.2 {}
-C {capa.sym} 1100 300 0 0 {name=C1A value="\{12f*cscale\}" m=1}
+T {C bank bit 1, half a: 15 fF (30 fF the bit)} 1120 240 0 0 0.2 0.2 {}
+C {capa.sym} 1100 300 0 0 {name=C1A value="\{15f*cscale\}" m=1}
 C {lab_pin.sym} 1100 270 0 0 {name=l69 lab=xa1}
 C {lab_pin.sym} 1100 330 0 0 {name=l70 lab=sn}
 
-T {C switch bit 2, half a: 48 fins for 24 fF} 1460 320 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 1400 300 0 0 {name=NC2A model=nmos_lvt nfin=48}
+T {C switch bit 2, half a: 60 fins for 30 fF} 1460 320 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 1400 300 0 0 {name=NC2A model=nmos_lvt nfin=60}
 C {lab_pin.sym} 1420 270 0 0 {name=l71 lab=sp}
 C {lab_pin.sym} 1380 300 0 0 {name=l72 lab=c2}
 C {lab_pin.sym} 1420 330 0 0 {name=l73 lab=xa2}
@@ -172,13 +172,13 @@ T {bleeder: as RB0A} 1620 240 0 0 0.2 0.2 {}
 C {res.sym} 1600 300 0 0 {name=RB2A value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l75 lab=sp}
 C {lab_pin.sym} 1600 330 0 0 {name=l76 lab=xa2}
-T {C bank bit 2, half a: 24 fF (48 fF the bit)} 1820 240 0 0 0.2 0.2 {}
-C {capa.sym} 1800 300 0 0 {name=C2A value="\{24f*cscale\}" m=1}
+T {C bank bit 2, half a: 30 fF (60 fF the bit)} 1820 240 0 0 0.2 0.2 {}
+C {capa.sym} 1800 300 0 0 {name=C2A value="\{30f*cscale\}" m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l77 lab=xa2}
 C {lab_pin.sym} 1800 330 0 0 {name=l78 lab=sn}
 
-T {C switch bit 3, half a: 96 fins, about 65 ohm on at tt, pole near 50 GHz with 48 fF} 2160 320 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 2100 300 0 0 {name=NC3A model=nmos_lvt nfin=96}
+T {C switch bit 3, half a: 120 fins, about 52 ohm on at tt, pole near 50 GHz with 60 fF} 2160 320 0 0 0.2 0.2 {}
+C {cells/sym/nfet.sym} 2100 300 0 0 {name=NC3A model=nmos_lvt nfin=120}
 C {lab_pin.sym} 2120 270 0 0 {name=l79 lab=sp}
 C {lab_pin.sym} 2080 300 0 0 {name=l80 lab=c3}
 C {lab_pin.sym} 2120 330 0 0 {name=l81 lab=xa3}
@@ -187,13 +187,13 @@ T {bleeder: as RB0A} 2320 240 0 0 0.2 0.2 {}
 C {res.sym} 2300 300 0 0 {name=RB3A value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 2300 270 0 0 {name=l83 lab=sp}
 C {lab_pin.sym} 2300 330 0 0 {name=l84 lab=xa3}
-T {C bank bit 3, half a: 48 fF (96 fF the bit; 180 fF in all sets the zero near 1 GHz at R code 0)} 2520 240 0 0 0.2 0.2 {}
-C {capa.sym} 2500 300 0 0 {name=C3A value="\{48f*cscale\}" m=1}
+T {C bank bit 3, half a: 60 fF (120 fF the bit; 225 fF in all: with R and C both 20 % low at ff the zeros sit 1.56 x higher, and this bank brings the long channel's setting back within reach: model at ff, setting 9 (R 3 C 15), 0.198 UI)} 2520 240 0 0 0.2 0.2 {}
+C {capa.sym} 2500 300 0 0 {name=C3A value="\{60f*cscale\}" m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l85 lab=xa3}
 C {lab_pin.sym} 2500 330 0 0 {name=l86 lab=sn}
 
 T {C switch bit 0, half b: mirror of NC0A (switch at sn, cap to sp)} 60 620 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 0 600 0 0 {name=NC0B model=nmos_lvt nfin=12}
+C {cells/sym/nfet.sym} 0 600 0 0 {name=NC0B model=nmos_lvt nfin=15}
 C {lab_pin.sym} 20 570 0 0 {name=l87 lab=sn}
 C {lab_pin.sym} -20 600 0 0 {name=l88 lab=c0}
 C {lab_pin.sym} 20 630 0 0 {name=l89 lab=xb0}
@@ -202,13 +202,13 @@ T {bleeder: as RB0A} 220 540 0 0 0.2 0.2 {}
 C {res.sym} 200 600 0 0 {name=RB0B value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l91 lab=sn}
 C {lab_pin.sym} 200 630 0 0 {name=l92 lab=xb0}
-T {C bank bit 0, half b: 6 fF} 420 540 0 0 0.2 0.2 {}
-C {capa.sym} 400 600 0 0 {name=C0B value="\{6f*cscale\}" m=1}
+T {C bank bit 0, half b: 7.5 fF} 420 540 0 0 0.2 0.2 {}
+C {capa.sym} 400 600 0 0 {name=C0B value="\{7.5f*cscale\}" m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l93 lab=xb0}
 C {lab_pin.sym} 400 630 0 0 {name=l94 lab=sp}
 
 T {C switch bit 1, half b: mirror of NC1A} 760 620 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 700 600 0 0 {name=NC1B model=nmos_lvt nfin=24}
+C {cells/sym/nfet.sym} 700 600 0 0 {name=NC1B model=nmos_lvt nfin=30}
 C {lab_pin.sym} 720 570 0 0 {name=l95 lab=sn}
 C {lab_pin.sym} 680 600 0 0 {name=l96 lab=c1}
 C {lab_pin.sym} 720 630 0 0 {name=l97 lab=xb1}
@@ -217,13 +217,13 @@ T {bleeder: as RB0A} 920 540 0 0 0.2 0.2 {}
 C {res.sym} 900 600 0 0 {name=RB1B value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 900 570 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 900 630 0 0 {name=l100 lab=xb1}
-T {C bank bit 1, half b: 12 fF} 1120 540 0 0 0.2 0.2 {}
-C {capa.sym} 1100 600 0 0 {name=C1B value="\{12f*cscale\}" m=1}
+T {C bank bit 1, half b: 15 fF} 1120 540 0 0 0.2 0.2 {}
+C {capa.sym} 1100 600 0 0 {name=C1B value="\{15f*cscale\}" m=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l101 lab=xb1}
 C {lab_pin.sym} 1100 630 0 0 {name=l102 lab=sp}
 
 T {C switch bit 2, half b: mirror of NC2A} 1460 620 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 1400 600 0 0 {name=NC2B model=nmos_lvt nfin=48}
+C {cells/sym/nfet.sym} 1400 600 0 0 {name=NC2B model=nmos_lvt nfin=60}
 C {lab_pin.sym} 1420 570 0 0 {name=l103 lab=sn}
 C {lab_pin.sym} 1380 600 0 0 {name=l104 lab=c2}
 C {lab_pin.sym} 1420 630 0 0 {name=l105 lab=xb2}
@@ -232,13 +232,13 @@ T {bleeder: as RB0A} 1620 540 0 0 0.2 0.2 {}
 C {res.sym} 1600 600 0 0 {name=RB2B value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l107 lab=sn}
 C {lab_pin.sym} 1600 630 0 0 {name=l108 lab=xb2}
-T {C bank bit 2, half b: 24 fF} 1820 540 0 0 0.2 0.2 {}
-C {capa.sym} 1800 600 0 0 {name=C2B value="\{24f*cscale\}" m=1}
+T {C bank bit 2, half b: 30 fF} 1820 540 0 0 0.2 0.2 {}
+C {capa.sym} 1800 600 0 0 {name=C2B value="\{30f*cscale\}" m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l109 lab=xb2}
 C {lab_pin.sym} 1800 630 0 0 {name=l110 lab=sp}
 
 T {C switch bit 3, half b: mirror of NC3A} 2160 620 0 0 0.2 0.2 {}
-C {cells/sym/nfet.sym} 2100 600 0 0 {name=NC3B model=nmos_lvt nfin=96}
+C {cells/sym/nfet.sym} 2100 600 0 0 {name=NC3B model=nmos_lvt nfin=120}
 C {lab_pin.sym} 2120 570 0 0 {name=l111 lab=sn}
 C {lab_pin.sym} 2080 600 0 0 {name=l112 lab=c3}
 C {lab_pin.sym} 2120 630 0 0 {name=l113 lab=xb3}
@@ -247,8 +247,8 @@ T {bleeder: as RB0A} 2320 540 0 0 0.2 0.2 {}
 C {res.sym} 2300 600 0 0 {name=RB3B value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 2300 570 0 0 {name=l115 lab=sn}
 C {lab_pin.sym} 2300 630 0 0 {name=l116 lab=xb3}
-T {C bank bit 3, half b: 48 fF} 2520 540 0 0 0.2 0.2 {}
-C {capa.sym} 2500 600 0 0 {name=C3B value="\{48f*cscale\}" m=1}
+T {C bank bit 3, half b: 60 fF} 2520 540 0 0 0.2 0.2 {}
+C {capa.sym} 2500 600 0 0 {name=C3B value="\{60f*cscale\}" m=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l117 lab=xb3}
 C {lab_pin.sym} 2500 630 0 0 {name=l118 lab=sp}
 

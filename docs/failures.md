@@ -829,3 +829,23 @@ the cells of that attempt, before this issue's commit.
   asymmetric at ff) decides it, and the rebuilt PI's phase offset moved that grid. Not mended in this issue
   (design review R9-2 names more static margin at ff or a finer PI step): the row and the fault aimed at it
   (`ctle_band_limit_4f`, which cannot catch while the design misses its row) stand on `signoff/pending`.
+
+### The margin at ff (attempt 2 of the ff margin: the CTLE's C bank)
+
+- **Cause, found with the model at ff** (`signoff sim signoff/eurus_span.toml model --corner ff` on copies of
+  the tree, reading its front-end block run): at setting 10 the long channel's pulse at the LA's input
+  peaks at 29.9 mV at ff against 39.8 mV at tt, while the pad noise at the decision node is about the same
+  (2.70 and 2.78 mV rms). With on-die R and C both 20 % low at ff, the CTLE's zeros sit 1.56 times higher,
+  and the 180 fF C bank could not bring them back down: the strongest C code left the boost's peak above
+  Nyquist, so the pulse lost height and the noise did not.
+- **Fix.** `cells/ctle_stage.sch`: the C bank goes from 180 to 225 fF (half-branch caps 7.5 / 15 / 30 /
+  60 fF), its switches scaled with their C (15 / 30 / 60 / 120 fins, the same pole near 50 GHz). The 256
+  pairs were swept again at ss, tt and ff (`python3 bench/boost_sweep.py sweep --corner ss|tt|ff`) and
+  `netlist/boost_table.txt` reselected (`select --write`) holding the pair R 3 C 15.
+- **The tables tried, each on its own copy, model at ff** (the pair the selection was made to hold):
+  R 3 C 15 0.198 UI (tt 0.229, ss 0.229; committed); R 2 C 15 0.149 (tt 0.232, ss 0.246); R 3 C 14 0.130;
+  no pair held 0.058 (and at ss the front end's block run met a singular operating point). A first try
+  with the old table, the C bank scaled but its switches not, gave 0.181 at ff.
+- **Left:** the largest boost step of the committed table is 1.73 dB at ss, above the architecture's 1.5
+  (DR5's budget; it was 1.72 before). Figures of the whole run are those of the clean-clone run named in the
+  README.

@@ -19,7 +19,7 @@ figures are given tt / ss / ff.
 | DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `mismatch` (100 seeded samples at tt): each sampler's offset at the pad before and after the RTL's own trim at settings 0 and 15, the DAC's step at the pad at both, the searches that ended at a range end | handled: in the CI run on 0f128aa (issue "Bias and headroom"), the DAC's step at the pad at setting 15 is 3.549 mV (median; 4.500 worst) against the fix's 4 mV, with os_dac unchanged (the new CTLE's strongest DC gain, -11 dB, against the triode tails' lower one before: 5.25 mV); trimmed offset 8.74 mV worst (settings 0 / 15: 1.44 / 8.74 mV), no search at a range end and no `cal_err` in 100 samples |
 | DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | `logic` bench: the eye at each of the 32 ring offsets, windows that wrap 31 -> 0, centre within 1 code; planted bug `ring_as_line` | handled: failures = 0 of 2124 checks; the planted bug fails 89 checks |
 | DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` 1.27 / 2.10 / 0.73; `afe_short` at ss: setting 0, PI 22, eye 318.4 mV, 0.872 UI, 0 errors in 542 bits, model within 1.68 % |
-| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | open: in the run of `.ci/run` on a clean clone of 5804f72, `timing_margin_ui` 0.2336 / 0.2352 / 0.1488 UI; at ff training keeps boost setting 10 after a tie with 11 at 23 error-free codes (setting 11 kept before, 0.1616 UI), and setting 10's eye at 1e-12 is 20.4 ps against 21.7; with the tie rounded to setting 11 (a diagnostic copy) the margin is 0.136 UI, the trained instant 2 ps late of the eyes' centres, so the scan's grid against the eyes decides it (R9-2), on `signoff/pending`; PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met |
+| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | handled: on the CTLE's 225 fF C bank and its boost table (holding R 3 C 15), `timing_margin_ui` 0.2288 / 0.2288 / 0.1984 UI at tt / ss / ff (`signoff sim signoff/eurus_span.toml model --corner C` on copies of the tree; the clean-clone run's figures are the README's); at ff training keeps setting 9 (R 3 C 15) at PI 36 with 24 error-free codes, eyes at 1e-12 25.1 / 25.6 ps; before it (5804f72) 0.1488 UI at ff (docs/failures.md, "The margin at ff"); PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met; the boost at setting 15 at ss is 14.22 dB (>= 14); the table's largest step is 1.73 dB at ss, above the architecture's 1.5 |
 | DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 27.8 / 25.8 / 32.7 GHz, 337 / 345 / 322 mVppd (`signoff sim ... la`, the CTLE at setting 8, 9 fF a side for the 64-fin samplers) |
 | DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual at the pad after the trim | handled for the row: 8.74 / 7.43 mV worst (0 / 180 degree samplers) in the CI run on 0f128aa, within 12; at setting 15 the trimmed offsets are 2.68 mV rms over the samples and both samplers, the samplers' threshold difference referred to the pad 2.90 mV median (15.8 worst). Open in part: no trim in each sampler, and the fix's 3 mV sigma of the samplers' own offset at the pad not computed as such in this run |
 | DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
