@@ -13,8 +13,8 @@
 * depend on the source impedance; the pad capacitance and termination sit ahead of the pad node and do
 * not enter H (the source's noise is defined at the pad, after them).
 *   xa0:  setting 0  (weakest boost)  R code 13 (r3..r0 = 1101), C code 15 (c3..c0 = 1111)
-*   xa10: setting 10 (mid-range)      R code 2  (r3..r0 = 0010), C code 13 (c3..c0 = 1101)
-*   xa15: setting 15 (strongest)      R code 1  (r3..r0 = 0001), C code 14 (c3..c0 = 1110)
+*   xa10: setting 10 (mid-range)      R code 2  (r3..r0 = 0010), C code 11 (c3..c0 = 1011)
+*   xa15: setting 15 (strongest)      R code 1  (r3..r0 = 0001), C code 11 (c3..c0 = 1011)
 *   (codes from netlist/boost_table.txt)
 * Load at the afe outputs: the two StrongARM samplers' inputs are modelled as a plain 2 fF a side
 * (two samplers, 16-fin input pairs; the gate load seen at the sampler input), plus the 0.15 fF wire
@@ -44,14 +44,14 @@ Rs0 p0 n0 100
 Is0 n0 p0 dc 0 ac 10m
 Cl0p op0 0 {2f+0.15f*wire}
 Cl0n on0 0 {2f+0.15f*wire}
-* setting 10: R 2 (r0 r1 r2 r3 = 0 1 0 0), C 13 (c0 c1 c2 c3 = 1 0 1 1)
-Xa10 p10 n10 vref op10 on10 lo hi lo lo hi lo hi hi lo lo lo lo lo hi lo vbnp10 vdd 0 afe
+* setting 10: R 2 (r0 r1 r2 r3 = 0 1 0 0), C 11 (c0 c1 c2 c3 = 1 1 0 1)
+Xa10 p10 n10 vref op10 on10 lo hi lo lo hi hi lo hi lo lo lo lo lo hi lo vbnp10 vdd 0 afe
 Rs10 p10 n10 100
 Is10 n10 p10 dc 0 ac 10m
 Cl10p op10 0 {2f+0.15f*wire}
 Cl10n on10 0 {2f+0.15f*wire}
-* setting 15: R 1 (r0 r1 r2 r3 = 1 0 0 0), C 14 (c0 c1 c2 c3 = 0 1 1 1)
-Xa15 p15 n15 vref op15 on15 hi lo lo lo lo hi hi hi lo lo lo lo lo hi lo vbnp15 vdd 0 afe
+* setting 15: R 1 (r0 r1 r2 r3 = 1 0 0 0), C 11 (c0 c1 c2 c3 = 1 1 0 1)
+Xa15 p15 n15 vref op15 on15 hi lo lo lo hi hi lo hi lo lo lo lo lo hi lo vbnp15 vdd 0 afe
 Rs15 p15 n15 100
 Is15 n15 p15 dc 0 ac 10m
 Cl15p op15 0 {2f+0.15f*wire}

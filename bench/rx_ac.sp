@@ -4,7 +4,7 @@
 * Copies of the front end, each driven by its own ideal differential Norton source (1 V open
 * circuit behind 100 ohm differential, no DC path, so the pads sit at vcm):
 *   xa0: afe at boost setting 0 (weakest), xa15: afe at setting 15 (strongest), codes from
-*   netlist/boost_table.txt (setting 0 = R 13 C 15, setting 15 = R 1 C 14); os_dac at code 32 (zero).
+*   netlist/boost_table.txt (setting 0 = R 13 C 15, setting 15 = R 1 C 11); os_dac at code 32 (zero).
 *   xref: rx_term alone, the pad reference for the capacitance beyond the pad.
 *   xi0..xi15: afe with iso = 1 (the CTLE input isolated, as during the offset trim), one copy for each
 *   of the 16 boost settings of netlist/boost_table.txt; os_dac at code 32.
@@ -30,8 +30,8 @@ vhi hi 0 {vdd}
 Xa0 p0 n0 vref lp0 ln0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi lo vbnp0 vdd 0 afe
 Rs0 p0 n0 100
 Is0 n0 p0 dc 0 ac 10m
-* setting 15: R code 1 (r3..r0 = 0001), C code 14 (c3..c0 = 1110); iso = 0
-Xa15 p15 n15 vref lp15 ln15 hi lo lo lo lo hi hi hi lo lo lo lo lo hi lo vbnp15 vdd 0 afe
+* setting 15: R code 1 (r3..r0 = 0001), C code 11 (c3..c0 = 1011); iso = 0
+Xa15 p15 n15 vref lp15 ln15 hi lo lo lo hi hi lo hi lo lo lo lo lo hi lo vbnp15 vdd 0 afe
 Rs15 p15 n15 100
 Is15 n15 p15 dc 0 ac 10m
 * iso = 1: one afe copy for each boost setting (R code r3..r0, C code c3..c0, os_dac 32, iso = hi)
@@ -43,60 +43,60 @@ Isi0 ni0 pi0 dc 0 ac 10m
 Xi1 pi1 ni1 vref lpi1 lni1 lo hi lo hi lo hi hi hi lo lo lo lo lo hi hi vbnpi1 vdd 0 afe
 Rsi1 pi1 ni1 100
 Isi1 ni1 pi1 dc 0 ac 10m
-* setting 2: R code 8, C code 14
-Xi2 pi2 ni2 vref lpi2 lni2 lo lo lo hi lo hi hi hi lo lo lo lo lo hi hi vbnpi2 vdd 0 afe
+* setting 2: R code 8, C code 13
+Xi2 pi2 ni2 vref lpi2 lni2 lo lo lo hi hi lo hi hi lo lo lo lo lo hi hi vbnpi2 vdd 0 afe
 Rsi2 pi2 ni2 100
 Isi2 ni2 pi2 dc 0 ac 10m
-* setting 3: R code 7, C code 15
-Xi3 pi3 ni3 vref lpi3 lni3 hi hi hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi3 vdd 0 afe
+* setting 3: R code 7, C code 14
+Xi3 pi3 ni3 vref lpi3 lni3 hi hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi3 vdd 0 afe
 Rsi3 pi3 ni3 100
 Isi3 ni3 pi3 dc 0 ac 10m
-* setting 4: R code 6, C code 15
-Xi4 pi4 ni4 vref lpi4 lni4 lo hi hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi4 vdd 0 afe
+* setting 4: R code 6, C code 14
+Xi4 pi4 ni4 vref lpi4 lni4 lo hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi4 vdd 0 afe
 Rsi4 pi4 ni4 100
 Isi4 ni4 pi4 dc 0 ac 10m
-* setting 5: R code 5, C code 15
-Xi5 pi5 ni5 vref lpi5 lni5 hi lo hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi5 vdd 0 afe
+* setting 5: R code 5, C code 14
+Xi5 pi5 ni5 vref lpi5 lni5 hi lo hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi5 vdd 0 afe
 Rsi5 pi5 ni5 100
 Isi5 ni5 pi5 dc 0 ac 10m
-* setting 6: R code 4, C code 14
-Xi6 pi6 ni6 vref lpi6 lni6 lo lo hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi6 vdd 0 afe
+* setting 6: R code 4, C code 13
+Xi6 pi6 ni6 vref lpi6 lni6 lo lo hi lo hi lo hi hi lo lo lo lo lo hi hi vbnpi6 vdd 0 afe
 Rsi6 pi6 ni6 100
 Isi6 ni6 pi6 dc 0 ac 10m
-* setting 7: R code 3, C code 12
-Xi7 pi7 ni7 vref lpi7 lni7 hi hi lo lo lo lo hi hi lo lo lo lo lo hi hi vbnpi7 vdd 0 afe
+* setting 7: R code 3, C code 11
+Xi7 pi7 ni7 vref lpi7 lni7 hi hi lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi7 vdd 0 afe
 Rsi7 pi7 ni7 100
 Isi7 ni7 pi7 dc 0 ac 10m
-* setting 8: R code 3, C code 14
-Xi8 pi8 ni8 vref lpi8 lni8 hi hi lo lo lo hi hi hi lo lo lo lo lo hi hi vbnpi8 vdd 0 afe
+* setting 8: R code 3, C code 13
+Xi8 pi8 ni8 vref lpi8 lni8 hi hi lo lo hi lo hi hi lo lo lo lo lo hi hi vbnpi8 vdd 0 afe
 Rsi8 pi8 ni8 100
 Isi8 ni8 pi8 dc 0 ac 10m
-* setting 9: R code 2, C code 11
-Xi9 pi9 ni9 vref lpi9 lni9 lo hi lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi9 vdd 0 afe
+* setting 9: R code 3, C code 15
+Xi9 pi9 ni9 vref lpi9 lni9 hi hi lo lo hi hi hi hi lo lo lo lo lo hi hi vbnpi9 vdd 0 afe
 Rsi9 pi9 ni9 100
 Isi9 ni9 pi9 dc 0 ac 10m
-* setting 10: R code 2, C code 13
-Xi10 pi10 ni10 vref lpi10 lni10 lo hi lo lo hi lo hi hi lo lo lo lo lo hi hi vbnpi10 vdd 0 afe
+* setting 10: R code 2, C code 11
+Xi10 pi10 ni10 vref lpi10 lni10 lo hi lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi10 vdd 0 afe
 Rsi10 pi10 ni10 100
 Isi10 ni10 pi10 dc 0 ac 10m
-* setting 11: R code 2, C code 15
-Xi11 pi11 ni11 vref lpi11 lni11 lo hi lo lo hi hi hi hi lo lo lo lo lo hi hi vbnpi11 vdd 0 afe
+* setting 11: R code 2, C code 12
+Xi11 pi11 ni11 vref lpi11 lni11 lo hi lo lo lo lo hi hi lo lo lo lo lo hi hi vbnpi11 vdd 0 afe
 Rsi11 pi11 ni11 100
 Isi11 ni11 pi11 dc 0 ac 10m
-* setting 12: R code 1, C code 10
-Xi12 pi12 ni12 vref lpi12 lni12 hi lo lo lo lo hi lo hi lo lo lo lo lo hi hi vbnpi12 vdd 0 afe
+* setting 12: R code 1, C code 8
+Xi12 pi12 ni12 vref lpi12 lni12 hi lo lo lo lo lo lo hi lo lo lo lo lo hi hi vbnpi12 vdd 0 afe
 Rsi12 pi12 ni12 100
 Isi12 ni12 pi12 dc 0 ac 10m
-* setting 13: R code 1, C code 11
-Xi13 pi13 ni13 vref lpi13 lni13 hi lo lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi13 vdd 0 afe
+* setting 13: R code 1, C code 9
+Xi13 pi13 ni13 vref lpi13 lni13 hi lo lo lo hi lo lo hi lo lo lo lo lo hi hi vbnpi13 vdd 0 afe
 Rsi13 pi13 ni13 100
 Isi13 ni13 pi13 dc 0 ac 10m
-* setting 14: R code 1, C code 12
-Xi14 pi14 ni14 vref lpi14 lni14 hi lo lo lo lo lo hi hi lo lo lo lo lo hi hi vbnpi14 vdd 0 afe
+* setting 14: R code 1, C code 10
+Xi14 pi14 ni14 vref lpi14 lni14 hi lo lo lo lo hi lo hi lo lo lo lo lo hi hi vbnpi14 vdd 0 afe
 Rsi14 pi14 ni14 100
 Isi14 ni14 pi14 dc 0 ac 10m
-* setting 15: R code 1, C code 14
-Xi15 pi15 ni15 vref lpi15 lni15 hi lo lo lo lo hi hi hi lo lo lo lo lo hi hi vbnpi15 vdd 0 afe
+* setting 15: R code 1, C code 11
+Xi15 pi15 ni15 vref lpi15 lni15 hi lo lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi15 vdd 0 afe
 Rsi15 pi15 ni15 100
 Isi15 ni15 pi15 dc 0 ac 10m
 * pad reference: rx_term alone
