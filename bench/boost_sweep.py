@@ -18,7 +18,8 @@ select: the 16 settings as a path through the pairs, setting 0 the weakest boost
     12; 14 is the architecture's budget, DR5: channel 14.5 + pads 0.4 + LA 0.5 dB). Reachable since the
     CTLE's tails are out of triode (design review R4-1): the strongest pair gives 21.2 dB at ss, against
     13.8 dB when the tails, not the degeneration, set the boost;
-  - the table holds REQUIRED, R 3 C 15 (see its comment);
+  - the table holds REQUIRED, R 3 C 15 (see its comment), and the setting below it is at least GUARD_FF
+    (1.4 dB) weaker at ff (see its comment);
   - among such paths, the smallest sum over the steps of (the largest of the three corners' steps)^4
     (even steps at every corner), then the highest sum of DC gains at ss.
 It prints the table with each setting's boost at the three corners and, with --write, writes
@@ -50,6 +51,11 @@ REQUIRED = (3, 15)      # the long channel at ff: its timing margin is noise-lim
                         # trains it with the most margin (model at ff: 0.198 UI holding R 3 C 15, 0.149
                         # holding R 2 C 15, 0.130 holding R 3 C 14, 0.058 holding no pair; docs/failures.md,
                         # "The margin at ff")
+GUARD_FF = 1.4          # dB at ff, at least, from the setting below REQUIRED to REQUIRED: with every wire load
+                        # doubled the eye scan at ff found 23 error-free codes at both R 3 C 13 (0.97 dB below)
+                        # and R 3 C 15, and the tie rule (R6-3) kept the weaker, 0.150 UI against 0.198 at
+                        # wire = 1 (wire2x_delta 0.048 UI); with R 3 C 12 below (1.52 dB) the delta is 0.008
+                        # (docs/failures.md, "The margin at ff")
 
 
 def sweep(corner):
@@ -109,6 +115,8 @@ def select():
     g = {p: data["ss"][p][0] for p in pairs}
 
     def step_ok(p, q):
+        if q == REQUIRED and b[q][2] - b[p][2] < GUARD_FF:
+            return False
         return all(b[q][i] - b[p][i] > MIN_STEP for i in range(3))
 
     def step_cost(p, q):
@@ -149,7 +157,7 @@ def write_table(path, b, g, cost):
              "# model/blocks.py over all 256 pairs, cells as built from cells/*.sch). Rules (the script's",
              f"# docstring): every step > {MIN_STEP} dB at ss, tt and ff; setting 0 R code >= {MIN_R0} and boost <= "
              f"{MAX_B0_SS} dB at ss;",
-             f"# setting 15 >= {MIN_B15_SS} dB at ss; holds R {REQUIRED[0]} C {REQUIRED[1]} (the long channel at ff);",
+             f"# setting 15 >= {MIN_B15_SS} dB at ss; holds R {REQUIRED[0]} C {REQUIRED[1]} (the long channel at ff), the setting below it >= {GUARD_FF} dB weaker at ff;",
              "# least sum of (largest corner step)^4, then highest DC gain.",
              "# Boost at 8 GHz over DC gain, dB, ss / tt / ff, and DC gain at ss (dB):"]
     for s, p in enumerate(path):

@@ -3,7 +3,7 @@
 * Prints: la_gain_db la_bw_ghz la_loss_8g_db la_swing_mvppd la_out_cm_v dac_lsb_mv dac_zero_mv
 *
 * The LA is driven by the CTLE itself (netlist/ctle.sp, both stages, boost setting 8 of
-* netlist/boost_table.txt: R code 3, C code 13, a middle setting), so its input sits at the CTLE's own
+* netlist/boost_table.txt: R code 3, C code 12, a middle setting), so its input sits at the CTLE's own
 * output common mode at every corner (the bench prints it; it moves with the DAC's common-mode current,
 * which the CTLE's loads carry), and the CTLE's loads turn the DAC current into the offset voltage as in
 * the afe. The bias cell gives the tail biases vbnc (CTLE) and
@@ -37,8 +37,8 @@ Esp gp vcm id 0 0.5
 Esn gn vcm id 0 -0.5
 Cwgp gp vss {0.15f*wire}
 Cwgn gn vss {0.15f*wire}
-* CTLE at setting 8: r3..r0 = 0011, c3..c0 = 1101 (ports r0 r1 r2 r3 c0 c1 c2 c3)
-Xctle gp gn inp inn hi hi lo lo hi lo hi hi vbnc vdd vss ctle
+* CTLE at setting 8: r3..r0 = 0011, c3..c0 = 1100 (ports r0 r1 r2 r3 c0 c1 c2 c3)
+Xctle gp gn inp inn hi hi lo lo lo lo hi hi vbnc vdd vss ctle
 Cwip inp vss {0.15f*wire}
 Cwin inn vss {0.15f*wire}
 

@@ -39,36 +39,36 @@ Is15 n15 p15 dc 0 ac 10m
 Xi0 pi0 ni0 vref lpi0 lni0 hi lo hi hi hi hi hi hi lo lo lo lo lo hi hi vbnpi0 vdd 0 afe
 Rsi0 pi0 ni0 100
 Isi0 ni0 pi0 dc 0 ac 10m
-* setting 1: R code 10, C code 14
-Xi1 pi1 ni1 vref lpi1 lni1 lo hi lo hi lo hi hi hi lo lo lo lo lo hi hi vbnpi1 vdd 0 afe
+* setting 1: R code 11, C code 15
+Xi1 pi1 ni1 vref lpi1 lni1 hi hi lo hi hi hi hi hi lo lo lo lo lo hi hi vbnpi1 vdd 0 afe
 Rsi1 pi1 ni1 100
 Isi1 ni1 pi1 dc 0 ac 10m
-* setting 2: R code 8, C code 13
-Xi2 pi2 ni2 vref lpi2 lni2 lo lo lo hi hi lo hi hi lo lo lo lo lo hi hi vbnpi2 vdd 0 afe
+* setting 2: R code 9, C code 14
+Xi2 pi2 ni2 vref lpi2 lni2 hi lo lo hi lo hi hi hi lo lo lo lo lo hi hi vbnpi2 vdd 0 afe
 Rsi2 pi2 ni2 100
 Isi2 ni2 pi2 dc 0 ac 10m
-* setting 3: R code 7, C code 14
-Xi3 pi3 ni3 vref lpi3 lni3 hi hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi3 vdd 0 afe
+* setting 3: R code 8, C code 15
+Xi3 pi3 ni3 vref lpi3 lni3 lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi vbnpi3 vdd 0 afe
 Rsi3 pi3 ni3 100
 Isi3 ni3 pi3 dc 0 ac 10m
-* setting 4: R code 6, C code 14
-Xi4 pi4 ni4 vref lpi4 lni4 lo hi hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi4 vdd 0 afe
+* setting 4: R code 7, C code 15
+Xi4 pi4 ni4 vref lpi4 lni4 hi hi hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi4 vdd 0 afe
 Rsi4 pi4 ni4 100
 Isi4 ni4 pi4 dc 0 ac 10m
-* setting 5: R code 5, C code 14
-Xi5 pi5 ni5 vref lpi5 lni5 hi lo hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi5 vdd 0 afe
+* setting 5: R code 6, C code 15
+Xi5 pi5 ni5 vref lpi5 lni5 lo hi hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi5 vdd 0 afe
 Rsi5 pi5 ni5 100
 Isi5 ni5 pi5 dc 0 ac 10m
-* setting 6: R code 4, C code 13
-Xi6 pi6 ni6 vref lpi6 lni6 lo lo hi lo hi lo hi hi lo lo lo lo lo hi hi vbnpi6 vdd 0 afe
+* setting 6: R code 5, C code 15
+Xi6 pi6 ni6 vref lpi6 lni6 hi lo hi lo hi hi hi hi lo lo lo lo lo hi hi vbnpi6 vdd 0 afe
 Rsi6 pi6 ni6 100
 Isi6 ni6 pi6 dc 0 ac 10m
-* setting 7: R code 3, C code 11
-Xi7 pi7 ni7 vref lpi7 lni7 hi hi lo lo hi hi lo hi lo lo lo lo lo hi hi vbnpi7 vdd 0 afe
+* setting 7: R code 4, C code 14
+Xi7 pi7 ni7 vref lpi7 lni7 lo lo hi lo lo hi hi hi lo lo lo lo lo hi hi vbnpi7 vdd 0 afe
 Rsi7 pi7 ni7 100
 Isi7 ni7 pi7 dc 0 ac 10m
-* setting 8: R code 3, C code 13
-Xi8 pi8 ni8 vref lpi8 lni8 hi hi lo lo hi lo hi hi lo lo lo lo lo hi hi vbnpi8 vdd 0 afe
+* setting 8: R code 3, C code 12
+Xi8 pi8 ni8 vref lpi8 lni8 hi hi lo lo lo lo hi hi lo lo lo lo lo hi hi vbnpi8 vdd 0 afe
 Rsi8 pi8 ni8 100
 Isi8 ni8 pi8 dc 0 ac 10m
 * setting 9: R code 3, C code 15

@@ -849,3 +849,13 @@ the cells of that attempt, before this issue's commit.
 - **Left:** the largest boost step of the committed table is 1.73 dB at ss, above the architecture's 1.5
   (DR5's budget; it was 1.72 before). Figures of the whole run are those of the clean-clone run named in the
   README.
+- **The doubled wire loads' delta at ff went past its row** (the run of `.ci/run` on a clean clone of
+  2a0edf7: `wire2x_delta` 0.048 UI at ff against 0.03; tt 0.0224, ss 0.0176). At wire = 2 at ff the eye
+  scan found 23 error-free codes at both setting 8 (R 3 C 13, 0.97 dB below setting 9 at ff) and setting 9
+  (R 3 C 15), and the tie rule (R6-3) rounded the band {8, 9} to the weaker boost: margin 0.1504 UI against
+  0.1984 at wire = 1 (setting 9, 24 codes); the tie this change took out of wire = 1 came back at wire = 2.
+  Fix: `bench/boost_sweep.py` keeps the setting below R 3 C 15 at least 1.4 dB weaker at ff (GUARD_FF);
+  the selection then puts R 3 C 12 there (1.52 dB below) and reshapes settings 5 to 8 (largest steps 1.73 /
+  1.29 / 1.52 dB at ss / tt / ff). `signoff sim signoff/eurus_span.toml wire2x --corner C` on a copy of
+  the tree: margins at wire = 1 / wire = 2 0.2544 / 0.2528 UI at tt (setting 7), 0.2256 / 0.2352 at ss
+  (settings 5 / 6), 0.1984 / 0.1904 at ff (setting 9 both), deltas 0.0016 / 0.0096 / 0.008 UI, met.
