@@ -119,6 +119,7 @@ own-tests: netlists
 	$(PYTHON) tests/test_tables.py
 	$(PYTHON) tests/test_datasheet_check.py
 	$(PYTHON) tests/test_sdc_rows.py
+	$(PYTHON) tests/test_regmap.py
 
 # After the run: the CPU and wall time of each bench (budget: the whole CI within 200 CPU-minutes), then the list
 # of what is not met or not built. A bench run whose CPU or wall time cannot be read fails the target. When

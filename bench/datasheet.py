@@ -262,7 +262,8 @@ def render(sheet, report, label):
         "64-step current-mode phase interpolator over two UI from bench quadrature clocks through on-die clock "
         "receivers, a limiter and c2mos, TSPC dividers and "
         "CMOS 1:4 demultiplexers (8 bits at 2 GHz), then the logic: capture, 8:32 (the word at 500 MHz), "
-        "PRBS7/PRBS31 generator and checker, the training sequencer and the registers. It is a pre-layout "
+        "PRBS7/PRBS31 generator and checker, the training sequencer, a tracking loop (a bang-bang CDR on edge "
+        "samples, CTRL.track; built in the logic only: the lane has no edge samplers yet) and the registers. It is a pre-layout "
         "design: the analog lane is schematic; the logic is routed by the stock OpenROAD flow.")
     add("")
     add("Corners: " + "; ".join(CORNER_WORDS[c] for c in CORNERS) + ".")
@@ -314,6 +315,11 @@ def render(sheet, report, label):
         "(RESULT, TRIM[0..15], the live codes) holds in the registers until the next reset or restart "
         "(`logic`, case set_held_until_reset). Its rules and its phases at the registers' reset values "
         "(`docs/reference.md`, \"Training\", which also gives the time-outs' widths):")
+    add("")
+    add("Tracking mode (CTRL.track, off at reset; `docs/reference.md`, \"Tracking\"): a bang-bang loop on the edge "
+        "samples `e` moves the edge PI's code, the data code follows it at the offset DOFF, and the eye scan and "
+        "centre step DOFF; the logic's bench trains and tracks with it at 0 and +-300 ppm (its cases track_*). "
+        "The lane and the model have no edge path yet: `e` is held at 0 there and tracking stays off.")
     add("")
     add(training_rules())
     add("")

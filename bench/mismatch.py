@@ -156,7 +156,7 @@ def run_dc(lines, ctl, wdir, name):
 ZERO_THR_MAX = 1.0e-3       # V: the zero sample's thresholds must lie within this of 0 (a symmetric circuit)
 PAD_WIDE = 0.30             # V: the wide rerun of a pad sweep that missed a crossing, +-
 LEVELS = ["ctle", "la", "afe"]                  # netlist/NAME.sp, children first
-RTL = ["rx_logic", "capture", "deser", "prbs_gen", "prbs_chk", "seq", "regs", "pi_lines"]   # as tests/logic/run.sh
+RTL = ["rx_logic", "capture", "deser", "prbs_gen", "prbs_chk", "seq", "regs", "pi_lines", "cdr"]   # as tests/logic/run.sh
 MOS_MODEL = re.compile(r"^[np]mos_\w+$", re.I)
 T_CK = 1.0 / FCLK           # 125 ps
 

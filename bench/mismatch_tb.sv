@@ -34,13 +34,19 @@ module mismatch_tb;
   logic [5:0]  dac_code;
   logic [15:0] pi_t;                   // the PI's lines: unused here (the trim does not move the PI)
   logic        pi_ni, pi_nq;
+  // the edge samples e: tied to 0 (the edge path is not built in transistors or in this bench; tracking
+  // stays off, CTRL.track at its reset value 0, and the trim reads no edge sample); the edge PI's lines
+  // and lock_err: unused here
+  logic [15:0] pe_t;
+  logic        pe_ni, pe_nq, lock_err;
   logic        iso, wck, done, cal_err, train_err;
   logic [31:0] word;
 
-  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
+  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .e(8'h00), .reg_addr(reg_addr), .reg_we(reg_we),
                 .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
-                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
-                .cal_err(cal_err), .train_err(train_err));
+                .pi_nq(pi_nq), .pe_t(pe_t), .pe_ni(pe_ni), .pe_nq(pe_nq), .dac_code(dac_code), .iso(iso),
+                .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err),
+                .lock_err(lock_err));
 
   real viso [16][64];
   real g [16];

@@ -11,10 +11,10 @@ export PLATFORM        = asap7
 export DESIGN_NAME     = rx_logic
 export DESIGN_NICKNAME = eurus_span
 
-# the logic of rtl/ (capture, deser, prbs_gen, prbs_chk, seq, regs, pi_lines; top rx_logic), read by
-# yosys-slang with SYNTHESIS defined (deser's word-clock buffer cell)
+# the logic of rtl/ (capture, deser, prbs_gen, prbs_chk, seq, regs, pi_lines, cdr; top rx_logic), read
+# by yosys-slang with SYNTHESIS defined (deser's word-clock buffer cell)
 export VERILOG_FILES = $(addprefix $(EURUS_ROOT)/rtl/,rx_logic.sv capture.sv deser.sv prbs_gen.sv \
-                         prbs_chk.sv seq.sv regs.sv pi_lines.sv)
+                         prbs_chk.sv seq.sv regs.sv pi_lines.sv cdr.sv)
 export SYNTH_HDL_FRONTEND = slang
 # No adder map: the platform's map turns every adder into a ripple chain of FAx1 cells (about 60-95 ps
 # each at the slow corner); seq's popcount, accumulate and compare then took 3.3 ns against the word

@@ -15,7 +15,8 @@ cells, then its own OpenSTA sessions on the routed layout, one corner a session.
    flow/constraint.sdc (5 % derates, propagated clocks). Each prints its worst setup and hold slack
    (every check: setup, hold, recovery, removal, the max-delay bound of rst_n), the slack of d[7:0]
    into the capture registers and of the ck2g-to-wck handover, the PI lines' earliest and latest
-   arrival after the wck edge (each line's hold and setup slack against the SDC's window of the
+   arrival after the wck edge (the 36 lines of the bank: the data PI's pi_t, pi_ni, pi_nq and the edge
+   PI's pe_t, pe_ni, pe_nq; each line's hold and setup slack against the SDC's window of the
    corner, read back to an arrival: the window's edge plus or minus the slack), and shows that the derates are in
    force twice: the derates as the session writes them back (write_sdc), and the same worst path's
    data delay with and without them (1.05 late, 0.95 early, to 0.1 %). The run folder, the flow's
@@ -57,11 +58,12 @@ puts "EURUS d_setup_ps [worst max -from [get_ports {d[*]}]]"
 puts "EURUS d_hold_ps [worst min -from [get_ports {d[*]}]]"
 puts "EURUS handover_setup_ps [worst max -from [get_clocks ck2g] -to [get_clocks wck]]"
 puts "EURUS handover_hold_ps [worst min -from [get_clocks ck2g] -to [get_clocks wck]]"
-# the PI's 18 lines: each one's latest and earliest arrival after the wck edge (ps), from its slacks
-# against the SDC's window (setup: arrival = pi_win_hi_ps - slack; hold: arrival = pi_win_lo_ps + slack)
+# the bank's 36 lines (the data PI's 18, the edge PI's 18): each one's latest and earliest arrival after the
+# wck edge (ps), from its slacks against the SDC's window (setup: arrival = pi_win_hi_ps - slack; hold:
+# arrival = pi_win_lo_ps + slack)
 set pi_late {}
 set pi_early {}
-foreach port [get_ports {pi_t[*] pi_ni pi_nq}] {
+foreach port [get_ports {pi_t[*] pi_ni pi_nq pe_t[*] pe_ni pe_nq}] {
   set name [get_full_name $port]
   set late [expr {$pi_win_hi_ps - [worst max -to $port]}]
   set early [expr {$pi_win_lo_ps + [worst min -to $port]}]
@@ -69,7 +71,7 @@ foreach port [get_ports {pi_t[*] pi_ni pi_nq}] {
   lappend pi_late $late
   lappend pi_early $early
 }
-if {[llength $pi_late] != 18} { error "found [llength $pi_late] PI lines, not 18" }
+if {[llength $pi_late] != 36} { error "found [llength $pi_late] PI lines, not 36" }
 puts "EURUS pi_early_ps [tcl::mathfunc::min {*}$pi_early]"
 puts "EURUS pi_late_ps [tcl::mathfunc::max {*}$pi_late]"
 puts "EURUS pi_win_lo_ps $pi_win_lo_ps"
@@ -165,7 +167,7 @@ def main(argv):
         print(f"handover_hold_slack_{c}_ns = {r['handover_hold_ns']:.4f}")
     # the PI lines' arrival after the wck edge at each corner, against that corner's window in the SDC
     for c, r in corners.items():
-        print(f"# {c}: the 18 PI lines arrive {r['pi_early_ns'] * 1e3:.2f} to {r['pi_late_ns'] * 1e3:.2f} ps after "
+        print(f"# {c}: the 36 PI lines arrive {r['pi_early_ns'] * 1e3:.2f} to {r['pi_late_ns'] * 1e3:.2f} ps after "
               f"the wck edge; the SDC's window {r['pi_win_lo_ns'] * 1e3:.1f} to {r['pi_win_hi_ns'] * 1e3:.1f} ps")
         print(f"pi_lines_early_{c}_ps = {r['pi_early_ns'] * 1e3:.2f}")
         print(f"pi_lines_late_{c}_ps = {r['pi_late_ns'] * 1e3:.2f}")

@@ -35,6 +35,15 @@ module lane_model (
   logic [15:0] pi_t;              // the PI's code lines from the logic (rtl/pi_lines.sv)
   logic       pi_ni, pi_nq;
   logic [5:0] pi_code;            // the code the lines carry, as the PI reads them back (for the prints)
+  // Tracking mode (rtl/cdr.sv) is not modelled: the lane has no edge samplers nor edge PI (the edge path is
+  // built neither in transistors nor here), so e is tied to 0 and the edge PI's lines and lock_err are
+  // left unused. CTRL.track stays 0 (its reset value; tb_top's CTRL writes keep bit 3 at 0), so the loop
+  // never closes and e's votes move no code.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] pe_t;              // the edge PI's lines: unused
+  logic       pe_ni, pe_nq;
+  logic       lock_err;           // the tracking loop's flag: unused (the loop stays open)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic       iso;
   logic [3:0] s180 = '0, s0 = '0;
 
@@ -50,10 +59,11 @@ module lane_model (
   demux    u_dmx (.ck2g(ck2g), .s180(s180), .s0(s0), .d(d));
 
   rx_logic u_logic (
-    .ck2g(ck2g), .rst_n(rst_n), .d(d),
+    .ck2g(ck2g), .rst_n(rst_n), .d(d), .e(8'h00),
     .reg_addr(reg_addr), .reg_we(reg_we), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni), .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso),
-    .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err)
+    .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni), .pi_nq(pi_nq),
+    .pe_t(pe_t), .pe_ni(pe_ni), .pe_nq(pe_nq), .dac_code(dac_code), .iso(iso),
+    .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err), .lock_err(lock_err)
   );
 
   real ui, dt, tclk;

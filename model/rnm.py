@@ -58,7 +58,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-RTL = ["prbs_gen", "capture", "deser", "prbs_chk", "seq", "regs", "pi_lines", "rx_logic"]
+RTL = ["prbs_gen", "capture", "deser", "prbs_chk", "seq", "regs", "pi_lines", "cdr", "rx_logic"]
 MODEL = ["far_end", "channel", "frontend", "la", "os_dac", "sampler", "pi", "demux", "lane_model", "tb_top"]
 SAMPLER_OFF_MV = 18.0       # opposite signs, at the sampler input: 3 sigma of the half-difference of the two
                             # samplers' thresholds, the part of their offsets one trim cannot remove (each

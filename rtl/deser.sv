@@ -12,6 +12,8 @@
 // The first of them comes before wbuf holds a whole word (wck rises one ck2g edge after the release,
 // wbuf loads three edges later), so under the ck2g domain's reset `word` would take an unknown wbuf.
 // sh and wbuf have no reset: data registers, each written before `word` takes it.
+// The edge samples (eq, from their own capture) take the same path beside the data (esh, ebuf, eword),
+// so eword bit i is the edge sample taken before word bit i.
 // The divider register is wck_q; wck leaves it through one buffer cell, u_wck_buf (under `SYNTHESIS`
 // an ASAP7 LVT BUFx4, the flow's library in flow/config.mk; a plain assign in simulation and lint), so
 // that the flow's SDC can create the generated word clock on a gate after the register
@@ -22,12 +24,16 @@ module deser (
   input  logic        rst_n,   // ck2g-domain reset: asynchronous assertion, synchronous release
   input  logic        wrst_n,  // wck-domain reset: asynchronous assertion, release synchronous to wck
   input  logic [7:0]  q,       // byte from capture, q[0] the earliest bit
+  input  logic [7:0]  eq,      // the edge samples' byte, eq[j] the one before q[j]
   output logic        wck,     // 500 MHz word clock: the divider register through one buffer
-  output logic [31:0] word     // the word on wck, bit 0 the earliest bit
+  output logic [31:0] word,    // the word on wck, bit 0 the earliest bit
+  output logic [31:0] eword    // the edge samples' word, bit i the one before word bit i
 );
   logic [1:0]  k;       // byte number within the word
   logic [23:0] sh;      // bytes 0..2 of the word being assembled
   logic [31:0] wbuf;    // the last whole word, ck2g domain
+  logic [23:0] esh;     // the same for the edge samples
+  logic [31:0] ebuf;
   logic        wck_q;   // the divider register (ck2g / 4)
 
   always_ff @(posedge ck2g or negedge rst_n) begin
@@ -47,6 +53,12 @@ module deser (
       2'd2: sh[23:16] <= q;
       default: wbuf   <= {q, sh};         // k = 3: the fourth byte is the latest, bits 31..24
     endcase
+    case (k)
+      2'd0: esh[7:0]   <= eq;
+      2'd1: esh[15:8]  <= eq;
+      2'd2: esh[23:16] <= eq;
+      default: ebuf    <= {eq, esh};
+    endcase
   end
 
 `ifdef SYNTHESIS
@@ -56,5 +68,6 @@ module deser (
 `endif
 
   always_ff @(posedge wck or negedge wrst_n)
-    if (!wrst_n) word <= '0; else word <= wbuf;
+    if (!wrst_n) begin word <= '0; eword <= '0; end
+    else begin word <= wbuf; eword <= ebuf; end
 endmodule

@@ -29,6 +29,12 @@ module regs (
   output logic [15:0] to_wait,
   output logic [15:0] to_scan,
   output logic [14:0] to_centre,
+  output logic        track,        // CTRL[3]
+  output logic [9:0]  kp,
+  output logic [7:0]  ki,
+  output logic [15:0] lock_words,
+  output logic        doff_we,      // a write of DOFF: seq takes doff_wv
+  output logic [5:0]  doff_wv,
   // trim codes, written by seq
   input  logic        trim_we,
   input  logic [3:0]  trim_idx,
@@ -38,6 +44,10 @@ module regs (
   input  logic        done,
   input  logic        cal_err,
   input  logic        train_err,
+  input  logic        lock_err,
+  input  logic [5:0]  doff,
+  input  logic [5:0]  ecode,
+  input  logic [12:0] integ,        // the loop's integral, 1/4096 step a word
   input  logic [3:0]  state,
   input  logic [7:0]  cause,
   input  logic [3:0]  best_set,
@@ -53,17 +63,28 @@ module regs (
   input  logic [5:0]  dac_code,
   input  logic        iso
 );
-  logic [2:0] ctrl;
+  logic [3:0] ctrl;
 
   assign sel31    = ctrl[0];
   assign invert   = ctrl[1];
   assign loopback = ctrl[2];
+  assign track    = ctrl[3];
+
+  // FREQ: the far end's bit rate against the receiver's, ppm, positive when the far end is faster (the
+  // code then ramps down). One ppm is 4.194 integral units (rtl/cdr.sv); 61/256 = 0.2383 ppm a unit.
+  logic signed [20:0] ppm;
+  assign ppm = -(($signed({{8{integ[12]}}, integ}) * 21'sd61) >>> 8);
 
   always_ff @(posedge clk) begin
     if (!srst_n) begin
       ctrl         <= '0;
       restart      <= 1'b0;
       clear        <= 1'b0;
+      doff_we      <= 1'b0;
+      doff_wv      <= 6'd16;
+      kp           <= 10'd512;
+      ki           <= 8'd16;
+      lock_words   <= 16'd1024;
       vote_words   <= 8'd12;
       offnull      <= 5'd20;
       eye_settle   <= 8'd4;
@@ -81,9 +102,10 @@ module regs (
     end else begin
       restart <= we && (addr == 6'h02) && wdata[8];
       clear   <= we && (addr == 6'h02) && wdata[9];
+      doff_we <= we && (addr == 6'h19);
       if (we) begin
         case (addr)
-          6'h02: ctrl         <= wdata[2:0];
+          6'h02: ctrl         <= wdata[3:0];
           6'h03: vote_words   <= wdata[7:0];
           6'h04: offnull      <= wdata[4:0];
           6'h05: eye_settle   <= wdata[7:0];
@@ -97,6 +119,10 @@ module regs (
           6'h0D: to_wait      <= wdata[15:0];
           6'h0E: to_scan      <= wdata[15:0];
           6'h0F: to_centre    <= wdata[14:0];
+          6'h17: kp           <= wdata[9:0];
+          6'h18: ki           <= wdata[7:0];
+          6'h19: doff_wv      <= wdata[5:0];
+          6'h1A: lock_words   <= wdata[15:0];
           default: ;
         endcase
       end
@@ -109,8 +135,8 @@ module regs (
     if (srst_n) begin
       case (addr)
         6'h00: rdata = 32'h4553_5031;
-        6'h01: rdata = {16'd0, cause, state, 1'b0, train_err, cal_err, done};
-        6'h02: rdata = {29'd0, ctrl};
+        6'h01: rdata = {16'd0, cause, state, lock_err, train_err, cal_err, done};
+        6'h02: rdata = {28'd0, ctrl};
         6'h03: rdata = {24'd0, vote_words};
         6'h04: rdata = {27'd0, offnull};
         6'h05: rdata = {24'd0, eye_settle};
@@ -131,6 +157,11 @@ module regs (
         6'h14: rdata = words;
         6'h15: rdata = {16'd0, train_words};
         6'h16: rdata = {7'd0, iso, 2'd0, dac_code, 2'd0, pi_code, 4'd0, boost};
+        6'h17: rdata = {22'd0, kp};
+        6'h18: rdata = {24'd0, ki};
+        6'h19: rdata = {18'd0, ecode, 2'd0, doff};
+        6'h1A: rdata = {16'd0, lock_words};
+        6'h1B: rdata = {{11{ppm[20]}}, ppm};
         default: if (addr[5:4] == 2'b10) rdata = {26'd0, trims[6 * addr[3:0] +: 6]};   // TRIM[s]
       endcase
     end

@@ -1,7 +1,18 @@
 // seq: the training sequencer (docs/reference.md, "Training"), one step a wck edge.
 // Two resets: rst_n asynchronous, only on the code and flag registers, which drive pins while wck is
 // stopped; srst_n synchronous on the rest, which are unknown until the first wck edge after the release.
-// The code registers (boost, pi_code, dac_code, iso) change together on one wck edge.
+// The code registers (boost, pi_code, ecode, dac_code, iso) change together on one wck edge.
+// Tracking mode (docs/reference.md, "Tracking"): with `track` set at the end of the wait for data, the
+// loop (rtl/cdr.sv) closes, holds LOCK_WORDS words, and the eye scan and centre then step the data
+// offset doff (data code = edge code + doff) instead of pi_code; tmode marks such a training. The loop
+// votes only while the data sampler sits 8 to 24 steps (a quarter to three quarters of a UI) after the
+// edge sampler (vote_en); elsewhere d does not give the bits either side of a transition and the loop
+// holds its frequency. So the tracking scan visits its 32 offsets in an order that alternates offsets
+// inside that window with offsets outside it (tpt), and counts a point only once pi_code has reached
+// it; the loop pulls back at each offset inside. pi_code,
+// the live data code, is never loaded: each word it steps at most one code toward its goal, which is
+// the scan's code with tracking off and the edge code + doff with it on; the edge code follows
+// pi_code - doff with the loop open and the loop's code with it closed, one step a word (R9-3).
 module seq (
   input  logic        clk,           // wck
   input  logic        rst_n,         // asynchronous reset of the code and flag registers
@@ -23,6 +34,11 @@ module seq (
   input  logic [15:0] to_wait,
   input  logic [15:0] to_scan,
   input  logic [14:0] to_centre,
+  input  logic        track,         // CTRL.track: the loop closes at the end of the wait for data
+  input  logic [15:0] lock_words,    // words the loop locks before the scan
+  input  logic        doff_we,       // a write of DOFF (regs)
+  input  logic [5:0]  doff_wv,
+  input  logic [5:0]  etarget,       // the loop's edge code after this word (rtl/cdr.sv)
   input  logic [95:0] trims,         // trim[s] = trims[6s+5:6s], held in regs
   // trim results written into regs
   output logic        trim_we,
@@ -32,6 +48,11 @@ module seq (
   output logic [3:0]  boost,
   output logic [5:0]  pi_code,
   output logic [5:0]  pi_next,       // pi_code's next value: the PI lines' bank takes its decode
+  output logic [5:0]  ecode,         // the edge PI's code
+  output logic [5:0]  e_next,        // ecode's next value, for the same bank
+  output logic [5:0]  doff,          // the data code's offset from the edge code
+  output logic        cdr_run,       // the loop closed
+  output logic        vote_en,       // the loop's votes count (the data sampler away from the edge)
   output logic [5:0]  dac_code,
   output logic        iso,
   // status
@@ -53,7 +74,8 @@ module seq (
     WAIT    = 4'd4, S_HOME = 4'd5, S_PT  = 4'd6, S_ANA  = 4'd7,
     C_WALK  = 4'd8, DONE   = 4'd9, FAIL  = 4'd10,
     T_REF   = 4'd11,               // added after 0..10 were in STATUS: the codes keep their meaning
-    C_NBR   = 4'd12
+    C_NBR   = 4'd12,
+    LOCK    = 4'd13                // tracking mode: the loop locks after the wait for data
   } state_t;
 
   state_t       st;
@@ -77,6 +99,28 @@ module seq (
   logic [1:0]   cph;          // centre: 0 to the first neighbour, 1 to the second, 2 to the target
   logic         nb_rfirst;    // centre: the first neighbour counted is the right one
   logic [13:0]  nb_cnt;       // centre: the errored words counted at the first neighbour
+  logic         tmode;        // a tracking-mode training: the scan and centre step doff
+
+  // the code the scan and centre step: pi_code, or doff in tracking mode
+  logic [5:0]   sc;
+  assign sc = tmode ? doff : pi_code;
+  assign cdr_run = track && tmode;
+  logic [4:0]   d_off_act;    // the data code's offset from the edge code as applied, on the 32-code ring
+  assign d_off_act = pi_code[4:0] - ecode[4:0];
+  assign vote_en = (d_off_act >= 5'd8) && (d_off_act <= 5'd24);
+  logic         arrived;      // tracking: pi_code at the edge code + doff
+  assign arrived = (pi_code == ecode + doff);
+  logic [4:0]   pidx;         // tracking scan: the point's place in tpt's order
+
+  // the tracking scan's order of the 32 offsets: 8, 0, 9, 1, .. 15, 7, then 16, 25, 17, 26, .. 22, 31, 23,
+  // 24; an offset outside 8..24 (no votes) is never next to another one, and a walk is 9 steps at most
+  function automatic logic [5:0] tpt(input logic [4:0] i);
+    if (i < 5'd16)       return i[0] ? {3'd0, i[3:1]} : 6'd8 + {3'd0, i[3:1]};
+    else if (i == 5'd31) return 6'd24;
+    else                 return i[0] ? 6'd25 + {3'd0, i[3:1]} : 6'd16 + {3'd0, i[3:1]};
+  endfunction
+  logic [5:0]   home;         // where the scan starts: code 0, or tpt(0) = 8 in tracking mode
+  assign home = tmode ? 6'd8 : 6'd0;
 
   // ---- the word's contributions
   function automatic logic [5:0] pop32(input logic [31:0] x);
@@ -211,7 +255,7 @@ module seq (
     return (diff <= 6'd32) ? diff : 6'd0 - diff;
   endfunction
   logic right_first;         // even run: the right neighbour is strictly nearer to the PI
-  assign right_first = dist64(pi_code, win_rgt) < dist64(pi_code, win_lft);
+  assign right_first = dist64(sc, win_rgt) < dist64(sc, win_lft);
 
   // centre, even run: the outer neighbours of the run s .. s + L - 1, from target = c = s + L/2 - 1
   logic [5:0] half_len, nb_left, nb_right, nbr_k;
@@ -240,6 +284,9 @@ module seq (
   logic [15:0][4:0] run_st_d;
   logic [4:0]   band_w_d, cur_w_d, best_start_d;
   logic [1:0]   cph_d;
+  logic [5:0]   sc_d, doff_d, ecode_d;
+  logic         tmode_d, doff_ld;
+  logic [4:0]   pidx_d;
 
   always_comb begin
     st_d = st; s_d = s; bitpos_d = bitpos; code_d = code; rsec_d = rsec; acc_c_d = acc_c;
@@ -252,7 +299,9 @@ module seq (
     best_set_d = best_set; best_len_d = best_len; best_start_d = best_start; target_d = target;
     train_words_d = train_words;
     trim_we_d = trim_we; trim_idx_d = trim_idx; trim_val_d = trim_val;
+    sc_d = sc; tmode_d = tmode; pidx_d = pidx; doff_ld = 1'b0;
     if (restart) begin
+      tmode_d = 1'b0;                                     // the loop opens; the codes walk from where they are
       st_d = T_BOOST; s_d = 4'd0; bitpos_d = 3'd5; code_d = 6'd0;
       wcnt_d = '0; acc_d = '0; pcnt_d = '0; cons_d = '0;
       boost_d = 4'd0; dac_code_d = 6'd32; iso_d = 1'b1;   // the PI stays; it walks home before the scan
@@ -331,21 +380,31 @@ module seq (
           WAIT: begin
             cons_d = tog ? ((cons == 8'hFF) ? cons : cons + 8'd1) : 8'd0;
             if (tog && (cons + 8'd1 >= data_words)) begin
-              st_d = S_HOME; pcnt_d = '0; wcnt_d = '0; acc_d = '0;
+              pcnt_d = '0; wcnt_d = '0; acc_d = '0;
+              if (track) begin st_d = LOCK; tmode_d = 1'b1; doff_ld = 1'b1; end   // the loop locks at offset 16
+              else       st_d = S_HOME;
             end
           end
+          // ---------------- tracking mode: the loop locks at the wait's setting
+          LOCK: if (pcnt >= lock_words) begin
+            st_d = S_HOME; pcnt_d = '0; wcnt_d = '0; acc_d = '0;
+          end
           // ---------------- eye scan
-          S_HOME: if (pi_code == 6'd0) begin
-            st_d = S_PT; s_d = 4'd0; boost_d = 4'd0; dac_code_d = trim_of(trims, 4'd0);
+          S_HOME: if (sc == home) begin
+            st_d = S_PT; pidx_d = 5'd0; s_d = 4'd0; boost_d = 4'd0; dac_code_d = trim_of(trims, 4'd0);
             okmap_d = '0; wcnt_d = '0; acc_d = '0;
           end else if (m_last) begin
-            pi_code_d = step_to(pi_code, 6'd0); wcnt_d = '0;
+            sc_d = step_to(sc, home); wcnt_d = '0;
           end
-          S_PT: if (m_last) begin                    // serpentine: even s up, odd s down
-            okmap_d[pi_code[4:0]] = (acc_n == 14'd0);
+          S_PT: if (tmode && !arrived) begin         // tracking: pi_code still walking to the point
             wcnt_d = '0; acc_d = '0;
-            if (!s[0] && pi_code != 6'd31)     pi_code_d = pi_code + 6'd1;
-            else if (s[0] && pi_code != 6'd0)  pi_code_d = pi_code - 6'd1;
+          end else if (m_last) begin                 // serpentine: even s up, odd s down
+            okmap_d[sc[4:0]] = (acc_n == 14'd0);
+            wcnt_d = '0; acc_d = '0;
+            if (tmode && !s[0] && pidx != 5'd31)      begin pidx_d = pidx + 5'd1; sc_d = tpt(pidx + 5'd1); end
+            else if (tmode && s[0] && pidx != 5'd0)   begin pidx_d = pidx - 5'd1; sc_d = tpt(pidx - 5'd1); end
+            else if (!tmode && !s[0] && sc != 6'd31)  sc_d = sc + 6'd1;
+            else if (!tmode && s[0] && sc != 6'd0)    sc_d = sc - 6'd1;
             else begin
               st_d = S_ANA; ai_d = '0; cur_d = '0; slen_d = '0; send_d = '0;
             end
@@ -363,8 +422,9 @@ module seq (
                 end else begin
                   st_d = C_WALK; pcnt_d = '0; wcnt_d = '0;
                   boost_d = nb_mid; dac_code_d = trim_of(trims, nb_mid);
+                  // the run's middle c; an odd run walks straight to it
                   target_d = win_c;
-                  if (nb_len[0]) begin                     // odd: straight to the middle
+                  if (nb_len[0]) begin
                     goal_d = win_c; cph_d = 2'd2;
                   end else begin                           // even: the nearer neighbour first
                     cph_d = 2'd0;
@@ -379,7 +439,7 @@ module seq (
             end
           end
           // ---------------- centre
-          C_WALK: if (pi_code == goal) begin
+          C_WALK: if (sc == goal) begin
             wcnt_d = '0; acc_d = '0;
             if (cph == 2'd2) begin
               st_d = DONE; done_d = 1'b1;
@@ -387,7 +447,7 @@ module seq (
               st_d = C_NBR;                          // count at this neighbour
             end
           end else if (m_last) begin
-            pi_code_d = step_to(pi_code, goal); wcnt_d = '0;
+            sc_d = step_to(sc, goal); wcnt_d = '0;
           end
           C_NBR: if (m_last) begin                   // a neighbour of an even run counted
             st_d = C_WALK; wcnt_d = '0; acc_d = '0;
@@ -398,10 +458,21 @@ module seq (
               target_d = nbr_k; goal_d = nbr_k; cph_d = 2'd2;
             end
           end
-          default: ;                                 // DONE, FAIL: hold every code
+          default:                                   // DONE, FAIL: hold every code
+            if (track && !tmode) tmode_d = 1'b1;     // tracking entered after a training
         endcase
       end
     end
+    // the codes: the scan's code to its register; pi_code one step toward its goal; the edge code
+    doff_d = doff;
+    if (tmode) doff_d = sc_d; else pi_code_d = sc_d;
+    if (doff_ld) doff_d = 6'd16;                  // half a UI: inside the window where the loop votes
+    if (doff_we) doff_d = doff_wv;
+    if (tmode) begin
+      ecode_d   = track ? etarget : ecode;
+      pi_code_d = step_to(pi_code, ecode_d + doff_d);
+    end else
+      ecode_d   = step_to(ecode, pi_code_d - doff_d);
   end
 
   always_ff @(posedge clk) begin
@@ -411,6 +482,7 @@ module seq (
       okmap <= '0; ai <= '0; cur <= '0; slen <= '0; send <= '0; run_st <= '0;
       band_lo <= '0; band_w <= '0; cur_lo <= '0; cur_w <= '0;
       goal <= '0; cph <= '0; nb_rfirst <= 1'b0; nb_cnt <= '0;
+      tmode <= 1'b0; doff <= 6'd16; pidx <= '0;
       cause <= '0; best_set <= '0; best_len <= '0; best_start <= '0; target <= '0;
       train_words <= '0;
       trim_we <= 1'b0; trim_idx <= '0; trim_val <= '0;
@@ -420,6 +492,7 @@ module seq (
       okmap <= okmap_d; ai <= ai_d; cur <= cur_d; slen <= slen_d; send <= send_d; run_st <= run_st_d;
       band_lo <= band_lo_d; band_w <= band_w_d; cur_lo <= cur_lo_d; cur_w <= cur_w_d;
       goal <= goal_d; cph <= cph_d; nb_rfirst <= nb_rfirst_d; nb_cnt <= nb_cnt_d;
+      tmode <= tmode_d; doff <= doff_d; pidx <= pidx_d;
       cause <= cause_d; best_set <= best_set_d; best_len <= best_len_d; best_start <= best_start_d;
       target <= target_d;
       train_words <= train_words_d;
@@ -428,13 +501,14 @@ module seq (
   end
 
   assign pi_next = pi_code_d;
+  assign e_next  = ecode_d;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      boost <= 4'd0; pi_code <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
+      boost <= 4'd0; pi_code <= 6'd0; ecode <= 6'd0; dac_code <= 6'd32; iso <= 1'b1;
       done <= 1'b0; cal_err <= 1'b0; train_err <= 1'b0;
     end else begin
-      boost <= boost_d; pi_code <= pi_code_d; dac_code <= dac_code_d; iso <= iso_d;
+      boost <= boost_d; pi_code <= pi_code_d; ecode <= ecode_d; dac_code <= dac_code_d; iso <= iso_d;
       done <= done_d; cal_err <= cal_err_d; train_err <= train_err_d;
     end
   end

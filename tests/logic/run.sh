@@ -26,7 +26,7 @@ report_time() {
 trap report_time EXIT
 mkdir -p "$OUT" || { echo "error: cannot make $OUT" >&2; exit 1; }
 command -v verilator >/dev/null || { echo "error: verilator is not on PATH" >&2; exit 1; }
-RTL=(rx_logic capture deser prbs_gen prbs_chk seq regs pi_lines)
+RTL=(rx_logic capture deser prbs_gen prbs_chk seq regs pi_lines cdr)
 SRC=()
 for m in "${RTL[@]}"; do
   f="$ROOT/rtl/$m.sv"

@@ -49,13 +49,17 @@ module tb;
   logic [5:0]  dac_code;
   logic [15:0] pi_t;
   logic        pi_ni, pi_nq;
-  logic        iso, wck, done, cal_err, train_err;
+  logic        iso, wck, done, cal_err, train_err, lock_err;
   logic [31:0] word;
+  logic [7:0]  e = 8'h00;          // the edge samples: 0 but in the timed stand-in's cases
+  logic [15:0] pe_t;
+  logic        pe_ni, pe_nq;
 
-  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
+  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .e(e), .reg_addr(reg_addr), .reg_we(reg_we),
                 .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
-                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
-                .cal_err(cal_err), .train_err(train_err));
+                .pi_nq(pi_nq), .pe_t(pe_t), .pe_ni(pe_ni), .pe_nq(pe_nq), .dac_code(dac_code), .iso(iso),
+                .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err),
+                .lock_err(lock_err));
 
   // ---------------------------------------------------------------------------------------------
   // the PI lines (the architecture's pi row), written here from that row and not from rtl/:
@@ -83,6 +87,11 @@ module tb;
   bit          pi_lane_ok;
   assign pi_lines = {pi_nq, pi_ni, pi_t};
   always_comb pi_lane = code_of(pi_lines, pi_lane_ok);
+  logic [17:0] pe_lines;           // the edge PI's lines, by the same law
+  logic [5:0]  pe_lane;
+  bit          pe_lane_ok;
+  assign pe_lines = {pe_nq, pe_ni, pe_t};
+  always_comb pe_lane = code_of(pe_lines, pe_lane_ok);
 
   // register addresses (docs/reference.md, "Registers")
   localparam logic [5:0] A_ID = 6'h00, A_STATUS = 6'h01, A_CTRL = 6'h02, A_VOTE = 6'h03,
@@ -90,7 +99,8 @@ module tb;
     A_BOOST_SETTLE = 6'h08, A_DATA_WORDS = 6'h09, A_STEP_WORDS = 6'h0A, A_WAIT_SET = 6'h0B,
     A_TO_TRIM = 6'h0C, A_TO_WAIT = 6'h0D, A_TO_SCAN = 6'h0E, A_TO_CENTRE = 6'h0F,
     A_RESULT = 6'h10, A_TRAINED_RUN = 6'h11, A_ERR_WORDS = 6'h12, A_ERR_BITS = 6'h13, A_WORDS = 6'h14,
-    A_TRAIN_WORDS = 6'h15, A_CODES = 6'h16, A_TRIM = 6'h20;
+    A_TRAIN_WORDS = 6'h15, A_CODES = 6'h16, A_KP = 6'h17, A_KI = 6'h18, A_DOFF = 6'h19, A_LOCK = 6'h1A,
+    A_FREQ = 6'h1B, A_TRIM = 6'h20;
 
   // ---------------------------------------------------------------------------------------------
   // checks
@@ -312,6 +322,88 @@ module tb;
   // per-case observations
   int          toggle_words_near_null, words_near_null;
 
+  // ---- the timed stand-in (the tracking cases): decisions from sampling instants on a time axis.
+  // The far end's bit n spans [T(n), T(n + 1)), T(n) = fe_ph + n fe_ui + j(n): fe_ui = t_ui (1 - ppm
+  // 1e-6) (a positive offset: the far end faster), j(n) the transition's own jitter, Gaussian-like,
+  // jit_fs rms, a function of n and the case's seed (the bench's own generator), so both samplers see the
+  // same transition. The receiver's clocks follow its PI (its ck2g is the PI's clock divided), so its
+  // decision k is taken at k t_ui + c t_ui / 32, c the code the lines carry, unwrapped (a step on the
+  // lines adds +-1; the 63 -> 0 crossing +1): the data sampler at the data code, the edge sampler at the
+  // edge code. A data decision within `closure` of a transition (half of the 32 - eye_w codes of the
+  // boost setting) errs with probability 0.3, and a DAC code more than 4 codes off its null makes it
+  // err as in the code-window stand-in; an edge decision is the far end's bit at its instant.
+  bit          timed;
+  real         t_ui;             // ps
+  real         fe_ui, fe_ph;     // ps
+  int          jit_fs;           // transition jitter rms, fs
+  int unsigned jit_seed;
+  longint      kr;               // the receiver's decision count
+  longint      dl_unw, el_unw;   // the data and edge codes as the lane sees them, unwrapped
+  logic [5:0]  dl_prev, el_prev;
+  bit          fe_buf [256];     // far-end bit n at n % 256, for n = fe_next - 256 .. fe_next - 1
+  longint      fe_next;
+  logic [30:0] fe_st;
+  bit          perr_on;          // the data decisions' phase error is recorded
+  real         perr_min, perr_max;
+  int          wrap_e_up, wrap_e_dn;   // crossings of the edge code 63 -> 0 and 0 -> 63 (lane side)
+
+  function automatic bit fe_bit(input longint n);
+    while (fe_next <= n) begin
+      fe_buf[int'(fe_next % 256)] = ref_next(fe_st, p31_tx);
+      fe_next++;
+    end
+    return fe_buf[int'(n % 256)];
+  endfunction
+
+  function automatic real fe_jit(input longint n);
+    int unsigned h;
+    longint sum;
+    h = jit_seed ^ (32'(n) * 32'h9E37_79B9);
+    if (h == 0) h = 32'h1;
+    sum = 0;
+    for (int i = 0; i < 4; i++) begin
+      h = h ^ (h << 13); h = h ^ (h >> 17); h = h ^ (h << 5);
+      sum += longint'(h & 32'hFFFF);
+    end
+    sum -= 131072;
+    return real'(sum) * real'(jit_fs) / 37837.0 / 1000.0;
+  endfunction
+
+  function automatic real fe_t(input longint n);
+    return fe_ph + real'(n) * fe_ui + fe_jit(n);
+  endfunction
+
+  // the far end's bit at receiver time t (ps); perr: t against that bit's centre (no jitter), ps
+  function automatic bit fe_sample(input real t, input real closure, output real perr);
+    longint n;
+    real t0, t1, dd;
+    n  = longint'($floor((t - fe_ph) / fe_ui));
+    t0 = fe_t(n);
+    if (t < t0) begin n--; t1 = t0; t0 = fe_t(n); end
+    else begin
+      t1 = fe_t(n + 1);
+      if (t >= t1) begin n++; t0 = t1; t1 = fe_t(n + 1); end
+    end
+    perr = t - (fe_ph + (real'(n) + 0.5) * fe_ui);
+    dd = (t - t0 < t1 - t) ? t - t0 : t1 - t;
+    if (dd < closure && (rnd() % 10) < 3) return ~fe_bit(n);
+    return fe_bit(n);
+  endfunction
+
+  function automatic void timed_on(input int ppm, input real phase_ps, input int jitter_fs);
+    timed = 1'b1;
+    t_ui = 62.5;
+    fe_ui = t_ui * (1.0 - real'(ppm) * 1.0e-6);
+    fe_ph = -8000.0 * t_ui + phase_ps;     // n stays positive over the longest case at 1500 ppm
+    jit_fs = jitter_fs;
+    jit_seed = rng ^ 32'h0BAD_5EED;
+    kr = 0; dl_unw = 0; el_unw = 0; dl_prev = 6'd0; el_prev = 6'd0;
+    fe_next = 0;
+    fe_st = tx_st;
+    perr_on = 1'b0; perr_min = 1.0e9; perr_max = -1.0e9;
+    wrap_e_up = 0; wrap_e_dn = 0;
+  endfunction
+
   function automatic bit in_eye(input int s, input int c, output bit soft_b, output int unsigned smask);
     int off;
     soft_b = 1'b0; smask = 1023;
@@ -350,6 +442,18 @@ module tb;
       return b ^ inv_tx;
     end
     if (iso_l && iso_works) sees_data = 1'b0;
+    if (sees_data && timed) begin
+      real pe;
+      b  = fe_sample(real'(kr) * t_ui + real'(dl_unw) * t_ui / 32.0,
+                     real'(32 - eye_w[boost_l]) * t_ui / 64.0, pe);
+      if (perr_on) begin
+        if (pe < perr_min) perr_min = pe;
+        if (pe > perr_max) perr_max = pe;
+      end
+      x  = int'(dac_l) * 256 - null_q[boost_l];
+      if ((x > 4 * 256 || x < -4 * 256) && (rnd() % 10) < 3) b = ~b;
+      return b ^ inv_tx;
+    end
     if (sees_data) begin
       b = ref_next(tx_st, p31_tx);
       // stuck data: the decisions hold one value whatever the PI and DAC codes
@@ -385,20 +489,41 @@ module tb;
   // the codes as the lane sees them: lag_cyc ck2g cycles (0.5 ns each) after the sequencer set them
   int          lag_cyc;
   logic [3:0]  boost_l, boost_h [8];
-  logic [5:0]  pi_l, dac_l, pi_h [8], dac_h [8];
+  logic [5:0]  pi_l, dac_l, pi_h [8], dac_h [8], pe_l, pe_h [8];
   logic        iso_l, iso_h [8];
   always @(negedge ck2g) begin
-    logic [7:0] v;
+    logic [7:0] v, ev;
     for (int i = 7; i > 0; i--) begin
       boost_h[i] = boost_h[i - 1]; pi_h[i] = pi_h[i - 1]; dac_h[i] = dac_h[i - 1]; iso_h[i] = iso_h[i - 1];
+      pe_h[i] = pe_h[i - 1];
     end
-    boost_h[0] = boost; pi_h[0] = pi_lane; dac_h[0] = dac_code; iso_h[0] = iso;
+    boost_h[0] = boost; pi_h[0] = pi_lane; dac_h[0] = dac_code; iso_h[0] = iso; pe_h[0] = pe_lane;
     boost_l = boost_h[lag_cyc]; pi_l = pi_h[lag_cyc]; dac_l = dac_h[lag_cyc]; iso_l = iso_h[lag_cyc];
+    pe_l = pe_h[lag_cyc];
+    ev = 8'h00;
     if (rst_n) begin
-      for (int j = 0; j < 8; j++) v[j] = lane_bit(j);
+      if (timed) begin
+        // the lane's codes unwrapped: each moves one step at most between two ck2g cycles
+        dl_unw += longint'($signed(6'(pi_l - dl_prev)));
+        el_unw += longint'($signed(6'(pe_l - el_prev)));
+        if (el_prev == 6'd63 && pe_l == 6'd0) wrap_e_up++;
+        if (el_prev == 6'd0 && pe_l == 6'd63) wrap_e_dn++;
+        dl_prev = pi_l; el_prev = pe_l;
+      end
+      for (int j = 0; j < 8; j++) begin
+        v[j] = lane_bit(j);
+        if (timed) begin
+          real pe;
+          bit sees;
+          sees = (src != SRC_IDLE) && (($time - t_rel) >= data_from_ps) && !(iso_l && iso_works);
+          if (sees) ev[j] = fe_sample(real'(kr) * t_ui + real'(el_unw) * t_ui / 32.0, 0.0, pe) ^ inv_tx;
+          kr++;
+        end
+      end
       if (rev_order) for (int j = 0; j < 8; j++) d[7 - j] <= v[j];
       else d <= v;
     end else d <= 8'h00;
+    e <= ev;
   end
 
   always @(negedge iso) if (rst_n) begin
@@ -431,6 +556,28 @@ module tb;
     if (ok) pi_prev = c;
   end
   always @(posedge done) if (mon_on) done_rises++;
+  // the edge PI's lines: the same law (one step, on one wck edge, a valid pattern), and at every wck
+  // edge the decode of seq's edge code
+  logic [5:0] pe_prev = 6'd0;
+  int     pe_steps = 0, pe_bad_step = 0, pe_bad_edge = 0, pe_bad_lines = 0, pe_dec_bad = 0;
+  always @(pe_lines) begin
+    logic [5:0] c, dlt;
+    bit ok;
+    c = code_of(pe_lines, ok);
+    if (mon_on) begin
+      if ($time != t_wck) pe_bad_edge++;
+      if (!ok) pe_bad_lines++;
+      else if (c != pe_prev) begin
+        dlt = c - pe_prev;
+        pe_steps++;
+        if (dlt != 6'd1 && dlt != 6'd63) pe_bad_step++;
+      end
+    end
+    if (ok) pe_prev = c;
+  end
+  always @(negedge wck) if (mon_on && rst_n) begin
+    if (pe_lines !== lines_of(dut.u_seq.ecode)) pe_dec_bad++;
+  end
 
   // the lines against seq's code register, half a word after each wck edge (both change on the edge):
   // the decode of pi_code, so the lines took the code on the edge pi_code took it; seq's register is read
@@ -525,6 +672,7 @@ module tb;
     end
     soft_edge = 1'b1; soft_lo = 1'b0; soft_hi = 1'b0; soft_mask = 1023;
     lag_cyc = 0;
+    timed = 1'b0;
     inj_on = 1'b0; inj_left = 0; inj_gap = 1000; inj_cnt = 0;
     tx_st = 31'h2A5F_3C11 ^ seed[30:0];
     if (tx_st[6:0] == 7'd0) tx_st[0] = 1'b1;
@@ -555,6 +703,7 @@ module tb;
     iso_fell = 1'b0;
     pi_prev = 6'd0; pi_steps = 0; pi_bad_step = 0; pi_bad_edge = 0; pi_bad_lines = 0; done_rises = 0;
     pi_dec_edges = 0; pi_dec_bad = 0;
+    pe_prev = 6'd0; pe_steps = 0; pe_bad_step = 0; pe_bad_edge = 0; pe_bad_lines = 0; pe_dec_bad = 0;
     nbr_clear();
     toggle_words_near_null = 0; words_near_null = 0;
     mon_on = 1'b1;
@@ -915,9 +1064,9 @@ module tb;
   // cases on the whole top
   task automatic case_registers();
     logic [31:0] v;
-    logic [5:0]  rw_a [14];
-    logic [31:0] rw_def [14];
-    logic [31:0] rw_mask [14];
+    logic [5:0]  rw_a [17];
+    logic [31:0] rw_def [17];
+    logic [31:0] rw_mask [17];
     case_begin("registers");
     cfg_row("registers");
     // while the word domain is in reset every address reads 0
@@ -932,21 +1081,30 @@ module tb;
     end
     do_reset();
     rw_a    = '{A_CTRL, A_VOTE, A_OFFNULL, A_EYE_SETTLE, A_EYE_COUNT, A_DAC_SETTLE, A_BOOST_SETTLE,
-                A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE};
-    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 0, 4096, 10000, 40960, 512};
-    rw_mask = '{32'h7, 32'hFF, 32'h1F, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hF,
-                32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h7FFF};
+                A_DATA_WORDS, A_STEP_WORDS, A_WAIT_SET, A_TO_TRIM, A_TO_WAIT, A_TO_SCAN, A_TO_CENTRE,
+                A_KP, A_KI, A_LOCK};
+    rw_def  = '{0, 12, 20, 4, 64, 2, 4, 16, 4, 0, 4096, 10000, 40960, 512, 512, 16, 1024};
+    rw_mask = '{32'hF, 32'hFF, 32'h1F, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hFF, 32'hF,
+                32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h7FFF, 32'h3FF, 32'hFF, 32'hFFFF};
     reg_read(A_ID, v);
     check(v == 32'h4553_5031, $sformatf("ID 0x%08x", v));
-    // the addresses of no register read 0: 0x17..0x1F and 0x30..0x3F
+    // the addresses of no register read 0: 0x1C..0x1F and 0x30..0x3F
     begin
       int nz;
       nz = 0;
-      for (int a = 6'h17; a < 64; a++)
+      for (int a = 6'h1C; a < 64; a++)
         if (a < 6'h20 || a >= 6'h30) begin reg_read(6'(a), v); if (v !== 32'd0) nz++; end
-      check(nz == 0, $sformatf("%0d of the 25 unmapped addresses read other than 0", nz));
+      check(nz == 0, $sformatf("%0d of the 20 unmapped addresses read other than 0", nz));
     end
-    for (int i = 0; i < 14; i++) begin
+    // tracking's read-backs at reset: DOFF 16 and the edge code, FREQ 0 (the loop has not run)
+    reg_read(A_DOFF, v);
+    check(v[5:0] == 6'd16 && v[13:8] == dut.u_seq.ecode && v[31:14] == '0 && v[7:6] == '0,
+          $sformatf("DOFF 0x%08x at reset: offset 16, the edge code", v));
+    reg_read(A_FREQ, v);
+    check(v == 32'd0, $sformatf("FREQ 0x%08x at reset (0)", v));
+    reg_read(A_STATUS, v);
+    check(v[3] == 1'b0 && lock_err === 1'b0, "lock_err clear at reset");
+    for (int i = 0; i < 17; i++) begin
       reg_read(rw_a[i], v);
       check(v == rw_def[i], $sformatf("reset value of 0x%02x: %0d, expected %0d", rw_a[i], v, rw_def[i]));
     end
@@ -956,7 +1114,7 @@ module tb;
     end
     // write and read back patterns in every writable register (the trim is running meanwhile:
     // only the settling and counting registers are rewritten, then restored)
-    for (int i = 0; i < 14; i++) begin
+    for (int i = 0; i < 17; i++) begin
       logic [31:0] pat;
       if (rw_a[i] == A_CTRL) continue;                          // CTRL below (restart, clear)
       pat = 32'hA5C3_5A3C & rw_mask[i];
@@ -972,6 +1130,15 @@ module tb;
     reg_read(A_CTRL, v);
     check(v == 32'h6, $sformatf("CTRL reads 0x%08x after writing 0x6", v));
     reg_write(A_CTRL, 32'h0000_0000);
+    // DOFF: a write reaches seq's offset, the edge code follows it one step a word (tracking off)
+    reg_write(A_DOFF, 32'hFFFF_FF05);
+    words_wait(2);
+    reg_read(A_DOFF, v);
+    check(v[5:0] == 6'd5, $sformatf("DOFF reads offset %0d after writing 5", v[5:0]));
+    words_wait(40);
+    check(dut.u_seq.ecode == 6'(dut.u_seq.pi_code - 6'd5), "the edge code follows pi_code - DOFF");
+    reg_write(A_DOFF, 32'd16);
+    words_wait(2);
     // read-only registers ignore writes
     reg_read(A_ID, v);
     reg_write(A_ID, 32'h0);
@@ -1253,6 +1420,148 @@ module tb;
     diff = 0;
     for (int i = 0; i < 37; i++) if (set1[i] !== set0[i]) diff++;
     check(diff == 0, $sformatf("the new set held 5 us after done: %0d of 37 read-backs changed", diff));
+    case_end();
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // tracking (rtl/cdr.sv; docs/reference.md, "Tracking"): the timed stand-in at the row's frequency
+  // offset (ppm), far-end phase (phase_fs) and jitter (jitter_fs rms on each transition)
+  function automatic void cfg_timed(input string row);
+    cfg_row(row);
+    timed_on(int'(cases.num(row, "ppm")), real'(cases.num(row, "phase_fs")) / 1000.0,
+             int'(cases.num(row, "jitter_fs")));
+  endfunction
+
+  // the loop's figures since the last call of perr_start: the data decisions' phase error against the
+  // far end's bit centres, peak to peak in PI steps; FREQ and the integral
+  function automatic void perr_start();
+    perr_min = 1.0e9; perr_max = -1.0e9; perr_on = 1'b1;
+  endfunction
+  function automatic real perr_pp_steps();
+    return (perr_max - perr_min) / (t_ui / 32.0);
+  endfunction
+
+  // both code lines one step a wck edge at most, a valid pattern, each the decode of its seq register
+  function automatic void check_both_lines(input string tag);
+    check(pi_bad_step == 0 && pi_bad_edge == 0 && pi_bad_lines == 0,
+          $sformatf("%s: data code: %0d moves of more than one step, %0d off a wck edge, %0d invalid (of %0d)",
+                    tag, pi_bad_step, pi_bad_edge, pi_bad_lines, pi_steps));
+    check(pe_bad_step == 0 && pe_bad_edge == 0 && pe_bad_lines == 0,
+          $sformatf("%s: edge code: %0d moves of more than one step, %0d off a wck edge, %0d invalid (of %0d)",
+                    tag, pe_bad_step, pe_bad_edge, pe_bad_lines, pe_steps));
+    check(pi_dec_bad == 0 && pe_dec_bad == 0,
+          $sformatf("%s: the lines against their codes: %0d data, %0d edge wck edges differ", tag,
+                    pi_dec_bad, pe_dec_bad));
+  endfunction
+
+  // a run of n words with the loop closed: the checker's errored bits (cleared first), lock_err, and
+  // the printed figures
+  task automatic track_run(input string tag, input int n, output int err_bits);
+    logic [31:0] v, f;
+    reg_write(A_CTRL, 32'h208);                                 // clear the counters, track stays set
+    perr_start();
+    words_wait(n);
+    perr_on = 1'b0;
+    reg_read(A_ERR_BITS, v);
+    err_bits = int'(v);
+    reg_read(A_WORDS, v);
+    check(int'(v) >= n - 4, $sformatf("%s: %0d words checked (%0d run)", tag, v, n));
+    reg_read(A_FREQ, f);
+    $display("  %s: %0d words, %0d errored bits, phase error %.2f steps pp, FREQ %0d ppm, integral %0d, lock_err %0b, edge code %0d, offset %0d",
+             tag, n, err_bits, perr_pp_steps(), $signed(f), $signed(dut.u_cdr.integ), lock_err,
+             dut.u_seq.ecode, dut.u_seq.doff);
+  endtask
+
+  // trained from reset with CTRL.track set, then `words` words: 0 errors, lock_err clear, the phase
+  // error within 3 steps pp, FREQ near the offset, and the edge code across 63 -> 0 or 0 -> 63 (the
+  // far end faster ramps the code down)
+  task automatic case_track(input string name);
+    longint t;
+    int ppm, nw, eb;
+    logic [31:0] v;
+    case_begin(name);
+    cfg_timed(name);
+    ppm = int'(cases.num(name, "ppm"));
+    nw  = int'(cases.num(name, "words"));
+    do_reset();
+    reg_write(A_CTRL, 32'h8);
+    train_wait(80000, t);
+    check(done === 1'b1 && train_err === 1'b0 && cal_err === 1'b0,
+          $sformatf("trained in tracking mode at %0d ppm (done %0b, train_err %0b, state %0d)", ppm, done,
+                    train_err, dut.state));
+    reg_read(A_RESULT, v);
+    $display("  %s: trained in %0d ns, setting %0d, offset %0d (run %0d)", name, t, v[3:0], dut.u_seq.doff, v[29:24]);
+    wrap_e_up = 0; wrap_e_dn = 0;
+    track_run(name, nw, eb);
+    check(eb == 0, $sformatf("%0d errored bits in %0d words at %0d ppm", eb, nw, ppm));
+    check(lock_err === 1'b0, "lock_err clear");
+    check(perr_pp_steps() <= 3.0, $sformatf("phase error %.2f steps pp (<= 3)", perr_pp_steps()));
+    reg_read(A_FREQ, v);
+    check($signed(v) >= ppm - 100 && $signed(v) <= ppm + 100, $sformatf("FREQ %0d ppm against %0d", $signed(v), ppm));
+    if (ppm > 0) check(wrap_e_dn > 0 && wrap_e_up == 0, $sformatf("the edge code crossed 0 -> 63 %0d times (63 -> 0: %0d)", wrap_e_dn, wrap_e_up));
+    if (ppm < 0) check(wrap_e_up > 0 && wrap_e_dn == 0, $sformatf("the edge code crossed 63 -> 0 %0d times (0 -> 63: %0d)", wrap_e_up, wrap_e_dn));
+    check_both_lines(name);
+    case_end();
+  endtask
+
+  // beyond the loop's range: training must end flagged (lock_err or train_err), never done with errors
+  // unflagged
+  task automatic case_track_beyond(input string name);
+    longint t;
+    int eb;
+    case_begin(name);
+    cfg_timed(name);
+    do_reset();
+    reg_write(A_CTRL, 32'h8);
+    train_wait(80000, t);
+    words_wait(int'(cases.num(name, "words")));
+    $display("  %s: after %0d ns done %0b, train_err %0b (cause 0x%02x), lock_err %0b, integral %0d", name, t,
+             done, train_err, dut.u_seq.cause, lock_err, $signed(dut.u_cdr.integ));
+    if (lock_err === 1'b1 || train_err === 1'b1) check(1'b1, "flagged");
+    else begin
+      track_run(name, 2000, eb);
+      check(done === 1'b1 && eb == 0, $sformatf("unflagged: done %0b with %0d errored bits in 2000 words", done, eb));
+    end
+    check_both_lines(name);
+    case_end();
+  endtask
+
+  // entry, exit and a restart while tracking: no code moves more than one step a word throughout
+  task automatic case_track_modes(input string name);
+    longint t;
+    int eb, nw;
+    logic [5:0] c0, e0;
+    case_begin(name);
+    cfg_timed(name);
+    nw = int'(cases.num(name, "words"));
+    do_reset();
+    reg_write(A_CTRL, 32'h8);
+    train_wait(80000, t);
+    check(done === 1'b1, "trained in tracking mode");
+    track_run("tracking", nw, eb);
+    check(eb == 0, $sformatf("tracking: %0d errored bits", eb));
+    // exit: the loop opens, both codes hold
+    reg_write(A_CTRL, 32'h0);
+    words_wait(2);
+    c0 = pi_lane; e0 = pe_lane;
+    words_wait(300);
+    check(pi_lane == c0 && pe_lane == e0, $sformatf("track cleared: the codes hold (%0d, %0d -> %0d, %0d)", c0, e0,
+                                                    pi_lane, pe_lane));
+    // entry at done: the accumulator takes the live edge code, the loop pulls in again
+    reg_write(A_CTRL, 32'h8);
+    words_wait(3000);
+    track_run("re-entered", nw, eb);
+    check(eb == 0 && lock_err === 1'b0, $sformatf("re-entered: %0d errored bits, lock_err %0b", eb, lock_err));
+    // a restart while tracking: the trim with the loop open, then the loop closes again after the wait
+    reg_write(A_CTRL, 32'h108);
+    t_rel = $time; nbr_clear();
+    words_wait(4);
+    check(done === 1'b0 && iso === 1'b1, "restart clears done and isolates the input");
+    train_wait(80000, t);
+    check(done === 1'b1 && train_err === 1'b0, $sformatf("trained again after the restart (state %0d)", dut.state));
+    track_run("after restart", nw, eb);
+    check(eb == 0 && lock_err === 1'b0, $sformatf("after restart: %0d errored bits, lock_err %0b", eb, lock_err));
+    check_both_lines(name);
     case_end();
   endtask
 
@@ -1540,6 +1849,14 @@ module tb;
     train_wait(60000, t);
     check_trained("after restart", t, 1'b0);
     case_end();
+
+    // tracking
+    case_track("track_0ppm");
+    case_track("track_plus_300ppm");
+    case_track("track_minus_300ppm");
+    case_track_beyond("track_plus_1500ppm");
+    case_track_beyond("track_minus_1500ppm");
+    case_track_modes("track_entry_exit_restart");
 
     // the top's PI lines over every case above: each of the 64 codes carried, and the decode of
     // pi_code at every wck edge (each case's own count is checked in its training checks)

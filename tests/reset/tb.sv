@@ -7,8 +7,8 @@
 // From the reset's assertion on, a sample is taken sample_delay_ps after every edge of ck2g and of
 // wck (both rising and falling; the wck edges fall on ck2g's rising edges, so one sample serves
 // both), through the release and run_wck_cycles word-clock cycles of training. Each sample checks
-//  - every output of rx_logic (boost, the PI lines pi_t, pi_ni and pi_nq, dac_code, iso, wck, word, done,
-//    cal_err, train_err),
+//  - every output of rx_logic (boost, the PI lines pi_t, pi_ni and pi_nq, the edge PI's lines pe_t,
+//    pe_ni and pe_nq, dac_code, iso, wck, word, done, cal_err, train_err, lock_err),
 //  - reg_rdata at each of the 64 register addresses, read through the register port (reg_addr set,
 //    reg_rdata read 1 ps later; reg_we stays 0): 0 while the word domain is in reset,
 //  - every flip-flop but the deliberately reset-free data registers, by hierarchical name: those
@@ -39,6 +39,11 @@ module tb;
   // first at time 0: full-swing CMOS levels whatever the pads carry, never x, so any x inside is the
   // logic's own. Random bytes toggle every word, so the training runs past the trim into the scan.
   logic [7:0]  d = 8'h00;
+  // e: the edge samples, captured with d; a fresh random byte on the same falling edges from the same
+  // seeded generator (drawn after d's byte on each edge), for the same reason. The training runs with
+  // CTRL.track at its reset value 0, so the loop stays open, but e's path (capture, deser, cdr's phase
+  // detector) is clocked and sampled all the same.
+  logic [7:0]  e = 8'h00;
   // reg_addr: 0 (ID) between the samples' sweeps of the 64 addresses.
   logic [5:0]  reg_addr = 6'd0;
   // reg_we: 0 throughout (and reg_wdata 0): the reset values train the lane with no register write
@@ -49,14 +54,15 @@ module tb;
   logic [31:0] reg_rdata, word;
   logic [3:0]  boost;
   logic [5:0]  dac_code;
-  logic [15:0] pi_t;
-  logic        pi_ni, pi_nq;
-  logic        iso, wck, done, cal_err, train_err;
+  logic [15:0] pi_t, pe_t;
+  logic        pi_ni, pi_nq, pe_ni, pe_nq;
+  logic        iso, wck, done, cal_err, train_err, lock_err;
 
-  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .reg_addr(reg_addr), .reg_we(reg_we),
+  rx_logic dut (.ck2g(ck2g), .rst_n(rst_n), .d(d), .e(e), .reg_addr(reg_addr), .reg_we(reg_we),
                 .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .boost(boost), .pi_t(pi_t), .pi_ni(pi_ni),
-                .pi_nq(pi_nq), .dac_code(dac_code), .iso(iso), .wck(wck), .word(word), .done(done),
-                .cal_err(cal_err), .train_err(train_err));
+                .pi_nq(pi_nq), .pe_t(pe_t), .pe_ni(pe_ni), .pe_nq(pe_nq), .dac_code(dac_code), .iso(iso),
+                .wck(wck), .word(word), .done(done), .cal_err(cal_err), .train_err(train_err),
+                .lock_err(lock_err));
 
   // ---- checks
   localparam int MAXW = 256;              // widest signal sampled (run.py checks the flops' widths)
@@ -118,6 +124,9 @@ module tb;
     `CHK("pi_t", pi_t)
     `CHK("pi_ni", pi_ni)
     `CHK("pi_nq", pi_nq)
+    `CHK("pe_t", pe_t)
+    `CHK("pe_ni", pe_ni)
+    `CHK("pe_nq", pe_nq)
     `CHK("dac_code", dac_code)
     `CHK("iso", iso)
     `CHK("wck", wck)
@@ -125,6 +134,7 @@ module tb;
     `CHK("done", done)
     `CHK("cal_err", cal_err)
     `CHK("train_err", train_err)
+    `CHK("lock_err", lock_err)
     sample_flops();
     for (int a = 0; a < 64; a++) begin
       reg_addr = 6'(a);
@@ -203,11 +213,12 @@ module tb;
     if (bench_err) $finish;
     rng = seed;
     d = rnd8();
+    e = rnd8();
     $display("reset bench: ck2g %0d ps; rst_n falls at %0d ps, rises %0d ck2g cycles later; %0d wck cycles after; a sample %0d ps after each ck2g and wck edge; seed %0d",
              period_ps, assert_ps, hold_ck2g, run_wck, sdly_ps, seed);
     fork
       forever #(period_ps / 2) ck2g = ~ck2g;
-      forever begin @(negedge ck2g); d = rnd8(); end
+      forever begin @(negedge ck2g); d = rnd8(); e = rnd8(); end
       begin
         #(assert_ps);
         armed = 1'b1;

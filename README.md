@@ -33,7 +33,9 @@ sign-off run (`make datasheet`).
  rx_logic (rtl/): capture (posedge ck2g) -> deser 8:32 -> word[31:0], wck 500 MHz -> prbs_chk (PRBS7/31)
                   seq: trim 16 settings (iso = 1) -> wait for data -> 16 x 32 eye scan (ring) -> centre -> done
                   regs: trim codes, trained setting and PI code, status, counters, flags -> boost, dac_code, iso
-                  pi_lines: seq's next PI code decoded to 18 lines, one bank on wck -> pi_t[15:0], pi_ni, pi_nq
+                  pi_lines: seq's next data and edge PI codes decoded to 18 lines each, one bank on wck
+                            -> pi_t[15:0], pi_ni, pi_nq; pe_t[15:0], pe_ni, pe_nq
+                  cdr (CTRL.track): edge samples e[7:0] -> bang-bang detector, loop filter -> the edge code
  model/ (SystemVerilog, Verilator): far end, channel, front end, LA, os_dac, samplers, PI and clocks, demux
                   around rx_logic unchanged; parameters from block runs of the cells at the corner
 ```
@@ -42,21 +44,20 @@ sign-off run (`make datasheet`).
 |---|---|
 | `cells/NAME.sch` | the fourteen leaf cells, xschem schematics (a comment beside each device gives the reason for its size); `cells/sym/` the two device symbols |
 | `netlist/` | the hand-written levels above: `ctle`, `la`, `afe`, `clkgen`, `slice`, `rx_lane`; `boost_table.txt` (16 boost settings to R and C codes); the one written bit order is in `slice.sp` |
-| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `pi_lines`, `rx_logic` (the register map, the training sequence, its rules and timing are in `docs/reference.md`) |
+| `rtl/` | the logic, one module a file: `capture`, `deser`, `prbs_gen`, `prbs_chk`, `seq`, `regs`, `pi_lines`, `cdr`, `rx_logic` (the register map, the training sequence, tracking mode, their rules and timing are in `docs/reference.md`) |
 | `flow/` | the logic through the stock OpenROAD flow on ASAP7 cells: `config.mk`, `constraint.sdc` (clocks, the d[7:0] input delays from the lane's measured window, the PI lines' 25 ps window after the wck edge at each corner, the 5 % derate), `post_cts.tcl`, and `flow.py`, the bench `flow` (the flow, then its own OpenSTA session at each corner on the routed database, the DRC count, `docs/flow_layout.png`); `place.py`, the bench `place` (the same flow up to placement on one core, then an OpenSTA session a corner on the placed database: the setup slack that the layout's planted fault fails, R7-1); `flowlib.py`, what both share; `make flow` and `make place` run them alone |
 | `model/` | the real-number model (`far_end`, `channel`, `frontend`, `la`, `os_dac`, `sampler`, `pi`, `demux`, `lane_model`, `tb_top`, `rnm_pkg`), its runner `rnm.py`, the block runs `blocks.py`, and `run.py`, the one script of the `model`, `lane`, `afe_short`, `wire2x` and `lane20` benches |
 | `channel/` | the long and short channels as RLGC ladders (`ladder.py` writes `long.sp` and `short.sp`), and their bench `check.py` |
 | `bench/` | block decks (`rx_ac`, `la`, `slice`, `div`, `pi`, `pi_step`, `clkgen`) and their post-processors; `clocks.sp`, the bench clocks written once; `reference.sp`, the bench reference voltage into the bias cell written once (with the operating point's method the bias loop needs); `headroom.py`, the bench `headroom` (the worst Vds - Vdsat of every tail and input pair of the CTLE and the LA at their operating points on the lane's bias, and of the clock path's receivers, PI and limiter over whole clock periods); `benchlib.py`, the benches' shared Python; `cpu_report.py`, the CPU table of `make test`; `sweep.py`, the tt sweep that chose the first lane's codes (a design aid, never the signed-off codes); `boost_sweep.py`, the sweep of the CTLE's 256 (R, C) pairs at three corners that generates `netlist/boost_table.txt` (a design aid); `mismatch.py` and `mismatch_tb.sv`, the bench `mismatch` (100 seeded samples, the RTL's own trim under Verilator); `sampler_sens.py`, each sampler device's threshold shift under mismatch (a design aid that chose the sampler's tail and latch); `crossed.py`, the block benches at the crossed corners, run once outside CI, which writes `docs/crossed-corners.md`; `clocks_10g.sp`, the 10 GHz bench clocks of the 20 Gb/s stretch (`lane20`), the levels of `clocks.sp`; `datasheet.py`, which writes `docs/datasheet.md` from a whole sign-off run (`make datasheet`); `ngspice_cpu.sp`, included last by each block deck so that its run prints its own CPU time (this ngspice prints only elapsed time); `standin/`, the ideal stand-in of each leaf |
-| `tests/` | `test_compare.py` (the bit comparison), `test_tables.py` (the hand-written decks `rx_ac.sp` and `la.sp` carry the boost table's codes), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
+| `tests/` | `test_compare.py` (the bit comparison), `test_tables.py` (the hand-written decks `rx_ac.sp` and `la.sp` carry the boost table's codes), `test_regmap.py` (the reference manual's register map against `rtl/regs.sv`'s decode), `logic/` (the logic's self-checking Verilator bench), `faults/` (planted bugs, each a patch that signoff applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the list of what is not met or not built |
 | `docs/` | `datasheet.md` (generated by `make datasheet` from a whole sign-off run: ports, supplies, register map, training, the trained code sets of both channels, eyes, return loss, boost, offsets, margin, power by block, the doubled wire loads, 20 Gb/s, the routed logic); `review.md` (the design-review faults and the runs that cover them), `failures.md` (design failures met: cause and fix), `reference.md` (the logic's reference manual: clocks and resets, the register map, the training sequence, its rules and timing), `plan.md`, `crossed-corners.md` (the crossed corners, generated by `bench/crossed.py`), `recorded/` (the outputs of `make lane20` and `make lane-wire2x`, run outside CI), `wire2x.md` (how the doubled wire loads move the eye, the return loss and the margin), plots |
 
 ## Results
 
 The datasheet, `docs/datasheet.md`, generated by `make datasheet` from the whole sign-off run of `.ci/run` on a clean
-clone of 9251de5 (sign-off OPEN, every failure on `signoff/pending`; 13 of 14 planted faults caught, the
-fourteenth, `ctle_band_limit_4f`, on `signoff/pending` while the design itself misses its row at ff; every
-figure as in the first clean-clone run of the same code, on 5804f72), holds every figure with its bench,
+clone of 6c7c66b (sign-off OPEN: 63 of 64 spec items met, the one missed, `wire2x_delta` at ff, on
+`signoff/pending`; 14 of 14 planted faults caught), holds every figure with its bench,
 corner and kind (ports, register map, training, the trained code sets, the clock path, power by block); the
 figures below are that run's. Each figure here names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on this tree (the run `make test` makes repeats them, and prints them; see the last CI output), on the
@@ -67,30 +68,30 @@ the real-number model, every other figure comes from transistors.
 | row | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|---|
 | PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
-| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 7, 35, 32 | 6, 34, 32 | 10, 35, 32 | – | `lane` |
-| eye at the sampler input, long | height, width | 250.4 mV, 0.864 UI | 207.7 mV, 0.856 UI | 255.7 mV, 0.884 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
+| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 5, 37, 32 | 5, 35, 32 | 9, 36, 32 | – | `lane` |
+| eye at the sampler input, long | height, width | 254.0 mV, 0.860 UI | 217.4 mV, 0.860 UI | 265.9 mV, 0.876 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
 | the same, every wire load doubled (stretch; outside CI, `make lane-wire2x` on d7c9484, recorded in `docs/recorded/lane_wire2x_ss.txt`) | height, width; errors / bits | – | 216.7 mV, 0.852 UI; 0 / 532 | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
-| energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's; the clock path's with its clock receivers, PI, limiter, c2mos and dividers), and the power the four bench clock sources deliver behind their 50 ohm into the clock receivers' terminations; the bench reference voltage drives a gate | 0.3809 | 0.3028 | 0.5077 | ≤ 1.2 (tt); ≤ 0.40 (tt, issue "The clock path rebuilt") | `lane` |
-| the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2846 / 0.0796 / 0.0066 / 0.0101 | 0.2242 / 0.0639 / 0.0055 / 0.0092 | 0.3804 / 0.1077 / 0.0083 / 0.0113 | – | `lane` |
-| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 1.09 % (-1.09) | 2.09 % (-2.09) | 1.08 % (-1.08) | ≤ 20 % | `lane` |
-| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.25 (+1.25) | 1.50 (+1.50) | 0.40 (+0.40) | ≤ 20 % | `lane` |
-| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.84 | 1.26 | 1.16 | ≤ 3.906 (2 PI steps) | `lane` |
-| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.05, +0.19, -0.50 | +0.04, +0.12, 0.00 | +0.07, +0.13, -0.75 | – | `lane` |
-| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | 277.8 mV, 0.900 UI | 269.4 mV, 0.876 UI | 280.6 mV, 0.908 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
+| energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's; the clock path's with its clock receivers, PI, limiter, c2mos and dividers), and the power the four bench clock sources deliver behind their 50 ohm into the clock receivers' terminations; the bench reference voltage drives a gate | 0.3816 | 0.3031 | 0.5085 | ≤ 1.2 (tt); ≤ 0.40 (tt, issue "The clock path rebuilt") | `lane` |
+| the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2851 / 0.0798 / 0.0066 / 0.0101 | 0.2244 / 0.0640 / 0.0055 / 0.0092 | 0.3810 / 0.1079 / 0.0083 / 0.0113 | – | `lane` |
+| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 0.47 % (-0.47) | 2.17 % (-2.17) | 0.54 % (-0.54) | ≤ 20 % | `lane` |
+| the same at the CTLE output, before the LA limits (project) | % (signed) | 2.13 (+2.13) | 1.64 (+1.64) | 0.60 (+0.60) | ≤ 20 % | `lane` |
+| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 0.79 | 1.60 | 1.24 | ≤ 3.906 (2 PI steps) | `lane` |
+| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.17, +0.18, -0.25 | -0.03, +0.12, -0.25 | +0.00, +0.21, -0.75 | – | `lane` |
+| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | 270.2 mV, 0.884 UI | 264.5 mV, 0.860 UI | 284.9 mV, 0.916 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
 | the samplers on the short channel (project) | bits in error / bits compared | 0 / 542 | 0 / 542 | 0 / 542 | 0; ≥ 508 | `afe_short` |
-| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | 0.06 % (-0.06) | 1.02 % (-1.02) | 0.01 % (-0.01) | ≤ 20 % | `afe_short` |
+| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | 1.24 % (+1.24) | 0.93 % (-0.93) | 0.01 % (-0.01) | ≤ 20 % | `afe_short` |
 | offset at the pad after the RTL's trim, worst of 100 samples, settings 0 and 15, both samplers | mV | 8.74 | | | ≤ 12 | `mismatch` |
 | the same per sampler (0 / 180 deg); per setting (0 / 15) | mV | 8.74 / 7.43; 1.44 / 8.74 | | | – (DR7, DR2) | `mismatch` |
 | offset at the pad before trim (stretch, reported) | mV | 34.19 | | | – | `mismatch` |
 | the DAC's step at the pad, setting 0 / 15 (median; worst) | mV | 0.551 / 3.549 (0.793 / 4.500) | | | – (DR2's fix: ≤ 4 at 15) | `mismatch` |
 | searches ended at a range end; samples with `cal_err` | count | 0; 0 | | | – (DR2) | `mismatch` |
-| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.234 | 0.235 | **0.149** | ≥ 0.15 | `model` |
-| timing margin, every wire load doubled (stretch) | UI | 0.234 | 0.224 | 0.154 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
-| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ff, `wire2x_delta_ff`) (signed) | UI | 0.000 (+0.000) | 0.011 (-0.011) | 0.005 (+0.005) | ≤ 0.03 | `wire2x` |
-| training time from reset (model), long / short | µs | 82.44 / 81.85 | 81.97 / 81.83 | 81.97 / 82.37 | ≤ 100 | `model` |
+| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.229 | 0.229 | 0.198 | ≥ 0.15 | `model` |
+| timing margin, every wire load doubled (stretch) | UI | 0.251 | 0.246 | 0.150 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
+| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ss, `wire2x_delta_ss`) (signed) | UI | 0.022 (+0.022) | 0.018 (+0.018) | **0.048** (-0.048) | ≤ 0.03 | `wire2x` |
+| training time from reset (model), long / short | µs | 82.41 / 82.37 | 82.44 / 82.35 | 82.42 / 82.40 | ≤ 100 | `model` |
 | offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
 | model assertions | failures | 0 | 0 | 0 | 0 | `model` |
-| trained codes, short channel (model) | setting, PI code, DAC code | 1, 16, 32 | 0, 14, 32 | 4, 17, 32 | – | `model` |
+| trained codes, short channel (model) | setting, PI code, DAC code | 0, 17, 32 | 0, 14, 32 | 3, 17, 32 | – | `model` |
 | TRIM[0..15] read back from the registers, long and short channel (model) | codes | all 32 | all 32 | all 32 | – | `model` (the model's cases carry no input offset; the mismatch run trims real ones) |
 | the logic's self-checking bench (the trained set held after `done` until the next reset among its cases) | failures / checks | 0 / 2528 | | | 0 | `logic` |
 | the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 6,682,346 | | | 0 | `reset` |
@@ -100,13 +101,13 @@ the real-number model, every other figure comes from transistors.
 | routing and antenna violations left; standard cells | count | 0; 7728 | | | 0 | `flow` |
 | PRBS7 at 20 Gb/s, long channel, at the demultiplexer outputs (stretch; outside CI: `make lane20` on d7c9484, recorded in `docs/recorded/lane20_tt.txt`) | bits in error / compared | 0 / 533 | | | 0; ≥ 508 | `lane20` |
 | leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.1 | -5.4 / +0.1 | -2.8 / -0.4 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
+| d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.2 | -5.4 / +0.1 | -2.9 / -0.4 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
 | far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.0324 | 0.0003 | 0.0712 | ≤ 5 | `lane` |
-| return loss 0.1-8 GHz | worst dB | -13.63 | -11.24 | -14.33 | ≤ −10 | `rx_ac` |
-| the same, every wire load doubled (stretch) | worst dB | -13.62 | -11.23 | -14.32 | ≤ −10 | `rx_ac` at wire = 2 |
-| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 0.47 / 15.79 | -0.17 / 14.28 | 0.38 / 14.36 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
-| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 19.4 | 16.7 | 22.4 | budget ≤ 20 (the architecture's, set for ss; no row) | `rx_ac` |
-| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | -125.1 | -85.8 | -144.5 | ≤ −52 | `rx_ac` |
+| return loss 0.1-8 GHz | worst dB | -13.63 | -11.24 | -14.32 | ≤ −10 | `rx_ac` |
+| the same, every wire load doubled (stretch) | worst dB | -13.61 | -11.23 | -14.31 | ≤ −10 | `rx_ac` at wire = 2 |
+| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 1.13 / 15.70 | 0.39 / 14.21 | 0.93 / 14.24 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
+| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 19.7 | 16.9 | 22.7 | budget ≤ 20 (the architecture's, set for ss; no row) | `rx_ac` |
+| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | -124.5 | -85.2 | -144.0 | ≤ −52 | `rx_ac` |
 | channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `channel` |
 | channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `channel` |
 | channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `channel` |
@@ -114,7 +115,7 @@ the real-number model, every other figure comes from transistors.
 | LA bandwidth (project) | GHz | 28.0 | 26.4 | 31.9 | ≥ 20 | `la` |
 | LA swing (project) | mVppd | 309 | 296 | 325 | 250-350 | `la` |
 | headroom: the worst Vds − Vdsat of the tails and input pairs at their operating points (project, R4-1, R4-2, R6-1): CTLE / LA / clock path (receivers, PI, limiter over whole clock periods) | mV | 144.0 / 117.8 / 65.4 | 108.7 / 74.5 / 60.5 | 176.2 / 153.5 / 58.6 | ≥ 50 | `headroom` |
-| offset DAC step at the LA input, CTLE as its load | mV | 1.067 | 0.972 | 1.174 | – | `la` |
+| offset DAC step at the LA input, CTLE as its load | mV | 1.098 | 1.026 | 1.161 | – | `la` |
 | slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
 | demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
 | PI INL over 64 codes (project, DR5) | steps | 0.163 | 0.377 | 0.244 | ≤ 0.5 | `pi` |
@@ -122,16 +123,21 @@ the real-number model, every other figure comes from transistors.
 | sampler clock duty, skew (project, DR5) | % from 50, ps | 0.29, 0.12 | 0.38, 0.07 | 0.46, 0.21 | ≤ 1.2, ≤ 1.5 | `pi` |
 | PI code stepped across the quadrant wraps and jumped 16 codes up, the 18 lines skewed by the SDC's 25 ps (project, second review case 3, R6-6, R7-5) | shortest ck pulse, ps; divider miscounts | 61.61; 0 | 61.22; 0 | 61.15; 0 | ≥ 57; 0 | `pi_step` |
 
-Figures in bold miss their limit and stand on `signoff/pending` with their reasons: the timing margin at
-ff, 0.149 UI. The rebuilt clock path (issue "The clock path rebuilt": clock receivers behind 50 ohm, a PI
-of fixed pairs with its decode in the logic, a three-stage limiter ahead of c2mos) met the PI's INL, the
-clock path's headroom and the code-step rows at every corner, but at ff training now keeps boost setting 10
-after a tie with setting 11 at 23 error-free codes of the eye scan, where it kept 11 before (0.162 UI); with
-setting 11 (a diagnostic with the tie rounded the other way) the margin is 0.136 UI, its trained instant 2 ps
-late of the eyes' 1e-12 centres: where the scan's 1.95 ps grid puts the centre decides it
-(`docs/failures.md`, "The clock path rebuilt"). Training's tie rule
-(issue "CI within its time", R6-3) took the margin at ff with doubled wire loads from 0.109 to 0.157 UI and
-moved no other figure. The
+Figures in bold miss their limit and stand on `signoff/pending` with their reasons: in the run on 6c7c66b,
+the doubled wire loads' delta at ff, 0.048 UI against 0.03 (`wire2x_delta`; tt 0.022 and ss 0.018 meet).
+The rebuilt clock path had left the timing margin at ff at 0.149 UI (the run on 9251de5), training keeping
+boost setting 10 after a tie with setting 11 at 23 error-free codes of the eye scan (`docs/failures.md`,
+"The clock path rebuilt"). The cause was the CTLE at ff: with on-die R and C 20 % low its zeros sat too
+high for the 180 fF C bank, and the long channel's pulse lost height while the noise did not. The C bank
+went to 225 fF and `netlist/boost_table.txt` was reselected holding R 3 C 15, and the margin at ff is
+0.198 UI in the run on 6c7c66b, met (`docs/failures.md`, "The margin at ff (attempt 2 of the ff margin: the
+CTLE's C bank)"). The tie came back with the doubled wire loads: in the run on 6c7c66b training at ff keeps
+setting 9 (R 3 C 15) at wire = 1, margin 0.198 UI, but setting 8 (R 3 C 13) at wire = 2, margin 0.150 UI,
+where the two settings tie at 23 error-free codes and the tie rule (R6-3) rounds the band {8, 9} to the
+weaker boost (same section). Both margins meet the 0.15 UI row, but their difference does not meet the
+delta's 0.03; attempt 1 of this miss, not mended. The planted fault `wire2x_margin_low` cannot be caught
+at a corner where the design misses the row, so it is now aimed at ss (row `wire2x_delta_ss`, 0.018 there
+in the run on 6c7c66b) in place of `wire2x_delta_ff`. The
 mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
 estimated from its input pair: the sampler's tail went to 8 fins and its latch NMOS to 16 (21.7 -> 11.9
 mV after trim, three recorded attempts), and the model's cases now carry ±18.0 mV sampler offsets (3
@@ -165,79 +171,84 @@ the OpenROAD flow scripts under `$FLOW_HOME` and Yosys, the ASAP7 kit under `$PD
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench run's CPU and wall time and their sums, the planted faults' reruns included, and
 compares the datasheet with the run. The whole CI is meant to stay within 200 CPU-minutes and 30 minutes
-on 8 cores. The run of `.ci/run` on a clean clone of 9251de5 (the rebuilt clock path) took 31.1 minutes
-on 8 cores and 193.9 CPU-minutes of user and system time (`time`), 192.9 of them in bench runs (the ledger
-below): within the 200 CPU-minutes, over the 30 minutes, and 37.5 CPU-minutes over the run on ab716f7
-(156.4 and 22.6) that the issue before it left; R5-1 stays open in part on `signoff/pending`. Every bench starts
+on 8 cores. The run of `.ci/run` on a clean clone of 6c7c66b (the CTLE's 225 fF C bank) took 150.7
+CPU-minutes of user and system time (`time`), 150.0 of them in bench runs (the ledger below), and 28.4
+minutes on 8 cores (its log's first to last write; signoff's stages 28.3 of them): within the 200
+CPU-minutes and the 30 minutes; 5.7 CPU-minutes under and 5.8 minutes over the run on ab716f7 (156.4 and
+22.6) that issue "CI within its time" left; 43.2 CPU-minutes and 2.7 minutes under the run on 9251de5
+(193.9 and 31.1); R5-1 stays open in part on `signoff/pending`. Every bench starts
 one process at a time but the flow, which keeps its threads. `.ci/run` installs the Python packages (`requirements.txt`) and the Debian packages the build
 uses, then calls `make test`.
 
 ### The ledger of CI's time (R5-1, R6-5)
 
-Every bench run and planted fault's rerun of the run of `.ci/run` on a clean clone of 9251de5 (issue "The
-clock path rebuilt"; empty HOME, 8 cores, nothing else running; sign-off OPEN, 62 of 64 spec items and 13 of
-14 faults, every failure on `signoff/pending`; its only failing step the datasheet check of the datasheet
-committed before it, 92 differences of 565, which the datasheet regenerated from that run, 3cd19c4, meets
-with 0 of 637), from `python3 bench/cpu_report.py RUN --ledger`: CPU minutes summed over the corners a bench
+Every bench run and planted fault's rerun of the run of `.ci/run` on a clean clone of 6c7c66b (issue "The
+clock path rebuilt", the CTLE's 225 fF C bank; empty HOME, 8 cores; sign-off OPEN, 63 of 64 spec items and 14
+of 14 faults, its one failing item, `wire2x_delta`, on `signoff/pending`; its only failing step the datasheet
+check of the datasheet committed before it, 76 differences of 637, which the datasheet regenerated from that
+run, 65918f8, meets with 0 of 637), from `python3 bench/cpu_report.py RUN --ledger`: CPU minutes summed over the corners a bench
 ran at (each run's own CPU: the command's children, or ngspice's CPU ticks for a block deck), the processes
 or threads it starts at once, and the longest single run's wall minutes (signoff runs the benches side by
 side, so a run's wall time includes its waits for cores).
 
 | bench, or planted fault: its rerun | runs at | processes or threads at once | CPU min | longest run, wall min |
 |---|---|---|---|---|
-| afe_short | ff, ss, tt | 1 | 27.0 | 12.1 |
+| afe_short | ff, ss, tt | 1 | 21.5 | 11.2 |
 | channel | tt | 1 | 0.0 | 0.0 |
-| clkgen | ff, ss, tt | 1 | 0.6 | 0.2 |
-| div | ff, ss, tt | 1 | 0.3 | 0.1 |
-| flow | tt | 8 | 40.4 | 14.2 |
-| headroom | ff, ss, tt | 1 | 0.8 | 0.5 |
-| la | ff, ss, tt | 1 | 0.4 | 0.2 |
-| lane | ff, ss, ss_wire_2, tt | 1 | 30.7 | 14.4 |
-| logic | tt | 1 | 0.7 | 0.7 |
-| mismatch | tt | 1 | 14.5 | 18.4 |
-| model | ff, ss, tt | 1 | 9.4 | 3.5 |
-| pi | ff, ss, tt | 1 | 7.0 | 2.6 |
-| pi_step | ff, ss, tt | 1 | 13.2 | 4.6 |
-| place | tt | 1 | 2.7 | 2.7 |
-| reset | tt | 1 | 0.2 | 0.2 |
-| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 1 | 1.1 | 0.5 |
-| slice | ff, ss, tt | 1 | 3.7 | 2.2 |
-| wire2x | ff, ss, tt | 1 | 17.4 | 9.0 |
-| fault bias_la_reference_at_old_density: la | ff, ss, tt | 1 | 0.3 | 0.1 |
-| fault ckrx_cap_in_af: pi | ff, ss, tt | 1 | 6.5 | 2.4 |
-| fault ctle_band_limit_4f: model | ff | 1 | 3.4 | 3.4 |
-| fault flow_rst_max_delay_in_ns: place | tt | 1 | 2.3 | 2.3 |
-| fault logic_capture_reversed_order: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_centre_rounds_down: logic | tt | 1 | 0.6 | 0.7 |
-| fault logic_chk_stuck_passes: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_offnull_one_way_down: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_ring_as_line: logic | tt | 1 | 0.6 | 0.6 |
-| fault logic_seq_no_cal_err: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_trim_no_refinement: logic | tt | 1 | 0.6 | 0.6 |
-| fault reset_timeout_no_reset: reset | tt | 1 | 0.2 | 0.2 |
+| clkgen | ff, ss, tt | 1 | 0.5 | 0.3 |
+| div | ff, ss, tt | 1 | 0.2 | 0.2 |
+| flow | tt | 8 | 33.4 | 12.1 |
+| headroom | ff, ss, tt | 1 | 0.6 | 0.4 |
+| la | ff, ss, tt | 1 | 0.3 | 0.2 |
+| lane | ff, ss, ss_wire_2, tt | 1 | 22.1 | 10.6 |
+| logic | tt | 1 | 0.5 | 0.6 |
+| mismatch | tt | 1 | 11.5 | 16.6 |
+| model | ff, ss, tt | 1 | 7.6 | 3.1 |
+| pi | ff, ss, tt | 1 | 5.3 | 2.6 |
+| pi_step | ff, ss, tt | 1 | 7.6 | 3.2 |
+| place | tt | 1 | 1.9 | 2.5 |
+| reset | tt | 1 | 0.2 | 0.3 |
+| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 1 | 0.9 | 0.3 |
+| slice | ff, ss, tt | 1 | 2.7 | 1.7 |
+| wire2x | ff, ss, tt | 1 | 12.9 | 8.3 |
+| fault bias_la_reference_at_old_density: la | ff, ss, tt | 1 | 0.3 | 0.2 |
+| fault ckrx_cap_in_af: pi | ff, ss, tt | 1 | 5.8 | 2.5 |
+| fault ctle_band_limit_4f: model | ff | 1 | 3.2 | 4.2 |
+| fault flow_rst_max_delay_in_ns: place | tt | 1 | 2.0 | 2.8 |
+| fault logic_capture_reversed_order: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_centre_rounds_down: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_chk_stuck_passes: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_offnull_one_way_down: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_ring_as_line: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_seq_no_cal_err: logic | tt | 1 | 0.6 | 1.1 |
+| fault logic_trim_no_refinement: logic | tt | 1 | 0.6 | 1.1 |
+| fault reset_timeout_no_reset: reset | tt | 1 | 0.2 | 0.4 |
 | fault tspc_div2_no_clocked_pulldown: div | ff, ss, tt | 1 | 0.2 | 0.1 |
-| fault wire2x_margin_low: wire2x | ff | 1 | 5.5 | 5.5 |
-| all benches / all fault reruns / whole | | | 170.0 / 23.0 / 192.9 | |
+| fault wire2x_margin_low: wire2x | ss | 1 | 4.4 | 5.9 |
+| all benches / all fault reruns / whole | | | 129.9 / 20.2 / 150.0 | |
 
-signoff's stages, wall: spec 23.7 min, faults 7.2 min, together 30.9 min; `.ci/run` whole 31.1 minutes,
-193.9 CPU-minutes of user and system time (`time`): the ledger adds up to it but for the installs, the
-netlists and the own tests. The critical path: the spec stage's longest bench, `mismatch` at one worker
-(18.4 minutes; the flow at its 8 threads took 14.2), then the longest fault rerun, `wire2x_margin_low`
-(5.5 minutes). On a 2-core machine the same work would take at least 193.9 / 2 = 97 minutes of wall.
+signoff's stages, wall: spec 20.4 min, faults 8.0 min, together 28.3 min; `.ci/run` whole 28.4 minutes
+(the log prints no elapsed time: its first to last write), 150.7 CPU-minutes of user and system time
+(`time`: 8826.7 s user, 217.9 s system): the ledger adds up to it but for the installs, the netlists and
+the own tests. The critical path: the spec stage's longest bench, `mismatch` at one worker (16.6 minutes;
+the flow at its 8 threads took 12.1), then the longest fault rerun, `wire2x_margin_low` (5.9 minutes). On a
+2-core machine the same work would take at least 150.7 / 2 = 75 minutes of wall.
 
 Against the run on ab716f7 (156.4 CPU-minutes, 22.6 minutes), the ledger that "CI within its time" left,
-this run is 37.5 CPU-minutes and 8.5 minutes over, within the 200 CPU-minutes but over the 30 minutes of
-the aim and over that ledger (R5-1 on `signoff/pending`). Where it grew: every run of the model's block
-runs holds the PI's block run at 6.5 clock periods a code, since the new PI's tails follow a code change
-through a filter of about 220 ps (about 97 CPU-s a run at tt, against 43 for the former PI's 1.5 periods),
-and the model runs in `model`, `lane`, `afe_short`, `wire2x` and two faults (`afe_short` 20.0 -> 27.0,
-`wire2x` 10.2 -> 17.4, `model` 6.7 -> 9.4, their faults 4.9 -> 8.9); `pi_step` 6.4 -> 13.2 (the same
-26.25 ns on the new clkgen: not analysed); the new fault `ckrx_cap_in_af` 6.5. The lane's transient fell
-with the PI's 293 transistors going to 80 (the lane 703 -> 510): 520 / 487 / 524 -> 358 / 325 / 361 CPU-s
-for 653 UI at tt / ss / ff, 0.80 -> 0.55 CPU-s a UI at tt (`lane` 33.6 -> 30.7 with its model's block runs).
-A bench's CPU agrees between whole CI runs only to about 20 % (the first clean-clone run of this issue's
-code, on 5804f72, took 174.0 CPU-minutes and 29.2 minutes with `make crossed` and two recorded lanes running
-beside its last minutes).
+the run on 6c7c66b is 5.7 CPU-minutes under and 5.8 minutes over: within the 200 CPU-minutes and the 30
+minutes of the aim, within that ledger's CPU but over its wall (R5-1 on `signoff/pending`). Against the run
+on 9251de5 (193.9 CPU-minutes, 31.1 minutes) it is 43.2 CPU-minutes and 2.7 minutes under: the benches
+170.0 -> 129.9 CPU-minutes, the fault reruns 23.0 -> 20.2. Where it fell (9251de5 -> 6c7c66b): `flow` 40.4
+-> 33.4, `lane` 30.7 -> 22.1, `afe_short` 27.0 -> 21.5, `wire2x` 17.4 -> 12.9, `mismatch` 14.5 -> 11.5,
+`pi_step` 13.2 -> 7.6, `model` 9.4 -> 7.6, `pi` 7.0 -> 5.3, `slice` 3.7 -> 2.7; `wire2x_margin_low` now
+reruns `wire2x` at ss, not ff (5.5 -> 4.4). The benches whose decks, cells and code changed between the
+two commits in comments only (`flow`, `pi`, `pi_step`, `slice`) fell as much as the others, and the
+same work ran cheaper: the lane's transient 358 / 325 / 361 -> 305 / 285 / 318 CPU-s for 653 UI at tt / ss /
+ff, the PI's block run at tt about 97 -> 80 CPU-s. So the fall is mostly the spread between whole CI runs,
+not the design's change (not analysed further). A bench's CPU agrees between whole CI runs only to about
+20 % (here `pi_step` fell 42 % with its deck changed in comments only; the first clean-clone run of the
+rebuilt clock path, on 5804f72, took 174.0 CPU-minutes and 29.2 minutes with `make crossed` and two
+recorded lanes running beside its last minutes).
 
 Earlier runs of the same benches before this issue: 156.4 CPU-minutes and 22.6 minutes on ab716f7, 250.6
 and 36.5 on ee97002, 274.5 and 40.2 on 13ba5c4, 310.3 and 44.2 on fd93a47 (the cuts that took CI there are

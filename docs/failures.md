@@ -859,3 +859,38 @@ the cells of that attempt, before this issue's commit.
   1.29 / 1.52 dB at ss / tt / ff). `signoff sim signoff/eurus_span.toml wire2x --corner C` on a copy of
   the tree: margins at wire = 1 / wire = 2 0.2544 / 0.2528 UI at tt (setting 7), 0.2256 / 0.2352 at ss
   (settings 5 / 6), 0.1984 / 0.1904 at ff (setting 9 both), deltas 0.0016 / 0.0096 / 0.008 UI, met.
+
+## Tracking mode in the logic (issue "Tracking mode in the logic": rtl/cdr.sv, rtl/seq.sv, bench `logic`)
+
+- **The loop ran to its limit during the tracking scan** (first run of the logic bench's tracking cases,
+  `bash tests/logic/run.sh`: at 0, +300 and -300 ppm the integral sat at -3072 units, FREQ read 732 ppm,
+  training ended in `train_err` (at -300 ppm a best run of 7 codes), and 255,701 errored bits in 20,000 words
+  after). Cause: the scan steps the data offset 0..31 from the edge code, and near offsets 0 and 32 the
+  data sampler decides at the edge sampler's instant, so every edge sample equals the data bit after it
+  and the Alexander detector votes "late" word after word; the loop then drags the edge code with the
+  data code and the integral runs to its rail. Fix: the loop votes only while the data sampler sits 8 to
+  24 steps after the edge sampler (`vote_en` in rtl/seq.sv; outside it, acc moves by the integral alone,
+  which holds the frequency), and the tracking scan visits its offsets in an order that puts an offset
+  inside that window between any two outside it (8, 0, 9, 1, .., 15, 7, 16, 25, .., 31, 23, 24; walks of
+  9 steps at most), counting a point only once the data code has reached it. Afterwards (same command):
+  0 errored bits in 20,000 words at 0, +300 and -300 ppm, phase error 1.00 / 2.28 / 2.22 steps peak to
+  peak (before the next fix).
+- **lock_err never rose with the integral at its rail** (same first run): a bang-bang integral at its
+  limit steps off it on the next contrary vote, so "held at +-IMAX" was never true for more than a word
+  or two. Fix: the saturation counter counts words within 256 units (61 ppm) of the limit.
+- **The loop's path to the PI lines missed setup by 371.8 ps at the slow corner** (the flow's synthesis
+  alone, `make ... synth` of the stock flow on flow/config.mk, and the flow bench's one-corner OpenSTA
+  session on its unplaced database: 46 failing endpoints, every one from `u_deser.word` to the data PI's
+  line flip-flops or `pi_code`; +865.5 ps on that path before). Cause: one word-clock cycle held the
+  detector's two 32-bit counts, the filter's two adders, the edge code's choice, the data code's step
+  toward edge code + DOFF and the lines' decode. Fix: the loop's edge code is acc's registered top bits
+  (a code change waits one word behind acc; rtl/cdr.sv): the same session then found no failing path
+  (acc's own input 217.9 ps to spare), and the logic bench's phase error became 1.00 / 2.47 / 2.55 steps
+  peak to peak at 0 / +300 / -300 ppm (`bash tests/logic/run.sh`).
+- **The bank's 36 lines missed the PI lines' window** (`signoff sim signoff/eurus_span.toml flow` on this
+  issue's RTL: worst setup slack -3.9 ps at WC and -0.2 ps at BC, the lines arriving 87.9 to 103.9 ps after
+  the wck edge at WC against the window 75-100, and 44.3 to 55.2 at BC against 30-55). Cause: the edge
+  PI's 18 flip-flops in the bank load the word clock's tree, and every line arrives later; the spread is
+  16.0 ps at WC, inside the window's 25. Fix: both windows moved 8 ps later (83-108, 38-63 ps in
+  flow/constraint.sdc), their width unchanged; the same run then met every check (setup 4.1 / 7.8 ps,
+  hold 4.9 / 6.3 ps at WC / BC).

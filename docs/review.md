@@ -99,8 +99,8 @@ clean clone named in the README's ledger.
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
 | R8-1 | the README's results table is written by hand and has gone stale | a short table of the specification's rows written by the datasheet's generator and compared by `datasheet-check` (issue "Tracking mode in the model") | open: not built; the README's table was brought to the run of `.ci/run` on a clean clone of 5804f72 by hand in this issue |
-| R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual checked against `regs.sv` (issue "Tracking mode in the logic"); fixed design text read from the sources | open in part: the clock pins' levels are now read from `bench/clocks.sp`'s own lines and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`); the register map is still read from `rtl/regs.sv` |
-| R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | open in part: after this issue's RTL change all 14 patches apply (`patch -p1 --dry-run --forward -F2`) and each is caught in the faults stage of the run of `.ci/run` on a clean clone of 5804f72; `ring_as_line.patch`'s context still holds a comment line and `centre_rounds_down.patch` still changes a commented line (not regenerated: both apply) |
+| R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual, read by `bench/datasheet.py` and checked against `rtl/regs.sv`'s decode by `tests/test_regmap.py` (address, access, reset value; five planted mismatches, each caught); fixed design text read from the sources | handled: own-tests of the run of `.ci/run` on a clean clone of FINALRUN pass `tests/test_regmap.py` (201 checks); the clock pins' levels are read from `bench/clocks.sp` and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`) |
+| R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | handled: after this issue's RTL change the six patches of `rtl/seq.sv` were rewritten with one line of context, none of it a comment (`centre_rounds_down.patch`'s line lost its comment in `rtl/seq.sv`, which now stands two lines above it), and the new `cdr_early_late_swapped.patch` is written so; every patch applies with `patch -p1 --dry-run --forward -F0`, and each is caught in the faults stage of the run of `.ci/run` on a clean clone of FINALRUN |
 | R8-4 | "CI within its time" item 5 cannot be done as written | none in the lock: the lane at wire = 2 stays in CI; a missed budget stays on `signoff/pending` as R5-1 | handled: the item is dropped, as the fix says; R5-1 stands on `signoff/pending` with its figures |
 | R8-5 | a planted clock fault that stops the clock crashes its bench instead of failing its row | `pi` and `clkgen` count edges in their post-processors (no `.meas` a missing clock voids); the planted fault `ckrx_cap_in_af` (one of ckrx's coupling capacitors in aF) at every corner | handled: in the faults stage of the run of `.ci/run` on a clean clone of 5804f72, `ckrx_cap_in_af` fails `pi_inl` at tt, ss and ff (1.054 / 1.026 / 1.161 step by hand on the same cells); with both coupling capacitors in aF (a stopped clock, by hand on the first cells of this issue at tt) `pi` printed `pi_swing` 18.8 mVppd, `pi_inl` 32 and `pi_monotonic` 0, and `clkgen` `clk_div_ok` 0, each with its reason, no run voided |
 
@@ -108,8 +108,8 @@ clean clone named in the README's ledger.
 
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R9-1 | off frequency, the static eye scan never trains | training in tracking mode (issues "Tracking mode in the logic" and "... in the model") | open: not built |
-| R9-2 | the wander and margin rows as first written could not be met or read | phase error against the far end's unwrapped bit centres; the margin from the tracked run's own instants | open: not built; the static margin at ff is 0.1488 UI in the run of `.ci/run` on a clean clone of 5804f72 (DR5) |
-| R9-3 | entering and leaving tracking make the code jump | one live code moved one step by the loop or by `seq` | open: not built |
+| R9-1 | off frequency, the static eye scan never trains | training in tracking mode: the loop locks after the wait for data, the scan steps the data offset from the tracked edge code (`rtl/seq.sv`, `rtl/cdr.sv`); `logic` cases `track_0ppm`, `track_plus_300ppm`, `track_minus_300ppm` (trained from reset, then 20,000 words) and `track_plus_1500ppm`, `track_minus_1500ppm` (beyond the loop's range) | open in part: in the logic bench (the run of `.ci/run` on a clean clone of FINALRUN) each case at 0 and +-300 ppm trains and runs 20,000 words with 0 errored bits and `lock_err` clear, and at +-1500 ppm training ends in `train_err` with `lock_err` set; the model at +-300 ppm (issue "Tracking mode in the model") is not built. A tracking-mode training takes 85.6 us from reset in the bench, and by the reference manual's count 106 us with data arriving at the end of TO_WAIT, past the 100 us the static training keeps |
+| R9-2 | the wander and margin rows as first written could not be met or read | phase error against the far end's unwrapped bit centres; the margin from the tracked run's own instants | open in part: the logic bench's timed stand-in measures the data decisions' phase error against the far end's bit centres with the codes unwrapped: 1.00 steps peak to peak at 0 ppm, 2.47 / 2.55 at +300 / -300 ppm (proportional step 1/8; the run of `.ci/run` on a clean clone of FINALRUN); the model's rows (issue "Tracking mode in the model") are not built; the static margin at ff is 0.1984 UI on the 225 fF C bank (DR5) |
+| R9-3 | entering and leaving tracking make the code jump | one live code a PI, moved one step a word: `pi_code` toward ecode + DOFF with the loop closed, `ecode` the loop's (whose word's move is under one step) or toward pi_code - DOFF; the accumulator loads from the live edge code on entry; `logic` case `track_entry_exit_restart` at +300 ppm (entry, exit, re-entry and a restart while tracking) with the monitors on both PIs' lines | handled in the logic: in the run of `.ci/run` on a clean clone of FINALRUN no line of either PI moved more than one step or off a wck edge in any case, and after re-entry and after the restart 2000 words each ran with 0 errored bits |
 | R9-4 | the energy target left no room for the edge path | the edge path's own budget above the rebuilt clock path's 0.40 pJ/bit | open: not built; the rebuilt clock path leaves the lane at 0.3809 pJ/bit at tt in the run of `.ci/run` on a clean clone of 5804f72 |
 | R9-5 | the edge path would raise the lane's CPU by 83 % | the lane's CPU a UI before and after in the ledger | open: not built; the rebuilt clock path took the lane from 703 to 510 transistors and its transient from 0.80 / 0.75 / 0.80 to 0.55 / 0.50 / 0.55 CPU-s a UI at tt / ss / ff (520 / 487 / 524 -> 358 / 325 / 361 CPU-s for 653 UI; the clean-clone runs of 45c39b9 and 5804f72) |
