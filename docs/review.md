@@ -19,7 +19,7 @@ figures are given tt / ss / ff.
 | DR2 | one trim for 16 boost settings; DAC range and LSB over a 13 dB DC-gain swing | a code for each setting in `regs` (`logic`); `mismatch` (100 seeded samples at tt): each sampler's offset at the pad before and after the RTL's own trim at settings 0 and 15, the DAC's step at the pad at both, the searches that ended at a range end | handled: in the CI run on 0f128aa (issue "Bias and headroom"), the DAC's step at the pad at setting 15 is 3.549 mV (median; 4.500 worst) against the fix's 4 mV, with os_dac unchanged (the new CTLE's strongest DC gain, -11 dB, against the triode tails' lower one before: 5.25 mV); trimmed offset 8.74 mV worst (settings 0 / 15: 1.44 / 8.74 mV), no search at a range end and no `cal_err` in 100 samples |
 | DR3 | the eye scan treats one UI as a line, but the PI phase is a ring | `logic` bench: the eye at each of the 32 ring offsets, windows that wrap 31 -> 0, centre within 1 code; planted bug `ring_as_line` | handled: failures = 0 of 2124 checks; the planted bug fails 89 checks |
 | DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` 1.27 / 2.10 / 0.73; `afe_short` at ss: setting 0, PI 22, eye 318.4 mV, 0.872 UI, 0 errors in 542 bits, model within 1.68 % |
-| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | handled: on the CTLE's 225 fF C bank and its boost table (holding R 3 C 15), `timing_margin_ui` 0.2288 / 0.2288 / 0.1984 UI at tt / ss / ff (`signoff sim signoff/eurus_span.toml model --corner C` on copies of the tree; the clean-clone run's figures are the README's); at ff training keeps setting 9 (R 3 C 15) at PI 36 with 24 error-free codes, eyes at 1e-12 25.1 / 25.6 ps; before it (5804f72) 0.1488 UI at ff (docs/failures.md, "The margin at ff"); PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met; the boost at setting 15 at ss is 14.22 dB (>= 14); the table's largest step is 1.73 dB at ss, above the architecture's 1.5 |
+| DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | handled: on the CTLE's 225 fF C bank and its boost table (holding R 3 C 15, the setting below it at least 1.4 dB weaker at ff), `timing_margin_ui` 0.2544 / 0.2256 / 0.1984 UI in the run of `.ci/run` on a clean clone of 530ef38 (trained setting 7 / 5 / 9, PI 36 / 35 / 36); before it, on 5804f72, 0.1488 UI at ff (docs/failures.md, "The margin at ff (attempt 2 of the ff margin: the CTLE's C bank)"); PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met; the boost at setting 15 at ss is 14.22 dB (>= 14); the table's largest steps are 1.73 / 1.29 / 1.52 dB at ss / tt / ff, above the architecture's 1.5 at ss and ff |
 | DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 27.8 / 25.8 / 32.7 GHz, 337 / 345 / 322 mVppd (`signoff sim ... la`, the CTLE at setting 8, 9 fF a side for the 64-fin samplers) |
 | DR7 | one offset DAC cannot trim two samplers | `mismatch` reports each sampler's residual at the pad after the trim | handled for the row: 8.74 / 7.43 mV worst (0 / 180 degree samplers) in the CI run on 0f128aa, within 12; at setting 15 the trimmed offsets are 2.68 mV rms over the samples and both samplers, the samplers' threshold difference referred to the pad 2.90 mV median (15.8 worst). Open in part: no trim in each sampler, and the fix's 3 mV sigma of the samplers' own offset at the pad not computed as such in this run |
 | DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
@@ -78,7 +78,7 @@ clean clone named in the README's ledger.
 |---|---|---|---|
 | R6-1 | the PI's stack does not fit under its swing | the PI rebuilt (`cells/pi.sch`): four fixed pairs, each tail a mirror output, no switch in a stack, I x R 0.165 V; `ckrx` AC-couples the clocks onto a replica-set common mode; `headroom` over the clock path in a transient on the bench clocks (every tail and pair of `ckrx`, `pi`, `cml_lim` at PI codes 0, 8, 24, 40, 56, judged at every time point of whole clock periods) at tt, ss, ff, and at X1-X4 in `make crossed` | handled: in the run of `.ci/run` on a clean clone of 5804f72, `headroom_min` 65.4 / 60.5 / 58.6 mV (clock path: receivers 92.9 / 60.5 / 122.0, PI 106.8 / 85.6 / 58.6, limiter 65.4 / 63.9 / 63.2); the crossings in docs/crossed-corners.md |
 | R6-2 | c2mos turns the PI's amplitude into delay | `cml_lim` between the PI and c2mos (three AC-coupled CML stages); `pi` (the swing after the limiter, the PI's own swing, INL) at tt, ss, ff and X4; `pi_step` at tt, ss, ff | handled: in the run of `.ci/run` on a clean clone of 5804f72, `pi_inl` 0.163 / 0.377 / 0.244 step with c2mos fed 404.3 / 400.4 / 411.4 mVppd from a PI whose own output is 191.6 / 141.2 / 235.3 mVppd; X4 in docs/crossed-corners.md |
-| R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled for the doubled wire loads: at ff `wire2x_delta` 0.0048 UI in the run of `.ci/run` on a clean clone of 9251de5 (margin 0.1488 at wire = 1, 0.1536 at wire = 2; tt 0.000, ss 0.011), `wire2x_margin_low` caught. On the rebuilt clock path (that run) the tie itself recurs at ff at wire = 1: settings 10 and 11 tie at 23 error-free codes and the rule keeps 10 (margin 0.1488 UI, on `signoff/pending` as `timing_margin`); a diagnostic copy with the tie rounded to 11 gives 0.136 UI, its instant 2 ps late of the eyes' 1e-12 centres, so ranking near 5e-4 and the scan's 1.95 ps grid remain (DR5, R9-2). Before it, on c6a980f: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), on `signoff/pending` |
+| R6-3 | the ff margin drop with doubled wire loads is a training tie, not noise | the tie rule in rtl/seq.sv (of the settings tied at the longest run, the middle of the widest band of adjacent ones, an even band rounded to the weaker boost, of equally wide bands the first); `logic` cases `tie_band_middle` (8 and 10-13 tied give 11) and `tie_equal_bands_first`; `wire2x` at tt, ss, ff on c6a980f; `model` at X2 | handled for the doubled wire loads: at ff `wire2x_delta` 0.0048 UI in the run of `.ci/run` on a clean clone of 9251de5 (margin 0.1488 at wire = 1, 0.1536 at wire = 2; tt 0.000, ss 0.011), `wire2x_margin_low` caught. On the rebuilt clock path (that run) the tie itself recurs at ff at wire = 1: settings 10 and 11 tie at 23 error-free codes and the rule keeps 10 (margin 0.1488 UI, on `signoff/pending` as `timing_margin`); a diagnostic copy with the tie rounded to 11 gives 0.136 UI, its instant 2 ps late of the eyes' 1e-12 centres, so ranking near 5e-4 and the scan's 1.95 ps grid remain (DR5, R9-2). Before it, on c6a980f: at ff, wire = 2 now trains setting 11 (PI 40), margin 0.1568 UI against 0.1616 at wire = 1, `wire2x_delta` 0.0048 UI (0.0064 / 0.0064 at tt / ss), the stretch margin at wire = 2 met; `wire2x_margin_low` now catches (the CI run). X2's model margin stays 0.1328 UI (setting 11, PI 39: no tie there; `signoff sim ... model --corner ff --at temp=105 --at vdd=0.665` on c6a980f), then on `signoff/pending`; on the 225 fF C bank `make crossed` on 8c76d51 gives 0.1632 UI at X2 (setting 9, PI 35), met. On the 225 fF C bank (the run of `.ci/run` on a clean clone of 2a0edf7) the tie came back at wire = 2 at ff (settings 8 and 9 at 23 codes, `wire2x_delta` 0.048 UI); with the setting below R 3 C 15 kept 1.4 dB weaker at ff the run on 530ef38 gives `wire2x_delta` 0.0016 / 0.0096 / 0.008 UI at tt / ss / ff (margins at wire = 2 0.2528 / 0.2352 / 0.1904), and `wire2x_margin_low` is caught |
 | R6-4 | with on-die loads and a 1/R bias, X3 loses gain | a resistor calibration (later work) | open: not built; `crossed-X3-*` on `signoff/pending` |
 | R6-5 | CI is 2 to 3 times its time and cannot land on a 2-core machine | the lean logic, faults at their cheapest rows, benches at one process each, the CI ledger (README) | handled: the run of `.ci/run` on a clean clone of ab716f7 (README, "The ledger of CI's time"): green, 156.4 CPU-minutes (`time`) and 22.6 minutes on 8 cores, within the issue's 250 and 40 and the aim's 200 and 30 (runs of the same work on ee97002, 13ba5c4 and fd93a47 took 250.6 to 310.3 and 36.5 to 44.2: R5-1). Cut, every figure the same: the layout fault's rerun 91.4 -> 4.1 CPU-minutes (R7-1); the flow 101.7 -> 78.0 (the lean logic: 9460 -> 7628 cells); `wire2x_margin_low` 21.5 -> 6.6 and `ctle_band_limit_4f` 12.7 -> 3.7 (one corner); the lane at wire = 2 outside CI (`make lane-wire2x`); one process a bench but the flow; the eight logic runs 22.1 -> 8.9 (its checks compiled once; every printed line the same on the design and under the seven logic faults); `mismatch`'s DC decks (about 40 CPU-s). Not cut: `afe_short`'s clocks without breakpoints moved its eye; `mismatch`'s sampler transients, three quarters of it; the flow at 4 threads lengthened the spec stage (run on bb601bd) and was reverted. A bench's CPU agrees between whole CI runs only to about 20 %. What was left in the run on fd93a47 was the transistor transients (three lanes 61.9, `afe_short` 43.3, the PI's benches 28.7 and its block run in every model run) and the flow 79.5: issue "The clock path rebuilt" takes the PI's 293 of the lane's 703 transistors |
 | R6-6 | `pi_step_divider` fails on a stimulus the sequencer never makes | the PI's tails follow the code lines through a filter (about 220 ps at tt), so a code change moves the phase over one to four clock periods; `pi_step` at tt, ss, ff with the 16-code jumps up (13 -> 29, 29 -> 45, 45 -> 61) and the lines skewed by the SDC's 25 ps | handled in part: in the run of `.ci/run` on a clean clone of 5804f72, `pi_step_divider` 0 / 0 / 0 and `pi_step_min_pulse` 61.61 / 61.22 / 61.15 ps with the jumps' windows included; a jump down is not in the bench (a first-order estimate from the filter's time constant: its first ck pulse near 55 ps), on `signoff/pending` |
@@ -99,8 +99,8 @@ clean clone named in the README's ledger.
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
 | R8-1 | the README's results table is written by hand and has gone stale | a short table of the specification's rows written by the datasheet's generator and compared by `datasheet-check` (issue "Tracking mode in the model") | open: not built; the README's table was brought to the run of `.ci/run` on a clean clone of 5804f72 by hand in this issue |
-| R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual, read by `bench/datasheet.py` and checked against `rtl/regs.sv`'s decode by `tests/test_regmap.py` (address, access, reset value; five planted mismatches, each caught); fixed design text read from the sources | handled: own-tests of the run of `.ci/run` on a clean clone of FINALRUN pass `tests/test_regmap.py` (201 checks); the clock pins' levels are read from `bench/clocks.sp` and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`) |
-| R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | handled: after this issue's RTL change the six patches of `rtl/seq.sv` were rewritten with one line of context, none of it a comment (`centre_rounds_down.patch`'s line lost its comment in `rtl/seq.sv`, which now stands two lines above it), and the new `cdr_early_late_swapped.patch` is written so; every patch applies with `patch -p1 --dry-run --forward -F0`, and each is caught in the faults stage of the run of `.ci/run` on a clean clone of FINALRUN |
+| R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual, read by `bench/datasheet.py` and checked against `rtl/regs.sv`'s decode by `tests/test_regmap.py` (address, access, reset value; five planted mismatches, each caught); fixed design text read from the sources | handled: own-tests of the run of `.ci/run` on a clean clone of 530ef38 pass `tests/test_regmap.py` (201 checks); the clock pins' levels are read from `bench/clocks.sp` and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`) |
+| R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | handled: after this issue's RTL change the six patches of `rtl/seq.sv` were rewritten with one line of context, none of it a comment (`centre_rounds_down.patch`'s line lost its comment in `rtl/seq.sv`, which now stands two lines above it), and the new `cdr_early_late_swapped.patch` is written so; every patch applies with `patch -p1 --dry-run --forward -F0`, and each is caught in the faults stage of the run of `.ci/run` on a clean clone of 530ef38 |
 | R8-4 | "CI within its time" item 5 cannot be done as written | none in the lock: the lane at wire = 2 stays in CI; a missed budget stays on `signoff/pending` as R5-1 | handled: the item is dropped, as the fix says; R5-1 stands on `signoff/pending` with its figures |
 | R8-5 | a planted clock fault that stops the clock crashes its bench instead of failing its row | `pi` and `clkgen` count edges in their post-processors (no `.meas` a missing clock voids); the planted fault `ckrx_cap_in_af` (one of ckrx's coupling capacitors in aF) at every corner | handled: in the faults stage of the run of `.ci/run` on a clean clone of 5804f72, `ckrx_cap_in_af` fails `pi_inl` at tt, ss and ff (1.054 / 1.026 / 1.161 step by hand on the same cells); with both coupling capacitors in aF (a stopped clock, by hand on the first cells of this issue at tt) `pi` printed `pi_swing` 18.8 mVppd, `pi_inl` 32 and `pi_monotonic` 0, and `clkgen` `clk_div_ok` 0, each with its reason, no run voided |
 
@@ -108,8 +108,8 @@ clean clone named in the README's ledger.
 
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R9-1 | off frequency, the static eye scan never trains | training in tracking mode: the loop locks after the wait for data, the scan steps the data offset from the tracked edge code (`rtl/seq.sv`, `rtl/cdr.sv`); `logic` cases `track_0ppm`, `track_plus_300ppm`, `track_minus_300ppm` (trained from reset, then 20,000 words) and `track_plus_1500ppm`, `track_minus_1500ppm` (beyond the loop's range) | open in part: in the logic bench (the run of `.ci/run` on a clean clone of FINALRUN) each case at 0 and +-300 ppm trains and runs 20,000 words with 0 errored bits and `lock_err` clear, and at +-1500 ppm training ends in `train_err` with `lock_err` set; the model at +-300 ppm (issue "Tracking mode in the model") is not built. A tracking-mode training takes 85.6 us from reset in the bench, and by the reference manual's count 106 us with data arriving at the end of TO_WAIT, past the 100 us the static training keeps |
-| R9-2 | the wander and margin rows as first written could not be met or read | phase error against the far end's unwrapped bit centres; the margin from the tracked run's own instants | open in part: the logic bench's timed stand-in measures the data decisions' phase error against the far end's bit centres with the codes unwrapped: 1.00 steps peak to peak at 0 ppm, 2.47 / 2.55 at +300 / -300 ppm (proportional step 1/8; the run of `.ci/run` on a clean clone of FINALRUN); the model's rows (issue "Tracking mode in the model") are not built; the static margin at ff is 0.1984 UI on the 225 fF C bank (DR5) |
-| R9-3 | entering and leaving tracking make the code jump | one live code a PI, moved one step a word: `pi_code` toward ecode + DOFF with the loop closed, `ecode` the loop's (whose word's move is under one step) or toward pi_code - DOFF; the accumulator loads from the live edge code on entry; `logic` case `track_entry_exit_restart` at +300 ppm (entry, exit, re-entry and a restart while tracking) with the monitors on both PIs' lines | handled in the logic: in the run of `.ci/run` on a clean clone of FINALRUN no line of either PI moved more than one step or off a wck edge in any case, and after re-entry and after the restart 2000 words each ran with 0 errored bits |
+| R9-1 | off frequency, the static eye scan never trains | training in tracking mode: the loop locks after the wait for data, the scan steps the data offset from the tracked edge code (`rtl/seq.sv`, `rtl/cdr.sv`); `logic` cases `track_0ppm`, `track_plus_300ppm`, `track_minus_300ppm` (trained from reset, then 20,000 words) and `track_plus_1500ppm`, `track_minus_1500ppm` (beyond the loop's range) | open in part: in the logic bench (the run of `.ci/run` on a clean clone of 530ef38) each case at 0 and +-300 ppm trains and runs 20,000 words with 0 errored bits and `lock_err` clear, and at +-1500 ppm training ends in `train_err` with `lock_err` set; the model at +-300 ppm (issue "Tracking mode in the model") is not built. A tracking-mode training takes 85.6 us from reset in the bench, and by the reference manual's count 106 us with data arriving at the end of TO_WAIT, past the 100 us the static training keeps |
+| R9-2 | the wander and margin rows as first written could not be met or read | phase error against the far end's unwrapped bit centres; the margin from the tracked run's own instants | open in part: the logic bench's timed stand-in measures the data decisions' phase error against the far end's bit centres with the codes unwrapped: 1.00 steps peak to peak at 0 ppm, 2.47 / 2.55 at +300 / -300 ppm (proportional step 1/8; the run of `.ci/run` on a clean clone of 530ef38); the model's rows (issue "Tracking mode in the model") are not built; the static margin at ff is 0.1984 UI on the 225 fF C bank (DR5) |
+| R9-3 | entering and leaving tracking make the code jump | one live code a PI, moved one step a word: `pi_code` toward ecode + DOFF with the loop closed, `ecode` the loop's (whose word's move is under one step) or toward pi_code - DOFF; the accumulator loads from the live edge code on entry; `logic` case `track_entry_exit_restart` at +300 ppm (entry, exit, re-entry and a restart while tracking) with the monitors on both PIs' lines | handled in the logic: in the run of `.ci/run` on a clean clone of 530ef38 no line of either PI moved more than one step or off a wck edge in any case, and after re-entry and after the restart 2000 words each ran with 0 errored bits |
 | R9-4 | the energy target left no room for the edge path | the edge path's own budget above the rebuilt clock path's 0.40 pJ/bit | open: not built; the rebuilt clock path leaves the lane at 0.3809 pJ/bit at tt in the run of `.ci/run` on a clean clone of 5804f72 |
 | R9-5 | the edge path would raise the lane's CPU by 83 % | the lane's CPU a UI before and after in the ledger | open: not built; the rebuilt clock path took the lane from 703 to 510 transistors and its transient from 0.80 / 0.75 / 0.80 to 0.55 / 0.50 / 0.55 CPU-s a UI at tt / ss / ff (520 / 487 / 524 -> 358 / 325 / 361 CPU-s for 653 UI; the clean-clone runs of 45c39b9 and 5804f72) |
