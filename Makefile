@@ -98,15 +98,17 @@ crossed: netlists
 
 # The datasheet, docs/datasheet.md, written by bench/datasheet.py from a whole sign-off run's folder
 # (RUN, default the last `make test`'s build/signoff/eurus_span): its report.json and every bench run's
-# printed figures; a figure it needs that the run lacks fails the target.
+# printed figures; a figure it needs that the run lacks fails the target. It also rewrites the README's
+# table of the specification's rows (between its spec-rows markers) from the same run (R8-1).
 RUN ?= build/signoff/eurus_span
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) bench/datasheet.py --run $(RUN) --out docs/datasheet.md
 
-# The committed docs/datasheet.md against a run (design review R5-5): bench/datasheet.py generates the
-# datasheet from RUN in memory and compares every figure (tolerance and exclusions in its docstring,
-# and printed); a difference, no figure compared, or a run or report it cannot read fails the target.
+# The committed docs/datasheet.md and the README's table of the specification's rows against a run (design
+# reviews R5-5, R8-1): bench/datasheet.py generates both from RUN in memory and compares every figure
+# (tolerance and exclusions in its docstring, and printed); a difference, no figure compared, or a run,
+# report or README block it cannot read fails the target.
 # `make test` runs it after the sign-off run, on that run.
 .PHONY: datasheet-check
 datasheet-check:

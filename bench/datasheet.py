@@ -45,6 +45,12 @@ mVppd, dB, GHz, UI, ps, ns, us, fF, mW, pJ/bit, %): there a whole number is a me
 and kind column, the port tables, whole numbers in lines, the register map) is the generator's own
 text, which no run moves: it must agree exactly.
 
+The README's table of the specification's rows (R8-1): --out also writes, between the README's lines
+README_BEGIN and README_END, one table of the locked rows of signoff/eurus_span.limits.toml that are
+not stretch rows (each row's figure at the corners it names, its limit and bench), from the same run;
+--check compares that block of README.md with the one generated from the run in the same way and with the
+same tolerance, its differences counted with the datasheet's. Missing markers are an error.
+
 Not figures, excluded by rule: the lines that name the run's provenance, i.e. a line outside tables
 that names the sign-off run it came from ("the sign-off run on ..."), a commit ("commit 27a1d7c") or
 a date (2026-12-20): the generated-by line, the 20 Gb/s record's line and the written line. The run's
@@ -522,6 +528,65 @@ def render(sheet, report, label):
     return "\n".join(L) + "\n"
 
 
+README = ROOT / "README.md"
+README_BEGIN = "<!-- spec-rows: written by bench/datasheet.py from the run named in its first line (make datasheet); compared by make datasheet-check -->"
+README_END = "<!-- end of spec-rows -->"
+COUNT_UNITS = {"bits", "samples", "flag", "failures", "violations"}
+
+
+def spec_rows(sheet, label):
+    """The README's block: the specification's locked rows (not stretch) with the run's figures."""
+    lim = tomllib.loads((ROOT / "signoff" / "eurus_span.limits.toml").read_text())
+    out = [f"The specification's rows, from the sign-off run on {label} (every figure at the corners its row "
+           "names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):", "",
+           "| row, unit | what | tt | ss | ff | limit | bench |", "|---|---|---|---|---|---|---|"]
+    for r in lim["spec"]:
+        if r.get("stretch"):
+            continue
+        bench, name = r["figure"].split(".", 1)
+        unit = r.get("unit", "")
+        corners = r.get("corners", list(CORNERS))
+        vals = []
+        for c in CORNERS:
+            if c not in corners:
+                vals.append("")
+            elif not sheet.ran(bench, c):
+                vals.append("not run")
+            elif unit in COUNT_UNITS:
+                vals.append(sheet.i(bench, c, name))
+            else:
+                vals.append(sheet.f(bench, c, name, "{:.4g}"))
+        lo, hi = r.get("min"), r.get("max")
+        limit = (f">= {lo}" if hi is None else f"<= {hi}" if lo is None else f"{lo} to {hi}")
+        about = r.get("about", "").replace("|", "\\|")     # an escaped pipe stays inside its cell
+        out.append(f"| {r['name']}, {unit} | {about} | " + " | ".join(vals)
+                   + f" | {limit} | `{bench}` |")
+    return "\n".join(out) + "\n"
+
+
+def readme_block(text):
+    """The README's spec-rows block (between the markers), or Missing."""
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1 or text.index(README_BEGIN) > text.index(README_END):
+        raise Missing(f"{README} has no single spec-rows block between its markers")
+    i = text.index(README_BEGIN) + len(README_BEGIN)
+    return text[i:text.index(README_END)].strip("\n") + "\n"
+
+
+def load_run(run):
+    rep = run / "report.json"
+    if not rep.is_file():
+        raise Missing(f"{rep} is missing")
+    try:
+        report = json.loads(rep.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise Missing(f"{rep} cannot be read: {err}") from None
+    if not isinstance(report, dict):
+        raise Missing(f"{rep} is not a sign-off report")
+    if report.get("not_run"):
+        raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
+    return Sheet(read_run(run)), report
+
+
 def generate(run, label=None):
     """The datasheet of a run folder as text (both --out and --check). label None: the run's commit."""
     rep = run / "report.json"
@@ -537,6 +602,11 @@ def generate(run, label=None):
         raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
     figs = read_run(run)
     return render(Sheet(figs), report, run_label(run) if label is None else label)
+
+
+def generate_readme_block(run, label=None):
+    sheet, _ = load_run(run)
+    return spec_rows(sheet, run_label(run) if label is None else label)
 
 
 # ---- --check: the committed datasheet against the one generated from the run ----
@@ -675,7 +745,7 @@ def compare(committed, run_text):
     return diffs, n_tab, n_value, n_line
 
 
-def check(run, path):
+def check(run, path, readme=None):
     """--check: prints the differences and the counts; 0 only when figures were compared and all agree."""
     print(f"datasheet check: {path} against the datasheet generated in memory from {run}")
     print(TOLERANCE)
@@ -686,6 +756,15 @@ def check(run, path):
         raise Missing(f"the committed datasheet {path} cannot be read: {err}") from None
     # the label only fills the provenance line, which is not compared
     diffs, n_tab, n_value, n_line = compare(committed, generate(run, label="(provenance: not compared)"))
+    # the README's table of the specification's rows, compared the same way (R8-1)
+    try:
+        block = readme_block(Path(readme or README).read_text())
+    except (OSError, UnicodeDecodeError) as err:
+        raise Missing(f"{readme or README} cannot be read: {err}") from None
+    head = "# README, the specification's rows\n"
+    rd, rt, rv, rl = compare(head + block, head + generate_readme_block(run, label="(provenance: not compared)"))
+    diffs += [f"README: {d}" for d in rd]
+    n_tab, n_value, n_line = n_tab + rt, n_value + rv, n_line + rl
     if n_tab + n_line == 0:
         # nothing compared is no pass: it counts as a difference, so no line reads "0 differences"
         diffs.append("no figure was compared: the check did not run")
@@ -704,16 +783,22 @@ def main(argv):
     mode = ap.add_mutually_exclusive_group()
     mode.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     mode.add_argument("--check", metavar="FILE", help="compare FILE with the datasheet generated from the run")
+    ap.add_argument("--readme", default=str(README), help="the README whose spec-rows block is written or checked")
     args = ap.parse_args(argv)
     run = Path(args.run).resolve()
     try:
         if args.check:
-            return check(run, args.check)
+            return check(run, args.check, args.readme)
         Path(args.out).write_text(generate(run))
+        readme = Path(args.readme)
+        text = readme.read_text()
+        readme_block(text)                       # the markers are there, once each
+        i, j = text.index(README_BEGIN) + len(README_BEGIN), text.index(README_END)
+        readme.write_text(text[:i] + "\n" + generate_readme_block(run) + text[j:])
     except Missing as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    print(f"datasheet written to {args.out}")
+    print(f"datasheet written to {args.out}; the specification's rows written into {args.readme}")
     return 0
 
 

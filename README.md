@@ -8,7 +8,7 @@ SystemVerilog, and a real-number model in SystemVerilog (Verilator) runs that lo
 
 What stands now: every leaf block of the data and clock paths in transistors, with an input isolation
 switch for the offset trim; the two channels; the logic (capture, 8:32, PRBS7/PRBS31 generator and
-checker, the training sequencer with time-outs, registers) with its self-checking bench and planted
+checker, the training sequencer with time-outs, a tracking loop, registers) with its self-checking bench and planted
 bugs; a real-number model of every block and channel whose parameters come from short block runs of
 the transistor cells at the bench's corner; training from reset on both channels in the model; and the
 whole transistor lane carrying PRBS7 through the long channel at tt, ss and ff on the codes that
@@ -17,6 +17,45 @@ OpenROAD flow on ASAP7 cells and timed one corner a session with a 5 % derate (`
 per channel is read back from the registers and run in transistors at every corner (`lane`, `afe_short`); the
 lane also carries PRBS7 at 20 Gb/s (`make lane20`, outside CI); the datasheet is generated from a whole
 sign-off run (`make datasheet`).
+
+## The specification's rows
+
+<!-- spec-rows: written by bench/datasheet.py from the run named in its first line (make datasheet); compared by make datasheet-check -->
+The specification's rows, from the sign-off run on 530ef38 (every figure at the corners its row names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):
+
+| row, unit | what | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|---|
+| first_lane_errors, bits | PRBS7 at 16 Gb/s through the long channel at typical, bits received in error | 0 |  |  | <= 0 | `lane` |
+| first_lane_bits, bits | bits compared at typical after the checker locked | 532 |  |  | >= 508 | `lane` |
+| prbs7_long_errors, bits | PRBS7 at 16 Gb/s through the long channel, bits received in error, transistors | 0 | 0 | 0 | <= 0 | `lane` |
+| prbs7_long_bits, bits | bits compared after the checker locked (four PRBS7 periods at least) | 532 | 532 | 532 | >= 508 | `lane` |
+| eye_height_long, mV | vertical eye opening at the sampler input, long channel, transistor lane |  | 218.6 |  | >= 60 | `lane` |
+| eye_width_long, UI | horizontal eye opening at the sampler input, long channel, transistor lane |  | 0.86 |  | >= 0.4 | `lane` |
+| energy_per_bit, pJ/bit | all supply energy of the lane over the PRBS run, clock buffers and dividers included, per bit | 0.3814 |  |  | <= 1.2 | `lane` |
+| model_eye_agreement, % | \|model - transistor\| / transistor eye height at the sampler input, long channel | 0.0467 | 2.11 | 0.542 | <= 20 | `lane` |
+| eye_height_short, mV | vertical eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 265.7 |  | >= 60 | `afe_short` |
+| eye_width_short, UI | horizontal eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 0.864 |  | >= 0.4 | `afe_short` |
+| return_loss, dB | worst differential return loss at the pad, 0.1 to 8 GHz, transistors | -13.63 | -11.24 | -14.32 | <= -10 | `rx_ac` |
+| ctle_boost_min, dB | gain at 8 GHz over DC gain at the weakest of the 16 boost settings |  | 0.3872 |  | <= 2 | `rx_ac` |
+| ctle_boost_max, dB | gain at 8 GHz over DC gain at the strongest of the 16 boost settings |  | 14.21 |  | >= 12 | `rx_ac` |
+| offset_trimmed, mV | worst input-referred offset after the 6-bit trim, over every sample and both extreme boost settings | 8.74 |  |  | <= 12 | `mismatch` |
+| mismatch_samples, samples | mismatch samples in the run, each with its own fixed seed | 100 |  |  | >= 100 | `mismatch` |
+| timing_margin, UI | long channel, trained phase to the nearer 1e-12 bathtub wall, 0.5 ps rms RJ and 2 mV rms input noise | 0.2544 | 0.2256 | 0.1984 | >= 0.15 | `model` |
+| train_time_long, us | reset to training done on the long channel | 82.43 | 82.43 | 82.42 | <= 100 | `model` |
+| train_time_short, us | reset to training done on the short channel | 82.37 | 82.36 | 81.87 | <= 100 | `model` |
+| trim_flag_beyond, flag | an input offset beyond the trim range raises the calibration error flag | 1 | 1 | 1 | >= 1 | `model` |
+| trim_flag_within, flag | no calibration error flag on either channel with an offset inside the trim range | 0 | 0 | 0 | <= 0 | `model` |
+| model_assertions, failures | assertions of the block models and the self-checking bench that failed | 0 | 0 | 0 | <= 0 | `model` |
+| channel_long_loss, dB | insertion loss of 0.2 m trace and 1 m twinax at 8 GHz, with 50 ohm ends | 14.24 |  |  | 14.0 to 14.5 | `channel` |
+| channel_short_loss, dB | insertion loss of 60 mm trace through two 60 ohm connector steps at 8 GHz | 3.322 |  |  | 3.0 to 3.5 | `channel` |
+| channel_long_fit, dB | worst \|S21\| difference, ladder against scikit-rf's line of the same RLGC, 0.05 to 16 GHz | 0.08 |  |  | <= 0.5 | `channel` |
+| channel_short_fit, dB | worst \|S21\| difference, ladder against scikit-rf's line of the same RLGC, 0.05 to 16 GHz | 0.031 |  |  | <= 0.5 | `channel` |
+| channel_pulse_check, % | worst difference, either channel, between the transient pulse response and the IFFT of its S21, of the pulse peak | 0.013 |  |  | <= 3 | `channel` |
+| logic_failures, failures | checks that failed in the logic's self-checking bench | 0 |  |  | <= 0 | `logic` |
+| flow_setup_slack, ns | worst setup slack of the routed logic, OpenROAD flow on ASAP7 cells | 0.0041 |  |  | >= 0 | `flow` |
+| flow_hold_slack, ns | worst hold slack of the routed logic | 0.0049 |  |  | >= 0 | `flow` |
+| flow_drc, violations | routing and DRC violations left in the routed logic | 0 |  |  | <= 0 | `flow` |
+<!-- end of spec-rows -->
 
 ## Block diagram
 
@@ -58,71 +97,18 @@ sign-off run (`make datasheet`).
 The datasheet, `docs/datasheet.md`, generated by `make datasheet` from the whole sign-off run of `.ci/run` on a clean
 clone of 530ef38 (SIGNOFF PASS: 64 of 64 spec items met; 15 of 15 planted faults caught), holds every figure with its bench,
 corner and kind (ports, register map, training, the trained code sets, the clock path, power by block); the
-figures below are that run's. Each figure here names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
+figures of this section are that run's. Each figure here names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on this tree (the run `make test` makes repeats them, and prints them; see the last CI output), on the
 schematics' netlists (pre-layout transistors in ngspice 45). Limits are the specification's; rows
 marked "project" are the architecture's budgets kept as the project's own rows. "model" marks a figure of
 the real-number model, every other figure comes from transistors.
 
-| row | figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|---|
-| PRBS7, long channel, 16 Gb/s, trained codes | bits in error / bits compared | 0 / 532 | 0 / 532 | 0 / 532 | 0; ≥ 508 | `lane` |
-| trained codes, long channel (model, read from the registers) | setting, PI code, DAC code | 7, 36, 32 | 5, 35, 32 | 9, 36, 32 | – | `lane` |
-| eye at the sampler input, long | height, width | 254.4 mV, 0.860 UI | 218.6 mV, 0.860 UI | 265.9 mV, 0.876 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` |
-| the same, every wire load doubled (stretch; outside CI, `make lane-wire2x` on d7c9484, recorded in `docs/recorded/lane_wire2x_ss.txt`) | height, width; errors / bits | – | 216.7 mV, 0.852 UI; 0 / 532 | – | ≥ 60 mV, ≥ 0.40 UI (ss) | `lane` at wire = 2 |
-| energy | pJ/bit: the three supplies (the bias cell and its loop on the front end's; the clock path's with its clock receivers, PI, limiter, c2mos and dividers), and the power the four bench clock sources deliver behind their 50 ohm into the clock receivers' terminations; the bench reference voltage drives a gate | 0.3814 | 0.3032 | 0.5085 | ≤ 1.2 (tt); ≤ 0.40 (tt, issue "The clock path rebuilt") | `lane` |
-| the same by block: front end (with the bias cell) / clock path / data slice / bench clock sources | pJ/bit | 0.2850 / 0.0797 / 0.0066 / 0.0101 | 0.2245 / 0.0640 / 0.0055 / 0.0092 | 0.3810 / 0.1079 / 0.0083 / 0.0113 | – | `lane` |
-| model against transistors, sampler input | \|model − transistor\| / transistor eye height (signed) | 0.05 % (-0.05) | 2.11 % (-2.11) | 0.54 % (-0.54) | ≤ 20 % | `lane` |
-| the same at the CTLE output, before the LA limits (project) | % (signed) | 1.43 (+1.43) | 1.69 (+1.69) | 0.60 (+0.60) | ≤ 20 % | `lane` |
-| transistor sampling instant from the transistor eye centre (project, R3-2) | ps, worse sampler | 1.02 | 1.60 | 1.24 | ≤ 3.906 (2 PI steps) | `lane` |
-| model clock path and data path against the transistors (DR4) | ps: 0 deg clock, 180 deg clock, data | +0.03, +0.18, -0.50 | -0.03, +0.12, -0.25 | +0.00, +0.21, -0.75 | – | `lane` |
-| eye at the sampler input, short channel, at its trained codes (afe and samplers in transistors) | height, width | 270.2 mV, 0.884 UI | 265.7 mV, 0.864 UI | 283.5 mV, 0.912 UI | ≥ 60 mV, ≥ 0.40 UI (ss) | `afe_short` |
-| the samplers on the short channel (project) | bits in error / bits compared | 0 / 542 | 0 / 542 | 0 / 542 | 0; ≥ 508 | `afe_short` |
-| model against transistors, short channel (project) | \|model − transistor\| / transistor eye height (signed) | 1.24 % (+1.24) | 0.90 % (-0.90) | 0.09 % (+0.09) | ≤ 20 % | `afe_short` |
-| offset at the pad after the RTL's trim, worst of 100 samples, settings 0 and 15, both samplers | mV | 8.74 | | | ≤ 12 | `mismatch` |
-| the same per sampler (0 / 180 deg); per setting (0 / 15) | mV | 8.74 / 7.43; 1.44 / 8.74 | | | – (DR7, DR2) | `mismatch` |
-| offset at the pad before trim (stretch, reported) | mV | 34.19 | | | – | `mismatch` |
-| the DAC's step at the pad, setting 0 / 15 (median; worst) | mV | 0.551 / 3.549 (0.793 / 4.500) | | | – (DR2's fix: ≤ 4 at 15) | `mismatch` |
-| searches ended at a range end; samples with `cal_err` | count | 0; 0 | | | – (DR2) | `mismatch` |
-| timing margin at 1e-12, long, trained phase (model; samplers' offsets ±18.0 mV) | UI | 0.254 | 0.226 | 0.198 | ≥ 0.15 | `model` |
-| timing margin, every wire load doubled (stretch) | UI | 0.253 | 0.235 | 0.190 | ≥ 0.15 | `wire2x` (its run at wire = 2) |
-| \|margin at wire = 2 − margin at wire = 1\| in one run (stretch, and binding as project rows `wire2x_delta` and, at ff, `wire2x_delta_ff`) (signed) | UI | 0.002 (-0.002) | 0.010 (+0.010) | 0.008 (-0.008) | ≤ 0.03 | `wire2x` |
-| training time from reset (model), long / short | µs | 82.43 / 82.37 | 82.43 / 82.36 | 82.42 / 81.87 | ≤ 100 | `model` |
-| offset beyond the trim range raises the flag; within does not (model) | flags | 1; 0 | 1; 0 | 1; 0 | 1; 0 | `model` |
-| model assertions | failures | 0 | 0 | 0 | 0 | `model` |
-| trained codes, short channel (model) | setting, PI code, DAC code | 0, 17, 32 | 1, 13, 32 | 1, 19, 32 | – | `model` |
-| TRIM[0..15] read back from the registers, long and short channel (model) | codes | all 32 | all 32 | all 32 | – | `model` (the model's cases carry no input offset; the mismatch run trims real ones) |
-| the logic's self-checking bench (the trained set held after `done` until the next reset, and tracking mode at 0, ±300 and ±1500 ppm, among its cases) | failures / checks | 0 / 2592 | | | 0 | `logic` |
-| the reset test in Icarus: outputs, register read-backs and flip-flops with an x or z bit, from reset's assertion through 5000 words | samples / checks | 0 / 7,642,585 | | | 0 | `reset` |
-| the logic routed (stock OpenROAD flow, ASAP7 LVT cells): worst setup / hold slack, one corner a session, 5 % derate | ns | WC 0.0041 / 0.0049, BC 0.0078 / 0.0063 (the PI lines' 25 ps windows the worst checks) | | | ≥ 0 | `flow` |
-| the same, the flow's own two-corner session (R5-4) | ns | 0.0268 / -0.0229 | | | – | `flow` |
-| the logic placed (the same flow to placement, one core; ideal clocks, estimated wires): worst setup slack, one corner a session, 5 % derate (project, R7-1) | ns | WC 0.0184, BC 0.0176 | | | ≥ 0 | `place` |
-| routing and antenna violations left; standard cells | count | 0; 10825 | | | 0 | `flow` |
-| PRBS7 at 20 Gb/s, long channel, at the demultiplexer outputs (stretch; outside CI: `make lane20` on d7c9484, recorded in `docs/recorded/lane20_tt.txt`) | bits in error / compared | 0 / 533 | | | 0; ≥ 508 | `lane20` |
-| leaf blocks run as stand-ins (project) | blocks | 0 | 0 | 0 | 0 | `lane` |
-| d[7:0] change around the launching edge of ck2g | ps, min / max | -3.6 / -0.1 | -5.4 / +0.1 | -2.9 / -0.4 | ≥ −10.9 / ≤ +5.6, the flow's input delays (project, R5-5) | `lane` |
-| far-end coupling (DR9, project) | pad mean error over the compared bits, mV | 0.0324 | 0.0003 | 0.0712 | ≤ 5 | `lane` |
-| return loss 0.1-8 GHz | worst dB | -13.63 | -11.24 | -14.32 | ≤ −10 | `rx_ac` |
-| the same, every wire load doubled (stretch) | worst dB | -13.61 | -11.23 | -14.31 | ≤ −10 | `rx_ac` at wire = 2 |
-| CTLE boost at 8 GHz over DC | setting 0 / setting 15, dB | 1.13 / 15.70 | 0.39 / 14.21 | 0.93 / 14.24 | ≤ 2; ≥ 12 (ss) | `rx_ac` |
-| input capacitance beyond the pad, isolation switches included (DR11) | fF a side | 19.7 | 16.9 | 22.7 | budget ≤ 20 (the architecture's, set for ss; no row) | `rx_ac` |
-| input isolated for the trim (project, second review case 4) | worst feedthrough pad to CTLE output, dB | -124.5 | -85.2 | -144.0 | ≤ −52 | `rx_ac` |
-| channel loss at 8 GHz | long / short, dB | 14.237 / 3.322 | | | 14.0-14.5; 3.0-3.5 | `channel` |
-| channel against scikit-rf | worst \|S21\| error, long / short, dB | 0.080 / 0.031 | | | ≤ 0.5 | `channel` |
-| channel pulse against IFFT of S21 | worst peak error, % | 0.013 | | | ≤ 3 | `channel` |
-| LA gain (project, DR6), driven by the CTLE | dB | 18.44 | 14.17 | 19.88 | ≥ 12 | `la` |
-| LA bandwidth (project) | GHz | 28.0 | 26.4 | 31.9 | ≥ 20 | `la` |
-| LA swing (project) | mVppd | 309 | 296 | 325 | 250-350 | `la` |
-| headroom: the worst Vds − Vdsat of the tails and input pairs at their operating points (project, R4-1, R4-2, R6-1): CTLE / LA / clock path (receivers, PI, limiter over whole clock periods) | mV | 144.0 / 117.8 / 65.4 | 108.7 / 74.5 / 60.5 | 176.2 / 153.5 / 58.6 | ≥ 50 | `headroom` |
-| offset DAC step at the LA input, CTLE as its load | mV | 1.098 | 1.026 | 1.161 | – | `la` |
-| slice alone, PRBS7 (project) | errors / bits | 0 / 152 | 0 / 152 | 0 / 152 | 0 | `slice` |
-| demux setup / hold (project) | ps | 63.8 / 54.3 | 63.0 / 51.8 | 64.2 / 55.7 | ≥ 20 | `slice` |
-| PI INL over 64 codes (project, DR5) | steps | 0.163 | 0.377 | 0.244 | ≤ 0.5 | `pi` |
-| the limiter's output, smallest over the codes (project, R6-2, R7-4); the PI's own output | mVppd | 404.3; 191.6 | 400.4; 141.2 | 411.4; 235.3 | ≥ 300 | `pi` |
-| sampler clock duty, skew (project, DR5) | % from 50, ps | 0.29, 0.12 | 0.38, 0.07 | 0.46, 0.21 | ≤ 1.2, ≤ 1.5 | `pi` |
-| PI code stepped across the quadrant wraps and jumped 16 codes up, the 18 lines skewed by the SDC's 25 ps (project, second review case 3, R6-6, R7-5) | shortest ck pulse, ps; divider miscounts | 61.61; 0 | 61.22; 0 | 61.15; 0 | ≥ 57; 0 | `pi_step` |
+The long tables, with every project and stretch row beside the specification's, the trained codes, the
+clock path, the logic, the flow and the power by block, are the datasheet's (`docs/datasheet.md`), written
+from the same run; the table of the specification's rows at the top of this README is written from it too,
+and `make datasheet-check` compares both with the run (R8-1).
 
-No figure misses its limit in the run on 530ef38, so none is in bold: every row above meets its limit at
+No figure misses its limit in the run on 530ef38: every row of the datasheet meets its limit at
 the corners the limit names (the 20 fF of input capacitance is the architecture's budget for ss, where it is
 16.9 fF, and no row judges the 22.7 fF at ff; the ≥ 300 mVppd is the limiter's, and the PI's own output
 beside it has no limit). What is not met or not built yet stands on `signoff/pending` with its reasons.
@@ -278,9 +264,10 @@ configuration is `signoff/eurus_span.toml`, which includes the locked limits
 
 `make test` runs the project's own tests (tests/test_*.py), then `signoff run` whole, then prints each
 bench run's CPU and wall time and `signoff/pending`, and ends with `make datasheet-check`: the committed
-`docs/datasheet.md` against the one `bench/datasheet.py` generates from that run, figure by figure
-within max(0.2 %, one printed step, 5 ps on rows in ns); a stale datasheet fails `make test`, and
-`make datasheet` rewrites it from a whole run.
+`docs/datasheet.md` and this README's table of the specification's rows against the ones
+`bench/datasheet.py` generates from that run, figure by figure within max(0.2 %, one printed step, 5 ps on
+rows in ns); a stale datasheet or table fails `make test`, and `make datasheet` rewrites both from a whole
+run.
 
 - **Reset test** (bench `reset`, rows `reset_unknowns` ≤ 0 and `reset_checks`): rx_logic and every module
   of rtl/ under Icarus (`iverilog -g2012`; tests/reset/), from reset's assertion through its release and

@@ -98,7 +98,7 @@ clean clone named in the README's ledger.
 
 | fault | what it is | run or test that covers it | state |
 |---|---|---|---|
-| R8-1 | the README's results table is written by hand and has gone stale | a short table of the specification's rows written by the datasheet's generator and compared by `datasheet-check` (issue "Tracking mode in the model") | open: not built; the README's table was brought to the run of `.ci/run` on a clean clone of 5804f72 by hand in this issue |
+| R8-1 | the README's results table is written by hand and has gone stale | a short table of the specification's rows written by the datasheet's generator and compared by `datasheet-check` (issue "Tracking mode in the model", item 5) | handled: `make datasheet` writes the README's table of the specification's 30 locked rows (stretch rows aside) between its spec-rows markers from the same run as `docs/datasheet.md`, and `make datasheet-check` compares it figure by figure with the datasheet's tolerance; the README's long hand-written table is gone (the long tables are the datasheet's); `tests/test_datasheet_check.py` case (f) shows a figure of the block moved beyond the tolerance caught; the committed block agrees with the run of `.ci/run` on a clean clone of 530ef38 (`python3 bench/datasheet.py --run <that run> --check docs/datasheet.md`: 0 differences in 808 figures) |
 | R8-2 | the datasheet's generator reads documentation out of RTL comments | the register map as a table of the reference manual, read by `bench/datasheet.py` and checked against `rtl/regs.sv`'s decode by `tests/test_regmap.py` (address, access, reset value; five planted mismatches, each caught); fixed design text read from the sources | handled: own-tests of the run of `.ci/run` on a clean clone of 530ef38 pass `tests/test_regmap.py` (201 checks); the clock pins' levels are read from `bench/clocks.sp` and the PI's transistor count from `cells/pi.sch` (`bench/datasheet.py`) |
 | R8-3 | a planted bug's patch breaks on an unrelated edit | every patch dry-run after an RTL change; patches with short context away from comments | handled: after this issue's RTL change the six patches of `rtl/seq.sv` were rewritten with one line of context, none of it a comment (`centre_rounds_down.patch`'s line lost its comment in `rtl/seq.sv`, which now stands two lines above it), and the new `cdr_early_late_swapped.patch` is written so; every patch applies with `patch -p1 --dry-run --forward -F0`, and each is caught in the faults stage of the run of `.ci/run` on a clean clone of 530ef38 |
 | R8-4 | "CI within its time" item 5 cannot be done as written | none in the lock: the lane at wire = 2 stays in CI; a missed budget stays on `signoff/pending` as R5-1 | handled: the item is dropped, as the fix says; R5-1 stands on `signoff/pending` with its figures |
