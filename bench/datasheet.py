@@ -573,6 +573,7 @@ def readme_block(text):
 
 
 def load_run(run):
+    """The run's figures as a Sheet and its report; Missing when it is no whole sign-off run."""
     rep = run / "report.json"
     if not rep.is_file():
         raise Missing(f"{rep} is missing")
@@ -589,19 +590,8 @@ def load_run(run):
 
 def generate(run, label=None):
     """The datasheet of a run folder as text (both --out and --check). label None: the run's commit."""
-    rep = run / "report.json"
-    if not rep.is_file():
-        raise Missing(f"{rep} is missing")
-    try:
-        report = json.loads(rep.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise Missing(f"{rep} cannot be read: {err}") from None
-    if not isinstance(report, dict):
-        raise Missing(f"{rep} is not a sign-off report")
-    if report.get("not_run"):
-        raise Missing(f"the run left checks out ({', '.join(report['not_run'])}): not a whole sign-off run")
-    figs = read_run(run)
-    return render(Sheet(figs), report, run_label(run) if label is None else label)
+    sheet, report = load_run(run)
+    return render(sheet, report, run_label(run) if label is None else label)
 
 
 def generate_readme_block(run, label=None):

@@ -31,7 +31,7 @@ module pi_lines (
 
   // The bank holds each line's complement, set in reset: the library's flip-flops with a reset have only
   // an inverted output, which then drives its line itself. Behind an inverter a line's rising and falling
-  // arrivals differ by some 13 ps at the slow corner, and the 18 lines' window after the wck edge with
+  // arrivals differ by some 13 ps at the slow corner, and the bank's 36 lines' window after the wck edge with
   // them (flow/constraint.sdc).
   logic [15:0] t_n, et_n;
   logic        ni_n, nq_n, eni_n, enq_n;

@@ -38,7 +38,7 @@ module seq (
   input  logic [15:0] lock_words,    // words the loop locks before the scan
   input  logic        doff_we,       // a write of DOFF (regs)
   input  logic [5:0]  doff_wv,
-  input  logic [5:0]  etarget,       // the loop's edge code after this word (rtl/cdr.sv)
+  input  logic [5:0]  etarget,       // the loop's edge code, acc's registered top bits (rtl/cdr.sv)
   input  logic [95:0] trims,         // trim[s] = trims[6s+5:6s], held in regs
   // trim results written into regs
   output logic        trim_we,
