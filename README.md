@@ -21,7 +21,7 @@ sign-off run (`make datasheet`).
 ## The specification's rows
 
 <!-- spec-rows: written by bench/datasheet.py from the run named in its first line (make datasheet); compared by make datasheet-check -->
-The specification's rows, from the sign-off run on 530ef38 (every figure at the corners its row names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):
+The specification's rows, from the sign-off run on dcf1451 (every figure at the corners its row names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):
 
 | row, unit | what | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|---|
