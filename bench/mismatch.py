@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """eurus-span bench `mismatch`: the input-referred offset before and after the offset trim, over at least
-100 mismatch samples at tt, each sampler apart, at the weakest (0) and the strongest (15) boost setting.
+100 mismatch samples at the corner (signoff runs it at tt, ss and ff), each sampler apart, at the weakest
+(0) and the strongest (15) boost setting.
 
     python3 bench/mismatch.py [--samples 100] [--jobs 1] [--png FILE] [--run-dir DIR_run] [--corner tt]
 
@@ -47,9 +48,10 @@ DC and short runs, no transient for each search step (R3-5). Per sample:
  S  Short transients of the two samplers (each with its own mismatch). Coarse: each sampler on its own
     input, an integrator of its own decisions moved once a cycle by 32 mV, 0.6 x that, ... (a successive
     approximation in one transient); it only places the windows of the fine run. Fine, as in the lane:
-    both samplers on one input pair (the LA output's common mode from run A) behind la_out's load resistor
-    (read from the cell, with its rscale), so that their kickback counts, clocked by ideal rail-to-rail
-    8 GHz clocks ck (0 degree) and ckb (180 degree) whose linear edges match ck's 20-80 % edge in the pi
+    both samplers on one input pair (the LA output's common mode from run A) behind la_out's load resistors
+    and its common-mode resistor (read from the cell, with their rscale), so that their kickback counts,
+    clocked by ideal rail-to-rail 8 GHz clocks ck (0 degree) and ckb (180 degree) whose linear edges match
+    ck's 20-80 % edge in the pi
     block run at tt (CK_EDGE_2080, c2mos driving the slice); the differential steps 0.5 mV a cycle up,
     then down, through a window round each coarse value. A sampler's flip up or down is the input midway
     between the two cycles where its latched decision (qp vs qn) changes (within +-0.25 mV: 0.15 mV at
@@ -84,12 +86,9 @@ failure, a trim that does not end, a sweep that never crosses: the script exits 
 Workers (--jobs, default 1 or $MISMATCH_JOBS) run samples in parallel, each in its own sub-folder of the
 run folder with its own .spiceinit (num_threads=1); the results do not depend on their number. Under
 signoff the bench runs one worker and builds with Verilator at -j 1: a bench gets one core (design
-review R6-5); more workers are for runs by hand. About 14 CPU-s a sample, nearly three quarters of it
-the transients of run S: 46 BSIM-CMG devices evaluated at every step of at most 1 ps (four fifths of
-ngspice's time goes to the model and its libm calls; starting ngspice takes about 0.05 s). By hand at
-tt with one worker on 4555f8f: 1398 CPU-s (S's fine staircases 779, its coarse loops 234, A 160, B 141,
-the Verilator build 46). With noopiter first in DC_WAYS (two runs, side by side): B 114-117, A 151-155,
-and 1406-1427 CPU-s in all, the transients having grown 3-5 % with the load of the second run.
+review R6-5); more workers are for runs by hand. Most of the CPU goes to the transients of run S: 46
+BSIM-CMG devices evaluated at every step of at most 1 ps (four fifths of ngspice's time goes to the
+model and its libm calls; starting ngspice takes about 0.05 s). The run prints its CPU by run.
 """
 import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # numpy's BLAS on one thread: a bench process takes one core
@@ -137,16 +136,21 @@ DC_RELTOL = ".option reltol=1e-5"
 # way, but its first factorisation then takes another pivot order, so the answer moves by nanovolts (V_iso
 # by 61 nV at most over the 101 samples): every trim, decision count and figure of the rows came out the
 # same, and samples.csv but for one step of one gain's last digit.
+# An operating point that fails outright goes on to the next way as a singular matrix does: at ff, sample
+# 4's run B stopped on "Timestep too small" at the pad node pp under noopiter (the first point of a pad
+# sweep), and the same deck ran clean under each of the other three ways.
 DC_WAYS = [[".option noopiter"], [], [".option rshunt=1e8", ".option noopiter"], [".option rshunt=1e8"]]
+DC_RETRY = re.compile(r"singular matrix|timestep too small|could not be simulated", re.I)
 
 
 def run_dc(lines, ctl, wdir, name):
-    """run_ngspice on a DC deck, the ways of DC_WAYS in turn while the log has a singular matrix."""
+    """run_ngspice on a DC deck, the ways of DC_WAYS in turn while the log has a singular matrix or a
+    failed operating point."""
     for k, way in enumerate(DC_WAYS):
         try:
             text, cpu = run_ngspice("\n".join(lines + way + ctl) + "\n", wdir, name)
         except BenchError as err:
-            if "singular matrix" not in str(err) or k == len(DC_WAYS) - 1:
+            if not DC_RETRY.search(str(err)) or k == len(DC_WAYS) - 1:
                 raise
             print(f"# {name}: {str(err)[:160]}; again with {DC_WAYS[k + 1]}", flush=True)
             continue
@@ -217,19 +221,37 @@ def instance(inst, subs, sub, conn):
     return f"{inst} " + " ".join(conn[p] for p in ports) + f" {sub}"
 
 
-def load_resistor(subs):
-    """la_out's load resistor (vdd to outp, and to outn): the value as the cell writes it (with rscale)."""
-    vals = {}
+def load_resistors(subs):
+    """la_out's load resistors (from one node, vdd or the loads' top, to outp and to outn) and the
+    common-mode resistor from vdd to that top (None where the loads hang from vdd): the values as the cell
+    writes them (with rscale)."""
+    res = []
     for line in subs["la_out"][1]:
         w = line.split()
         if w[0].lower().startswith("r") and len(w) >= 4:
-            nodes = {w[1].lower(), w[2].lower()}
-            for out in ("outp", "outn"):
-                if nodes == {"vdd", out}:
-                    vals[out] = w[3]
+            res.append((w[1].lower(), w[2].lower(), w[3]))
+    vals = {}
+    for a, b, v in res:
+        for out in ("outp", "outn"):
+            if out in (a, b):
+                vals[out] = (b if a == out else a, v)
     if set(vals) != {"outp", "outn"} or vals["outp"] != vals["outn"]:
-        raise BenchError(f"la_out: no equal load resistors from vdd to outp and outn ({vals})")
-    return vals["outp"]
+        raise BenchError(f"la_out: no equal load resistors from one node to outp and outn ({vals})")
+    top, rload = vals["outp"]
+    if top == "vdd":
+        return rload, None
+    rcm = [v for a, b, v in res if {a, b} == {"vdd", top}]
+    if len(rcm) != 1:
+        raise BenchError(f"la_out: the loads hang from {top}, but no one resistor joins it to vdd")
+    return rload, rcm[0]
+
+
+def thevenin(ctx, tag, cm):
+    """la_out's output as the samplers see it: node ct{tag} at the common mode cm, behind the common-mode
+    resistor where the cell has one; the differential sources hang from it, each behind a load resistor."""
+    if ctx.design.rcm is None:
+        return [f"Vct{tag} ct{tag} 0 dc {cm:.6f}"]
+    return [f"Vct{tag} cs{tag} 0 dc {cm:.6f}", f"Rcm{tag} cs{tag} ct{tag} {ctx.design.rcm}"]
 
 
 class Design:
@@ -247,7 +269,7 @@ class Design:
         self.s0_devs = mos_devices(self.subs, "sampler", "xs0")
         self.s180_devs = mos_devices(self.subs, "sampler", "xs180")
         self.devs = self.afe_devs + self.s0_devs + self.s180_devs
-        self.rload = load_resistor(self.subs)
+        self.rload, self.rcm = load_resistors(self.subs)
 
     def draws(self, seed):
         """delvtrand (V) for every device: name -> value; seed None: all zero (the zero sample)."""
@@ -479,7 +501,7 @@ def sampler_inst(ctx, j, inp, inn):
 
 
 def loop_deck(ctx, tag, dv, cm):
-    """Coarse: each sampler on its own input behind its own load resistor; the input is an integrator of
+    """Coarse: each sampler on its own input behind its own copy of la_out's resistors; the input is an integrator of
     the sampler's own decision, moved once a cycle (down after a 1, up after a 0) in a window from 45 to
     105 ps after the sampler's clock rises (its decision is latched by then, and the input has settled
     before the next evaluation); the move is LOOP_S0 at first and shrinks by LOOP_RATIO a cycle: a
@@ -495,7 +517,8 @@ def loop_deck(ctx, tag, dv, cm):
                   f"Cint{j} int{j} 0 1p", f"Rint{j} int{j} 0 1e12",
                   f"Bint{j} 0 int{j} i = -1e-12 * {LOOP_S0 / width:.6e} * pow({LOOP_RATIO}, max(time - {t0:.6e}, 0) / "
                   f"{T_CK:.6e}) * v(g{j}) * tanh((v(q{j}p) - v(q{j}n)) / 0.05)",
-                  f"Btp{j} tp{j} 0 v = {cm:.6f} + v(int{j}) / 2", f"Btn{j} tn{j} 0 v = {cm:.6f} - v(int{j}) / 2",
+                  *thevenin(ctx, j, cm),
+                  f"Btp{j} tp{j} ct{j} v = v(int{j}) / 2", f"Btn{j} tn{j} ct{j} v = -v(int{j}) / 2",
                   f"Rlp{j} tp{j} sp{j} {ctx.design.rload}", f"Rln{j} tn{j} sn{j} {ctx.design.rload}",
                   f"Cwsp{j} sp{j} 0 {{0.15f*wire}}", f"Cwsn{j} sn{j} 0 {{0.15f*wire}}",
                   sampler_inst(ctx, j, f"sp{j}", f"sn{j}")]
@@ -504,7 +527,7 @@ def loop_deck(ctx, tag, dv, cm):
 
 
 def stair_deck(ctx, tag, dv, cm, vals):
-    """Fine: the two samplers on one input pair behind la_out's load resistors (as in the lane), the
+    """Fine: the two samplers on one input pair behind la_out's load and common-mode resistors (as in the lane), the
     differential a staircase: vals[n] from a quarter period before ck's n-th rise, so both samplers
     evaluate vals[n] in cycle n."""
     ncyc = len(vals)
@@ -514,9 +537,10 @@ def stair_deck(ctx, tag, dv, cm, vals):
         tq = SAMP_T1 + n * T_CK - T_CK / 4
         pts += [(tq - 2.5e-12, vals[n - 1]), (tq + 2.5e-12, vals[n])]
     pts.append((tstop + T_CK, vals[-1]))
-    lines += [f"* the LA output: common mode {cm:.6f} V, differential staircase, behind la_out's load resistor",
-              "Vtp tp 0 PWL(" + " ".join(f"{t:.6e} {cm + v / 2:.7f}" for t, v in pts) + ")",
-              "Vtn tn 0 PWL(" + " ".join(f"{t:.6e} {cm - v / 2:.7f}" for t, v in pts) + ")",
+    lines += [f"* the LA output: common mode {cm:.6f} V, differential staircase, behind la_out's resistors",
+              *thevenin(ctx, "", cm),
+              "Vtp tp ct PWL(" + " ".join(f"{t:.6e} {v / 2:.7f}" for t, v in pts) + ")",
+              "Vtn tn ct PWL(" + " ".join(f"{t:.6e} {-v / 2:.7f}" for t, v in pts) + ")",
               f"Rlp tp sp {ctx.design.rload}", f"Rln tn sn {ctx.design.rload}",
               "* rx_lane's wire loads on sp, sn; the slice's on the sampler outputs",
               "Cwsp sp 0 {0.15f*wire}", "Cwsn sn 0 {0.15f*wire}",
@@ -886,7 +910,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--samples", type=int, default=100, help="mismatch samples (the row asks >= 100)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("MISMATCH_JOBS", "1")), help="parallel workers")
-    ap.add_argument("--corner", default="tt", help="by hand only: the header's corner (the rows are at tt)")
+    ap.add_argument("--corner", default="tt", help="by hand only: the header's corner")
     ap.add_argument("--run-dir", help="by hand only: the run folder, its name ending in _run (default build/mismatch_run)")
     ap.add_argument("--png", help="plot of each sample's offsets before and after the trim")
     args = ap.parse_args(argv)
