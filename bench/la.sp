@@ -51,9 +51,10 @@ Vos5 os5 0 {b5*vdd}
 
 Xla inp inn outp outn os0 os1 os2 os3 os4 os5 vbnl vdd vss la
 
-* load: two StrongARM samplers (64-fin input pair), one precharging (1.3-1.5 fF a side) while the other
-* evaluates (3.4-5.2 fF), measured by AC at 8 GHz on the sampler cell at ss/tt/ff, plus 2 fF of routing:
-* 6.8 / 7.6 / 8.7 fF a side at ss / tt / ff; 9 fF covers the largest. And the net's wire cap.
+* load: two StrongARM samplers (64-fin input pair), one precharging (1.1-1.2 fF a side) while the other
+* evaluates (3.0-4.6 fF), measured by AC at 8 GHz on the sampler cell at ss/tt/ff at la_out's output
+* common mode, plus 2 fF of routing: 6.1 / 6.8 / 7.8 fF a side at ss / tt / ff; 9 fF covers the largest.
+* And the net's wire cap.
 Clp outp vss 9f
 Cln outn vss 9f
 Cwop outp vss {0.15f*wire}

@@ -10,7 +10,7 @@
 * Sampling instants are every ck edge, 100 ps + m x 62.5 ps (m even: 0 deg sampler, m odd: 180 deg).
 * Data: PRBS7 (x^7 + x^6 + 1, seed 1111111; bit m is the register's last stage before the m-th shift),
 * 180 bits, one UI = 62.5 ps, each data transition centred mid-way between two sampling instants
-* (at 100 ps + (m - 0.5) x 62.5 ps), 15 ps linear edges, 0.3 Vppd differential around vdd - 0.08 V.
+* (at 100 ps + (m - 0.5) x 62.5 ps), 15 ps linear edges, 0.3 Vppd differential around vdd - 0.22 V (la_out's output common mode).
 * ck4 and ck2 come from two tspc_div2 in the deck, as clkgen makes them (on their own supply vddv,
 * to report the dividers' power apart).
 
@@ -52,8 +52,8 @@ vdat dat 0 pwl(
 + 11248.8p 1 11263.8p -1
 + )
 * bits sent (m = 0, 1, ...): 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101100011010010111011100110010101011111110000001000001100001010001111001000101100111010
-Binp inp 0 V = vdd - 0.08 + 0.075*v(dat)
-Binn inn 0 V = vdd - 0.08 - 0.075*v(dat)
+Binp inp 0 V = vdd - 0.22 + 0.075*v(dat)
+Binn inn 0 V = vdd - 0.22 - 0.075*v(dat)
 
 Xslice inp inn ck ckb ck4 ck2 d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss slice
 

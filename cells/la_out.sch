@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_out: resistively loaded CML output stage (LA stage 3), drives both StrongARM samplers. Tail 0.8 mA at tt (half at vbn, half from a local 1/R replica), loads 175 ohm: I.R = 0.14 V, 0.3 Vppd out at tt, output CM about vdd - 0.07 V.} -400 -400 0 0 0.3 0.3 {}
+T {la_out: resistively loaded CML output stage (LA stage 3), drives both StrongARM samplers. Tail 0.8 mA at tt (half at vbn, half from a local 1/R replica), loads 175 ohm: I.R = 0.14 V, 0.3 Vppd out at tt; a common-mode resistor sets the output CM about vdd - 0.22 V for the samplers.} -400 -400 0 0 0.3 0.3 {}
 T {ports in the architecture's order: inp inn outp outn vbn vdd vss} -400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=inn}
@@ -13,12 +13,12 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-T {R1/R2 loads: 175 ohm x 0.82 mA (tt) = 0.14 V a side: 297 mVppd at ss, 345 at ff with R 20 % high, inside 250-350; pole with about 10 fF (two samplers 6 fF, wires, own drains) near 80 GHz} 60 -330 0 0 0.2 0.2 {}
+T {R1/R2 loads: 175 ohm x 0.82 mA (tt) = 0.14 V a side: 285 mVppd at ss, 298 at tt, 314 at ff (bench la), inside 250-350; pole with about 10 fF (two samplers 6 fF, wires, own drains) near 80 GHz} 60 -330 0 0 0.2 0.2 {}
 C {res.sym} 0 -260 0 0 {name=R1 value="\{175*rscale\}" m=1}
-C {lab_pin.sym} 0 -290 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -290 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 0 -230 0 0 {name=l2 lab=outn}
 C {res.sym} 200 -260 0 0 {name=R2 value="\{175*rscale\}" m=1}
-C {lab_pin.sym} 200 -290 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 200 -290 0 0 {name=l3 lab=top}
 C {lab_pin.sym} 200 -230 0 0 {name=l4 lab=outp}
 T {N1/N2 input pair: 128 fins a side at about 3 uA a fin (gm/Id about 16): gain about 1.2 with 0.15 V swing; full switching at about 0.1 Vppd in} 60 -170 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 0 -100 0 0 {name=N1 model=nmos_lvt nfin=128}
@@ -61,3 +61,11 @@ T {CW2: wire load of the local replica bias net} 460 40 0 0 0.2 0.2 {}
 C {capa.sym} 400 60 0 0 {name=CW2 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 400 30 0 0 {name=l29 lab=vbr}
 C {lab_pin.sym} 400 90 0 0 {name=l30 lab=vss}
+T {RC common-mode resistor: 180 ohm carries the whole tail current (0.82 mA at tt), so the output CM sits about 0.15 V below the loads' own drop at every corner (the current goes as 1/R): 0.48 V at tt, 0.46 V at ss. At that CM the samplers' input pairs run in weaker inversion and integrate longer before the latch NMOS takes over, which cuts each sampler's offset (bench/sampler_sens.py, ss: 8.2 mV sigma with the CM at vdd - 0.07 V, 4.4 mV at 0.46 V). The differential signal does not see it.} 660 -330 0 0 0.2 0.2 {}
+C {res.sym} 600 -260 0 0 {name=RC value="\{180*rscale\}" m=1}
+C {lab_pin.sym} 600 -290 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 600 -230 0 0 {name=l32 lab=top}
+T {CW3: wire load of the local load-top net} 660 40 0 0 0.2 0.2 {}
+C {capa.sym} 600 60 0 0 {name=CW3 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 600 30 0 0 {name=l33 lab=top}
+C {lab_pin.sym} 600 90 0 0 {name=l34 lab=vss}

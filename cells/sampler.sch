@@ -13,13 +13,13 @@ C {iopin.sym} -400 -320 0 0 {name=p4 lab=qp}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=qn}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
-T {tail: 8 fins (was 16), about 0.3 mA peak at tt: at a lower current the input pair builds more difference on ma mb before the latch takes over, so the latch NMOS's threshold counts less (threshold shift per mV of N3's threshold, tt, +10 mV on each device in turn, bench/sampler_sens.py: 0.78 with 16 fins here and 8 in N3, 0.68 with 8 here and 16 in N3); with N3/N4 at 16 fins the sampler's offset sigma at its input fell from 11.5 to 8.5 mV over the mismatch run's 100 samples and the trimmed offset from 21.7 to 11.9 mV; the slice bench at ss keeps 0 errors and its 63.0 / 51.8 ps demux margins. 6 fins took the trimmed offset to 11.2 mV but the model's margin at ff to 0.128 UI (docs/failures.md)} 60 640 0 0 0.2 0.2 {}
+T {tail: 8 fins: the input pair's current, with its gates at la_out's output common mode (about vdd - 0.22 V), sets how long the pair integrates on ma mb before the latch NMOS takes over; the slice bench at ss keeps 0 errors and its 63.0 / 51.8 ps demux margins} 60 640 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} 0 600 0 0 {name=N0 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 570 0 0 {name=l0d lab=t}
 C {lab_pin.sym} -20 600 0 0 {name=l0g lab=clk}
 C {lab_pin.sym} 20 630 0 0 {name=l0s lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l0b lab=vss}
-T {input pair: 64 fins a side (was 16): sigma 20 mV/sqrt(64) = 2.5 mV a device, about 2.3 mV each at the input (mismatch run); puts 1.4 fF a side on the LA output while precharging and 4.2 fF while evaluating (tt, AC at 8 GHz); 128 fins would take the sampler sigma lower still but double that load on the LA} -360 440 0 0 0.2 0.2 {}
+T {input pair: 64 fins a side: sigma 20 mV/sqrt(64) = 2.5 mV a device, the largest share of the sampler's offset (2.44 mV each at ss, bench/sampler_sens.py; 4.4 mV sigma in all); puts 1.1 fF a side on the LA output while precharging and 3.7 fF while evaluating (tt, AC at 8 GHz at la_out's common mode); 96 fins would take the sigma to about 3.4 mV at ss for 1.5 x that load} -360 440 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} -200 400 0 0 {name=N1 model=nmos_lvt nfin=64}
 C {lab_pin.sym} -180 370 0 0 {name=l1d lab=ma}
 C {lab_pin.sym} -220 400 0 0 {name=l1g lab=inp}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l2d lab=mb}
 C {lab_pin.sym} 180 400 0 0 {name=l2g lab=inn}
 C {lab_pin.sym} 220 430 0 0 {name=l2s lab=t}
 C {lab_pin.sym} 220 400 0 0 {name=l2b lab=vss}
-T {latch NMOS: 16 fins (was 8): the largest share of the sampler's offset (20 mV/sqrt(8) x 0.78 = 5.5 mV each at 8 fins); at 16 fins with the 8-fin tail 3.4 mV each (threshold shift per mV 0.68); 32 fins with the 16-fin tail gave no gain (the shift per mV rose to 1.43); the slice's timing rows at ss and ff stay met} -360 240 0 0 0.2 0.2 {}
+T {latch NMOS: 16 fins: with the pair's gates near 0.46 V (ss) the pair builds its difference before the latch conducts, so N3's threshold counts 0.38 mV a mV at ss and 0.33 at tt (1.9 mV of the sampler's sigma at ss); a wider latch NMOS counts more a mV (32 fins: 1.65 at vdd - 0.07 V), a narrower one has more sigma} -360 240 0 0 0.2 0.2 {}
 C {cells/sym/nfet.sym} -200 200 0 0 {name=N3 model=nmos_lvt nfin=16}
 C {lab_pin.sym} -180 170 0 0 {name=l3d lab=oa}
 C {lab_pin.sym} -220 200 0 0 {name=l3g lab=ob}

@@ -446,7 +446,10 @@ def run_la(ctx):
     output common mode: LA input vs LA output; at tt the LA input then spans +-0.125 V. At +-0.4 V the
     LA at 1.2 mA fell 0.4 uV over the sweep's first step, fully limited, and the model's monotonic table
     refused it), and two .noise runs
-    (Sparse solver, the default here; KLU breaks .noise): at the LA output and at the LA input."""
+    (Sparse solver, the default here; KLU breaks .noise): at the LA output and at the LA input.
+    The sweep runs at reltol 1e-5, the noise at the default 1e-3: fully limited, the LA output rises about
+    0.7 uV a step, and at the default the sweep's first point, an operating point from scratch, stopped
+    37 nV above the next (tt, la_out's output common mode at vdd - 0.22 V)."""
     s = S_CHECK
     lines = ["* eurus-span blocks: LA DC transfer from the CTLE, noise (written by model/blocks.py)"]
     lines += includes(ctx.header, ctx.netlist)
@@ -456,10 +459,10 @@ def run_la(ctx):
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "op",
            f"let cmi = (v(xa{s}.cop)+v(xa{s}.con))/2", f"let cmo = (v(o{s}p)+v(o{s}n))/2",
            "echo \"la_in_cm = $&cmi\"", "echo \"la_out_cm = $&cmo\"",
-           f"dc vpd{s} -0.3 0.3 0.003",
+           "option reltol=1e-5", f"dc vpd{s} -0.3 0.3 0.003",
            f"let vin = v(xa{s}.cop)-v(xa{s}.con)", f"let vout = v(o{s}p)-v(o{s}n)",
            f"let cmin = (v(xa{s}.cop)+v(xa{s}.con))/2",
-           "wrdata la_dc.dat vin vout cmin",
+           "wrdata la_dc.dat vin vout cmin", "option reltol=1e-3",
            f"noise v(o{s}p,o{s}n) vpd{s} lin 256 62.5meg 16g",
            "setplot previous", "wrdata la_noise_out.dat onoise_spectrum",
            f"noise v(xa{s}.cop,xa{s}.con) vpd{s} lin 256 62.5meg 16g",

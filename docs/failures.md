@@ -894,3 +894,36 @@ the cells of that attempt, before this issue's commit.
   16.0 ps at WC, inside the window's 25. Fix: both windows moved 8 ps later (83-108, 38-63 ps in
   flow/constraint.sdc), their width unchanged; the same run then met every check (setup 4.1 / 7.8 ps,
   hold 4.9 / 6.3 ps at WC / BC).
+
+## Offset after trim at ss (issue "Offset after trim misses 12 mV at the slow corner": bench `mismatch` at every corner, cells `la_out`, `sampler`)
+
+- **The bench stopped at ff** (by hand, `python3 bench/mismatch.py --corner ff` on 3135d15): sample 4's run
+  B ended on "Timestep too small" at the pad node under noopiter, the first point of a pad sweep. Cause: a
+  DC deck went on to the next of its four ways of reaching an operating point only after a singular
+  matrix. Fix: a failed operating point now goes on to the next way too (`DC_RETRY` in
+  `bench/mismatch.py`); that deck ran clean under each of the other three ways, and the whole run at ff gave 6.84 mV.
+- **The trimmed offset missed 12 mV at ss** (by hand at ss on 3135d15, the rows now at every corner): 20.55
+  mV worst (sample 39, the 0-degree sampler, setting 15), 5 of 400 sampler-settings over 12 mV. Cause:
+  one DAC nulls only the two samplers' mean, and each sampler's threshold had 8.4 / 8.1 mV sigma at its
+  input, referred to the pad through a gain of 0.85 to 2.25 at setting 15 (median 1.43: the CTLE's DC gain
+  0.28 and the LA's 14.2 dB, of which la_out gave 0.3 dB). Between the two thresholds one sampler votes
+  all ones and the other all zeros, so the search could stop anywhere in a band of up to 26.7 mV at the
+  pad. Each sampler's threshold run with +10 mV on one device at a time (`bench/sampler_sens.py --corner
+  ss`) put the latch NMOS first, 1.03 mV a mV (5.1 mV of the 8.2 mV sigma): with the input pair's gates at
+  la_out's output common mode, vdd - 0.07 V, the pair ran in strong inversion and built little difference
+  on ma, mb before the latch NMOS conducted. The same run for other sizes, at that common mode: input
+  pair 128 fins 6.9 mV; tail 6 fins 7.6; tail 4 with a 128-fin pair 5.6 (tail 3 gave no threshold in the
+  tool's window); latch NMOS 32 fins 10.0. With the common mode moved down instead, sizes as drawn:
+  4.9 mV at 0.50 V, 4.2 at 0.45 V, 4.1 at 0.40 V; the latch NMOS then counts 0.28 to 0.33 mV a mV and the
+  input pair's own 2.4 mV a device leads. Fix: la_out's loads hang from a 180 ohm common-mode resistor,
+  which carries the whole tail current and sets the output common mode 0.15 V lower at every corner
+  (bench `la`: 0.484 / 0.457 / 0.507 V at tt / ss / ff); the sampler is unchanged. By hand at ss: 7.66 mV
+  worst, each sampler's sigma 4.3 / 4.2 mV, 3.08 mV referred to the pad at setting 15's median gain, and
+  no sample's band wider than 12.0 mV; at tt 4.38 mV. The LA lost 0.2 to 0.3 dB (la_out's pair has less
+  Vds) and swings 285 to 314 mVppd; the slice bench at ss keeps its 0 errors and 63.0 / 51.8 ps demux
+  margins with its input at vdd - 0.22 V.
+- **The model's LA table refused its own block run at tt and ff** (`signoff sim ... model` with the new
+  la_out): the LA's DC transfer fell 37 nV over the sweep's first step, fully limited, where it rises
+  0.7 uV a step. Cause: the sweep's first point is an operating point from scratch, solved at ngspice's
+  default reltol of 1e-3. Fix: the sweep runs at reltol 1e-5 (`run_la` in `model/blocks.py`), the noise
+  runs after it at the default; the transfer then rises at every step.
