@@ -439,16 +439,24 @@ def render(sheet, report, label):
     row("worst Vds - Vdsat of the tails and input pairs of the clock path at their operating points, mV",
         lambda c: s.f('headroom', c, 'headroom_clock_mv', '{:.1f}'), ">= 50 (project)", "`headroom`, schematic")
     add("")
-    add("## Offset before and after trim (tt, 100 mismatch samples)")
+    add("## Offset before and after trim (100 mismatch samples at each corner)")
     add("")
-    add("| figure | value | limit | bench, kind |")
-    add("|---|---|---|---|")
-    add(f"| mismatch samples, each its own seed | {s.i('mismatch', 'tt', 'samples')} | >= 100 | `mismatch`, schematic |")
-    add(f"| offset at the pad after the RTL's trim, worst over samples, settings 0 and 15, both samplers, mV | {s.f('mismatch', 'tt', 'offset_trimmed_mv', '{:.2f}')} | <= 12 | `mismatch`, schematic |")
-    add(f"| the same at setting 0 / setting 15, mV | {s.f('mismatch', 'tt', 'offset_trimmed_set0_mv', '{:.2f}')} / {s.f('mismatch', 'tt', 'offset_trimmed_set15_mv', '{:.2f}')} | - | `mismatch`, schematic |")
-    add(f"| offset at the pad before trim, worst, mV | {s.f('mismatch', 'tt', 'offset_untrimmed_mv', '{:.2f}')} | reported | `mismatch`, schematic |")
-    add(f"| the DAC's step at the pad, setting 0 / 15 (median), mV | {s.f('mismatch', 'tt', 'dac_step_set0_mv', '{:.3f}')} / {s.f('mismatch', 'tt', 'dac_step_set15_mv', '{:.3f}')} | - | `mismatch`, schematic |")
-    add(f"| searches ended at a range end; samples with `cal_err` | {s.i('mismatch', 'tt', 'range_end_searches')}; {s.i('mismatch', 'tt', 'cal_err_samples')} | - | `mismatch`, schematic and RTL |")
+    add("| figure | tt | ss | ff | limit | bench, kind |")
+    add("|---|---|---|---|---|---|")
+    row("mismatch samples, each its own seed", lambda c: s.i('mismatch', c, 'samples'), ">= 100", "`mismatch`, schematic")
+    row("offset at the pad after the RTL's trim, worst over samples, settings 0 and 15, both samplers, mV",
+        lambda c: s.f('mismatch', c, 'offset_trimmed_mv', '{:.2f}'), "<= 12", "`mismatch`, schematic")
+    row("the same at setting 0 / setting 15, mV",
+        lambda c: f"{s.f('mismatch', c, 'offset_trimmed_set0_mv', '{:.2f}')} / {s.f('mismatch', c, 'offset_trimmed_set15_mv', '{:.2f}')}",
+        "-", "`mismatch`, schematic")
+    row("offset at the pad before trim, worst, mV", lambda c: s.f('mismatch', c, 'offset_untrimmed_mv', '{:.2f}'),
+        "reported", "`mismatch`, schematic")
+    row("the DAC's step at the pad, setting 0 / 15 (median), mV",
+        lambda c: f"{s.f('mismatch', c, 'dac_step_set0_mv', '{:.3f}')} / {s.f('mismatch', c, 'dac_step_set15_mv', '{:.3f}')}",
+        "-", "`mismatch`, schematic")
+    row("searches ended at a range end; samples with `cal_err`",
+        lambda c: f"{s.i('mismatch', c, 'range_end_searches')}; {s.i('mismatch', c, 'cal_err_samples')}",
+        "-", "`mismatch`, schematic and RTL")
     add("")
     add("## Power and energy per bit")
     add("")

@@ -12,8 +12,8 @@ and works out the figures. Every case runs with the model's noise (the pad's 2 m
 setting's response, fe_noise, and la_noise, at the decision node: the LA input through the LA's
 normalised taps), 0.5 ps rms RJ on each decision instant,
 and opposite sampler offsets: +18.0 mV on the 0-degree sampler and -18.0 mV on the 180-degree one at
-the sampler input (3 sigma of the half-difference of the two samplers' thresholds in the mismatch run;
-second review case 1, R3-3). The noise stays on
+the sampler input (about twice 3 sigma of the half-difference of the two samplers' thresholds in the
+mismatch run at its worst corner; second review case 1, R3-3). The noise stays on
 while iso = 1 (the trim votes on noisy decisions); --iso-blocks-pad-noise leaves only la_noise then.
 
 Cases (channel, pattern, far end, input offset at the pad):
@@ -60,10 +60,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 RTL = ["prbs_gen", "capture", "deser", "prbs_chk", "seq", "regs", "pi_lines", "cdr", "rx_logic"]
 MODEL = ["far_end", "channel", "frontend", "la", "os_dac", "sampler", "pi", "demux", "lane_model", "tb_top"]
-SAMPLER_OFF_MV = 18.0       # opposite signs, at the sampler input: 3 sigma of the half-difference of the two
-                            # samplers' thresholds, the part of their offsets one trim cannot remove (each
-                            # sampler's sigma 8.47 mV over the mismatch bench's 100 samples: 3 x 8.47 /
-                            # sqrt(2); the worst half-difference there was 19.0 mV)
+SAMPLER_OFF_MV = 18.0       # opposite signs, at the sampler input: the half-difference of the two samplers'
+                            # thresholds, the part of their offsets one trim cannot remove, at about twice
+                            # its 3 sigma at the worst corner (the mismatch bench at ss: 2.93 mV sigma over
+                            # 100 samples, the worst 9.1 mV)
 IDLE_US = 10.0              # the far end's idle window in the idle cases
 WITHIN, BEYOND = 0.95, 1.05
 BER_WALL = 1e-12

@@ -135,18 +135,18 @@ against 7728 in the run on 6c7c66b (`budget-logic_cells` on `signoff/pending`), 
 meet setup and hold (worst WC 0.0041 / 0.0049 ns). The flow's own two-corner session (R5-4; reported, no
 limit) now gives a negative worst hold slack, -0.0229 ns (+0.0145 in the run on 6c7c66b), and setup slack
 0.0268 ns (0.0444). The
-mismatch run (issue "corners closed") found each sampler's offset sigma to be 8.5 mV, not the 3.5 mV
-estimated from its input pair: the sampler's tail went to 8 fins and its latch NMOS to 16 (21.7 -> 11.9
-mV after trim, three recorded attempts), and the model's cases now carry ±18.0 mV sampler offsets (3
-sigma of the two samplers' half-difference), which took the margin at ff from 0.174 to 0.150 UI
-(`docs/failures.md`, "Offset trim over mismatch"). How the doubled wire loads move the eye, the return
+mismatch run stands at tt, ss and ff. The samplers' inputs sit at la_out's output common mode, about vdd
+- 0.22 V, which a common-mode resistor in la_out sets: there each StrongARM's input pair integrates before
+its latch NMOS conducts, and each sampler's offset sigma at its input is about 4.3 mV at ss
+(`docs/failures.md`, "Offset after trim at ss"). The model's cases carry ±18.0 mV sampler offsets, about
+twice 3 sigma of the two samplers' half-difference at the worst corner. How the doubled wire loads move the eye, the return
 loss and the margin is in `docs/wire2x.md`; the crossed corners (issue 5) in `docs/crossed-corners.md`.
 
 The training trace (the 16 x 32 eye-scan maps of both channels and the trained codes) is
 `docs/training_tt.png`, the bathtub at the long channel's trained codes `docs/bathtub_tt.png`, both from
 `python3 model/run.py model --corner tt --png-bathtub docs/bathtub_tt.png --png-trace
 docs/training_tt.png`; the eye at tt on the trained codes is `docs/eye_tt.png`, from `python3 model/run.py
-lane --corner tt --png docs/eye_tt.png`; the short channel's eye at ss on its trained codes is `docs/eye_short_ss.png`, from `python3 model/run.py afe_short --corner ss --png docs/eye_short_ss.png`; each mismatch sample's offsets before and after the trim are `docs/offsets_tt.png`, from `python3 bench/mismatch.py --jobs 3 --png docs/offsets_tt.png`; the channels' loss is `docs/channel_loss.png`. The closure of
+lane --corner tt --png docs/eye_tt.png`; the short channel's eye at ss on its trained codes is `docs/eye_short_ss.png`, from `python3 model/run.py afe_short --corner ss --png docs/eye_short_ss.png`; each mismatch sample's offsets before and after the trim at ss are `docs/offsets_ss.png`, from `python3 bench/mismatch.py --corner ss --jobs 3 --png docs/offsets_ss.png`; the channels' loss is `docs/channel_loss.png`. The closure of
 the first lane, stand-ins first and then one leaf at a time, is recorded in `docs/lane-closure.md`.
 
 The signed-off codes are the ones the model's training left in the RTL's registers at the bench's own
