@@ -280,7 +280,9 @@ def render(sheet, report, label):
     add("")
     add("| pin | what |")
     add("|---|---|")
-    for pin, what in (("padp, padn", "the differential input at the pads (50 ohm a side to the centre tap, 150 fF pad a side)"),
+    for pin, what in (("padp, padn", "the differential input at the pads (50 ohm a side to the centre tap, 150 fF pad a side), "
+                                    "AC-coupled (the benches use 100 nF a side); the centre tap sets the CTLE's input common "
+                                    "mode and the bias, so a DC-coupled source is not supported"),
                       ("vref", "bench reference voltage, 0.2 V into the bias cell (bench/reference.sp)"),
                       ("ip, in, qp, qn", clock_pins_text()),
                       ("r0..r3, c0..c3", "the CTLE's R and C codes of the boost setting (netlist/boost_table.txt), static CMOS levels"),
@@ -307,6 +309,9 @@ def render(sheet, report, label):
     add(register_map())
     add("")
     add("## Training")
+    add("")
+    add("Release rst_n only after vcm has settled after power-up: vcm charges the coupling capacitors through "
+        "the bias cell's divider, so the wait grows with their value.")
     add("")
     add("From reset, with no input that names the channel: (1) with the CTLE input isolated, an offset trim "
         "for each of the 16 boost settings (a binary search over the DAC on the two samplers' vote, then two "
