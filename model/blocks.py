@@ -447,9 +447,10 @@ def run_la(ctx):
     LA at 1.2 mA fell 0.4 uV over the sweep's first step, fully limited, and the model's monotonic table
     refused it), and two .noise runs
     (Sparse solver, the default here; KLU breaks .noise): at the LA output and at the LA input.
-    The sweep runs at reltol 1e-5, the noise at the default 1e-3: fully limited, the LA output rises about
+    The sweep runs at reltol 1e-4, the noise at the default 1e-3: fully limited, the LA output rises 0.2 to
     0.7 uV a step, and at the default the sweep's first point, an operating point from scratch, stopped
-    37 nV above the next (tt, la_out's output common mode at vdd - 0.22 V)."""
+    37 nV above the next (tt, la_out's output common mode at vdd - 0.22 V); at 1e-5 that first point found
+    no operating point at ss devices at 0 C."""
     s = S_CHECK
     lines = ["* eurus-span blocks: LA DC transfer from the CTLE, noise (written by model/blocks.py)"]
     lines += includes(ctx.header, ctx.netlist)
@@ -459,7 +460,7 @@ def run_la(ctx):
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "op",
            f"let cmi = (v(xa{s}.cop)+v(xa{s}.con))/2", f"let cmo = (v(o{s}p)+v(o{s}n))/2",
            "echo \"la_in_cm = $&cmi\"", "echo \"la_out_cm = $&cmo\"",
-           "option reltol=1e-5", f"dc vpd{s} -0.3 0.3 0.003",
+           "option reltol=1e-4", f"dc vpd{s} -0.3 0.3 0.003",
            f"let vin = v(xa{s}.cop)-v(xa{s}.con)", f"let vout = v(o{s}p)-v(o{s}n)",
            f"let cmin = (v(xa{s}.cop)+v(xa{s}.con))/2",
            "wrdata la_dc.dat vin vout cmin", "option reltol=1e-3",

@@ -925,5 +925,7 @@ the cells of that attempt, before this issue's commit.
 - **The model's LA table refused its own block run at tt and ff** (`signoff sim ... model` with the new
   la_out): the LA's DC transfer fell 37 nV over the sweep's first step, fully limited, where it rises
   0.7 uV a step. Cause: the sweep's first point is an operating point from scratch, solved at ngspice's
-  default reltol of 1e-3. Fix: the sweep runs at reltol 1e-5 (`run_la` in `model/blocks.py`), the noise
-  runs after it at the default; the transfer then rises at every step.
+  default reltol of 1e-3. Fix: the sweep runs at reltol 1e-4 (`run_la` in `model/blocks.py`), the noise
+  runs after it at the default; the transfer then rises at every step at tt, ss, ff and the four
+  crossings. At 1e-5 the same first point found no operating point at X1 ("Timestep too small" at the
+  pad node), and with a 120 ohm common-mode resistor at ff too.
