@@ -98,15 +98,13 @@ EXTRA = {
 # rnm/case_a.txt, the first failed assertion, the front end's DC gain in blocks.log at the long-channel
 # setting OTHER's model trained to).
 CAUSES = {
-    ("x1", "model"): "the la block run's DC transfer is not monotonic at its fully limited end (the error above): "
-                     "the fold-back of a fraction of a microvolt met at tt with a +-0.4 V sweep (docs/failures.md, "
-                     "\"Bias and headroom\") shows at this point with the +-0.3 V sweep; not mended here.",
     ("x2", "model"): "the long channel's margin is noise-limited at ff devices (docs/failures.md, \"Bias and "
                      "headroom\"); hot at low supply the LA's gain is {x2:la.la_gain_db} dB and refers the samplers' "
                      "offset to the LA input as {x2:bathtub.thr_mv} mV; the best BER of the bathtub at the trained "
                      "codes is {x2:bathtub.ber_min}, its 1e-12 opening {x2:model.timing_margin_ui} UI (training ends "
                      "done on both channels, and {x2:case_a.post_err_words} of the {x2:case_a.post_words} words after "
-                     "it are in error).",
+                     "it are in error). With the samplers at la_out's lowered output common mode (docs/failures.md, "
+                     "\"Offset after trim at ss\") the margin here fell from 0.1632 UI; not analysed further.",
     ("x3", "la"): "the tail currents go as 1/R, so I x R holds (swing {x3:la.la_swing_mvppd} mVppd), but gm x R "
                   "does not: with R 20 % low the currents are 1.25 times, gm grows by less in moderate inversion, "
                   "and the gain of the three stages is {x3:la.la_gain_db} dB.",
