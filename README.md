@@ -21,7 +21,7 @@ sign-off run (`make datasheet`).
 ## The specification's rows
 
 <!-- spec-rows: written by bench/datasheet.py from the run named in its first line (make datasheet); compared by make datasheet-check -->
-The specification's rows, from the sign-off run on dcf1451 (every figure at the corners its row names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):
+The specification's rows, from the sign-off run on 5bde886 (every figure at the corners its row names; the long tables, every project row and the stretch rows are in `docs/datasheet.md`):
 
 | row, unit | what | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|---|
@@ -29,20 +29,20 @@ The specification's rows, from the sign-off run on dcf1451 (every figure at the 
 | first_lane_bits, bits | bits compared at typical after the checker locked | 532 |  |  | >= 508 | `lane` |
 | prbs7_long_errors, bits | PRBS7 at 16 Gb/s through the long channel, bits received in error, transistors | 0 | 0 | 0 | <= 0 | `lane` |
 | prbs7_long_bits, bits | bits compared after the checker locked (four PRBS7 periods at least) | 532 | 532 | 532 | >= 508 | `lane` |
-| eye_height_long, mV | vertical eye opening at the sampler input, long channel, transistor lane |  | 218.6 |  | >= 60 | `lane` |
-| eye_width_long, UI | horizontal eye opening at the sampler input, long channel, transistor lane |  | 0.86 |  | >= 0.4 | `lane` |
-| energy_per_bit, pJ/bit | all supply energy of the lane over the PRBS run, clock buffers and dividers included, per bit | 0.3814 |  |  | <= 1.2 | `lane` |
-| model_eye_agreement, % | \|model - transistor\| / transistor eye height at the sampler input, long channel | 0.0467 | 2.11 | 0.542 | <= 20 | `lane` |
-| eye_height_short, mV | vertical eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 265.7 |  | >= 60 | `afe_short` |
-| eye_width_short, UI | horizontal eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 0.864 |  | >= 0.4 | `afe_short` |
+| eye_height_long, mV | vertical eye opening at the sampler input, long channel, transistor lane |  | 229.8 |  | >= 60 | `lane` |
+| eye_width_long, UI | horizontal eye opening at the sampler input, long channel, transistor lane |  | 0.828 |  | >= 0.4 | `lane` |
+| energy_per_bit, pJ/bit | all supply energy of the lane over the PRBS run, clock buffers and dividers included, per bit | 0.3806 |  |  | <= 1.2 | `lane` |
+| model_eye_agreement, % | \|model - transistor\| / transistor eye height at the sampler input, long channel | 0.226 | 0.178 | 0.778 | <= 20 | `lane` |
+| eye_height_short, mV | vertical eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 279.9 |  | >= 60 | `afe_short` |
+| eye_width_short, UI | horizontal eye opening at the sampler input, short channel, CTLE and amplifier bench |  | 0.836 |  | >= 0.4 | `afe_short` |
 | return_loss, dB | worst differential return loss at the pad, 0.1 to 8 GHz, transistors | -13.63 | -11.24 | -14.32 | <= -10 | `rx_ac` |
 | ctle_boost_min, dB | gain at 8 GHz over DC gain at the weakest of the 16 boost settings |  | 0.3872 |  | <= 2 | `rx_ac` |
 | ctle_boost_max, dB | gain at 8 GHz over DC gain at the strongest of the 16 boost settings |  | 14.21 |  | >= 12 | `rx_ac` |
-| offset_trimmed, mV | worst input-referred offset after the 6-bit trim, over every sample and both extreme boost settings | 8.74 |  |  | <= 12 | `mismatch` |
-| mismatch_samples, samples | mismatch samples in the run, each with its own fixed seed | 100 |  |  | >= 100 | `mismatch` |
-| timing_margin, UI | long channel, trained phase to the nearer 1e-12 bathtub wall, 0.5 ps rms RJ and 2 mV rms input noise | 0.2544 | 0.2256 | 0.1984 | >= 0.15 | `model` |
-| train_time_long, us | reset to training done on the long channel | 82.43 | 82.43 | 82.42 | <= 100 | `model` |
-| train_time_short, us | reset to training done on the short channel | 82.37 | 82.36 | 81.87 | <= 100 | `model` |
+| offset_trimmed, mV | worst input-referred offset after the 6-bit trim, over every sample and both extreme boost settings | 4.378 | 7.663 | 4.14 | <= 12 | `mismatch` |
+| mismatch_samples, samples | mismatch samples in the run, each with its own fixed seed | 100 | 100 | 100 | >= 100 | `mismatch` |
+| timing_margin, UI | long channel, trained phase to the nearer 1e-12 bathtub wall, 0.5 ps rms RJ and 2 mV rms input noise | 0.2448 | 0.2384 | 0.1808 | >= 0.15 | `model` |
+| train_time_long, us | reset to training done on the long channel | 81.95 | 82.43 | 81.97 | <= 100 | `model` |
+| train_time_short, us | reset to training done on the short channel | 81.85 | 82.39 | 81.86 | <= 100 | `model` |
 | trim_flag_beyond, flag | an input offset beyond the trim range raises the calibration error flag | 1 | 1 | 1 | >= 1 | `model` |
 | trim_flag_within, flag | no calibration error flag on either channel with an offset inside the trim range | 0 | 0 | 0 | <= 0 | `model` |
 | model_assertions, failures | assertions of the block models and the self-checking bench that failed | 0 | 0 | 0 | <= 0 | `model` |
@@ -95,7 +95,7 @@ The specification's rows, from the sign-off run on dcf1451 (every figure at the 
 ## Results
 
 The datasheet, `docs/datasheet.md`, generated by `make datasheet` from the whole sign-off run of `.ci/run` on a clean
-clone of 530ef38 (SIGNOFF PASS: 64 of 64 spec items met; 15 of 15 planted faults caught), holds every figure with its bench,
+clone of 5bde886 (SIGNOFF PASS: 64 of 64 spec items met; 15 of 15 planted faults caught), holds every figure with its bench,
 corner and kind (ports, register map, training, the trained code sets, the clock path, power by block); the
 figures of this section are that run's. Each figure here names the bench that made it: `signoff sim signoff/eurus_span.toml BENCH --corner tt,ss,ff`
 on this tree (the run `make test` makes repeats them, and prints them; see the last CI output), on the
@@ -108,7 +108,7 @@ clock path, the logic, the flow and the power by block, are the datasheet's (`do
 from the same run; the table of the specification's rows at the top of this README is written from it too,
 and `make datasheet-check` compares both with the run (R8-1).
 
-No figure misses its limit in the run on 530ef38: every row of the datasheet meets its limit at
+No figure misses its limit in the run on 5bde886: every row of the datasheet meets its limit at
 the corners the limit names (the 20 fF of input capacitance is the architecture's budget for ss, where it is
 16.9 fF, and no row judges the 22.7 fF at ff; the ≥ 300 mVppd is the limiter's, and the PI's own output
 beside it has no limit). What is not met or not built yet stands on `signoff/pending` with its reasons.
@@ -168,90 +168,73 @@ the OpenROAD flow scripts under `$FLOW_HOME` and Yosys, the ASAP7 kit under `$PD
 `make test` also builds the cell netlists from the schematics (`make netlists`) and, after the sign-off
 run, prints each bench run's CPU and wall time and their sums, the planted faults' reruns included, and
 compares the datasheet with the run. The whole CI is meant to stay within 200 CPU-minutes and 30 minutes
-on 8 cores. The run of `.ci/run` on a clean clone of 530ef38 (tracking mode in the logic, the boost table
-reselected) took 163.4 CPU-minutes of user and system time (`time`), 162.7 of them in bench runs (the ledger
-below), and 25.9 minutes on 8 cores (ci-clone's summary, 25 min 51 s; signoff's stages 25.7 of them): within
-the 200 CPU-minutes and the 30 minutes; 7.0 CPU-minutes and 3.3 minutes over the run on ab716f7 (156.4 and
-22.6) that issue "CI within its time" left; 12.7 CPU-minutes more and 2.5 minutes less than the run on
-6c7c66b (150.7 and 28.4); 30.5 CPU-minutes and 5.2 minutes under the run on 9251de5 (193.9 and 31.1); R5-1
-stays open in part on `signoff/pending`. Every bench starts
-one process at a time but the flow, which keeps its threads. `.ci/run` installs the Python packages (`requirements.txt`) and the Debian packages the build
-uses, then calls `make test`.
+on 8 cores. The run of `.ci/run` on a clean clone of 5bde886 (issue "Offset after trim misses 12 mV at the
+slow corner": the mismatch run at tt, ss and ff, la_out's common-mode resistor) took 246.7 CPU-minutes of
+user and system time (`time`), 245.8 of them in bench runs (the ledger below), and 39.0 minutes on 8 cores
+(ci-clone's summary): over both the 200 CPU-minutes and the 30 minutes, and R5-1 stays open on
+`signoff/pending`. The mismatch run at ss and ff added 38.9 CPU-minutes, and at ff it is the longest
+bench (30.9 minutes of wall); most other benches took 18 to 38 % more CPU than in the run on 530ef38
+(163.4 CPU-minutes, 25.9 minutes; `pi_step` 78 % more) with more runs sharing the 8 cores. Every bench starts one process at a
+time but the flow, which keeps its threads. `.ci/run` installs the Python packages (`requirements.txt`)
+and the Debian packages the build uses, then calls `make test`.
 
 ### The ledger of CI's time (R5-1, R6-5)
 
-Every bench run and planted fault's rerun of the run of `.ci/run` on a clean clone of 530ef38 (issue
-"Tracking mode in the logic", and the boost table reselected with the setting below R 3 C 15 at least 1.4 dB
-weaker at ff; empty HOME, 8 cores; SIGNOFF PASS, 64 of 64 spec items and 15 of 15 faults; its only failing
-step the datasheet check of the datasheet committed before it, 58 differences of 610, which the datasheet
-regenerated from that run, 8c76d51, meets with 0 of 703), from `python3 bench/cpu_report.py RUN --ledger`: CPU minutes summed over the corners a bench
-ran at (each run's own CPU: the command's children, or ngspice's CPU ticks for a block deck), the processes
-or threads it starts at once, and the longest single run's wall minutes (signoff runs the benches side by
-side, so a run's wall time includes its waits for cores).
+Every bench run and planted fault's rerun of the run of `.ci/run` on a clean clone of 5bde886 (empty HOME,
+8 cores; SIGNOFF PASS, 64 of 64 spec items and 15 of 15 faults; its only failing step the datasheet check
+of the datasheet committed before it, which the datasheet regenerated from that run meets), from `python3
+bench/cpu_report.py RUN --ledger`: CPU minutes summed over the corners a bench ran at (each run's own CPU:
+the command's children, or ngspice's CPU ticks for a block deck), the processes or threads it starts at
+once, and the longest single run's wall minutes (signoff runs the benches side by side, so a run's wall
+time includes its waits for cores).
 
 | bench, or planted fault: its rerun | runs at | processes or threads at once | CPU min | longest run, wall min |
 |---|---|---|---|---|
-| afe_short | ff, ss, tt | 1 | 21.1 | 11.2 |
+| afe_short | ff, ss, tt | 1 | 25.7 | 14.0 |
 | channel | tt | 1 | 0.0 | 0.0 |
-| clkgen | ff, ss, tt | 1 | 0.5 | 0.3 |
-| div | ff, ss, tt | 1 | 0.2 | 0.2 |
-| flow | tt | 8 | 44.0 | 15.0 |
-| headroom | ff, ss, tt | 1 | 0.5 | 0.2 |
-| la | ff, ss, tt | 1 | 0.2 | 0.1 |
-| lane | ff, ss, ss_wire_2, tt | 1 | 22.2 | 9.4 |
-| logic | tt | 1 | 0.7 | 0.7 |
-| mismatch | tt | 1 | 11.6 | 15.3 |
-| model | ff, ss, tt | 1 | 7.7 | 2.8 |
-| pi | ff, ss, tt | 1 | 5.5 | 3.4 |
-| pi_step | ff, ss, tt | 1 | 8.1 | 3.5 |
-| place | tt | 1 | 2.5 | 3.0 |
-| reset | tt | 1 | 0.2 | 0.4 |
-| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 1 | 0.8 | 0.2 |
-| slice | ff, ss, tt | 1 | 2.8 | 1.5 |
-| wire2x | ff, ss, tt | 1 | 12.9 | 7.5 |
-| fault bias_la_reference_at_old_density: la | ff, ss, tt | 1 | 0.2 | 0.1 |
-| fault ckrx_cap_in_af: pi | ff, ss, tt | 1 | 5.4 | 1.9 |
-| fault ctle_band_limit_4f: model | ff | 1 | 2.8 | 2.8 |
-| fault flow_rst_max_delay_in_ns: place | tt | 1 | 2.3 | 2.3 |
-| fault logic_capture_reversed_order: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_cdr_early_late_swapped: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_centre_rounds_down: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_chk_stuck_passes: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_offnull_one_way_down: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_ring_as_line: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_seq_no_cal_err: logic | tt | 1 | 0.7 | 0.7 |
-| fault logic_trim_no_refinement: logic | tt | 1 | 0.7 | 0.7 |
+| clkgen | ff, ss, tt | 1 | 0.8 | 0.5 |
+| div | ff, ss, tt | 1 | 0.3 | 0.2 |
+| flow | tt | 8 | 54.1 | 18.5 |
+| headroom | ff, ss, tt | 1 | 0.7 | 0.3 |
+| la | ff, ss, tt | 1 | 0.4 | 0.2 |
+| lane | ff, ss, ss_wire_2, tt | 1 | 29.0 | 10.5 |
+| logic | tt | 1 | 1.1 | 1.1 |
+| mismatch | ff, ss, tt | 1 | 51.8 | 30.9 |
+| model | ff, ss, tt | 1 | 9.6 | 3.8 |
+| pi | ff, ss, tt | 1 | 7.6 | 4.7 |
+| pi_step | ff, ss, tt | 1 | 14.4 | 6.9 |
+| place | tt | 1 | 3.1 | 4.0 |
+| reset | tt | 1 | 0.2 | 0.3 |
+| rx_ac | ff, ff_wire_2, ss, ss_wire_2, tt, tt_wire_2 | 1 | 0.9 | 0.3 |
+| slice | ff, ss, tt | 1 | 3.3 | 1.5 |
+| wire2x | ff, ss, tt | 1 | 15.2 | 7.6 |
+| fault bias_la_reference_at_old_density: la | ff, ss, tt | 1 | 0.3 | 0.1 |
+| fault ckrx_cap_in_af: pi | ff, ss, tt | 1 | 6.9 | 2.4 |
+| fault ctle_band_limit_4f: model | ff | 1 | 3.7 | 3.7 |
+| fault flow_rst_max_delay_in_ns: place | tt | 1 | 3.4 | 3.4 |
+| fault logic_capture_reversed_order: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_cdr_early_late_swapped: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_centre_rounds_down: logic | tt | 1 | 0.9 | 0.9 |
+| fault logic_chk_stuck_passes: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_offnull_one_way_down: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_ring_as_line: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_seq_no_cal_err: logic | tt | 1 | 0.8 | 0.8 |
+| fault logic_trim_no_refinement: logic | tt | 1 | 0.8 | 0.8 |
 | fault reset_timeout_no_reset: reset | tt | 1 | 0.2 | 0.2 |
 | fault tspc_div2_no_clocked_pulldown: div | ff, ss, tt | 1 | 0.2 | 0.1 |
-| fault wire2x_margin_low: wire2x | ff | 1 | 4.7 | 4.7 |
-| all benches / all fault reruns / whole | | | 141.5 / 21.2 / 162.7 | |
+| fault wire2x_margin_low: wire2x | ff | 1 | 6.2 | 6.2 |
+| all benches / all fault reruns / whole | | | 218.2 / 27.5 / 245.8 | |
 
-signoff's stages, wall: spec 19.6 min, faults 6.2 min, together 25.7 min; `.ci/run` whole 25.9 minutes
-(ci-clone's summary, 25 min 51 s; the log's first to last write agrees), 163.4 CPU-minutes of user and system
-time (`time`: 9523.30 s user, 281.25 s system): the ledger adds up to it but for the installs, the netlists
-and the own tests. The critical path: the spec stage's longest bench, `mismatch` at one worker (15.3
-minutes; the flow at its 8 threads took 15.0), then the longest fault rerun, `wire2x_margin_low` (4.7
-minutes). On a 2-core machine the same work would take at least 163.4 / 2 = 82 minutes of wall.
+signoff's stages, wall: spec 31.1 min, faults 7.8 min, together 38.9 min; `.ci/run` whole 39.0 minutes
+and 246.7 CPU-minutes. The critical path: the spec stage's longest bench, `mismatch` at ff at one worker
+(30.9 minutes, of which about 12 CPU-minutes went to 28 operating points that failed under one way of
+reaching them before the next way ran clean: each failed attempt ends in ngspice's transient operating
+point, about 26 s), then the longest fault rerun, `wire2x_margin_low` (6.2 minutes). On a 2-core machine
+the same work would take at least 246.7 / 2 = 123 minutes of wall, over the 120 that a landing allows.
 
-Against the run on ab716f7 (156.4 CPU-minutes, 22.6 minutes), the ledger that "CI within its time" left,
-the run on 530ef38 is 7.0 CPU-minutes and 3.3 minutes over: within the 200 CPU-minutes and the 30 minutes
-of the aim, but over that ledger in both (R5-1 on `signoff/pending`). Against the run on 6c7c66b (150.7
-CPU-minutes, 28.4 minutes; benches 129.9, fault reruns 20.2) it is 12.7 CPU-minutes more and 2.5 minutes
-less: the benches 129.9 -> 141.5 CPU-minutes, the fault reruns 20.2 -> 21.2. Most of the rise is the flow,
-33.4 -> 44.0 CPU-minutes and 12.1 -> 15.0 minutes of wall, now routing 10825 cells against 7728 (the
-tracking loop; `budget-logic_cells` on `signoff/pending`); `place` 1.9 -> 2.5 (10451 cells against 7487);
-`logic` 0.5 -> 0.7 with its tracking cases, and its eight fault reruns (one new,
-`logic_cdr_early_late_swapped`) 0.7 each against seven of 0.6; `wire2x_margin_low` now reruns `wire2x` at
-ff, not ss (4.4 -> 4.7). The wall fell with the faults stage (8.0 -> 6.2 minutes) and the spec stage (20.4
--> 19.6). Against the run on 9251de5 (193.9 CPU-minutes, 31.1 minutes; benches 170.0, fault reruns 23.0) it
-is 30.5 CPU-minutes and 5.2 minutes under. A bench's CPU agrees between whole CI runs only to about 20 %
-(between the runs on 9251de5 and 6c7c66b `pi_step` fell 42 % with its deck changed in comments only; the
-first clean-clone run of the rebuilt clock path, on 5804f72, took 174.0 CPU-minutes and 29.2 minutes with
-`make crossed` and two recorded lanes running beside its last minutes).
-
-Earlier runs of the same benches before this issue: 156.4 CPU-minutes and 22.6 minutes on ab716f7, 250.6
-and 36.5 on ee97002, 274.5 and 40.2 on 13ba5c4, 310.3 and 44.2 on fd93a47 (the cuts that took CI there are
-in `docs/failures.md`, "CI within its time", and `docs/review.md`, R6-5).
+Earlier runs of the same benches: 163.4 CPU-minutes and 25.9 minutes on 530ef38, 156.4 and 22.6 on
+ab716f7, 250.6 and 36.5 on ee97002, 274.5 and 40.2 on 13ba5c4, 310.3 and 44.2 on fd93a47 (the cuts that
+took CI there are in `docs/failures.md`, "CI within its time", and `docs/review.md`, R6-5).
 
 ## Sign-off
 

@@ -921,7 +921,12 @@ the cells of that attempt, before this issue's commit.
   worst, each sampler's sigma 4.3 / 4.2 mV, 3.08 mV referred to the pad at setting 15's median gain, and
   no sample's band wider than 12.0 mV; at tt 4.38 mV. The LA lost 0.2 to 0.3 dB (la_out's pair has less
   Vds) and swings 285 to 314 mVppd; the slice bench at ss keeps its 0 errors and 63.0 / 51.8 ps demux
-  margins with its input at vdd - 0.22 V.
+  margins with its input at vdd - 0.22 V. The run of `.ci/run` on a clean clone of 5bde886 gives 4.38 /
+  7.66 / 4.14 mV at tt / ss / ff. What it cost: the model's timing margin is 0.2448 / 0.2384 / 0.1808 UI
+  (0.2544 / 0.2256 / 0.1984 before), the samplers' aperture in the model's block run having widened (4.35
+  ps at ff, 3.25 before), and at X2 (ff devices, 105 C, 0.665 V) the margin fell from 0.1632 to 0.104 UI
+  (`make crossed` on 76d7a29; crossed-X2-model on `signoff/pending`). A 120 ohm common-mode resistor
+  left X2 at 0.114 UI, and 1 pF on the loads' top node left ff at 0.1808, so neither was kept.
 - **The model's LA table refused its own block run at tt and ff** (`signoff sim ... model` with the new
   la_out): the LA's DC transfer fell 37 nV over the sweep's first step, fully limited, where it rises
   0.7 uV a step. Cause: the sweep's first point is an operating point from scratch, solved at ngspice's

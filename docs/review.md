@@ -21,7 +21,7 @@ figures are given tt / ss / ff.
 | DR4 | the model's phase axis is relative; `afe_short` at a hand-picked code | `model`: absolute time from block runs on real loads; `lane`: the transistor sampling instant against the transistor eye centre (`lane_sample_centre`, <= 2 PI steps); `afe_short` (ss): the model's training on the short channel, then the front end and both samplers in transistors at its codes, the samplers clocked at the trained PI code's instants from the PI block run | handled: `sample_centre_error_ps` 1.27 / 2.10 / 0.73; `afe_short` at ss: setting 0, PI 22, eye 318.4 mV, 0.872 UI, 0 errors in 542 bits, model within 1.68 % |
 | DR5 | the timing budget did not add up to 0.15 UI | `model` timing margin at every corner; `pi` (INL, duty, skew) | handled: on the CTLE's 225 fF C bank and its boost table (holding R 3 C 15, the setting below it at least 1.4 dB weaker at ff), `timing_margin_ui` 0.2544 / 0.2256 / 0.1984 UI in the run of `.ci/run` on a clean clone of 530ef38 (trained setting 7 / 5 / 9, PI 36 / 35 / 36); before it, on 5804f72, 0.1488 UI at ff (docs/failures.md, "The margin at ff (attempt 2 of the ff margin: the CTLE's C bank)"); PI INL 0.163 / 0.377 / 0.244 step, duty 0.29 / 0.38 / 0.46 %, skew 0.12 / 0.07 / 0.21 ps, met; the boost at setting 15 at ss is 14.22 dB (>= 14); the table's largest steps are 1.73 / 1.29 / 1.52 dB at ss / tt / ff, above the architecture's 1.5 at ss and ff |
 | DR6 | three identical 0.15 V LA stages cannot give 20 dB at 0.665 V | `la` block run at every corner, the LA driven by the CTLE itself at its real output common mode | handled: 18.4 / 15.1 / 17.9 dB, 27.8 / 25.8 / 32.7 GHz, 337 / 345 / 322 mVppd (`signoff sim ... la`, the CTLE at setting 8, 9 fF a side for the 64-fin samplers) |
-| DR7 | one offset DAC cannot trim two samplers | `mismatch` at every corner, each sampler apart | row met: 7.66 mV worst, ss (by hand, 0202f7a); open in part: 3.08 mV sigma at the pad, ss, against 3 |
+| DR7 | one offset DAC cannot trim two samplers | `mismatch` at every corner, each sampler apart | row met: 7.66 mV worst, ss (CI run on 5bde886); open in part: 3.08 mV sigma at the pad, ss, against 3 |
 | DR8 | a failed training reports done with no flag | `logic`: PRBS31 into a PRBS7 checker and the reverse, inverted data, stuck 0 and 1, data going stuck, no error-free phase, a whole ring error-free, every time-out; planted bugs `seq_no_cal_err`, `chk_stuck_passes`; `model`: every case ends `done` or flags | handled: each failed case ends in `train_err` (or `cal_err`), never `done`; the planted bugs fail 4 and 3 checks |
 | DR9 | far-end coupling caps freeze the first bit's level into the run | `lane`: far end starting at zero differential (the pads see the flight time idle); `pad_mean_error_mv` (`lane_pad_mean`, within 5 mV) | handled: 0.04 / 0.0003 / 0.07 mV with the pattern starting at once |
 | DR10 | bit order and the capture path exercised end to end by no bench | `logic`: the written order matches the sent PRBS7 end to end, the reversed order fails and training with it ends in `train_err`; planted bug `capture_reversed_order`; `lane` compares in the one written order | handled: 0 of 3200 bits differ in the written order, over 800 in the reversed one; the planted bug fails 551 checks; the lane 0 errors in 531 / 532 / 532 bits on trained codes |
