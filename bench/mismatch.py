@@ -51,9 +51,8 @@ DC and short runs, no transient for each search step (R3-5). Per sample:
     both samplers on one input pair (the LA output's common mode from run A) behind la_out's load resistors
     and its common-mode resistor (read from the cell, with their rscale), so that their kickback counts,
     clocked by ideal rail-to-rail 8 GHz clocks ck (0 degree) and ckb (180 degree) whose linear edges match
-    ck's 20-80 % edge in the pi
-    block run at tt (CK_EDGE_2080, c2mos driving the slice); the differential steps 0.5 mV a cycle up,
-    then down, through a window round each coarse value. A sampler's flip up or down is the input midway
+    ck's 20-80 % edge in the pi block run at tt (CK_EDGE_2080, c2mos driving the slice); the differential
+    steps 0.5 mV a cycle up, then down, through a window round each coarse value. A sampler's flip up or down is the input midway
     between the two cycles where its latched decision (qp vs qn) changes (within +-0.25 mV: 0.15 mV at
     the pad at setting 15); its threshold thr_j is the mean of the two. They differ only when the two
     thresholds lie within a few mV: each sampler's kick on the shared input carries its decision into the
@@ -501,12 +500,12 @@ def sampler_inst(ctx, j, inp, inn):
 
 
 def loop_deck(ctx, tag, dv, cm):
-    """Coarse: each sampler on its own input behind its own copy of la_out's resistors; the input is an integrator of
-    the sampler's own decision, moved once a cycle (down after a 1, up after a 0) in a window from 45 to
-    105 ps after the sampler's clock rises (its decision is latched by then, and the input has settled
-    before the next evaluation); the move is LOOP_S0 at first and shrinks by LOOP_RATIO a cycle: a
-    successive approximation in one transient, over +-LOOP_S0 / (1 - LOOP_RATIO). It only places the
-    windows of the fine run."""
+    """Coarse: each sampler on its own input behind its own copy of la_out's resistors; the input is an
+    integrator of the sampler's own decision, moved once a cycle (down after a 1, up after a 0) in a window
+    from 45 to 105 ps after the sampler's clock rises (its decision is latched by then, and the input has
+    settled before the next evaluation); the move is LOOP_S0 at first and shrinks by LOOP_RATIO a cycle: a
+    successive approximation in one transient, over +-LOOP_S0 / (1 - LOOP_RATIO). It only places the windows
+    of the fine run."""
     ncyc = SAMP_WARM + LOOP_CYC
     lines, ctl, names, tstop = samp_common(ctx, tag, dv, ncyc, "coarse thresholds, a decision loop per sampler")
     width = 58e-12                       # the window's area: 56 ps flat and two 2 ps edges
@@ -527,8 +526,8 @@ def loop_deck(ctx, tag, dv, cm):
 
 
 def stair_deck(ctx, tag, dv, cm, vals):
-    """Fine: the two samplers on one input pair behind la_out's load and common-mode resistors (as in the lane), the
-    differential a staircase: vals[n] from a quarter period before ck's n-th rise, so both samplers
+    """Fine: the two samplers on one input pair behind la_out's load and common-mode resistors (as in the
+    lane), the differential a staircase: vals[n] from a quarter period before ck's n-th rise, so both samplers
     evaluate vals[n] in cycle n."""
     ncyc = len(vals)
     lines, ctl, names, tstop = samp_common(ctx, tag, dv, ncyc, "thresholds, both samplers on one input")

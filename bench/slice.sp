@@ -10,7 +10,8 @@
 * Sampling instants are every ck edge, 100 ps + m x 62.5 ps (m even: 0 deg sampler, m odd: 180 deg).
 * Data: PRBS7 (x^7 + x^6 + 1, seed 1111111; bit m is the register's last stage before the m-th shift),
 * 180 bits, one UI = 62.5 ps, each data transition centred mid-way between two sampling instants
-* (at 100 ps + (m - 0.5) x 62.5 ps), 15 ps linear edges, 0.3 Vppd differential around vdd - 0.22 V (la_out's output common mode).
+* (at 100 ps + (m - 0.5) x 62.5 ps), 15 ps linear edges, 0.3 Vppd differential around vdd - 0.22 V
+* (la_out's output common mode).
 * ck4 and ck2 come from two tspc_div2 in the deck, as clkgen makes them (on their own supply vddv,
 * to report the dividers' power apart).
 

@@ -901,7 +901,8 @@ the cells of that attempt, before this issue's commit.
   B ended on "Timestep too small" at the pad node under noopiter, the first point of a pad sweep. Cause: a
   DC deck went on to the next of its four ways of reaching an operating point only after a singular
   matrix. Fix: a failed operating point now goes on to the next way too (`DC_RETRY` in
-  `bench/mismatch.py`); that deck ran clean under each of the other three ways, and the whole run at ff gave 6.84 mV.
+  `bench/mismatch.py`); that deck ran clean under each of the other three ways, and the whole run at ff
+  gave 6.84 mV.
 - **The trimmed offset missed 12 mV at ss** (by hand at ss on 3135d15, the rows now at every corner): 20.55
   mV worst (sample 39, the 0-degree sampler, setting 15), 5 of 400 sampler-settings over 12 mV. Cause:
   one DAC nulls only the two samplers' mean, and each sampler's threshold had 8.4 / 8.1 mV sigma at its
